@@ -1,0 +1,38 @@
+SHELL := /bin/sh
+ROOT := $(CURDIR)
+SIGNOFF := signoff
+
+.PHONY: all meas model cosim logic test unit signoff loop-tt dual-mode cost clean
+
+all: meas model cosim logic
+
+meas:
+	$(MAKE) -C meas
+
+model:
+	$(MAKE) -C model
+
+cosim:
+	$(MAKE) -C rtl cosim
+
+logic:
+	$(MAKE) -C tb/logic
+
+unit: all
+	$(MAKE) -C meas test
+	$(MAKE) -C model test
+
+test: unit
+	$(SIGNOFF) run signoff/iliq.toml
+
+signoff: all
+	$(SIGNOFF) run signoff/iliq.toml
+
+loop-tt: all
+	$(SIGNOFF) sim signoff/iliq.toml loop --corner tt
+
+dual-mode: all
+	sh benches/dualmode/run.sh
+
+clean:
+	rm -rf build

@@ -1,0 +1,91 @@
+#!/bin/sh
+. benches/common.sh
+setup_run
+
+cat > bias.sp <<DECK
+* bias bench
+.include "$SIGNOFF_HEADER"
+.include "$SIGNOFF_NETLIST"
+.include kit.sp
+.param wire_scale=1
+vdd vdd 0 pwl(0 0 1n {vdd})
+
+* refbuf stand-in, two inverters sized as the refbuf block
+.subckt refbuf_standin ref_in ref vdd vss
+Nmp1 mid ref_in vdd vdd pmos_rvt l=20n nfin=2
+Nmn1 mid ref_in vss vss nmos_rvt l=20n nfin=2
+Nmp2 ref mid vdd vdd pmos_rvt l=20n nfin=4
+Nmn2 ref mid vss vss nmos_rvt l=20n nfin=4
+.ends
+
+vref ref_src 0 pulse(0 {vdd} 2n 25p 25p 1.975n 4n)
+rref ref_src ref_in 100
+xrefbuf ref_in ref vdd 0 refbuf_standin
+
+vsupply vdd vdd_bias 0
+xbias ref ibias_cp ibias_dac ibias_tail vrest vlow vdd_bias 0 bias
+
+* receiving diodes of the pump, dac and tail
+vcp ibias_cp cp_in 0
+vdac ibias_dac dac_in 0
+vtail ibias_tail tail_in 0
+Nmcp cp_in cp_in 0 0 nmos_rvt l=20n nfin=4
+Nmdac dac_in dac_in 0 0 nmos_rvt l=20n nfin=4
+Nmtail tail_in tail_in 0 0 nmos_rvt l=20n nfin=4
+
+* damp the trapezoidal rule, whose point-to-point ringing on the measured currents
+* is larger than the ripple and lsb read here
+.options method=trap reltol=1e-5 abstol=1e-14 vntol=1e-7 xmu=0.45
+.control
+set wr_singlescale
+set wr_vecnames
+tran 5p 400n 0 5p
+meas tran tail avg i(vtail) from=300n to=400n
+meas tran cp avg i(vcp) from=300n to=400n
+meas tran dac avg i(vdac) from=300n to=400n
+meas tran tail_max max i(vtail) from=300n to=400n
+meas tran tail_min min i(vtail) from=300n to=400n
+meas tran rest avg v(vrest) from=300n to=400n
+meas tran low avg v(vlow) from=300n to=400n
+meas tran supply avg i(vsupply) from=300n to=400n
+echo "ibias_tail_ua = \$&tail" > figures.txt
+echo "ibias_cp_ua = \$&cp" >> figures.txt
+echo "ibias_dac_ua = \$&dac" >> figures.txt
+echo "tail_max = \$&tail_max" >> figures.txt
+echo "tail_min = \$&tail_min" >> figures.txt
+echo "vrest_v = \$&rest" >> figures.txt
+echo "vlow_v = \$&low" >> figures.txt
+echo "supply = \$&supply" >> figures.txt
+let tail_ua = i(vtail)*1e6
+wrdata tail.txt tail_ua
+.endc
+.end
+DECK
+
+rm -f figures.txt tail.txt
+run_spice bias.sp
+for name in ibias_tail_ua ibias_cp_ua ibias_dac_ua tail_max tail_min vrest_v vlow_v supply; do
+    grep -q "^$name = [-+0-9.eE]*\$" figures.txt || { echo "measure $name missing" >&2; exit 1; }
+done
+[ -s tail.txt ] || { echo "no tail waveform" >&2; exit 1; }
+
+awk -v vdd="$SIGNOFF_VDD" '
+    { value[$1] = $3 }
+    END {
+        printf "ibias_tail_ua = %.4f\n", value["ibias_tail_ua"] * 1e6
+        printf "ibias_cp_ua = %.4f\n", value["ibias_cp_ua"] * 1e6
+        printf "ibias_dac_ua = %.4f\n", value["ibias_dac_ua"] * 1e6
+        printf "ripple_ppm = %.1f\n", (value["tail_max"] - value["tail_min"]) / value["ibias_tail_ua"] * 1e6
+        printf "vrest_v = %.4f\n", value["vrest_v"]
+        printf "vlow_v = %.4f\n", value["vlow_v"]
+        printf "bias_power_uw = %.2f\n", value["supply"] * vdd * 1e6
+    }' figures.txt
+
+# last excursion of the tail current outside 1% of its final mean
+final=$(awk '$1 == "ibias_tail_ua" { print $3 * 1e6 }' figures.txt)
+awk -v final="$final" '
+    NR > 1 && ($2 > final * 1.01 || $2 < final * 0.99) { last = $1 }
+    END {
+        if (last == "" || last > 300e-9) exit 1
+        printf "settle_ns = %.1f\n", last * 1e9
+    }' tail.txt || { echo "tail current did not settle before the averaging window" >&2; exit 1; }

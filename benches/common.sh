@@ -1,0 +1,40 @@
+# sourced by every bench script, from the project root
+
+root=$(pwd)
+: "${SIGNOFF_DIR:?run under signoff}"
+: "${SIGNOFF_HEADER:?run under signoff}"
+: "${SIGNOFF_NETLIST:?run under signoff}"
+meas="$root/build/meas/iliq-meas"
+
+setup_run() {
+    cd "$SIGNOFF_DIR" || exit 1
+    printf 'set num_threads=1\nset ng_nomodcheck\nosdi %s\n' \
+        "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" > .spiceinit
+    kit_cells INVx1_ASAP7_75t_R > kit.sp
+}
+
+# kit cells from the kit's own netlist, with device lines renamed for the osdi model
+kit_cells() {
+    awk -v want=" $* " '/^\* Design:/{p=index(want, " " $3 " ")} p' \
+        "$PDK_ROOT/asap7/netlist/asap7sc7p5t_28_R.sp" |
+        sed -E 's/^M([0-9A-Za-z_]+) /NM\1 /; s/ W=[^ ]+//'
+}
+
+# run one deck and fail on anything that is not a clean finish
+run_spice() {
+    deck=$1
+    log=${deck%.*}.log
+    start=$(date +%s)
+    ngspice -b "$deck" > "$log" 2>&1
+    status=$?
+    echo "$deck: $(( $(date +%s) - start )) s" >&2
+    if [ $status -ne 0 ]; then
+        echo "ngspice exited $status on $deck" >&2; tail -20 "$log" >&2; exit 1
+    fi
+    bad='(^|[^A-Za-z_])(error|aborted|failed)([^A-Za-z_=]|$)|timestep too small|iteration limit'
+    if grep -Eiq "$bad" "$log"; then
+        echo "ngspice reported a failure on $deck" >&2
+        grep -Ei "$bad" "$log" | head -10 >&2
+        exit 1
+    fi
+}

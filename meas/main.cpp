@@ -1,0 +1,222 @@
+#include "measure.hpp"
+#include "wave.hpp"
+
+#include <charconv>
+#include <cmath>
+#include <cstdio>
+#include <map>
+#include <set>
+#include <string>
+#include <vector>
+
+using namespace iliq;
+
+namespace {
+
+struct Arguments {
+    std::map<std::string, std::string> options;
+    std::string file;
+
+    bool has(const std::string& name) const { return options.count(name) != 0; }
+
+    const std::string& text(const std::string& name) const
+    {
+        auto found = options.find(name);
+        if (found == options.end())
+            throw MeasError("missing --" + name);
+        return found->second;
+    }
+
+    double number(const std::string& name) const
+    {
+        const std::string& value = text(name);
+        double result;
+        auto [stop, status] = std::from_chars(value.data(), value.data() + value.size(), result);
+        if (status != std::errc() || stop != value.data() + value.size() || !std::isfinite(result))
+            throw MeasError("--" + name + " is not a number: " + value);
+        return result;
+    }
+
+    int integer(const std::string& name) const
+    {
+        const std::string& value = text(name);
+        int result;
+        auto [stop, status] = std::from_chars(value.data(), value.data() + value.size(), result);
+        if (status != std::errc() || stop != value.data() + value.size())
+            throw MeasError("--" + name + " is not an integer: " + value);
+        return result;
+    }
+
+    Window window() const
+    {
+        Window span = whole_file();
+        if (has("from"))
+            span.from = number("from");
+        if (has("to"))
+            span.to = number("to");
+        if (!(span.to > span.from))
+            throw MeasError("--to must be later than --from");
+        return span;
+    }
+};
+
+Arguments parse(int argc, char** argv, const std::set<std::string>& allowed)
+{
+    Arguments arguments;
+    for (int i = 2; i < argc; ++i) {
+        std::string word = argv[i];
+        if (word.size() > 2 && word.compare(0, 2, "--") == 0) {
+            std::string name = word.substr(2);
+            if (!allowed.count(name))
+                throw MeasError("unknown option " + word);
+            if (i + 1 >= argc)
+                throw MeasError(word + " needs a value");
+            if (!arguments.options.emplace(name, argv[++i]).second)
+                throw MeasError(word + " given twice");
+        } else if (arguments.file.empty()) {
+            arguments.file = word;
+        } else {
+            throw MeasError("more than one file: " + word);
+        }
+    }
+    if (arguments.file.empty())
+        throw MeasError("no wrdata file given");
+    return arguments;
+}
+
+std::vector<std::string> split_list(const std::string& text)
+{
+    std::vector<std::string> items;
+    std::size_t start = 0;
+    for (;;) {
+        std::size_t comma = text.find(',', start);
+        items.push_back(text.substr(start, comma - start));
+        if (comma == std::string::npos)
+            break;
+        start = comma + 1;
+    }
+    return items;
+}
+
+void print(const char* name, double value)
+{
+    std::printf("%s = %.9g\n", name, value);
+}
+
+void print(const char* name, int value)
+{
+    std::printf("%s = %d\n", name, value);
+}
+
+std::vector<double> edges_of(const Table& table, const std::string& column, double level,
+                             Window window)
+{
+    return rising_crossings(table.time(), table.column(column), level, window);
+}
+
+int run(int argc, char** argv)
+{
+    if (argc < 2)
+        throw MeasError("no command given");
+    const std::string command = argv[1];
+
+    if (command == "runts") {
+        Arguments arguments = parse(argc, argv, {"low", "high", "from"});
+        double low = arguments.number("low");
+        double high = arguments.number("high");
+        if (!(high > low))
+            throw MeasError("--high must be above --low");
+        Window window = arguments.window();
+        Table table = read_wrdata(arguments.file);
+        int runts = 0;
+        for (std::size_t i = 1; i < table.columns.size(); ++i)
+            runts += count_runts(table.time(), table.columns[i], low, high, window.from);
+        print("runt_pulses", runts);
+        return 0;
+    }
+
+    if (command == "freq") {
+        Arguments arguments = parse(argc, argv, {"column", "level", "from", "to"});
+        Window window = arguments.window();
+        double level = arguments.number("level");
+        Table table = read_wrdata(arguments.file);
+        print("freq_ghz", frequency(edges_of(table, arguments.text("column"), level, window)) * 1e-9);
+        return 0;
+    }
+
+    if (command == "period-jitter") {
+        Arguments arguments = parse(argc, argv, {"column", "level", "from"});
+        Window window = arguments.window();
+        double level = arguments.number("level");
+        Table table = read_wrdata(arguments.file);
+        PeriodStats stats = period_stats(edges_of(table, arguments.text("column"), level, window));
+        print("period_jitter_pp_ps", stats.peak_to_peak * 1e12);
+        print("period_mean_ps", stats.mean * 1e12);
+        return 0;
+    }
+
+    if (command == "quadrature") {
+        Arguments arguments = parse(argc, argv, {"columns", "level", "from"});
+        std::vector<std::string> names = split_list(arguments.text("columns"));
+        if (names.size() != 4)
+            throw MeasError("--columns needs four names");
+        Window window = arguments.window();
+        double level = arguments.number("level");
+        Table table = read_wrdata(arguments.file);
+        std::vector<double> reference = edges_of(table, names[0], level, window);
+        std::array<double, 4> phases{};
+        for (std::size_t i = 1; i < 4; ++i)
+            phases[i] = mean_phase_deg(reference, edges_of(table, names[i], level, window));
+        print("quadrature_deg", worst_quadrature_error(phases));
+        return 0;
+    }
+
+    if (command == "spur") {
+        Arguments arguments = parse(argc, argv, {"column", "level", "fref", "from"});
+        Window window = arguments.window();
+        double level = arguments.number("level");
+        double fref = arguments.number("fref");
+        if (!(fref > 0.0))
+            throw MeasError("--fref must be positive");
+        Table table = read_wrdata(arguments.file);
+        print("ref_spur_dbc", spur_dbc(edges_of(table, arguments.text("column"), level, window), fref));
+        return 0;
+    }
+
+    if (command == "lock") {
+        Arguments arguments = parse(argc, argv, {"ref", "fb", "clk", "ratio", "level", "from"});
+        Window window = arguments.window();
+        double level = arguments.number("level");
+        int ratio = arguments.integer("ratio");
+        if (ratio < 1)
+            throw MeasError("--ratio must be positive");
+        Table table = read_wrdata(arguments.file);
+        LockResult lock = lock_figures(edges_of(table, arguments.text("ref"), level, window),
+                                       edges_of(table, arguments.text("fb"), level, window),
+                                       edges_of(table, arguments.text("clk"), level, window),
+                                       ratio, 10e-12);
+        print("lock_error_ps", lock.lock_error * 1e12);
+        print("count_error", lock.count_error);
+        print("correction_sign", lock.correction_sign);
+        print("phase_error_first_ps", lock.first_error * 1e12);
+        // an unsettled trace still gives its lock error, which the row then judges
+        if (lock.settled)
+            print("settle_cycles", lock.settle_cycles);
+        return 0;
+    }
+
+    throw MeasError("unknown command " + command);
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    try {
+        return run(argc, argv);
+    } catch (const std::exception& error) {
+        std::fflush(stdout);
+        std::fprintf(stderr, "iliq-meas: %s\n", error.what());
+        return 1;
+    }
+}

@@ -1,0 +1,41 @@
+#pragma once
+
+#include "wave.hpp"
+
+#include <array>
+#include <string>
+#include <vector>
+
+namespace iliq {
+
+int count_runts(const std::vector<double>& time, const std::vector<double>& signal,
+                double low, double high, double from);
+
+double frequency(const std::vector<double>& edges);
+
+struct PeriodStats {
+    double mean;
+    double peak_to_peak;
+};
+
+PeriodStats period_stats(const std::vector<double>& edges);
+
+double mean_phase_deg(const std::vector<double>& reference, const std::vector<double>& edges);
+double worst_quadrature_error(const std::array<double, 4>& phases_deg);
+
+double spur_dbc(const std::vector<double>& edges, double fref);
+
+struct LockResult {
+    double lock_error;
+    int count_error;
+    int correction_sign;
+    double first_error;
+    bool settled;
+    int settle_cycles;
+};
+
+double worst_magnitude(const std::vector<double>& values);
+LockResult lock_figures(const std::vector<double>& ref, const std::vector<double>& fb,
+                        const std::vector<double>& clk, int ratio, double settle_limit);
+
+}

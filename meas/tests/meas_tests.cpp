@@ -1,0 +1,554 @@
+#include "measure.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <string>
+#include <sys/stat.h>
+#include <sys/wait.h>
+#include <vector>
+
+namespace {
+
+constexpr double pi = 3.14159265358979323846;
+constexpr double ps = 1e-12;
+constexpr double ns = 1e-9;
+constexpr double vdd = 0.7;
+constexpr double mid = vdd / 2;
+
+std::string binary;
+std::string folder;
+int passed = 0;
+int failed = 0;
+
+void check(const std::string& name, bool good, const std::string& detail = "")
+{
+    if (good) {
+        ++passed;
+        return;
+    }
+    ++failed;
+    std::cout << "FAIL " << name << (detail.empty() ? "" : ": " + detail) << "\n";
+}
+
+void near(const std::string& name, double value, double expected, double tolerance)
+{
+    std::ostringstream detail;
+    detail.precision(9);
+    detail << value << ", expected " << expected << " +- " << tolerance;
+    check(name, std::isfinite(value) && std::fabs(value - expected) <= tolerance, detail.str());
+}
+
+// waveforms
+
+struct Wave {
+    std::vector<double> time;
+    std::vector<double> value;
+
+    void add(double t, double v)
+    {
+        time.push_back(t);
+        value.push_back(v);
+    }
+
+    double at(double t) const
+    {
+        if (t <= time.front())
+            return value.front();
+        if (t >= time.back())
+            return value.back();
+        auto upper = std::upper_bound(time.begin(), time.end(), t) - time.begin();
+        double t0 = time[upper - 1], t1 = time[upper];
+        return value[upper - 1] + (value[upper] - value[upper - 1]) * (t - t0) / (t1 - t0);
+    }
+};
+
+// rising edges centred on the given times, ramps of the given width, each pulse high for high(k)
+Wave pulses(const std::vector<double>& rising, double ramp, const std::function<double(std::size_t)>& high)
+{
+    Wave wave;
+    wave.add(0.0, 0.0);
+    for (std::size_t k = 0; k < rising.size(); ++k) {
+        double fall = rising[k] + high(k);
+        wave.add(rising[k] - ramp / 2, 0.0);
+        wave.add(rising[k] + ramp / 2, vdd);
+        wave.add(fall - ramp / 2, vdd);
+        wave.add(fall + ramp / 2, 0.0);
+    }
+    return wave;
+}
+
+Wave half_duty(const std::vector<double>& rising, double ramp)
+{
+    return pulses(rising, ramp, [&](std::size_t k) {
+        double next = k + 1 < rising.size() ? rising[k + 1] : rising[k] + (rising[k] - rising[k - 1]);
+        return (next - rising[k]) / 2;
+    });
+}
+
+std::vector<double> uniform_grid(double stop, double step)
+{
+    std::vector<double> grid;
+    for (long i = 0; i * step <= stop; ++i)
+        grid.push_back(i * step);
+    return grid;
+}
+
+std::vector<double> corner_grid(const std::vector<Wave>& waves, double stop)
+{
+    std::vector<double> all{0.0, stop};
+    for (const Wave& wave : waves)
+        for (double t : wave.time)
+            if (t > 0.0 && t < stop)
+                all.push_back(t);
+    std::sort(all.begin(), all.end());
+    std::vector<double> grid;
+    for (double t : all)
+        if (grid.empty() || t - grid.back() > 1e-15)
+            grid.push_back(t);
+    return grid;
+}
+
+void write_table(const std::string& path, const std::vector<std::string>& names,
+                 const std::vector<double>& grid, const std::vector<std::function<double(double)>>& signals)
+{
+    FILE* file = std::fopen(path.c_str(), "w");
+    std::fprintf(file, " %-15s", "time");
+    for (const auto& name : names)
+        std::fprintf(file, " %-15s", name.c_str());
+    std::fprintf(file, "\n");
+    for (double t : grid) {
+        std::fprintf(file, " %.12e ", t);
+        for (const auto& signal : signals)
+            std::fprintf(file, " %.12e ", signal(t));
+        std::fprintf(file, "\n");
+    }
+    std::fclose(file);
+}
+
+void write_waves(const std::string& path, const std::vector<std::string>& names,
+                 const std::vector<double>& grid, const std::vector<Wave>& waves)
+{
+    std::vector<std::function<double(double)>> signals;
+    for (const Wave& wave : waves)
+        signals.push_back([&wave](double t) { return wave.at(t); });
+    write_table(path, names, grid, signals);
+}
+
+// running the tool
+
+struct Result {
+    int status;
+    std::string out;
+    std::string err;
+    std::map<std::string, double> figures;
+};
+
+std::string slurp(const std::string& path)
+{
+    std::ifstream in(path);
+    std::stringstream text;
+    text << in.rdbuf();
+    return text.str();
+}
+
+Result run(const std::string& arguments)
+{
+    std::string out = folder + "/stdout.txt";
+    std::string err = folder + "/stderr.txt";
+    int raw = std::system((binary + " " + arguments + " > " + out + " 2> " + err).c_str());
+    Result result{WIFEXITED(raw) ? WEXITSTATUS(raw) : -1, slurp(out), slurp(err), {}};
+    std::istringstream lines(result.out);
+    std::string line;
+    while (std::getline(lines, line)) {
+        std::string name, equals;
+        double value;
+        std::istringstream fields(line);
+        if (fields >> name >> equals >> value && equals == "=")
+            result.figures[name] = value;
+        else
+            result.figures["malformed"] = 1;
+    }
+    return result;
+}
+
+double figure(const std::string& test, const Result& result, const std::string& name)
+{
+    auto found = result.figures.find(name);
+    if (result.status != 0 || found == result.figures.end()) {
+        check(test + " " + name, false, "status " + std::to_string(result.status) + ", " + result.err);
+        return NAN;
+    }
+    return found->second;
+}
+
+void must_fail(const std::string& test, const std::string& arguments)
+{
+    Result result = run(arguments);
+    check(test, result.status != 0 && result.out.empty() && !result.err.empty(),
+          "status " + std::to_string(result.status) + ", stdout '" + result.out + "'");
+}
+
+std::string file(const std::string& name)
+{
+    return folder + "/" + name;
+}
+
+// period jitter and frequency
+
+void test_period_jitter()
+{
+    const double pattern[] = {200, 203, 197, 201, 199};
+    std::vector<double> rising{100 * ps};
+    for (int k = 0; k < 60; ++k)
+        rising.push_back(rising.back() + pattern[k % 5] * ps);
+    // the falling edges carry their own spread, which must not show
+    Wave clock = pulses(rising, 20 * ps, [](std::size_t k) { return (80.0 + 10.0 * (k % 3)) * ps; });
+    write_waves(file("jitter.txt"), {"v(xdut.p0)"}, uniform_grid(rising.back() + 150 * ps, 1 * ps), {clock});
+
+    Result result = run("period-jitter --column p0 --level 0.35 " + file("jitter.txt"));
+    near("period-jitter pp", figure("period-jitter", result, "period_jitter_pp_ps"), 6.0, 0.02);
+    double mean = (rising.back() - rising.front()) / (rising.size() - 1) / ps;
+    near("period-jitter mean", figure("period-jitter", result, "period_mean_ps"), mean, 0.01);
+    check("period-jitter prints two lines", result.figures.size() == 2);
+
+    Result late = run("period-jitter --column p0 --level 0.35 --from 1.2e-9 " + file("jitter.txt"));
+    near("period-jitter --from", figure("period-jitter from", late, "period_jitter_pp_ps"), 6.0, 0.02);
+}
+
+void test_freq()
+{
+    std::vector<double> rising{100 * ps};
+    while (rising.back() < 2 * ns)
+        rising.push_back(rising.back() + 250 * ps);
+    while (rising.back() < 6 * ns)
+        rising.push_back(rising.back() + 200 * ps);
+    write_waves(file("freq.txt"), {"p90"}, uniform_grid(6.2 * ns, 1 * ps), {half_duty(rising, 25 * ps)});
+
+    Result fast = run("freq --column p90 --level 0.35 --from 2.5e-9 " + file("freq.txt"));
+    near("freq after --from", figure("freq fast", fast, "freq_ghz"), 5.0, 1e-4);
+    Result slow = run("freq --column 'v(p90)' --level 0.35 --to 1.95e-9 " + file("freq.txt"));
+    near("freq before --to", figure("freq slow", slow, "freq_ghz"), 4.0, 1e-4);
+    Result band = run("freq --column p90 --level 0.35 --from 3e-9 --to 5e-9 " + file("freq.txt"));
+    near("freq between", figure("freq band", band, "freq_ghz"), 5.0, 1e-4);
+}
+
+// quadrature
+
+void write_phases(const std::string& name, const double phases_deg[4], bool sine)
+{
+    const double period = 200 * ps;
+    const double high[4] = {100 * ps, 70 * ps, 125 * ps, 100 * ps};
+    std::vector<Wave> waves;
+    std::vector<std::function<double(double)>> signals;
+    for (int i = 0; i < 4; ++i) {
+        double delay = period * phases_deg[i] / 360.0;
+        std::vector<double> rising;
+        for (int k = 0; k < 25; ++k)
+            rising.push_back(50 * ps + delay + k * period);
+        waves.push_back(pulses(rising, 25 * ps, [&high, i](std::size_t) { return high[i]; }));
+    }
+    for (int i = 0; i < 4; ++i) {
+        double delay = period * phases_deg[i] / 360.0;
+        if (sine)
+            signals.push_back([=](double t) { return mid + mid * std::sin(2 * pi * (t - delay) / period); });
+        else
+            signals.push_back([&waves, i](double t) { return waves[i].at(t); });
+    }
+    write_table(file(name), {"p0", "p90", "p180", "p270"}, uniform_grid(5.2 * ns, 0.5 * ps), signals);
+}
+
+void test_quadrature()
+{
+    const double one_off[4] = {0, 93, 180, 270};
+    write_phases("quad3.txt", one_off, false);
+    Result result = run("quadrature --columns p0,p90,p180,p270 --level 0.35 " + file("quad3.txt"));
+    near("quadrature 3 deg", figure("quadrature", result, "quadrature_deg"), 3.0, 0.01);
+
+    Result swapped = run("quadrature --columns p0,p270,p180,p90 --level 0.35 " + file("quad3.txt"));
+    near("quadrature swapped order", figure("quadrature swapped", swapped, "quadrature_deg"), 180.0, 4.0);
+
+    const double two_off[4] = {0, 88, 180, 275};
+    write_phases("quad5.txt", two_off, true);
+    Result sine = run("quadrature --columns p0,p90,p180,p270 --level 0.35 --from 1e-9 " + file("quad5.txt"));
+    near("quadrature sine 5 deg", figure("quadrature sine", sine, "quadrature_deg"), 5.0, 0.01);
+
+    const double short_step[4] = {0, 84, 176, 268};
+    write_phases("quad6.txt", short_step, false);
+    Result shorter = run("quadrature --columns p0,p90,p180,p270 --level 0.35 " + file("quad6.txt"));
+    near("quadrature short step", figure("quadrature short", shorter, "quadrature_deg"), 6.0, 0.01);
+
+    const double late[4] = {0, 90, 180, 266};
+    write_phases("quad4.txt", late, false);
+    Result last = run("quadrature --columns p0,p90,p180,p270 --level 0.35 " + file("quad4.txt"));
+    near("quadrature 4 deg on d", figure("quadrature d", last, "quadrature_deg"), 4.0, 0.01);
+}
+
+// reference spur
+
+void test_spur()
+{
+    const double period = 200 * ps;
+    const double beta = 0.02;
+    const double amplitude = beta * period / (2 * pi);
+    std::vector<double> rising;
+    for (int k = 0; k < 1100; ++k) {
+        double t = 300 * ps + k * period;
+        rising.push_back(t + amplitude * std::sin(2 * pi * 250e6 * t + 0.4)
+                         + 2.5 * amplitude * std::sin(2 * pi * 125e6 * t));
+    }
+    Wave clock = half_duty(rising, 20 * ps);
+    write_waves(file("spur.txt"), {"v(xdut.out)"}, corner_grid({clock}, rising.back() + 150 * ps), {clock});
+
+    double expected = 20 * std::log10(beta / 2);
+    Result result = run("spur --column out --level 0.35 --fref 250e6 --from 1e-9 " + file("spur.txt"));
+    near("spur -40 dBc", figure("spur", result, "ref_spur_dbc"), expected, 0.1);
+
+    Result whole = run("spur --column out --level 0.35 --fref 2.5e8 " + file("spur.txt"));
+    near("spur whole file", figure("spur whole", whole, "ref_spur_dbc"), expected, 0.1);
+}
+
+// runts
+
+void test_runts()
+{
+    const double period = 200 * ps;
+    std::vector<double> rising;
+    for (int k = 0; k < 20; ++k)
+        rising.push_back(100 * ps + k * period);
+
+    // high runt: one rise that stops at 0.4 V and falls back
+    Wave first;
+    first.add(0.0, 0.0);
+    for (std::size_t k = 0; k < rising.size(); ++k) {
+        double top = k == 5 ? 0.4 : vdd;
+        first.add(rising[k] - 15 * ps, 0.0);
+        first.add(rising[k] + 15 * ps, top);
+        first.add(rising[k] + 85 * ps, top);
+        first.add(rising[k] + 115 * ps, 0.0);
+    }
+
+    // low runt: one fall that stops at 0.3 V, a dip that stays above the high threshold,
+    // and one slow clean rise that rests between the thresholds
+    Wave second;
+    second.add(0.0, 0.0);
+    for (std::size_t k = 0; k < rising.size(); ++k) {
+        double bottom = k == 8 ? 0.3 : 0.0;
+        if (k == 12) {
+            second.add(rising[k] - 15 * ps, 0.0);
+            second.add(rising[k], 0.35);
+            second.add(rising[k] + 40 * ps, 0.36);
+            second.add(rising[k] + 55 * ps, vdd);
+        } else {
+            second.add(rising[k] - 15 * ps, 0.0);
+            second.add(rising[k] + 15 * ps, vdd);
+        }
+        if (k == 3) {
+            second.add(rising[k] + 40 * ps, vdd);
+            second.add(rising[k] + 45 * ps, 0.55);
+            second.add(rising[k] + 50 * ps, vdd);
+        }
+        second.add(rising[k] + 85 * ps, vdd);
+        second.add(rising[k] + 115 * ps, bottom);
+        if (k == 8) {
+            second.add(rising[k] + 130 * ps, bottom);
+            second.add(rising[k] + 150 * ps, vdd);
+            second.add(rising[k] + 160 * ps, vdd);
+            second.add(rising[k] + 185 * ps, 0.0);
+        }
+    }
+    write_waves(file("runts.txt"), {"p0", "p45"}, uniform_grid(4.2 * ns, 1 * ps), {first, second});
+
+    Result result = run("runts --low 0.2 --high 0.5 " + file("runts.txt"));
+    near("runts one of each", figure("runts", result, "runt_pulses"), 2, 0);
+    Result wide = run("runts --low 0.25 --high 0.45 " + file("runts.txt"));
+    near("runts one of each, narrow band", figure("runts narrow", wide, "runt_pulses"), 2, 0);
+    Result after = run("runts --low 0.2 --high 0.5 --from 2e-9 " + file("runts.txt"));
+    near("runts after --from", figure("runts from", after, "runt_pulses"), 0, 0);
+    Result tight = run("runts --low 0.2 --high 0.6 " + file("runts.txt"));
+    near("runts with the dip counted", figure("runts dip", tight, "runt_pulses"), 3, 0);
+}
+
+// lock
+
+struct LockPlan {
+    std::vector<double> errors_ps;
+    double corrected_period_ps;
+    int extra_edge_cycle;
+};
+
+void write_lock(const std::string& name, const LockPlan& plan)
+{
+    const double ref_period = 4 * ns;
+    const int ratio = 20;
+    const int cycles = static_cast<int>(plan.errors_ps.size()) + 2;
+    std::vector<double> ref, fb, clk;
+    for (int k = 0; k < cycles; ++k)
+        ref.push_back(1 * ns + k * ref_period);
+    for (std::size_t k = 0; k < plan.errors_ps.size(); ++k)
+        fb.push_back(ref[k + 1] + plan.errors_ps[k] * ps);
+
+    // the cycle after the first comparison starts at ref[2] when fb is late, ref[1] when early
+    int corrected = plan.errors_ps.front() > 0 ? 2 : 1;
+    for (int k = 0; k + 1 < cycles; ++k) {
+        int count = k == plan.extra_edge_cycle ? ratio + 1 : ratio;
+        double step = k == corrected ? plan.corrected_period_ps * ps : ref_period / count;
+        for (int j = 0; j < count; ++j)
+            clk.push_back(ref[k] + 37 * ps + j * step);
+    }
+
+    std::vector<Wave> waves{half_duty(ref, 25 * ps),
+                            pulses(fb, 25 * ps, [](std::size_t) { return 2 * ns; }),
+                            half_duty(clk, 20 * ps)};
+    double stop = ref.back() + 2.5 * ns;
+    write_waves(file(name), {"ref", "v(xdut.fb)", "v(xdut.p0)"}, corner_grid(waves, stop), waves);
+}
+
+std::vector<double> settling(const std::vector<double>& last_ten, double first)
+{
+    std::vector<double> errors{first, 45, -22, 12, -11, 6, -3, 2, 1, -2, 3, 1, 0.5, -1};
+    errors.insert(errors.end(), last_ten.begin(), last_ten.end());
+    return errors;
+}
+
+void test_lock()
+{
+    const std::vector<double> last_ten{2, -7.5, 3, 1, -1, 4, 0.5, -2, 1, 3};
+    std::vector<double> reversed(last_ten.rbegin(), last_ten.rend());
+    const std::string options = "--ref ref --fb fb --clk p0 --ratio 20 --level 0.35 ";
+
+    write_lock("lock.txt", {settling(last_ten, 80), 199, 20});
+    Result result = run("lock " + options + file("lock.txt"));
+    near("lock error last ten", figure("lock", result, "lock_error_ps"), 7.5, 0.01);
+    near("lock count error", figure("lock", result, "count_error"), 1, 0);
+    near("lock correction sign", figure("lock", result, "correction_sign"), 1, 0);
+    near("lock first error", figure("lock", result, "phase_error_first_ps"), 80, 0.01);
+    near("lock settle cycles", figure("lock", result, "settle_cycles"), 5, 0);
+
+    write_lock("lock-wrong.txt", {settling(reversed, 80), 201, -1});
+    Result wrong = run("lock " + options + file("lock-wrong.txt"));
+    near("lock error reversed", figure("lock wrong", wrong, "lock_error_ps"), 7.5, 0.01);
+    near("lock count clean", figure("lock wrong", wrong, "count_error"), 0, 0);
+    near("lock wrong correction", figure("lock wrong", wrong, "correction_sign"), 0, 0);
+
+    std::vector<double> positive = last_ten;
+    positive[9] = 8.5;
+    write_lock("lock-early.txt", {settling(positive, -80), 201, 16});
+    Result early = run("lock " + options + file("lock-early.txt"));
+    near("lock error positive last", figure("lock early", early, "lock_error_ps"), 8.5, 0.01);
+    near("lock early correction", figure("lock early", early, "correction_sign"), 1, 0);
+    near("lock early first error", figure("lock early", early, "phase_error_first_ps"), -80, 0.01);
+    near("lock count with ratio 19", figure("lock early",
+         run("lock --ref ref --fb fb --clk p0 --ratio 19 --level 0.35 " + file("lock-early.txt")),
+         "count_error"), 11, 0);
+
+    write_lock("lock-early-wrong.txt", {settling(last_ten, -80), 199, -1});
+    Result early_wrong = run("lock " + options + file("lock-early-wrong.txt"));
+    near("lock early wrong correction", figure("lock early wrong", early_wrong, "correction_sign"), 0, 0);
+
+    std::vector<double> unsettled = last_ten;
+    unsettled[9] = 12;
+    write_lock("lock-unsettled.txt", {settling(unsettled, 80), 199, -1});
+    Result unsettled_result = run("lock " + options + file("lock-unsettled.txt"));
+    near("lock unsettled error", figure("lock unsettled", unsettled_result, "lock_error_ps"), 12, 0.01);
+    check("lock unsettled has no settle cycles", !unsettled_result.figures.count("settle_cycles"), "settle_cycles printed");
+}
+
+// worst-of picks
+
+void test_worst_of()
+{
+    using iliq::worst_magnitude;
+    using iliq::worst_quadrature_error;
+    near("worst magnitude negative middle", worst_magnitude({2, -7.5, 4}), 7.5, 0);
+    near("worst magnitude positive first", worst_magnitude({7.5, -2, 4}), 7.5, 0);
+    near("worst magnitude positive last", worst_magnitude({-4, 2, 7.5}), 7.5, 0);
+    near("worst magnitude negative last", worst_magnitude({4, 2, -7.5}), 7.5, 0);
+    near("quadrature worst first", worst_quadrature_error({0, 96, 182, 271}), 6, 1e-9);
+    near("quadrature worst last", worst_quadrature_error({0, 89, 178, 264}), 6, 1e-9);
+    near("quadrature worst low", worst_quadrature_error({0, 84, 181, 271}), 7, 1e-9);
+    near("quadrature worst short", worst_quadrature_error({0, 84, 176, 268}), 6, 1e-9);
+    near("quadrature exact", worst_quadrature_error({0, 90, 180, 270}), 0, 1e-9);
+
+    auto long_first = iliq::period_stats({0, 205, 400, 600, 800});
+    auto long_last = iliq::period_stats({0, 200, 400, 600, 805});
+    near("period spread long first", long_first.peak_to_peak, 10, 1e-9);
+    near("period spread long last", long_last.peak_to_peak, 5, 1e-9);
+    auto short_first = iliq::period_stats({0, 190, 390, 590, 795});
+    near("period spread short first", short_first.peak_to_peak, 15, 1e-9);
+}
+
+// bad input
+
+void test_failures()
+{
+    write_table(file("good.txt"), {"p0"}, uniform_grid(2 * ns, 1 * ps),
+                {[](double t) { return mid + mid * std::sin(2 * pi * 5e9 * t); }});
+    Result good = run("freq --column p0 --level 0.35 " + file("good.txt"));
+    near("good file", figure("good", good, "freq_ghz"), 5.0, 1e-4);
+
+    must_fail("missing file", "freq --column p0 --level 0.35 " + file("absent.txt"));
+    must_fail("missing column", "freq --column p45 --level 0.35 " + file("good.txt"));
+
+    std::string text = slurp(file("good.txt"));
+    std::size_t row = text.find('\n', text.size() / 2) + 1;
+    std::size_t field = text.find_first_not_of(' ', text.find(' ', text.find_first_not_of(' ', row)));
+    std::string garbled = text;
+    garbled.replace(field, 3, "3.x");
+    std::ofstream(file("garbled.txt")) << garbled;
+    must_fail("garbled number", "freq --column p0 --level 0.35 " + file("garbled.txt"));
+
+    std::string extra = text;
+    extra.insert(text.find('\n', row), " 0.1");
+    std::ofstream(file("extra.txt")) << extra;
+    must_fail("extra field", "freq --column p0 --level 0.35 " + file("extra.txt"));
+
+    std::string backwards = text;
+    backwards.replace(backwards.find_first_not_of(' ', row), 1, "9");
+    std::ofstream(file("backwards.txt")) << backwards;
+    must_fail("time not rising", "freq --column p0 --level 0.35 " + file("backwards.txt"));
+
+    std::ofstream(file("headless.txt")) << text.substr(text.find('\n') + 1);
+    must_fail("no header", "freq --column p0 --level 0.35 " + file("headless.txt"));
+
+    must_fail("no crossings", "freq --column p0 --level 0.9 " + file("good.txt"));
+    must_fail("too few for jitter", "period-jitter --column p0 --level 0.35 --from 1.7e-9 " + file("good.txt"));
+    must_fail("spur under one period", "spur --column p0 --level 0.35 --fref 250e6 " + file("good.txt"));
+    must_fail("lock too short", "lock --ref p0 --fb p0 --clk p0 --ratio 1 --level 0.35 --from 1.5e-9 "
+              + file("good.txt"));
+    must_fail("unknown option", "freq --column p0 --lvl 0.35 " + file("good.txt"));
+    must_fail("bad option value", "freq --column p0 --level 0.3q " + file("good.txt"));
+    must_fail("three phases", "quadrature --columns p0,p0,p0 --level 0.35 " + file("good.txt"));
+    must_fail("unknown command", "phase --column p0 " + file("good.txt"));
+}
+
+}
+
+int main(int argc, char** argv)
+{
+    if (argc != 3) {
+        std::cerr << "usage: meas-tests TOOL FOLDER\n";
+        return 2;
+    }
+    binary = argv[1];
+    folder = argv[2];
+    mkdir(folder.c_str(), 0755);
+
+    test_period_jitter();
+    test_freq();
+    test_quadrature();
+    test_spur();
+    test_runts();
+    test_lock();
+    test_worst_of();
+    test_failures();
+
+    std::cout << passed << " passed, " << failed << " failed\n";
+    return failed == 0 ? 0 : 1;
+}

@@ -1,0 +1,294 @@
+#include "loop.h"
+
+#include <algorithm>
+#include <cmath>
+#include <limits>
+#include <stdexcept>
+
+namespace iliq {
+
+int decode_band(int code)
+{
+    code &= 0x7f;
+    if (code & (code + 1))
+        return -1;
+    int ones = 0;
+    while (code) {
+        ones += code & 1;
+        code >>= 1;
+    }
+    return 7 - ones;
+}
+
+double RcNode::voltage(double v0, double current, double dt) const
+{
+    double vinf = target(current);
+    return vinf + (v0 - vinf) * std::exp(-dt / tau());
+}
+
+double RcNode::area(double v0, double current, double dt, double vref) const
+{
+    double vinf = target(current);
+    return (vinf - vref) * dt - (v0 - vinf) * tau() * std::expm1(-dt / tau());
+}
+
+double Ring::cycles(double base, const RcNode& node, double v0, double current, double dt,
+                    bool clamped) const
+{
+    if (clamped)
+        return base * (1.0 + tables->kvco_rel * (v0 - tables->vlow)) * dt;
+    return base * (dt + tables->kvco_rel * node.area(v0, current, dt, tables->vlow));
+}
+
+double Ring::time_to(double base, const RcNode& node, double v0, double current, double want,
+                     bool clamped) const
+{
+    double f0 = base * (1.0 + tables->kvco_rel * (v0 - tables->vlow));
+    if (f0 <= 0)
+        throw std::runtime_error("ring stopped");
+    double dt = want / f0;
+    if (clamped)
+        return dt;
+
+    // newton on a monotonic phase, the rate follows the rc node
+    for (int step = 0; step < 60; ++step) {
+        double v = node.voltage(v0, current, dt);
+        double rate = base * (1.0 + tables->kvco_rel * (v - tables->vlow));
+        double miss = cycles(base, node, v0, current, dt, false) - want;
+        double next = dt - miss / rate;
+        if (next <= 0)
+            next = dt / 2;
+        if (std::fabs(next - dt) < 1e-21) {
+            dt = next;
+            break;
+        }
+        dt = next;
+    }
+    return dt;
+}
+
+int Divider::edge(int n)
+{
+    if (held)
+        return 0;
+    ++count;
+    if (count >= n) {
+        count = 0;
+        out = true;
+        return 1;
+    }
+    if (count == n / 2 && out) {
+        out = false;
+        return -1;
+    }
+    return 0;
+}
+
+bool Divider::hold()
+{
+    held = true;
+    count = 0;
+    bool fell = out;
+    out = false;
+    return fell;
+}
+
+bool Bbpd::late(double t_fb) const
+{
+    double t = t_fb + offset;
+    double into = t - std::floor(t / period) * period;
+    return into < period / 2;
+}
+
+Loop::Loop(const Tables& tables_in, Controller& controller_in)
+    : tables(tables_in), controller(controller_in),
+      node{tables_in.r, tables_in.c, tables_in.vrest}, ring{&tables},
+      bbpd{1.0 / tables_in.fref, tables_in.bbpd_offset}, vprop(tables_in.vlow)
+{
+    controller.set_reset(true);
+    controller.set_late(false);
+    controller.set_write(false, 0, 0);
+    take_outputs();
+}
+
+void Loop::write(int addr, int data)
+{
+    writes.push_back({addr, data});
+}
+
+int Loop::read(int addr)
+{
+    read_addr = addr;
+    controller.set_write(false, read_addr, 0);
+    run_until(time + 2.0 / tables.fref);
+    return controller.read_data();
+}
+
+double Loop::current() const
+{
+    if (out.park || !out.cp_en)
+        return 0.0;
+    double icp = tables.icp * (out.cp_boost ? tables.boost : 1.0);
+    return icp * ((up ? 1 : 0) - (down ? 1 : 0));
+}
+
+void Loop::advance(double t)
+{
+    double dt = t - time;
+    if (dt <= 0)
+        return;
+    double base = tables.base(current_band, out.dac);
+    double amps = current();
+    ring_fraction += ring.cycles(base, node, vprop, amps, dt, out.park);
+    ring_fraction = std::min(ring_fraction, 1.0);
+    if (!out.park)
+        vprop = node.voltage(vprop, amps, dt);
+    time = t;
+}
+
+void Loop::run_until(double t_end)
+{
+    double period = 1.0 / tables.fref;
+    double t_release = (reset_cycles + 0.25) * period;
+
+    while (time < t_end) {
+        double t_ref = ref_level ? ref_count * period + period / 2 : (ref_count + 1) * period;
+        double base = tables.base(current_band, out.dac);
+        double t_ring = time + ring.time_to(base, node, vprop, current(),
+                                            std::max(1.0 - ring_fraction, 0.0), out.park);
+
+        double t_next = std::min({t_ref, t_ring, t_end});
+        if (in_reset)
+            t_next = std::min(t_next, t_release);
+        if (pfd_clear >= 0)
+            t_next = std::min(t_next, pfd_clear);
+
+        if (t_next == t_end && t_next < t_ring && t_next < t_ref) {
+            advance(t_end);
+            break;
+        }
+
+        advance(t_next);
+        if (pfd_clear >= 0 && t_next == pfd_clear) {
+            up = down = false;
+            pfd_clear = -1;
+        } else if (in_reset && t_next == t_release) {
+            in_reset = false;
+            reset_release = time;
+            controller.set_reset(false);
+            take_outputs();
+        } else if (t_next == t_ring) {
+            ring_fraction = 0.0;
+            on_ring();
+        } else if (t_next == t_ref) {
+            on_ref(!ref_level);
+        }
+    }
+}
+
+void Loop::on_ring()
+{
+    ++ring_edges;
+    int edge = divider.edge(16 + out.ratio);
+    if (edge)
+        on_fb(edge > 0);
+}
+
+void Loop::on_ref(bool level)
+{
+    ref_level = level;
+    if (!level) {
+        controller.ref_edge(false, time);
+        take_outputs();
+        return;
+    }
+
+    ++ref_count;
+    ref_rises.push_back(time);
+    // the logic synchronises rst_n, so writes wait a few cycles after the release
+    bool writing = !writes.empty() && !in_reset && ref_count > reset_cycles + 4;
+    if (writing)
+        controller.set_write(true, writes.front().addr, writes.front().data);
+    controller.ref_edge(true, time);
+    if (writing) {
+        writes.pop_front();
+        controller.set_write(false, read_addr, 0);
+    }
+
+    up = true;
+    if (down && pfd_clear < 0)
+        pfd_clear = time + tables.pfd_reset;
+    take_outputs();
+}
+
+void Loop::on_fb(bool level)
+{
+    if (!level) {
+        controller.fb_edge(false, time);
+        take_outputs();
+        return;
+    }
+
+    double period = 1.0 / tables.fref;
+    fb_rises.push_back(time);
+    double error = time - std::round(time / period) * period;
+    phase.push_back({time, error, vprop, current_band, out.dac, ring_edges});
+
+    // the bbpd flop settles after the edge, so the logic sees the new late from the next edge on
+    controller.fb_edge(true, time);
+    controller.set_late(bbpd.late(time));
+
+    down = true;
+    if (up && pfd_clear < 0)
+        pfd_clear = time + tables.pfd_reset;
+    take_outputs();
+}
+
+void Loop::take_outputs()
+{
+    Outputs previous = out;
+    out = controller.outputs();
+
+    if (out.div_rst && !divider.held && divider.hold()) {
+        controller.fb_edge(false, time);
+        out = controller.outputs();
+    }
+    if (!out.div_rst && divider.held) {
+        divider.release();
+        if (!in_reset)
+            releases.push_back(time);
+    }
+
+    int band = decode_band(out.band_code);
+    if (band < 0)
+        ++bad_band_codes;
+    else if (band != current_band) {
+        if (closed)
+            ++band_moves_after_close;
+        current_band = band;
+    }
+    if (out.cp_en && !previous.cp_en)
+        closed = true;
+
+    if (out.park)
+        vprop = tables.vlow;
+
+    if (changes.empty() || out.band_code != previous.band_code || out.div_rst != previous.div_rst ||
+        out.lock != previous.lock || out.cal_fail != previous.cal_fail)
+        changes.push_back({time, current_band, out.dac, out.div_rst, out.lock, out.cal_fail});
+}
+
+double Loop::lock_time(double window) const
+{
+    const int staying = 32;
+    if (phase.size() < staying || reset_release < 0)
+        return -1;
+    std::size_t first = phase.size();
+    while (first > 0 && std::fabs(phase[first - 1].error) <= window)
+        --first;
+    if (phase.size() - first < staying)
+        return -1;
+    return phase[first].time - reset_release;
+}
+
+}

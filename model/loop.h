@@ -1,0 +1,138 @@
+#pragma once
+
+#include <cstdint>
+#include <deque>
+#include <vector>
+
+#include "controller.h"
+#include "tables.h"
+
+namespace iliq {
+
+// parallel r to vrest and c to ground, driven by a constant current between events
+struct RcNode {
+    double r, c, vrest;
+
+    double tau() const { return r * c; }
+    double target(double current) const { return vrest + current * r; }
+    double voltage(double v0, double current, double dt) const;
+    // integral of (v - vref) over dt
+    double area(double v0, double current, double dt, double vref) const;
+};
+
+// ring cycles over dt with f linear in v on the rc node
+struct Ring {
+    const Tables* tables;
+
+    double cycles(double base, const RcNode& node, double v0, double current, double dt,
+                  bool clamped) const;
+    // time to add `cycles` ring cycles
+    double time_to(double base, const RcNode& node, double v0, double current, double cycles,
+                   bool clamped) const;
+};
+
+struct Divider {
+    int count = 0;
+    bool out = false;
+    bool held = true;
+
+    // +1 rising, -1 falling, 0 none
+    int edge(int n);
+    // returns true when the output falls
+    bool hold();
+    void release() { held = false; }
+};
+
+// ref high for the first half of each period, rising at whole periods
+struct Bbpd {
+    double period;
+    double offset;
+
+    bool late(double t_fb) const;
+};
+
+struct Sample {
+    double time;
+    double error;
+    double vprop;
+    int band;
+    int dac;
+    std::int64_t ring_edge;
+};
+
+struct Mark {
+    double time;
+    int band;
+    int dac;
+    bool div_rst;
+    bool lock;
+    bool cal_fail;
+};
+
+class Loop {
+public:
+    Loop(const Tables& tables, Controller& controller);
+
+    void run_until(double t_end);
+    void write(int addr, int data);
+    // read data is registered, so the address is held for two reference cycles
+    int read(int addr);
+
+    double now() const { return time; }
+    double release_time() const { return reset_release; }
+    const Outputs& state() const { return out; }
+    int band() const { return current_band; }
+    double voltage() const { return vprop; }
+    int divide_ratio() const { return 16 + out.ratio; }
+
+    // last fb sample that starts a run within `window` to the end, or -1
+    double lock_time(double window = 10e-12) const;
+
+    std::vector<Sample> phase;
+    std::vector<Mark> changes;
+    std::vector<double> fb_rises;
+    std::vector<double> ref_rises;
+    std::vector<double> releases;
+    int band_moves_after_close = 0;
+    int bad_band_codes = 0;
+    int reset_cycles = 4;
+
+private:
+    void advance(double t);
+    void on_ref(bool level);
+    void on_fb(bool level);
+    void on_ring();
+    void take_outputs();
+    double current() const;
+
+    Tables tables;
+    Controller& controller;
+    RcNode node;
+    Ring ring;
+    Divider divider;
+    Bbpd bbpd;
+
+    double time = 0.0;
+    double vprop;
+    double ring_fraction = 0.0;
+    std::int64_t ring_edges = 0;
+    std::int64_t ref_count = 0;
+    bool ref_level = false;
+    bool in_reset = true;
+    double reset_release = -1.0;
+
+    bool up = false, down = false;
+    double pfd_clear = -1.0;
+
+    Outputs out;
+    int current_band = 7;
+    bool closed = false;
+
+    struct Write {
+        int addr, data;
+    };
+    std::deque<Write> writes;
+    int read_addr = 0;
+};
+
+}

@@ -1,0 +1,210 @@
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <functional>
+#include <string>
+#include <vector>
+
+#include "../loop.h"
+#include "../tables.h"
+
+using namespace iliq;
+
+namespace {
+
+int passed = 0, failed = 0;
+
+void check(const std::string& name, bool ok, const std::string& detail = "")
+{
+    if (ok)
+        ++passed;
+    else {
+        ++failed;
+        std::fprintf(stderr, "test %s: FAIL %s\n", name.c_str(), detail.c_str());
+    }
+}
+
+std::string number(double value)
+{
+    char text[64];
+    std::snprintf(text, sizeof text, "%.6g", value);
+    return text;
+}
+
+// fixed outputs, no logic
+struct FixedController : Controller {
+    Outputs fixed;
+    void set_reset(bool) override {}
+    void set_late(bool) override {}
+    void set_write(bool, int, int) override {}
+    void ref_edge(bool, double) override {}
+    void fb_edge(bool, double) override {}
+    int read_data() override { return 0; }
+    Outputs outputs() override { return fixed; }
+};
+
+// rk4 on c dv/dt = i - (v - vrest)/r, with the phase integral alongside
+void reference_rc(const Tables& tables, double v0, double current, double dt, double& v,
+                  double& area)
+{
+    const int steps = 200000;
+    double h = dt / steps;
+    v = v0;
+    area = 0;
+    auto slope = [&](double x) { return (current - (x - tables.vrest) / tables.r) / tables.c; };
+    for (int k = 0; k < steps; ++k) {
+        double k1 = slope(v), k2 = slope(v + h / 2 * k1), k3 = slope(v + h / 2 * k2),
+               k4 = slope(v + h * k3);
+        double a1 = v - tables.vlow, a2 = v + h / 2 * k1 - tables.vlow,
+               a3 = v + h / 2 * k2 - tables.vlow, a4 = v + h * k3 - tables.vlow;
+        area += h / 6 * (a1 + 2 * a2 + 2 * a3 + a4);
+        v += h / 6 * (k1 + 2 * k2 + 2 * k3 + k4);
+    }
+}
+
+void test_rc(const Tables& tables)
+{
+    RcNode node{tables.r, tables.c, tables.vrest};
+    struct Step {
+        double v0, current, dt;
+    };
+    const Step steps[] = {{tables.vlow, 25e-6, 40e-12}, {tables.vlow, 100e-6, 2e-9},
+                          {0.40, -25e-6, 7e-9}, {0.35, 0.0, 1e-9}, {0.30, 25e-6, 20e-9}};
+    for (const Step& step : steps) {
+        double v_ref, area_ref;
+        reference_rc(tables, step.v0, step.current, step.dt, v_ref, area_ref);
+        double v = node.voltage(step.v0, step.current, step.dt);
+        double area = node.area(step.v0, step.current, step.dt, tables.vlow);
+        check("rc_voltage", std::fabs(v - v_ref) < 1e-9,
+              number(v) + " against " + number(v_ref));
+        check("rc_area", std::fabs(area - area_ref) < 1e-9 * step.dt,
+              number(area) + " against " + number(area_ref));
+
+        // the same interval split into uneven pieces
+        double v_split = step.v0, area_split = 0, left = step.dt;
+        for (int k = 1; left > 0; ++k) {
+            double piece = std::min(left, step.dt * 0.013 * (k % 7 + 1));
+            area_split += node.area(v_split, step.current, piece, tables.vlow);
+            v_split = node.voltage(v_split, step.current, piece);
+            left -= piece;
+        }
+        check("rc_split", std::fabs(v_split - v) < 1e-12 && std::fabs(area_split - area) < 1e-12 * step.dt,
+              number(v_split - v));
+    }
+
+    double v_end = node.voltage(0.2, 25e-6, 1e-6);
+    check("rc_settles", std::fabs(v_end - (tables.vrest + 25e-6 * tables.r)) < 1e-12, number(v_end));
+}
+
+void test_ring_edge(const Tables& tables)
+{
+    RcNode node{tables.r, tables.c, tables.vrest};
+    Ring ring{&tables};
+    double base = tables.base(4, 512);
+    const double currents[] = {0.0, 25e-6, -100e-6};
+    for (double current : currents)
+        for (double want : {0.1, 1.0, 20.0}) {
+            double dt = ring.time_to(base, node, tables.vlow, current, want, false);
+            double got = ring.cycles(base, node, tables.vlow, current, dt, false);
+            check("ring_edge", std::fabs(got - want) < 1e-9, number(got) + " for " + number(want));
+        }
+    double dt = ring.time_to(base, node, tables.vlow, 0, 3.0, true);
+    check("ring_parked", std::fabs(dt * base - 3.0) < 1e-12, number(dt * base));
+}
+
+void test_divider()
+{
+    for (int n = 16; n <= 20; ++n) {
+        Divider divider;
+        check("divider_held", divider.edge(n) == 0 && !divider.out);
+        divider.release();
+        std::vector<int> rises, falls;
+        for (int k = 1; k <= 5 * n; ++k) {
+            int edge = divider.edge(n);
+            if (edge > 0)
+                rises.push_back(k);
+            if (edge < 0)
+                falls.push_back(k);
+        }
+        bool ok = rises.size() == 5 && falls.size() == 4;
+        for (std::size_t k = 0; ok && k < rises.size(); ++k)
+            ok = rises[k] == int(k + 1) * n;
+        for (std::size_t k = 0; ok && k < falls.size(); ++k)
+            ok = falls[k] == int(k + 1) * n + n / 2;
+        check("divider_count", ok, "n = " + std::to_string(n));
+
+        bool fell = divider.hold();
+        check("divider_hold", divider.count == 0 && !divider.out && divider.edge(n) == 0,
+              "fell = " + std::to_string(fell));
+    }
+}
+
+void test_loop_divider(const Tables& tables)
+{
+    for (int ratio = 0; ratio <= 4; ++ratio) {
+        FixedController stub;
+        stub.fixed.band_code = 0x7f;
+        stub.fixed.ratio = ratio;
+        stub.fixed.park = true;
+        stub.fixed.div_rst = false;
+        Loop loop(tables, stub);
+        loop.run_until(200e-9);
+
+        double f = tables.base(0, 0);
+        bool ok = loop.fb_rises.size() > 10;
+        for (std::size_t k = 1; ok && k < loop.fb_rises.size(); ++k)
+            ok = std::fabs(loop.fb_rises[k] - loop.fb_rises[k - 1] - (16 + ratio) / f) < 1e-15;
+        ok = ok && std::fabs(loop.fb_rises[0] - (16 + ratio) / f) < 1e-15;
+        check("loop_divider", ok, "ratio = " + std::to_string(ratio));
+    }
+}
+
+void test_bbpd(const Tables& tables)
+{
+    double period = 1.0 / tables.fref;
+    Bbpd bbpd{period, 0.0};
+    for (int k = 1; k < 4; ++k) {
+        check("bbpd_after", bbpd.late(k * period + 1e-12));
+        check("bbpd_before", !bbpd.late(k * period - 1e-12));
+    }
+    Bbpd shifted{period, 2e-12};
+    check("bbpd_offset", shifted.late(period - 1e-12) && !shifted.late(period - 3e-12));
+}
+
+void test_tables()
+{
+    Tables tables = budget_tables();
+    check("budget_bottom", std::fabs(tables.f_bottom[0] - 2.8e9) < 1);
+    double span = tables.freq(3, 1023, tables.vrest) / tables.freq(3, 0, tables.vlow);
+    check("budget_span", std::fabs(std::log(span) / std::log(1.1) - 1.7) < 1e-9, number(span));
+    check("budget_top", std::fabs(tables.freq(7, 1023, tables.vrest) / 6.3e9 - 1) < 0.03,
+          number(tables.freq(7, 1023, tables.vrest)));
+
+    std::string path = "tables_test.txt";
+    {
+        std::ofstream file(path);
+        file << "# ring bench\nf_bottom3 3.9e9\nicp,30e-6\n";
+    }
+    Tables loaded = load_tables(path);
+    check("tables_load", loaded.f_bottom[3] == 3.9e9 && loaded.icp == 30e-6 &&
+                             loaded.f_bottom[2] == tables.f_bottom[2] && loaded.measured.count("icp"));
+    std::remove(path.c_str());
+
+    check("band_decode", decode_band(0x7f) == 0 && decode_band(0) == 7 && decode_band(0x07) == 4 &&
+                             decode_band(0x05) == -1);
+}
+
+}
+
+int main()
+{
+    Tables tables = budget_tables();
+    test_rc(tables);
+    test_ring_edge(tables);
+    test_divider();
+    test_loop_divider(tables);
+    test_bbpd(tables);
+    test_tables();
+    std::printf("%d passed, %d failed\n", passed, failed);
+    return failed ? 1 : 0;
+}

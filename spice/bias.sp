@@ -1,0 +1,99 @@
+* bias
+.subckt bias ref ibias_cp ibias_dac ibias_tail vrest vlow vdd vss
+
+* reference phases
+Nmp1 refb ref vdd vdd pmos_rvt l=20n nfin=2 $ input inverter, light load on refbuf
+Nmn1 refb ref vss vss nmos_rvt l=20n nfin=2 $ input inverter
+Nmp2 reft refb vdd vdd pmos_rvt l=20n nfin=2 $ true copy of ref
+Nmn2 reft refb vss vss nmos_rvt l=20n nfin=2 $ true copy of ref
+
+* non-overlap latch, each nor fed back through its own two-stage buffer
+Nmp3 nor1s refb vdd vdd pmos_rvt l=20n nfin=4 $ series pair, twice the nmos
+Nmp4 nor1 ph2 nor1s vdd pmos_rvt l=20n nfin=4 $ series pair, twice the nmos
+Nmn3 nor1 refb vss vss nmos_rvt l=20n nfin=2 $ minimum nor
+Nmn4 nor1 ph2 vss vss nmos_rvt l=20n nfin=2 $ minimum nor
+Nmp5 ph1b nor1 vdd vdd pmos_rvt l=20n nfin=2 $ buffer first stage
+Nmn5 ph1b nor1 vss vss nmos_rvt l=20n nfin=2 $ buffer first stage
+Nmp6 ph1 ph1b vdd vdd pmos_rvt l=20n nfin=4 $ drives two switch gates
+Nmn6 ph1 ph1b vss vss nmos_rvt l=20n nfin=4 $ drives two switch gates
+
+Nmp7 nor2s reft vdd vdd pmos_rvt l=20n nfin=4 $ series pair, twice the nmos
+Nmp8 nor2 ph1 nor2s vdd pmos_rvt l=20n nfin=4 $ series pair, twice the nmos
+Nmn7 nor2 reft vss vss nmos_rvt l=20n nfin=2 $ minimum nor
+Nmn8 nor2 ph1 vss vss nmos_rvt l=20n nfin=2 $ minimum nor
+Nmp9 ph2b nor2 vdd vdd pmos_rvt l=20n nfin=2 $ buffer first stage
+Nmn9 ph2b nor2 vss vss nmos_rvt l=20n nfin=2 $ buffer first stage
+Nmp10 ph2 ph2b vdd vdd pmos_rvt l=20n nfin=4 $ drives two switch gates
+Nmn10 ph2 ph2b vss vss nmos_rvt l=20n nfin=4 $ drives two switch gates
+
+* switched-capacitor resistor
+* two capacitors alternate, so charge is drawn on both phases and R = 1/(2*csw*fref)
+Nmn11 src ph1 swa vss nmos_rvt l=20n nfin=4 $ settles csw well inside a phase
+Nmn12 swa ph2 vss vss nmos_rvt l=20n nfin=4 $ settles csw well inside a phase
+Nmn13 src ph2 swb vss nmos_rvt l=20n nfin=4 $ settles csw well inside a phase
+Nmn14 swb ph1 vss vss nmos_rvt l=20n nfin=4 $ settles csw well inside a phase
+csa swa vss {0.44p*cap_scale}
+csb swb vss {0.44p*cap_scale}
+csrc src vss {3p*cap_scale}
+
+* beta multiplier
+Nmn15 nb nb vss vss nmos_rvt l=40n nfin=8 $ unit side, long for output resistance
+Nmn16 pb nb src vss nmos_rvt l=40n nfin=32 $ four times the unit
+Nmp11 nb pb vdd vdd pmos_rvt l=40n nfin=8 $ matches the output mirrors
+Nmp12 pb pb vdd vdd pmos_rvt l=40n nfin=8 $ mirror reference, 10 ua
+cpb pb vdd {0.3p*cap_scale}
+
+* start-up
+rst st vdd {500k*res_scale}
+Nmn17 st nb vss vss nmos_rvt l=40n nfin=4 $ half the core current, still twice rst at ff cold
+Nmn18 pb st vss vss nmos_rvt l=20n nfin=2 $ pulls pb down hard while st is high
+
+* ripple filter on the mirror gates
+rf1 pb pf1 {8k*res_scale}
+cf1 pf1 vdd {0.2p*cap_scale}
+rf2 pf1 pf2 {8k*res_scale}
+cf2 pf2 vdd {0.2p*cap_scale}
+rf3 pf2 pf {8k*res_scale}
+cf3 pf vdd {0.2p*cap_scale}
+
+* outputs
+Nmp13 ibias_cp pf vdd vdd pmos_rvt l=40n nfin=8 $ 10 ua, same size as the reference
+Nmp14 ibias_dac pf vdd vdd pmos_rvt l=40n nfin=8 $ 10 ua, same size as the reference
+Nmp15 ibias_tail pf vdd vdd pmos_rvt l=40n nfin=8 $ 10 ua, same size as the reference
+
+* vrest and vlow
+* the decoupling is split between the rails in the divider's own ratio, so a supply ramp
+* lands both taps on their final values without waiting for the rc
+rd1 vdd vrest {35k*res_scale}
+rd2 vrest vlow {1.2k*res_scale}
+rd3 vlow vss {33.8k*res_scale}
+crup vrest vdd {3p*cap_scale}
+crdn vrest vss {3p*cap_scale}
+clup vlow vdd {0.483p*cap_scale}
+cldn vlow vss {0.517p*cap_scale}
+
+cw1 refb vss {0.15f*wire_scale}
+cw2 reft vss {0.15f*wire_scale}
+cw3 nor1s vss {0.15f*wire_scale}
+cw4 nor1 vss {0.15f*wire_scale}
+cw5 ph1b vss {0.15f*wire_scale}
+cw6 ph1 vss {0.15f*wire_scale}
+cw7 nor2s vss {0.15f*wire_scale}
+cw8 nor2 vss {0.15f*wire_scale}
+cw9 ph2b vss {0.15f*wire_scale}
+cw10 ph2 vss {0.15f*wire_scale}
+cw11 src vss {0.15f*wire_scale}
+cw12 swa vss {0.15f*wire_scale}
+cw13 swb vss {0.15f*wire_scale}
+cw14 nb vss {0.15f*wire_scale}
+cw15 pb vss {0.15f*wire_scale}
+cw16 st vss {0.15f*wire_scale}
+cw17 pf1 vss {0.15f*wire_scale}
+cw24 pf2 vss {0.15f*wire_scale}
+cw18 pf vss {0.15f*wire_scale}
+cw19 ibias_cp vss {0.15f*wire_scale}
+cw20 ibias_dac vss {0.15f*wire_scale}
+cw21 ibias_tail vss {0.15f*wire_scale}
+cw22 vrest vss {0.15f*wire_scale}
+cw23 vlow vss {0.15f*wire_scale}
+.ends

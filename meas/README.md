@@ -1,0 +1,58 @@
+# iliq-meas
+
+iliq-meas reads one ngspice wrdata file and prints the timing figures of the ILIQ benches. The file must be written with `set wr_singlescale` and `set wr_vecnames`, so its first line holds the column names (time first) and every later line holds one number a column. The tool is built as build/meas/iliq-meas by `make -C meas`, and `make -C meas test` runs the short tests under build/meas/.
+
+## Edges
+
+Every figure except the runt count is taken from rising crossings of a level V. A rising crossing lies between two samples where the first is below V and the second is at or above V, and its time is found by linear interpolation between them. Falling crossings are never used, so duty-cycle error does not enter the phase or period figures. `--from T` drops crossings before T (in seconds), and `--to T` drops those after T.
+
+A column can be named in full (`v(xdut.p0)`) or by its last part (`p0`) when no other column ends the same way. Names are not case sensitive. Names with parentheses must be quoted in the shell.
+
+## Commands
+
+| Command | Options | Figures |
+|---|---|---|
+| `runts` | `--low VL --high VH [--from T]` | runt_pulses |
+| `freq` | `--column NAME --level V [--from T] [--to T]` | freq_ghz |
+| `period-jitter` | `--column NAME --level V [--from T]` | period_jitter_pp_ps, period_mean_ps |
+| `quadrature` | `--columns A,B,C,D --level V [--from T]` | quadrature_deg |
+| `spur` | `--column NAME --level V --fref HZ [--from T]` | ref_spur_dbc |
+| `lock` | `--ref NAME --fb NAME --clk NAME --ratio N --level V [--from T]` | lock_error_ps, count_error, correction_sign, phase_error_first_ps, settle_cycles |
+
+Each figure is printed on stdout as `name = number`, and nothing else goes to stdout.
+
+## Figures
+
+| Figure | Definition |
+|---|---|
+| runt_pulses | Pulses, summed over every column except time, that cross one threshold and return across it without reaching the other. A high runt rises to VL or above and falls back below VL without reaching VH, and a low runt is the mirror image. |
+| freq_ghz | Rising crossings less one, divided by the time from the first to the last. |
+| period_jitter_pp_ps | Longest minus shortest period between successive rising crossings. |
+| period_mean_ps | Mean of those periods. |
+| quadrature_deg | Worst absolute deviation from 90° of the steps A to B, B to C, C to D and D to A. The phase of B, C and D is the delay of their first rising crossing in each cycle of A, divided by the length of that cycle, averaged over the cycles of A in the window. |
+| ref_spur_dbc | Reference spur of the clock from its edge times, 20·log10(β/2), where β is the phase modulation at fref in radians. |
+| lock_error_ps | Largest \|e\| over the last ten fb/ref comparisons. |
+| count_error | Rising crossings of clk between the ref edges that bound the last ten reference cycles, minus 10·N. |
+| correction_sign | 1 when the clk period moved the right way after the first comparison, else 0. |
+| phase_error_first_ps | e at the first comparison. |
+| settle_cycles | Number of comparisons before the final run in which \|e\| stays under 10 ps. |
+
+## Spur
+
+The window starts at the first edge and spans the largest whole number of reference periods that the edges cover. A straight line is fitted by least squares to the edge times against edge number, and the residual of each edge, scaled by 2π over the fitted period, is its excess phase. β is twice the magnitude of the mean of the excess phase times e^(-j2π·fref·t) over the edges in the window (a rectangular window). The line fit takes part of a tone out of the residual, so the figure reads low by about 0.6/M² in amplitude for M reference periods (0.05 dB at M = 10). A window of at least 10 reference periods should be used.
+
+## Lock
+
+For every rising crossing of fb that lies within half a reference period of the ref edges, e is the fb crossing time minus the nearest ref crossing time, so a positive e means fb is late. The first comparison is complete at the later of its two edges. The reference cycle that starts at the first ref edge at or after that time is compared with the cycle before it, and the clk period of each cycle is the span of its clk crossings divided by their count less one. correction_sign is 1 when that period shrank after a positive e or grew after a negative e.
+
+## Errors
+
+The tool prints a message on stderr, prints no figure and exits with status 1 in any of these cases:
+
+- the file cannot be read, has no header, or has a row with a different field count,
+- a field or an option value is not a finite number,
+- a column is unknown or matches more than one name,
+- the time column does not rise strictly,
+- a command has fewer crossings than it needs (2 for freq, 3 for period-jitter, a whole cycle of A holding an edge of each phase for quadrature, one reference period and two edges a period for spur, 11 ref edges, 10 comparisons and a whole reference cycle on each side of the first comparison for lock).
+
+A lock trace whose last phase error is 10 ps or more still gives its other figures, but no settle_cycles.
