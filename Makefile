@@ -32,7 +32,10 @@ loop-tt: all
 	$(SIGNOFF) sim signoff/iliq.toml loop --corner tt
 
 dual-mode: all
-	sh benches/dualmode/run.sh
+	$(SIGNOFF) sim signoff/iliq.toml dualmode --corner tt
 
 clean:
 	rm -rf build
+
+cost: all
+	LOOP_COST=1 $(SIGNOFF) sim signoff/iliq.toml loop --corner tt

@@ -81,3 +81,51 @@ First review
      - In-lock settling at 50 points a ring cycle, measurement at 200, circuit faults aimed at ring rows, CPU
        table kept under 200 CPU minutes.
      - CPU time of every bench in the README.
+
+Second review
+-------------
+
+A second reading of the plan and the specification gave four more cases. Nothing was simulated for the
+review. Each was then run on the logic bench around the loop model, and the rule is kept in the logic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - At 1/32 code a cycle the word cannot move 2 codes in 64 cycles, so "within ±2 codes for 64 cycles"
+       holds at any frequency. At N = 20 with band 7 spanning 4.0 to 4.7 GHz the fine step is reached with
+       feedback slipping a cycle every 10 reference cycles, lock is declared and cal_fail never rises.
+     - wrong lock, breaks the end-state rule
+     - Lock also needs the feedback count to equal the reference count over the 64-cycle window and late to
+       show both values. A count mismatch raises lol after lock.
+     - Logic bench cases ``range_low`` and ``range_high`` (channels below band 0 and above band 7 end in
+       cal_fail with lock never asserted).
+   * - S2
+     - late is taken at the reference edge that coincides with the feedback edge in lock, while the BBPD
+       output moves tens of ps after feedback, so the accumulator's flops can take different values of late.
+     - loss of lock at a carry
+     - late is captured in one flop on the falling edge of the reference and used at the next rising edge.
+     - RTL (``iliq_ctrl``), ``loop`` bench. The constraint of the path from feedback waits for the flow script.
+   * - S3
+     - A channel 0.2% above the word-0 frequency locks at about word 10 and keeps its band. A later drift of
+       1.2% leaves the DAC at 0 and a static error near 350 ps.
+     - drift out of range
+     - When the fine step is reached with the word within 48 codes of either end, the band moves once with the
+       accumulator preloaded about one band step (600 codes) into the new band. A preloaded close starts at a
+       step of one code a cycle so it still pulls in before the watchdog.
+     - Logic bench case ``step_down``. A model case that drifts temperature and supply after lock is pending
+       with the model bench.
+   * - S4
+     - A ratio written in integral-hold recalibrates with the accumulator frozen, so the word stays at 0, the
+       band steps twice and cal_fail rises on a reachable channel. Entering hold from lock would also
+       recalibrate, and lol would set on the steady phase offset of a frozen word.
+     - cal_fail on a good channel
+     - Hold acts only once lock is declared, calibration always runs with the accumulator active, entering
+       hold does not recalibrate, and in hold lol is judged by the cycle count alone.
+     - Logic bench case ``integral_hold``.

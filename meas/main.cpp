@@ -205,6 +205,20 @@ int run(int argc, char** argv)
         return 0;
     }
 
+    if (command == "phase-trace") {
+        Arguments arguments = parse(argc, argv, {"ref", "fb", "level", "from"});
+        Window window = arguments.window();
+        double level = arguments.number("level");
+        Table table = read_wrdata(arguments.file);
+        std::vector<double> errors = phase_errors(edges_of(table, arguments.text("ref"), level, window),
+                                                  edges_of(table, arguments.text("fb"), level, window));
+        if (errors.empty())
+            throw MeasError("phase-trace: no fb edge within the ref edges");
+        for (std::size_t k = 0; k < errors.size(); ++k)
+            print(("phase_error_ps_" + std::to_string(k)).c_str(), errors[k] * 1e12);
+        return 0;
+    }
+
     throw MeasError("unknown command " + command);
 }
 

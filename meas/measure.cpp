@@ -173,15 +173,13 @@ double clock_period(const std::vector<double>& clk, double begin, double end)
 
 }
 
-LockResult lock_figures(const std::vector<double>& ref, const std::vector<double>& fb,
-                        const std::vector<double>& clk, int ratio, double settle_limit)
+std::vector<double> phase_errors(const std::vector<double>& ref, const std::vector<double>& fb,
+                                 double* first_fb, std::size_t* first_ref)
 {
-    need_edges(ref, 11, "lock ref");
+    need_edges(ref, 2, "phase ref");
     double ref_period = (ref.back() - ref.front()) / static_cast<double>(ref.size() - 1);
 
     std::vector<double> errors;
-    double first_fb = 0.0;
-    std::size_t first_ref = 0;
     for (double edge : fb) {
         if (edge < ref.front() - 0.5 * ref_period || edge > ref.back() + 0.5 * ref_period)
             continue;
@@ -189,11 +187,23 @@ LockResult lock_figures(const std::vector<double>& ref, const std::vector<double
         if (after == ref.end() || (after != ref.begin() && edge - *(after - 1) < *after - edge))
             --after;
         if (errors.empty()) {
-            first_fb = edge;
-            first_ref = static_cast<std::size_t>(after - ref.begin());
+            if (first_fb)
+                *first_fb = edge;
+            if (first_ref)
+                *first_ref = static_cast<std::size_t>(after - ref.begin());
         }
         errors.push_back(edge - *after);
     }
+    return errors;
+}
+
+LockResult lock_figures(const std::vector<double>& ref, const std::vector<double>& fb,
+                        const std::vector<double>& clk, int ratio, double settle_limit)
+{
+    need_edges(ref, 11, "lock ref");
+    double first_fb = 0.0;
+    std::size_t first_ref = 0;
+    std::vector<double> errors = phase_errors(ref, fb, &first_fb, &first_ref);
     if (errors.size() < 10)
         throw MeasError("lock: " + std::to_string(errors.size())
                         + " fb/ref comparisons, need 10");

@@ -35,6 +35,10 @@ struct LockResult {
 };
 
 double worst_magnitude(const std::vector<double>& values);
+// e_k = fb edge minus the nearest ref edge, for every fb edge within the ref edges' span
+std::vector<double> phase_errors(const std::vector<double>& ref, const std::vector<double>& fb,
+                                 double* first_fb = nullptr, std::size_t* first_ref = nullptr);
+
 LockResult lock_figures(const std::vector<double>& ref, const std::vector<double>& fb,
                         const std::vector<double>& clk, int ratio, double settle_limit);
 

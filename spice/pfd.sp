@@ -1,5 +1,5 @@
 * pfd
-.subckt pfd ref fb up upb dn dnb vdd vss
+.subckt pfd ref fb en up upb dn dnb vdd vss
 
 * ref flop
 Nmpra1 ra1 ref vdd vdd pmos_rvt l=20n nfin=1 $ arms while ref is low, has half a period
@@ -25,11 +25,19 @@ Nmnfk dnn dni vss vss nmos_rvt l=40n nfin=1 $ mirror of the ref flop
 Nmpfi dni dnn vdd vdd pmos_rvt l=20n nfin=2 $ mirror of the ref flop
 Nmnfi dni dnn vss vss nmos_rvt l=20n nfin=2 $ mirror of the ref flop
 
+* enable
+* both flops are held reset while en is low, so a reference edge seen while the pump is
+* parked can't leave a stale up state that pumps for a whole period at the close
+Nmpe1 enb en vdd vdd pmos_rvt l=20n nfin=1 $ static input, minimum
+Nmne1 enb en vss vss nmos_rvt l=20n nfin=1 $ static input, minimum
+
 * reset path
-Nmpn1 both_n upi vdd vdd pmos_rvt l=20n nfin=1 $ nand of the two states
-Nmpn2 both_n dni vdd vdd pmos_rvt l=20n nfin=1 $ nand of the two states
+Nmpn3 nx enb vdd vdd pmos_rvt l=20n nfin=2 $ enable header, twice the nand pull-up
+Nmpn1 both_n upi nx vdd pmos_rvt l=20n nfin=1 $ nand of the two states
+Nmpn2 both_n dni nx vdd pmos_rvt l=20n nfin=1 $ nand of the two states
 Nmnn1 both_n upi nn1 vss nmos_rvt l=20n nfin=2 $ stack of two
 Nmnn2 nn1 dni vss vss nmos_rvt l=20n nfin=2 $ stack of two
+Nmnn3 both_n enb vss vss nmos_rvt l=20n nfin=1 $ disable pull-down, static
 Nmpd1 rd1 both_n vdd vdd pmos_rvt l=20n nfin=1 $ minimum devices set the reset delay
 Nmnd1 rd1 both_n vss vss nmos_rvt l=20n nfin=1 $ minimum devices set the reset delay
 Nmpd2 rd2 rd1 vdd vdd pmos_rvt l=20n nfin=1 $ minimum devices set the reset delay
@@ -83,4 +91,6 @@ cw21 dnx vss {0.15f*wire_scale}
 cw22 dn vss {0.15f*wire_scale}
 cw23 dnt vss {0.15f*wire_scale}
 cw24 dnb vss {0.15f*wire_scale}
+cwe1 enb vss {0.15f*wire_scale}
+cwe2 nx vss {0.15f*wire_scale}
 .ends

@@ -42,62 +42,62 @@ Nkp3315 p315 p135 vring vdd pmos_slvt l=20n nfin=86 $ keeper, a third of the dri
 Nkn3315 p315 p135 vss vss nmos_slvt l=20n nfin=86 $ keeper, a third of the driver
 
 * band capacitors, band i switches c i in
-xc0b0 p0 band0 bandb0 vdd vss bandcap c=21.8f
-xc0b1 p0 band1 bandb1 vdd vss bandcap c=22.8f
-xc0b2 p0 band2 bandb2 vdd vss bandcap c=23.6f
-xc0b3 p0 band3 bandb3 vdd vss bandcap c=24.7f
-xc0b4 p0 band4 bandb4 vdd vss bandcap c=26.4f
-xc0b5 p0 band5 bandb5 vdd vss bandcap c=28.2f
-xc0b6 p0 band6 bandb6 vdd vss bandcap c=30.8f
-xc45b0 p45 band0 bandb0 vdd vss bandcap c=21.8f
-xc45b1 p45 band1 bandb1 vdd vss bandcap c=22.8f
-xc45b2 p45 band2 bandb2 vdd vss bandcap c=23.6f
-xc45b3 p45 band3 bandb3 vdd vss bandcap c=24.7f
-xc45b4 p45 band4 bandb4 vdd vss bandcap c=26.4f
-xc45b5 p45 band5 bandb5 vdd vss bandcap c=28.2f
-xc45b6 p45 band6 bandb6 vdd vss bandcap c=30.8f
-xc90b0 p90 band0 bandb0 vdd vss bandcap c=21.8f
-xc90b1 p90 band1 bandb1 vdd vss bandcap c=22.8f
-xc90b2 p90 band2 bandb2 vdd vss bandcap c=23.6f
-xc90b3 p90 band3 bandb3 vdd vss bandcap c=24.7f
-xc90b4 p90 band4 bandb4 vdd vss bandcap c=26.4f
-xc90b5 p90 band5 bandb5 vdd vss bandcap c=28.2f
-xc90b6 p90 band6 bandb6 vdd vss bandcap c=30.8f
-xc135b0 p135 band0 bandb0 vdd vss bandcap c=21.8f
-xc135b1 p135 band1 bandb1 vdd vss bandcap c=22.8f
-xc135b2 p135 band2 bandb2 vdd vss bandcap c=23.6f
-xc135b3 p135 band3 bandb3 vdd vss bandcap c=24.7f
-xc135b4 p135 band4 bandb4 vdd vss bandcap c=26.4f
-xc135b5 p135 band5 bandb5 vdd vss bandcap c=28.2f
-xc135b6 p135 band6 bandb6 vdd vss bandcap c=30.8f
-xc180b0 p180 band0 bandb0 vdd vss bandcap c=21.8f
-xc180b1 p180 band1 bandb1 vdd vss bandcap c=22.8f
-xc180b2 p180 band2 bandb2 vdd vss bandcap c=23.6f
-xc180b3 p180 band3 bandb3 vdd vss bandcap c=24.7f
-xc180b4 p180 band4 bandb4 vdd vss bandcap c=26.4f
-xc180b5 p180 band5 bandb5 vdd vss bandcap c=28.2f
-xc180b6 p180 band6 bandb6 vdd vss bandcap c=30.8f
-xc225b0 p225 band0 bandb0 vdd vss bandcap c=21.8f
-xc225b1 p225 band1 bandb1 vdd vss bandcap c=22.8f
-xc225b2 p225 band2 bandb2 vdd vss bandcap c=23.6f
-xc225b3 p225 band3 bandb3 vdd vss bandcap c=24.7f
-xc225b4 p225 band4 bandb4 vdd vss bandcap c=26.4f
-xc225b5 p225 band5 bandb5 vdd vss bandcap c=28.2f
-xc225b6 p225 band6 bandb6 vdd vss bandcap c=30.8f
-xc270b0 p270 band0 bandb0 vdd vss bandcap c=21.8f
-xc270b1 p270 band1 bandb1 vdd vss bandcap c=22.8f
-xc270b2 p270 band2 bandb2 vdd vss bandcap c=23.6f
-xc270b3 p270 band3 bandb3 vdd vss bandcap c=24.7f
-xc270b4 p270 band4 bandb4 vdd vss bandcap c=26.4f
-xc270b5 p270 band5 bandb5 vdd vss bandcap c=28.2f
-xc270b6 p270 band6 bandb6 vdd vss bandcap c=30.8f
-xc315b0 p315 band0 bandb0 vdd vss bandcap c=21.8f
-xc315b1 p315 band1 bandb1 vdd vss bandcap c=22.8f
-xc315b2 p315 band2 bandb2 vdd vss bandcap c=23.6f
-xc315b3 p315 band3 bandb3 vdd vss bandcap c=24.7f
-xc315b4 p315 band4 bandb4 vdd vss bandcap c=26.4f
-xc315b5 p315 band5 bandb5 vdd vss bandcap c=28.2f
-xc315b6 p315 band6 bandb6 vdd vss bandcap c=30.8f
+xc0b0 p0 band0 bandb0 vdd vss bandcap c=24.0f
+xc0b1 p0 band1 bandb1 vdd vss bandcap c=25.1f
+xc0b2 p0 band2 bandb2 vdd vss bandcap c=25.9f
+xc0b3 p0 band3 bandb3 vdd vss bandcap c=27.2f
+xc0b4 p0 band4 bandb4 vdd vss bandcap c=29.1f
+xc0b5 p0 band5 bandb5 vdd vss bandcap c=31.0f
+xc0b6 p0 band6 bandb6 vdd vss bandcap c=33.9f
+xc45b0 p45 band0 bandb0 vdd vss bandcap c=24.0f
+xc45b1 p45 band1 bandb1 vdd vss bandcap c=25.1f
+xc45b2 p45 band2 bandb2 vdd vss bandcap c=25.9f
+xc45b3 p45 band3 bandb3 vdd vss bandcap c=27.2f
+xc45b4 p45 band4 bandb4 vdd vss bandcap c=29.1f
+xc45b5 p45 band5 bandb5 vdd vss bandcap c=31.0f
+xc45b6 p45 band6 bandb6 vdd vss bandcap c=33.9f
+xc90b0 p90 band0 bandb0 vdd vss bandcap c=24.0f
+xc90b1 p90 band1 bandb1 vdd vss bandcap c=25.1f
+xc90b2 p90 band2 bandb2 vdd vss bandcap c=25.9f
+xc90b3 p90 band3 bandb3 vdd vss bandcap c=27.2f
+xc90b4 p90 band4 bandb4 vdd vss bandcap c=29.1f
+xc90b5 p90 band5 bandb5 vdd vss bandcap c=31.0f
+xc90b6 p90 band6 bandb6 vdd vss bandcap c=33.9f
+xc135b0 p135 band0 bandb0 vdd vss bandcap c=24.0f
+xc135b1 p135 band1 bandb1 vdd vss bandcap c=25.1f
+xc135b2 p135 band2 bandb2 vdd vss bandcap c=25.9f
+xc135b3 p135 band3 bandb3 vdd vss bandcap c=27.2f
+xc135b4 p135 band4 bandb4 vdd vss bandcap c=29.1f
+xc135b5 p135 band5 bandb5 vdd vss bandcap c=31.0f
+xc135b6 p135 band6 bandb6 vdd vss bandcap c=33.9f
+xc180b0 p180 band0 bandb0 vdd vss bandcap c=24.0f
+xc180b1 p180 band1 bandb1 vdd vss bandcap c=25.1f
+xc180b2 p180 band2 bandb2 vdd vss bandcap c=25.9f
+xc180b3 p180 band3 bandb3 vdd vss bandcap c=27.2f
+xc180b4 p180 band4 bandb4 vdd vss bandcap c=29.1f
+xc180b5 p180 band5 bandb5 vdd vss bandcap c=31.0f
+xc180b6 p180 band6 bandb6 vdd vss bandcap c=33.9f
+xc225b0 p225 band0 bandb0 vdd vss bandcap c=24.0f
+xc225b1 p225 band1 bandb1 vdd vss bandcap c=25.1f
+xc225b2 p225 band2 bandb2 vdd vss bandcap c=25.9f
+xc225b3 p225 band3 bandb3 vdd vss bandcap c=27.2f
+xc225b4 p225 band4 bandb4 vdd vss bandcap c=29.1f
+xc225b5 p225 band5 bandb5 vdd vss bandcap c=31.0f
+xc225b6 p225 band6 bandb6 vdd vss bandcap c=33.9f
+xc270b0 p270 band0 bandb0 vdd vss bandcap c=24.0f
+xc270b1 p270 band1 bandb1 vdd vss bandcap c=25.1f
+xc270b2 p270 band2 bandb2 vdd vss bandcap c=25.9f
+xc270b3 p270 band3 bandb3 vdd vss bandcap c=27.2f
+xc270b4 p270 band4 bandb4 vdd vss bandcap c=29.1f
+xc270b5 p270 band5 bandb5 vdd vss bandcap c=31.0f
+xc270b6 p270 band6 bandb6 vdd vss bandcap c=33.9f
+xc315b0 p315 band0 bandb0 vdd vss bandcap c=24.0f
+xc315b1 p315 band1 bandb1 vdd vss bandcap c=25.1f
+xc315b2 p315 band2 bandb2 vdd vss bandcap c=25.9f
+xc315b3 p315 band3 bandb3 vdd vss bandcap c=27.2f
+xc315b4 p315 band4 bandb4 vdd vss bandcap c=29.1f
+xc315b5 p315 band5 bandb5 vdd vss bandcap c=31.0f
+xc315b6 p315 band6 bandb6 vdd vss bandcap c=33.9f
 
 * base load
 cn0 p0 vss {145f*cap_scale}

@@ -1,5 +1,5 @@
 * tspc23
-.subckt tspc23 clk mod_in mod_out p out rst vdd vss
+.subckt tspc23 clk mod_in mod_out p out rst clr set vdd vss
 
 * swallow control
 Nmpi1 mod_inb mod_in vdd vdd pmos_rvt l=20n nfin=1 $ slow control, minimum
@@ -39,17 +39,20 @@ Nmpo1 out q1b vdd vdd pmos_rvt l=20n nfin=3 $ own driver keeps the next cell loa
 Nmno1 out q1b vss vss nmos_rvt l=20n nfin=2 $ own driver keeps the next cell load off the loop
 
 * delay flop, q2b sampled from q1
+* set only pulls q2b and mod_outb low and leaves b2 and b3 to precharge, so it must be
+* asserted while clk is low, which holds in cells whose clock comes from a cleared q1
 Nmp21 x2 q1 vdd vdd pmos_rvt l=20n nfin=2 $ stacked pmos precharge path
 Nmp22 a2 clk x2 vdd pmos_rvt l=20n nfin=2 $ stacked pmos precharge path
 Nmn21 a2 q1 vss vss nmos_rvt l=20n nfin=1 $ single nmos
 Nmp23 w2 clk vdd vdd pmos_rvt l=20n nfin=2 $ precharge within half a cycle
-Nmp24 b2 rst w2 vdd pmos_rvt l=20n nfin=2 $ reset cut, as wide as the precharge device
+Nmp24 b2 clr w2 vdd pmos_rvt l=20n nfin=2 $ reset cut, as wide as the precharge device
 Nmn22 b2 a2 y2 vss nmos_rvt l=20n nfin=2 $ fast discharge keeps the output glitch short
 Nmn23 y2 clk vss vss nmos_rvt l=20n nfin=2 $ fast discharge keeps the output glitch short
-Nmn24 b2 rst vss vss nmos_rvt l=20n nfin=1 $ reset only
+Nmn24 b2 clr vss vss nmos_rvt l=20n nfin=1 $ reset only
 Nmp25 q2b b2 vdd vdd pmos_rvt l=20n nfin=2 $ drives two gates
 Nmn25 q2b clk z2 vss nmos_rvt l=20n nfin=2 $ stack of two
 Nmn26 z2 b2 vss vss nmos_rvt l=20n nfin=2 $ stack of two
+Nmn27 q2b set vss vss nmos_rvt l=20n nfin=1 $ preset only
 Nmpq2 q2 q2b vdd vdd pmos_rvt l=20n nfin=2 $ in the toggle loop
 Nmnq2 q2 q2b vss vss nmos_rvt l=20n nfin=1 $ in the toggle loop
 
@@ -64,13 +67,14 @@ Nmp31 x3 d3 vdd vdd pmos_rvt l=20n nfin=2 $ stacked pmos precharge path
 Nmp32 a3 clk x3 vdd pmos_rvt l=20n nfin=2 $ stacked pmos precharge path
 Nmn31 a3 d3 vss vss nmos_rvt l=20n nfin=1 $ single nmos
 Nmp33 w3 clk vdd vdd pmos_rvt l=20n nfin=2 $ precharge within half a cycle
-Nmp34 b3 rst w3 vdd pmos_rvt l=20n nfin=2 $ reset cut, as wide as the precharge device
+Nmp34 b3 clr w3 vdd pmos_rvt l=20n nfin=2 $ reset cut, as wide as the precharge device
 Nmn32 b3 a3 y3 vss nmos_rvt l=20n nfin=2 $ fast discharge keeps the output glitch short
 Nmn33 y3 clk vss vss nmos_rvt l=20n nfin=2 $ fast discharge keeps the output glitch short
-Nmn34 b3 rst vss vss nmos_rvt l=20n nfin=1 $ reset only
+Nmn34 b3 clr vss vss nmos_rvt l=20n nfin=1 $ reset only
 Nmp35 mod_outb b3 vdd vdd pmos_rvt l=20n nfin=2 $ drives one inverter
 Nmn35 mod_outb clk z3 vss nmos_rvt l=20n nfin=2 $ stack of two
 Nmn36 z3 b3 vss vss nmos_rvt l=20n nfin=2 $ stack of two
+Nmn37 mod_outb set vss vss nmos_rvt l=20n nfin=1 $ preset only
 Nmpq3 mod_out mod_outb vdd vdd pmos_rvt l=20n nfin=2 $ drives the previous cell or the retiming flop
 Nmnq3 mod_out mod_outb vss vss nmos_rvt l=20n nfin=1 $ drives the previous cell or the retiming flop
 

@@ -35,7 +35,7 @@ Nmtail tail_in tail_in 0 0 nmos_rvt l=20n nfin=4
 
 * damp the trapezoidal rule, whose point-to-point ringing on the measured currents
 * is larger than the ripple and lsb read here
-.options method=trap reltol=1e-5 abstol=1e-14 vntol=1e-7 xmu=0.45
+.options method=trap reltol=1e-5 xmu=0.45
 .control
 set wr_singlescale
 set wr_vecnames

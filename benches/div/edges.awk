@@ -12,6 +12,7 @@ NR == 1 {
         if (pc < level && c >= level) clock[++nclock] = pt + (t - pt) * (level - pc) / (c - pc)
         if (pf < level && f >= level) edge[++nedge] = pt + (t - pt) * (level - pf) / (f - pf)
         if (pr >= level && r < level && !release) release = pt + (t - pt) * (level - pr) / (r - pr)
+        if (!release && f >= level) early = 1
         time[NR] = t; charge[NR] = charge[NR - 1] + (t - pt) * (s + ps) / 2
     }
     pt = t; pc = c; pf = f; pr = r; ps = s
@@ -32,6 +33,7 @@ function charge_at(t,   i) {
 
 END {
     if (nedge < 2 || !release) { print "edges.awk: fewer than two fb edges" > "/dev/stderr"; exit 1 }
+    if (early) { print "edges.awk: fb high while rst is high" > "/dev/stderr"; exit 1 }
 
     # every full cycle must count the same
     ratio = count(edge[1], edge[2])

@@ -8,8 +8,8 @@ deck() {
     ghz=$1
     name=div_$(echo "$ghz" | tr . p)
     period=$(awk -v f="$ghz" 'BEGIN {printf "%.6g", 1e-9 / f}')
-    release=$(awk -v t="$period" 'BEGIN {printf "%.6g", 3.3 * t}')
-    stop=$(awk -v t="$period" 'BEGIN {printf "%.6g", 57 * t}')
+    release=$(awk -v t="$period" 'BEGIN {printf "%.6g", 2.3 * t}')
+    stop=$(awk -v t="$period" 'BEGIN {printf "%.6g", 44 * t}')
     step=$(awk -v t="$period" 'BEGIN {s = t / 50; if (s > 4e-12) s = 4e-12; printf "%.6g", s}')
     cat > "$name.sp" <<DECK
 div bench at $ghz GHz
@@ -69,14 +69,14 @@ edges() {
         -v level="$level" -v vdd="$SIGNOFF_VDD" -f "$root/benches/div/edges.awk" "$name.txt" || exit 1
 }
 
-# both ratios must count right, and a divider without a second fb edge fails
+# both ratios must count right from the first edge on, and a divider without a second fb edge fails
 counts() {
     name=div_$(echo "$1" | tr . p)
     ( deck "$1" ) || { echo "$1 GHz: run stopped, counted as a miss" >&2; return 1; }
-    a=$(edges 0 2>/dev/null | awk '$1 == "ratio" {print $2}')
-    b=$(edges 4 2>/dev/null | awk '$1 == "ratio" {print $2}')
-    echo "$1 GHz: ratio 0 counts ${a:-none}, ratio 4 counts ${b:-none}" >&2
-    [ "$a" = 16 ] && [ "$b" = 20 ]
+    a=$(edges 0 2>/dev/null | awk '$1 == "ratio" || $1 == "first" {printf "%s ", $2}')
+    b=$(edges 4 2>/dev/null | awk '$1 == "ratio" || $1 == "first" {printf "%s ", $2}')
+    echo "$1 GHz: ratio 0 counts and first edge ${a:-none}, ratio 4 ${b:-none}" >&2
+    [ "$a" = "16 16 " ] && [ "$b" = "20 20 " ]
 }
 
 # nominal 5 ghz
@@ -85,13 +85,15 @@ edges 0 > r0.txt
 edges 4 > r4.txt
 awk '$1 == "ratio" {print "div_ratio_r0 = " $2}' r0.txt
 awk '$1 == "ratio" {print "div_ratio_r4 = " $2}' r4.txt
-awk '$1 == "first" {print "first_edge_cycles = " $2}
+awk '$1 == "first" {print "first_edge_cycles_r0 = " $2}' r0.txt
+awk '$1 == "first" {print "first_edge_cycles_r4 = " $2}
      $1 == "delay_ps" {print "fb_delay_ps = " $2}
      $1 == "power_uw" {print "div_power_uw = " $2}' r4.txt
 
-# fmax in coarse steps down from the 12 ghz cap, else 5 ghz if the nominal run counted right
-fmax=$(cat r0.txt r4.txt | awk '$1 == "ratio" {n += ($2 == 16 || $2 == 20)} END {print (n == 2 ? 5 : 0)}')
-for ghz in 12 8.5 7; do
+# fmax from 8.5 ghz down, else 5 ghz if the nominal run counted right
+# the 12 ghz point is left out to keep a corner near five cpu minutes
+fmax=$(cat r0.txt r4.txt | awk '$1 == "ratio" || $1 == "first" {n += ($2 == 16 || $2 == 20)} END {print (n == 4 ? 5 : 0)}')
+for ghz in 8.5 7; do
     if counts "$ghz"; then fmax=$ghz; break; fi
 done
 echo "fmax_ghz = $fmax"

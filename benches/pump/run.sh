@@ -184,7 +184,7 @@ rfb fb_src fb_in 100
 .ic v(xpfd.upn)={vdd} v(xpfd.dnn)={vdd}
 xrefbuf ref_in ref vdd 0 refbuf
 xfbbuf fb_in fb vdd 0 refbuf
-xpfd ref fb up upb dn dnb vddpump 0 pfd
+xpfd ref fb cp_en up upb dn dnb vddpump 0 pfd
 xcp up upb dn dnb cp_en cp_boost ibias vpump vddpump 0 cp
 vcpm vpump vprop 0
 xprop vprop vrest vlow park vdd 0 propnode

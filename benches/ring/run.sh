@@ -14,7 +14,7 @@ bits() {
     done
 }
 
-head() {
+deck_top() {
     cat <<HEAD
 ring core, tail and buffers
 .include "$SIGNOFF_HEADER"
@@ -23,6 +23,8 @@ ring core, tail and buffers
 .include $root/spice/ring.sp
 .param wire_scale=1
 vdd vdd 0 {vdd}
+
+* own supplies for ring with tail and for the buffers, for the power figures
 vddr vddr 0 {vdd}
 vddb vddb 0 {vdd}
 .param vrest={vdd/2} vlow={vdd/2-12m}
@@ -33,7 +35,7 @@ xtail vprop idac ibias vring vddr 0 tail
 HEAD
 }
 
-ring() {
+deck_ring() {
     cat <<RING
 xring vring p0 p45 p90 p135 p180 p225 p270 p315 band6 band5 band4 band3 band2 band1 band0
 + bandb6 bandb5 bandb4 bandb3 bandb2 bandb1 bandb0 vddr 0 ring
@@ -52,10 +54,11 @@ ct90 ck90 0 {10f*cap_scale}
 ct180 ck180 0 {10f*cap_scale}
 ct270 ck270 0 {10f*cap_scale}
 
-* divider input estimated as an nfin=2 inverter and 0.5 ff, the same dummy on p135 p225 p315
+* divider input estimated as a kit inverter and 0.5 ff, the same dummy on p135 p225 p315
+* a bare two-fin inverter here stops the transient with a timestep too small, the kit cell does not
 RING
     for n in 45 135 225 315; do
-        echo "xd$n ck$n dv$n vdd 0 INVx1_ASAP7_75t_R"
+        echo "xd$n 0 vdd ck$n dv$n INVx1_ASAP7_75t_R"
         echo "cd$n ck$n 0 {0.5f*cap_scale}"
     done
     echo
@@ -73,7 +76,7 @@ RING
 
 # band sweep
 {
-    head
+    deck_top
     echo ".param word=0 dvp=0 sb0=1 sb1=1 sb2=1 sb3=1 sb4=1 sb5=1 sb6=1"
     echo "idac idac 0 {word*100u*cap_scale}"
     echo "vprop vprop 0 {vrest+dvp}"
@@ -82,7 +85,7 @@ RING
         echo "vbs$i bs$i 0 {vdd*(1-sb$i)}"
         i=$((i + 1))
     done
-    ring
+    deck_ring
     echo ".control"
     band=0
     while [ $band -lt 8 ]; do
@@ -93,16 +96,21 @@ RING
                 top) word=1; dvp=0 ;;
                 rest) word=0; dvp=0 ;;
             esac
-            # nine edges after 0.3 ns at 0.8 of the typical band plan, so ss still fits
-            case $end in top) fband=2.64 ;; *) fband=2.24 ;; esac
-            stop=$(awk -v b=$band -v f=$fband 'BEGIN { printf "%.2fn", 0.3 + 9 / (f * 1.1 ^ b) }')
+            # nine edges after 0.3 ns, the window sized from the slower point measured before
+            # shell variables carry that frequency, because every tran starts a new plot
+            case $band.$end in
+                0.bottom) echo "let stop = 4.4e-9" ;;
+                *.bottom) echo "let stop = 0.3e-9 + 9 / (1.04e9 * \$fv_b$((band - 1))_bottom)" ;;
+                *) echo "let stop = 0.3e-9 + 9 / (0.98e9 * \$fv_b${band}_bottom)" ;;
+            esac
             step=$(awk -v b=$band 'BEGIN { printf "%.2fp", 1000 / (3.8 * 1.1 ^ b) / 55 }')
             name=b${band}_$end
             echo "alterparam word=$word"
             echo "alterparam dvp=$dvp"
             for kv in $(bits $band); do echo "alterparam $kv"; done
             echo "reset"
-            echo "tran $step $stop uic"
+            echo "set stopv = \"\$&stop\""
+            echo "tran $step \$stopv uic"
             echo "meas tran t1_$name when v(ck0)=$half rise=1 td=0.3n"
             echo "meas tran t9_$name when v(ck0)=$half rise=9 td=0.3n"
             echo "meas tran ir_$name avg i(vddr) from=t1_$name to=t9_$name"
@@ -111,6 +119,7 @@ RING
             echo "let pr_$name = -(ir_$name + ib_$name) * $SIGNOFF_VDD * 1e3"
             echo "let pb_$name = -ib_$name * $SIGNOFF_VDD * 1e3"
             echo "echo \"f_$name = \$&f_$name\""
+            echo "set fv_$name = \"\$&f_$name\""
             echo "echo \"p_$name = \$&pr_$name\""
             echo "echo \"pb_$name = \$&pb_$name\""
         done
@@ -122,7 +131,7 @@ RING
 run_spice sweep.sp
 
 awk -v refband=$refband '
-    $2 == "=" && $1 ~ /^(f|p|pb)_b[0-9]_/ { v[$1] = $3; n++ }
+    $2 == "=" && $1 ~ /^(f|p|pb)_b[0-9]_/ { v[$1] = $3 }
     END {
         for (b = 0; b < 8; b++)
             for (e = 0; e < 2; e++) {
@@ -150,6 +159,7 @@ awk -v refband=$refband '
         rest = v["f_b" refband "_rest"]
         printf "kvco_rel_per_v = %.4f\n", (rest - v["f_b" refband "_bottom"]) / rest / 0.012
         printf "idac_gain_rel = %.4f\n", (v["f_b" refband "_top"] - rest) / rest
+        # power at the sweep point nearest 5 GHz
         best = ""
         for (k in v) if (k ~ /^f_/) {
             d = v[k] - 5; if (d < 0) d = -d
@@ -162,14 +172,14 @@ awk -v refband=$refband '
 
 # band change while running: band 3 to 4 at 0.9 ns and back at 2.2 ns, only band3 moves
 {
-    head
+    deck_top
     echo "idac idac 0 {50u*cap_scale}"
     echo "vprop vprop 0 {vrest}"
     for i in 0 1 2 4 5 6; do
         if [ $i -lt 3 ]; then echo "vbs$i bs$i 0 0"; else echo "vbs$i bs$i 0 {vdd}"; fi
     done
     echo "vbs3 bs3 0 pwl(0 0 0.9n 0 0.925n {vdd} 2.2n {vdd} 2.225n 0)"
-    ring
+    deck_ring
     cat <<CTRL
 .control
 set wr_singlescale

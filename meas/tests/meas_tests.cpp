@@ -448,6 +448,10 @@ void test_lock()
          run("lock --ref ref --fb fb --clk p0 --ratio 19 --level 0.35 " + file("lock-early.txt")),
          "count_error"), 11, 0);
 
+    Result trace = run("phase-trace --ref ref --fb fb --level 0.35 " + file("lock-early.txt"));
+    near("phase-trace first error", figure("phase-trace", trace, "phase_error_ps_0"), -80, 0.01);
+    must_fail("phase-trace missing column", "phase-trace --ref ref --fb nothing --level 0.35 " + file("lock-early.txt"));
+
     write_lock("lock-early-wrong.txt", {settling(last_ten, -80), 199, -1});
     Result early_wrong = run("lock " + options + file("lock-early-wrong.txt"));
     near("lock early wrong correction", figure("lock early wrong", early_wrong, "correction_sign"), 0, 0);

@@ -1,0 +1,144 @@
+# shared by the loop benches: the deck's head, the logic around the transistor iliq and the bias settle
+
+vdd=$SIGNOFF_VDD
+half=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", v / 2 }')
+ratio=${LOOP_RATIO:-4}
+n=$((16 + ratio))
+target=$(awk -v n="$n" 'BEGIN { printf "%.9g", n * 0.25 }')
+behav=${ILIQ_BEHAV:-}
+
+rm -f iliq_cosim.so
+[ -f "$root/build/cosim/iliq_cosim.so" ] && cp "$root/build/cosim/iliq_cosim.so" .
+[ -f iliq_cosim.so ] || { echo "build/cosim/iliq_cosim.so is missing: run make" >&2; exit 1; }
+[ -x "$meas" ] || { echo "$meas is missing: run make" >&2; exit 1; }
+
+# blocks, with the behavioural stand-ins named in ILIQ_BEHAV (closing order only, never under signoff)
+netlist() {
+    if [ -z "$behav" ]; then
+        echo ".include $SIGNOFF_NETLIST"
+        echo ".include $root/spice/ring.sp"
+        echo ".include $root/spice/div.sp"
+    else
+        for block in refbuf bias pfd cp propnode bbpd idac tail bandcap ring obuf tspc23 div; do
+            case " $behav " in
+                *" $block "*) echo ".include $root/spice/behav/$block.sp" ;;
+                *) echo ".include $root/spice/$block.sp" ;;
+            esac
+        done
+    fi
+    echo ".include kit.sp"
+    echo ".include $root/spice/iliq.sp"
+}
+
+deck_head() {
+    echo "$1"
+    echo ".include $SIGNOFF_HEADER"
+    netlist
+    echo ".param wire_scale=1 loop_ratio=$ratio"
+    echo ".options method=trap klu"
+    echo "vdd vdd 0 {vdd}"
+    if [ "${2:-pulse}" = pwl ]; then
+        echo ".include reference.sp"
+    else
+        echo "vref refsrc 0 pulse(0 {vdd} 1n 25p 25p 1.975n 4n)"
+    fi
+    # the reference's route from the pins: 100 ohm and 20 ff, which also keeps the input node from
+    # a time constant of femtoseconds that stalls the time step
+    echo "rref refsrc ref_in 100"
+    echo "cref ref_in 0 20f"
+}
+
+# state table of the behavioural divider: half a division of warm-up after reset, then n states a division
+awk -v n="$n" 'BEGIN {
+    h = int(n / 2)
+    for (s = 0; s < h; s++) for (i = 0; i < 2; i++) print s, "0s", i, "->", s + 1
+    for (c = 0; c < n; c++) for (i = 0; i < 2; i++) print h + c, (c >= n - h ? "1s" : "0s"), i, "->", (c == n - 1 ? h : h + c + 1)
+}' > div_state.txt
+
+dut_ports="ref_in ck0 ck90 ck180 ck270 ref_l fb_l late_l band_n6 band_n5 band_n4 band_n3 band_n2 band_n1 band_n0 dac_n9 dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0 ratio_n2 ratio_n1 ratio_n0 cp_en_n cp_boost_n park_n div_rst_n vdd 0"
+# every run starts from uic: the operating point of the whole IP does not converge (dynamic
+# tspc nodes, the ring's keepers), so the ring gets a kick and the bias its settled state instead
+loads="cck0 ck0 0 10f
+cck90 ck90 0 10f
+cck180 ck180 0 10f
+cck270 ck270 0 10f
+.ic v(xdut.p0)=0 v(xdut.p180)={vdd/2}"
+
+# logic-side levels: each line "port value-at-window-0 value-at-window-1 ..."
+# band b has 7-b ones in its thermometer code; the logic side carries complements
+band_level() { [ "$2" -lt $((7 - $1)) ] && echo 0 || echo "$vdd"; }
+code_level() { [ $(( ($1 >> $2) & 1 )) -eq 1 ] && echo 0 || echo "$vdd"; }
+
+# pwl sources for a list of windows "band:word" of the given length, from time start
+window_sources() {
+    start=$1; length=$2; shift 2
+    for port in band_n6 band_n5 band_n4 band_n3 band_n2 band_n1 band_n0 dac_n9 dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0; do
+        bit=${port#*_n}
+        line="v$port $port 0 pwl(0"
+        t=$start; first=1
+        for window in "$@"; do
+            b=${window%:*}; w=${window#*:}
+            case $port in
+                band*) level=$(band_level "$b" "$bit") ;;
+                dac*) level=$(code_level "$w" "$bit") ;;
+            esac
+            if [ $first -eq 1 ]; then
+                line="$line $level"; first=0
+            else
+                line="$line ${t}n $previous $(awk -v t="$t" 'BEGIN { print t + 0.02 }')n $level"
+            fi
+            previous=$level
+            t=$(awk -v t="$t" -v l="$length" 'BEGIN { print t + l }')
+        done
+        echo "$line)"
+    done
+    echo "vratio_n2 ratio_n2 0 $( [ $((ratio & 4)) -ne 0 ] && echo 0 || echo "$vdd")"
+    echo "vratio_n1 ratio_n1 0 $( [ $((ratio & 2)) -ne 0 ] && echo 0 || echo "$vdd")"
+    echo "vratio_n0 ratio_n0 0 $( [ $((ratio & 1)) -ne 0 ] && echo 0 || echo "$vdd")"
+    echo "vcp_en_n cp_en_n 0 {vdd}"
+    echo "vcp_boost_n cp_boost_n 0 {vdd}"
+    echo "vpark_n park_n 0 {vdd}"
+    echo "vdiv_rst_n div_rst_n 0 0"
+}
+
+
+# bias settle: the whole IP parked, its state kept for the runs that follow
+settle_bias() {
+    settle=${LOOP_SETTLE_NS:-120}
+    {
+        deck_head "iliq loop bench, bias settle"
+        window_sources 0 "$settle" 4:512
+        echo "xdut $dut_ports iliq"
+        echo "$loads"
+        echo ".control"
+        echo "set filetype=ascii"
+        # 4 ps at most: trap at 10 ps stalls on the reference edges that clock the bias
+        echo "tran 4p ${settle}n $(awk -v s="$settle" 'BEGIN { print s - 0.05 }')n 4p uic"
+        echo "write settle.raw"
+        echo ".endc"
+        echo ".end"
+    } > settle.sp
+    run_spice settle.sp
+    awk -v keep="" -f "$root/benches/loop/state.awk" settle.raw | grep -E '^\.ic v\((xdut\.xbias\.|xdut\.ibias_|xdut\.vrest|xdut\.vlow|xdut\.vprop)' > bias.ic ||
+        { echo "no bias state in settle.raw" >&2; exit 1; }
+}
+
+loop_deck() {
+    deck_head "iliq loop bench, closed loop" "$1"
+    echo "xdut $dut_ports iliq"
+    echo "$loads"
+    echo ".include bias.ic"
+    echo "vrst rst_a 0 pwl(0 0 2n 0 2.02n {vdd})"
+    echo "abin [rst_a ref_l fb_l late_l] [d_rst d_ref_l d_fb_l d_late_l] tologic"
+    echo ".model tologic adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p"
+    echo "actrl [d_rst ~d_ref_l ~d_fb_l ~d_late_l] [d_band_n6 d_band_n5 d_band_n4 d_band_n3 d_band_n2 d_band_n1 d_band_n0 d_dac_n9 d_dac_n8 d_dac_n7 d_dac_n6 d_dac_n5 d_dac_n4 d_dac_n3 d_dac_n2 d_dac_n1 d_dac_n0 d_ratio_n2 d_ratio_n1 d_ratio_n0 d_cp_en_n d_cp_boost_n d_park_n d_div_rst_n d_lock d_lol d_cal_fail] logic"
+    echo ".model logic d_cosim simulation=\"./iliq_cosim.so\""
+    echo "about [d_band_n6 d_band_n5 d_band_n4 d_band_n3 d_band_n2 d_band_n1 d_band_n0 d_dac_n9 d_dac_n8 d_dac_n7 d_dac_n6 d_dac_n5 d_dac_n4 d_dac_n3 d_dac_n2 d_dac_n1 d_dac_n0 d_ratio_n2 d_ratio_n1 d_ratio_n0 d_cp_en_n d_cp_boost_n d_park_n d_div_rst_n d_lock d_lol d_cal_fail] [band_n6 band_n5 band_n4 band_n3 band_n2 band_n1 band_n0 dac_n9 dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0 ratio_n2 ratio_n1 ratio_n0 cp_en_n cp_boost_n park_n div_rst_n lock lol cal_fail] fromlogic"
+    echo ".model fromlogic dac_bridge out_low=0 out_high={vdd} t_rise=10p t_fall=10p"
+    echo "bclosed closed 0 v = u(time - 10n) * u($half - v(cp_en_n))"
+    echo "bfbclosed fb_closed 0 v = v(closed) * v(xdut.fb)"
+    echo ".control"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "save refsrc xdut.ref xdut.fb xdut.divclk xdut.vprop lock lol cal_fail cp_en_n cp_boost_n closed fb_closed"
+}

@@ -1,0 +1,72 @@
+# ILIQ
+
+ILIQ is a 4.0 to 5.0 GHz quadrature clock IP for the DRAM PHY of an accelerator chip, designed at transistor
+level on the ASAP7 predictive FinFET models at 0.7 V ±5% and -40 to 125 °C. A 250 MHz reference is multiplied
+by an integer N from 16 to 20. Four phases at 0°, 90°, 180° and 270° leave the IP, each into 10 fF of clock
+tree, with lock, loss-of-lock and calibration-failed flags.
+
+The loop is a hybrid ring PLL. A tristate PFD of TSPC flops drives a current-steering charge pump into an RC
+proportional node, which trims the tail current of a four-stage pseudo-differential current-starved ring. A
+sense-amplifier bang-bang detector feeds a 16-bit digital accumulator clocked at the reference, whose top ten
+bits set a binary current DAC into the same tail. Eight switched-capacitor bands cover the range. After reset
+the logic chooses the band by dual-mode tuning: the pump is tristated, the proportional node is parked and the
+DAC word is held at 0, the feedback divider and a reference counter are released together, and the divided ring
+races the reference from the fastest band down until the reference wins. The loop then closes.
+
+```
+ ref_in ─ refbuf ─┬─ pfd ─ cp ──► vprop (R to vrest, C to ground, park switch to vlow)
+                  │                  │ relative trim
+                  ├─ bbpd ─► logic ─► idac ─► tail ─► ring (4 pseudo-differential stages, 8 nodes)
+                  │            │                       │ 7 thermometer capacitors on every node
+                  │            └─ band, ratio, park,   ├─ obuf x8 ─► ck0 ck90 ck180 ck270 (10 fF each)
+                  │               cp_en, cp_boost      │
+                  └────── fb ◄── div (4 x tspc23 + retime) ◄── obuf on p45 (held dummies on p135 p225 p315)
+```
+
+## Results
+
+RESULTS_TABLE
+
+Every figure names its run: the bench, the corner, and whether the blocks were transistors (schematic with
+0.15 fF on every local net), behavioural, or the loop model. No layout exists, so no figure is extracted. The
+rows not met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI
+prints.
+
+## Set-up
+
+The project needs `signoff`, the sign-off command installed on this machine: its last line is the verdict, and
+only `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means every failure is a listed open item). It also needs
+ngspice 45 with OSDI and d_cosim, Verilator 5, Icarus Verilog 13, Yosys, g++ and make, and the ASAP7 kit under
+`$PDK_ROOT`. `.ci/run` installs the Debian packages and checks for the rest.
+
+| Command | What it does |
+| --- | --- |
+| `make loop-tt` | builds everything and runs the closed loop on transistors at the typical corner, printing its figures |
+| `make test` | builds everything, runs the unit tests of the measurements and the model, then `signoff run signoff/iliq.toml` |
+| `make dual-mode` | reset, band search and close on transistors at typical for N = 18, with the first 100 reference cycles after the close |
+| `make cost` | ngspice CPU time a reference cycle of the whole transistor deck at 50 and 200 points a ring cycle |
+
+## Repository
+
+| Path | Contents |
+| --- | --- |
+| `spice/` | one hand-written subcircuit a block, `iliq.sp` with the instances only, `behav/` with the behavioural blocks used to close the loop first and for the fallback settling run |
+| `rtl/` | the control logic in SystemVerilog (top `iliq_ctrl`) |
+| `benches/` | the benches that `signoff` runs, one folder each, and the d_cosim wrapper of the logic |
+| `meas/` | the measurement tool `iliq-meas` (frequency, runts, lock, phase trace, period jitter, spur, quadrature) and its tests |
+| `model/` | the event-driven C++ loop model around the Verilated logic, and its tests |
+| `tb/` | the self-checking logic bench around the model, and the reset test in Icarus |
+| `signoff/` | the configuration, the locked limits copied from the lock, and the pending list |
+| `doc/` | the design review table and a note for each design failure |
+
+## Benches
+
+BENCH_TABLE
+
+## Dual-mode tuning on transistors
+
+DUALMODE
+
+## Loop cost
+
+COST
