@@ -37,6 +37,8 @@ deck_head() {
     echo ".param wire_scale=1 loop_ratio=$ratio"
     echo ".options method=trap klu"
     echo "vdd vdd 0 {vdd}"
+    echo "* under uic every node starts at zero: the supply starts at its value, so no capacitor to it kicks its node"
+    echo ".ic v(vdd)={vdd}"
     if [ "${2:-pulse}" = pwl ]; then
         echo ".include reference.sp"
     else
@@ -102,14 +104,25 @@ window_sources() {
 }
 
 
-# bias settle: the whole IP parked, its state kept for the runs that follow
+# bias settle: the bias with the blocks that take its currents, parked, without the ring, whose
+# step would make this run as long as the loop itself; the state is kept for the runs that follow
 settle_bias() {
     settle=${LOOP_SETTLE_NS:-120}
     {
         deck_head "iliq loop bench, bias settle"
-        window_sources 0 "$settle" 4:512
-        echo "xdut $dut_ports iliq"
-        echo "$loads"
+        echo ".subckt bias_only ref_in vdd vss"
+        echo "xrefbuf ref_in ref vdd vss refbuf"
+        echo "xbias ref ibias_cp ibias_dac ibias_tail vrest vlow vdd vss bias"
+        echo "xcp vss vdd vss vdd vss vss ibias_cp vprop vdd vss cp"
+        echo "xprop vprop vrest vlow vss vdd vss propnode"
+        echo "xidac vdd vss vss vss vss vss vss vss vss vss idac ibias_dac vdd vss idac"
+        echo "xtail vprop idac ibias_tail vring vdd vss tail"
+        echo "* the ring's draw near 5 ghz at mid supply"
+        echo "rring vring vss 100"
+        echo ".ends"
+        echo "xdut ref_in vdd 0 bias_only"
+        echo "* the divider's taps and vprop start at rest, or vprop's capacitor would pull vrest down for a hundred ns"
+        echo ".ic v(xdut.vrest)={vdd/2} v(xdut.vlow)={vdd/2-12m} v(xdut.vprop)={vdd/2}"
         echo ".control"
         echo "set filetype=ascii"
         # 4 ps at most: trap at 10 ps stalls on the reference edges that clock the bias
@@ -132,7 +145,8 @@ loop_deck() {
     echo "abin [rst_a ref_l fb_l late_l] [d_rst d_ref_l d_fb_l d_late_l] tologic"
     echo ".model tologic adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p"
     echo "actrl [d_rst ~d_ref_l ~d_fb_l ~d_late_l] [d_band_n6 d_band_n5 d_band_n4 d_band_n3 d_band_n2 d_band_n1 d_band_n0 d_dac_n9 d_dac_n8 d_dac_n7 d_dac_n6 d_dac_n5 d_dac_n4 d_dac_n3 d_dac_n2 d_dac_n1 d_dac_n0 d_ratio_n2 d_ratio_n1 d_ratio_n0 d_cp_en_n d_cp_boost_n d_park_n d_div_rst_n d_lock d_lol d_cal_fail] logic"
-    echo ".model logic d_cosim simulation=\"./iliq_cosim.so\""
+    # d_cosim's outputs default to 1 ns after their inputs: 30 ps stands for the flops' clock to output
+    echo ".model logic d_cosim simulation=\"./iliq_cosim.so\" delay=30e-12"
     echo "about [d_band_n6 d_band_n5 d_band_n4 d_band_n3 d_band_n2 d_band_n1 d_band_n0 d_dac_n9 d_dac_n8 d_dac_n7 d_dac_n6 d_dac_n5 d_dac_n4 d_dac_n3 d_dac_n2 d_dac_n1 d_dac_n0 d_ratio_n2 d_ratio_n1 d_ratio_n0 d_cp_en_n d_cp_boost_n d_park_n d_div_rst_n d_lock d_lol d_cal_fail] [band_n6 band_n5 band_n4 band_n3 band_n2 band_n1 band_n0 dac_n9 dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0 ratio_n2 ratio_n1 ratio_n0 cp_en_n cp_boost_n park_n div_rst_n lock lol cal_fail] fromlogic"
     echo ".model fromlogic dac_bridge out_low=0 out_high={vdd} t_rise=10p t_fall=10p"
     echo "bclosed closed 0 v = u(time - 10n) * u($half - v(cp_en_n))"

@@ -98,9 +98,9 @@ if [ "${LOOP_COST:-0}" = 1 ]; then
     exit 0
 fi
 
-# closed loop in two runs of one deck. The first stops at the close and moves the next
-# reference edge two periods late, so that it can stop at the first feedback edge before any
-# reference edge has reached the pfd. The second feeds the same reference up to the close
+# closed loop in two runs of one deck. The first holds the reference low from the falling edge
+# after the close, so that it can stop at the first feedback edge before any reference edge has
+# reached the pfd. The second feeds the same reference up to the close
 # and then places the next edge error_ps from that feedback edge at the pfd, and runs on.
 step=$(awk -v f="$target" -v p="$points" 'BEGIN { s = 1e3 / (f * p); if (s > 4) s = 4; printf "%.3gp", s }')
 
@@ -108,9 +108,11 @@ step=$(awk -v f="$target" -v p="$points" 'BEGIN { s = 1e3 / (f * p); if (s > 4) 
     loop_deck pulse
     echo "stop when v(closed) > 0.5"
     echo "tran $step ${tstop}n 0 $step uic"
-    echo "let tnow = time[length(time) - 1]"
     echo "meas tran tclose when v(refsrc)=$half rise=last"
-    echo "let delay = 1n + (tnow - tclose) + 1.9n"
+    echo "delete all"
+    echo "stop when v(refsrc) < $half"
+    echo "resume"
+    echo "let delay = time[length(time) - 1] + 4n"
     echo "alter @vref[pulse] = [ 0 $vdd \$&delay 25p 25p 1.975n 4n ]"
     echo "delete all"
     echo "stop when v(fb_closed) > $half"

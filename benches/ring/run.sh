@@ -31,6 +31,9 @@ vddb vddb 0 {vdd}
 
 * the bias block's current follows the switched capacitor, so it scales with cap_scale
 ibias vdd ibias {10u*cap_scale}
+* the bias mirror's output and the dac's drains, without which ibias is stiff enough to stall the step at ff
+cbias ibias 0 2f
+cdac idac 0 5f
 xtail vprop idac ibias vring vddr 0 tail
 HEAD
 }
@@ -103,7 +106,8 @@ RING
                 *.bottom) echo "let stop = 0.3e-9 + 9 / (1.04e9 * \$fv_b$((band - 1))_bottom)" ;;
                 *) echo "let stop = 0.3e-9 + 9 / (0.98e9 * \$fv_b${band}_bottom)" ;;
             esac
-            step=$(awk -v b=$band 'BEGIN { printf "%.2fp", 1000 / (3.8 * 1.1 ^ b) / 55 }')
+            # at most 2.5 ps: at ff the slow bands stall on a longer step
+            step=$(awk -v b=$band 'BEGIN { s = 1000 / (3.8 * 1.1 ^ b) / 55; if (s > 2.5) s = 2.5; printf "%.2fp", s }')
             name=b${band}_$end
             echo "alterparam word=$word"
             echo "alterparam dvp=$dvp"
