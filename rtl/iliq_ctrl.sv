@@ -34,6 +34,7 @@ module iliq_ctrl (
     logic [3:0]  coarse_step;
     logic [3:0]  fine_shift;
     logic [3:0]  lock_span;
+    logic [3:0]  bias_wait;
     logic        preload_valid;
     logic [9:0]  preload_word;
     logic        recal;
@@ -98,6 +99,7 @@ module iliq_ctrl (
         .coarse_step   (coarse_step),
         .fine_shift    (fine_shift),
         .lock_span     (lock_span),
+        .bias_wait     (bias_wait),
         .preload_valid (preload_valid),
         .preload_word  (preload_word),
         .recal         (recal),
@@ -115,6 +117,7 @@ module iliq_ctrl (
         .preload_valid    (preload_valid),
         .preload_word     (preload_word),
         .race_done        (race_done_sync),
+        .bias_wait        (bias_wait),
         .fine             (fine),
         .word             (dac),
         .lock             (lock),

@@ -20,6 +20,7 @@ module iliq_regs (
     output logic [3:0]  coarse_step,
     output logic [3:0]  fine_shift,
     output logic [3:0]  lock_span,
+    output logic [3:0]  bias_wait,
     output logic        preload_valid,
     output logic [9:0]  preload_word,
     output logic        recal,
@@ -52,6 +53,7 @@ module iliq_regs (
             coarse_step   <= 4'd8;
             fine_shift    <= 4'd5;
             lock_span     <= 4'd2;
+            bias_wait     <= 4'd6;
             preload_valid <= 1'b0;
             preload_word  <= '0;
             ratio_refused <= 1'b0;
@@ -78,6 +80,7 @@ module iliq_regs (
                         coarse_step <= wdata[3:0];
                         fine_shift  <= wdata[7:4];
                         lock_span   <= wdata[11:8];
+                        bias_wait   <= wdata[15:12];
                     end
                     A_STATUS: begin
                         ratio_refused <= 1'b0;
@@ -99,7 +102,7 @@ module iliq_regs (
             case (addr)
                 A_CONTROL: rdata <= {10'd0, mode, 1'b0, ratio};
                 A_BAND:    rdata <= {13'd0, override_band};
-                A_GAIN:    rdata <= {4'd0, lock_span, fine_shift, coarse_step};
+                A_GAIN:    rdata <= {bias_wait, lock_span, fine_shift, coarse_step};
                 A_STATUS:  rdata <= {4'd0, state, 1'b0, band, ratio_refused, cal_fail, lol, lock};
                 A_DAC:     rdata <= {6'd0, dac};
                 default:   rdata <= '0;

@@ -1,6 +1,5 @@
 module iliq_seq #(
     parameter int RACE_CYCLES = 8,
-    parameter int BIAS_CYCLES = 24,
     parameter int WATCHDOG    = 2000
 ) (
     input  logic       clk,
@@ -11,6 +10,7 @@ module iliq_seq #(
     input  logic       preload_valid,
     input  logic [9:0] preload_word,
     input  logic       race_done,
+    input  logic [3:0] bias_wait,
     input  logic       fine,
     input  logic [9:0] word,
     input  logic       lock,
@@ -48,6 +48,7 @@ module iliq_seq #(
 
     logic [3:0]  state, state_n;
     logic [7:0]  timer, timer_n;
+    logic [7:0]  bias_cycles;
     logic [10:0] watchdog, watchdog_n;
     logic        lock_seen, lock_seen_n;
     logic        moved, moved_n;
@@ -77,6 +78,9 @@ module iliq_seq #(
     endfunction
 
     // range rules
+    // four reference cycles a count, at least one cycle
+    assign bias_cycles = (bias_wait == 4'd0) ? 8'd1 : {2'b00, bias_wait, 2'b00};
+
     always_comb begin
         move_down = 1'b0;
         move_up   = 1'b0;
@@ -144,7 +148,7 @@ module iliq_seq #(
 
             case (state)
                 S_BIAS:
-                    if (timer == 8'(BIAS_CYCLES - 1)) begin
+                    if (timer >= bias_cycles - 8'd1) begin
                         timer_n  = '0;
                         forced_n = override_mode;
                         if (override_mode) begin

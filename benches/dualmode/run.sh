@@ -5,13 +5,14 @@ setup_run
 
 ratio=${LOOP_RATIO:-2}
 points=${LOOP_POINTS:-50}
-tstop=${DUALMODE_NS:-760}
+tstop=${DUALMODE_NS:-420}
 . "$root/benches/loop/deck.sh"
 
 settle_bias
 
-# the ratio alone, normal mode: the logic parks, races from band 7 down and closes
-printf '%05x\nf0000\n' "$ratio" > cosim.hex
+# the bias wait shortened (the bias starts settled), then the ratio in normal mode: the logic parks,
+# races from band 7 down and closes
+printf '%05x\n%05x\nf0000\n' $((0x20000 | 0x0258)) "$ratio" > cosim.hex
 
 step=$(awk -v f="$target" -v p="$points" 'BEGIN { s = 1e3 / (f * p); if (s > 4) s = 4; printf "%.3gp", s }')
 {
@@ -40,6 +41,7 @@ close=$(awk '{ print $2 * 1e-9 }' close.txt)
 
 "$meas" phase-trace --ref "v(xdut.ref)" --fb "v(xdut.fb)" --level "$half" --from "$close" dualmode.txt > trace.txt || exit 1
 head -100 trace.txt > first100.txt
+echo "reference cycles after the close in this run: $(wc -l < trace.txt)" >&2
 echo "races = $(grep -c '^race' races.txt)"
 echo "band_kept = $(awk '/^close/ { print $3 }' races.txt | head -1 | tr -d :)"
 awk '/^close/ { sub(/ ns/, ""); print "close_ns = " $NF; exit }' races.txt

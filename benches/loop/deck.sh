@@ -13,8 +13,14 @@ rm -f iliq_cosim.so
 [ -x "$meas" ] || { echo "$meas is missing: run make" >&2; exit 1; }
 
 # blocks, with the behavioural stand-ins named in ILIQ_BEHAV (closing order only, never under signoff)
+# oscillator=fitted swaps the ring and the divider for behavioural ones fitted at this corner
 netlist() {
-    if [ -z "$behav" ]; then
+    if [ -z "$behav" ] && [ "${oscillator:-transistors}" = fitted ]; then
+        echo ".include $SIGNOFF_NETLIST"
+        echo ".include $root/spice/behav/ring.sp"
+        echo ".include $root/spice/behav/div.sp"
+        echo ".include ring_fit.sp"
+    elif [ -z "$behav" ]; then
         echo ".include $SIGNOFF_NETLIST"
         echo ".include $root/spice/ring.sp"
         echo ".include $root/spice/div.sp"
@@ -155,4 +161,79 @@ loop_deck() {
     echo "set wr_singlescale"
     echo "set wr_vecnames"
     echo "save refsrc xdut.ref xdut.fb xdut.divclk xdut.vprop lock lol cal_fail cp_en_n cp_boost_n closed fb_closed"
+}
+
+# preset: every band at word 0 and full word with vprop at vrest, then three words around the
+# target in the chosen band; sets band and word, and leaves sweep.freq and refine.freq
+preset_sweep() {
+    sweep() {
+        name=$1; shift
+        {
+            deck_head "iliq loop bench, $name"
+            window_sources 0 2.5 "$@"
+            echo "xdut $dut_ports iliq"
+            echo "$loads"
+            echo ".include bias.ic"
+            echo ".control"
+            echo "set wr_singlescale"
+            echo "set wr_vecnames"
+            echo "tran 4p $(awk -v c="$#" 'BEGIN { print c * 2.5 }')n 0 4p uic"
+            echo "wrdata $name.txt v(ck0)"
+            echo ".endc"
+            echo ".end"
+        } > "$name.sp"
+        run_spice "$name.sp"
+        index=0
+        for window in "$@"; do
+            from=$(awk -v i="$index" 'BEGIN { print (i * 2.5 + 1.0) * 1e-9 }')
+            to=$(awk -v i="$index" 'BEGIN { print (i * 2.5 + 2.45) * 1e-9 }')
+            f=$("$meas" freq --column "v(ck0)" --level "$half" --from "$from" --to "$to" "$name.txt" | awk '$1 == "freq_ghz" { print $3 }')
+            [ -n "$f" ] || { echo "no frequency in window $window" >&2; exit 1; }
+            echo "$window $f"
+            index=$((index + 1))
+        done > "$name.freq"
+    }
+
+    sweep sweep 0:0 0:1023 1:0 1:1023 2:0 2:1023 3:0 3:1023 4:0 4:1023 5:0 5:1023 6:0 6:1023 7:0 7:1023
+    pick=$(awk -v t="$target" '
+        { split($1, a, ":"); f[a[1], a[2]] = $2 }
+        END {
+            best = -1
+            for (b = 0; b < 8; b++) {
+                lo = f[b, 0]; hi = f[b, 1023]
+                if (lo <= t && t <= hi) { x = (t - lo) / (hi - lo); d = x > 0.5 ? x - 0.5 : 0.5 - x
+                    if (best < 0 || d < bestd) { best = b; bestd = d; bestx = x } }
+            }
+            if (best < 0) exit 1
+            printf "%d %d\n", best, int(bestx * 1023 + 0.5)
+        }' sweep.freq) || { echo "no band reaches $target GHz" >&2; cat sweep.freq >&2; exit 1; }
+    band=${pick% *}; guess=${pick#* }
+    lo=$((guess - 48)); [ $lo -lt 0 ] && lo=0
+    hi=$((guess + 48)); [ $hi -gt 1023 ] && hi=1023
+    sweep refine "$band:$lo" "$band:$guess" "$band:$hi"
+    word=$(awk -v t="$target" '
+        { split($1, a, ":"); w[NR] = a[2]; f[NR] = $2 }
+        END {
+            i = (t < f[2]) ? 1 : 2
+            x = w[i] + (t - f[i]) * (w[i + 1] - w[i]) / (f[i + 1] - f[i])
+            if (x < 0) x = 0; if (x > 1023) x = 1023
+            printf "%d\n", x + 0.5
+        }' refine.freq)
+}
+
+# reference for a run that places its first comparison: the nominal edges up to the one at $1, then
+# an edge error_ps from the feedback edge $2 at the pfd ($3 and $4 are the buffered and source edges
+# that give refbuf's delay), then the period again up to $5 ns
+moved_reference() {
+    awk -v last="$1" -v fb="$2" -v buf="$3" -v src="$4" -v stop="$5" -v e="$error_ps" -v v="$vdd" 'BEGIN {
+        period = 4e-9; edge = 25e-12; width = 1.975e-9
+        moved = fb - e * 1e-12 - (buf - src) - edge / 2
+        if (moved - last < 2.1e-9 || moved - last > 7.9e-9) { print "moved edge out of range" > "/dev/stderr"; exit 1 }
+        printf "vref refsrc 0 pwl(0 0"
+        for (t = 1e-9; t < last + period / 2; t += period)
+            printf " %.6e 0 %.6e %s %.6e %s %.6e 0", t, t + edge, v, t + edge + width, v, t + 2 * edge + width
+        for (t = moved; t < stop * 1e-9; t += period)
+            printf " %.6e 0 %.6e %s %.6e %s %.6e 0", t, t + edge, v, t + edge + width, v, t + 2 * edge + width
+        print ")"
+    }'
 }

@@ -1,109 +1,60 @@
-# closed loop on transistors: preset from its own ring sweep, a 30 ps phase error, settle, lock figures
+# closed loop in the specification's two-run form, because the settling run on transistors alone takes
+# longer than 30 minutes a corner: a settling run with the ring and divider behavioural, fitted here at
+# the corner, and ten reference cycles on transistors alone, started in lock
 . benches/common.sh
 setup_run
 
 ratio=${LOOP_RATIO:-4}
 error_ps=${LOOP_ERROR_PS:--30}
-cycles=${LOOP_CYCLES:-60}
+cycles=${LOOP_CYCLES:-30}
 points=${LOOP_POINTS:-50}
-tstop=$(awk -v c="$cycles" 'BEGIN { print 120 + 4 * c }')
 . "$root/benches/loop/deck.sh"
-
-cpu_start=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat)
-
-# LOOP_REUSE=1 keeps an earlier settle and preset in this folder (design iterations only)
-if [ "${LOOP_REUSE:-0}" = 1 ] && [ -f bias.ic ] && [ -f preset ]; then
-    read band word < preset
-else
-settle_bias
-# ring sweep: every band at word 0 and full word with vprop at vrest
-sweep() {
-    name=$1; shift
-    {
-        deck_head "iliq loop bench, $name"
-        window_sources 0 2.5 "$@"
-        echo "xdut $dut_ports iliq"
-        echo "$loads"
-        echo ".include bias.ic"
-        echo ".control"
-        echo "set wr_singlescale"
-        echo "set wr_vecnames"
-        echo "tran 4p $(awk -v c="$#" 'BEGIN { print c * 2.5 }')n 0 4p uic"
-        echo "wrdata $name.txt v(ck0)"
-        echo ".endc"
-        echo ".end"
-    } > "$name.sp"
-    run_spice "$name.sp"
-    index=0
-    for window in "$@"; do
-        from=$(awk -v i="$index" 'BEGIN { print (i * 2.5 + 1.0) * 1e-9 }')
-        to=$(awk -v i="$index" 'BEGIN { print (i * 2.5 + 2.45) * 1e-9 }')
-        f=$("$meas" freq --column "v(ck0)" --level "$half" --from "$from" --to "$to" "$name.txt" | awk '$1 == "freq_ghz" { print $3 }')
-        [ -n "$f" ] || { echo "no frequency in window $window" >&2; exit 1; }
-        echo "$window $f"
-        index=$((index + 1))
-    done > "$name.freq"
-}
-
-sweep sweep 0:0 0:1023 1:0 1:1023 2:0 2:1023 3:0 3:1023 4:0 4:1023 5:0 5:1023 6:0 6:1023 7:0 7:1023
-pick=$(awk -v t="$target" '
-    { split($1, a, ":"); f[a[1], a[2]] = $2 }
-    END {
-        best = -1
-        for (b = 0; b < 8; b++) {
-            lo = f[b, 0]; hi = f[b, 1023]
-            if (lo <= t && t <= hi) { x = (t - lo) / (hi - lo); d = x > 0.5 ? x - 0.5 : 0.5 - x
-                if (best < 0 || d < bestd) { best = b; bestd = d; bestx = x } }
-        }
-        if (best < 0) exit 1
-        printf "%d %d\n", best, int(bestx * 1023 + 0.5)
-    }' sweep.freq) || { echo "no band reaches $target GHz" >&2; cat sweep.freq >&2; exit 1; }
-band=${pick% *}; guess=${pick#* }
-lo=$((guess - 48)); [ $lo -lt 0 ] && lo=0
-hi=$((guess + 48)); [ $hi -gt 1023 ] && hi=1023
-sweep refine "$band:$lo" "$band:$guess" "$band:$hi"
-word=$(awk -v t="$target" '
-    { split($1, a, ":"); w[NR] = a[2]; f[NR] = $2 }
-    END {
-        i = (t < f[2]) ? 1 : 2
-        x = w[i] + (t - f[i]) * (w[i + 1] - w[i]) / (f[i + 1] - f[i])
-        if (x < 0) x = 0; if (x > 1023) x = 1023
-        printf "%d\n", x + 0.5
-    }' refine.freq)
-echo "$band $word" > preset
-fi
-
-# register writes after reset: ratio with band-override, the band, the preload word
-printf '%05x\n%05x\n%05x\nf0000\n' $((0x00000 | (2 << 4) | ratio)) $((0x10000 | band)) $((0x40000 | 0x8000 | word)) > cosim.hex
-
-# cost of the whole transistor deck: five reference cycles, parked, at 50 and 200 points a ring cycle
-if [ "${LOOP_COST:-0}" = 1 ]; then
-    for density in 50 200; do
-        cost_step=$(awk -v f="$target" -v p="$density" 'BEGIN { printf "%.3gp", 1e3 / (f * p) }')
-        {
-            deck_head "iliq loop bench, cost at $density points a ring cycle"
-            window_sources 0 20 "$band:$word"
-            echo "xdut $dut_ports iliq"
-            echo "$loads"
-            echo ".include bias.ic"
-            echo ".control"
-            echo "tran $cost_step 20n 0 $cost_step uic"
-            echo "rusage totaltime"
-            echo ".endc"
-            echo ".end"
-        } > "cost$density.sp"
-        run_spice "cost$density.sp"
-        awk -v d="$density" '/^Total analysis time/ && !done { done = 1; printf "cpu_per_ref_cycle_s_%d = %.2f\n", d, $NF / 5 }' "cost$density.log"
-    done
-    exit 0
-fi
-
-# closed loop in two runs of one deck. The first holds the reference low from the falling edge
-# after the close, so that it can stop at the first feedback edge before any reference edge has
-# reached the pfd. The second feeds the same reference up to the close
-# and then places the next edge error_ps from that feedback edge at the pfd, and runs on.
 step=$(awk -v f="$target" -v p="$points" 'BEGIN { s = 1e3 / (f * p); if (s > 4) s = 4; printf "%.3gp", s }')
 
+settle_bias
+preset_sweep
+
+# tail current at word 0 and full word with vprop at vrest, into vring held where the fitted ring holds it
+ring_hold=0.45
+{
+    deck_head "iliq loop bench, tail fit"
+    echo ".param word=0"
+    echo ".subckt tail_only ref_in vprop vring vdd vss code9 code8 code7 code6 code5 code4 code3 code2 code1 code0"
+    echo "xrefbuf ref_in ref vdd vss refbuf"
+    echo "xbias ref ibias_cp ibias_dac ibias_tail vrest vlow vdd vss bias"
+    echo "xprop vprop vrest vlow vss vdd vss propnode"
+    echo "xidac code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 idac ibias_dac vdd vss idac"
+    echo "xtail vprop idac ibias_tail vring vdd vss tail"
+    echo ".ends"
+    echo "vhold vring 0 $ring_hold"
+    for bit in 9 8 7 6 5 4 3 2 1 0; do echo "vcode$bit code$bit 0 {vdd*word}"; done
+    echo "xdut ref_in vprop vring vdd 0 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 tail_only"
+    sed 's/xdut\.vprop/vprop/' bias.ic
+    echo ".control"
+    for word in 0 1; do
+        echo "alterparam word=$word"
+        echo "reset"
+        echo "tran 4p 12n 0 4p uic"
+        echo "meas tran itail$word avg i(vhold) from=8n to=12n"
+    done
+    echo "echo ring_i_lo \$&itail0 ring_i_hi \$&itail1 > tail.txt"
+    echo ".endc"
+    echo ".end"
+} > tailfit.sp
+run_spice tailfit.sp
+read -r _ i_lo _ i_hi < tail.txt || { echo "no tail currents" >&2; exit 1; }
+awk -v lo="$i_lo" -v hi="$i_hi" -v hold="$ring_hold" '
+    { split($1, a, ":"); f[a[1], a[2]] = $2 }
+    END {
+        printf ".param ring_hold=%s ring_i_lo=%.9g ring_i_hi=%.9g\n", hold, lo, hi
+        for (b = 0; b < 8; b++) printf ".param ring_f_lo%d=%.9g ring_f_hi%d=%.9g\n", b, f[b, 0] * 1e9, b, f[b, 1023] * 1e9
+    }' sweep.freq > ring_fit.sp
+printf '%05x\n%05x\n%05x\n%05x\nf0000\n' $((0x20000 | 0x0258)) $((0x10000 | band)) $((0x40000 | 0x8000 | word)) \
+    $((0x00000 | (2 << 4) | ratio)) > cosim.hex
+
+# settling run: the fitted ring and divider, every other block and the logic as in the product
+oscillator=fitted
+tstop=$(awk -v c="$cycles" 'BEGIN { print 60 + 4 * c }')
 {
     loop_deck pulse
     echo "stop when v(closed) > 0.5"
@@ -127,35 +78,68 @@ step=$(awk -v f="$target" -v p="$points" 'BEGIN { s = 1e3 / (f * p); if (s > 4) 
 } > first.sp
 run_spice first.sp
 read -r _ tclose _ tfb _ tbuf tsrc < first.txt || { echo "first.sp gave no first feedback edge" >&2; exit 1; }
-
-# reference for the second run: nominal edges up to the close, then the moved edge and its period
-awk -v closed="$tclose" -v fb="$tfb" -v buf="$tbuf" -v src="$tsrc" -v e="$error_ps" -v v="$vdd" -v stop="$tstop" 'BEGIN {
-    period = 4e-9; edge = 25e-12; width = 1.975e-9
-    moved = fb - e * 1e-12 - (buf - src) - edge / 2
-    if (moved - closed < 2.1e-9 || moved - closed > 7.9e-9) { print "moved edge out of range" > "/dev/stderr"; exit 1 }
-    printf "vref refsrc 0 pwl(0 0"
-    for (t = 1e-9; t < closed + period / 2; t += period) {
-        printf " %.6e 0 %.6e %s %.6e %s %.6e 0", t, t + edge, v, t + edge + width, v, t + 2 * edge + width
-    }
-    for (t = moved; t < stop * 1e-9; t += period) {
-        printf " %.6e 0 %.6e %s %.6e %s %.6e 0", t, t + edge, v, t + edge + width, v, t + 2 * edge + width
-    }
-    print ")"
-}' > reference.sp || exit 1
-
+moved_reference "$tclose" "$tfb" "$tbuf" "$tsrc" "$tstop" > reference.sp || exit 1
 {
     loop_deck pwl
     echo "tran $step ${tstop}n 0 $step uic"
-    echo "wrdata loop.txt v(xdut.ref) v(xdut.fb) v(xdut.divclk) v(xdut.vprop) v(lock) v(cal_fail)"
+    echo "wrdata settle.txt v(xdut.ref) v(xdut.fb) v(xdut.divclk) v(xdut.vprop) v(lock) v(cal_fail)"
     echo ".endc"
     echo ".end"
-} > loop.sp
-run_spice loop.sp
-
-cpu_end=$(awk '{ print $14 + $15 + $16 + $17 }' /proc/$$/stat)
+} > settling.sp
+run_spice settling.sp
 from=$(awk -v t="$tfb" 'BEGIN { print t - 5e-9 }')
-"$meas" lock --ref "v(xdut.ref)" --fb "v(xdut.fb)" --clk "v(xdut.divclk)" --ratio "$n" --level "$half" --from "$from" loop.txt > lock.fig || exit 1
-cat lock.fig
+"$meas" lock --ref "v(xdut.ref)" --fb "v(xdut.fb)" --clk "v(xdut.divclk)" --ratio "$n" --level "$half" --from "$from" settle.txt > settling.fig || exit 1
+
+# ten reference cycles on transistors alone, started in lock: the preset band and word, vprop at
+# vrest, the divider released on its own, and a reference edge placed error_ps from its first edge
+oscillator=transistors
+release=3
+inlock_deck() {
+    deck_head "iliq loop bench, ten cycles on transistors" "$1"
+    window_sources 0 100 "$band:$word" | grep -v '^v\(cp_en_n\|div_rst_n\) '
+    echo "vdiv_rst_n div_rst_n 0 pwl(0 0 ${release}n 0 $(awk -v r="$release" 'BEGIN { print r + 0.02 }')n {vdd})"
+    echo "$2"
+    echo "xdut $dut_ports iliq"
+    echo "$loads"
+    echo ".include bias.ic"
+    echo "bfbrun fb_run 0 v = u(time - ${release}n) * v(xdut.fb)"
+    echo ".control"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+}
+{
+    inlock_deck pulse "vcp_en_n cp_en_n 0 {vdd}"
+    echo "stop when v(fb_run) > $half"
+    echo "tran $step 20n 0 $step uic"
+    echo "meas tran tfb when v(fb_run)=$half rise=1"
+    echo "meas tran tsrc when v(refsrc)=$half rise=1"
+    echo "meas tran tbuf when v(xdut.ref)=$half rise=1"
+    echo "echo first_fb \$&tfb ref_delay \$&tbuf \$&tsrc > inlock_first.txt"
+    echo "quit"
+    echo ".endc"
+    echo ".end"
+} > inlock_first.sp
+run_spice inlock_first.sp
+read -r _ tfb1 _ tbuf1 tsrc1 < inlock_first.txt || { echo "inlock_first.sp gave no first feedback edge" >&2; exit 1; }
+last=$(awk -v t="$tfb1" 'BEGIN { k = int((t - 2.5e-9 - 1e-9) / 4e-9); print 1e-9 + k * 4e-9 }')
+enable=$(awk -v l="$last" 'BEGIN { printf "%.6e", l + 2.2e-9 }')
+instop=$(awk -v t="$tfb1" 'BEGIN { printf "%.4f", (t + 11 * 4e-9) * 1e9 }')
+moved_reference "$last" "$tfb1" "$tbuf1" "$tsrc1" "$instop" > reference.sp || exit 1
+{
+    inlock_deck pwl "vcp_en_n cp_en_n 0 pwl(0 {vdd} $enable {vdd} $(awk -v e="$enable" 'BEGIN { printf "%.6e", e + 20e-12 }') 0)"
+    echo "tran $step ${instop}n 0 $step uic"
+    echo "wrdata inlock.txt v(xdut.ref) v(xdut.fb) v(xdut.divclk)"
+    echo ".endc"
+    echo ".end"
+} > inlock.sp
+run_spice inlock.sp
+from=$(awk -v l="$last" 'BEGIN { print l - 0.5e-9 }')
+"$meas" lock --ref "v(xdut.ref)" --fb "v(xdut.fb)" --clk "v(xdut.divclk)" --ratio "$n" --level "$half" --from "$from" inlock.txt > inlock.fig || exit 1
+
+# figures: the lock error from the settling run, count and sign from the run on transistors
+awk '$1 == "lock_error_ps"' settling.fig
+awk '$1 != "lock_error_ps" { print "settling_" $0 }' settling.fig
+awk '$1 == "count_error" || $1 == "correction_sign"' inlock.fig
+awk '$1 != "count_error" && $1 != "correction_sign" { print "transistors_" $0 }' inlock.fig
 echo "preset_band = $band"
 echo "preset_word = $word"
-awk -v s="$cpu_start" -v e="$cpu_end" -v c="$cycles" 'BEGIN { printf "cpu_s = %.1f\n", (e - s) / 100 }'

@@ -1,9 +1,12 @@
-* behavioural ring: a quadrature oscillator whose frequency follows the tail current and the band
+* behavioural ring for the settling run: a quadrature oscillator whose frequency follows the tail current,
+* fitted at the corner by the loop bench (ring_fit.sp): in band b it runs at ring_f_lo<b> with the tail current
+* of word 0 at vrest and at ring_f_hi<b> with that of the full word, linear in the current between and beyond
 .subckt ring vring p0 p45 p90 p135 p180 p225 p270 p315 band6 band5 band4 band3 band2 band1 band0 bandb6 bandb5 bandb4 bandb3 bandb2 bandb1 bandb0 vdd vss
-.param fbottom0=2.8e9 step=1.10 ibottom=4m
-vhold vring vss 0.5
+vhold vring vss {ring_hold}
 bnon non vss v = u(v(band6)-0.35)+u(v(band5)-0.35)+u(v(band4)-0.35)+u(v(band3)-0.35)+u(v(band2)-0.35)+u(v(band1)-0.35)+u(v(band0)-0.35)
-bfreq freq vss v = {fbottom0}*pwr({step}, 7-v(non))*i(vhold)/({ibottom}*cap_scale)*1e-9
+bflo flo vss v = (v(non) > 6.5 ? {ring_f_lo0} : v(non) > 5.5 ? {ring_f_lo1} : v(non) > 4.5 ? {ring_f_lo2} : v(non) > 3.5 ? {ring_f_lo3} : v(non) > 2.5 ? {ring_f_lo4} : v(non) > 1.5 ? {ring_f_lo5} : v(non) > 0.5 ? {ring_f_lo6} : {ring_f_lo7})*1e-9
+bfhi fhi vss v = (v(non) > 6.5 ? {ring_f_hi0} : v(non) > 5.5 ? {ring_f_hi1} : v(non) > 4.5 ? {ring_f_hi2} : v(non) > 3.5 ? {ring_f_hi3} : v(non) > 2.5 ? {ring_f_hi4} : v(non) > 1.5 ? {ring_f_hi5} : v(non) > 0.5 ? {ring_f_hi6} : {ring_f_hi7})*1e-9
+bfreq freq vss v = v(flo) + (v(fhi) - v(flo)) * (i(vhold) - {ring_i_lo}) / ({ring_i_hi} - {ring_i_lo})
 bx vss x i = 2*pi*1e-3*(-v(freq)*v(y) + 0.2*v(freq)*(1-v(x)*v(x)-v(y)*v(y))*v(x))
 by vss y i = 2*pi*1e-3*(v(freq)*v(x) + 0.2*v(freq)*(1-v(x)*v(x)-v(y)*v(y))*v(y))
 cx x vss 1p

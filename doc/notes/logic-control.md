@@ -35,7 +35,7 @@ Writes and reads are synchronous to `ref_clk`. Reads return the value one cycle 
 |---|---|---|---|---|
 | 0 | control | ratio[2:0], mode[5:4], restart[8] | 0 | mode 0 normal, 1 integral-hold, 2 band-override (3 acts as 0), restart self-clears and reads 0 |
 | 1 | band | band[2:0] | 0 | band used in band-override mode |
-| 2 | gain | coarse[3:0], fine[7:4], span[11:8] | 0x0258 | coarse step in codes, fine step as a right shift of one code, lock span in codes |
+| 2 | gain | coarse[3:0], fine[7:4], span[11:8], wait[15:12] | 0x6258 | coarse step in codes, fine step as a right shift of one code, lock span in codes, bias wait in units of four reference cycles (0 waits one cycle) |
 | 3 | status | lock[0], lol[1], cal_fail[2], ratio_refused[3], band[6:4], state[11:8] | | read only, any write clears lol and ratio_refused |
 | 4 | dac | data[9:0], data[15] | 0 | read gives the DAC word, a write with data[15] set stores a preload word, a write with data[15] clear drops it |
 
@@ -45,7 +45,7 @@ The state field reads as follows.
 
 | State | Name | Loop |
 |---|---|---|
-| 0 | bias | parked, 24 cycles for the bias |
+| 0 | bias | parked, four times the gain register's wait in reference cycles (24 after reset) |
 | 1 | race reset | parked, divider held for 2 cycles |
 | 2 | race | parked, divider running |
 | 3 | close reset | parked, divider held for 2 cycles, new band applied |
@@ -56,7 +56,7 @@ The state field reads as follows.
 
 ## Calibration
 
-Every entry to calibration (reset, restart, a new ratio, a change into normal or band-override) parks the loop with cp_en low, park high, div_rst high, the accumulator at 0 and band 7, and waits 24 reference cycles. Then each race releases div_rst on a reference edge and counts reference edges from that edge. The feedback counter counts `fb_clk` rising edges and sets a done flop at the eighth. The reference side samples done in the first synchroniser stage at the eighth reference edge and reads the second stage two cycles later. If the feedback finished first the band is too fast, so the band steps down one and the race repeats after two cycles with div_rst high. The first band that the reference beats is kept. A loss at band 0 raises cal_fail.
+Every entry to calibration (reset, restart, a new ratio, a change into normal or band-override) parks the loop with cp_en low, park high, div_rst high, the accumulator at 0 and band 7, and waits for the bias (24 reference cycles unless the gain register's wait is changed). Then each race releases div_rst on a reference edge and counts reference edges from that edge. The feedback counter counts `fb_clk` rising edges and sets a done flop at the eighth. The reference side samples done in the first synchroniser stage at the eighth reference edge and reads the second stage two cycles later. If the feedback finished first the band is too fast, so the band steps down one and the race repeats after two cycles with div_rst high. The first band that the reference beats is kept. A loss at band 0 raises cal_fail.
 
 The race compares 8 feedback periods with 8 reference periods only if the divider gives its first rising edge one full division after div_rst falls. A divider whose first edge comes after half a division biases the race by 1/16 of a period (6%), so the band would be one too slow.
 
