@@ -41,7 +41,8 @@ deck_head() {
     echo ".include $SIGNOFF_HEADER"
     netlist
     echo ".param wire_scale=1 loop_ratio=$ratio"
-    echo ".options method=trap klu"
+    # xspice bridges would cut trtol to 1 and the step to a third; their delays are explicit here
+    echo ".options method=${method:-trap} klu xtrtol=7"
     echo "vdd vdd 0 {vdd}"
     echo "* under uic every node starts at zero: the supply starts at its value, so no capacitor to it kicks its node"
     echo ".ic v(vdd)={vdd}"
@@ -69,8 +70,8 @@ dut_ports="ref_in ck0 ck90 ck180 ck270 ref_l fb_l late_l band_n6 band_n5 band_n4
 loads="cck0 ck0 0 10f
 cck90 ck90 0 10f
 cck180 ck180 0 10f
-cck270 ck270 0 10f
-.ic v(xdut.p0)=0 v(xdut.p180)={vdd/2}"
+cck270 ck270 0 10f"
+kick=".ic v(xdut.p0)=0 v(xdut.p180)={vdd/2}"
 
 # logic-side levels: each line "port value-at-window-0 value-at-window-1 ..."
 # band b has 7-b ones in its thermometer code; the logic side carries complements
@@ -142,10 +143,14 @@ settle_bias() {
         { echo "no bias state in settle.raw" >&2; exit 1; }
 }
 
+# gear: with the logic's bridges, trap stalls on "timestep too small" at the park and code lines
 loop_deck() {
+    method=gear
     deck_head "iliq loop bench, closed loop" "$1"
+    method=trap
     echo "xdut $dut_ports iliq"
     echo "$loads"
+    [ "${oscillator:-transistors}" = fitted ] || echo "$kick"
     echo ".include bias.ic"
     echo "vrst rst_a 0 pwl(0 0 2n 0 2.02n {vdd})"
     echo "abin [rst_a ref_l fb_l late_l] [d_rst d_ref_l d_fb_l d_late_l] tologic"
@@ -173,6 +178,7 @@ preset_sweep() {
             window_sources 0 2.5 "$@"
             echo "xdut $dut_ports iliq"
             echo "$loads"
+    [ "${oscillator:-transistors}" = fitted ] || echo "$kick"
             echo ".include bias.ic"
             echo ".control"
             echo "set wr_singlescale"

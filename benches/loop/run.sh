@@ -11,8 +11,14 @@ points=${LOOP_POINTS:-50}
 . "$root/benches/loop/deck.sh"
 step=$(awk -v f="$target" -v p="$points" 'BEGIN { s = 1e3 / (f * p); if (s > 4) s = 4; printf "%.3gp", s }')
 
-settle_bias
-preset_sweep
+# LOOP_REUSE=1 keeps the settle and preset of an earlier run in this folder (design iterations only)
+if [ "${LOOP_REUSE:-0}" = 1 ] && [ -f bias.ic ] && [ -f preset ]; then
+    read -r band word < preset
+else
+    settle_bias
+    preset_sweep
+    echo "$band $word" > preset
+fi
 
 # tail current at word 0 and full word with vprop at vrest, into vring held where the fitted ring holds it
 ring_hold=0.45
@@ -36,13 +42,13 @@ ring_hold=0.45
         echo "reset"
         echo "tran 4p 12n 0 4p uic"
         echo "meas tran itail$word avg i(vhold) from=8n to=12n"
+        echo "echo \$&itail$word > tail$word.txt"
     done
-    echo "echo ring_i_lo \$&itail0 ring_i_hi \$&itail1 > tail.txt"
     echo ".endc"
     echo ".end"
 } > tailfit.sp
 run_spice tailfit.sp
-read -r _ i_lo _ i_hi < tail.txt || { echo "no tail currents" >&2; exit 1; }
+read -r i_lo < tail0.txt && read -r i_hi < tail1.txt || { echo "no tail currents" >&2; exit 1; }
 awk -v lo="$i_lo" -v hi="$i_hi" -v hold="$ring_hold" '
     { split($1, a, ":"); f[a[1], a[2]] = $2 }
     END {
@@ -101,6 +107,7 @@ inlock_deck() {
     echo "$2"
     echo "xdut $dut_ports iliq"
     echo "$loads"
+    echo "$kick"
     echo ".include bias.ic"
     echo "bfbrun fb_run 0 v = u(time - ${release}n) * v(xdut.fb)"
     echo ".control"

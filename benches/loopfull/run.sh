@@ -22,6 +22,7 @@ if [ "${LOOP_COST:-0}" = 1 ]; then
             window_sources 0 20 "$band:$word"
             echo "xdut $dut_ports iliq"
             echo "$loads"
+            echo "$kick"
             echo ".include bias.ic"
             echo ".control"
             echo "tran $cost_step 20n 0 $cost_step uic"
