@@ -129,3 +129,32 @@ review. Each was then run on the logic bench around the loop model, and the rule
      - Hold acts only once lock is declared, calibration always runs with the accumulator active, entering
        hold does not recalibrate, and in hold lol is judged by the cycle count alone.
      - Logic bench case ``integral_hold``.
+
+Changes to the plan since
+-------------------------
+
+The first loop changed the plan in the places below. Each is covered by the run named, and none has yet had
+a review by readers who had no part in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Change
+     - Reason
+     - Test or run
+   * - The PFD has an enable port (``en``, from cp_en) that holds both flops reset.
+     - While the pump is parked the divider is held, so the reference flop stays set and the pump saw a
+       full-period up pulse at the close.
+     - ``loop`` bench, first comparison of the settling run.
+   * - The divider's first rising edge after release comes exactly N input cycles later (it came after 1.5
+       divisions), and tspc23 has ``rst``, ``clr`` and ``set`` ports for that.
+     - The race compares K feedback periods from one release with K reference periods.
+     - ``div`` bench figures first_edge_cycles_r0 and first_edge_cycles_r4.
+   * - The dac register takes a preload word, and a preloaded close starts at one code a cycle.
+     - A stored word shortens relock, and a band move with its 600-code preload must pull in before the
+       watchdog.
+     - Logic bench case ``step_down``, ``loop`` bench.
+   * - The gain register holds the bias wait (bits 15 to 12, four cycles a count, 24 cycles after reset).
+     - A start from a settled bias need not wait 96 ns, which is a quarter of a transistor run.
+     - ``loop`` bench.

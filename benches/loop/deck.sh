@@ -158,8 +158,13 @@ loop_deck() {
     echo "actrl [d_rst ~d_ref_l ~d_fb_l ~d_late_l] [d_band_n6 d_band_n5 d_band_n4 d_band_n3 d_band_n2 d_band_n1 d_band_n0 d_dac_n9 d_dac_n8 d_dac_n7 d_dac_n6 d_dac_n5 d_dac_n4 d_dac_n3 d_dac_n2 d_dac_n1 d_dac_n0 d_ratio_n2 d_ratio_n1 d_ratio_n0 d_cp_en_n d_cp_boost_n d_park_n d_div_rst_n d_lock d_lol d_cal_fail] logic"
     # d_cosim's outputs default to 1 ns after their inputs: 30 ps stands for the flops' clock to output
     echo ".model logic d_cosim simulation=\"./iliq_cosim.so\" delay=30e-12"
-    echo "about [d_band_n6 d_band_n5 d_band_n4 d_band_n3 d_band_n2 d_band_n1 d_band_n0 d_dac_n9 d_dac_n8 d_dac_n7 d_dac_n6 d_dac_n5 d_dac_n4 d_dac_n3 d_dac_n2 d_dac_n1 d_dac_n0 d_ratio_n2 d_ratio_n1 d_ratio_n0 d_cp_en_n d_cp_boost_n d_park_n d_div_rst_n d_lock d_lol d_cal_fail] [band_n6 band_n5 band_n4 band_n3 band_n2 band_n1 band_n0 dac_n9 dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0 ratio_n2 ratio_n1 ratio_n0 cp_en_n cp_boost_n park_n div_rst_n lock lol cal_fail] fromlogic"
-    echo ".model fromlogic dac_bridge out_low=0 out_high={vdd} t_rise=10p t_fall=10p"
+    echo "about [d_band_n6 d_band_n5 d_band_n4 d_band_n3 d_band_n2 d_band_n1 d_band_n0 d_dac_n9 d_dac_n8 d_dac_n7 d_dac_n6 d_dac_n5 d_dac_n4 d_dac_n3 d_dac_n2 d_dac_n1 d_dac_n0 d_ratio_n2 d_ratio_n1 d_ratio_n0 d_cp_en_n d_cp_boost_n d_park_n d_div_rst_n d_lock d_lol d_cal_fail] [a_band_n6 a_band_n5 a_band_n4 a_band_n3 a_band_n2 a_band_n1 a_band_n0 a_dac_n9 a_dac_n8 a_dac_n7 a_dac_n6 a_dac_n5 a_dac_n4 a_dac_n3 a_dac_n2 a_dac_n1 a_dac_n0 a_ratio_n2 a_ratio_n1 a_ratio_n0 a_cp_en_n a_cp_boost_n a_park_n a_div_rst_n lock lol cal_fail] fromlogic"
+    echo ".model fromlogic dac_bridge out_low=0 out_high={vdd} t_rise=20p t_fall=20p"
+    # the logic's output drivers: an ideal bridge edge straight into a kit cell's extracted input
+    # network stalls the time step, so each line goes through 1 kohm as a small driver would
+    for line in band_n6 band_n5 band_n4 band_n3 band_n2 band_n1 band_n0 dac_n9 dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0 ratio_n2 ratio_n1 ratio_n0 cp_en_n cp_boost_n park_n div_rst_n; do
+        echo "rdrive_$line a_$line $line 1k"
+    done
     echo "bclosed closed 0 v = u(time - 10n) * u($half - v(cp_en_n))"
     echo "bfbclosed fb_closed 0 v = v(closed) * v(xdut.fb)"
     echo ".control"

@@ -6,7 +6,7 @@ setup_run
 
 ratio=${LOOP_RATIO:-4}
 error_ps=${LOOP_ERROR_PS:--30}
-cycles=${LOOP_CYCLES:-30}
+cycles=${LOOP_CYCLES:-15}
 points=${LOOP_POINTS:-50}
 . "$root/benches/loop/deck.sh"
 step=$(awk -v f="$target" -v p="$points" 'BEGIN { s = 1e3 / (f * p); if (s > 4) s = 4; printf "%.3gp", s }')

@@ -11,31 +11,31 @@ points=${LOOP_POINTS:-50}
 step=$(awk -v f="$target" -v p="$points" 'BEGIN { s = 1e3 / (f * p); if (s > 4) s = 4; printf "%.3gp", s }')
 
 settle_bias
-preset_sweep
-
-# cost of the whole transistor deck: five reference cycles, parked, at 50 and 200 points a ring cycle
+# cost of the whole transistor deck: two reference cycles, parked, band 4 at word 512, at 50 and 200
+# points a ring cycle; nothing else runs in this mode
 if [ "${LOOP_COST:-0}" = 1 ]; then
     for density in 50 200; do
         cost_step=$(awk -v f="$target" -v p="$density" 'BEGIN { printf "%.3gp", 1e3 / (f * p) }')
         {
             deck_head "iliq loop bench, cost at $density points a ring cycle"
-            window_sources 0 20 "$band:$word"
+            window_sources 0 8 "4:512"
             echo "xdut $dut_ports iliq"
             echo "$loads"
             echo "$kick"
             echo ".include bias.ic"
             echo ".control"
-            echo "tran $cost_step 20n 0 $cost_step uic"
+            echo "tran $cost_step 8n 0 $cost_step uic"
             echo "rusage totaltime"
             echo ".endc"
             echo ".end"
         } > "cost$density.sp"
         run_spice "cost$density.sp"
-        awk -v d="$density" '/^Total analysis time/ && !done { done = 1; printf "cpu_per_ref_cycle_s_%d = %.2f\n", d, $NF / 5 }' "cost$density.log"
+        awk -v d="$density" '/^Total analysis time/ && !done { done = 1; printf "cpu_per_ref_cycle_s_%d = %.1f\n", d, $NF / 2 }' "cost$density.log"
     done
     exit 0
 fi
 
+preset_sweep
 printf '%05x\n%05x\n%05x\n%05x\nf0000\n' $((0x20000 | 0x0258)) $((0x10000 | band)) $((0x40000 | 0x8000 | word)) \
     $((0x00000 | (2 << 4) | ratio)) > cosim.hex
 

@@ -61,12 +61,44 @@ ngspice 45 with OSDI and d_cosim, Verilator 5, Icarus Verilog 13, Yosys, g++ and
 
 ## Benches
 
-BENCH_TABLE
+CPU time is that of one ngspice thread (the benches run their simulations one after another), as printed by
+each bench run named. `signoff run` runs the benches that carry rows (ring, bbpd, loop, logic) at every corner
+in parallel.
+
+| Bench | What it runs | CPU at tt / ss / ff |
+| --- | --- | --- |
+| `ring` | ring, tail, bands and buffers: the 16 band ends, the vprop and DAC gains, a band change for runts | 165 s / 189 s / 230 s |
+| `bbpd` | BBPD decision over a phase error from -45% to +45% of a period | 135 s / 145 s / 156 s |
+| `loop` | bias settle, ring sweep for the preset, the two-run closed loop (see below) | LOOP_CPU |
+| `logic` | Verilator bench around the loop model (12 cases) and the Icarus reset test | 2 s, no corners |
+| `pump` | refbuf, PFD, pump and proportional node: currents against vprop, reset pulse, charge against phase error | 297 s / 322 s / 324 s |
+| `bias` | switched-capacitor beta multiplier: currents, ripple, settling | 75 s / 70 s / 82 s |
+| `idac` | current DAC: full scale, LSB, DNL at the major carries, settling | 38 s / 37 s / 38 s |
+| `div` | divider: ratio and first edge at N = 16 and 20, speed range | 274 s / 286 s / failed |
+| `loopfull` | the whole closed loop on transistors (`make loop-full`) | LOOPFULL_CPU |
+| `dualmode` | reset, band search and close on transistors at N = 18 (`make dual-mode`) | `make dual-mode` runs reset, the band search and the close on transistors at typical for N = 18 (ratio 2),
+with the logic in d_cosim and the bias wait shortened by a register write because the bias starts settled. It
+prints every race (the band at each release of the divider), the band kept, the close, and the phase error of
+each reference cycle after the close (`first100.txt` in its run folder).
+
+DUALMODE_RESULT_CPU |
+
+The ring figures at ff and the CPU of that run come from `signoff sim signoff/iliq.toml ring --corner ff`
+after the bench's step cap; the others are the block benches' own runs at each corner. The `div` bench does
+not run at ff: its operating point fails at the clock input (doc/notes/div-ff-operating-point.md).
 
 ## Dual-mode tuning on transistors
 
-DUALMODE
+`make dual-mode` runs reset, the band search and the close on transistors at typical for N = 18 (ratio 2),
+with the logic in d_cosim and the bias wait shortened by a register write because the bias starts settled. It
+prints every race (the band at each release of the divider), the band kept, the close, and the phase error of
+each reference cycle after the close (`first100.txt` in its run folder).
+
+DUALMODE_RESULT
 
 ## Loop cost
 
-COST
+`make cost` runs the whole transistor deck, parked with the ring running, for five reference cycles at 50 and at
+200 points a ring cycle, and prints the CPU seconds a reference cycle.
+
+COST_RESULT
