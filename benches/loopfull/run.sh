@@ -25,12 +25,14 @@ if [ "${LOOP_COST:-0}" = 1 ]; then
             echo ".include bias.ic"
             echo ".control"
             echo "tran $cost_step 8n 0 $cost_step uic"
-            echo "rusage totaltime"
             echo ".endc"
             echo ".end"
         } > "cost$density.sp"
+        before=$(awk '{ print $16 + $17 }' /proc/$$/stat)
         run_spice "cost$density.sp"
-        awk -v d="$density" '/^Total analysis time/ && !done { done = 1; printf "cpu_per_ref_cycle_s_%d = %.1f\n", d, $NF / 2 }' "cost$density.log"
+        after=$(awk '{ print $16 + $17 }' /proc/$$/stat)
+        awk -v d="$density" -v b="$before" -v a="$after" 'BEGIN { printf "cpu_per_ref_cycle_s_%d = %.1f\n", d, (a - b) / 100 / 2 }'
+
     done
     exit 0
 fi

@@ -25,7 +25,31 @@ races the reference from the fastest band down until the reference wins. The loo
 
 ## Results
 
-RESULTS_TABLE
+| Row of the specification | Limit | tt | ss | ff | Run |
+| --- | --- | --- | --- | --- | --- |
+| range_bottom (GHz) | at most 4.0 | RING_FMIN | `ring`, transistors |
+| range_top (GHz) | at least 5.0 | RING_FMAX | `ring`, transistors |
+| band_overlap (%) | at least 25 | RING_OVL | `ring`, transistors |
+| band_change_runts | 0 | RING_RUNTS | `ring`, transistors |
+| lock_transistors_typical, lock_transistors (ps) | at most 10 | LOCK_ERR | `loop`, settling run: ring and divider behavioural, fitted at the corner, all else transistors |
+| lock_cycle_count | 0 | LOCK_COUNT | `loop`, ten reference cycles on transistors alone |
+| lock_correction_sign | 1 | LOCK_SIGN | `loop`, ten reference cycles on transistors alone |
+| logic_bench (failed checks) | 0 | 0 of 12 cases | | | `logic`, Verilator bench around the loop model |
+| logic_reset (unknown outputs) | 0 | 0 | | | `logic`, Icarus reset test |
+| bbpd_sign (project row) | 0 | 0 | 1 | 0 | `bbpd`, transistors |
+
+Every other row (quadrature error, lock time, bandwidth, peaking, random jitter, mode-change runts, model
+agreement, reference spur, period jitter, power, and the logic's slack and routing) has no bench yet and is
+listed in `signoff/pending`.
+
+The whole closed loop on transistors at typical, without behavioural blocks, is `make loop-full`:
+
+LOOPFULL_RESULT
+
+The loop was first closed with every block behavioural (`spice/behav/`, the logic in d_cosim) at typical:
+after a 30 ps preset error it settled within 5 reference cycles to a worst error of 4.5 ps over the last ten,
+with the right cycle count and correction sign (closing-order run of the loop bench with all blocks
+behavioural, 875 CPU s).
 
 Every figure names its run: the bench, the corner, and whether the blocks were transistors (schematic with
 0.15 fF on every local net), behavioural, or the loop model. No layout exists, so no figure is extracted. The
