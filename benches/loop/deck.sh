@@ -42,7 +42,8 @@ deck_head() {
     netlist
     echo ".param wire_scale=1 loop_ratio=$ratio"
     # xspice bridges would cut trtol to 1 and the step to a third; their delays are explicit here
-    echo ".options method=${method:-trap} klu xtrtol=7"
+    # itl4: more newton iterations at a time point, where many logic lines switch at once
+    echo ".options method=${method:-trap} klu xtrtol=7 itl4=50"
     echo "vdd vdd 0 {vdd}"
     echo "* under uic every node starts at zero: the supply starts at its value, so no capacitor to it kicks its node"
     echo ".ic v(vdd)={vdd}"
