@@ -110,9 +110,15 @@ Table read_wrdata(const std::string& path)
             throw MeasError(path + ":" + std::to_string(line_number) + ": "
                             + std::to_string(field) + " fields for "
                             + std::to_string(table.names.size()) + " names");
+        // ngspice writes a time point again while it iterates at a breakpoint: the last row of a
+        // repeated time stands, and only a time that goes back is an error
         const auto& time = table.columns.front();
-        if (time.size() > 1 && !(time.back() > time[time.size() - 2]))
+        if (time.size() > 1 && time.back() == time[time.size() - 2]) {
+            for (auto& column : table.columns)
+                column.erase(column.end() - 2);
+        } else if (time.size() > 1 && !(time.back() > time[time.size() - 2])) {
             throw MeasError(path + ":" + std::to_string(line_number) + ": time does not rise");
+        }
     }
     if (table.time().size() < 2)
         throw MeasError(path + ": fewer than two rows of data");

@@ -513,6 +513,16 @@ void test_failures()
     std::ofstream(file("extra.txt")) << extra;
     must_fail("extra field", "freq --column p0 --level 0.35 " + file("extra.txt"));
 
+    // a repeated time point keeps its last row, so a wild first copy must not change the answer
+    std::string line = text.substr(row, text.find('\n', row) + 1 - row);
+    std::string wild = line;
+    std::size_t value = wild.find_first_not_of(' ', wild.find(' ', wild.find_first_not_of(' ')));
+    wild.replace(value, wild.find_first_of(" \n", value) - value, "5.00000000e+00");
+    std::string repeated = text;
+    repeated.insert(row, wild);
+    std::ofstream(file("repeated.txt")) << repeated;
+    near("repeated time keeps the last row", figure("repeated", run("freq --column p0 --level 0.35 " + file("repeated.txt")), "freq_ghz"), 5.0, 1e-4);
+
     std::string backwards = text;
     backwards.replace(backwards.find_first_not_of(' ', row), 1, "9");
     std::ofstream(file("backwards.txt")) << backwards;

@@ -27,10 +27,10 @@ races the reference from the fastest band down until the reference wins. The loo
 
 | Row of the specification | Limit | tt | ss | ff | Run |
 | --- | --- | --- | --- | --- | --- |
-| range_bottom (GHz) | at most 4.0 | RING_FMIN | `ring`, transistors |
-| range_top (GHz) | at least 5.0 | RING_FMAX | `ring`, transistors |
-| band_overlap (%) | at least 25 | RING_OVL | `ring`, transistors |
-| band_change_runts | 0 | RING_RUNTS | `ring`, transistors |
+| range_bottom (GHz) | at most 4.0 | 2.86 | 2.38 | 3.58 | `ring`, transistors |
+| range_top (GHz) | at least 5.0 | 6.52 | 5.11 | 8.07 | `ring`, transistors |
+| band_overlap (%) | at least 25 | 43.9 | 48.7 | 35.8 | `ring`, transistors |
+| band_change_runts | 0 | 0 | 0 | 0 | `ring`, transistors |
 | lock_transistors_typical, lock_transistors (ps) | at most 10 | LOCK_ERR | `loop`, settling run: ring and divider behavioural, fitted at the corner, all else transistors |
 | lock_cycle_count | 0 | LOCK_COUNT | `loop`, ten reference cycles on transistors alone |
 | lock_correction_sign | 1 | LOCK_SIGN | `loop`, ten reference cycles on transistors alone |
@@ -85,13 +85,14 @@ ngspice 45 with OSDI and d_cosim, Verilator 5, Icarus Verilog 13, Yosys, g++ and
 
 ## Benches
 
-CPU time is that of one ngspice thread (the benches run their simulations one after another), as printed by
-each bench run named. `signoff run` runs the benches that carry rows (ring, bbpd, loop, logic) at every corner
+Times are those of one ngspice thread (the benches run their simulations one after another), taken as the
+wall time of each deck while other single-thread runs shared the 8-core machine, so they are upper bounds of
+the CPU time. `signoff run` runs the benches that carry rows (ring, bbpd, loop, logic) at every corner
 in parallel.
 
 | Bench | What it runs | CPU at tt / ss / ff |
 | --- | --- | --- |
-| `ring` | ring, tail, bands and buffers: the 16 band ends, the vprop and DAC gains, a band change for runts | 165 s / 189 s / 230 s |
+| `ring` | ring, tail, bands and buffers: the 16 band ends, the vprop and DAC gains, a band change for runts | 281 s / 229 s / 230 s |
 | `bbpd` | BBPD decision over a phase error from -45% to +45% of a period | 135 s / 145 s / 156 s |
 | `loop` | bias settle, ring sweep for the preset, the two-run closed loop (see below) | LOOP_CPU |
 | `logic` | Verilator bench around the loop model (12 cases) and the Icarus reset test | 2 s, no corners |
@@ -107,8 +108,8 @@ each reference cycle after the close (`first100.txt` in its run folder).
 
 DUALMODE_RESULT_CPU |
 
-The ring figures at ff and the CPU of that run come from `signoff sim signoff/iliq.toml ring --corner ff`
-after the bench's step cap; the others are the block benches' own runs at each corner. The `div` bench does
+The ring figures come from `signoff sim signoff/iliq.toml ring --corner CORNER` with the bench as committed;
+the other block figures and CPU times are the block benches' own runs at each corner. The `div` bench does
 not run at ff: its operating point fails at the clock input (doc/notes/div-ff-operating-point.md).
 
 ## Dual-mode tuning on transistors

@@ -52,7 +52,7 @@ The tool prints a message on stderr, prints no figure and exits with status 1 in
 - the file cannot be read, has no header, or has a row with a different field count,
 - a field or an option value is not a finite number,
 - a column is unknown or matches more than one name,
-- the time column does not rise strictly,
+- the time column goes back (a repeated time, which ngspice writes at breakpoints, keeps its last row),
 - a command has fewer crossings than it needs (2 for freq, 3 for period-jitter, a whole cycle of A holding an edge of each phase for quadrature, one reference period and two edges a period for spur, 11 ref edges, 10 comparisons and a whole reference cycle on each side of the first comparison for lock).
 
 A lock trace whose last phase error is 10 ps or more still gives its other figures, but no settle_cycles.
