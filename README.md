@@ -31,12 +31,22 @@ races the reference from the fastest band down until the reference wins. The loo
 | range_top (GHz) | at least 5.0 | 6.52 | 5.11 | 8.07 | `ring`, transistors |
 | band_overlap (%) | at least 25 | 43.9 | 48.7 | 35.8 | `ring`, transistors |
 | band_change_runts | 0 | 0 | 0 | 0 | `ring`, transistors |
-| lock_transistors_typical, lock_transistors (ps) | at most 10 | LOCK_ERR | `loop`, settling run: ring and divider behavioural, fitted at the corner, all else transistors |
-| lock_cycle_count | 0 | LOCK_COUNT | `loop`, ten reference cycles on transistors alone |
-| lock_correction_sign | 1 | LOCK_SIGN | `loop`, ten reference cycles on transistors alone |
+| lock_transistors_typical, lock_transistors (ps) | at most 10 | 380, unmet | | | `loop` settling run: ring and divider behavioural, fitted at the corner, all else transistors |
+| lock_cycle_count | 0 | -7, unmet | -14, unmet | stopped | `loop`, ten reference cycles on transistors alone |
+| lock_correction_sign | 1 | 1 | 1 | stopped | `loop`, ten reference cycles on transistors alone |
 | logic_bench (failed checks) | 0 | 0 of 12 cases | | | `logic`, Verilator bench around the loop model |
 | logic_reset (unknown outputs) | 0 | 0 | | | `logic`, Icarus reset test |
 | bbpd_sign (project row) | 0 | 0 | 1 | 0 | `bbpd`, transistors |
+
+The loop figures above come from runs of the loop bench's own scripts at each corner, outside `signoff`,
+in the state of the bench that CI runs: the settling run at tt, and the ten cycles on transistors at tt, ss
+and ff from the settle and preset of a CI run. Both runs start with the preset error placed exactly (-30.4 ps
+at the first comparison at every corner) and correct it in the right direction, but in both the ring then runs
+3 to 4% slower than the bench's own ring sweep measured at the same band and word, so the loop does not hold
+lock: the settling run ends with vprop 70 mV above rest and 134 ps of error still falling after 15 cycles, and
+the run on transistors slips 7 ring cycles in 10 reference cycles at tt and 14 at ss. At ff the run on
+transistors stopped on "timestep too small" at the reference input at 4.3 ns. The lock rows are therefore open
+in `signoff/pending`.
 
 Every other row (quadrature error, lock time, bandwidth, peaking, random jitter, mode-change runts, model
 agreement, reference spur, period jitter, power, and the logic's slack and routing) has no bench yet and is
@@ -44,12 +54,16 @@ listed in `signoff/pending`.
 
 The whole closed loop on transistors at typical, without behavioural blocks, is `make loop-full`:
 
-LOOPFULL_RESULT
+No result is recorded yet. Its one run at typical stopped at 35 ns on "timestep too small", before the logic
+deck had its 1 kohm line drivers and more Newton iterations, and was not repeated.
 
-The loop was first closed with every block behavioural (`spice/behav/`, the logic in d_cosim) at typical:
-after a 30 ps preset error it settled within 5 reference cycles to a worst error of 4.5 ps over the last ten,
-with the right cycle count and correction sign (closing-order run of the loop bench with all blocks
-behavioural, 875 CPU s).
+The loop was first closed with every block behavioural (`spice/behav/`, the logic in d_cosim) at typical,
+with the first behavioural ring of the project's history: it settled within 5 reference cycles to a worst
+error of 4.5 ps over the last ten, with a cycle count error of 0 and a correction of the right sign (loop
+bench with every block behavioural, 875 s). Its first comparison read +137 ps, not the intended -30 ps, because
+the bench then still placed the reference from a feedback edge that a reference edge had already disturbed.
+The blocks were not swapped for transistors one at a time after that: the transistor blocks arrived together
+and went into the loop at once.
 
 Every figure names its run: the bench, the corner, and whether the blocks were transistors (schematic with
 0.15 fF on every local net), behavioural, or the loop model. No layout exists, so no figure is extracted. The
@@ -94,19 +108,14 @@ in parallel.
 | --- | --- | --- |
 | `ring` | ring, tail, bands and buffers: the 16 band ends, the vprop and DAC gains, a band change for runts | 281 s / 229 s / 230 s |
 | `bbpd` | BBPD decision over a phase error from -45% to +45% of a period | 135 s / 145 s / 156 s |
-| `loop` | bias settle, ring sweep for the preset, the two-run closed loop (see below) | LOOP_CPU |
+| `loop` | bias settle, ring sweep for the preset, the two-run closed loop | about 3,600 s at tt (settle 80, sweep and refine 560, tail fit 10, first run 720, settling run 1,390, transistor runs 810) |
 | `logic` | Verilator bench around the loop model (12 cases) and the Icarus reset test | 2 s, no corners |
 | `pump` | refbuf, PFD, pump and proportional node: currents against vprop, reset pulse, charge against phase error | 297 s / 322 s / 324 s |
 | `bias` | switched-capacitor beta multiplier: currents, ripple, settling | 75 s / 70 s / 82 s |
 | `idac` | current DAC: full scale, LSB, DNL at the major carries, settling | 38 s / 37 s / 38 s |
 | `div` | divider: ratio and first edge at N = 16 and 20, speed range | 274 s / 286 s / failed |
-| `loopfull` | the whole closed loop on transistors (`make loop-full`) | LOOPFULL_CPU |
-| `dualmode` | reset, band search and close on transistors at N = 18 (`make dual-mode`) | `make dual-mode` runs reset, the band search and the close on transistors at typical for N = 18 (ratio 2),
-with the logic in d_cosim and the bias wait shortened by a register write because the bias starts settled. It
-prints every race (the band at each release of the divider), the band kept, the close, and the phase error of
-each reference cycle after the close (`first100.txt` in its run folder).
-
-DUALMODE_RESULT_CPU |
+| `loopfull` | the whole closed loop on transistors (`make loop-full`) | not completed |
+| `dualmode` | reset, band search and close on transistors at N = 18 (`make dual-mode`) | not completed |
 
 The ring figures come from `signoff sim signoff/iliq.toml ring --corner CORNER` with the bench as committed;
 the other block figures and CPU times are the block benches' own runs at each corner. The `div` bench does
@@ -119,11 +128,19 @@ with the logic in d_cosim and the bias wait shortened by a register write becaus
 prints every race (the band at each release of the divider), the band kept, the close, and the phase error of
 each reference cycle after the close (`first100.txt` in its run folder).
 
-DUALMODE_RESULT
+No result is recorded yet. Its runs at typical stopped at 43 ns, which by the logic's schedule falls in the first race, on "timestep too small"
+at the DAC's bias node, with and without the larger iteration limit, so neither the races' decisions nor the
+100 cycles after the close are recorded.
 
 ## Loop cost
 
 `make cost` runs the whole transistor deck, parked with the ring running, for five reference cycles at 50 and at
 200 points a ring cycle, and prints the CPU seconds a reference cycle.
 
-COST_RESULT
+| Points a ring cycle | Seconds a reference cycle | Run |
+| --- | --- | --- |
+| 50 | 50 | `make cost` at tt, two reference cycles parked, wall time of one thread |
+| 200 | 138 | the same run |
+
+In the closed-loop decks, with the logic's bridges, the settling run took 1,388 s for 120 ns (30 reference
+cycles) at tt, about 46 s a reference cycle.
