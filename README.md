@@ -31,7 +31,7 @@ races the reference from the fastest band down until the reference wins. The loo
 | range_top (GHz) | at least 5.0 | 6.52 | 5.11 | 8.07 | `ring`, transistors |
 | band_overlap (%) | at least 25 | 43.9 | 48.7 | 35.8 | `ring`, transistors |
 | band_change_runts | 0 | 0 | 0 | 0 | `ring`, transistors |
-| lock_transistors_typical, lock_transistors (ps) | at most 10 | 380, unmet | | | `loop` settling run: ring and divider behavioural, fitted at the corner, all else transistors |
+| lock_transistors_typical, lock_transistors (ps) | at most 10 | 380, unmet | | stopped | `loop` settling run: ring and divider behavioural, fitted at the corner, all else transistors |
 | lock_cycle_count | 0 | -7, unmet | -14, unmet | stopped | `loop`, ten reference cycles on transistors alone |
 | lock_correction_sign | 1 | 1 | 1 | stopped | `loop`, ten reference cycles on transistors alone |
 | logic_bench (failed checks) | 0 | 0 of 12 cases | | | `logic`, Verilator bench around the loop model |
@@ -44,8 +44,9 @@ and ff from the settle and preset of a CI run. Both runs start with the preset e
 at the first comparison at every corner) and correct it in the right direction, but in both the ring then runs
 3 to 4% slower than the bench's own ring sweep measured at the same band and word, so the loop does not hold
 lock: the settling run ends with vprop 70 mV above rest and 134 ps of error still falling after 15 cycles, and
-the run on transistors slips 7 ring cycles in 10 reference cycles at tt and 14 at ss. At ff the run on
-transistors stopped on "timestep too small" at the reference input at 4.3 ns. The lock rows are therefore open
+the run on transistors slips 7 ring cycles in 10 reference cycles at tt and 14 at ss. At ff the loop bench
+stops on "timestep too small": the settling run's first pass at 37 ns inside the BBPD (CI run), and the run on
+transistors at 4.3 ns at the reference input. The lock rows are therefore open
 in `signoff/pending`.
 
 Every other row (quadrature error, lock time, bandwidth, peaking, random jitter, mode-change runts, model
