@@ -2,7 +2,7 @@ SHELL := /bin/sh
 ROOT := $(CURDIR)
 SIGNOFF := signoff
 
-.PHONY: all meas model cosim logic test unit signoff loop-tt loop-full dual-mode cost clean
+.PHONY: all meas model cosim logic test unit signoff loop-tt dual-mode cost clean
 
 all: meas model cosim logic
 
@@ -31,9 +31,6 @@ signoff: all
 loop-tt: all
 	$(SIGNOFF) sim signoff/iliq.toml loop --corner tt
 
-loop-full: all
-	$(SIGNOFF) sim signoff/iliq.toml loopfull --corner tt
-
 dual-mode: all
 	$(SIGNOFF) sim signoff/iliq.toml dualmode --corner tt
 
@@ -41,4 +38,4 @@ clean:
 	rm -rf build
 
 cost: all
-	LOOP_COST=1 $(SIGNOFF) sim signoff/iliq.toml loopfull --corner tt --out build/signoff/iliq.cost
+	LOOP_COST=1 $(SIGNOFF) sim signoff/iliq.toml loop --corner tt --out build/signoff/iliq.cost

@@ -146,7 +146,7 @@ a review by readers who had no part in it.
    * - The PFD has an enable port (``en``, from cp_en) that holds both flops reset.
      - While the pump is parked the divider is held, so the reference flop stays set and the pump saw a
        full-period up pulse at the close.
-     - ``loop`` bench, first comparison of the settling run.
+     - ``loop`` bench, first comparison.
    * - The divider's first rising edge after release comes exactly N input cycles later (it came after 1.5
        divisions), and tspc23 has ``rst``, ``clr`` and ``set`` ports for that.
      - The race compares K feedback periods from one release with K reference periods.
@@ -158,3 +158,9 @@ a review by readers who had no part in it.
    * - The gain register holds the bias wait (bits 15 to 12, four cycles a count, 24 cycles after reset).
      - A start from a settled bias need not wait 96 ns, which is a quarter of a transistor run.
      - ``loop`` bench.
+   * - A close with a preloaded word (the dac register's preload or a band move's) leaves vprop at rest.
+       Only a close at word 0, after the race, parks it at vlow.
+     - The preload is a word for vprop at rest. Parked at vlow, vprop rose about 9 mV in the first few
+       nanoseconds after the close at tt, which sped the ring by about 1% and drove an early preset error
+       from -27 ps to -59 ps before the pump turned it.
+     - ``loop`` bench, phase errors of the first comparisons. Logic bench case ``step_down``.

@@ -13,6 +13,12 @@ using namespace iliq;
 
 namespace {
 
+struct Swing {
+    double low;
+    double high;
+    double min_freq;
+};
+
 struct Arguments {
     std::map<std::string, std::string> options;
     std::string file;
@@ -57,6 +63,16 @@ struct Arguments {
         if (!(span.to > span.from))
             throw MeasError("--to must be later than --from");
         return span;
+    }
+
+    Swing swing() const
+    {
+        Swing levels{number("low"), number("high"), number("min-freq")};
+        if (!(levels.high > levels.low))
+            throw MeasError("--high must be above --low");
+        if (!(levels.min_freq > 0.0))
+            throw MeasError("--min-freq must be positive");
+        return levels;
     }
 };
 
@@ -121,16 +137,16 @@ int run(int argc, char** argv)
     const std::string command = argv[1];
 
     if (command == "runts") {
-        Arguments arguments = parse(argc, argv, {"low", "high", "from"});
-        double low = arguments.number("low");
-        double high = arguments.number("high");
-        if (!(high > low))
-            throw MeasError("--high must be above --low");
+        Arguments arguments = parse(argc, argv, {"low", "high", "min-freq", "from"});
+        Swing swing = arguments.swing();
         Window window = arguments.window();
         Table table = read_wrdata(arguments.file);
         int runts = 0;
-        for (std::size_t i = 1; i < table.columns.size(); ++i)
-            runts += count_runts(table.time(), table.columns[i], low, high, window.from);
+        for (std::size_t i = 1; i < table.columns.size(); ++i) {
+            check_edge_rate(table.time(), table.columns[i], swing.low, swing.high, window.from,
+                            swing.min_freq, table.names[i]);
+            runts += count_runts(table.time(), table.columns[i], swing.low, swing.high, window.from);
+        }
         print("runt_pulses", runts);
         return 0;
     }
@@ -156,13 +172,20 @@ int run(int argc, char** argv)
     }
 
     if (command == "quadrature") {
-        Arguments arguments = parse(argc, argv, {"columns", "level", "from"});
+        Arguments arguments = parse(argc, argv, {"columns", "level", "low", "high", "min-freq", "from"});
         std::vector<std::string> names = split_list(arguments.text("columns"));
         if (names.size() != 4)
             throw MeasError("--columns needs four names");
+        Swing swing = arguments.swing();
         Window window = arguments.window();
         double level = arguments.number("level");
         Table table = read_wrdata(arguments.file);
+        for (const std::string& name : names) {
+            std::size_t index = table.find(name);
+            check_edge_rate(table.time(), table.columns[index], swing.low, swing.high, window.from,
+                            swing.min_freq, table.names[index]);
+        }
+
         std::vector<double> reference = edges_of(table, names[0], level, window);
         std::array<double, 4> phases{};
         for (std::size_t i = 1; i < 4; ++i)

@@ -3,6 +3,8 @@
 #include <algorithm>
 #include <cmath>
 #include <complex>
+#include <cstdio>
+#include <cstdlib>
 
 namespace iliq {
 
@@ -25,6 +27,13 @@ void need_edges(const std::vector<double>& edges, std::size_t count, const char*
     if (edges.size() < count)
         throw MeasError(std::string(what) + ": " + std::to_string(edges.size())
                         + " rising crossings, need " + std::to_string(count));
+}
+
+std::string nanoseconds(double time)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.4g", time * 1e9);
+    return text;
 }
 
 }
@@ -51,6 +60,45 @@ int count_runts(const std::vector<double>& time, const std::vector<double>& sign
         left = false;
     }
     return runts;
+}
+
+std::vector<double> full_swing_edges(const std::vector<double>& time, const std::vector<double>& signal,
+                                     double low, double high, double from)
+{
+    std::vector<double> edges;
+    bool armed = false;
+    for (std::size_t i = 0; i < time.size(); ++i) {
+        if (time[i] < from)
+            continue;
+        if (signal[i] < low) {
+            armed = true;
+        } else if (armed && signal[i] >= high) {
+            double fraction = (high - signal[i - 1]) / (signal[i] - signal[i - 1]);
+            edges.push_back(time[i - 1] + fraction * (time[i] - time[i - 1]));
+            armed = false;
+        }
+    }
+    return edges;
+}
+
+void check_edge_rate(const std::vector<double>& time, const std::vector<double>& signal,
+                     double low, double high, double from, double min_freq, const std::string& name)
+{
+    double begin = std::max(from, time.front());
+    if (!(time.back() > begin))
+        throw MeasError("no data after --from");
+
+    std::vector<double> marks = full_swing_edges(time, signal, low, high, from);
+    marks.push_back(time.back());
+    double longest = 1.0 / min_freq;
+    double last = begin;
+    for (double mark : marks) {
+        if (mark - last > longest)
+            throw MeasError(name + ": no full-swing rising edge from " + nanoseconds(last) + " to "
+                            + nanoseconds(mark) + " ns, longer than 1/min-freq = "
+                            + nanoseconds(longest) + " ns");
+        last = mark;
+    }
 }
 
 double frequency(const std::vector<double>& edges)
@@ -160,21 +208,7 @@ double worst_magnitude(const std::vector<double>& values)
     return worst;
 }
 
-namespace {
-
-double clock_period(const std::vector<double>& clk, double begin, double end)
-{
-    auto first = std::lower_bound(clk.begin(), clk.end(), begin);
-    auto last = std::lower_bound(clk.begin(), clk.end(), end);
-    if (last - first < 2)
-        throw MeasError("lock: fewer than two clk edges in a reference cycle");
-    return (*(last - 1) - *first) / static_cast<double>(last - first - 1);
-}
-
-}
-
-std::vector<double> phase_errors(const std::vector<double>& ref, const std::vector<double>& fb,
-                                 double* first_fb, std::size_t* first_ref)
+std::vector<double> phase_errors(const std::vector<double>& ref, const std::vector<double>& fb)
 {
     need_edges(ref, 2, "phase ref");
     double ref_period = (ref.back() - ref.front()) / static_cast<double>(ref.size() - 1);
@@ -186,24 +220,25 @@ std::vector<double> phase_errors(const std::vector<double>& ref, const std::vect
         auto after = std::lower_bound(ref.begin(), ref.end(), edge);
         if (after == ref.end() || (after != ref.begin() && edge - *(after - 1) < *after - edge))
             --after;
-        if (errors.empty()) {
-            if (first_fb)
-                *first_fb = edge;
-            if (first_ref)
-                *first_ref = static_cast<std::size_t>(after - ref.begin());
-        }
         errors.push_back(edge - *after);
     }
     return errors;
+}
+
+// an overshoot past zero smaller than the first error still counts as the right direction
+int correction_sign(const std::vector<double>& errors)
+{
+    if (errors.size() < 3)
+        throw MeasError("lock: " + std::to_string(errors.size()) + " fb/ref comparisons, need 3");
+    double first = std::fabs(errors[0]);
+    return std::fabs(errors[1]) < first && std::fabs(errors[2]) < first;
 }
 
 LockResult lock_figures(const std::vector<double>& ref, const std::vector<double>& fb,
                         const std::vector<double>& clk, int ratio, double settle_limit)
 {
     need_edges(ref, 11, "lock ref");
-    double first_fb = 0.0;
-    std::size_t first_ref = 0;
-    std::vector<double> errors = phase_errors(ref, fb, &first_fb, &first_ref);
+    std::vector<double> errors = phase_errors(ref, fb);
     if (errors.size() < 10)
         throw MeasError("lock: " + std::to_string(errors.size())
                         + " fb/ref comparisons, need 10");
@@ -211,24 +246,13 @@ LockResult lock_figures(const std::vector<double>& ref, const std::vector<double
     LockResult result{};
     result.first_error = errors.front();
     result.lock_error = worst_magnitude(std::vector<double>(errors.end() - 10, errors.end()));
+    result.correction_sign = correction_sign(errors);
 
     double window_begin = ref[ref.size() - 11];
     double window_end = ref.back();
     auto counted = std::lower_bound(clk.begin(), clk.end(), window_end)
                    - std::lower_bound(clk.begin(), clk.end(), window_begin);
-    result.count_error = static_cast<int>(counted) - 10 * ratio;
-
-    // the pump acts once both edges of the first comparison are in, so the next
-    // reference cycle starts at the first ref edge at or after the later of the two
-    double settled_at = std::max(first_fb, ref[first_ref]);
-    std::size_t next = static_cast<std::size_t>(
-        std::lower_bound(ref.begin(), ref.end(), settled_at) - ref.begin());
-    if (next == 0 || next + 1 >= ref.size())
-        throw MeasError("lock: no whole reference cycle on both sides of the first comparison");
-    double before = clock_period(clk, ref[next - 1], ref[next]);
-    double after = clock_period(clk, ref[next], ref[next + 1]);
-    result.correction_sign = (result.first_error > 0.0 && after < before)
-                             || (result.first_error < 0.0 && after > before);
+    result.count_error = std::abs(static_cast<int>(counted) - 10 * ratio);
 
     std::size_t settle = errors.size();
     while (settle > 0 && std::fabs(errors[settle - 1]) < settle_limit)

@@ -11,6 +11,11 @@ namespace iliq {
 int count_runts(const std::vector<double>& time, const std::vector<double>& signal,
                 double low, double high, double from);
 
+std::vector<double> full_swing_edges(const std::vector<double>& time, const std::vector<double>& signal,
+                                     double low, double high, double from);
+void check_edge_rate(const std::vector<double>& time, const std::vector<double>& signal,
+                     double low, double high, double from, double min_freq, const std::string& name);
+
 double frequency(const std::vector<double>& edges);
 
 struct PeriodStats {
@@ -36,8 +41,8 @@ struct LockResult {
 
 double worst_magnitude(const std::vector<double>& values);
 // e_k = fb edge minus the nearest ref edge, for every fb edge within the ref edges' span
-std::vector<double> phase_errors(const std::vector<double>& ref, const std::vector<double>& fb,
-                                 double* first_fb = nullptr, std::size_t* first_ref = nullptr);
+std::vector<double> phase_errors(const std::vector<double>& ref, const std::vector<double>& fb);
+int correction_sign(const std::vector<double>& errors);
 
 LockResult lock_figures(const std::vector<double>& ref, const std::vector<double>& fb,
                         const std::vector<double>& clk, int ratio, double settle_limit);

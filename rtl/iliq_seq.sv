@@ -224,7 +224,9 @@ module iliq_seq #(
                     state_n = S_FAIL;
             endcase
 
-            // parked while the divider is held before a close
+            // pump off while the divider is held before a close
+            // only a close at word 0 parks vprop at vlow: a preloaded close starts from rest, where
+            // the loop settles, because parking it would step the ring by vrest - vlow at the close
             if (state_n == S_CLOSE_RST && state != S_CLOSE_RST) begin
                 timer_n    = '0;
                 cp_en_n    = 1'b0;
@@ -235,10 +237,12 @@ module iliq_seq #(
                     acc_preload      = 1'b1;
                     acc_preload_word = move_word_n;
                     move_valid_n     = 1'b0;
+                    park_n           = 1'b0;
                 end else if (preload_valid) begin
                     acc_preload      = 1'b1;
                     acc_preload_word = preload_word;
                     preload_taken    = 1'b1;
+                    park_n           = 1'b0;
                 end else begin
                     acc_clear = 1'b1;
                 end

@@ -5,7 +5,7 @@ setup_run
 
 ratio=${LOOP_RATIO:-2}
 points=${LOOP_POINTS:-50}
-tstop=${DUALMODE_NS:-420}
+tstop=${DUALMODE_NS:-650}
 . "$root/benches/loop/deck.sh"
 
 settle_bias
@@ -16,13 +16,13 @@ printf '%05x\n%05x\nf0000\n' $((0x20000 | 0x0258)) "$ratio" > cosim.hex
 
 step=$(awk -v f="$target" -v p="$points" 'BEGIN { s = 1e3 / (f * p); if (s > 4) s = 4; printf "%.3gp", s }')
 {
-    loop_deck pulse
+    loop_deck
+    echo "save refsrc xdut.ref xdut.fb xdut.divclk xdut.vprop lock cal_fail cp_en_n cp_boost_n div_rst_n band_n6 band_n5 band_n4 band_n3 band_n2 band_n1 band_n0"
     echo "tran $step ${tstop}n 0 $step uic"
     echo "wrdata dualmode.txt v(xdut.ref) v(xdut.fb) v(xdut.divclk) v(xdut.vprop) v(lock) v(cal_fail) v(cp_en_n) v(cp_boost_n) v(div_rst_n) v(band_n6) v(band_n5) v(band_n4) v(band_n3) v(band_n2) v(band_n1) v(band_n0)"
     echo ".endc"
     echo ".end"
 } > dualmode.sp
-sed -i 's/^save refsrc .*/& div_rst_n band_n6 band_n5 band_n4 band_n3 band_n2 band_n1 band_n0/' dualmode.sp
 run_spice dualmode.sp
 
 # races: the band lines at each release of the divider, and whether the next release came with a lower band

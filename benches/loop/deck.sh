@@ -13,14 +13,8 @@ rm -f iliq_cosim.so
 [ -x "$meas" ] || { echo "$meas is missing: run make" >&2; exit 1; }
 
 # blocks, with the behavioural stand-ins named in ILIQ_BEHAV (closing order only, never under signoff)
-# oscillator=fitted swaps the ring and the divider for behavioural ones fitted at this corner
 netlist() {
-    if [ -z "$behav" ] && [ "${oscillator:-transistors}" = fitted ]; then
-        echo ".include $SIGNOFF_NETLIST"
-        echo ".include $root/spice/behav/ring.sp"
-        echo ".include $root/spice/behav/div.sp"
-        echo ".include ring_fit.sp"
-    elif [ -z "$behav" ]; then
+    if [ -z "$behav" ]; then
         echo ".include $SIGNOFF_NETLIST"
         echo ".include $root/spice/ring.sp"
         echo ".include $root/spice/div.sp"
@@ -43,15 +37,14 @@ deck_head() {
     echo ".param wire_scale=1 loop_ratio=$ratio"
     # xspice bridges would cut trtol to 1 and the step to a third; their delays are explicit here
     # itl4: more newton iterations at a time point, where many logic lines switch at once
-    echo ".options method=${method:-trap} klu xtrtol=7 itl4=50"
+    # klu=0: under KLU these decks stalled on "timestep too small" at points that moved with every option
+    echo ".options method=trap klu=0 xtrtol=7 itl4=50"
     echo "vdd vdd 0 {vdd}"
     echo "* under uic every node starts at zero: the supply starts at its value, so no capacitor to it kicks its node"
     echo ".ic v(vdd)={vdd}"
-    if [ "${2:-pulse}" = pwl ]; then
-        echo ".include reference.sp"
-    else
-        echo "vref refsrc 0 pulse(0 {vdd} 1n 25p 25p 1.975n 4n)"
-    fi
+    # the whole train moves with delay, so the switched-capacitor bias never misses an edge
+    echo ".param delay=${delay:-0}"
+    echo "vref refsrc 0 pulse(0 {vdd} {1n+delay} 25p 25p 1.975n 4n)"
     # the reference's route from the pins: 100 ohm and 20 ff, which also keeps the input node from
     # a time constant of femtoseconds that stalls the time step
     echo "rref refsrc ref_in 100"
@@ -144,16 +137,16 @@ settle_bias() {
         { echo "no bias state in settle.raw" >&2; exit 1; }
 }
 
-# gear: with the logic's bridges, trap stalls on "timestep too small" at the park and code lines
+code_nodes="xdut.band6 xdut.band5 xdut.band4 xdut.band3 xdut.band2 xdut.band1 xdut.band0 xdut.code9 xdut.code8 xdut.code7 xdut.code6 xdut.code5 xdut.code4 xdut.code3 xdut.code2 xdut.code1 xdut.code0"
+
+# the whole iliq with the logic in d_cosim; the caller adds save, tran and its outputs
 loop_deck() {
-    method=gear
-    deck_head "iliq loop bench, closed loop" "$1"
-    method=trap
+    deck_head "iliq loop bench, closed loop"
     echo "xdut $dut_ports iliq"
     echo "$loads"
-    [ "${oscillator:-transistors}" = fitted ] || echo "$kick"
+    echo "$kick"
     echo ".include bias.ic"
-    echo "vrst rst_a 0 pwl(0 0 2n 0 2.02n {vdd})"
+    echo "vrst rst_a 0 pwl(0 0 0.5n 0 0.52n {vdd})"
     echo "abin [rst_a ref_l fb_l late_l] [d_rst d_ref_l d_fb_l d_late_l] tologic"
     echo ".model tologic adc_bridge in_low={0.45*vdd} in_high={0.55*vdd} rise_delay=1p fall_delay=1p"
     echo "actrl [d_rst ~d_ref_l ~d_fb_l ~d_late_l] [d_band_n6 d_band_n5 d_band_n4 d_band_n3 d_band_n2 d_band_n1 d_band_n0 d_dac_n9 d_dac_n8 d_dac_n7 d_dac_n6 d_dac_n5 d_dac_n4 d_dac_n3 d_dac_n2 d_dac_n1 d_dac_n0 d_ratio_n2 d_ratio_n1 d_ratio_n0 d_cp_en_n d_cp_boost_n d_park_n d_div_rst_n d_lock d_lol d_cal_fail] logic"
@@ -171,81 +164,81 @@ loop_deck() {
     echo ".control"
     echo "set wr_singlescale"
     echo "set wr_vecnames"
-    echo "save refsrc xdut.ref xdut.fb xdut.divclk xdut.vprop lock lol cal_fail cp_en_n cp_boost_n closed fb_closed"
 }
 
-# preset: every band at word 0 and full word with vprop at vrest, then three words around the
-# target in the chosen band; sets band and word, and leaves sweep.freq and refine.freq
-preset_sweep() {
-    sweep() {
-        name=$1; shift
-        {
-            deck_head "iliq loop bench, $name"
-            window_sources 0 2.5 "$@"
-            echo "xdut $dut_ports iliq"
-            echo "$loads"
-    [ "${oscillator:-transistors}" = fitted ] || echo "$kick"
-            echo ".include bias.ic"
-            echo ".control"
-            echo "set wr_singlescale"
-            echo "set wr_vecnames"
-            echo "tran 4p $(awk -v c="$#" 'BEGIN { print c * 2.5 }')n 0 4p uic"
-            echo "wrdata $name.txt v(ck0)"
-            echo ".endc"
-            echo ".end"
-        } > "$name.sp"
-        run_spice "$name.sp"
-        index=0
-        for window in "$@"; do
-            from=$(awk -v i="$index" 'BEGIN { print (i * 2.5 + 1.0) * 1e-9 }')
-            to=$(awk -v i="$index" 'BEGIN { print (i * 2.5 + 2.45) * 1e-9 }')
-            f=$("$meas" freq --column "v(ck0)" --level "$half" --from "$from" --to "$to" "$name.txt" | awk '$1 == "freq_ghz" { print $3 }')
-            [ -n "$f" ] || { echo "no frequency in window $window" >&2; exit 1; }
-            echo "$window $f"
-            index=$((index + 1))
-        done > "$name.freq"
-    }
+# ring sweep in windows "band:word" of 2.5 ns, every logic line from a source; leaves NAME.freq
+sweep() {
+    name=$1; shift
+    {
+        deck_head "iliq loop bench, $name"
+        window_sources 0 2.5 "$@"
+        echo "xdut $dut_ports iliq"
+        echo "$loads"
+        echo "$kick"
+        echo ".include bias.ic"
+        echo ".control"
+        echo "set wr_singlescale"
+        echo "set wr_vecnames"
+        echo "tran 4p $(awk -v c="$#" 'BEGIN { print c * 2.5 }')n 0 4p uic"
+        echo "wrdata $name.txt v(ck0)"
+        echo ".endc"
+        echo ".end"
+    } > "$name.sp"
+    run_spice "$name.sp"
+    index=0
+    for window in "$@"; do
+        from=$(awk -v i="$index" 'BEGIN { print (i * 2.5 + 1.0) * 1e-9 }')
+        to=$(awk -v i="$index" 'BEGIN { print (i * 2.5 + 2.45) * 1e-9 }')
+        f=$("$meas" freq --column "v(ck0)" --level "$half" --from "$from" --to "$to" "$name.txt" | awk '$1 == "freq_ghz" { print $3 }')
+        [ -n "$f" ] || { echo "no frequency in window $window" >&2; exit 1; }
+        echo "$window $f"
+        index=$((index + 1))
+    done > "$name.freq"
+}
 
-    sweep sweep 0:0 0:1023 1:0 1:1023 2:0 2:1023 3:0 3:1023 4:0 4:1023 5:0 5:1023 6:0 6:1023 7:0 7:1023
-    pick=$(awk -v t="$target" '
-        { split($1, a, ":"); f[a[1], a[2]] = $2 }
-        END {
-            best = -1
-            for (b = 0; b < 8; b++) {
-                lo = f[b, 0]; hi = f[b, 1023]
-                if (lo <= t && t <= hi) { x = (t - lo) / (hi - lo); d = x > 0.5 ? x - 0.5 : 0.5 - x
-                    if (best < 0 || d < bestd) { best = b; bestd = d; bestx = x } }
-            }
-            if (best < 0) exit 1
-            printf "%d %d\n", best, int(bestx * 1023 + 0.5)
-        }' sweep.freq) || { echo "no band reaches $target GHz" >&2; cat sweep.freq >&2; exit 1; }
-    band=${pick% *}; guess=${pick#* }
-    lo=$((guess - 48)); [ $lo -lt 0 ] && lo=0
-    hi=$((guess + 48)); [ $hi -gt 1023 ] && hi=1023
-    sweep refine "$band:$lo" "$band:$guess" "$band:$hi"
+# preset: every band at mid word, then three words around the target in the band whose mid word is
+# nearest it; sets band and word
+preset_sweep() {
+    sweep sweep 7:512 6:512 5:512 4:512 3:512 2:512 1:512 0:512
+    band=$(awk -v t="$target" '
+        { split($1, a, ":"); d = $2 > t ? $2 - t : t - $2; if (NR == 1 || d < best) { best = d; pick = a[1] } }
+        END { print pick }' sweep.freq)
+    # a band spans about 17% of its frequency over the 1024 codes
+    guess=$(awk -v t="$target" -v b="$band" '
+        { split($1, a, ":"); if (a[1] == b) f = $2 }
+        END { w = 512 + (t - f) / (f * 0.17 / 1024); if (w < 48) w = 48; if (w > 975) w = 975; printf "%d\n", w }' sweep.freq)
+    # two lead-in windows at the guess: the ring reads about 0.4% low in the first 2.5 ns from the start
+    sweep refine "$band:$guess" "$band:$guess" "$band:$((guess - 48))" "$band:$guess" "$band:$((guess + 48))"
+    sed -i 1,2d refine.freq
     word=$(awk -v t="$target" '
         { split($1, a, ":"); w[NR] = a[2]; f[NR] = $2 }
         END {
             i = (t < f[2]) ? 1 : 2
             x = w[i] + (t - f[i]) * (w[i + 1] - w[i]) / (f[i + 1] - f[i])
-            if (x < 0) x = 0; if (x > 1023) x = 1023
+            if (x < 0 || x > 1023) { print "word " x " outside the dac" > "/dev/stderr"; exit 1 }
             printf "%d\n", x + 0.5
-        }' refine.freq)
+        }' refine.freq) || { cat sweep.freq refine.freq >&2; exit 1; }
 }
 
-# reference for a run that places its first comparison: the nominal edges up to the one at $1, then
-# an edge error_ps from the feedback edge $2 at the pfd ($3 and $4 are the buffered and source edges
-# that give refbuf's delay), then the period again up to $5 ns
-moved_reference() {
-    awk -v last="$1" -v fb="$2" -v buf="$3" -v src="$4" -v stop="$5" -v e="$error_ps" -v v="$vdd" 'BEGIN {
-        period = 4e-9; edge = 25e-12; width = 1.975e-9
-        moved = fb - e * 1e-12 - (buf - src) - edge / 2
-        if (moved - last < 2.1e-9 || moved - last > 7.9e-9) { print "moved edge out of range" > "/dev/stderr"; exit 1 }
-        printf "vref refsrc 0 pwl(0 0"
-        for (t = 1e-9; t < last + period / 2; t += period)
-            printf " %.6e 0 %.6e %s %.6e %s %.6e 0", t, t + edge, v, t + edge + width, v, t + 2 * edge + width
-        for (t = moved; t < stop * 1e-9; t += period)
-            printf " %.6e 0 %.6e %s %.6e %s %.6e 0", t, t + edge, v, t + edge + width, v, t + 2 * edge + width
-        print ")"
-    }'
+# cpu seconds a reference cycle of the whole deck, parked, band 4 at word 512, at 50 and 200 points a ring cycle
+loop_cost() {
+    for density in 50 200; do
+        cost_step=$(awk -v f="$target" -v p="$density" 'BEGIN { printf "%.3gp", 1e3 / (f * p) }')
+        {
+            deck_head "iliq loop bench, cost at $density points a ring cycle"
+            window_sources 0 8 "4:512"
+            echo "xdut $dut_ports iliq"
+            echo "$loads"
+            echo "$kick"
+            echo ".include bias.ic"
+            echo ".control"
+            echo "tran $cost_step 8n 0 $cost_step uic"
+            echo ".endc"
+            echo ".end"
+        } > "cost$density.sp"
+        before=$(awk '{ print $16 + $17 }' /proc/$$/stat)
+        run_spice "cost$density.sp"
+        after=$(awk '{ print $16 + $17 }' /proc/$$/stat)
+        awk -v d="$density" -v b="$before" -v a="$after" 'BEGIN { printf "cpu_per_ref_cycle_s_%d = %.1f\n", d, (a - b) / 100 / 2 }'
+    done
 }

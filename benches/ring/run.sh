@@ -202,4 +202,4 @@ if [ ! -x "$meas" ]; then
 fi
 low=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print 0.3 * v }')
 high=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print 0.7 * v }')
-"$meas" runts --low "$low" --high "$high" --from 4e-10 runts.txt | grep '^runt_pulses = ' || exit 1
+"$meas" runts --low "$low" --high "$high" --min-freq 2e9 --from 4e-10 runts.txt | grep '^runt_pulses = ' || exit 1

@@ -264,29 +264,31 @@ void write_phases(const std::string& name, const double phases_deg[4], bool sine
     write_table(file(name), {"p0", "p90", "p180", "p270"}, uniform_grid(5.2 * ns, 0.5 * ps), signals);
 }
 
+const std::string swing = "--low 0.2 --high 0.5 --min-freq 2e9 ";
+
 void test_quadrature()
 {
     const double one_off[4] = {0, 93, 180, 270};
     write_phases("quad3.txt", one_off, false);
-    Result result = run("quadrature --columns p0,p90,p180,p270 --level 0.35 " + file("quad3.txt"));
+    Result result = run("quadrature --columns p0,p90,p180,p270 --level 0.35 " + swing + file("quad3.txt"));
     near("quadrature 3 deg", figure("quadrature", result, "quadrature_deg"), 3.0, 0.01);
 
-    Result swapped = run("quadrature --columns p0,p270,p180,p90 --level 0.35 " + file("quad3.txt"));
+    Result swapped = run("quadrature --columns p0,p270,p180,p90 --level 0.35 " + swing + file("quad3.txt"));
     near("quadrature swapped order", figure("quadrature swapped", swapped, "quadrature_deg"), 180.0, 4.0);
 
     const double two_off[4] = {0, 88, 180, 275};
     write_phases("quad5.txt", two_off, true);
-    Result sine = run("quadrature --columns p0,p90,p180,p270 --level 0.35 --from 1e-9 " + file("quad5.txt"));
+    Result sine = run("quadrature --columns p0,p90,p180,p270 --level 0.35 --from 1e-9 " + swing + file("quad5.txt"));
     near("quadrature sine 5 deg", figure("quadrature sine", sine, "quadrature_deg"), 5.0, 0.01);
 
     const double short_step[4] = {0, 84, 176, 268};
     write_phases("quad6.txt", short_step, false);
-    Result shorter = run("quadrature --columns p0,p90,p180,p270 --level 0.35 " + file("quad6.txt"));
+    Result shorter = run("quadrature --columns p0,p90,p180,p270 --level 0.35 " + swing + file("quad6.txt"));
     near("quadrature short step", figure("quadrature short", shorter, "quadrature_deg"), 6.0, 0.01);
 
     const double late[4] = {0, 90, 180, 266};
     write_phases("quad4.txt", late, false);
-    Result last = run("quadrature --columns p0,p90,p180,p270 --level 0.35 " + file("quad4.txt"));
+    Result last = run("quadrature --columns p0,p90,p180,p270 --level 0.35 " + swing + file("quad4.txt"));
     near("quadrature 4 deg on d", figure("quadrature d", last, "quadrature_deg"), 4.0, 0.01);
 }
 
@@ -365,22 +367,146 @@ void test_runts()
     }
     write_waves(file("runts.txt"), {"p0", "p45"}, uniform_grid(4.2 * ns, 1 * ps), {first, second});
 
-    Result result = run("runts --low 0.2 --high 0.5 " + file("runts.txt"));
+    Result result = run("runts --low 0.2 --high 0.5 --min-freq 2e9 " + file("runts.txt"));
     near("runts one of each", figure("runts", result, "runt_pulses"), 2, 0);
-    Result wide = run("runts --low 0.25 --high 0.45 " + file("runts.txt"));
+    Result wide = run("runts --low 0.25 --high 0.45 --min-freq 2e9 " + file("runts.txt"));
     near("runts one of each, narrow band", figure("runts narrow", wide, "runt_pulses"), 2, 0);
-    Result after = run("runts --low 0.2 --high 0.5 --from 2e-9 " + file("runts.txt"));
+    Result after = run("runts --low 0.2 --high 0.5 --min-freq 2e9 --from 2e-9 " + file("runts.txt"));
     near("runts after --from", figure("runts from", after, "runt_pulses"), 0, 0);
-    Result tight = run("runts --low 0.2 --high 0.6 " + file("runts.txt"));
+    Result tight = run("runts --low 0.2 --high 0.6 --min-freq 2e9 " + file("runts.txt"));
     near("runts with the dip counted", figure("runts dip", tight, "runt_pulses"), 3, 0);
+}
+
+// full-swing edge rate
+
+// four phases of a 200 ps clock, quiet from pause_from to pause_to in the phases from first_paused on
+std::vector<Wave> four_phases(double pause_from, double pause_to, int first_paused = 0)
+{
+    std::vector<Wave> waves;
+    for (int i = 0; i < 4; ++i) {
+        std::vector<double> rising;
+        for (int k = 0; k < 22; ++k) {
+            double t = 20 * ps + i * 50 * ps + k * 200 * ps;
+            if (i < first_paused || t < pause_from || t >= pause_to)
+                rising.push_back(t);
+        }
+        waves.push_back(pulses(rising, 25 * ps, [](std::size_t) { return 100 * ps; }));
+    }
+    return waves;
+}
+
+// a pulse to top volts centred on at, which must lie in a low stretch at least 20 ps from any corner
+Wave with_pulse(const Wave& wave, double at, double top)
+{
+    Wave out;
+    bool added = false;
+    for (std::size_t i = 0; i < wave.time.size(); ++i) {
+        if (!added && wave.time[i] > at) {
+            out.add(at - 20 * ps, 0.0);
+            out.add(at - 5 * ps, top);
+            out.add(at + 5 * ps, top);
+            out.add(at + 20 * ps, 0.0);
+            added = true;
+        }
+        out.add(wave.time[i], wave.value[i]);
+    }
+    return out;
+}
+
+void write_phases(const std::string& name, const std::vector<Wave>& waves)
+{
+    write_waves(file(name), {"p0", "p90", "p180", "p270"}, uniform_grid(4.2 * ns, 1 * ps), waves);
+}
+
+void test_edge_rate()
+{
+    const std::string runts = "runts --low 0.2 --high 0.5 ";
+    const std::string quadrature = "quadrature --columns p0,p90,p180,p270 --level 0.35 --low 0.2 --high 0.5 ";
+
+    write_phases("clock.txt", four_phases(1, 1));
+    near("clean clock no runts", figure("clean", run(runts + "--min-freq 2e9 " + file("clock.txt")), "runt_pulses"), 0, 0);
+    near("clean clock just inside the rate",
+         figure("clean tight", run(runts + "--min-freq 4.9e9 " + file("clock.txt")), "runt_pulses"), 0, 0);
+    must_fail("clean clock just outside the rate", runts + "--min-freq 5.1e9 " + file("clock.txt"));
+    near("clean clock quadrature", figure("clean quadrature", run(quadrature + "--min-freq 2e9 " + file("clock.txt")),
+         "quadrature_deg"), 0, 0.01);
+    must_fail("quadrature just outside the rate", quadrature + "--min-freq 5.1e9 " + file("clock.txt"));
+
+    std::vector<Wave> glitch = four_phases(1, 1);
+    glitch[1] = with_pulse(glitch[1], 2220 * ps, 0.4);
+    write_phases("glitch.txt", glitch);
+    near("one runt between edges", figure("glitch", run(runts + "--min-freq 4.9e9 " + file("glitch.txt")), "runt_pulses"), 1, 0);
+
+    // the runt takes the place of one p90 edge, leaving a 400 ps gap between full-swing edges
+    std::vector<Wave> replaced = four_phases(2050 * ps, 2100 * ps);
+    replaced[1] = with_pulse(replaced[1], 2070 * ps, 0.4);
+    write_phases("replaced.txt", replaced);
+    near("one runt in place of an edge", figure("replaced", run(runts + "--min-freq 2e9 " + file("replaced.txt")), "runt_pulses"), 1, 0);
+    must_fail("runt in place of an edge, gap over the rate", runts + "--min-freq 3e9 " + file("replaced.txt"));
+
+    const double flat_level[4] = {0.0, vdd, mid, 0.1};
+    write_table(file("flat.txt"), {"p0", "p90", "p180", "p270"}, uniform_grid(4.2 * ns, 1 * ps),
+                {[&](double) { return flat_level[0]; }, [&](double) { return flat_level[1]; },
+                 [&](double) { return flat_level[2]; }, [&](double) { return flat_level[3]; }});
+    must_fail("runts on flat columns", runts + "--min-freq 2e9 " + file("flat.txt"));
+    must_fail("quadrature on flat columns", quadrature + "--min-freq 2e9 " + file("flat.txt"));
+
+    std::vector<Wave> stuck = four_phases(1, 1);
+    stuck[2] = Wave();
+    stuck[2].add(0.0, vdd);
+    stuck[2].add(4.2 * ns, vdd);
+    write_phases("stuck.txt", stuck);
+    must_fail("runts with p180 stuck high", runts + "--min-freq 2e9 " + file("stuck.txt"));
+    must_fail("quadrature with p180 stuck high", quadrature + "--min-freq 2e9 " + file("stuck.txt"));
+
+    // p90 crosses the level every cycle but misses one threshold
+    std::vector<Wave> short_swing = four_phases(1, 1);
+    for (double& value : short_swing[1].value)
+        value = 0.3 + value * 0.4 / vdd;
+    write_phases("high-swing.txt", short_swing);
+    must_fail("runts with p90 never below VL", runts + "--min-freq 2e9 " + file("high-swing.txt"));
+    must_fail("quadrature with p90 never below VL", quadrature + "--min-freq 2e9 " + file("high-swing.txt"));
+    short_swing = four_phases(1, 1);
+    for (double& value : short_swing[1].value)
+        value *= 0.45 / vdd;
+    write_phases("low-swing.txt", short_swing);
+    must_fail("quadrature with p90 never at VH", quadrature + "--min-freq 2e9 " + file("low-swing.txt"));
+
+    write_phases("stopped.txt", four_phases(1 * ns, 1));
+    must_fail("runts on a clock that stops at 1 ns", runts + "--min-freq 2e9 " + file("stopped.txt"));
+    must_fail("quadrature on a clock that stops at 1 ns", quadrature + "--min-freq 2e9 " + file("stopped.txt"));
+
+    write_phases("one-stopped.txt", four_phases(1 * ns, 1, 3));
+    must_fail("runts with p270 stopped at 1 ns", runts + "--min-freq 2e9 " + file("one-stopped.txt"));
+    must_fail("quadrature with p270 stopped at 1 ns", quadrature + "--min-freq 2e9 " + file("one-stopped.txt"));
+
+    write_phases("paused.txt", four_phases(1.5 * ns, 2.5 * ns));
+    must_fail("runts over a pause", runts + "--min-freq 2e9 " + file("paused.txt"));
+    near("runts after a pause", figure("paused", run(runts + "--min-freq 2e9 --from 2.4e-9 " + file("paused.txt")),
+         "runt_pulses"), 0, 0);
+    near("quadrature after a pause", figure("paused quadrature",
+         run(quadrature + "--min-freq 2e9 --from 2.4e-9 " + file("paused.txt")), "quadrature_deg"), 0, 0.01);
+
+    write_phases("late.txt", four_phases(0, 3 * ns));
+    must_fail("runts on a clock that starts at 3 ns", runts + "--min-freq 2e9 " + file("late.txt"));
+    near("runts from the late start", figure("late", run(runts + "--min-freq 2e9 --from 2.9e-9 " + file("late.txt")),
+         "runt_pulses"), 0, 0);
+
+    must_fail("runts from past the end", runts + "--min-freq 2e9 --from 5e-9 " + file("clock.txt"));
+    must_fail("runts without a rate", runts + file("clock.txt"));
+    must_fail("runts with a zero rate", runts + "--min-freq 0 " + file("clock.txt"));
+    must_fail("runts with a negative rate", runts + "--min-freq -2e9 " + file("clock.txt"));
+    must_fail("runts with a garbled rate", runts + "--min-freq 2e9x " + file("clock.txt"));
+    must_fail("quadrature without a rate", quadrature + file("clock.txt"));
+    must_fail("quadrature without thresholds",
+              "quadrature --columns p0,p90,p180,p270 --level 0.35 --min-freq 2e9 " + file("clock.txt"));
 }
 
 // lock
 
 struct LockPlan {
     std::vector<double> errors_ps;
-    double corrected_period_ps;
-    int extra_edge_cycle;
+    std::map<int, int> edges_added;
 };
 
 void write_lock(const std::string& name, const LockPlan& plan)
@@ -394,13 +520,11 @@ void write_lock(const std::string& name, const LockPlan& plan)
     for (std::size_t k = 0; k < plan.errors_ps.size(); ++k)
         fb.push_back(ref[k + 1] + plan.errors_ps[k] * ps);
 
-    // the cycle after the first comparison starts at ref[2] when fb is late, ref[1] when early
-    int corrected = plan.errors_ps.front() > 0 ? 2 : 1;
     for (int k = 0; k + 1 < cycles; ++k) {
-        int count = k == plan.extra_edge_cycle ? ratio + 1 : ratio;
-        double step = k == corrected ? plan.corrected_period_ps * ps : ref_period / count;
+        auto added = plan.edges_added.find(k);
+        int count = ratio + (added == plan.edges_added.end() ? 0 : added->second);
         for (int j = 0; j < count; ++j)
-            clk.push_back(ref[k] + 37 * ps + j * step);
+            clk.push_back(ref[k] + 37 * ps + j * ref_period / count);
     }
 
     std::vector<Wave> waves{half_duty(ref, 25 * ps),
@@ -410,9 +534,9 @@ void write_lock(const std::string& name, const LockPlan& plan)
     write_waves(file(name), {"ref", "v(xdut.fb)", "v(xdut.p0)"}, corner_grid(waves, stop), waves);
 }
 
-std::vector<double> settling(const std::vector<double>& last_ten, double first)
+std::vector<double> settling(const std::vector<double>& last_ten, double first, double second = 45)
 {
-    std::vector<double> errors{first, 45, -22, 12, -11, 6, -3, 2, 1, -2, 3, 1, 0.5, -1};
+    std::vector<double> errors{first, second, -22, 12, -11, 6, -3, 2, 1, -2, 3, 1, 0.5, -1};
     errors.insert(errors.end(), last_ten.begin(), last_ten.end());
     return errors;
 }
@@ -423,7 +547,7 @@ void test_lock()
     std::vector<double> reversed(last_ten.rbegin(), last_ten.rend());
     const std::string options = "--ref ref --fb fb --clk p0 --ratio 20 --level 0.35 ";
 
-    write_lock("lock.txt", {settling(last_ten, 80), 199, 20});
+    write_lock("lock.txt", {settling(last_ten, 80), {{20, 1}}});
     Result result = run("lock " + options + file("lock.txt"));
     near("lock error last ten", figure("lock", result, "lock_error_ps"), 7.5, 0.01);
     near("lock count error", figure("lock", result, "count_error"), 1, 0);
@@ -431,7 +555,7 @@ void test_lock()
     near("lock first error", figure("lock", result, "phase_error_first_ps"), 80, 0.01);
     near("lock settle cycles", figure("lock", result, "settle_cycles"), 5, 0);
 
-    write_lock("lock-wrong.txt", {settling(reversed, 80), 201, -1});
+    write_lock("lock-wrong.txt", {settling(reversed, 80, 95), {}});
     Result wrong = run("lock " + options + file("lock-wrong.txt"));
     near("lock error reversed", figure("lock wrong", wrong, "lock_error_ps"), 7.5, 0.01);
     near("lock count clean", figure("lock wrong", wrong, "count_error"), 0, 0);
@@ -439,7 +563,7 @@ void test_lock()
 
     std::vector<double> positive = last_ten;
     positive[9] = 8.5;
-    write_lock("lock-early.txt", {settling(positive, -80), 201, 16});
+    write_lock("lock-early.txt", {settling(positive, -80), {{16, 1}}});
     Result early = run("lock " + options + file("lock-early.txt"));
     near("lock error positive last", figure("lock early", early, "lock_error_ps"), 8.5, 0.01);
     near("lock early correction", figure("lock early", early, "correction_sign"), 1, 0);
@@ -447,21 +571,74 @@ void test_lock()
     near("lock count with ratio 19", figure("lock early",
          run("lock --ref ref --fb fb --clk p0 --ratio 19 --level 0.35 " + file("lock-early.txt")),
          "count_error"), 11, 0);
+    near("lock count with ratio 21", figure("lock early",
+         run("lock --ref ref --fb fb --clk p0 --ratio 21 --level 0.35 " + file("lock-early.txt")),
+         "count_error"), 9, 0);
 
     Result trace = run("phase-trace --ref ref --fb fb --level 0.35 " + file("lock-early.txt"));
     near("phase-trace first error", figure("phase-trace", trace, "phase_error_ps_0"), -80, 0.01);
     must_fail("phase-trace missing column", "phase-trace --ref ref --fb nothing --level 0.35 " + file("lock-early.txt"));
 
-    write_lock("lock-early-wrong.txt", {settling(last_ten, -80), 199, -1});
+    write_lock("lock-early-wrong.txt", {settling(last_ten, -80, -95), {}});
     Result early_wrong = run("lock " + options + file("lock-early-wrong.txt"));
     near("lock early wrong correction", figure("lock early wrong", early_wrong, "correction_sign"), 0, 0);
 
     std::vector<double> unsettled = last_ten;
     unsettled[9] = 12;
-    write_lock("lock-unsettled.txt", {settling(unsettled, 80), 199, -1});
+    write_lock("lock-unsettled.txt", {settling(unsettled, 80), {}});
     Result unsettled_result = run("lock " + options + file("lock-unsettled.txt"));
     near("lock unsettled error", figure("lock unsettled", unsettled_result, "lock_error_ps"), 12, 0.01);
     check("lock unsettled has no settle cycles", !unsettled_result.figures.count("settle_cycles"), "settle_cycles printed");
+
+    // seven cycles of the last ten a clk edge long, then short
+    std::map<int, int> long_cycles, short_cycles;
+    for (int k = 16; k < 23; ++k) {
+        long_cycles[k] = 1;
+        short_cycles[k] = -1;
+    }
+    write_lock("lock-fast.txt", {settling(last_ten, 80), long_cycles});
+    near("lock count seven over", figure("lock fast", run("lock " + options + file("lock-fast.txt")), "count_error"), 7, 0);
+    write_lock("lock-slow.txt", {settling(last_ten, 80), short_cycles});
+    near("lock count seven under", figure("lock slow", run("lock " + options + file("lock-slow.txt")), "count_error"), 7, 0);
+
+    const double cases[4][4] = {{30, 15.7, 5, 1}, {30, 44, 20, 0}, {-30, -15.7, -5, 1}, {-30, -44, -20, 0}};
+    for (const auto& sign_case : cases) {
+        std::vector<double> errors{sign_case[0], sign_case[1], sign_case[2]};
+        errors.insert(errors.end(), last_ten.begin(), last_ten.end());
+        write_lock("lock-sign.txt", {errors, {}});
+        std::ostringstream name;
+        name << "lock correction " << sign_case[0] << " to " << sign_case[1];
+        near(name.str(), figure(name.str(), run("lock " + options + file("lock-sign.txt")), "correction_sign"),
+             sign_case[3], 0);
+    }
+}
+
+void test_correction_sign()
+{
+    using iliq::correction_sign;
+    near("late error shrinks", correction_sign({30, 15.7, 5}), 1, 0);
+    near("late error grows", correction_sign({30, 44, 5}), 0, 0);
+    near("early error shrinks", correction_sign({-30, -15.7, -5}), 1, 0);
+    near("early error grows", correction_sign({-30, -44, -5}), 0, 0);
+    near("late error held", correction_sign({30, 30, 5}), 0, 0);
+    near("late error overshoots less", correction_sign({30, -29, 5}), 1, 0);
+    near("late error overshoots more", correction_sign({30, -31, 5}), 0, 0);
+    near("early error overshoots less", correction_sign({-30, 29, -5}), 1, 0);
+    near("early error overshoots more", correction_sign({-30, 31, -5}), 0, 0);
+    near("late error overshoots at the third", correction_sign({30, 15.7, -31}), 0, 0);
+    near("late error returns at the third", correction_sign({30, 15.7, 31}), 0, 0);
+    near("early error returns at the third", correction_sign({-30, -15.7, -31}), 0, 0);
+    near("early error overshoots at the third", correction_sign({-30, -15.7, 31}), 0, 0);
+    near("fourth comparison not judged", correction_sign({30, 15.7, 5, 60}), 1, 0);
+    near("no first error", correction_sign({0, 0, 0}), 0, 0);
+
+    bool refused = false;
+    try {
+        correction_sign({30, 15.7});
+    } catch (const iliq::MeasError&) {
+        refused = true;
+    }
+    check("correction sign needs three comparisons", refused);
 }
 
 // worst-of picks
@@ -538,7 +715,7 @@ void test_failures()
               + file("good.txt"));
     must_fail("unknown option", "freq --column p0 --lvl 0.35 " + file("good.txt"));
     must_fail("bad option value", "freq --column p0 --level 0.3q " + file("good.txt"));
-    must_fail("three phases", "quadrature --columns p0,p0,p0 --level 0.35 " + file("good.txt"));
+    must_fail("three phases", "quadrature --columns p0,p0,p0 --level 0.35 " + swing + file("good.txt"));
     must_fail("unknown command", "phase --column p0 " + file("good.txt"));
 }
 
@@ -559,7 +736,9 @@ int main(int argc, char** argv)
     test_quadrature();
     test_spur();
     test_runts();
+    test_edge_rate();
     test_lock();
+    test_correction_sign();
     test_worst_of();
     test_failures();
 

@@ -1,6 +1,6 @@
-* behavioural ring for the settling run: a quadrature oscillator whose frequency follows the tail current,
-* fitted at the corner by the loop bench (ring_fit.sp): in band b it runs at ring_f_lo<b> with the tail current
-* of word 0 at vrest and at ring_f_hi<b> with that of the full word, linear in the current between and beyond;
+* behavioural ring for closing the loop on behavioural blocks: a quadrature oscillator whose frequency
+* follows the tail current, in band b ring_f_lo<b> at tail current ring_i_lo and ring_f_hi<b> at ring_i_hi,
+* linear in the current between and beyond, all parameters of the deck that includes it;
 * each node has 100 ohm and 50 ff so the buffers see a real edge
 .subckt ring vring p0 p45 p90 p135 p180 p225 p270 p315 band6 band5 band4 band3 band2 band1 band0 bandb6 bandb5 bandb4 bandb3 bandb2 bandb1 bandb0 vdd vss
 vhold vring vss {ring_hold}

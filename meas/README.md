@@ -8,14 +8,20 @@ Every figure except the runt count is taken from rising crossings of a level V. 
 
 A column can be named in full (`v(xdut.p0)`) or by its last part (`p0`) when no other column ends the same way. Names are not case sensitive. Names with parentheses must be quoted in the shell.
 
+## Full-swing edges
+
+`runts` and `quadrature` first check that every column they read keeps running over the window, which starts at `--from` (or the first row) and ends at the last row. A full-swing rising edge is a rising crossing of VH after the column has been below VL since the previous full-swing rising edge, and its time is that of the VH crossing. The gap from the start of the window to the first such edge, the gap between each two successive ones, and the gap from the last one to the end of the window must all be at most 1/`--min-freq`. Otherwise the command fails, so a flat column or a clock that stops inside the window gives no figure.
+
+`--min-freq` should lie below the lowest clock frequency the run can reach. Set above half the clock frequency, it also catches one swallowed edge, but then a runt that takes the place of an edge fails the command instead of adding to the count.
+
 ## Commands
 
 | Command | Options | Figures |
 |---|---|---|
-| `runts` | `--low VL --high VH [--from T]` | runt_pulses |
+| `runts` | `--low VL --high VH --min-freq HZ [--from T]` | runt_pulses |
 | `freq` | `--column NAME --level V [--from T] [--to T]` | freq_ghz |
 | `period-jitter` | `--column NAME --level V [--from T]` | period_jitter_pp_ps, period_mean_ps |
-| `quadrature` | `--columns A,B,C,D --level V [--from T]` | quadrature_deg |
+| `quadrature` | `--columns A,B,C,D --level V --low VL --high VH --min-freq HZ [--from T]` | quadrature_deg |
 | `spur` | `--column NAME --level V --fref HZ [--from T]` | ref_spur_dbc |
 | `lock` | `--ref NAME --fb NAME --clk NAME --ratio N --level V [--from T]` | lock_error_ps, count_error, correction_sign, phase_error_first_ps, settle_cycles |
 
@@ -32,8 +38,8 @@ Each figure is printed on stdout as `name = number`, and nothing else goes to st
 | quadrature_deg | Worst absolute deviation from 90° of the steps A to B, B to C, C to D and D to A. The phase of B, C and D is the delay of their first rising crossing in each cycle of A, divided by the length of that cycle, averaged over the cycles of A in the window. |
 | ref_spur_dbc | Reference spur of the clock from its edge times, 20·log10(β/2), where β is the phase modulation at fref in radians. |
 | lock_error_ps | Largest \|e\| over the last ten fb/ref comparisons. |
-| count_error | Rising crossings of clk between the ref edges that bound the last ten reference cycles, minus 10·N. |
-| correction_sign | 1 when the clk period moved the right way after the first comparison, else 0. |
+| count_error | \|C − 10·N\|, where C is the number of rising crossings of clk between the ref edges that bound the last ten reference cycles. |
+| correction_sign | 1 when the first correction moved e toward zero, as set out under Lock, else 0. |
 | phase_error_first_ps | e at the first comparison. |
 | settle_cycles | Number of comparisons before the final run in which \|e\| stays under 10 ps. |
 
@@ -43,7 +49,9 @@ The window starts at the first edge and spans the largest whole number of refere
 
 ## Lock
 
-For every rising crossing of fb that lies within half a reference period of the ref edges, e is the fb crossing time minus the nearest ref crossing time, so a positive e means fb is late. The first comparison is complete at the later of its two edges. The reference cycle that starts at the first ref edge at or after that time is compared with the cycle before it, and the clk period of each cycle is the span of its clk crossings divided by their count less one. correction_sign is 1 when that period shrank after a positive e or grew after a negative e.
+For every rising crossing of fb that lies within half a reference period of the ref edges, e is the fb crossing time minus the nearest ref crossing time, so a positive e means fb is late. The comparisons are numbered in time, the first giving e1.
+
+correction_sign judges the first correction by its effect on the phase error. It is 1 when e at the second and at the third comparison both lie strictly between -|e1| and +|e1|, where e1 is the error at the first comparison, and 0 otherwise. A late error of 30 ps that falls to 15.7 ps therefore gives 1 and one that grows to 44 ps gives 0, and the same holds for an early error of -30 ps. An overshoot past zero counts as the right direction as long as it stays smaller than the first error, and a first error of zero gives 0. The third comparison is judged as well, so a correction that helps for one cycle and then drives e back beyond its first size reads 0. Later comparisons are left to lock_error_ps and settle_cycles.
 
 ## Errors
 
@@ -53,6 +61,7 @@ The tool prints a message on stderr, prints no figure and exits with status 1 in
 - a field or an option value is not a finite number,
 - a column is unknown or matches more than one name,
 - the time column goes back (a repeated time, which ngspice writes at breakpoints, keeps its last row),
-- a command has fewer crossings than it needs (2 for freq, 3 for period-jitter, a whole cycle of A holding an edge of each phase for quadrature, one reference period and two edges a period for spur, 11 ref edges, 10 comparisons and a whole reference cycle on each side of the first comparison for lock).
+- a command has fewer crossings than it needs (2 for freq, 3 for period-jitter, a whole cycle of A holding an edge of each phase for quadrature, one reference period and two edges a period for spur, 11 ref edges and 10 comparisons for lock),
+- a column read by runts or quadrature has a gap longer than 1/`--min-freq` without a full-swing rising edge, or the file has no row after `--from`.
 
 A lock trace whose last phase error is 10 ps or more still gives its other figures, but no settle_cycles.

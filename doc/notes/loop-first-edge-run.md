@@ -1,12 +1,16 @@
 # Placing the preset phase error
 
 The loop bench first stopped at the first feedback edge after the close and moved the next reference edge
-30 ps after it. The first comparison then read +7 ps instead of -30 ps. The reference edge that came before
-the feedback edge in that first run had already pumped the proportional node, so the feedback edge it
-measured was not the one of the undisturbed loop.
+30 ps after it. The first comparison then read +7 ps instead of -30 ps, because a reference edge before the
+feedback edge had already pumped the proportional node. A later form moved one reference edge two periods late
+and placed the next at the recorded feedback edge plus 30 ps. That edge was missing for the switched-capacitor
+bias, which held one phase for 4.1 ns: the tail current fell 9% at 19.5 ns and 4.6% on average over the next
+16 ns, enough to slip about 5 ring cycles in 10 reference cycles.
 
-The bench now runs the deck twice. The first run stops at the close, moves the next reference edge two periods
-late so that no reference edge reaches the PFD before the first feedback edge, and records that edge. The
-second run uses a piecewise-linear reference equal to the nominal one up to the close and places the next edge
-at the recorded feedback edge plus 30 ps at the PFD, so the reference has no glitch and the first comparison
-carries the preset error.
+The reference is now periodic from t = 0 in every loop deck, and the error is placed by delaying the whole
+train. A first run at delay 0 records the close (the divider's reset falling), the ring's divider-clock edges
+before it and the first feedback edge. Moving the train moves the close with it, but not the ring's edges, so
+the first error falls by the delay until the close passes a divider-clock edge, where it steps up by one ring
+period. The bench picks the delay that gives the wanted error and keeps the close at least a fifth of a ring
+period from that step. Where the wanted error lies beyond the step, it takes the nearest error that keeps that
+margin and prints it.

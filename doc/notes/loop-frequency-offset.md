@@ -1,9 +1,12 @@
 # Ring slower in the closed-loop decks than in the preset sweep
 
-The loop bench takes its preset band and word from its own ring sweep, in which each point runs for 2.5 ns.
-In both closed-loop runs at typical the ring then ran 3 to 4% slower than that sweep measured at the same band
-and word: the fitted behavioural ring reached 5.0 GHz only with vprop about 70 mV above rest, and the run on
-transistors alone, with the word held, slipped 7 ring cycles in 10 reference cycles (14 at ss). Because the
-fitted ring and the transistor ring show the same offset, the tail current, not the oscillator, is suspected:
-the closed-loop runs last tens of ns from their start, while each sweep point is read within 2.5 ns of a
-start or a change. The cause is not found yet, and the lock rows stay open until it is.
+In both closed-loop runs of the first two-run loop bench at typical the ring ran 3 to 4% slower than the
+bench's own sweep had measured at the preset band and word. The fitted behavioural ring needed vprop about
+70 mV above rest, and the run on transistors slipped 7 ring cycles in 10 reference cycles (14 at ss).
+
+The cause was in the bench. Its tail-fit step wrote its deck from a shell loop `for word in 0 1` in the same
+shell, so `word` was 1 afterwards, and both closed-loop runs were preset to DAC word 1 instead of the swept word
+(370 at tt, 725 at ss). Band 5 at word 1 runs 6.6% below 5.0 GHz at tt.
+
+The two-run form and its tail fit are gone. The loop bench now reads the band and word back from the code lines
+at the gates 2 ns after the close, prints them, and fails when they differ from the preset.
