@@ -118,9 +118,9 @@ parallel, and the ring bench once more at each corner for each crossing row.
 
 | Bench | What it runs | CPU at tt / ss / ff |
 | --- | --- | --- |
-| `ring` | ring, tail, bands and buffers: the 16 band ends, the vprop and DAC gains, a band change for runts | 212 s / 212 s / 201 s, and 185 to 219 s a crossing run |
-| `bbpd` | BBPD decision over a phase error from -45% to +45% of a period | 135 s / 145 s / 156 s |
-| `loop` | bias settle, ring sweep and refinement, first run to the close, 24 cycles after the close | 1,859 s / 1,762 s / about 800 s to the stop in its first run at 32 ns (settle 64, sweep 193, refinement 83, first run 394, settling run 1,125 at tt) |
+| `ring` | ring, tail, bands and buffers: the 16 band ends, the vprop and DAC gains, a band change for runts | 146 s / 158 s / 130 s, and 107 s (ff at 125 °C) and 162 s (ss at -40 °C) for the crossing rows |
+| `bbpd` | BBPD decision over a phase error from -45% to +45% of a period | 96 s / 94 s / 95 s |
+| `loop` | bias settle, ring sweep and refinement, first run to the close, 24 cycles after the close | 1,847 s / 1,734 s / 636 s to the stop in its first run at 32 ns (settle 51, sweep 174, refinement 104, first run 358, settling run 1,160 at tt) |
 | `logic` | Verilator bench around the loop model (12 cases) and the Icarus reset test | 2 s, no corners |
 | `pump` | refbuf, PFD, pump and proportional node: currents against vprop, reset pulse, charge against phase error | 297 s / 322 s / 324 s |
 | `bias` | switched-capacitor beta multiplier: currents, ripple, settling | 75 s / 70 s / 82 s |
@@ -128,8 +128,10 @@ parallel, and the ring bench once more at each corner for each crossing row.
 | `div` | divider: ratio and first edge at N = 16 and 20, speed range | 274 s / 286 s / failed |
 | `dualmode` | reset, band search and close on transistors at N = 18 (`make dual-mode`) | 5,502 s at tt |
 
-The ring and loop times are those of the runs named in the results. The other block figures and times are the
-block benches' own runs at each corner from before this change. The `div` bench does not run at ff, because
+The ring, bbpd and loop times are the sums of their decks' times in the CI run of commit b9bd183 on a clean
+clone. That whole `.ci/run` took 31.6 minutes on 8 cores, about 87 minutes of ngspice time over all benches,
+and gave the same loop figures at tt and ss as the runs named in the results. The other block figures and times
+are the block benches' own runs at each corner from before this change. The `div` bench does not run at ff, because
 its operating point fails at the clock input (doc/notes/div-ff-operating-point.md).
 
 Every loop deck runs in trap with the Sparse 1.3 solver (`klu=0`), because under KLU the closed-loop decks
