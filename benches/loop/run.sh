@@ -73,6 +73,11 @@ echo "applied at the close: band $applied_band word $applied_word" >&2
 from=$(awk -v t="$close" 'BEGIN { print t + 1e-9 }')
 "$meas" lock --ref "v(xdut.ref)" --fb "v(xdut.fb)" --clk "v(xdut.divclk)" --ratio "$n" --level "$half" --from "$from" loop.txt > lock.fig || exit 1
 cat lock.fig
+
+# a first comparison far from the placed error means the run did not start as the rows assume
+awk -v aim="$error_ps" '$1 == "phase_error_first_ps" { seen = 1; d = $3 - aim; if (d < -20 || d > 20) bad = 1 }
+    END { exit !(seen && !bad) }' lock.fig ||
+    { echo "the first comparison is more than 20 ps from the placed $error_ps ps" >&2; exit 1; }
 echo "cycles_run = $cycles"
 echo "preset_band = $band"
 echo "preset_word = $word"

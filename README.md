@@ -51,7 +51,8 @@ on transistors with the logic in d_cosim. It settles the bias, sweeps the ring f
 nearest 5.0 GHz at N = 20, writes them to the logic's registers for a band-override close with a preloaded
 word, and runs once up to the first feedback edge after the close. It then delays the whole reference train so
 that the first comparison reads -30 ps, and runs 24 reference cycles after the close. The word on the DAC's code
-lines 2 ns after the close is read back and must equal the preset.
+lines 2 ns after the close is read back and must equal the preset, and the first comparison must lie within
+20 ps of the placed error.
 
 At tt the preset was band 5, word 361, and the code lines carried 361 at the close. The first comparison read
 -38.4 ps against the -30 ps aimed at. The error grew to -65.9 ps at the third comparison, then fell, held within
