@@ -33,20 +33,24 @@ module iliq_ctrl (
     logic [2:0]  override_band;
     logic [3:0]  coarse_step;
     logic [3:0]  fine_shift;
-    logic [3:0]  lock_span;
     logic [3:0]  bias_wait;
+    logic [9:0]  band_step;
     logic        preload_valid;
     logic [9:0]  preload_word;
     logic        recal;
+    logic        rearm;
     logic        status_write;
 
     logic [3:0]  state_code;
     logic [2:0]  band_index;
     logic        acc_clear;
     logic        acc_preload;
+    logic        acc_preload_warm;
     logic [9:0]  acc_preload_word;
+    logic        acc_regear;
     logic        acc_run;
     logic        lock_run;
+    logic        lost;
     logic        freeze;
     logic        preload_taken;
 
@@ -98,11 +102,12 @@ module iliq_ctrl (
         .override_band (override_band),
         .coarse_step   (coarse_step),
         .fine_shift    (fine_shift),
-        .lock_span     (lock_span),
         .bias_wait     (bias_wait),
+        .band_step     (band_step),
         .preload_valid (preload_valid),
         .preload_word  (preload_word),
         .recal         (recal),
+        .rearm         (rearm),
         .status_write  (status_write)
     );
 
@@ -118,9 +123,12 @@ module iliq_ctrl (
         .preload_word     (preload_word),
         .race_done        (race_done_sync),
         .bias_wait        (bias_wait),
+        .band_step        (band_step),
+        .rearm            (rearm),
         .fine             (fine),
         .word             (dac),
         .lock             (lock),
+        .lost             (lost),
         .state_code       (state_code),
         .band_index       (band_index),
         .band             (band),
@@ -131,7 +139,9 @@ module iliq_ctrl (
         .cal_fail         (cal_fail),
         .acc_clear        (acc_clear),
         .acc_preload      (acc_preload),
+        .acc_preload_warm (acc_preload_warm),
         .acc_preload_word (acc_preload_word),
+        .acc_regear       (acc_regear),
         .acc_run          (acc_run),
         .lock_run         (lock_run),
         .freeze           (freeze),
@@ -143,7 +153,9 @@ module iliq_ctrl (
         .rst_n        (rst_sync_n),
         .clear        (acc_clear),
         .preload      (acc_preload),
+        .preload_warm (acc_preload_warm),
         .preload_word (acc_preload_word),
+        .regear       (acc_regear),
         .run          (acc_run),
         .late         (late_q),
         .coarse_step  (coarse_step),
@@ -159,12 +171,11 @@ module iliq_ctrl (
         .hold      (freeze),
         .late      (late_q),
         .fine      (fine),
-        .word      (dac),
-        .span      (lock_span),
         .fb_gray   (fb_gray),
         .lol_clear (status_write),
         .lock      (lock),
-        .lol       (lol)
+        .lol       (lol),
+        .lost      (lost)
     );
 
 endmodule

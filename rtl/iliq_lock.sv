@@ -5,13 +5,16 @@ module iliq_lock (
     input  logic       hold,
     input  logic       late,
     input  logic       fine,
-    input  logic [9:0] word,
-    input  logic [3:0] span,
     input  logic [7:0] fb_gray,
     input  logic       lol_clear,
     output logic       lock,
-    output logic       lol
+    output logic       lol,
+    output logic       lost
 );
+
+    localparam int WINDOW_CYCLES = 64;
+    localparam int RUN_LOCK      = 32;
+    localparam int RUN_LOST      = 64;
 
     logic [7:0] gray_meta;
     logic [7:0] gray_sync;
@@ -20,15 +23,13 @@ module iliq_lock (
     logic [7:0] fb_delta;
     logic [5:0] window;
     logic       window_valid;
-    logic [9:0] center;
-    logic [9:0] offset;
-    logic       in_span;
     logic       fine_all;
-    logic       seen_early;
-    logic       seen_late;
+    logic       long_run;
     logic [6:0] run_length;
+    logic [6:0] run_next;
     logic       last_late;
     logic       count_ok;
+    logic       window_end;
     logic       settled;
     logic       one_sign;
 
@@ -42,22 +43,29 @@ module iliq_lock (
         for (int i = 0; i < 8; i++)
             fb_count[i] = ^(gray_sync >> i);
 
-    assign fb_delta = fb_count - fb_start;
-    assign count_ok = fb_delta == 8'd64;
-    assign offset   = (word > center) ? word - center : center - word;
-    assign settled  = fine_all && in_span && seen_early && seen_late;
-    assign one_sign = run_length == 7'd64;
+    // run of one sign of late, saturating
+    always_comb
+        if (run_length != '0 && late != last_late) run_next = 7'd1;
+        else if (run_length == 7'(RUN_LOST))       run_next = run_length;
+        else                                       run_next = run_length + 7'd1;
+
+    assign fb_delta   = fb_count - fb_start;
+    assign count_ok   = fb_delta == 8'(WINDOW_CYCLES);
+    assign window_end = run && window == '0 && window_valid;
+    assign settled    = fine_all && !long_run && count_ok;
+    assign one_sign   = run_next == 7'(RUN_LOST);
+
+    // a frozen word leaves a static phase error of up to one code, so late keeps
+    // one sign in a good hold and only the count is judged there
+    assign lost = lock && run && ((window_end && !count_ok) || (one_sign && !hold));
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             window       <= '0;
             window_valid <= 1'b0;
-            center       <= '0;
             fb_start     <= '0;
-            in_span      <= 1'b0;
             fine_all     <= 1'b0;
-            seen_early   <= 1'b0;
-            seen_late    <= 1'b0;
+            long_run     <= 1'b0;
             run_length   <= '0;
             last_late    <= 1'b0;
             lock         <= 1'b0;
@@ -71,37 +79,23 @@ module iliq_lock (
                 run_length   <= '0;
                 lock         <= 1'b0;
             end else begin
-                window <= window + 6'd1;
+                window     <= window + 6'd1;
+                run_length <= run_next;
+                last_late  <= late;
 
-                // run of one sign of late
-                if (run_length != 7'd0 && late != last_late) run_length <= 7'd1;
-                else if (!one_sign)                          run_length <= run_length + 7'd1;
-                last_late <= late;
-
-                if (window == 6'd0) begin
-                    if (window_valid) begin
-                        if (!lock && settled && count_ok) lock <= 1'b1;
-                        if (lock && !count_ok) begin
-                            lock <= 1'b0;
-                            lol  <= 1'b1;
-                        end
-                    end
+                if (window == '0) begin
                     window_valid <= 1'b1;
-                    center       <= word;
                     fb_start     <= fb_count;
-                    in_span      <= 1'b1;
                     fine_all     <= fine;
-                    seen_early   <= !late;
-                    seen_late    <= late;
+                    long_run     <= run_next > 7'(RUN_LOCK);
                 end else begin
-                    if (offset > {6'd0, span}) in_span <= 1'b0;
-                    if (!fine)                 fine_all <= 1'b0;
-                    if (late) seen_late  <= 1'b1;
-                    else      seen_early <= 1'b1;
+                    if (!fine)                    fine_all <= 1'b0;
+                    if (run_next > 7'(RUN_LOCK)) long_run <= 1'b1;
                 end
 
-                // in hold only the count is judged
-                if (lock && !hold && one_sign) begin
+                if (window_end && !lock && settled) lock <= 1'b1;
+
+                if (lost) begin
                     lock <= 1'b0;
                     lol  <= 1'b1;
                 end

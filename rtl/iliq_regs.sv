@@ -19,11 +19,12 @@ module iliq_regs (
     output logic [2:0]  override_band,
     output logic [3:0]  coarse_step,
     output logic [3:0]  fine_shift,
-    output logic [3:0]  lock_span,
     output logic [3:0]  bias_wait,
+    output logic [9:0]  band_step,
     output logic        preload_valid,
     output logic [9:0]  preload_word,
     output logic        recal,
+    output logic        rearm,
     output logic        status_write
 );
 
@@ -32,6 +33,10 @@ module iliq_regs (
     localparam logic [2:0] A_GAIN    = 3'd2;
     localparam logic [2:0] A_STATUS  = 3'd3;
     localparam logic [2:0] A_DAC     = 3'd4;
+    localparam logic [2:0] A_STEP    = 3'd5;
+
+    // band step in codes at typical
+    localparam logic [9:0] BAND_STEP = 10'd600;
 
     logic       ratio_refused;
     logic       ratio_ok;
@@ -52,15 +57,17 @@ module iliq_regs (
             override_band <= '0;
             coarse_step   <= 4'd8;
             fine_shift    <= 4'd5;
-            lock_span     <= 4'd2;
             bias_wait     <= 4'd6;
+            band_step     <= BAND_STEP;
             preload_valid <= 1'b0;
             preload_word  <= '0;
             ratio_refused <= 1'b0;
             recal         <= 1'b0;
+            rearm         <= 1'b0;
             status_write  <= 1'b0;
         end else begin
             recal        <= 1'b0;
+            rearm        <= 1'b0;
             status_write <= 1'b0;
             if (preload_taken) preload_valid <= 1'b0;
 
@@ -71,6 +78,7 @@ module iliq_regs (
                             ratio <= wdata[2:0];
                             mode  <= wdata[5:4];
                             recal <= (wdata[2:0] != ratio) || wdata[8] || mode_entry;
+                            rearm <= mode_new != mode_now;
                         end else begin
                             ratio_refused <= 1'b1;
                         end
@@ -79,7 +87,6 @@ module iliq_regs (
                     A_GAIN: begin
                         coarse_step <= wdata[3:0];
                         fine_shift  <= wdata[7:4];
-                        lock_span   <= wdata[11:8];
                         bias_wait   <= wdata[15:12];
                     end
                     A_STATUS: begin
@@ -90,6 +97,8 @@ module iliq_regs (
                         preload_valid <= wdata[15];
                         preload_word  <= wdata[9:0];
                     end
+                    A_STEP:
+                        band_step <= wdata[9:0];
                     default: ;
                 endcase
             end
@@ -102,9 +111,10 @@ module iliq_regs (
             case (addr)
                 A_CONTROL: rdata <= {10'd0, mode, 1'b0, ratio};
                 A_BAND:    rdata <= {13'd0, override_band};
-                A_GAIN:    rdata <= {bias_wait, lock_span, fine_shift, coarse_step};
+                A_GAIN:    rdata <= {bias_wait, 4'd0, fine_shift, coarse_step};
                 A_STATUS:  rdata <= {4'd0, state, 1'b0, band, ratio_refused, cal_fail, lol, lock};
                 A_DAC:     rdata <= {6'd0, dac};
+                A_STEP:    rdata <= {6'd0, band_step};
                 default:   rdata <= '0;
             endcase
 

@@ -11,9 +11,12 @@ module iliq_seq #(
     input  logic [9:0] preload_word,
     input  logic       race_done,
     input  logic [3:0] bias_wait,
+    input  logic [9:0] band_step,
+    input  logic       rearm,
     input  logic       fine,
     input  logic [9:0] word,
     input  logic       lock,
+    input  logic       lost,
 
     output logic [3:0] state_code,
     output logic [2:0] band_index,
@@ -26,7 +29,9 @@ module iliq_seq #(
 
     output logic       acc_clear,
     output logic       acc_preload,
+    output logic       acc_preload_warm,
     output logic [9:0] acc_preload_word,
+    output logic       acc_regear,
     output logic       acc_run,
     output logic       lock_run,
     output logic       freeze,
@@ -44,13 +49,12 @@ module iliq_seq #(
 
     localparam logic [9:0] TOP_CODE   = 10'd1023;
     localparam logic [9:0] EDGE_CODES = 10'd48;
-    localparam logic [9:0] BAND_CODES = 10'd600;
 
     logic [3:0]  state, state_n;
     logic [7:0]  timer, timer_n;
     logic [7:0]  bias_cycles;
     logic [10:0] watchdog, watchdog_n;
-    logic        lock_seen, lock_seen_n;
+    logic        frozen;
     logic        moved, moved_n;
     logic        forced, forced_n;
     logic        move_valid, move_valid_n;
@@ -61,16 +65,22 @@ module iliq_seq #(
     logic [2:0]  band_index_n;
     logic        cp_en_n, cp_boost_n, park_n, div_rst_n, cal_fail_n;
 
-    logic hold_mode;
-    logic override_mode;
-    logic move_down, move_up, move_keep;
-    logic [9:0] keep_word;
+    logic        hold_mode;
+    logic        override_mode;
+    logic        normal_mode;
+    logic        move_down, move_up;
+    logic [9:0]  keep_word;
+    logic [10:0] word_up;
+    logic [10:0] word_down;
 
     assign hold_mode     = mode == 2'd1;
     assign override_mode = mode == 2'd2;
-    assign freeze        = (state == S_TRACK) && hold_mode && lock;
+    assign normal_mode   = !hold_mode && !override_mode;
     assign lock_run      = state == S_TRACK;
-    assign state_code    = (state == S_TRACK && lock) ? (freeze ? S_HOLD : S_LOCK) : state;
+
+    // a hold stays frozen after a loss of lock, so a drift is never tracked out
+    assign freeze     = (state == S_TRACK) && hold_mode && (lock || frozen);
+    assign state_code = (state != S_TRACK) ? state : freeze ? S_HOLD : lock ? S_LOCK : S_TRACK;
 
     function automatic logic [6:0] thermometer(input logic [2:0] index);
         for (int i = 0; i < 7; i++)
@@ -81,34 +91,28 @@ module iliq_seq #(
     // four reference cycles a count, at least one cycle
     assign bias_cycles = (bias_wait == 4'd0) ? 8'd1 : {2'b00, bias_wait, 2'b00};
 
+    // the next close starts one band step away from the word
+    assign word_up   = {1'b0, word} + {1'b0, band_step};
+    assign word_down = {1'b0, word} - {1'b0, band_step};
+
     always_comb begin
         move_down = 1'b0;
         move_up   = 1'b0;
-        move_keep = 1'b0;
-        keep_word = '0;
+        keep_word = word_down[10] ? '0 : word_down[9:0];
         if (state == S_TRACK && !forced && !freeze) begin
-            if (word == '0 && zero_run == 7'd63) begin
+            if ((word == '0 && zero_run == 7'd63) || (fine && word < EDGE_CODES))
                 move_down = 1'b1;
-            end else if (word == TOP_CODE && top_count == 7'd95) begin
+            else if ((word == TOP_CODE && top_count == 7'd95) || (fine && word > TOP_CODE - EDGE_CODES))
                 move_up = 1'b1;
-            end else if (fine && word < EDGE_CODES) begin
-                move_down = 1'b1;
-                move_keep = 1'b1;
-                keep_word = word + BAND_CODES;
-            end else if (fine && word > TOP_CODE - EDGE_CODES) begin
-                move_up   = 1'b1;
-                move_keep = 1'b1;
-                keep_word = word - BAND_CODES;
-            end
         end
+        if (move_down)
+            keep_word = word_up[10] ? TOP_CODE : word_up[9:0];
     end
 
     always_comb begin
         state_n      = state;
         timer_n      = timer;
         watchdog_n   = watchdog;
-        // lock is still high for one cycle after a recalibration from lock
-        lock_seen_n  = lock_seen || (lock && state == S_TRACK);
         moved_n      = moved;
         forced_n     = forced;
         move_valid_n = move_valid;
@@ -125,7 +129,9 @@ module iliq_seq #(
 
         acc_clear        = 1'b0;
         acc_preload      = 1'b0;
+        acc_preload_warm = 1'b0;
         acc_preload_word = move_word;
+        acc_regear       = 1'b0;
         acc_run          = 1'b0;
         preload_taken    = 1'b0;
 
@@ -133,7 +139,6 @@ module iliq_seq #(
             state_n      = S_BIAS;
             timer_n      = '0;
             watchdog_n   = '0;
-            lock_seen_n  = 1'b0;
             moved_n      = 1'b0;
             move_valid_n = 1'b0;
             band_index_n = 3'd7;
@@ -199,6 +204,12 @@ module iliq_seq #(
                     acc_run = !freeze;
                     if (fine) cp_boost_n = 1'b0;
 
+                    // a loss of lock in normal mode starts the gears again
+                    if (lost && normal_mode) begin
+                        acc_regear = 1'b1;
+                        cp_boost_n = 1'b1;
+                    end
+
                     zero_run_n   = (word == '0) ? zero_run + 7'd1 : 7'd0;
                     top_window_n = top_window + 7'd1;
                     if (top_window == 7'd127) top_count_n = '0;
@@ -210,7 +221,7 @@ module iliq_seq #(
                         end else begin
                             band_index_n = move_down ? band_index - 3'd1 : band_index + 3'd1;
                             moved_n      = 1'b1;
-                            move_valid_n = move_keep;
+                            move_valid_n = 1'b1;
                             move_word_n  = keep_word;
                             state_n      = S_CLOSE_RST;
                         end
@@ -240,6 +251,7 @@ module iliq_seq #(
                     park_n           = 1'b0;
                 end else if (preload_valid) begin
                     acc_preload      = 1'b1;
+                    acc_preload_warm = 1'b1;
                     acc_preload_word = preload_word;
                     preload_taken    = 1'b1;
                     park_n           = 1'b0;
@@ -248,7 +260,10 @@ module iliq_seq #(
                 end
             end
 
-            if (state != S_FAIL && !lock_seen && !lock) begin
+            // the watchdog runs whenever lock is low, from 0 at each loss of lock or mode change
+            if (lock || rearm) begin
+                watchdog_n = '0;
+            end else if (state != S_FAIL) begin
                 watchdog_n = watchdog + 11'd1;
                 if (watchdog == 11'(WATCHDOG - 1)) state_n = S_FAIL;
             end
@@ -270,7 +285,7 @@ module iliq_seq #(
             state      <= S_BIAS;
             timer      <= '0;
             watchdog   <= '0;
-            lock_seen  <= 1'b0;
+            frozen     <= 1'b0;
             moved      <= 1'b0;
             forced     <= 1'b0;
             move_valid <= 1'b0;
@@ -289,7 +304,7 @@ module iliq_seq #(
             state      <= state_n;
             timer      <= timer_n;
             watchdog   <= watchdog_n;
-            lock_seen  <= lock_seen_n;
+            frozen     <= freeze && !recal;
             moved      <= moved_n;
             forced     <= forced_n;
             move_valid <= move_valid_n;
