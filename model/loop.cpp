@@ -7,6 +7,10 @@
 
 namespace iliq {
 
+namespace {
+constexpr double pi = 3.14159265358979323846;
+}
+
 int decode_band(int code)
 {
     code &= 0x7f;
@@ -93,18 +97,63 @@ bool Divider::hold()
     return fell;
 }
 
-bool Bbpd::late(double t_fb) const
+double Reference::nominal(std::int64_t index) const
 {
-    double t = t_fb + offset;
-    double into = t - std::floor(t / period) * period;
-    return into < period / 2;
+    double half = 0.5 / frequency;
+    if (!(frequency_step_time < never))
+        return index * half;
+    auto first = std::int64_t(std::ceil(frequency_step_time / half));
+    if (index < first)
+        return index * half;
+    return first * half + (index - first) * half / (1.0 + frequency_step);
+}
+
+double Reference::delay(double t) const
+{
+    double shift = t >= phase_step_time ? phase_step : 0.0;
+    if (modulation_amplitude != 0.0 && t >= modulation_start && t < modulation_stop)
+        shift += modulation_amplitude *
+                 std::sin(2 * pi * modulation_frequency * (t - modulation_start));
+    return shift;
+}
+
+double Reference::edge(std::int64_t index) const
+{
+    double t = nominal(index);
+    return t + delay(t);
+}
+
+std::int64_t Reference::index_at(double t) const
+{
+    double half = 0.5 / frequency;
+    std::int64_t index = std::int64_t(std::floor(t / half));
+    if (frequency_step_time < never) {
+        auto first = std::int64_t(std::ceil(frequency_step_time / half));
+        if (t >= first * half)
+            index = first + std::int64_t(std::floor((t - first * half) * (1.0 + frequency_step) / half));
+    }
+    while (edge(index) > t)
+        --index;
+    while (edge(index + 1) <= t)
+        ++index;
+    return index;
+}
+
+double Reference::nearest_rise(double t) const
+{
+    std::int64_t index = index_at(t);
+    if (index % 2 != 0)
+        --index;
+    double before = edge(index), after = edge(index + 2);
+    return t - before <= after - t ? before : after;
 }
 
 Loop::Loop(const Tables& tables_in, Controller& controller_in)
     : tables(tables_in), controller(controller_in),
       node{tables_in.r, tables_in.c, tables_in.vrest}, ring{&tables},
-      bbpd{1.0 / tables_in.fref, tables_in.bbpd_offset}, vprop(tables_in.vlow)
+      bbpd{&reference, tables_in.bbpd_offset}, vprop(tables_in.vlow)
 {
+    reference.frequency = tables_in.fref;
     controller.set_reset(true);
     controller.set_late(false);
     controller.set_write(false, 0, 0);
@@ -152,7 +201,7 @@ void Loop::run_until(double t_end)
     double t_release = (reset_cycles + 0.25) * period;
 
     while (time < t_end) {
-        double t_ref = ref_level ? ref_count * period + period / 2 : (ref_count + 1) * period;
+        double t_ref = reference.edge(ref_next);
         double base = tables.base(current_band, out.dac);
         double t_ring = time + ring.time_to(base, node, vprop, current(),
                                             std::max(1.0 - ring_fraction, 0.0), out.park);
@@ -170,6 +219,7 @@ void Loop::run_until(double t_end)
 
         advance(t_next);
         if (pfd_clear >= 0 && t_next == pfd_clear) {
+            pulses.push_back({std::min(up_since, down_since), down_since - up_since});
             up = down = false;
             pfd_clear = -1;
         } else if (in_reset && t_next == t_release) {
@@ -181,6 +231,7 @@ void Loop::run_until(double t_end)
             ring_fraction = 0.0;
             on_ring();
         } else if (t_next == t_ref) {
+            ++ref_next;
             on_ref(!ref_level);
         }
     }
@@ -203,6 +254,8 @@ void Loop::on_ref(bool level)
         return;
     }
 
+    // the pfd is held in reset while cp_en is low, and cp_en changes only after this edge
+    bool enabled = out.cp_en;
     ++ref_count;
     ref_rises.push_back(time);
     // the logic synchronises rst_n, so writes wait a few cycles after the release
@@ -215,9 +268,12 @@ void Loop::on_ref(bool level)
         controller.set_write(false, read_addr, 0);
     }
 
-    up = true;
-    if (down && pfd_clear < 0)
-        pfd_clear = time + tables.pfd_reset;
+    if (enabled && !up) {
+        up = true;
+        up_since = time;
+        if (down && pfd_clear < 0)
+            pfd_clear = time + tables.pfd_reset;
+    }
     take_outputs();
 }
 
@@ -229,18 +285,21 @@ void Loop::on_fb(bool level)
         return;
     }
 
-    double period = 1.0 / tables.fref;
+    bool enabled = out.cp_en;
     fb_rises.push_back(time);
-    double error = time - std::round(time / period) * period;
+    double error = time - reference.nearest_rise(time);
     phase.push_back({time, error, vprop, current_band, out.dac, ring_edges});
 
     // the bbpd flop settles after the edge, so the logic sees the new late from the next edge on
     controller.fb_edge(true, time);
     controller.set_late(bbpd.late(time));
 
-    down = true;
-    if (up && pfd_clear < 0)
-        pfd_clear = time + tables.pfd_reset;
+    if (enabled && !down) {
+        down = true;
+        down_since = time;
+        if (up && pfd_clear < 0)
+            pfd_clear = time + tables.pfd_reset;
+    }
     take_outputs();
 }
 
@@ -269,6 +328,10 @@ void Loop::take_outputs()
     }
     if (out.cp_en && !previous.cp_en)
         closed = true;
+    if (!out.cp_en) {
+        up = down = false;
+        pfd_clear = -1;
+    }
 
     if (out.park)
         vprop = tables.vlow;

@@ -2,6 +2,7 @@
 
 #include <cstdint>
 #include <deque>
+#include <limits>
 #include <vector>
 
 #include "controller.h"
@@ -43,12 +44,48 @@ struct Divider {
     void release() { held = false; }
 };
 
-// ref high for the first half of each period, rising at whole periods
+// edge k of the reference is rising when k is even, and every shift below delays it
+struct Reference {
+    static constexpr double never = std::numeric_limits<double>::infinity();
+
+    double frequency = 250e6;
+
+    // sinusoidal phase modulation, amplitude in seconds peak
+    double modulation_amplitude = 0.0;
+    double modulation_frequency = 0.0;
+    double modulation_start = 0.0;
+    double modulation_stop = never;
+
+    double phase_step = 0.0;
+    double phase_step_time = never;
+
+    // relative, so 0.02 raises the frequency by 2%
+    double frequency_step = 0.0;
+    double frequency_step_time = never;
+
+    double edge(std::int64_t index) const;
+    // index of the last edge at or before t
+    std::int64_t index_at(double t) const;
+    bool high(double t) const { return index_at(t) % 2 == 0; }
+    double nearest_rise(double t) const;
+
+private:
+    double nominal(std::int64_t index) const;
+    double delay(double t) const;
+};
+
+// samples the reference level, so late means the reference rose first
 struct Bbpd {
-    double period;
+    const Reference* reference;
     double offset;
 
-    bool late(double t_fb) const;
+    bool late(double t_fb) const { return reference->high(t_fb + offset); }
+};
+
+// one comparison of the pfd, width positive when up led
+struct Pulse {
+    double start;
+    double width;
 };
 
 struct Sample {
@@ -93,6 +130,8 @@ public:
     std::vector<double> fb_rises;
     std::vector<double> ref_rises;
     std::vector<double> releases;
+    std::vector<Pulse> pulses;
+    Reference reference;
     int band_moves_after_close = 0;
     int bad_band_codes = 0;
     int reset_cycles = 4;
@@ -117,11 +156,13 @@ private:
     double ring_fraction = 0.0;
     std::int64_t ring_edges = 0;
     std::int64_t ref_count = 0;
+    std::int64_t ref_next = 2;
     bool ref_level = false;
     bool in_reset = true;
     double reset_release = -1.0;
 
     bool up = false, down = false;
+    double up_since = 0.0, down_since = 0.0;
     double pfd_clear = -1.0;
 
     Outputs out;

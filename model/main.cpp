@@ -14,10 +14,14 @@ int main(int argc, char** argv)
     int ratio = 0;
     double stop = 4e-6;
     std::string tables_path, trace_path;
+    Reference reference;
     for (int k = 1; k < argc; ++k) {
         std::string option = argv[k];
         if (k + 1 >= argc) {
-            std::fprintf(stderr, "usage: iliq-loop [--ratio R] [--time S] [--tables FILE] [--trace FILE]\n");
+            std::fprintf(stderr, "usage: iliq-loop [--ratio R] [--time S] [--tables FILE] [--trace FILE]\n"
+                                 "    [--modulation S --modulation-frequency HZ --modulation-start S]\n"
+                                 "    [--phase-step S --phase-step-time S]\n"
+                                 "    [--frequency-step FRACTION --frequency-step-time S]\n");
             return 2;
         }
         const char* value = argv[++k];
@@ -29,6 +33,20 @@ int main(int argc, char** argv)
             tables_path = value;
         else if (option == "--trace")
             trace_path = value;
+        else if (option == "--modulation")
+            reference.modulation_amplitude = std::atof(value);
+        else if (option == "--modulation-frequency")
+            reference.modulation_frequency = std::atof(value);
+        else if (option == "--modulation-start")
+            reference.modulation_start = std::atof(value);
+        else if (option == "--phase-step")
+            reference.phase_step = std::atof(value);
+        else if (option == "--phase-step-time")
+            reference.phase_step_time = std::atof(value);
+        else if (option == "--frequency-step")
+            reference.frequency_step = std::atof(value);
+        else if (option == "--frequency-step-time")
+            reference.frequency_step_time = std::atof(value);
         else {
             std::fprintf(stderr, "unknown option %s\n", option.c_str());
             return 2;
@@ -41,6 +59,8 @@ int main(int argc, char** argv)
 
     VerilatedController controller;
     Loop loop(tables, controller);
+    reference.frequency = tables.fref;
+    loop.reference = reference;
     loop.write(0, ratio);
     loop.run_until(stop);
 

@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -162,13 +163,149 @@ void test_loop_divider(const Tables& tables)
 void test_bbpd(const Tables& tables)
 {
     double period = 1.0 / tables.fref;
-    Bbpd bbpd{period, 0.0};
+    Reference reference;
+    reference.frequency = tables.fref;
+    Bbpd bbpd{&reference, 0.0};
     for (int k = 1; k < 4; ++k) {
         check("bbpd_after", bbpd.late(k * period + 1e-12));
         check("bbpd_before", !bbpd.late(k * period - 1e-12));
     }
-    Bbpd shifted{period, 2e-12};
+    Bbpd shifted{&reference, 2e-12};
     check("bbpd_offset", shifted.late(period - 1e-12) && !shifted.late(period - 3e-12));
+
+    reference.phase_step = 30e-12;
+    reference.phase_step_time = 0.5 * period;
+    check("bbpd_stepped", !bbpd.late(period + 20e-12) && bbpd.late(period + 40e-12));
+}
+
+void test_reference()
+{
+    Reference reference;
+    double period = 1.0 / reference.frequency;
+    bool ok = true;
+    for (int k = -3; k < 40; ++k)
+        ok = ok && std::fabs(reference.edge(k) - k * period / 2) < 1e-18;
+    check("reference_grid", ok);
+
+    // 2 ps at 5 MHz, so edge 2k moves by 2 ps sin(2 pi k / 50)
+    reference.modulation_amplitude = 2e-12;
+    reference.modulation_frequency = 5e6;
+    reference.modulation_start = 90e-9;
+    double worst = 0;
+    for (int k = 0; k < 200; ++k) {
+        double t = k * period;
+        double want = t >= 90e-9 ? 2e-12 * std::sin(2 * M_PI * 5e6 * (t - 90e-9)) : 0.0;
+        worst = std::max(worst, std::fabs(reference.edge(2 * k) - t - want));
+    }
+    check("reference_modulation", worst < 1e-18, number(worst));
+    check("reference_modulation_peak",
+          std::fabs(reference.edge(2 * 35) - 35 * period - 2e-12) < 1e-18,
+          number(reference.edge(70) - 35 * period));
+
+    Reference stepped;
+    stepped.phase_step = -50e-12;
+    stepped.phase_step_time = 10 * period - 1e-12;
+    check("reference_phase_step", reference.edge(18) == 9 * period &&
+                                      std::fabs(stepped.edge(20) - (10 * period - 50e-12)) < 1e-18,
+          number(stepped.edge(20)));
+
+    Reference faster;
+    faster.frequency_step = 0.02;
+    faster.frequency_step_time = 10 * period;
+    double spacing = faster.edge(42) - faster.edge(40);
+    check("reference_frequency_step",
+          faster.edge(20) == 10 * period && std::fabs(spacing - period / 1.02) < 1e-18 &&
+              std::fabs(faster.edge(18) - 9 * period) < 1e-18,
+          number(spacing));
+
+    // level and nearest rise follow the moved edges
+    check("reference_level", stepped.high(10 * period - 40e-12) && !stepped.high(10 * period - 60e-12) &&
+                                 faster.high(faster.edge(31) - 1e-12) && !faster.high(faster.edge(31)));
+    check("reference_nearest", stepped.nearest_rise(10 * period + 100e-12) == stepped.edge(20) &&
+                                   faster.nearest_rise(faster.edge(44) - 1.9e-9) == faster.edge(44),
+          number(stepped.nearest_rise(10 * period + 100e-12)));
+}
+
+// parked on an exact grid, the feedback follows a step of the reference as an error of opposite sign
+void test_loop_reference(Tables tables)
+{
+    tables.f_bottom[0] = 16 * tables.fref;
+    FixedController stub;
+    stub.fixed.band_code = 0x7f;
+    stub.fixed.park = true;
+    stub.fixed.div_rst = false;
+    Loop loop(tables, stub);
+    loop.reference.phase_step = 30e-12;
+    loop.reference.phase_step_time = 100e-9;
+    loop.reference.frequency_step = 1e-3;
+    loop.reference.frequency_step_time = 200e-9;
+    loop.run_until(300e-9);
+
+    bool ok = loop.phase.size() > 70;
+    for (const Sample& sample : loop.phase) {
+        double want = sample.time < 100e-9 ? 0.0 : -30e-12;
+        if (sample.time > 200e-9) {
+            double cycles = std::round((sample.time - 200e-9) * tables.fref);
+            want = -30e-12 + cycles * (1.0 / tables.fref - 1.0 / (tables.fref * 1.001));
+        }
+        ok = ok && std::fabs(sample.error - want) < 1e-15;
+    }
+    check("loop_reference_step", ok, number(loop.phase.back().error));
+    check("loop_reference_edges", loop.ref_rises.size() > 70 &&
+                                      loop.ref_rises[30] == loop.reference.edge(62),
+          number(loop.ref_rises[30]));
+}
+
+// band 0 parked with the divider held, then closed at one reference edge as the sequencer does
+struct ClosingController : Controller {
+    int edges = 0;
+    int close_at = 5;
+    void set_reset(bool) override {}
+    void set_late(bool) override {}
+    void set_write(bool, int, int) override {}
+    void ref_edge(bool level, double) override { edges += level; }
+    void fb_edge(bool, double) override {}
+    int read_data() override { return 0; }
+    Outputs outputs() override
+    {
+        Outputs out;
+        out.band_code = 0x7f;
+        bool closed = edges >= close_at;
+        out.cp_en = closed;
+        out.cp_boost = closed;
+        out.park = !closed;
+        out.div_rst = !closed;
+        return out;
+    }
+};
+
+// design review R21: the edge that closes the loop pumps nothing
+void test_pfd_enable(Tables tables)
+{
+    double period = 1.0 / tables.fref;
+    tables.f_bottom[0] = 16 / (period + 100e-12);
+    tables.vrest = tables.vlow;
+    ClosingController controller;
+    Loop loop(tables, controller);
+    loop.run_until(30e-9);
+
+    // the ring's phase runs on while the divider is held, so the first feedback edge lands
+    // within one ring cycle after 16 cycles from the release
+    double close = controller.close_at * period;
+    bool found = !loop.pulses.empty() && !loop.fb_rises.empty();
+    const Pulse& first = found ? loop.pulses.front() : Pulse{0, 0};
+    double late = found ? loop.fb_rises.front() - (close + period) : 0;
+    check("pfd_first_after_close",
+          found && std::fabs(first.start - (close + period)) < 1e-15 &&
+              std::fabs(first.width - late) < 1e-15 && late > 100e-12 - period / 16 &&
+              late <= 100e-12,
+          found ? number(first.start) + " " + number(first.width) : "no pulse");
+
+    double charge = tables.icp * tables.boost * first.width;
+    double want = tables.vlow + charge / tables.c;
+    double got = loop.phase.empty() ? 0 : loop.phase.front().vprop;
+    check("pfd_first_charge", std::fabs(got - want) < 0.05 * charge / tables.c,
+          number(got) + " against " + number(want));
 }
 
 void test_tables()
@@ -204,6 +341,9 @@ int main()
     test_divider();
     test_loop_divider(tables);
     test_bbpd(tables);
+    test_reference();
+    test_loop_reference(tables);
+    test_pfd_enable(tables);
     test_tables();
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed ? 1 : 0;
