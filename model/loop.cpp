@@ -40,14 +40,14 @@ double Ring::cycles(double base, const RcNode& node, double v0, double current, 
                     bool clamped) const
 {
     if (clamped)
-        return base * (1.0 + tables->kvco_rel * (v0 - tables->vlow)) * dt;
-    return base * (dt + tables->kvco_rel * node.area(v0, current, dt, tables->vlow));
+        return base * (1.0 + gain() * (v0 - tables->vlow)) * dt;
+    return base * (dt + gain() * node.area(v0, current, dt, tables->vlow));
 }
 
 double Ring::time_to(double base, const RcNode& node, double v0, double current, double want,
                      bool clamped) const
 {
-    double f0 = base * (1.0 + tables->kvco_rel * (v0 - tables->vlow));
+    double f0 = base * (1.0 + gain() * (v0 - tables->vlow));
     if (f0 <= 0)
         throw std::runtime_error("ring stopped");
     double dt = want / f0;
@@ -57,7 +57,7 @@ double Ring::time_to(double base, const RcNode& node, double v0, double current,
     // newton on a monotonic phase, the rate follows the rc node
     for (int step = 0; step < 60; ++step) {
         double v = node.voltage(v0, current, dt);
-        double rate = base * (1.0 + tables->kvco_rel * (v - tables->vlow));
+        double rate = base * (1.0 + gain() * (v - tables->vlow));
         double miss = cycles(base, node, v0, current, dt, false) - want;
         double next = dt - miss / rate;
         if (next <= 0)
@@ -177,8 +177,28 @@ double Loop::current() const
 {
     if (out.park || !out.cp_en)
         return 0.0;
-    double icp = tables.icp * (out.cp_boost ? tables.boost : 1.0);
-    return icp * ((up ? 1 : 0) - (down ? 1 : 0));
+    return tables.pump(up, down, out.cp_boost, vprop);
+}
+
+// both sides on: reset after the pfd's delay, the offset keeping one side on for longer
+void Loop::compare()
+{
+    if (!up || !down || up_clear >= 0 || down_clear >= 0)
+        return;
+    double reset = time + tables.pfd_reset;
+    up_clear = reset + std::max(tables.pfd_offset, 0.0);
+    down_clear = reset + std::max(-tables.pfd_offset, 0.0);
+}
+
+void Loop::clear_pfd(bool up_side)
+{
+    (up_side ? up : down) = false;
+    (up_side ? up_clear : down_clear) = -1;
+    (up_side ? up_end : down_end) = time;
+    if (up || down)
+        return;
+    pulses.push_back({std::min(up_since, down_since),
+                      (up_end - up_since) - (down_end - down_since)});
 }
 
 void Loop::advance(double t)
@@ -188,6 +208,7 @@ void Loop::advance(double t)
         return;
     double base = tables.base(current_band, out.dac);
     double amps = current();
+    ring.band = current_band;
     ring_fraction += ring.cycles(base, node, vprop, amps, dt, out.park);
     ring_fraction = std::min(ring_fraction, 1.0);
     if (!out.park)
@@ -203,14 +224,17 @@ void Loop::run_until(double t_end)
     while (time < t_end) {
         double t_ref = reference.edge(ref_next);
         double base = tables.base(current_band, out.dac);
+        ring.band = current_band;
         double t_ring = time + ring.time_to(base, node, vprop, current(),
                                             std::max(1.0 - ring_fraction, 0.0), out.park);
 
         double t_next = std::min({t_ref, t_ring, t_end});
         if (in_reset)
             t_next = std::min(t_next, t_release);
-        if (pfd_clear >= 0)
-            t_next = std::min(t_next, pfd_clear);
+        if (up_clear >= 0)
+            t_next = std::min(t_next, up_clear);
+        if (down_clear >= 0)
+            t_next = std::min(t_next, down_clear);
 
         if (t_next == t_end && t_next < t_ring && t_next < t_ref) {
             advance(t_end);
@@ -218,10 +242,10 @@ void Loop::run_until(double t_end)
         }
 
         advance(t_next);
-        if (pfd_clear >= 0 && t_next == pfd_clear) {
-            pulses.push_back({std::min(up_since, down_since), down_since - up_since});
-            up = down = false;
-            pfd_clear = -1;
+        if (up_clear >= 0 && t_next == up_clear) {
+            clear_pfd(true);
+        } else if (down_clear >= 0 && t_next == down_clear) {
+            clear_pfd(false);
         } else if (in_reset && t_next == t_release) {
             in_reset = false;
             reset_release = time;
@@ -240,6 +264,9 @@ void Loop::run_until(double t_end)
 void Loop::on_ring()
 {
     ++ring_edges;
+    if (last_ring_edge >= 0)
+        shortest_cycle = std::min(shortest_cycle, time - last_ring_edge);
+    last_ring_edge = time;
     int edge = divider.edge(16 + out.ratio);
     if (edge)
         on_fb(edge > 0);
@@ -271,8 +298,7 @@ void Loop::on_ref(bool level)
     if (enabled && !up) {
         up = true;
         up_since = time;
-        if (down && pfd_clear < 0)
-            pfd_clear = time + tables.pfd_reset;
+        compare();
     }
     take_outputs();
 }
@@ -297,8 +323,7 @@ void Loop::on_fb(bool level)
     if (enabled && !down) {
         down = true;
         down_since = time;
-        if (up && pfd_clear < 0)
-            pfd_clear = time + tables.pfd_reset;
+        compare();
     }
     take_outputs();
 }
@@ -330,7 +355,7 @@ void Loop::take_outputs()
         closed = true;
     if (!out.cp_en) {
         up = down = false;
-        pfd_clear = -1;
+        up_clear = down_clear = -1;
     }
 
     if (out.park)

@@ -24,6 +24,9 @@ struct RcNode {
 // ring cycles over dt with f linear in v on the rc node
 struct Ring {
     const Tables* tables;
+    int band = 0;
+
+    double gain() const { return tables->trim_gain.at(band); }
 
     double cycles(double base, const RcNode& node, double v0, double current, double dt,
                   bool clamped) const;
@@ -135,6 +138,7 @@ public:
     int band_moves_after_close = 0;
     int bad_band_codes = 0;
     int reset_cycles = 4;
+    double shortest_cycle = 1.0;
 
 private:
     void advance(double t);
@@ -142,6 +146,8 @@ private:
     void on_fb(bool level);
     void on_ring();
     void take_outputs();
+    void compare();
+    void clear_pfd(bool up_side);
     double current() const;
 
     Tables tables;
@@ -155,6 +161,7 @@ private:
     double vprop;
     double ring_fraction = 0.0;
     std::int64_t ring_edges = 0;
+    double last_ring_edge = -1.0;
     std::int64_t ref_count = 0;
     std::int64_t ref_next = 2;
     bool ref_level = false;
@@ -163,7 +170,8 @@ private:
 
     bool up = false, down = false;
     double up_since = 0.0, down_since = 0.0;
-    double pfd_clear = -1.0;
+    double up_clear = -1.0, down_clear = -1.0;
+    double up_end = 0.0, down_end = 0.0;
 
     Outputs out;
     int current_band = 7;

@@ -53,9 +53,14 @@ int main(int argc, char** argv)
         }
     }
 
-    Tables tables = tables_path.empty() ? budget_tables() : load_tables(tables_path);
-    std::fprintf(stderr, "tables: %s, %zu entries measured, the rest budget\n",
-                 tables_path.empty() ? "budget" : tables_path.c_str(), tables.measured.size());
+    Tables tables;
+    try {
+        tables = tables_path.empty() ? budget_tables() : load_tables(tables_path);
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "%s\n", error.what());
+        return 2;
+    }
+    std::fprintf(stderr, "tables: %s\n", tables_path.empty() ? "budget, not measured" : tables_path.c_str());
 
     VerilatedController controller;
     Loop loop(tables, controller);

@@ -1,36 +1,60 @@
 #pragma once
 
 #include <array>
-#include <set>
+#include <map>
 #include <string>
+#include <vector>
 
 namespace iliq {
 
-// defaults are the loop budget at typical, not measurements
 struct Tables {
     double fref = 250e6;
-    std::array<double, 8> f_bottom{};
-    double g_dac = 0.0;
-    double kvco_rel = 1.0;
     double vrest = 0.35;
     double vlow = 0.338;
-    double icp = 25e-6;
-    double boost = 4.0;
     double r = 4.5e3;
     double c = 0.8e-12;
     double pfd_reset = 40e-12;
+    double pfd_offset = 0.0;
     double bbpd_offset = 0.0;
 
-    std::set<std::string> measured;
+    // ring at word 0 and vlow, and its relative gains at full word and per volt of vprop
+    std::array<double, 8> f_bottom{};
+    std::array<double, 8> dac_gain{};
+    std::array<double, 8> trim_gain{};
 
-    double word_gain(int word) const { return 1.0 + g_dac * word / 1023.0; }
-    double base(int band, int word) const { return f_bottom.at(band) * word_gain(word); }
+    // dac current at the listed words
+    std::vector<int> dac_words;
+    std::vector<double> dac_current;
+
+    // pump current into vprop at the listed vprop points, plain and boosted
+    struct Pump {
+        std::vector<double> up, down, both;
+    };
+    std::vector<double> pump_v;
+    Pump plain, boosted;
+
+    // every entry as read, by name
+    std::map<std::string, double> entries;
+
+    // share of the full-scale dac step at a word, from the dac table
+    double dac_fraction(int word) const;
+    double word_gain(int band, int word) const { return 1.0 + dac_gain.at(band) * dac_fraction(word); }
+    double base(int band, int word) const { return f_bottom.at(band) * word_gain(band, word); }
     double freq(int band, int word, double vprop) const
     {
-        return base(band, word) * (1.0 + kvco_rel * (vprop - vlow));
+        return base(band, word) * (1.0 + trim_gain.at(band) * (vprop - vlow));
     }
-    bool set(const std::string& name, double value);
+    double pump(bool up, bool down, bool boost, double vprop) const;
 };
+
+// names of every entry a table must hold
+std::vector<std::string> table_names();
+
+// entries of the loop budget at typical, written in the table's own form
+std::map<std::string, double> budget_entries();
+
+// refuses a missing, unknown, repeated or non-finite entry, and a non-positive one-way quantity
+Tables make_tables(const std::map<std::string, double>& entries);
 
 Tables budget_tables();
 

@@ -3,6 +3,8 @@
 #include <cstdio>
 #include <fstream>
 #include <functional>
+#include <iomanip>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -301,11 +303,45 @@ void test_pfd_enable(Tables tables)
               late <= 100e-12,
           found ? number(first.start) + " " + number(first.width) : "no pulse");
 
-    double charge = tables.icp * tables.boost * first.width;
+    double charge = tables.pump(true, false, true, tables.vlow) * first.width;
     double want = tables.vlow + charge / tables.c;
     double got = loop.phase.empty() ? 0 : loop.phase.front().vprop;
     check("pfd_first_charge", std::fabs(got - want) < 0.05 * charge / tables.c,
           number(got) + " against " + number(want));
+}
+
+bool throws(const std::function<void()>& action, std::string* message = nullptr)
+{
+    try {
+        action();
+    } catch (const std::exception& error) {
+        if (message)
+            *message = error.what();
+        return true;
+    }
+    return false;
+}
+
+void write_table(const std::string& path, const std::map<std::string, double>& entries,
+                 const std::string& extra = "")
+{
+    std::ofstream file(path);
+    file << "# written by the test\n";
+    for (const auto& entry : entries)
+        file << entry.first << ' ' << std::setprecision(17) << entry.second << '\n';
+    file << extra;
+}
+
+// loads the budget with one entry replaced by text
+bool loads_with(const std::string& name, const std::string& text, std::string* message = nullptr)
+{
+    std::map<std::string, double> entries = budget_entries();
+    entries.erase(name);
+    const std::string path = "tables_garbled.txt";
+    write_table(path, entries, name + " " + text + "\n");
+    bool failed = throws([&] { load_tables(path); }, message);
+    std::remove(path.c_str());
+    return !failed;
 }
 
 void test_tables()
@@ -317,18 +353,96 @@ void test_tables()
     check("budget_top", std::fabs(tables.freq(7, 1023, tables.vrest) / 6.3e9 - 1) < 0.03,
           number(tables.freq(7, 1023, tables.vrest)));
 
-    std::string path = "tables_test.txt";
+    // every name is written and read back
+    const std::string path = "tables_test.txt";
+    std::map<std::string, double> entries = budget_entries();
+    entries["f_bottom3"] = 3.9e9;
+    entries["f_trim3"] = 3.9e9 * 1.06;
+    entries["icp_up1"] = 30e-6;
+    write_table(path, entries);
+    Tables loaded = load_tables(path);
+    std::remove(path.c_str());
+    check("tables_load", loaded.f_bottom[3] == 3.9e9 && loaded.f_bottom[2] == tables.f_bottom[2] &&
+                             loaded.entries.size() == table_names().size());
+    check("tables_trim_gain", std::fabs(loaded.trim_gain[3] - 0.06 / 0.04) < 1e-9,
+          number(loaded.trim_gain[3]));
+    check("tables_pump_point", std::fabs(loaded.pump(true, false, false, loaded.entries["pump_v1"]) - 30e-6) < 1e-15);
+
+    // a garbled or partial table is refused
+    std::string message;
+    check("tables_nan", !loads_with("f_bottom3", "nan", &message) &&
+                            message.find("f_bottom3") != std::string::npos,
+          message);
+    check("tables_inf", !loads_with("r", "inf"));
+    check("tables_overflow", !loads_with("c", "1e999"));
+    check("tables_text", !loads_with("fref", "fast"));
+    check("tables_trailing", !loads_with("fref", "250e6x"));
+    check("tables_two_values", !loads_with("fref", "250e6 260e6"));
+    check("tables_no_value", !loads_with("fref", ""));
+    check("tables_zero_frequency", !loads_with("f_top5", "0"));
+    check("tables_negative_frequency", !loads_with("f_bottom0", "-2.8e9"));
+    check("tables_zero_pump", !loads_with("icp_up2", "0"));
+    check("tables_negative_pump", !loads_with("icp_boost_down0", "-1e-4"));
+    check("tables_zero_dac", !loads_with("idac_w1", "0"));
+    check("tables_zero_resistor", !loads_with("r", "0"));
+    check("tables_falling_pump_points", !loads_with("pump_v2", "0.30"));
+    check("tables_dac_not_rising", !loads_with("idac_w0", "2e-4"));
+    check("tables_unknown", !loads_with("f_bottom8", "3e9"));
+
+    write_table(path, budget_entries(), "f_top1 3.5e9\n");
+    check("tables_repeated", throws([&] { load_tables(path); }));
     {
         std::ofstream file(path);
-        file << "# ring bench\nf_bottom3 3.9e9\nicp,30e-6\n";
+        file << "f_bottom3 3.9e9\n";
     }
-    Tables loaded = load_tables(path);
-    check("tables_load", loaded.f_bottom[3] == 3.9e9 && loaded.icp == 30e-6 &&
-                             loaded.f_bottom[2] == tables.f_bottom[2] && loaded.measured.count("icp"));
+    check("tables_one_line", throws([&] { load_tables(path); }, &message) &&
+                                 message.find("missing") != std::string::npos,
+          message);
     std::remove(path.c_str());
+    check("tables_no_file", throws([] { load_tables("no_such_tables.txt"); }));
+
+    // signed entries may be zero or negative
+    check("tables_signed_pfd", loads_with("pfd_offset", "-3e-12"));
+    check("tables_signed_bbpd", loads_with("bbpd_offset", "-22.6e-12"));
+    check("tables_signed_mismatch", loads_with("icp_both0", "-2e-7") && loads_with("icp_boost_both3", "4e-7"));
+    check("tables_signed_dac_zero", loads_with("idac_w0", "-1e-10") && loads_with("idac_w0", "0"));
 
     check("band_decode", decode_band(0x7f) == 0 && decode_band(0) == 7 && decode_band(0x07) == 4 &&
                              decode_band(0x05) == -1);
+}
+
+void test_pump_and_dac()
+{
+    std::map<std::string, double> entries = budget_entries();
+    entries["icp_up0"] = 20e-6;
+    entries["icp_up1"] = 30e-6;
+    entries["icp_down1"] = 28e-6;
+    entries["icp_both1"] = -1e-6;
+    entries["icp_boost_up1"] = 120e-6;
+    Tables tables = make_tables(entries);
+    double middle = (entries["pump_v0"] + entries["pump_v1"]) / 2;
+    double v1 = entries["pump_v1"];
+    check("pump_interpolate", std::fabs(tables.pump(true, false, false, middle) - 25e-6) < 1e-15,
+          number(tables.pump(true, false, false, middle)));
+    check("pump_down_sign", std::fabs(tables.pump(false, true, false, v1) + 28e-6) < 1e-15);
+    check("pump_both", std::fabs(tables.pump(true, true, false, v1) + 1e-6) < 1e-15);
+    check("pump_boost", std::fabs(tables.pump(true, false, true, v1) - 120e-6) < 1e-15);
+    check("pump_off", tables.pump(false, false, true, v1) == 0.0);
+    check("pump_clamped", std::fabs(tables.pump(true, false, false, 0.0) - 20e-6) < 1e-15);
+
+    // a dac whose upper half carries three quarters of the span
+    entries["idac_w0"] = 1e-6;
+    entries["idac_w511"] = 26e-6;
+    entries["idac_w512"] = 26e-6;
+    entries["idac_w768"] = 63.5e-6;
+    entries["idac_w1023"] = 101e-6;
+    tables = make_tables(entries);
+    check("dac_fraction", std::fabs(tables.dac_fraction(512) - 0.25) < 1e-12 &&
+                              std::fabs(tables.dac_fraction(640) - 0.4375) < 1e-12 &&
+                              tables.dac_fraction(0) == 0.0 && tables.dac_fraction(1023) == 1.0,
+          number(tables.dac_fraction(640)));
+    double gain = tables.dac_gain[2];
+    check("dac_word_gain", std::fabs(tables.base(2, 512) / tables.f_bottom[2] - (1 + 0.25 * gain)) < 1e-12);
 }
 
 }
@@ -344,6 +458,7 @@ int main()
     test_reference();
     test_loop_reference(tables);
     test_pfd_enable(tables);
+    test_pump_and_dac();
     test_tables();
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed ? 1 : 0;
