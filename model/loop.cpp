@@ -7,6 +7,10 @@
 
 namespace iliq {
 
+namespace {
+constexpr double pi = 3.14159265358979323846;
+}
+
 int decode_band(int code)
 {
     code &= 0x7f;
@@ -36,14 +40,14 @@ double Ring::cycles(double base, const RcNode& node, double v0, double current, 
                     bool clamped) const
 {
     if (clamped)
-        return base * (1.0 + tables->kvco_rel * (v0 - tables->vlow)) * dt;
-    return base * (dt + tables->kvco_rel * node.area(v0, current, dt, tables->vlow));
+        return base * (1.0 + gain() * (v0 - tables->vlow)) * dt;
+    return base * (dt + gain() * node.area(v0, current, dt, tables->vlow));
 }
 
 double Ring::time_to(double base, const RcNode& node, double v0, double current, double want,
                      bool clamped) const
 {
-    double f0 = base * (1.0 + tables->kvco_rel * (v0 - tables->vlow));
+    double f0 = base * (1.0 + gain() * (v0 - tables->vlow));
     if (f0 <= 0)
         throw std::runtime_error("ring stopped");
     double dt = want / f0;
@@ -53,7 +57,7 @@ double Ring::time_to(double base, const RcNode& node, double v0, double current,
     // newton on a monotonic phase, the rate follows the rc node
     for (int step = 0; step < 60; ++step) {
         double v = node.voltage(v0, current, dt);
-        double rate = base * (1.0 + tables->kvco_rel * (v - tables->vlow));
+        double rate = base * (1.0 + gain() * (v - tables->vlow));
         double miss = cycles(base, node, v0, current, dt, false) - want;
         double next = dt - miss / rate;
         if (next <= 0)
@@ -93,18 +97,63 @@ bool Divider::hold()
     return fell;
 }
 
-bool Bbpd::late(double t_fb) const
+double Reference::nominal(std::int64_t index) const
 {
-    double t = t_fb + offset;
-    double into = t - std::floor(t / period) * period;
-    return into < period / 2;
+    double half = 0.5 / frequency;
+    if (!(frequency_step_time < never))
+        return index * half;
+    auto first = std::int64_t(std::ceil(frequency_step_time / half));
+    if (index < first)
+        return index * half;
+    return first * half + (index - first) * half / (1.0 + frequency_step);
+}
+
+double Reference::delay(double t) const
+{
+    double shift = t >= phase_step_time ? phase_step : 0.0;
+    if (modulation_amplitude != 0.0 && t >= modulation_start && t < modulation_stop)
+        shift += modulation_amplitude *
+                 std::sin(2 * pi * modulation_frequency * (t - modulation_start));
+    return shift;
+}
+
+double Reference::edge(std::int64_t index) const
+{
+    double t = nominal(index);
+    return t + delay(t);
+}
+
+std::int64_t Reference::index_at(double t) const
+{
+    double half = 0.5 / frequency;
+    std::int64_t index = std::int64_t(std::floor(t / half));
+    if (frequency_step_time < never) {
+        auto first = std::int64_t(std::ceil(frequency_step_time / half));
+        if (t >= first * half)
+            index = first + std::int64_t(std::floor((t - first * half) * (1.0 + frequency_step) / half));
+    }
+    while (edge(index) > t)
+        --index;
+    while (edge(index + 1) <= t)
+        ++index;
+    return index;
+}
+
+double Reference::nearest_rise(double t) const
+{
+    std::int64_t index = index_at(t);
+    if (index % 2 != 0)
+        --index;
+    double before = edge(index), after = edge(index + 2);
+    return t - before <= after - t ? before : after;
 }
 
 Loop::Loop(const Tables& tables_in, Controller& controller_in)
     : tables(tables_in), controller(controller_in),
       node{tables_in.r, tables_in.c, tables_in.vrest}, ring{&tables},
-      bbpd{1.0 / tables_in.fref, tables_in.bbpd_offset}, vprop(tables_in.vlow)
+      bbpd{&reference, tables_in.bbpd_offset}, vprop(tables_in.vlow)
 {
+    reference.frequency = tables_in.fref;
     controller.set_reset(true);
     controller.set_late(false);
     controller.set_write(false, 0, 0);
@@ -128,8 +177,28 @@ double Loop::current() const
 {
     if (out.park || !out.cp_en)
         return 0.0;
-    double icp = tables.icp * (out.cp_boost ? tables.boost : 1.0);
-    return icp * ((up ? 1 : 0) - (down ? 1 : 0));
+    return tables.pump(up, down, out.cp_boost, vprop);
+}
+
+// both sides on: reset after the pfd's delay, the offset keeping one side on for longer
+void Loop::compare()
+{
+    if (!up || !down || up_clear >= 0 || down_clear >= 0)
+        return;
+    double reset = time + tables.pfd_reset;
+    up_clear = reset + std::max(tables.pfd_offset, 0.0);
+    down_clear = reset + std::max(-tables.pfd_offset, 0.0);
+}
+
+void Loop::clear_pfd(bool up_side)
+{
+    (up_side ? up : down) = false;
+    (up_side ? up_clear : down_clear) = -1;
+    (up_side ? up_end : down_end) = time;
+    if (up || down)
+        return;
+    pulses.push_back({std::min(up_since, down_since),
+                      (up_end - up_since) - (down_end - down_since)});
 }
 
 void Loop::advance(double t)
@@ -139,6 +208,7 @@ void Loop::advance(double t)
         return;
     double base = tables.base(current_band, out.dac);
     double amps = current();
+    ring.band = current_band;
     ring_fraction += ring.cycles(base, node, vprop, amps, dt, out.park);
     ring_fraction = std::min(ring_fraction, 1.0);
     if (!out.park)
@@ -152,16 +222,19 @@ void Loop::run_until(double t_end)
     double t_release = (reset_cycles + 0.25) * period;
 
     while (time < t_end) {
-        double t_ref = ref_level ? ref_count * period + period / 2 : (ref_count + 1) * period;
+        double t_ref = reference.edge(ref_next);
         double base = tables.base(current_band, out.dac);
+        ring.band = current_band;
         double t_ring = time + ring.time_to(base, node, vprop, current(),
                                             std::max(1.0 - ring_fraction, 0.0), out.park);
 
         double t_next = std::min({t_ref, t_ring, t_end});
         if (in_reset)
             t_next = std::min(t_next, t_release);
-        if (pfd_clear >= 0)
-            t_next = std::min(t_next, pfd_clear);
+        if (up_clear >= 0)
+            t_next = std::min(t_next, up_clear);
+        if (down_clear >= 0)
+            t_next = std::min(t_next, down_clear);
 
         if (t_next == t_end && t_next < t_ring && t_next < t_ref) {
             advance(t_end);
@@ -169,9 +242,10 @@ void Loop::run_until(double t_end)
         }
 
         advance(t_next);
-        if (pfd_clear >= 0 && t_next == pfd_clear) {
-            up = down = false;
-            pfd_clear = -1;
+        if (up_clear >= 0 && t_next == up_clear) {
+            clear_pfd(true);
+        } else if (down_clear >= 0 && t_next == down_clear) {
+            clear_pfd(false);
         } else if (in_reset && t_next == t_release) {
             in_reset = false;
             reset_release = time;
@@ -181,6 +255,7 @@ void Loop::run_until(double t_end)
             ring_fraction = 0.0;
             on_ring();
         } else if (t_next == t_ref) {
+            ++ref_next;
             on_ref(!ref_level);
         }
     }
@@ -189,6 +264,9 @@ void Loop::run_until(double t_end)
 void Loop::on_ring()
 {
     ++ring_edges;
+    if (last_ring_edge >= 0)
+        shortest_cycle = std::min(shortest_cycle, time - last_ring_edge);
+    last_ring_edge = time;
     int edge = divider.edge(16 + out.ratio);
     if (edge)
         on_fb(edge > 0);
@@ -203,6 +281,8 @@ void Loop::on_ref(bool level)
         return;
     }
 
+    // the pfd is held in reset while cp_en is low, and cp_en changes only after this edge
+    bool enabled = out.cp_en;
     ++ref_count;
     ref_rises.push_back(time);
     // the logic synchronises rst_n, so writes wait a few cycles after the release
@@ -215,9 +295,11 @@ void Loop::on_ref(bool level)
         controller.set_write(false, read_addr, 0);
     }
 
-    up = true;
-    if (down && pfd_clear < 0)
-        pfd_clear = time + tables.pfd_reset;
+    if (enabled && !up) {
+        up = true;
+        up_since = time;
+        compare();
+    }
     take_outputs();
 }
 
@@ -229,18 +311,20 @@ void Loop::on_fb(bool level)
         return;
     }
 
-    double period = 1.0 / tables.fref;
+    bool enabled = out.cp_en;
     fb_rises.push_back(time);
-    double error = time - std::round(time / period) * period;
+    double error = time - reference.nearest_rise(time);
     phase.push_back({time, error, vprop, current_band, out.dac, ring_edges});
 
     // the bbpd flop settles after the edge, so the logic sees the new late from the next edge on
     controller.fb_edge(true, time);
     controller.set_late(bbpd.late(time));
 
-    down = true;
-    if (up && pfd_clear < 0)
-        pfd_clear = time + tables.pfd_reset;
+    if (enabled && !down) {
+        down = true;
+        down_since = time;
+        compare();
+    }
     take_outputs();
 }
 
@@ -269,6 +353,10 @@ void Loop::take_outputs()
     }
     if (out.cp_en && !previous.cp_en)
         closed = true;
+    if (!out.cp_en) {
+        up = down = false;
+        up_clear = down_clear = -1;
+    }
 
     if (out.park)
         vprop = tables.vlow;

@@ -2,6 +2,7 @@
 
 #include <cstdint>
 #include <deque>
+#include <limits>
 #include <vector>
 
 #include "controller.h"
@@ -23,6 +24,9 @@ struct RcNode {
 // ring cycles over dt with f linear in v on the rc node
 struct Ring {
     const Tables* tables;
+    int band = 0;
+
+    double gain() const { return tables->trim_gain.at(band); }
 
     double cycles(double base, const RcNode& node, double v0, double current, double dt,
                   bool clamped) const;
@@ -43,12 +47,48 @@ struct Divider {
     void release() { held = false; }
 };
 
-// ref high for the first half of each period, rising at whole periods
+// edge k of the reference is rising when k is even, and every shift below delays it
+struct Reference {
+    static constexpr double never = std::numeric_limits<double>::infinity();
+
+    double frequency = 250e6;
+
+    // sinusoidal phase modulation, amplitude in seconds peak
+    double modulation_amplitude = 0.0;
+    double modulation_frequency = 0.0;
+    double modulation_start = 0.0;
+    double modulation_stop = never;
+
+    double phase_step = 0.0;
+    double phase_step_time = never;
+
+    // relative, so 0.02 raises the frequency by 2%
+    double frequency_step = 0.0;
+    double frequency_step_time = never;
+
+    double edge(std::int64_t index) const;
+    // index of the last edge at or before t
+    std::int64_t index_at(double t) const;
+    bool high(double t) const { return index_at(t) % 2 == 0; }
+    double nearest_rise(double t) const;
+
+private:
+    double nominal(std::int64_t index) const;
+    double delay(double t) const;
+};
+
+// samples the reference level, so late means the reference rose first
 struct Bbpd {
-    double period;
+    const Reference* reference;
     double offset;
 
-    bool late(double t_fb) const;
+    bool late(double t_fb) const { return reference->high(t_fb + offset); }
+};
+
+// one comparison of the pfd, width positive when up led
+struct Pulse {
+    double start;
+    double width;
 };
 
 struct Sample {
@@ -93,9 +133,12 @@ public:
     std::vector<double> fb_rises;
     std::vector<double> ref_rises;
     std::vector<double> releases;
+    std::vector<Pulse> pulses;
+    Reference reference;
     int band_moves_after_close = 0;
     int bad_band_codes = 0;
     int reset_cycles = 4;
+    double shortest_cycle = 1.0;
 
 private:
     void advance(double t);
@@ -103,6 +146,8 @@ private:
     void on_fb(bool level);
     void on_ring();
     void take_outputs();
+    void compare();
+    void clear_pfd(bool up_side);
     double current() const;
 
     Tables tables;
@@ -116,13 +161,17 @@ private:
     double vprop;
     double ring_fraction = 0.0;
     std::int64_t ring_edges = 0;
+    double last_ring_edge = -1.0;
     std::int64_t ref_count = 0;
+    std::int64_t ref_next = 2;
     bool ref_level = false;
     bool in_reset = true;
     double reset_release = -1.0;
 
     bool up = false, down = false;
-    double pfd_clear = -1.0;
+    double up_since = 0.0, down_since = 0.0;
+    double up_clear = -1.0, down_clear = -1.0;
+    double up_end = 0.0, down_end = 0.0;
 
     Outputs out;
     int current_band = 7;

@@ -1,7 +1,10 @@
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
 #include <functional>
+#include <iomanip>
+#include <map>
 #include <string>
 #include <vector>
 
@@ -162,13 +165,183 @@ void test_loop_divider(const Tables& tables)
 void test_bbpd(const Tables& tables)
 {
     double period = 1.0 / tables.fref;
-    Bbpd bbpd{period, 0.0};
+    Reference reference;
+    reference.frequency = tables.fref;
+    Bbpd bbpd{&reference, 0.0};
     for (int k = 1; k < 4; ++k) {
         check("bbpd_after", bbpd.late(k * period + 1e-12));
         check("bbpd_before", !bbpd.late(k * period - 1e-12));
     }
-    Bbpd shifted{period, 2e-12};
+    Bbpd shifted{&reference, 2e-12};
     check("bbpd_offset", shifted.late(period - 1e-12) && !shifted.late(period - 3e-12));
+
+    reference.phase_step = 30e-12;
+    reference.phase_step_time = 0.5 * period;
+    check("bbpd_stepped", !bbpd.late(period + 20e-12) && bbpd.late(period + 40e-12));
+}
+
+void test_reference()
+{
+    Reference reference;
+    double period = 1.0 / reference.frequency;
+    bool ok = true;
+    for (int k = -3; k < 40; ++k)
+        ok = ok && std::fabs(reference.edge(k) - k * period / 2) < 1e-18;
+    check("reference_grid", ok);
+
+    // 2 ps at 5 MHz, so edge 2k moves by 2 ps sin(2 pi k / 50)
+    reference.modulation_amplitude = 2e-12;
+    reference.modulation_frequency = 5e6;
+    reference.modulation_start = 90e-9;
+    double worst = 0;
+    for (int k = 0; k < 200; ++k) {
+        double t = k * period;
+        double want = t >= 90e-9 ? 2e-12 * std::sin(2 * M_PI * 5e6 * (t - 90e-9)) : 0.0;
+        worst = std::max(worst, std::fabs(reference.edge(2 * k) - t - want));
+    }
+    check("reference_modulation", worst < 1e-18, number(worst));
+    check("reference_modulation_peak",
+          std::fabs(reference.edge(2 * 35) - 35 * period - 2e-12) < 1e-18,
+          number(reference.edge(70) - 35 * period));
+
+    Reference stepped;
+    stepped.phase_step = -50e-12;
+    stepped.phase_step_time = 10 * period - 1e-12;
+    check("reference_phase_step", reference.edge(18) == 9 * period &&
+                                      std::fabs(stepped.edge(20) - (10 * period - 50e-12)) < 1e-18,
+          number(stepped.edge(20)));
+
+    Reference faster;
+    faster.frequency_step = 0.02;
+    faster.frequency_step_time = 10 * period;
+    double spacing = faster.edge(42) - faster.edge(40);
+    check("reference_frequency_step",
+          faster.edge(20) == 10 * period && std::fabs(spacing - period / 1.02) < 1e-18 &&
+              std::fabs(faster.edge(18) - 9 * period) < 1e-18,
+          number(spacing));
+
+    // level and nearest rise follow the moved edges
+    check("reference_level", stepped.high(10 * period - 40e-12) && !stepped.high(10 * period - 60e-12) &&
+                                 faster.high(faster.edge(31) - 1e-12) && !faster.high(faster.edge(31)));
+    check("reference_nearest", stepped.nearest_rise(10 * period + 100e-12) == stepped.edge(20) &&
+                                   faster.nearest_rise(faster.edge(44) - 1.9e-9) == faster.edge(44),
+          number(stepped.nearest_rise(10 * period + 100e-12)));
+}
+
+// parked on an exact grid, the feedback follows a step of the reference as an error of opposite sign
+void test_loop_reference(Tables tables)
+{
+    tables.f_bottom[0] = 16 * tables.fref;
+    FixedController stub;
+    stub.fixed.band_code = 0x7f;
+    stub.fixed.park = true;
+    stub.fixed.div_rst = false;
+    Loop loop(tables, stub);
+    loop.reference.phase_step = 30e-12;
+    loop.reference.phase_step_time = 100e-9;
+    loop.reference.frequency_step = 1e-3;
+    loop.reference.frequency_step_time = 200e-9;
+    loop.run_until(300e-9);
+
+    bool ok = loop.phase.size() > 70;
+    for (const Sample& sample : loop.phase) {
+        double want = sample.time < 100e-9 ? 0.0 : -30e-12;
+        if (sample.time > 200e-9) {
+            double cycles = std::round((sample.time - 200e-9) * tables.fref);
+            want = -30e-12 + cycles * (1.0 / tables.fref - 1.0 / (tables.fref * 1.001));
+        }
+        ok = ok && std::fabs(sample.error - want) < 1e-15;
+    }
+    check("loop_reference_step", ok, number(loop.phase.back().error));
+    check("loop_reference_edges", loop.ref_rises.size() > 70 &&
+                                      loop.ref_rises[30] == loop.reference.edge(62),
+          number(loop.ref_rises[30]));
+}
+
+// band 0 parked with the divider held, then closed at one reference edge as the sequencer does
+struct ClosingController : Controller {
+    int edges = 0;
+    int close_at = 5;
+    void set_reset(bool) override {}
+    void set_late(bool) override {}
+    void set_write(bool, int, int) override {}
+    void ref_edge(bool level, double) override { edges += level; }
+    void fb_edge(bool, double) override {}
+    int read_data() override { return 0; }
+    Outputs outputs() override
+    {
+        Outputs out;
+        out.band_code = 0x7f;
+        bool closed = edges >= close_at;
+        out.cp_en = closed;
+        out.cp_boost = closed;
+        out.park = !closed;
+        out.div_rst = !closed;
+        return out;
+    }
+};
+
+// design review R21: the edge that closes the loop pumps nothing
+void test_pfd_enable(Tables tables)
+{
+    double period = 1.0 / tables.fref;
+    tables.f_bottom[0] = 16 / (period + 100e-12);
+    tables.vrest = tables.vlow;
+    ClosingController controller;
+    Loop loop(tables, controller);
+    loop.run_until(30e-9);
+
+    // the ring's phase runs on while the divider is held, so the first feedback edge lands
+    // within one ring cycle after 16 cycles from the release
+    double close = controller.close_at * period;
+    bool found = !loop.pulses.empty() && !loop.fb_rises.empty();
+    const Pulse& first = found ? loop.pulses.front() : Pulse{0, 0};
+    double late = found ? loop.fb_rises.front() - (close + period) : 0;
+    check("pfd_first_after_close",
+          found && std::fabs(first.start - (close + period)) < 1e-15 &&
+              std::fabs(first.width - late) < 1e-15 && late > 100e-12 - period / 16 &&
+              late <= 100e-12,
+          found ? number(first.start) + " " + number(first.width) : "no pulse");
+
+    double charge = tables.pump(true, false, true, tables.vlow) * first.width;
+    double want = tables.vlow + charge / tables.c;
+    double got = loop.phase.empty() ? 0 : loop.phase.front().vprop;
+    check("pfd_first_charge", std::fabs(got - want) < 0.05 * charge / tables.c,
+          number(got) + " against " + number(want));
+}
+
+bool throws(const std::function<void()>& action, std::string* message = nullptr)
+{
+    try {
+        action();
+    } catch (const std::exception& error) {
+        if (message)
+            *message = error.what();
+        return true;
+    }
+    return false;
+}
+
+void write_table(const std::string& path, const std::map<std::string, double>& entries,
+                 const std::string& extra = "")
+{
+    std::ofstream file(path);
+    file << "# written by the test\n";
+    for (const auto& entry : entries)
+        file << entry.first << ' ' << std::setprecision(17) << entry.second << '\n';
+    file << extra;
+}
+
+// loads the budget with one entry replaced by text
+bool loads_with(const std::string& name, const std::string& text, std::string* message = nullptr)
+{
+    std::map<std::string, double> entries = budget_entries();
+    entries.erase(name);
+    const std::string path = "tables_garbled.txt";
+    write_table(path, entries, name + " " + text + "\n");
+    bool failed = throws([&] { load_tables(path); }, message);
+    std::remove(path.c_str());
+    return !failed;
 }
 
 void test_tables()
@@ -180,18 +353,96 @@ void test_tables()
     check("budget_top", std::fabs(tables.freq(7, 1023, tables.vrest) / 6.3e9 - 1) < 0.03,
           number(tables.freq(7, 1023, tables.vrest)));
 
-    std::string path = "tables_test.txt";
+    // every name is written and read back
+    const std::string path = "tables_test.txt";
+    std::map<std::string, double> entries = budget_entries();
+    entries["f_bottom3"] = 3.9e9;
+    entries["f_trim3"] = 3.9e9 * 1.06;
+    entries["icp_up1"] = 30e-6;
+    write_table(path, entries);
+    Tables loaded = load_tables(path);
+    std::remove(path.c_str());
+    check("tables_load", loaded.f_bottom[3] == 3.9e9 && loaded.f_bottom[2] == tables.f_bottom[2] &&
+                             loaded.entries.size() == table_names().size());
+    check("tables_trim_gain", std::fabs(loaded.trim_gain[3] - 0.06 / 0.04) < 1e-9,
+          number(loaded.trim_gain[3]));
+    check("tables_pump_point", std::fabs(loaded.pump(true, false, false, loaded.entries["pump_v1"]) - 30e-6) < 1e-15);
+
+    // a garbled or partial table is refused
+    std::string message;
+    check("tables_nan", !loads_with("f_bottom3", "nan", &message) &&
+                            message.find("f_bottom3") != std::string::npos,
+          message);
+    check("tables_inf", !loads_with("r", "inf"));
+    check("tables_overflow", !loads_with("c", "1e999"));
+    check("tables_text", !loads_with("fref", "fast"));
+    check("tables_trailing", !loads_with("fref", "250e6x"));
+    check("tables_two_values", !loads_with("fref", "250e6 260e6"));
+    check("tables_no_value", !loads_with("fref", ""));
+    check("tables_zero_frequency", !loads_with("f_top5", "0"));
+    check("tables_negative_frequency", !loads_with("f_bottom0", "-2.8e9"));
+    check("tables_zero_pump", !loads_with("icp_up2", "0"));
+    check("tables_negative_pump", !loads_with("icp_boost_down0", "-1e-4"));
+    check("tables_zero_dac", !loads_with("idac_w1", "0"));
+    check("tables_zero_resistor", !loads_with("r", "0"));
+    check("tables_falling_pump_points", !loads_with("pump_v2", "0.30"));
+    check("tables_dac_not_rising", !loads_with("idac_w0", "2e-4"));
+    check("tables_unknown", !loads_with("f_bottom8", "3e9"));
+
+    write_table(path, budget_entries(), "f_top1 3.5e9\n");
+    check("tables_repeated", throws([&] { load_tables(path); }));
     {
         std::ofstream file(path);
-        file << "# ring bench\nf_bottom3 3.9e9\nicp,30e-6\n";
+        file << "f_bottom3 3.9e9\n";
     }
-    Tables loaded = load_tables(path);
-    check("tables_load", loaded.f_bottom[3] == 3.9e9 && loaded.icp == 30e-6 &&
-                             loaded.f_bottom[2] == tables.f_bottom[2] && loaded.measured.count("icp"));
+    check("tables_one_line", throws([&] { load_tables(path); }, &message) &&
+                                 message.find("missing") != std::string::npos,
+          message);
     std::remove(path.c_str());
+    check("tables_no_file", throws([] { load_tables("no_such_tables.txt"); }));
+
+    // signed entries may be zero or negative
+    check("tables_signed_pfd", loads_with("pfd_offset", "-3e-12"));
+    check("tables_signed_bbpd", loads_with("bbpd_offset", "-22.6e-12"));
+    check("tables_signed_mismatch", loads_with("icp_both0", "-2e-7") && loads_with("icp_boost_both3", "4e-7"));
+    check("tables_signed_dac_zero", loads_with("idac_w0", "-1e-10") && loads_with("idac_w0", "0"));
 
     check("band_decode", decode_band(0x7f) == 0 && decode_band(0) == 7 && decode_band(0x07) == 4 &&
                              decode_band(0x05) == -1);
+}
+
+void test_pump_and_dac()
+{
+    std::map<std::string, double> entries = budget_entries();
+    entries["icp_up0"] = 20e-6;
+    entries["icp_up1"] = 30e-6;
+    entries["icp_down1"] = 28e-6;
+    entries["icp_both1"] = -1e-6;
+    entries["icp_boost_up1"] = 120e-6;
+    Tables tables = make_tables(entries);
+    double middle = (entries["pump_v0"] + entries["pump_v1"]) / 2;
+    double v1 = entries["pump_v1"];
+    check("pump_interpolate", std::fabs(tables.pump(true, false, false, middle) - 25e-6) < 1e-15,
+          number(tables.pump(true, false, false, middle)));
+    check("pump_down_sign", std::fabs(tables.pump(false, true, false, v1) + 28e-6) < 1e-15);
+    check("pump_both", std::fabs(tables.pump(true, true, false, v1) + 1e-6) < 1e-15);
+    check("pump_boost", std::fabs(tables.pump(true, false, true, v1) - 120e-6) < 1e-15);
+    check("pump_off", tables.pump(false, false, true, v1) == 0.0);
+    check("pump_clamped", std::fabs(tables.pump(true, false, false, 0.0) - 20e-6) < 1e-15);
+
+    // a dac whose upper half carries three quarters of the span
+    entries["idac_w0"] = 1e-6;
+    entries["idac_w511"] = 26e-6;
+    entries["idac_w512"] = 26e-6;
+    entries["idac_w768"] = 63.5e-6;
+    entries["idac_w1023"] = 101e-6;
+    tables = make_tables(entries);
+    check("dac_fraction", std::fabs(tables.dac_fraction(512) - 0.25) < 1e-12 &&
+                              std::fabs(tables.dac_fraction(640) - 0.4375) < 1e-12 &&
+                              tables.dac_fraction(0) == 0.0 && tables.dac_fraction(1023) == 1.0,
+          number(tables.dac_fraction(640)));
+    double gain = tables.dac_gain[2];
+    check("dac_word_gain", std::fabs(tables.base(2, 512) / tables.f_bottom[2] - (1 + 0.25 * gain)) < 1e-12);
 }
 
 }
@@ -204,6 +455,10 @@ int main()
     test_divider();
     test_loop_divider(tables);
     test_bbpd(tables);
+    test_reference();
+    test_loop_reference(tables);
+    test_pfd_enable(tables);
+    test_pump_and_dac();
     test_tables();
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed ? 1 : 0;
