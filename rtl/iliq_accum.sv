@@ -28,6 +28,9 @@ module iliq_accum (
     logic [5:0]  blank;
     logic [3:0]  dwell;
     logic        last_late;
+    logic        have_last;
+    logic        quick;
+    logic        warm;
     logic        halve;
 
     // one code is 64 lsb, the fine step never drops below one lsb
@@ -36,12 +39,14 @@ module iliq_accum (
     assign start_step = (coarse > fine_step) ? coarse : fine_step;
     assign half_step  = ((step >> 1) > fine_step) ? (step >> 1) : fine_step;
 
-    // a stored word starts at one code a cycle, because it is expected to be close
+    // a stored word is expected near lock, so its close starts at one code a cycle and
+    // halves at every change of sign with no blanking or dwell
     assign warm_step  = (fine_step > 10'd64) ? fine_step : 10'd64;
+    assign warm       = preload && preload_warm;
 
     assign sum   = {1'b0, acc} + {7'd0, step};
     assign diff  = {1'b0, acc} - {7'd0, step};
-    assign halve = blank == '0 && dwell >= 4'(DWELL_CYCLES) && late != last_late && !fine;
+    assign halve = (quick || (blank == '0 && dwell >= 4'(DWELL_CYCLES))) && have_last && late != last_late && !fine;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -51,14 +56,18 @@ module iliq_accum (
             blank     <= '0;
             dwell     <= '0;
             last_late <= 1'b0;
+            have_last <= 1'b0;
+            quick     <= 1'b0;
         end else if (clear || preload || regear) begin
             if (clear)        acc <= '0;
             else if (preload) acc <= {preload_word, 6'd32};
 
-            step  <= (preload && preload_warm) ? warm_step : start_step;
-            fine  <= ((preload && preload_warm) ? warm_step : start_step) == fine_step;
-            blank <= 6'(BLANK_CYCLES);
-            dwell <= '0;
+            quick     <= warm;
+            step      <= warm ? warm_step : start_step;
+            fine      <= (warm ? warm_step : start_step) == fine_step;
+            blank     <= warm ? 6'd0 : 6'(BLANK_CYCLES);
+            dwell     <= '0;
+            have_last <= 1'b0;
         end else if (run) begin
             if (late) acc <= sum[16]  ? 16'hffff : sum[15:0];
             else      acc <= diff[16] ? 16'h0000 : diff[15:0];
@@ -74,6 +83,7 @@ module iliq_accum (
                 dwell <= dwell + 4'd1;
             end
             last_late <= late;
+            have_last <= 1'b1;
         end
 
 endmodule

@@ -72,13 +72,15 @@ module iliq_seq #(
     logic [9:0]  keep_word;
     logic [10:0] word_up;
     logic [10:0] word_down;
+    logic [9:0]  step_up;
+    logic [9:0]  step_down;
 
     assign hold_mode     = mode == 2'd1;
     assign override_mode = mode == 2'd2;
     assign normal_mode   = !hold_mode && !override_mode;
     assign lock_run      = state == S_TRACK;
 
-    // a hold stays frozen after a loss of lock, so a drift is never tracked out
+    // a hold stays frozen after a loss of lock, leaving the watchdog to end it
     assign freeze     = (state == S_TRACK) && hold_mode && (lock || frozen);
     assign state_code = (state != S_TRACK) ? state : freeze ? S_HOLD : lock ? S_LOCK : S_TRACK;
 
@@ -87,26 +89,25 @@ module iliq_seq #(
             thermometer[i] = i < 7 - int'(index);
     endfunction
 
-    // range rules
     // four reference cycles a count, at least one cycle
     assign bias_cycles = (bias_wait == 4'd0) ? 8'd1 : {2'b00, bias_wait, 2'b00};
 
-    // the next close starts one band step away from the word
+    // range rules, the next close starting one band step away
     assign word_up   = {1'b0, word} + {1'b0, band_step};
     assign word_down = {1'b0, word} - {1'b0, band_step};
+    assign step_up   = word_up[10] ? TOP_CODE : word_up[9:0];
+    assign step_down = word_down[10] ? '0 : word_down[9:0];
+    assign keep_word = move_down ? step_up : step_down;
 
     always_comb begin
         move_down = 1'b0;
         move_up   = 1'b0;
-        keep_word = word_down[10] ? '0 : word_down[9:0];
         if (state == S_TRACK && !forced && !freeze) begin
             if ((word == '0 && zero_run == 7'd63) || (fine && word < EDGE_CODES))
                 move_down = 1'b1;
             else if ((word == TOP_CODE && top_count == 7'd95) || (fine && word > TOP_CODE - EDGE_CODES))
                 move_up = 1'b1;
         end
-        if (move_down)
-            keep_word = word_up[10] ? TOP_CODE : word_up[9:0];
     end
 
     always_comb begin

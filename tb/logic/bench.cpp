@@ -1,3 +1,4 @@
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -14,45 +15,132 @@ using namespace iliq;
 namespace {
 
 Tables base_tables;
+std::string tables_name;
 double period;
 
 int failures = 0, cases = 0;
+std::vector<std::string> misses;
+
+const int watchdog_cycles = 2000;
+const double lock_limit = 2e-6;
+
+enum State { bias, race_reset, race, close_reset, track, locked, hold, fail };
+const char* const state_names[] = {"bias", "race_reset", "race", "close_reset", "track", "lock", "hold", "fail"};
 
 void report(const std::string& name, const std::string& reason)
 {
     ++cases;
-    if (reason.empty())
+    if (reason.empty()) {
         std::fprintf(stderr, "case %s: pass\n", name.c_str());
-    else {
-        ++failures;
-        std::fprintf(stderr, "case %s: FAIL %s\n", name.c_str(), reason.c_str());
+        return;
     }
+    ++failures;
+    misses.push_back(name);
+    std::fprintf(stderr, "case %s: FAIL %s\n", name.c_str(), reason.c_str());
 }
 
 std::string format(const char* pattern, double value)
 {
-    char text[128];
+    char text[160];
     std::snprintf(text, sizeof text, pattern, value);
     return text;
 }
 
+struct Flags {
+    double time;
+    bool lock, lol, cal_fail, boost;
+};
+
+// the logic behind the loop, with a view of the status register and a reset that the bench can pull
+class Probe : public Controller {
+public:
+    void set_reset(bool asserted) override { inner.set_reset(asserted); }
+    void set_late(bool late) override { inner.set_late(late); }
+    void set_write(bool enable, int addr, int data) override { inner.set_write(enable, addr, data); }
+    void fb_edge(bool level, double time) override { inner.fb_edge(level, time); }
+    int read_data() override { return inner.read_data(); }
+    Outputs outputs() override { return inner.outputs(); }
+
+    void ref_edge(bool level, double time) override
+    {
+        inner.ref_edge(level, time);
+        if (!level) {
+            if (asserted && hold_left == 0) {
+                asserted = false;
+                released_at = time;
+                inner.set_reset(false);
+            }
+            return;
+        }
+
+        status = inner.read_data();
+        Outputs out = inner.outputs();
+        if (flags.empty() || out.lock != flags.back().lock || out.lol != flags.back().lol ||
+            out.cal_fail != flags.back().cal_fail)
+            flags.push_back({time, out.lock, out.lol, out.cal_fail, out.cp_boost});
+
+        int seen = (status >> 8) & 15;
+        if (asserted && hold_left > 0) {
+            --hold_left;
+        } else if (armed && time >= arm_after && (reset_state < 0 || seen == reset_state)) {
+            armed = false;
+            asserted = true;
+            asserted_at = time;
+            state_at_reset = seen;
+            inner.set_reset(true);
+            in_reset = inner.outputs();
+            hold_left = 3;
+        }
+    }
+
+    // pull reset for three cycles at the first rising edge after `after` whose status shows `state`,
+    // or at the first one when state is -1; status must be the address being read
+    void arm(int state, double after)
+    {
+        armed = true;
+        reset_state = state;
+        arm_after = after;
+    }
+
+    int status = 0;
+    std::vector<Flags> flags;
+    bool armed = false;
+    bool asserted = false;
+    double asserted_at = -1, released_at = -1;
+    int state_at_reset = -1;
+    Outputs in_reset;
+
+private:
+    VerilatedController inner;
+    int reset_state = -1;
+    double arm_after = 0;
+    int hold_left = 0;
+};
+
 struct Run {
     Tables tables;
-    VerilatedController controller;
+    Probe probe;
     Loop loop;
 
-    explicit Run(const Tables& tables_in) : tables(tables_in), loop(tables, controller) {}
+    explicit Run(const Tables& tables_in) : tables(tables_in), loop(tables, probe) {}
 };
+
+std::unique_ptr<Run> start(const Tables& tables, int ratio)
+{
+    auto run = std::make_unique<Run>(tables);
+    run->loop.read(3);
+    if (ratio)
+        run->loop.write(0, ratio);
+    return run;
+}
 
 std::unique_ptr<Run> channel(const Tables& tables, int ratio, double stop)
 {
-    auto run = std::make_unique<Run>(tables);
-    run->loop.write(0, ratio);
+    auto run = start(tables, ratio);
     run->loop.run_until(stop);
     return run;
 }
 
-// band range by scaling every band bottom
 Tables scaled(double factor)
 {
     Tables tables = base_tables;
@@ -61,79 +149,143 @@ Tables scaled(double factor)
     return tables;
 }
 
-bool lock_seen(const Loop& loop, double from)
+double rest_gain(const Tables& tables, int band)
 {
-    for (const Mark& mark : loop.changes)
-        if (mark.time >= from && mark.lock)
-            return true;
-    return false;
+    return 1.0 + tables.trim_gain[band] * (tables.vrest - tables.vlow);
 }
 
-bool lock_dropped(const Loop& loop, double from)
+// time of the first change of a flag after `from`, or -1
+double lock_rise(const Probe& probe, double from)
 {
-    for (const Mark& mark : loop.changes)
-        if (mark.time >= from && !mark.lock)
-            return true;
-    return false;
+    for (const Flags& flag : probe.flags)
+        if (flag.time > from && flag.lock)
+            return flag.time;
+    return -1;
 }
 
-bool phase_settled(const Loop& loop, int count, double window = 10e-12)
+double lock_fall(const Probe& probe, double from)
 {
-    if (int(loop.phase.size()) < count)
-        return false;
-    for (std::size_t k = loop.phase.size() - count; k < loop.phase.size(); ++k)
-        if (std::fabs(loop.phase[k].error) > window)
-            return false;
-    return true;
+    bool was = false;
+    for (const Flags& flag : probe.flags) {
+        if (flag.time > from && was && !flag.lock)
+            return flag.time;
+        was = flag.lock;
+    }
+    return -1;
 }
 
-void dump(const Loop& loop)
+double lol_rise(const Probe& probe, double from)
+{
+    for (const Flags& flag : probe.flags)
+        if (flag.time > from && flag.lol)
+            return flag.time;
+    return -1;
+}
+
+double fail_rise(const Probe& probe, double from)
+{
+    for (const Flags& flag : probe.flags)
+        if (flag.time > from && flag.cal_fail)
+            return flag.time;
+    return -1;
+}
+
+int lock_rises(const Probe& probe, double from)
+{
+    int count = 0;
+    bool was = false;
+    for (const Flags& flag : probe.flags) {
+        if (flag.time > from && flag.lock && !was)
+            ++count;
+        was = flag.lock;
+    }
+    return count;
+}
+
+// from `from` to the first feedback edge of the run within 10 ps that lasts to the end, at least 32 edges
+double settle_time(const Loop& loop, double from, double window = 10e-12)
+{
+    const std::size_t staying = 32;
+    std::size_t first = loop.phase.size();
+    while (first > 0 && loop.phase[first - 1].time > from && std::fabs(loop.phase[first - 1].error) <= window)
+        --first;
+    if (loop.phase.size() - first < staying)
+        return -1;
+    return loop.phase[first].time - from;
+}
+
+void dump(const Run& run)
 {
     if (!std::getenv("ILIQ_MARKS"))
         return;
-    for (const Mark& mark : loop.changes)
+    for (const Mark& mark : run.loop.changes)
         std::fprintf(stderr, "    %9.3f ns band %d dac %4d div_rst %d lock %d cal_fail %d\n", mark.time * 1e9,
                      mark.band, mark.dac, mark.div_rst, mark.lock, mark.cal_fail);
+    for (const Flags& flag : run.probe.flags)
+        std::fprintf(stderr, "    %9.3f ns lock %d lol %d cal_fail %d\n", flag.time * 1e9, flag.lock, flag.lol,
+                     flag.cal_fail);
 }
 
-std::string common_faults(const Loop& loop)
+std::string band_fault(const Loop& loop)
 {
     if (loop.bad_band_codes)
         return "band code not thermometer " + std::to_string(loop.bad_band_codes) + " times";
     return "";
 }
 
+// lock held at the end, in the band expected, settled within the limit from `from`
+std::string lock_fault(const Run& run, int ratio, int band, double from)
+{
+    const Loop& loop = run.loop;
+    const Outputs& out = loop.state();
+    double settle = settle_time(loop, from);
+    double flag = lock_rise(run.probe, from);
+    std::fprintf(stderr, "  n %d: band %d (expected %d), word %d, settled %.1f ns, lock flag %.1f ns\n",
+                 16 + ratio, loop.band(), band, out.dac, settle * 1e9, flag < 0 ? -1.0 : (flag - from) * 1e9);
+
+    std::string reason = band_fault(loop);
+    if (!reason.empty())
+        return reason;
+    if (out.cal_fail)
+        return "cal_fail";
+    if (!out.lock)
+        return "no lock";
+    if (loop.divide_ratio() != 16 + ratio)
+        return "ratio output " + std::to_string(out.ratio);
+    if (band >= 0 && loop.band() != band)
+        return "band " + std::to_string(loop.band()) + ", expected " + std::to_string(band);
+    if (settle < 0 || settle > lock_limit)
+        return format("settled %.1f ns after the start", settle * 1e9);
+    if (flag < 0 || flag - from > lock_limit)
+        return format("lock flag %.1f ns after the start", (flag - from) * 1e9);
+    for (const Flags& entry : run.probe.flags)
+        if (entry.time == flag && entry.boost)
+            return "lock declared with cp_boost high";
+    return "";
+}
+
+// the dac word that the first close in `band` after `from` started from, or -1
+int close_word(const Loop& loop, int band, double from)
+{
+    for (const Mark& mark : loop.changes)
+        if (mark.time > from && mark.band == band)
+            return mark.dac;
+    return -1;
+}
+
+// calibration
 void case_lock(int ratio)
 {
-    Tables tables = base_tables;
     int moves = 0;
-    int expected = expected_band(tables, ratio, &moves);
-    auto run = channel(tables, ratio, 4e-6);
-    Loop& loop = run->loop;
-    const Outputs& out = loop.state();
-    double lock_time = loop.lock_time();
-
-    std::fprintf(stderr, "  ratio n %d: band %d (expected %d), word %d, lock time %.1f ns, moves %d\n",
-                 16 + ratio, loop.band(), expected, out.dac, lock_time * 1e9, loop.band_moves_after_close);
-
-    std::string reason = common_faults(loop);
-    if (!out.lock)
-        reason = "no lock";
-    else if (out.cal_fail)
-        reason = "cal_fail";
-    else if (loop.divide_ratio() != 16 + ratio)
-        reason = "ratio output " + std::to_string(out.ratio);
-    else if (loop.band() != expected)
-        reason = "band " + std::to_string(loop.band()) + ", expected " + std::to_string(expected);
-    else if (lock_time < 0 || lock_time >= 2e-6)
-        reason = format("lock time %.1f ns", lock_time * 1e9);
-    report("lock_n" + std::to_string(16 + ratio), reason);
+    int expected = expected_band(base_tables, ratio, &moves);
+    auto run = channel(base_tables, ratio, 4e-6);
+    report("lock_n" + std::to_string(16 + ratio), lock_fault(*run, ratio, expected, run->loop.release_time()));
 }
 
 // first race at band 7 with the k-th feedback edge `offset` from the k-th reference edge
 int race_decision(double offset, std::string& reason)
 {
-    const int race = 8;
+    const int race_cycles = 8;
     const int n = 16;
     Tables tables = base_tables;
 
@@ -151,21 +303,21 @@ int race_decision(double offset, std::string& reason)
             return -1;
         }
         double release = loop.releases.front();
-        double target = release + race * period + offset;
+        double target = release + race_cycles * period + offset;
 
         std::vector<Sample> after;
         for (const Sample& sample : loop.phase)
             if (sample.time > release)
                 after.push_back(sample);
-        if (after.size() < race) {
+        if (after.size() < race_cycles) {
             reason = "fewer than 8 feedback edges in the race";
             return -1;
         }
-        const Sample& landed = after[race - 1];
+        const Sample& landed = after[race_cycles - 1];
 
         if (std::fabs(landed.time - target) < 1e-15) {
             run = std::make_unique<Run>(tables);
-            run->loop.run_until(release + (race + 6) * period);
+            run->loop.run_until(release + (race_cycles + 6) * period);
             if (run->loop.releases.empty() || std::fabs(run->loop.releases.front() - release) > 1e-15) {
                 reason = "release moved";
                 return -1;
@@ -173,17 +325,18 @@ int race_decision(double offset, std::string& reason)
             return run->loop.band();
         }
 
-        double f = tables.base(7, loop.state().dac);
+        double gain = tables.word_gain(7, loop.state().dac);
+        double f = tables.f_bottom[7] * gain;
         double anchor = landed.time - landed.ring_edge / f;
         double edge = double(landed.ring_edge);
         for (int step = 0; step < 1000; ++step) {
             f = edge / (target - anchor);
-            double next = std::floor(f * (release - anchor)) + race * n;
+            double next = std::floor(f * (release - anchor)) + race_cycles * n;
             if (next == edge)
                 break;
             edge = next;
         }
-        tables.f_bottom[7] = edge / (target - anchor) / tables.word_gain(loop.state().dac);
+        tables.f_bottom[7] = edge / (target - anchor) / gain;
     }
     reason = "feedback edge not placed";
     return -1;
@@ -207,81 +360,380 @@ void case_race_edge()
     report("race_edge", reason);
 }
 
+// the channel sits between the band 5 bottom at vlow and at vrest, so the word pins at 0
 void case_step_down()
 {
     const int ratio = 2;
     const int kept = 5;
-    const Tables& base = base_tables;
-    // the channel sits between the bottom at vlow and the bottom at vrest (1.2 % apart). the race
-    // resolves one ring cycle in 8 n (0.7 % at n = 18), so the channel is placed 0.95 % up.
-    double target = (16 + ratio) * base.fref;
-    Tables tables = scaled(target / 1.0095 / base.f_bottom[kept]);
+    double target = (16 + ratio) * base_tables.fref;
+    double between = 1.0 + 0.8 * (rest_gain(base_tables, kept) - 1.0);
+    Tables tables = scaled(target / between / base_tables.f_bottom[kept]);
     int moves = 0;
     int expected = expected_band(tables, ratio, &moves);
 
     auto run = channel(tables, ratio, 5e-6);
-    Loop& loop = run->loop;
-    const Outputs& out = loop.state();
-    dump(loop);
-    std::fprintf(stderr, "  band %d (expected %d), word %d, band moves after close %d\n", loop.band(),
-                 expected, out.dac, loop.band_moves_after_close);
+    dump(*run);
+    int preload = close_word(run->loop, kept - 1, run->loop.release_time());
+    std::fprintf(stderr, "  band moves after the close %d, word at the new close %d\n", run->loop.band_moves_after_close,
+                 preload);
 
-    std::string reason = common_faults(loop);
+    std::string reason;
     if (expected != kept - 1 || moves != 1)
         reason = "tables do not set up the case";
-    else if (!out.lock || out.cal_fail)
-        reason = out.cal_fail ? "cal_fail" : "no lock";
-    else if (loop.band() != kept - 1)
-        reason = "band " + std::to_string(loop.band());
-    else if (loop.band_moves_after_close != 1)
-        reason = std::to_string(loop.band_moves_after_close) + " band moves";
+    else
+        reason = lock_fault(*run, ratio, kept - 1, run->loop.release_time());
+    if (reason.empty() && run->loop.band_moves_after_close != 1)
+        reason = std::to_string(run->loop.band_moves_after_close) + " band moves";
+    if (reason.empty() && preload != 600)
+        reason = "new close from word " + std::to_string(preload) + ", not the band step";
     report("step_down", reason);
 }
 
+// the band step register sets the preload of a move, so a wrong step still locks but a good one is faster
+void case_step_register()
+{
+    const int ratio = 2;
+    const int kept = 5;
+    double target = (16 + ratio) * base_tables.fref;
+    double between = 1.0 + 0.8 * (rest_gain(base_tables, kept) - 1.0);
+    Tables tables = scaled(target / between / base_tables.f_bottom[kept]);
+
+    auto run = start(tables, ratio);
+    run->loop.write(5, 300);
+    run->loop.run_until(5e-6);
+    int step = run->loop.read(5);
+    int preload = close_word(run->loop, kept - 1, run->loop.release_time());
+    std::string reason = lock_fault(*run, ratio, kept - 1, run->loop.release_time());
+    std::fprintf(stderr, "  band step read back %d, word at the new close %d\n", step, preload);
+    if (reason.empty() && step != 300)
+        reason = "band step read back " + std::to_string(step);
+    if (reason.empty() && preload != 300)
+        reason = "new close from word " + std::to_string(preload) + ", not the band step";
+    if (reason.empty() && run->loop.band_moves_after_close != 1)
+        reason = std::to_string(run->loop.band_moves_after_close) + " band moves";
+    report("step_register", reason);
+}
+
+// channels placed over one band step, with the dac gain and the pump current off their budget
+void case_placements(int gain_percent, int pump_percent)
+{
+    const int steps = 12;
+    int late = 0, runs = 0;
+    double worst = 0;
+    std::string first;
+    for (int ratio = 0; ratio <= 4; ++ratio)
+        for (int k = 0; k < steps; ++k) {
+            Tables tables = scaled(std::pow(1.10, -double(k) / steps));
+            for (double& gain : tables.dac_gain)
+                gain *= gain_percent / 100.0;
+            for (auto* currents : {&tables.plain.up, &tables.plain.down, &tables.boosted.up, &tables.boosted.down})
+                for (double& current : *currents)
+                    current *= pump_percent / 100.0;
+
+            auto run = channel(tables, ratio, 4e-6);
+            const Loop& loop = run->loop;
+            ++runs;
+            double settle = settle_time(loop, loop.release_time());
+            double flag = lock_rise(run->probe, loop.release_time());
+            bool locked = loop.state().lock && !loop.state().cal_fail && settle >= 0 && flag >= 0;
+            double taken = locked ? std::max(settle, flag - loop.release_time()) : 0;
+            worst = std::max(worst, taken);
+            if (!locked || taken > lock_limit) {
+                ++late;
+                dump(*run);
+                if (first.empty())
+                    first = "n " + std::to_string(16 + ratio) + " placement " + std::to_string(k) +
+                            (locked ? format(" at %.1f ns", taken * 1e9) : " not locked at 4 us");
+            }
+        }
+    std::fprintf(stderr, "  dac gain %d%%, pump %d%% of budget: %d of %d placements late or unlocked, worst lock %.1f ns\n",
+                 gain_percent, pump_percent, late, runs, worst * 1e9);
+    std::string name = "placements_gain" + std::to_string(gain_percent);
+    if (pump_percent != 100)
+        name += "_pump" + std::to_string(pump_percent);
+    report(name, late ? std::to_string(late) + " misses, first " + first : "");
+}
+
+// calibration that cannot succeed
 void case_range(const std::string& name, int ratio, const Tables& tables)
 {
     auto run = channel(tables, ratio, 12e-6);
-    Loop& loop = run->loop;
-    const Outputs& out = loop.state();
-    std::fprintf(stderr, "  %s: band %d, word %d, expected band %d\n", name.c_str(), loop.band(),
-                 out.dac, expected_band(tables, ratio));
+    const Outputs& out = run->loop.state();
+    std::fprintf(stderr, "  band %d, word %d, expected band %d\n", run->loop.band(), out.dac,
+                 expected_band(tables, ratio));
 
-    std::string reason = common_faults(loop);
+    std::string reason = band_fault(run->loop);
     if (!out.cal_fail)
         reason = "no cal_fail";
-    else if (lock_seen(loop, 0))
+    else if (lock_rise(run->probe, 0) >= 0)
         reason = "lock reported";
+    else if (!out.park || out.cp_en || !out.div_rst)
+        reason = "loop not parked in fail";
     report(name, reason);
 }
 
-void case_unreachable()
+// registers
+void case_registers()
+{
+    auto run = start(base_tables, 0);
+    Loop& loop = run->loop;
+    loop.run_until(1e-6);
+    int gain = loop.read(2);
+    int step = loop.read(5);
+    loop.write(2, 0x3147);
+    loop.write(1, 5);
+    loop.write(5, 0x1ff);
+    loop.run_until(loop.now() + 5 * period);
+    int gain_after = loop.read(2);
+    int band_after = loop.read(1);
+    int step_after = loop.read(5);
+    std::fprintf(stderr, "  gain 0x%04x, step %d at reset, then 0x%04x, band %d, step %d\n", gain, step, gain_after,
+                 band_after, step_after);
+
+    std::string reason;
+    if (gain != 0x6058)
+        reason = "gain at reset";
+    else if (step != 600)
+        reason = "band step at reset";
+    else if (gain_after != 0x3047 || band_after != 5 || step_after != 0x1ff)
+        reason = "written fields not read back";
+    report("registers", reason);
+}
+
+void case_refused()
+{
+    auto run = channel(base_tables, 1, 3e-6);
+    Loop& loop = run->loop;
+    int before = loop.read(0);
+    std::size_t releases = loop.releases.size();
+    loop.write(0, 5 | 0x100);
+    loop.run_until(loop.now() + 3 * period);
+    int after = loop.read(0);
+    int status = loop.read(3);
+    loop.write(3, 0);
+    loop.run_until(loop.now() + 3 * period);
+    int cleared = loop.read(3);
+    std::fprintf(stderr, "  control 0x%04x before, 0x%04x after, status 0x%04x, then 0x%04x\n", before, after,
+                 status, cleared);
+
+    std::string reason;
+    if ((before & 7) != 1)
+        reason = "ratio 1 not written before the case";
+    else if (after != before)
+        reason = "control changed";
+    else if (!(status & 8))
+        reason = "ratio_refused not set";
+    else if (cleared & 8)
+        reason = "ratio_refused not cleared by a status write";
+    else if (loop.state().ratio != 1 || loop.releases.size() != releases || !loop.state().lock)
+        reason = "refused write acted on the loop";
+    report("ratio_refused", reason);
+}
+
+// restart
+void case_restart_lock()
 {
     auto run = channel(base_tables, 0, 3e-6);
     Loop& loop = run->loop;
     if (!loop.state().lock) {
-        report("unreachable_override", "no lock before the override");
+        report("restart_from_lock", "no lock before the restart");
+        return;
+    }
+    std::size_t releases = loop.releases.size();
+    double written = loop.now();
+    loop.write(0, 0x100);
+    loop.run_until(written + 4e-6);
+    int control = loop.read(0);
+
+    std::string reason = lock_fault(*run, 0, expected_band(base_tables, 0), written);
+    if (reason.empty() && loop.releases.size() <= releases + 1)
+        reason = "no race after the restart";
+    else if (reason.empty() && (control & 0x100))
+        reason = "restart reads back set";
+    report("restart_from_lock", reason);
+}
+
+void case_restart_fail()
+{
+    int band = expected_band(base_tables, 0);
+    auto run = start(base_tables, 0);
+    Loop& loop = run->loop;
+    loop.write(1, 0);
+    loop.write(0, 0x20);
+    loop.run_until(12e-6);
+    if (!loop.state().cal_fail) {
+        report("restart_from_fail", "no cal_fail before the restart");
+        return;
+    }
+    double written = loop.now();
+    loop.write(1, band);
+    loop.write(0, 0x120);
+    loop.run_until(written + 4e-6);
+    report("restart_from_fail", lock_fault(*run, 0, band, written));
+}
+
+// the watchdog starts again at a restart late in a failing calibration
+void case_restart_late()
+{
+    int band = expected_band(base_tables, 0);
+    auto run = start(base_tables, 0);
+    Loop& loop = run->loop;
+    loop.write(1, 0);
+    loop.write(0, 0x20);
+    loop.run_until(loop.release_time() + 12 * period);
+    double entry = loop.now();
+    loop.run_until(entry + (watchdog_cycles - 150) * period);
+    double written = loop.now();
+    loop.write(1, band);
+    loop.write(0, 0x120);
+    loop.run_until(written + 4e-6);
+    std::string reason = loop.state().cal_fail ? "cal_fail" : "";
+    if (reason.empty() && fail_rise(run->probe, 0) >= 0)
+        reason = "cal_fail before the restart took effect";
+    if (reason.empty())
+        reason = lock_fault(*run, 0, band, written);
+    report("restart_late", reason);
+}
+
+// band override
+void case_override_lock()
+{
+    const int ratio = 3;
+    int band = expected_band(base_tables, ratio);
+    auto run = start(base_tables, 0);
+    Loop& loop = run->loop;
+    loop.write(1, band);
+    loop.write(0, 0x20 | ratio);
+    loop.run_until(4e-6);
+    std::string reason = lock_fault(*run, ratio, band, loop.release_time());
+    if (reason.empty() && loop.releases.size() != 1)
+        reason = std::to_string(loop.releases.size()) + " divider releases, a race was run";
+    report("override_lock", reason);
+}
+
+// band 0 is far below the channel, so the loop slips a cycle every few reference cycles
+void case_unreachable(const std::string& name, int ratio)
+{
+    auto run = channel(base_tables, ratio, 3e-6);
+    Loop& loop = run->loop;
+    if (!loop.state().lock) {
+        report(name, "no lock before the override");
         return;
     }
 
     double written = loop.now();
     loop.write(1, 0);
-    loop.write(0, 0x20);
+    loop.write(0, 0x20 | ratio);
     loop.run_until(written + 12e-6);
     const Outputs& out = loop.state();
-    dump(loop);
-    std::fprintf(stderr, "  band %d, word %d, cal_fail %d, lock %d\n", loop.band(), out.dac,
-                 out.cal_fail, out.lock);
+    double failed = fail_rise(run->probe, written);
+    dump(*run);
+    std::fprintf(stderr, "  band %d, word %d, cal_fail %.1f ns after the write, lock %d\n", loop.band(), out.dac,
+                 failed < 0 ? -1.0 : (failed - written) * 1e9, out.lock);
 
-    std::string reason = common_faults(loop);
+    std::string reason = band_fault(loop);
     if (!out.cal_fail)
         reason = "no cal_fail";
-    else if (out.lock)
-        reason = "lock reported";
+    else if (lock_rise(run->probe, written + 4 * period) >= 0)
+        reason = "lock declared in band 0";
     else if (loop.band() != 0)
         reason = "override band not applied";
-    report("unreachable_override", reason);
+    else if (failed - written > (watchdog_cycles + 40) * period)
+        reason = "cal_fail later than the watchdog";
+    report(name, reason);
 }
 
+// a step in override mode is lost in the fine gear, and the watchdog from the loss ends it
+void case_override_step()
+{
+    const int ratio = 0;
+    int band = expected_band(base_tables, ratio);
+    auto run = start(base_tables, 0);
+    Loop& loop = run->loop;
+    loop.write(1, band);
+    loop.write(0, 0x20);
+    loop.run_until(3e-6);
+    if (!loop.state().lock) {
+        report("override_step", "no lock before the step");
+        return;
+    }
+    double stepped = loop.now() + 10 * period;
+    loop.reference.frequency_step = 0.06;
+    loop.reference.frequency_step_time = stepped;
+    loop.run_until(stepped + 12e-6);
+
+    double lost = lol_rise(run->probe, stepped);
+    double failed = fail_rise(run->probe, stepped);
+    double cycle = period / 1.06;
+    std::fprintf(stderr, "  lol %.1f ns after the step, cal_fail %.0f cycles after the lol\n",
+                 lost < 0 ? -1.0 : (lost - stepped) * 1e9, lost < 0 || failed < 0 ? -1.0 : (failed - lost) / cycle);
+
+    std::string reason;
+    if (lost < 0)
+        reason = "no lol";
+    else if (failed < 0)
+        reason = "no cal_fail";
+    else if (lock_rise(run->probe, lost) >= 0 && lock_rise(run->probe, lost) < failed)
+        reason = "lock declared again";
+    else if (std::fabs((failed - lost) / cycle - watchdog_cycles) > 4)
+        reason = format("cal_fail %.0f cycles after the lol", (failed - lost) / cycle);
+    report("override_step", reason);
+}
+
+// loss of lock in normal mode, its clear, and a new lock in the coarse gear
+void case_lost(const std::string& name, double phase_step, double frequency_step)
+{
+    const int ratio = 0;
+    auto run = channel(base_tables, ratio, 3e-6);
+    Loop& loop = run->loop;
+    if (!loop.state().lock) {
+        report(name, "no lock before the step");
+        return;
+    }
+    double stepped = loop.now() + 10 * period;
+    if (phase_step != 0) {
+        loop.reference.phase_step = phase_step;
+        loop.reference.phase_step_time = stepped;
+    } else {
+        loop.reference.frequency_step = frequency_step;
+        loop.reference.frequency_step_time = stepped;
+    }
+    loop.run_until(stepped + 4e-6);
+
+    double lost = lol_rise(run->probe, stepped);
+    double dropped = lock_fall(run->probe, stepped);
+    double regained = lock_rise(run->probe, stepped);
+    bool lol_kept = loop.state().lol;
+    dump(*run);
+    std::fprintf(stderr, "  lol %.1f ns after the step, lock again %.1f ns after it, word %d\n",
+                 lost < 0 ? -1.0 : (lost - stepped) * 1e9, regained < 0 ? -1.0 : (regained - stepped) * 1e9,
+                 loop.state().dac);
+
+    loop.write(3, 0);
+    loop.run_until(loop.now() + 4 * period);
+    bool lol_after = loop.state().lol;
+
+    std::string reason;
+    if (lost < 0)
+        reason = "no lol";
+    else if (dropped < 0 || std::fabs(dropped - lost) > period / 2)
+        reason = "lock did not drop with lol";
+    else if (regained < 0 || !loop.state().lock)
+        reason = "no lock after the loss";
+    else if (regained - lost > lock_limit)
+        reason = format("lock %.1f ns after the loss", (regained - lost) * 1e9);
+    else if (settle_time(loop, lost) < 0)
+        reason = "phase not within 10 ps at the end";
+    else if (loop.state().cal_fail)
+        reason = "cal_fail";
+    else if (!lol_kept)
+        reason = "lol cleared before the status write";
+    else if (lol_after)
+        reason = "lol not cleared by the status write";
+    report(name, reason);
+}
+
+// integral-hold
 void case_hold()
 {
     auto run = channel(base_tables, 0, 3e-6);
@@ -296,66 +748,195 @@ void case_hold()
     double written = loop.now();
     loop.write(0, 0x10);
     loop.run_until(written + 2e-6);
+    int status = loop.read(3);
 
-    std::string reason = common_faults(loop);
-    if (lock_dropped(loop, written))
+    int held_word = loop.state().dac;
+    int moved = 0;
+    for (const Sample& sample : loop.phase)
+        if (sample.time > written + 4 * period && sample.dac != held_word)
+            ++moved;
+
+    std::string reason = band_fault(loop);
+    if (lock_fall(run->probe, written) >= 0)
         reason = "lock dropped in hold";
     else if (loop.releases.size() != releases || loop.band() != band || loop.state().park)
         reason = "recalibrated on entering hold";
+    else if (((status >> 8) & 15) != hold)
+        reason = "state " + std::to_string((status >> 8) & 15) + " in hold";
+    else if (moved)
+        reason = "word moved in hold";
 
-    int held_word = loop.state().dac;
     double changed = loop.now();
     loop.write(0, 0x11);
-    loop.run_until(changed + 5e-6);
-    const Outputs& out = loop.state();
-    Tables tables = base_tables;
-    int expected = expected_band(tables, 1);
-
-    int word_steps = 0;
+    loop.run_until(changed + 4e-6);
+    int expected = expected_band(base_tables, 1);
+    int steps = 0;
     for (std::size_t k = 1; k < loop.phase.size(); ++k)
         if (loop.phase[k].time > changed && loop.phase[k].dac != loop.phase[k - 1].dac)
-            ++word_steps;
-    std::fprintf(stderr, "  hold word %d, after the ratio write band %d (expected %d), word %d, %d word steps\n",
-                 held_word, loop.band(), expected, out.dac, word_steps);
+            ++steps;
+    std::fprintf(stderr, "  hold word %d, after the ratio write %d word steps\n", held_word, steps);
 
-    if (!reason.empty()) {
-        report("integral_hold", reason);
-        return;
-    }
-    if (loop.releases.size() == releases)
+    if (reason.empty() && loop.releases.size() == releases)
         reason = "ratio write in hold did not recalibrate";
-    else if (!out.lock || out.cal_fail)
-        reason = out.cal_fail ? "cal_fail after the ratio write" : "no lock after the ratio write";
-    else if (loop.divide_ratio() != 17 || loop.band() != expected)
-        reason = "ended at n = " + std::to_string(loop.divide_ratio()) + ", band " + std::to_string(loop.band());
-    else if (word_steps < 8)
-        reason = "accumulator frozen";
-    else if (!phase_settled(loop, 64))
-        reason = "phase not within 10 ps";
+    if (reason.empty() && steps < 8)
+        reason = "accumulator frozen before the new lock";
+    if (reason.empty())
+        reason = lock_fault(*run, 1, expected, changed);
     report("integral_hold", reason);
 }
 
-void case_refused()
+// a small drift in hold is held by the proportional path with one sign of late and the count right
+void case_hold_drift_small()
 {
-    auto run = channel(base_tables, 1, 1e-6);
+    auto run = channel(base_tables, 0, 3e-6);
     Loop& loop = run->loop;
-    int before = loop.read(0);
-    loop.write(0, 5);
-    loop.run_until(loop.now() + 3 * period);
-    int after = loop.read(0);
-    int status = loop.read(3);
-    std::fprintf(stderr, "  control 0x%04x before, 0x%04x after, status 0x%04x\n", before, after, status);
+    if (!loop.state().lock) {
+        report("hold_drift_small", "no lock before the hold");
+        return;
+    }
+    loop.write(0, 0x10);
+    double stepped = loop.now() + 20 * period;
+    loop.reference.frequency_step = 0.001;
+    loop.reference.frequency_step_time = stepped;
+    loop.run_until(stepped + 12e-6);
+
+    int rises = lock_rises(run->probe, stepped);
+    double fall = lock_fall(run->probe, stepped);
+    std::fprintf(stderr, "  lock rises %d, lock falls at %.1f ns, lol %d, cal_fail %d, final error %.1f ps\n", rises,
+                 fall < 0 ? -1.0 : (fall - stepped) * 1e9, loop.state().lol, loop.state().cal_fail,
+                 loop.phase.back().error * 1e12);
 
     std::string reason;
-    if ((before & 7) != 1)
-        reason = "ratio 1 not written before the case";
-    else if (after != before)
-        reason = "control changed";
-    else if (!(status & 8))
-        reason = "ratio_refused not set";
-    else if (loop.state().ratio != 1)
-        reason = "ratio output changed";
-    report("ratio_refused", reason);
+    if (rises)
+        reason = "lock declared again in hold";
+    else if (loop.state().cal_fail)
+        reason = "cal_fail";
+    else if (!loop.state().lock || loop.state().lol)
+        reason = "lock lost on a drift that the proportional path holds";
+    report("hold_drift_small", reason);
+}
+
+// a drift beyond the proportional path slips, and a frozen hold must not be declared locked again
+void case_hold_drift()
+{
+    auto run = channel(base_tables, 0, 3e-6);
+    Loop& loop = run->loop;
+    if (!loop.state().lock) {
+        report("hold_drift", "no lock before the hold");
+        return;
+    }
+    loop.write(0, 0x10);
+    double stepped = loop.now() + 20 * period;
+    loop.reference.frequency_step = 0.15;
+    loop.reference.frequency_step_time = stepped;
+    loop.run_until(stepped);
+    int held_word = loop.state().dac;
+    int held_band = loop.band();
+    loop.run_until(stepped + 12e-6);
+    int moved = 0;
+    for (const Sample& sample : loop.phase)
+        if (sample.time > stepped && (sample.dac != held_word || sample.band != held_band))
+            ++moved;
+
+    double lost = lol_rise(run->probe, stepped);
+    double failed = fail_rise(run->probe, stepped);
+    double cycle = period / 1.15;
+    std::fprintf(stderr, "  lol %.1f ns after the step, cal_fail %.0f cycles after the lol\n",
+                 lost < 0 ? -1.0 : (lost - stepped) * 1e9, lost < 0 || failed < 0 ? -1.0 : (failed - lost) / cycle);
+
+    std::string reason;
+    if (lost < 0)
+        reason = "no lol";
+    else if (lock_rises(run->probe, stepped))
+        reason = "lock declared again in hold";
+    else if (moved)
+        reason = "word or band moved in hold after the loss";
+    else if (failed < 0)
+        reason = "no cal_fail";
+    else if (std::fabs((failed - lost) / cycle - watchdog_cycles) > 4)
+        reason = format("cal_fail %.0f cycles after the lol", (failed - lost) / cycle);
+    report("hold_drift", reason);
+}
+
+// mode changes from lock, mode 3 acting as 0
+void case_mode(int from, int to)
+{
+    const int ratio = 1;
+    int band = expected_band(base_tables, ratio);
+    auto effective = [](int mode) { return mode == 3 ? 0 : mode; };
+    std::string name = "mode_" + std::to_string(from) + "_to_" + std::to_string(to);
+
+    auto run = start(base_tables, 0);
+    Loop& loop = run->loop;
+    loop.write(1, band);
+    loop.write(0, (from << 4) | ratio);
+    loop.run_until(4e-6);
+    if (!loop.state().lock) {
+        report(name, "no lock before the change");
+        return;
+    }
+
+    std::size_t releases = loop.releases.size();
+    double written = loop.now();
+    loop.write(0, (to << 4) | ratio);
+    loop.run_until(written + 4e-6);
+    int status = loop.read(3);
+    int state = (status >> 8) & 15;
+    bool recalibrated = loop.releases.size() != releases;
+    bool expect_recal = effective(to) != effective(from) && effective(to) != 1;
+
+    std::string reason;
+    if (recalibrated != expect_recal)
+        reason = expect_recal ? "no recalibration" : "recalibrated";
+    else if (!expect_recal && lock_fall(run->probe, written) >= 0)
+        reason = "lock dropped";
+    else if (effective(to) == 1 && state != hold)
+        reason = "state " + std::to_string(state) + " in hold";
+    if (reason.empty())
+        reason = lock_fault(*run, ratio, band, expect_recal ? written : loop.release_time());
+    report(name, reason);
+}
+
+// reset pulled in each state, then a normal start from the release
+void case_reset(int state)
+{
+    std::string name = std::string("reset_in_") + state_names[state];
+    const int ratio = 0;
+    int band = expected_band(base_tables, ratio);
+    auto run = start(base_tables, 0);
+    Loop& loop = run->loop;
+    Probe& probe = run->probe;
+
+    if (state == hold) {
+        loop.run_until(3e-6);
+        loop.write(0, 0x10);
+    } else if (state == fail) {
+        loop.write(1, 0);
+        loop.write(0, 0x20);
+    }
+    probe.arm(state, loop.release_time() + 8 * period);
+    loop.run_until(state == fail ? 14e-6 : 6e-6);
+    loop.run_until(loop.now() + 8 * period);
+
+    if (probe.asserted_at < 0 || probe.released_at < 0) {
+        report(name, "state never reached");
+        return;
+    }
+    const Outputs& held = probe.in_reset;
+    double from = probe.released_at;
+    loop.run_until(from + 4e-6);
+    std::fprintf(stderr, "  reset at %.1f ns in state %d, released at %.1f ns\n", probe.asserted_at * 1e9,
+                 probe.state_at_reset, from * 1e9);
+
+    std::string reason;
+    if (probe.state_at_reset != state)
+        reason = "reset in state " + std::to_string(probe.state_at_reset);
+    else if (held.band_code != 0 || held.dac != 0 || held.ratio != 0 || held.cp_en || held.cp_boost || !held.park ||
+             !held.div_rst || held.lock || held.lol || held.cal_fail)
+        reason = "outputs not at their reset values during reset";
+    if (reason.empty())
+        reason = lock_fault(*run, ratio, band, from);
+    report(name, reason);
 }
 
 }
@@ -368,23 +949,52 @@ int main(int argc, char** argv)
         std::fprintf(stderr, "%s\n", error.what());
         return 2;
     }
+    tables_name = argc > 1 ? argv[1] : "budget";
     period = 1.0 / base_tables.fref;
-    std::fprintf(stderr, "tables: %s\n", argc > 1 ? argv[1] : "budget");
+    std::fprintf(stderr, "tables: %s\n", tables_name.c_str());
 
     for (int ratio = 0; ratio <= 4; ++ratio)
         case_lock(ratio);
     case_race_edge();
     case_step_down();
+    case_step_register();
+    for (int percent : {80, 100, 120})
+        case_placements(percent, 100);
+    case_placements(100, 55);
 
     const Tables& base = base_tables;
-    double rest = 1.0 + base.kvco_rel * (base.vrest - base.vlow);
     case_range("range_low", 0, scaled(16 * base.fref * 1.05 / base.f_bottom[0]));
-    case_range("range_high", 4, scaled(20 * base.fref / 1.05 / (base.base(7, 1023) * rest)));
+    case_range("range_high", 4, scaled(20 * base.fref / 1.05 / (base.base(7, 1023) * rest_gain(base, 7))));
 
-    case_unreachable();
-    case_hold();
+    case_registers();
     case_refused();
 
+    case_restart_lock();
+    case_restart_fail();
+    case_restart_late();
+
+    case_override_lock();
+    case_unreachable("unreachable_override", 0);
+    case_unreachable("override_slipping", 4);
+    case_override_step();
+
+    case_lost("lol_phase_step", 1.5 * period, 0);
+    case_lost("lol_frequency_step", 0, 0.02);
+
+    case_hold();
+    case_hold_drift_small();
+    case_hold_drift();
+
+    for (int from = 0; from < 4; ++from)
+        for (int to = 0; to < 4; ++to)
+            if (from != to)
+                case_mode(from, to);
+
+    for (int state = bias; state <= fail; ++state)
+        case_reset(state);
+
+    for (const std::string& miss : misses)
+        std::fprintf(stderr, "miss: %s\n", miss.c_str());
     std::printf("failures = %d\ncases = %d\n", failures, cases);
     return failures ? 1 : 0;
 }
