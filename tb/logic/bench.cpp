@@ -435,7 +435,10 @@ void case_placements(int gain_percent, int pump_percent)
             ++runs;
             double settle = settle_time(loop, loop.release_time());
             double flag = lock_rise(run->probe, loop.release_time());
-            bool locked = loop.state().lock && !loop.state().cal_fail && settle >= 0 && flag >= 0;
+            bool boosted = false;
+            for (const Flags& entry : run->probe.flags)
+                boosted = boosted || (entry.lock && entry.boost);
+            bool locked = loop.state().lock && !loop.state().cal_fail && settle >= 0 && flag >= 0 && !boosted;
             double taken = locked ? std::max(settle, flag - loop.release_time()) : 0;
             worst = std::max(worst, taken);
             if (!locked || taken > lock_limit) {
@@ -443,7 +446,8 @@ void case_placements(int gain_percent, int pump_percent)
                 dump(*run);
                 if (first.empty())
                     first = "n " + std::to_string(16 + ratio) + " placement " + std::to_string(k) +
-                            (locked ? format(" at %.1f ns", taken * 1e9) : " not locked at 4 us");
+                            (locked ? format(" at %.1f ns", taken * 1e9)
+                             : boosted ? " lock with cp_boost high" : " not locked at 4 us");
             }
         }
     std::fprintf(stderr, "  dac gain %d%%, pump %d%% of budget: %d of %d placements late or unlocked, worst lock %.1f ns\n",

@@ -27,9 +27,9 @@ module tb_reset;
 
     logic [15:0] noise = 16'hace1;
 
-    // divider stand-in, half a percent slower than the reference while it runs
+    // divider stand-in, slow enough that the reference wins the first race
     always begin
-        #2010;
+        #2300;
         if (div_rst === 1'b0) fb_clk = ~fb_clk;
         else                  fb_clk = 1'b0;
     end
@@ -67,7 +67,8 @@ module tb_reset;
 
     // reset pulled off the clock edges, checked at once and again at release
     task automatic pulse_reset(input integer cycles);
-        #700 rst_n = 1'b0;
+        #700 $display("reset pulled in state %0d", reg_rdata[11:8]);
+        rst_n = 1'b0;
         resets = resets + 1;
         #1;
         check_outputs("in reset");
@@ -94,7 +95,7 @@ module tb_reset;
         // a calibration with writes, then reset during the race and during tracking
         write(3'd2, 16'h1058);
         write(3'd0, 16'h0002);
-        repeat (60) @(posedge ref_clk);
+        repeat (8) @(posedge ref_clk);
         pulse_reset(3);
         repeat (10) @(posedge ref_clk);
         write(3'd0, 16'h0001);
@@ -107,13 +108,13 @@ module tb_reset;
         write(3'd4, 16'h8000 | 16'd300);
         write(3'd0, 16'h0020);
         repeat (200) @(posedge ref_clk);
+        pulse_reset(4);
+
+        // status clear, mode 3, a refused ratio and a restart, then reset after the watchdog runs out
+        repeat (8) @(posedge ref_clk);
         write(3'd3, 16'h0000);
         write(3'd0, 16'h0130);
         repeat (200) @(posedge ref_clk);
-        pulse_reset(4);
-
-        // a refused ratio and a restart, then the watchdog runs out and reset clears cal_fail
-        repeat (8) @(posedge ref_clk);
         write(3'd0, 16'h0007);
         write(3'd0, 16'h0100);
         repeat (2100) @(posedge ref_clk);

@@ -35,11 +35,12 @@ Writes and reads are synchronous to `ref_clk`. Reads return the value one cycle 
 |---|---|---|---|---|
 | 0 | control | ratio[2:0], mode[5:4], restart[8] | 0 | mode 0 normal, 1 integral-hold, 2 band-override (3 acts as 0), restart self-clears and reads 0 |
 | 1 | band | band[2:0] | 0 | band used in band-override mode |
-| 2 | gain | coarse[3:0], fine[7:4], span[11:8], wait[15:12] | 0x6258 | coarse step in codes, fine step as a right shift of one code, lock span in codes, bias wait in units of four reference cycles (0 waits one cycle) |
+| 2 | gain | coarse[3:0], fine[7:4], wait[15:12] | 0x6058 | coarse step in codes, fine step as a right shift of one code, bias wait in units of four reference cycles (0 waits one cycle), bits 11:8 unused and read 0 |
 | 3 | status | lock[0], lol[1], cal_fail[2], ratio_refused[3], band[6:4], state[11:8] | | read only, any write clears lol and ratio_refused |
 | 4 | dac | data[9:0], data[15] | 0 | read gives the DAC word, a write with data[15] set stores a preload word, a write with data[15] clear drops it |
+| 5 | step | step[9:0] | 600 | band step in codes, the preload distance of a band move |
 
-A control write with a ratio above 4 is ignored as a whole and sets ratio_refused. A control write starts calibration again when the ratio changes, when restart is set, or when the mode changes into normal or band-override. A change into integral-hold does not.
+A control write with a ratio above 4 is ignored as a whole and sets ratio_refused. A control write starts calibration again when the ratio changes, when restart is set, or when the mode changes into normal or band-override. A change into integral-hold does not, but it restarts the watchdog like every other mode change.
 
 The state field reads as follows.
 
@@ -51,7 +52,7 @@ The state field reads as follows.
 | 3 | close reset | parked, divider held for 2 cycles, new band applied |
 | 4 | track | closed, not locked |
 | 5 | lock | closed, locked |
-| 6 | hold | locked, accumulator frozen |
+| 6 | hold | integral-hold with the accumulator frozen, locked or not |
 | 7 | fail | parked, cal_fail set |
 
 ## Calibration
@@ -62,38 +63,53 @@ The race compares 8 feedback periods with 8 reference periods only if the divide
 
 In band-override mode the race is skipped and the band register is applied instead.
 
-## Close and acquisition
+## Close and gears
 
-The close holds the divider for two cycles with the new band applied, then releases div_rst, drops park and raises cp_en on one reference edge. The accumulator starts from 0 at the coarse step with cp_boost high, or from a preload word at the fine step with cp_boost low. A preload is placed in the middle of its code (word × 64 + 32) and is used by one close only.
+The close holds the divider for two cycles with the new band applied, then releases div_rst, drops park and raises cp_en on one reference edge. The accumulator (16 bits, one code is 64 LSB) starts in the coarse gear with cp_boost high, from 0 after a race and from the preload word after a band move. A preload is placed in the middle of its code (word × 64 + 32).
 
-`late` is captured on the falling edge of `ref_clk` and used at the next rising edge, because in lock the feedback edge lands on the rising edge and the BBPD output moves tens of ps after it. Each reference cycle the accumulator (16 bits, one code is 64 LSB) adds the step when late is 1 and subtracts it when late is 0, saturating at 0 and at 0xffff. The step halves at each change of sign of late until it reaches the fine step (64 >> fine, never below 1 LSB), and cp_boost drops one cycle after that.
+`late` is captured on the falling edge of `ref_clk` and used at the next rising edge, because in lock the feedback edge lands on the rising edge and the BBPD output moves tens of ps after it. Each reference cycle the accumulator adds the step when late is 1 and subtracts it when late is 0, saturating at 0 and at 0xffff.
+
+| Gear rule | Value |
+|---|---|
+| coarse step | gain coarse field, 8 codes after reset |
+| fine step | one code shifted right by the gain fine field, 1/32 code after reset, never below 1 LSB |
+| sign changes ignored after a close | 32 cycles |
+| dwell in a gear before it can halve | 8 cycles |
+| halving | at a change of sign of late once the two rules above allow it, down to the fine step |
+| cp_boost | dropped one cycle after the fine step is reached |
+
+A close from a word stored in the dac register starts at one code a cycle with cp_boost high and halves at every change of sign, with no blanking and no dwell, because such a word is expected to be near lock. The stored word is used by one close only.
 
 ## Range rules
 
-While the loop tracks in normal or integral-hold mode (before the hold takes effect), the band can move once.
+While the loop tracks in normal or integral-hold mode (before the hold takes effect), the band can move once. Every move closes again in the coarse gear.
 
-| Condition | Move | Next close |
+| Condition | Move | Preload of the next close |
 |---|---|---|
-| DAC word 0 for 64 consecutive cycles | band down | from 0 at the coarse step |
-| DAC word 1023 for 96 cycles of a 128-cycle window | band up | from 0 at the coarse step |
-| fine step reached and word below 48 | band down | preload word + 600 |
-| fine step reached and word above 975 | band up | preload word - 600 |
+| DAC word 0 for 64 consecutive cycles | band down | band step |
+| DAC word 1023 for 96 cycles of a 128-cycle window | band up | 1023 - band step |
+| fine step reached and word below 48 | band down | word + band step |
+| fine step reached and word above 975 | band up | word - band step |
 
 A second move, or a move below band 0 or above band 7, raises cal_fail. A band set by band-override is never moved.
 
 ## Lock
 
-Lock is judged over windows of 64 reference cycles that start at the close. The feedback count crosses into the reference domain as an 8-bit Gray code, sampled by two flops on the falling edge of `ref_clk`, so in lock it is sampled half a period away from the feedback edge. Lock is declared at the end of a window in which the fine step held throughout, the DAC word stayed within ±span codes of its value at the start of the window, late took both values, and the feedback count advanced by exactly 64.
+Lock is judged over windows of 64 reference cycles that start at the close. The feedback count crosses into the reference domain as an 8-bit Gray code, sampled by two flops on the falling edge of `ref_clk`, so in lock it is sampled half a period away from the feedback edge. Lock is declared at the end of a window in which the fine step held throughout, the feedback count advanced by exactly 64, and no run of one value of late was longer than 32 cycles. A run is counted across window boundaries.
 
-After lock, loss of lock is declared on 64 consecutive cycles of one sign of late, or on a window whose feedback count is not 64. Lock drops, lol is set until the status register is written, and the loop keeps tracking, so lock can be declared again by the same window rule.
+Loss of lock is declared on a window whose feedback count is not 64, or on 64 consecutive cycles of one value of late. Lock drops and lol is set until the status register is written. What follows depends on the mode.
 
-## Integral-hold
+| Mode | Loss of lock judged on | After a loss |
+|---|---|---|
+| normal | count and sign run | the gears start again from the coarse step with cp_boost high, from the current word and band |
+| band-override | count and sign run | the loop keeps tracking in its gear, only the watchdog restarts |
+| integral-hold | count only | the accumulator stays frozen, only the watchdog restarts |
 
-Integral-hold freezes the accumulator and the range rules once lock is declared. Before that the accumulator runs as in normal mode. In hold, loss of lock is judged by the feedback count only. When lock drops in hold the accumulator runs again until lock is declared again.
+In integral-hold the frozen word leaves a static phase error of up to one DAC code, about 6 ps with the budget tables, so late keeps one value in a good hold and the sign run cannot be used there. A drift that the proportional path holds keeps lock in hold (a 0.1% reference step gave a static error of 40 ps). A drift that it cannot hold slips cycles and loses lock on the count. Lock cannot be declared again with a frozen word, so the watchdog ends such a hold in cal_fail.
 
 ## Watchdog
 
-A counter of 2,000 reference cycles restarts at every entry to calibration and stops when lock is declared. If it expires first, cal_fail is raised. In the fail state the loop stays parked (cp_en low, park high, div_rst high, DAC word 0) until the next entry to calibration.
+A counter of 2,000 reference cycles runs whenever lock is low. It restarts from 0 at every entry to calibration, at every mode change and at every loss of lock, and it is held at 0 while lock is high. If it expires, cal_fail is raised. In the fail state the loop stays parked (cp_en low, park high, div_rst high, DAC word 0) until the next entry to calibration, so the sequencer ends in lock or in cal_fail after reset and after any later disturbance.
 
 ## Co-simulation wrapper
 
@@ -112,7 +128,38 @@ Outputs ending in _n are complemented, and a kit inverter on the SPICE side rest
 
 | Check | Command | Result |
 |---|---|---|
-| reset | `sh tb/reset/run.sh` | unknown_outputs = 0 |
-| synthesis | `make -C rtl synth-check` | Yosys `check -assert` passes |
+| logic bench | `sh tb/logic/run.sh [TABLES]` | failures (the logic_bench row), cases, and a `miss:` line for each failing case |
+| reset | `sh tb/reset/run.sh` | unknown_outputs (the logic_reset row) |
+| synthesis | `make -C rtl synth-check` | Yosys `check -assert` passes, cell, open-flop and latch counts |
 | lint | `make -C rtl lint` | Verilator -Wall clean apart from unused bits |
-| co-simulation | `make -C rtl cosim` and a deck with ideal stimulus | race at band 7, a step to band 6, close, one range move |
+| co-simulation | `make -C rtl cosim` | build/cosim/iliq_cosim.so |
+
+The logic bench runs the Verilated logic as the controller of the loop model (model/), with the model's budget tables unless a table file is given. Every case that ends in lock checks that lock is held at the end in the expected band and ratio, that the phase has stayed within 10 ps from a point no later than 2 µs after the start of the case, that the lock flag rose within 2 µs, and that cp_boost was low when it rose. Setting ILIQ_MARKS prints every change of band, div_rst and flags for the cases that dump them.
+
+| Case | Setup | Pass condition |
+|---|---|---|
+| lock_n16 to lock_n20 | each channel from reset | lock in the band predicted from the tables |
+| race_edge | band 7 set so that the 8th feedback edge after release lands 1 ps before, then 1 ps after, the 8th reference edge | band 6, then band 7, after the first race |
+| step_down | N = 18, channel 80% of the way from the band 5 bottom at vlow to its bottom at vrest | lock in band 4 after one band move, new close from word 600 |
+| step_register | as step_down with the band step written to 300 | lock in band 4, new close from word 300 |
+| placements_gain80, _gain100, _gain120 | every channel at 12 placements over one band step, DAC gain at 80, 100 and 120% of the tables | every placement settled and its lock flag raised within 2 µs, with cp_boost low at the flag |
+| placements_gain100_pump55 | as above with the pump current at 55% (bandwidth near 2.5 MHz) | as above |
+| range_low, range_high | N = 16 with band 0 5% above the channel, N = 20 with band 7 5% below it | cal_fail, no lock, loop parked |
+| registers | reset values, then writes to gain, band and step | gain 0x6058 and step 600 at reset, written fields read back |
+| ratio_refused | ratio 1 locked, then ratio 5 with restart | control, ratio output and loop unchanged, ratio_refused set and cleared by a status write |
+| restart_from_lock | N = 16 locked, restart | a new race and lock |
+| restart_from_fail | band 0 forced at N = 16 until cal_fail, then the right band and restart | lock |
+| restart_late | band 0 forced, restart 150 cycles before the watchdog would expire | lock, no cal_fail |
+| override_lock | N = 19 with the predicted band forced | lock with no race |
+| unreachable_override | N = 16 locked, then band 0 forced | cal_fail within the watchdog, no lock |
+| override_slipping | N = 20 locked, then band 0 forced (a slip every few cycles) | cal_fail within the watchdog, no lock |
+| override_step | N = 16 locked in band-override, then a 6% reference frequency step | lol, no new lock, cal_fail 2,000 cycles after the lol |
+| lol_phase_step | N = 16 locked, then a reference phase step of 1.5 periods | lol with lock dropping, lock again within 2 µs, lol held until a status write clears it |
+| lol_frequency_step | as above with a 2% reference frequency step | as above |
+| integral_hold | N = 16 locked, hold entered, then ratio 1 written in hold | no lock drop, no recalibration, state 6 and the word fixed in hold, then a new calibration and lock at N = 17 |
+| hold_drift_small | N = 16 locked, hold, then a 0.1% reference frequency step | lock held, no lol, no new lock, no cal_fail |
+| hold_drift | as above with a 15% step | lol, word and band fixed, no new lock, cal_fail 2,000 cycles after the lol |
+| mode_A_to_B | N = 17 locked in mode A, then mode B, for every pair of the four mode codes | a new calibration exactly when B is normal or band-override and differs from A (3 counted as 0), otherwise lock kept, state 6 in hold, lock at the end |
+| reset_in_bias to reset_in_fail | reset pulled for three cycles in each of the eight states | every output at its reset value during reset, then lock at N = 16 from the release |
+
+The reset test runs in Icarus with a divider stand-in half a percent slower than the reference and a pseudo-random late. It pulls reset once from an unknown level and four more times during the run (in the race, in tracking, in band-override with a preload and in the fail state after the watchdog), off the clock edges. It checks every output at both edges of `ref_clk` from the first reset on, and at each assertion and release, and it counts a bit that is X or Z, or an output away from its reset value during reset, as an unknown output.
