@@ -129,6 +129,7 @@ std::unique_ptr<Run> start(const Tables& tables, int ratio)
 {
     auto run = std::make_unique<Run>(tables);
     run->loop.read(3);
+    run->loop.run_until((run->loop.reset_cycles + 1) * period);
     if (ratio)
         run->loop.write(0, ratio);
     return run;
@@ -584,19 +585,83 @@ void case_restart_late()
     Loop& loop = run->loop;
     loop.write(1, 0);
     loop.write(0, 0x20);
-    loop.run_until(loop.release_time() + 12 * period);
-    double entry = loop.now();
-    loop.run_until(entry + (watchdog_cycles - 150) * period);
+    loop.run_until(1e-6);
+    if (loop.releases.empty() || lock_rise(run->probe, 0) >= 0) {
+        report("restart_late", "band 0 not forced");
+        return;
+    }
+
+    // the close comes about 28 cycles after the entry that starts the watchdog
+    loop.run_until(loop.releases.front() + (watchdog_cycles - 180) * period);
     double written = loop.now();
+    bool failed_before = loop.state().cal_fail;
     loop.write(1, band);
     loop.write(0, 0x120);
     loop.run_until(written + 4e-6);
     std::string reason = loop.state().cal_fail ? "cal_fail" : "";
-    if (reason.empty() && fail_rise(run->probe, 0) >= 0)
+    if (reason.empty() && (failed_before || fail_rise(run->probe, 0) >= 0))
         reason = "cal_fail before the restart took effect";
     if (reason.empty())
         reason = lock_fault(*run, 0, band, written);
     report("restart_late", reason);
+}
+
+// a ratio that no band reaches, written after lock
+void case_unreachable_ratio(const Tables& tables)
+{
+    auto run = channel(tables, 0, 3e-6);
+    Loop& loop = run->loop;
+    if (!loop.state().lock) {
+        report("unreachable_ratio", "no lock at n 16 before the write");
+        return;
+    }
+    double written = loop.now();
+    loop.write(0, 4);
+    loop.run_until(written + 12e-6);
+    const Outputs& out = loop.state();
+    double failed = fail_rise(run->probe, written);
+    std::fprintf(stderr, "  band %d, word %d, cal_fail %.1f ns after the write\n", loop.band(), out.dac,
+                 failed < 0 ? -1.0 : (failed - written) * 1e9);
+
+    std::string reason = band_fault(loop);
+    if (!out.cal_fail)
+        reason = "no cal_fail";
+    else if (lock_rise(run->probe, written + 4 * period) >= 0)
+        reason = "lock reported";
+    else if (failed - written > (watchdog_cycles + 40) * period)
+        reason = "cal_fail later than the watchdog";
+    report("unreachable_ratio", reason);
+}
+
+// a mode change restarts the watchdog even where it starts no calibration
+void case_watchdog_mode()
+{
+    auto run = start(base_tables, 0);
+    Loop& loop = run->loop;
+    loop.write(1, 0);
+    loop.write(0, 0x20);
+    loop.run_until(1e-6);
+    if (loop.releases.empty() || lock_rise(run->probe, 0) >= 0) {
+        report("watchdog_mode_change", "band 0 not forced");
+        return;
+    }
+    loop.run_until(loop.releases.front() + 1500 * period);
+    double written = loop.now();
+    std::size_t releases = loop.releases.size();
+    loop.write(0, 0x10);
+    loop.run_until(written + 12e-6);
+    double failed = fail_rise(run->probe, 0);
+    std::fprintf(stderr, "  cal_fail %.0f cycles after the change into hold\n",
+                 failed < 0 ? -1.0 : (failed - written) / period);
+
+    std::string reason;
+    if (failed < 0)
+        reason = "no cal_fail";
+    else if (loop.releases.size() != releases)
+        reason = "the change into hold recalibrated";
+    else if (std::fabs((failed - written) / period - watchdog_cycles) > 6)
+        reason = format("cal_fail %.0f cycles after the change", (failed - written) / period);
+    report("watchdog_mode_change", reason);
 }
 
 // band override
@@ -970,8 +1035,11 @@ int main(int argc, char** argv)
     case_range("range_low", 0, scaled(16 * base.fref * 1.05 / base.f_bottom[0]));
     case_range("range_high", 4, scaled(20 * base.fref / 1.05 / (base.base(7, 1023) * rest_gain(base, 7))));
 
+    case_unreachable_ratio(scaled(20 * base.fref / 1.05 / (base.base(7, 1023) * rest_gain(base, 7))));
+
     case_registers();
     case_refused();
+    case_watchdog_mode();
 
     case_restart_lock();
     case_restart_fail();

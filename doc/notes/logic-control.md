@@ -145,11 +145,13 @@ The logic bench runs the Verilated logic as the controller of the loop model (mo
 | placements_gain80, _gain100, _gain120 | every channel at 12 placements over one band step, DAC gain at 80, 100 and 120% of the tables | every placement settled and its lock flag raised within 2 µs, with cp_boost low at the flag |
 | placements_gain100_pump55 | as above with the pump current at 55% (bandwidth near 2.5 MHz) | as above |
 | range_low, range_high | N = 16 with band 0 5% above the channel, N = 20 with band 7 5% below it | cal_fail, no lock, loop parked |
+| unreachable_ratio | band 7 top 5% below N = 20, locked at N = 16, then ratio 4 written | cal_fail within the watchdog, no lock |
 | registers | reset values, then writes to gain, band and step | gain 0x6058 and step 600 at reset, written fields read back |
 | ratio_refused | ratio 1 locked, then ratio 5 with restart | control, ratio output and loop unchanged, ratio_refused set and cleared by a status write |
 | restart_from_lock | N = 16 locked, restart | a new race and lock |
 | restart_from_fail | band 0 forced at N = 16 until cal_fail, then the right band and restart | lock |
-| restart_late | band 0 forced, restart 150 cycles before the watchdog would expire | lock, no cal_fail |
+| restart_late | band 0 forced at N = 16, restart about 150 cycles before the watchdog would expire | lock, no cal_fail |
+| watchdog_mode_change | band 0 forced at N = 16, integral-hold written 1,500 cycles after the close | no new calibration, cal_fail 2,000 cycles after the write |
 | override_lock | N = 19 with the predicted band forced | lock with no race |
 | unreachable_override | N = 16 locked, then band 0 forced | cal_fail within the watchdog, no lock |
 | override_slipping | N = 20 locked, then band 0 forced (a slip every few cycles) | cal_fail within the watchdog, no lock |
