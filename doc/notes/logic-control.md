@@ -65,7 +65,7 @@ In band-override mode the race is skipped and the band register is applied inste
 
 ## Close and gears
 
-The close holds the divider for two cycles with the new band applied, then releases div_rst, drops park and raises cp_en on one reference edge. The accumulator (16 bits, one code is 64 LSB) starts in the coarse gear with cp_boost high, from 0 after a race and from the preload word after a band move. A preload is placed in the middle of its code (word × 64 + 32).
+The close holds the divider for two cycles with the new band applied, then releases div_rst, drops park and raises cp_en on one reference edge. The accumulator (16 bits, one code is 64 LSB) starts in the coarse gear with cp_boost high, from 0 after a race and from the preload word after a band move. A preload is placed in the middle of its code (word × 64 + 32). A preloaded close leaves park low while the divider is held, so vprop starts from rest instead of vlow, because parking it would step the ring by vrest - vlow at the close.
 
 `late` is captured on the falling edge of `ref_clk` and used at the next rising edge, because in lock the feedback edge lands on the rising edge and the BBPD output moves tens of ps after it. Each reference cycle the accumulator adds the step when late is 1 and subtracts it when late is 0, saturating at 0 and at 0xffff.
 
