@@ -13,7 +13,7 @@ module iliq_lock (
 );
 
     localparam int WINDOW_CYCLES = 64;
-    localparam int RUN_LOCK      = 32;
+    localparam int RUN_LOCK      = 48;
     localparam int RUN_LOST      = 64;
 
     logic [7:0] gray_meta;
