@@ -32,20 +32,22 @@ Nmn11 src ph1 swa vss nmos_rvt l=20n nfin=4 $ settles csw well inside a phase
 Nmn12 swa ph2 vss vss nmos_rvt l=20n nfin=4 $ settles csw well inside a phase
 Nmn13 src ph2 swb vss nmos_rvt l=20n nfin=4 $ settles csw well inside a phase
 Nmn14 swb ph1 vss vss nmos_rvt l=20n nfin=4 $ settles csw well inside a phase
-csa swa vss {0.44p*cap_scale}
-csb swb vss {0.44p*cap_scale}
+csa swa vss {0.17p*cap_scale}
+csb swb vss {0.17p*cap_scale}
 csrc src vss {3p*cap_scale}
 
-* beta multiplier
-Nmn15 nb nb vss vss nmos_rvt l=40n nfin=8 $ unit side, long for output resistance
-Nmn16 pb nb src vss nmos_rvt l=40n nfin=32 $ four times the unit
-Nmp11 nb pb vdd vdd pmos_rvt l=40n nfin=8 $ matches the output mirrors
-Nmp12 pb pb vdd vdd pmos_rvt l=40n nfin=8 $ mirror reference, 10 ua
+* threshold-difference core on the switched capacitor
+* the pair differs only in flavour, so the 117 mv across the capacitor is the work-function
+* step between rvt and slvt, flat in temperature and process, and the current follows cap_scale
+Nmn15 nb nb vss vss nmos_rvt l=40n nfin=8 $ unit side
+Nmn16 pb nb src vss nmos_slvt l=40n nfin=6 $ 6 to 8 offsets the slvt mobility, cancels the ptat residue
+Nmp11 nb pb vdd vdd pmos_rvt l=80n nfin=12 $ long, halves the mirror's drift with drain voltage
+Nmp12 pb pb vdd vdd pmos_rvt l=80n nfin=12 $ mirror reference, 10 ua
 cpb pb vdd {0.3p*cap_scale}
 
 * start-up
 rst st vdd {500k*res_scale}
-Nmn17 st nb vss vss nmos_rvt l=40n nfin=4 $ half the core current, still twice rst at ff cold
+Nmn17 st nb vss vss nmos_rvt l=40n nfin=4 $ half the core current, far more than rst can supply
 Nmn18 pb st vss vss nmos_rvt l=20n nfin=2 $ pulls pb down hard while st is high
 
 * ripple filter on the mirror gates
@@ -56,10 +58,26 @@ cf2 pf2 vdd {0.2p*cap_scale}
 rf3 pf2 pf {8k*res_scale}
 cf3 pf vdd {0.2p*cap_scale}
 
-* outputs
-Nmp13 ibias_cp pf vdd vdd pmos_rvt l=40n nfin=8 $ 10 ua, same size as the reference
-Nmp14 ibias_dac pf vdd vdd pmos_rvt l=40n nfin=8 $ 10 ua, same size as the reference
-Nmp15 ibias_tail pf vdd vdd pmos_rvt l=40n nfin=8 $ 10 ua, same size as the reference
+* dac and tail outputs
+Nmp14 ibias_dac pf vdd vdd pmos_rvt l=80n nfin=12 $ 10 ua, same as the reference
+Nmp15 ibias_tail pf vdd vdd pmos_rvt l=80n nfin=12 $ 10 ua, same as the reference
+
+* threshold-difference core on a resistor
+* the same step across a resistor of the proportional node's kind, so icp*r holds
+Nmn19 nr nr vss vss nmos_rvt l=40n nfin=8 $ unit side
+Nmn20 pr nr srcr vss nmos_slvt l=40n nfin=6 $ same ratio as the capacitor core
+Nmp16 nr pr vdd vdd pmos_rvt l=80n nfin=12 $ long, halves the mirror's drift with drain voltage
+Nmp17 pr pr vdd vdd pmos_rvt l=80n nfin=12 $ mirror reference, 10 ua
+rcp srcr vss {11.4k*res_scale}
+cpr pr vdd {0.3p*cap_scale}
+
+* start-up of the resistor core
+rstr str vdd {500k*res_scale}
+Nmn21 str nr vss vss nmos_rvt l=40n nfin=4 $ half the core current, far more than rstr can supply
+Nmn22 pr str vss vss nmos_rvt l=20n nfin=2 $ pulls pr down hard while str is high
+
+* pump output
+Nmp13 ibias_cp pr vdd vdd pmos_rvt l=80n nfin=12 $ 10 ua, same as the reference
 
 * vrest and vlow
 * the decoupling is split between the rails in the divider's own ratio, so a supply ramp
@@ -96,4 +114,8 @@ cw20 ibias_dac vss {0.15f*wire_scale}
 cw21 ibias_tail vss {0.15f*wire_scale}
 cw22 vrest vss {0.15f*wire_scale}
 cw23 vlow vss {0.15f*wire_scale}
+cw25 nr vss {0.15f*wire_scale}
+cw26 pr vss {0.15f*wire_scale}
+cw27 srcr vss {0.15f*wire_scale}
+cw28 str vss {0.15f*wire_scale}
 .ends

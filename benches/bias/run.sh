@@ -22,16 +22,19 @@ vref ref_src 0 pulse(0 {vdd} 2n 25p 25p 1.975n 4n)
 rref ref_src ref_in 100
 xrefbuf ref_in ref vdd 0 refbuf_standin
 
+* corner read back from the deck
+vres_scale res_scale_probe 0 {res_scale}
+
 vsupply vdd vdd_bias 0
 xbias ref ibias_cp ibias_dac ibias_tail vrest vlow vdd_bias 0 bias
 
-* receiving diodes of the pump, dac and tail
+* receiving diodes as drawn in the pump, dac and tail
 vcp ibias_cp cp_in 0
 vdac ibias_dac dac_in 0
 vtail ibias_tail tail_in 0
-Nmcp cp_in cp_in 0 0 nmos_rvt l=20n nfin=4
-Nmdac dac_in dac_in 0 0 nmos_rvt l=20n nfin=4
-Nmtail tail_in tail_in 0 0 nmos_rvt l=20n nfin=4
+Nmcp cp_in cp_in 0 0 nmos_rvt l=40n nfin=4
+Nmdac dac_in dac_in 0 0 nmos_rvt l=40n nfin=100
+Nmtail tail_in tail_in 0 0 nmos_lvt l=20n nfin=2
 
 * damp the trapezoidal rule, whose point-to-point ringing on the measured currents
 * is larger than the ripple and lsb read here
@@ -48,6 +51,8 @@ meas tran tail_min min i(vtail) from=300n to=400n
 meas tran rest avg v(vrest) from=300n to=400n
 meas tran low avg v(vlow) from=300n to=400n
 meas tran supply avg i(vsupply) from=300n to=400n
+meas tran supply_v avg v(vdd) from=300n to=400n
+meas tran res_scale avg v(res_scale_probe) from=300n to=400n
 echo "ibias_tail_ua = \$&tail" > figures.txt
 echo "ibias_cp_ua = \$&cp" >> figures.txt
 echo "ibias_dac_ua = \$&dac" >> figures.txt
@@ -56,6 +61,8 @@ echo "tail_min = \$&tail_min" >> figures.txt
 echo "vrest_v = \$&rest" >> figures.txt
 echo "vlow_v = \$&low" >> figures.txt
 echo "supply = \$&supply" >> figures.txt
+echo "supply_v = \$&supply_v" >> figures.txt
+echo "res_scale = \$&res_scale" >> figures.txt
 let tail_ua = i(vtail)*1e6
 wrdata tail.txt tail_ua
 .endc
@@ -64,21 +71,22 @@ DECK
 
 rm -f figures.txt tail.txt
 run_spice bias.sp
-for name in ibias_tail_ua ibias_cp_ua ibias_dac_ua tail_max tail_min vrest_v vlow_v supply; do
+for name in ibias_tail_ua ibias_cp_ua ibias_dac_ua tail_max tail_min vrest_v vlow_v supply supply_v res_scale; do
     grep -q "^$name = [-+0-9.eE]*\$" figures.txt || { echo "measure $name missing" >&2; exit 1; }
 done
 [ -s tail.txt ] || { echo "no tail waveform" >&2; exit 1; }
 
-awk -v vdd="$SIGNOFF_VDD" '
+awk '
     { value[$1] = $3 }
     END {
         printf "ibias_tail_ua = %.4f\n", value["ibias_tail_ua"] * 1e6
         printf "ibias_cp_ua = %.4f\n", value["ibias_cp_ua"] * 1e6
+        printf "ibias_cp_scaled_ua = %.4f\n", value["ibias_cp_ua"] * value["res_scale"] * 1e6
         printf "ibias_dac_ua = %.4f\n", value["ibias_dac_ua"] * 1e6
         printf "ripple_ppm = %.1f\n", (value["tail_max"] - value["tail_min"]) / value["ibias_tail_ua"] * 1e6
         printf "vrest_v = %.4f\n", value["vrest_v"]
         printf "vlow_v = %.4f\n", value["vlow_v"]
-        printf "bias_power_uw = %.2f\n", value["supply"] * vdd * 1e6
+        printf "bias_power_uw = %.2f\n", value["supply"] * value["supply_v"] * 1e6
     }' figures.txt
 
 # last excursion of the tail current outside 1% of its final mean
