@@ -14,8 +14,8 @@ Nmn3 nor1 refb vss vss nmos_rvt l=20n nfin=2 $ minimum nor
 Nmn4 nor1 ph2 vss vss nmos_rvt l=20n nfin=2 $ minimum nor
 Nmp5 ph1b nor1 vdd vdd pmos_rvt l=20n nfin=2 $ buffer first stage
 Nmn5 ph1b nor1 vss vss nmos_rvt l=20n nfin=2 $ buffer first stage
-Nmp6 ph1 ph1b vdd vdd pmos_rvt l=20n nfin=4 $ drives two switch gates
-Nmn6 ph1 ph1b vss vss nmos_rvt l=20n nfin=4 $ drives two switch gates
+Nmp6 ph1 ph1b vdd vdd pmos_rvt l=20n nfin=8 $ drives two eight-fin switch gates
+Nmn6 ph1 ph1b vss vss nmos_rvt l=20n nfin=8 $ drives two eight-fin switch gates
 
 Nmp7 nor2s reft vdd vdd pmos_rvt l=20n nfin=4 $ series pair, twice the nmos
 Nmp8 nor2 ph1 nor2s vdd pmos_rvt l=20n nfin=4 $ series pair, twice the nmos
@@ -23,31 +23,31 @@ Nmn7 nor2 reft vss vss nmos_rvt l=20n nfin=2 $ minimum nor
 Nmn8 nor2 ph1 vss vss nmos_rvt l=20n nfin=2 $ minimum nor
 Nmp9 ph2b nor2 vdd vdd pmos_rvt l=20n nfin=2 $ buffer first stage
 Nmn9 ph2b nor2 vss vss nmos_rvt l=20n nfin=2 $ buffer first stage
-Nmp10 ph2 ph2b vdd vdd pmos_rvt l=20n nfin=4 $ drives two switch gates
-Nmn10 ph2 ph2b vss vss nmos_rvt l=20n nfin=4 $ drives two switch gates
+Nmp10 ph2 ph2b vdd vdd pmos_rvt l=20n nfin=8 $ drives two eight-fin switch gates
+Nmn10 ph2 ph2b vss vss nmos_rvt l=20n nfin=8 $ drives two eight-fin switch gates
 
 * switched-capacitor resistor
 * two capacitors alternate, so charge is drawn on both phases and R = 1/(2*csw*fref)
-Nmn11 src ph1 swa vss nmos_rvt l=20n nfin=4 $ settles csw well inside a phase
-Nmn12 swa ph2 vss vss nmos_rvt l=20n nfin=4 $ settles csw well inside a phase
-Nmn13 src ph2 swb vss nmos_rvt l=20n nfin=4 $ settles csw well inside a phase
-Nmn14 swb ph1 vss vss nmos_rvt l=20n nfin=4 $ settles csw well inside a phase
-csa swa vss {0.17p*cap_scale}
-csb swb vss {0.17p*cap_scale}
+Nmn11 src ph1 swa vss nmos_rvt l=20n nfin=8 $ settles csw within 0.1% at ss
+Nmn12 swa ph2 vss vss nmos_rvt l=20n nfin=8 $ settles csw within 0.1% at ss
+Nmn13 src ph2 swb vss nmos_rvt l=20n nfin=8 $ settles csw within 0.1% at ss
+Nmn14 swb ph1 vss vss nmos_rvt l=20n nfin=8 $ settles csw within 0.1% at ss
+csa swa vss {0.165p*cap_scale}
+csb swb vss {0.165p*cap_scale}
 csrc src vss {3p*cap_scale}
 
 * threshold-difference core on the switched capacitor
 * the pair differs only in flavour, so the 117 mv across the capacitor is the work-function
 * step between rvt and slvt, flat in temperature and process, and the current follows cap_scale
-Nmn15 nb nb vss vss nmos_rvt l=40n nfin=8 $ unit side
-Nmn16 pb nb src vss nmos_slvt l=40n nfin=6 $ 6 to 8 offsets the slvt mobility, cancels the ptat residue
+Nmn15 nb nb vss vss nmos_rvt l=40n nfin=24 $ wide, keeps the pair in weak inversion where the step does not depend on current
+Nmn16 pb nb src vss nmos_slvt l=40n nfin=18 $ three quarters of the unit, offsets the higher slvt mobility
 Nmp11 nb pb vdd vdd pmos_rvt l=80n nfin=12 $ long, halves the mirror's drift with drain voltage
 Nmp12 pb pb vdd vdd pmos_rvt l=80n nfin=12 $ mirror reference, 10 ua
 cpb pb vdd {0.3p*cap_scale}
 
 * start-up
 rst st vdd {500k*res_scale}
-Nmn17 st nb vss vss nmos_rvt l=40n nfin=4 $ half the core current, far more than rst can supply
+Nmn17 st nb vss vss nmos_rvt l=40n nfin=12 $ half the core current, far more than rst can supply
 Nmn18 pb st vss vss nmos_rvt l=20n nfin=2 $ pulls pb down hard while st is high
 
 * ripple filter on the mirror gates
@@ -64,16 +64,16 @@ Nmp15 ibias_tail pf vdd vdd pmos_rvt l=80n nfin=12 $ 10 ua, same as the referenc
 
 * threshold-difference core on a resistor
 * the same step across a resistor of the proportional node's kind, so icp*r holds
-Nmn19 nr nr vss vss nmos_rvt l=40n nfin=8 $ unit side
-Nmn20 pr nr srcr vss nmos_slvt l=40n nfin=6 $ same ratio as the capacitor core
+Nmn19 nr nr vss vss nmos_rvt l=40n nfin=24 $ as the capacitor core
+Nmn20 pr nr srcr vss nmos_slvt l=40n nfin=18 $ as the capacitor core
 Nmp16 nr pr vdd vdd pmos_rvt l=80n nfin=12 $ long, halves the mirror's drift with drain voltage
 Nmp17 pr pr vdd vdd pmos_rvt l=80n nfin=12 $ mirror reference, 10 ua
-rcp srcr vss {11.4k*res_scale}
+rcp srcr vss {11.75k*res_scale}
 cpr pr vdd {0.3p*cap_scale}
 
 * start-up of the resistor core
 rstr str vdd {500k*res_scale}
-Nmn21 str nr vss vss nmos_rvt l=40n nfin=4 $ half the core current, far more than rstr can supply
+Nmn21 str nr vss vss nmos_rvt l=40n nfin=12 $ half the core current, far more than rstr can supply
 Nmn22 pr str vss vss nmos_rvt l=20n nfin=2 $ pulls pr down hard while str is high
 
 * pump output
