@@ -51,12 +51,14 @@ Nmn17 st nb vss vss nmos_rvt l=40n nfin=12 $ half the core current, far more tha
 Nmn18 pb st vss vss nmos_rvt l=20n nfin=2 $ pulls pb down hard while st is high
 
 * ripple filter on the mirror gates
-rf1 pb pf1 {8k*res_scale}
-cf1 pf1 vdd {0.2p*cap_scale}
-rf2 pf1 pf2 {8k*res_scale}
-cf2 pf2 vdd {0.2p*cap_scale}
-rf3 pf2 pf {8k*res_scale}
-cf3 pf vdd {0.2p*cap_scale}
+* the capacitors are slvt gates held in inversion, whose oxide follows the process, so the
+* ladder is slowest at ff, where the ripple is largest, and fastest at ss, where settling is longest
+rf1 pb pf1 {10k*res_scale}
+Nmcf1 vdd pf1 vdd vdd pmos_slvt l=200n nfin=560 $ 0.2 pf at tt
+rf2 pf1 pf2 {10k*res_scale}
+Nmcf2 vdd pf2 vdd vdd pmos_slvt l=200n nfin=560 $ 0.2 pf at tt
+rf3 pf2 pf {10k*res_scale}
+Nmcf3 vdd pf vdd vdd pmos_slvt l=200n nfin=560 $ 0.2 pf at tt
 
 * dac and tail outputs
 Nmp14 ibias_dac pf vdd vdd pmos_rvt l=80n nfin=12 $ 10 ua, same as the reference
