@@ -28,20 +28,21 @@ Nmn10 ph2 ph2b vss vss nmos_rvt l=20n nfin=8 $ drives two eight-fin switch gates
 
 * switched-capacitor resistor
 * two capacitors alternate, so charge is drawn on both phases and R = 1/(2*csw*fref)
-Nmn11 src ph1 swa vss nmos_rvt l=20n nfin=8 $ settles csw within 0.1% at ss
-Nmn12 swa ph2 vss vss nmos_rvt l=20n nfin=8 $ settles csw within 0.1% at ss
-Nmn13 src ph2 swb vss nmos_rvt l=20n nfin=8 $ settles csw within 0.1% at ss
-Nmn14 swb ph1 vss vss nmos_rvt l=20n nfin=8 $ settles csw within 0.1% at ss
+Nmn11 src ph1 swa vss nmos_rvt l=20n nfin=8 $ four fins left csw 3% short of src at ss
+Nmn12 swa ph2 vss vss nmos_rvt l=20n nfin=8 $ four fins left csw 3% short of src at ss
+Nmn13 src ph2 swb vss nmos_rvt l=20n nfin=8 $ four fins left csw 3% short of src at ss
+Nmn14 swb ph1 vss vss nmos_rvt l=20n nfin=8 $ four fins left csw 3% short of src at ss
 csa swa vss {0.165p*cap_scale}
 csb swb vss {0.165p*cap_scale}
 csrc src vss {3p*cap_scale}
 
 * threshold-difference core on the switched capacitor
-* the pair differs only in flavour, so the 117 mv across the capacitor is the work-function
-* step between rvt and slvt, flat in temperature and process, and the current follows cap_scale
+* the pair differs in flavour, so the voltage across the capacitor, about 118 mv, is the
+* work-function step from rvt to slvt, flat in temperature and process, and the current
+* follows cap_scale alone
 Nmn15 nb nb vss vss nmos_rvt l=40n nfin=24 $ wide, keeps the pair in weak inversion where the step does not depend on current
-Nmn16 pb nb src vss nmos_slvt l=40n nfin=18 $ three quarters of the unit, offsets the higher slvt mobility
-Nmp11 nb pb vdd vdd pmos_rvt l=80n nfin=12 $ long, halves the mirror's drift with drain voltage
+Nmn16 pb nb src vss nmos_slvt l=40n nfin=18 $ three quarters of the unit against the 20% higher slvt mobility, flattest in temperature
+Nmp11 nb pb vdd vdd pmos_rvt l=80n nfin=12 $ long for output resistance, the loads sit at other drain voltages
 Nmp12 pb pb vdd vdd pmos_rvt l=80n nfin=12 $ mirror reference, 10 ua
 cpb pb vdd {0.3p*cap_scale}
 
@@ -68,7 +69,7 @@ Nmp15 ibias_tail pf vdd vdd pmos_rvt l=80n nfin=12 $ 10 ua, same as the referenc
 * the same step across a resistor of the proportional node's kind, so icp*r holds
 Nmn19 nr nr vss vss nmos_rvt l=40n nfin=24 $ as the capacitor core
 Nmn20 pr nr srcr vss nmos_slvt l=40n nfin=18 $ as the capacitor core
-Nmp16 nr pr vdd vdd pmos_rvt l=80n nfin=12 $ long, halves the mirror's drift with drain voltage
+Nmp16 nr pr vdd vdd pmos_rvt l=80n nfin=12 $ long for output resistance, the loads sit at other drain voltages
 Nmp17 pr pr vdd vdd pmos_rvt l=80n nfin=12 $ mirror reference, 10 ua
 rcp srcr vss {11.75k*res_scale}
 cpr pr vdd {0.3p*cap_scale}

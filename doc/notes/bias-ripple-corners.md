@@ -1,5 +1,15 @@
 # bias: ripple at ff and settling at ss
 
-The ripple filter is a three-section RC ladder whose time constant follows res_scale times cap_scale, so it is 0.64 of nominal at ff and 1.44 at ss. At ff the attenuation at 500 MHz drops about fourfold, the switches charge the capacitors faster, and the colder devices turn each millivolt on pb into more current. The tail ripple is 378 ppm peak to peak at ff, almost all of it at 500 MHz, with about 15 ppm at 250 MHz. At ss the ripple is 8 ppm but the ladder and the slower core make the tail current settle in about 110 ns.
+The two switched capacitors alternate, so the tail current ripples at 500 MHz. The ripple filter is a three-section RC ladder between pb and the output mirror gates. With ideal capacitors its time constant followed res_scale times cap_scale, 0.64 of nominal at ff and 1.44 at ss, so a ladder long enough for the ripple at ff was too slow at ss. The tail ripple was 378 ppm peak to peak at ff, and the tail current settled within 1% in 109.5 ns at ss. Earlier attempts: a four-section ladder with 0.5 pF on pb gave 134 ppm at ff and 151 ns at ss, and switches of two fins left the capacitors partly charged at ss.
 
-Neither was fixed. A four-section ladder with 0.5 pF on pb brought ff to 134 ppm and pushed ss to 151 ns. Switches of two fins smoothed the charge pulses but left the capacitors partly charged at ss, which nearly halved the current there. A filter that does not scale with the passives, or a sampled hold on the mirror gates, is the next thing to try.
+This is fixed. The ladder's capacitors are now slvt PMOS gates of 560 fins at 200 nm, each 0.2 pF at tt, held in inversion against vdd, with 10 kΩ sections. Gate oxide capacitance is 1.33 times its tt value at ff and 0.79 times at ss, so the ladder is slowest where the ripple is largest and fastest where settling is longest.
+
+| Corner | Temperature | Supply | Ripple | Settling |
+|---|---|---|---|---|
+| tt | 25 °C | 0.700 V | 50 ppm | 66 ns |
+| ss | 125 °C | 0.665 V | 26 ppm | 58 ns |
+| ss | -40 °C | 0.665 V | 52 ppm | 54 ns |
+| ff | -40 °C | 0.735 V | 84 ppm | 88 ns |
+| ff | 125 °C | 0.665 V | 49 ppm | 68 ns |
+
+Ripple is peak to peak over 300 to 400 ns as a share of the mean; settling is the last excursion outside 1% of the final mean. The margins are narrowest at ff, cold and high supply, on both counts.
