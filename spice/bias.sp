@@ -44,7 +44,7 @@ Nmn15 nb nb vss vss nmos_rvt l=40n nfin=24 $ wide, keeps the pair in weak invers
 Nmn16 pb nb src vss nmos_slvt l=40n nfin=18 $ three quarters of the unit against the 20% higher slvt mobility, flattest in temperature
 Nmp11 nb pb vdd vdd pmos_rvt l=80n nfin=12 $ long for output resistance, the loads sit at other drain voltages
 Nmp12 pb pb vdd vdd pmos_rvt l=80n nfin=12 $ mirror reference, 10 ua
-cpb pb vdd {0.3p*cap_scale}
+cpb pb vdd {0.6p*cap_scale}
 
 * start-up
 rst st vdd {500k*res_scale}
