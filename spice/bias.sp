@@ -54,11 +54,11 @@ Nmn18 pb st vss vss nmos_rvt l=20n nfin=2 $ pulls pb down hard while st is high
 * ripple filter on the mirror gates
 * the capacitors are slvt gates held in inversion, whose oxide follows the process, so the
 * ladder is slowest at ff, where the ripple is largest, and fastest at ss, where settling is longest
-rf1 pb pf1 {10k*res_scale}
+rf1 pb pf1 {8.5k*res_scale}
 Nmcf1 vdd pf1 vdd vdd pmos_slvt l=200n nfin=560 $ 0.2 pf at tt
-rf2 pf1 pf2 {10k*res_scale}
+rf2 pf1 pf2 {8.5k*res_scale}
 Nmcf2 vdd pf2 vdd vdd pmos_slvt l=200n nfin=560 $ 0.2 pf at tt
-rf3 pf2 pf {10k*res_scale}
+rf3 pf2 pf {8.5k*res_scale}
 Nmcf3 vdd pf vdd vdd pmos_slvt l=200n nfin=560 $ 0.2 pf at tt
 
 * dac and tail outputs

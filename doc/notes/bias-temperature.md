@@ -6,13 +6,13 @@ The pair is now an rvt diode of 24 fins and an slvt device of 18 fins. The two f
 
 | Corner | Temperature | Supply | ibias_tail | ibias_dac |
 |---|---|---|---|---|
-| tt | 25 °C | 0.700 V | 10.01 µA | 10.13 µA |
-| ss | 125 °C | 0.665 V | 11.46 µA | 11.83 µA |
+| tt | 25 °C | 0.700 V | 10.02 µA | 10.13 µA |
+| ss | 125 °C | 0.665 V | 11.47 µA | 11.84 µA |
 | ss | -40 °C | 0.665 V | 11.48 µA | 11.65 µA |
-| ff | -40 °C | 0.735 V | 8.23 µA | 8.27 µA |
-| ff | 125 °C | 0.665 V | 8.23 µA | 8.35 µA |
+| ff | -40 °C | 0.735 V | 8.24 µA | 8.27 µA |
+| ff | 125 °C | 0.665 V | 8.24 µA | 8.35 µA |
 
-At tt the tail current is 10.00 µA at -40 °C and 10.16 µA at 125 °C. It moves by 0.2% between the two ss runs and by under 0.1% between the two ff runs, which differ in supply as well as temperature. Divided by cap_scale it is 9.55 µA at ss, 10.01 µA at tt and 10.29 µA at ff. Between the two crossings, which share the supply, the swing on the switched capacitors is 119.9 mV at ss and -40 °C against 123.8 mV at ff and 125 °C, and the output mirror adds the rest: at ss and cold its diode sits at 0.42 V while the tail's load leaves the output device 0.29 V, and at ff and hot the two are 0.31 V and 0.38 V. Both residues lower the ring's current at ss and cold and raise it at ff and hot, by 4.4% and 2.9% against 10 µA times cap_scale, the direction that eats into the band plan's margin at both crossing rows. The DAC output moves by 1 to 1.6% between the same runs, more than the tail output, because its 100-fin diode sits lower and its mirror device sees a larger drain voltage.
+At tt the tail current is 10.00 µA at -40 °C and 10.16 µA at 125 °C. It moves by 0.2% between the two ss runs and by under 0.1% between the two ff runs, which differ in supply as well as temperature. Divided by cap_scale it is 9.56 µA at ss, 10.02 µA at tt and 10.29 µA at ff. Between the two crossings, which share the supply, the swing on the switched capacitors is 119.9 mV at ss and -40 °C against 123.8 mV at ff and 125 °C, and the output mirror adds the rest: at ss and cold its diode sits at 0.42 V while the tail's load leaves the output device 0.29 V, and at ff and hot the two are 0.31 V and 0.38 V. Both residues lower the ring's current at ss and cold and raise it at ff and hot, by 4.3% and 3.0% against 10 µA times cap_scale, the direction that eats into the band plan's margin at both crossing rows. The DAC output moves by 1 to 1.6% between the same runs, more than the tail output, because its 100-fin diode sits lower and its mirror device sees a larger drain voltage.
 
 The switches were doubled to eight fins. With four fins the capacitors charged to 3% short of src at ss, which lowered the current there.
 
