@@ -2,23 +2,19 @@
 .subckt bbpd fb ref late vdd vss
 
 * threshold for ref
-* ref is compared against vdd/2 rather than its own complement, because an inverted copy
-* arrives one gate delay late and would shift the decision by half of that delay
-rth1 vdd vth {40k*res_scale}
-rth2 vth vss {40k*res_scale}
+* the threshold sits at 0.65 vdd, where the vth side of the pair is well above threshold. at vdd/2
+* that side was weak, the strongarm kept sampling for about 35 ps after the fb edge, and the delay
+* that cancelled it could not follow the corners
+rth1 vdd vth {28k*res_scale}
+rth2 vth vss {52k*res_scale}
 cth vth vss {20f*cap_scale}
 
-* ref delay
-* the strongarm decides about 34 ps after the fb edge, and ref is delayed by as much to put
-* the decision flip near zero phase. a gate chain is used so that the delay follows the corner.
-Nmd1 rd1 ref vdd vdd pmos_rvt l=40n nfin=1 $ long channel for delay per stage
-Nmd2 rd1 ref vss vss nmos_rvt l=40n nfin=1 $ long channel for delay per stage
-Nmd3 rd2 rd1 vdd vdd pmos_rvt l=40n nfin=1 $ long channel for delay per stage
-Nmd4 rd2 rd1 vss vss nmos_rvt l=40n nfin=1 $ long channel for delay per stage
-Nmd5 rd3 rd2 vdd vdd pmos_rvt l=40n nfin=1 $ long channel for delay per stage
-Nmd6 rd3 rd2 vss vss nmos_rvt l=40n nfin=1 $ long channel for delay per stage
-Nmd7 refd rd3 vdd vdd pmos_rvt l=40n nfin=1 $ long channel, drives the input gate
-Nmd8 refd rd3 vss vss nmos_rvt l=40n nfin=1 $ long channel, drives the input gate
+* ref buffer
+* its delay cancels the strongarm's aperture, which is about 6 ps after the fb edge at every corner
+Nmd1 rd1 ref vdd vdd pmos_rvt l=20n nfin=2 $ two fins, sets the delay with the second stage
+Nmd2 rd1 ref vss vss nmos_rvt l=20n nfin=2 $ two fins, sets the delay with the second stage
+Nmd3 refd rd1 vdd vdd pmos_rvt l=20n nfin=2 $ drives the four-fin input gate at fanout 2
+Nmd4 refd rd1 vss vss nmos_rvt l=20n nfin=2 $ drives the four-fin input gate at fanout 2
 
 * strongarm, evaluates while fb is high
 Nmt1 tail fb vss vss nmos_rvt l=20n nfin=4 $ tail sets the regeneration speed
@@ -45,16 +41,14 @@ Nms8 sy late vss vss nmos_rvt l=20n nfin=2 $ nand stack of two
 
 cw1 vth vss {0.15f*wire_scale}
 cw2 rd1 vss {0.15f*wire_scale}
-cw3 rd2 vss {0.15f*wire_scale}
-cw4 rd3 vss {0.15f*wire_scale}
-cw5 refd vss {0.15f*wire_scale}
-cw6 tail vss {0.15f*wire_scale}
-cw7 dp vss {0.15f*wire_scale}
-cw8 dn vss {0.15f*wire_scale}
-cw9 outn vss {0.15f*wire_scale}
-cw10 outp vss {0.15f*wire_scale}
-cw11 late vss {0.15f*wire_scale}
-cw12 lateb vss {0.15f*wire_scale}
-cw13 sx vss {0.15f*wire_scale}
-cw14 sy vss {0.15f*wire_scale}
+cw3 refd vss {0.15f*wire_scale}
+cw4 tail vss {0.15f*wire_scale}
+cw5 dp vss {0.15f*wire_scale}
+cw6 dn vss {0.15f*wire_scale}
+cw7 outn vss {0.15f*wire_scale}
+cw8 outp vss {0.15f*wire_scale}
+cw9 late vss {0.15f*wire_scale}
+cw10 lateb vss {0.15f*wire_scale}
+cw11 sx vss {0.15f*wire_scale}
+cw12 sy vss {0.15f*wire_scale}
 .ends
