@@ -77,18 +77,30 @@ awk '$1 == "point" && NR > 1 && $4 != last {
      END {if (bad || !n) exit 1; printf "clk_to_late_ps = %.2f\n", sum / n}' sweep.out || exit 1
 awk '$1 == "power_uw" {print "bbpd_power_uw = " $2}' sweep.out
 
-# offset: each run probes nine phases across the bracket, each after an early preset cycle
-low=-100
-high=100
-for run in 1 2 3 4; do
-    probes=$(awk -v a="$low" -v b="$high" 'BEGIN {for (i = 0; i <= 8; i++) printf "-1800 %.4f ", a + (b - a) * i / 8}')
-    deck "offset$run" $probes
-    bracket=$(awk '$1 == "point" && $2 != -1800 {
-        if ($4 == 0) low = $2
-        else if (high == "") high = $2
-    } END {if (low == "" || high == "" || low > high) exit 1; print low, high}' "offset$run.out") || {
-        echo "decision does not flip once inside $low to $high ps" >&2; cat "offset$run.out" >&2; exit 1; }
-    set -- $bracket
-    low=$1; high=$2
-done
-echo "offset_ps = $(awk -v a="$low" -v b="$high" 'BEGIN {printf "%.2f", (a + b) / 2}')"
+# decision threshold: four runs of nine probes across the bracket, each probe after a preset cycle
+threshold() {
+    preset=$1; tag=$2
+    low=-100
+    high=100
+    for run in 1 2 3 4; do
+        probes=$(awk -v a="$low" -v b="$high" -v p="$preset" 'BEGIN {for (i = 0; i <= 8; i++) printf "%s %.4f ", p, a + (b - a) * i / 8}')
+        deck "$tag$run" $probes
+        bracket=$(awk -v p="$preset" '$1 == "point" && $2 != p {
+            if ($4 == 0) low = $2
+            else if (high == "") high = $2
+        } END {if (low == "" || high == "" || low > high) exit 1; print low, high}' "$tag$run.out") || {
+            echo "decision does not flip once inside $low to $high ps" >&2; cat "$tag$run.out" >&2; exit 1; }
+        set -- $bracket
+        low=$1; high=$2
+    done
+    awk -v a="$low" -v b="$high" 'BEGIN {printf "%.3f", (a + b) / 2}'
+}
+
+# the loop dithers between both thresholds, so the offset is their mean
+early=$(threshold -1800 early) || exit 1
+late=$(threshold 1800 late) || exit 1
+echo "threshold after early $early ps, after late $late ps" >&2
+awk -v a="$early" -v b="$late" 'BEGIN {
+    printf "offset_ps = %.2f\n", (a + b) / 2
+    printf "hysteresis_ps = %.2f\n", a - b
+}'
