@@ -2,15 +2,15 @@
 .subckt bbpd fb ref late vdd vss
 
 * threshold for ref
-* the threshold sits at 0.65 vdd, where the vth side of the pair is well above threshold. at vdd/2
-* that side was weak, the strongarm kept sampling for about 35 ps after the fb edge, and the delay
-* that cancelled it could not follow the corners
-rth1 vdd vth {28k*res_scale}
-rth2 vth vss {52k*res_scale}
-cth vth vss {20f*cap_scale}
+* vth sits at 0.65 vdd so that its half of the input pair conducts well. at vdd/2 that half was
+* weak, the strongarm went on following ref for about 35 ps after the fb edge, and no gate delay
+* on ref tracked that over the corners
+rth1 vdd vth {28k*res_scale} $ 0.65 vdd with rth2, 80 kohm in all for about 9 ua
+rth2 vth vss {52k*res_scale} $ 0.65 vdd with rth1
+cth vth vss {20f*cap_scale} $ holds vth against the kick of the input gate
 
 * ref buffer
-* its delay cancels the strongarm's aperture, which is about 6 ps after the fb edge at every corner
+* its delay cancels the short time for which the strongarm still follows ref after the fb edge
 Nmd1 rd1 ref vdd vdd pmos_rvt l=20n nfin=2 $ two fins, sets the delay with the second stage
 Nmd2 rd1 ref vss vss nmos_rvt l=20n nfin=2 $ two fins, sets the delay with the second stage
 Nmd3 refd rd1 vdd vdd pmos_rvt l=20n nfin=2 $ drives the four-fin input gate at fanout 2
