@@ -10,7 +10,8 @@ The deck holds the refbuf and bbpd, the divider (div and tspc23) with a 5 GHz cl
 |---|---|
 | none | stops at 6.36 ns, names xrefbuf.mid |
 | gear instead of trap | stops at 6.36 ns |
-| step at most 2 ps | runs to 30 ns |
+| step at most 3 ps | runs to 30 ns, the end of that deck |
+| step at most 2 ps | runs to 60 ns, the end of that deck |
 | step at most 1 ps | runs to 15 ns, the end of that deck |
 | refbuf, bbpd and reference removed | stops at 6.36 ns, names xob45.n1 |
 | bbpd removed | stops at 6.36 ns, names xob45.n1 |
@@ -21,7 +22,7 @@ The deck holds the refbuf and bbpd, the divider (div and tspc23) with a 5 GHz cl
 | as above, kit inverter on late only | runs to 30 ns |
 | as above, kit inverter on ref only | stops at 13.03 ns |
 | as above, kit inverter on fb only | stops at 8.93 ns |
-| kit inverters without their extracted network | stops |
+| kit inverters replaced by their plain 3-fin devices, without the extracted network | stops |
 | tt model card at -40 °C | runs to 15 ns |
 | ff model card at 25 °C | stops at 9.03 ns |
 | ff model card without gate tunnelling, or without GIDL | stops |
@@ -30,6 +31,6 @@ The deck holds the refbuf and bbpd, the divider (div and tspc23) with a 5 GHz cl
 
 The node that ngspice names is the first node, in netlist order, whose Newton iteration has not converged. Moving the reference lines to the end of the same netlist changed the name from ref_in to ratio_n2 and left the time of the stop unchanged, so ref_in and xrefbuf.mid are only where the message points. The divider with its obuf and kit inverters stops in the same way with no refbuf and no bbpd in the deck.
 
-The stop needs the ff model card, the divider counting and a kit inverter on ref or fb. Neither half stops on its own: the refbuf and bbpd with an ideal fb and the ref inverter run 30 ns, and the divider with an ideal clock and the fb inverter runs 30 ns. The bbpd's own output and its kit inverter on late never caused a stop. Every stop fails at each step size down to 5e-24 s, under trap and gear alike.
+The stop needs the ff model card, the divider counting and a kit inverter on ref or fb. Neither half stops on its own: the refbuf and bbpd with an ideal fb and the ref inverter run 30 ns, and the divider with an ideal clock and the fb inverter runs 30 ns. The bbpd's own output and its kit inverter on late never caused a stop. At each stop the step is cut down to ngspice's least step of 5e-24 s without converging, under trap and gear alike, so a smaller step cannot cure it once it starts.
 
-A step of at most 2 ps carries the deck. The closed-loop decks at ff need that cap (or a fix of the Newton failure in the divider's decks), which lies outside this block.
+A step of at most 2 or 3 ps carries the small deck. The closed-loop decks at ff need that cap (or a fix of the Newton failure in the divider's decks), which lies outside this block.
