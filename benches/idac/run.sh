@@ -3,17 +3,18 @@
 setup_run
 
 words="0 1 2 127 128 255 256 511 512 1023"
+settle=150
 hold=10
 edge=0.025
 
 # each code line is driven from its source through a kit inverter, so the source carries the complement
-drivers=$(echo "$words" | awk -v hold=$hold -v edge=$edge '{
+drivers=$(echo "$words" | awk -v settle=$settle -v hold=$hold -v edge=$edge '{
     for (bit = 9; bit >= 0; bit--) {
         pwl = ""
         previous = -1
         for (j = 1; j <= NF; j++) {
             level = int($j / 2 ^ bit) % 2 ? 0 : 1
-            start = 2 + hold * (j - 1)
+            start = settle + hold * (j - 1)
             if (j == 1) pwl = "0 " level "*vdd"
             else if (level != previous) pwl = pwl " " start "n " previous "*vdd " start + edge "n " level "*vdd"
             previous = level
@@ -30,10 +31,24 @@ cat > idac.sp <<DECK
 .include kit.sp
 .param wire_scale=1
 vdd vdd 0 {vdd}
+* the bias block has no operating point of its own, so the run starts from uic with the supply up
+.ic v(vdd)={vdd}
 
 $drivers
 
-iref vdd ibias 10u
+* reference at 250 mhz from t = 0, through the refbuf as in the loop; the switched-capacitor
+* bias needs every edge from the start
+vref ref_src 0 pulse(0 {vdd} 0 25p 25p 1.975n 4n)
+rref ref_src ref_in {100*res_scale}
+cref ref_in 0 {20f*cap_scale}
+xrefbuf ref_in ref vdd 0 refbuf
+xbias ref ibias_cp ibias_dac ibias_tail vrest vlow vdd 0 bias
+
+* receiving diodes of the pump and tail
+Nmcp ibias_cp ibias_cp 0 0 nmos_rvt l=20n nfin=4
+Nmtail ibias_tail ibias_tail 0 0 nmos_rvt l=20n nfin=4
+
+vbias ibias_dac ibias 0
 vsupply vdd vdd_dac 0
 xidac code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 idac ibias vdd_dac 0 idac
 
@@ -47,18 +62,20 @@ Nmload idac_load idac_load vdd vdd pmos_rvt l=20n nfin=8
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p $(echo "$words" | awk -v hold=$hold '{ print 2 + hold * NF }')n 0 5p
-$(echo "$words" | awk -v hold=$hold '{
+tran 5p $(echo "$words" | awk -v settle=$settle -v hold=$hold '{ print settle + hold * NF }')n 0 5p uic
+$(echo "$words" | awk -v settle=$settle -v hold=$hold '{
     for (j = 1; j <= NF; j++) {
-        stop = 2 + hold * j
-        printf "meas tran word%d avg i(vout) from=%gn to=%gn\n", $j, stop - 3, stop
+        stop = settle + hold * j
+        printf "meas tran word%d avg i(vout) from=%gn to=%gn\n", $j, stop - 4, stop
         printf "echo \"word%d = $&word%d\" >> figures.txt\n", $j, $j
     }
-    stop = 2 + hold * NF
-    printf "meas tran supply avg i(vsupply) from=%gn to=%gn\n", stop - 3, stop
-    printf "meas tran load avg i(vout) from=%gn to=%gn\n", stop - 3, stop
+    stop = settle + hold * NF
+    printf "meas tran supply avg i(vsupply) from=%gn to=%gn\n", stop - 4, stop
+    printf "meas tran load avg i(vout) from=%gn to=%gn\n", stop - 4, stop
+    printf "meas tran bias avg i(vbias) from=%gn to=%gn\n", settle - 4, settle
     printf "echo \"supply = $&supply\" >> figures.txt\n"
     printf "echo \"load = $&load\" >> figures.txt\n"
+    printf "echo \"bias = $&bias\" >> figures.txt\n"
 }')
 let idac_ua = i(vout)*1e6
 wrdata idac.txt idac_ua
@@ -68,7 +85,7 @@ DECK
 
 rm -f figures.txt idac.txt
 run_spice idac.sp
-for name in $(for word in $words; do echo word$word; done) supply load; do
+for name in $(for word in $words; do echo word$word; done) supply load bias; do
     grep -q "^$name = [-+0-9.eE]*\$" figures.txt || { echo "measure $name missing" >&2; exit 1; }
 done
 [ -s idac.txt ] || { echo "no idac waveform" >&2; exit 1; }
@@ -88,7 +105,10 @@ awk -v vdd="$SIGNOFF_VDD" -v words="$words" '
         monotonic = 1
         for (j = 2; j <= count; j++)
             if (value["word" word[j]] <= value["word" word[j - 1]]) monotonic = 0
+        printf "ibias_ua = %.3f\n", value["bias"]
+        printf "idac_zero_na = %.3f\n", value["word0"] * 1e3
         printf "idac_fs_ua = %.3f\n", value["word1023"]
+        printf "idac_fs_ratio = %.4f\n", value["word1023"] / value["bias"]
         printf "idac_lsb_na = %.2f\n", lsb * 1e3
         printf "dnl_max_lsb = %.3f\n", dnl
         printf "monotonic = %d\n", monotonic
@@ -97,11 +117,11 @@ awk -v vdd="$SIGNOFF_VDD" -v words="$words" '
 
 # 511 to 512 step: last time the current is more than half an lsb from its settled value
 step_word=$(echo "$words" | awk '{ for (j = 1; j <= NF; j++) if ($j == 512) print j }')
-awk -v words="$words" -v step_word="$step_word" -v hold=$hold '
+awk -v words="$words" -v step_word="$step_word" -v settle=$settle -v hold=$hold '
     FNR == NR { value[$1] = $3 * 1e6; next }
     FNR == 1 {
         lsb = (value["word1023"] - value["word0"]) / 1023
-        start = (2 + hold * (step_word - 1)) * 1e-9
+        start = (settle + hold * (step_word - 1)) * 1e-9
         stop = start + hold * 1e-9
         final = value["word512"]
         next
