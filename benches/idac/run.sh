@@ -59,6 +59,8 @@ Nmload idac_load idac_load vdd vdd pmos_rvt l=20n nfin=8
 * damp the trapezoidal rule, whose point-to-point ringing on the measured currents
 * is larger than the ripple and lsb read here
 .options method=trap reltol=1e-4 xmu=0.45
+
+* each word is averaged over the last reference period of its hold, where the bias ripple cancels
 .control
 set wr_singlescale
 set wr_vecnames
