@@ -1,5 +1,6 @@
 #include <algorithm>
 #include <cmath>
+#include <complex>
 #include <cstdio>
 #include <fstream>
 #include <functional>
@@ -10,6 +11,7 @@
 
 #include "../loop.h"
 #include "../tables.h"
+#include "../transfer.h"
 
 using namespace iliq;
 
@@ -445,6 +447,51 @@ void test_pump_and_dac()
     check("dac_word_gain", std::fabs(tables.base(2, 512) / tables.f_bottom[2] - (1 + 0.25 * gain)) < 1e-12);
 }
 
+// first-order response 1 / (1 + j f / f3), sampled at the reference rate
+std::complex<double> first_order(double f3, double frequency, double amplitude, double delay)
+{
+    const double period = 4e-9;
+    std::complex<double> gain = 1.0 / std::complex<double>(1.0, frequency / f3);
+    std::vector<double> grid, offsets;
+    for (int k = 0; k < 2500; ++k) {
+        double t = 1e-6 + k * period;
+        double phase = 2 * M_PI * frequency * (t - 1e-6);
+        grid.push_back(t);
+        offsets.push_back(delay + amplitude * std::abs(gain) * std::sin(phase + std::arg(gain)));
+    }
+    return lock_in(grid, offsets, amplitude, frequency, 1e-6);
+}
+
+void test_transfer()
+{
+    // 2 ps through a 5 MHz pole, measured at 2, 5 and 10 MHz over whole cycles
+    for (double frequency : {2e6, 5e6, 10e6}) {
+        std::complex<double> want = 1.0 / std::complex<double>(1.0, frequency / 5e6);
+        std::complex<double> got = first_order(5e6, frequency, 2e-12, 30e-12);
+        check("lock_in", std::abs(got - want) < 1e-3, number(std::abs(got)) + " " + number(std::arg(got)));
+    }
+
+    std::vector<Point> response;
+    for (double frequency = 0.5e6; frequency < 40e6; frequency *= 1.25)
+        response.push_back({frequency, -10 * std::log10(1 + std::pow(frequency / 4.5e6, 2))});
+    double found = bandwidth(response);
+    check("bandwidth_first_order", std::fabs(found / 4.5e6 - 1) < 0.02, number(found));
+    check("peaking_flat", peaking(response) == 0.0);
+
+    // a peaked response with the peak between the first and the last point
+    std::vector<Point> peaked = {{1e6, 0.2}, {2e6, 1.5}, {3e6, 2.4}, {4e6, 1.0}, {6e6, -2.0}, {8e6, -4.0}};
+    double peaked_bandwidth = bandwidth(peaked);
+    check("bandwidth_peaked", peaked_bandwidth > 6e6 && peaked_bandwidth < 8e6, number(peaked_bandwidth));
+    check("peaking_peaked", std::fabs(peaking(peaked) - 2.4) < 1e-12);
+    std::reverse(peaked.begin() + 1, peaked.begin() + 4);
+    check("peaking_order", std::fabs(peaking(peaked) - 2.4) < 1e-12);
+
+    check("bandwidth_never_falls", throws([] { bandwidth({{1e6, 0.0}, {2e6, -1.0}}); }));
+    check("bandwidth_low_start", throws([] { bandwidth({{1e6, -4.0}, {2e6, -6.0}}); }));
+    check("bandwidth_empty", throws([] { bandwidth({}); }) && throws([] { peaking({}); }));
+    check("lock_in_short", throws([] { lock_in({0, 1}, {0, 1}, 2e-12, 1e6, 0); }));
+}
+
 }
 
 int main()
@@ -459,6 +506,7 @@ int main()
     test_loop_reference(tables);
     test_pfd_enable(tables);
     test_pump_and_dac();
+    test_transfer();
     test_tables();
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed ? 1 : 0;

@@ -1,50 +1,99 @@
 # Loop model and logic testbench
 
-The loop model in model/ is an event-driven C++17 simulation of the ring PLL around the Verilated controller (rtl/iliq_ctrl.sv). Events are reference edges, ring edges and divider edges. Between events the pump current is constant, so the proportional node and the ring phase are integrated in closed form and every edge time is solved by Newton iteration on the exact phase.
+The loop model in model/ is an event-driven C++17 simulation of the ring PLL around the Verilated controller (rtl/iliq_ctrl.sv). Events are reference edges, ring edges, divider edges and the ends of PFD pulses. Between events the pump current is constant, so the proportional node and the ring phase are integrated in closed form and every edge time is solved by Newton iteration on the exact phase.
 
 ## Blocks
 
 | block | behaviour |
 | --- | --- |
-| ring | f = f_bottom(band) · (1 + g_dac · word / 1023) · (1 + kvco_rel · (vprop − vlow)) |
-| pump and propnode | Icp (times boost under cp_boost) into r to vrest in parallel with c to ground, gated by cp_en |
+| ring | f = f_bottom(band) · (1 + dac_gain(band) · dac_fraction(word)) · (1 + trim_gain(band) · (vprop − vlow)) |
+| DAC | dac_fraction(word) is the DAC current above word 0 as a share of its full-scale step, interpolated in the DAC table |
+| pump and propnode | the pump table's current for up, down or both at the present vprop (plain or boosted), into r to vrest in parallel with c to ground |
 | park | holds vprop at vlow exactly |
-| PFD | up on the reference edge, down on the feedback edge, both cleared pfd_reset after the second |
+| PFD | up on the reference edge, down on the feedback edge, both cleared pfd_reset after the second, with the side that pfd_offset favours held on for that much longer; held in reset while cp_en is low |
 | divider | N = 16 + ratio, rising output at the N-th ring edge after release, falling at the N/2-th, held and cleared while div_rst is high |
 | BBPD | late when the reference is high at the feedback edge plus bbpd_offset |
+| reference | rising edges every 1/fref, delayed by sinusoidal phase modulation, a phase step and a frequency step, each from a given time |
 | controller | the Verilated iliq_ctrl, clocked on both edges of ref_clk and fb_clk |
+
+The PFD samples cp_en as it stood before each edge. The reference edge at which the sequencer closes the loop therefore pumps nothing, as in the circuit, and the first comparison after a close is the next pair of edges (design review R21).
+
+The pump current is taken at the vprop of the start of each interval between events. Ring edges are at most a few hundred picoseconds apart, so vprop moves by well under a millivolt within one interval.
 
 The BBPD output is given to the logic just after the feedback edge, as its flop would, so the logic first sees a new late at the following edge. Register writes are presented before a reference rising edge and removed after it. Read data is registered in the logic, so a read holds the address for two reference cycles. The logic's reset is synchronised, so writes are held until four cycles after rst_n rises.
 
+## Reference
+
+The members of `Loop::reference` may be set before a run or between calls to `run_until`. A shift only moves edges at or after its own time, so edges already simulated never move. Positive values delay the reference.
+
+| member | meaning | unit |
+| --- | --- | --- |
+| modulation_amplitude, modulation_frequency | sinusoidal delay of the edges, peak | s, Hz |
+| modulation_start, modulation_stop | the modulation is zero outside this span | s |
+| phase_step, phase_step_time | constant delay of every edge from that time | s |
+| frequency_step, frequency_step_time | relative change of the frequency from that time (0.02 is 2% faster) | |
+
+`iliq-loop` accepts the same as `--modulation`, `--modulation-frequency`, `--modulation-start`, `--phase-step`, `--phase-step-time`, `--frequency-step` and `--frequency-step-time`.
+
 ## Tables
 
-Tables are read from a text file of `name value` or `name,value` lines, and any name not in the file keeps its built-in value. The built-in values are the loop budget at typical, not measurements, until the block testbenches supply a file.
+A table is a text file of `name value` or `name,value` lines, where `#` starts a comment. Every name below must be present exactly once, and no other name is accepted. A value that is not a number, is not finite, or follows a second value on its line is refused. Quantities that can only have one sign must be positive: frequencies, r, c, pfd_reset, trim_step, the one-way pump currents and the DAC current above word 0. Offsets, node voltages, the pump's mismatch current with both sides on and the DAC current at word 0 may be zero or negative (design review R25, R29). The pump's vprop points must rise, and the DAC's full-scale current must exceed its word-0 current.
 
-| name | budget value | unit |
+| name | meaning | unit |
 | --- | --- | --- |
-| fref | 250e6 | Hz |
-| f_bottom0 to f_bottom7 | 2.8e9 · 1.1^band | Hz |
-| g_dac | 0.16195 (band span of 1.7 steps from word 0 at vlow to the full word at vrest) | |
-| kvco_rel | 1.0 | 1/V |
-| vrest, vlow | 0.35, 0.338 | V |
-| icp, boost | 25e-6, 4 | A |
-| r, c | 4.5e3, 0.8e-12 | Ω, F |
-| pfd_reset | 40e-12 | s |
-| bbpd_offset | 0 | s |
+| fref | reference frequency | Hz |
+| vrest, vlow | the bias's two vprop levels | V |
+| r, c | proportional node | Ω, F |
+| pfd_reset | time both PFD outputs are on at zero phase | s |
+| pfd_offset | up time less down time at zero phase at the pins | s |
+| bbpd_offset | the BBPD reads late once fb follows ref by more than minus this | s |
+| trim_step | vprop above vlow for the f_trim points | V |
+| f_bottom0 to f_bottom7 | ring at word 0, vprop at vlow | Hz |
+| f_top0 to f_top7 | ring at word 1023, vprop at vlow | Hz |
+| f_trim0 to f_trim7 | ring at word 0, vprop at vlow + trim_step | Hz |
+| idac_w0, _w1, _w2, _w4, ... _w256, _w511, _w512, _w768, _w1023 | DAC current at that word | A |
+| pump_v0 to pump_v3 | vprop points of the pump table | V |
+| icp_up, icp_down (0 to 3) | pump current with one side on, magnitude | A |
+| icp_both (0 to 3) | pump current into vprop with both sides on | A |
+| icp_boost_up, icp_boost_down, icp_boost_both (0 to 3) | the same under cp_boost | A |
 
-## Results
+`budget_entries()` gives the loop budget at typical in the same form (band steps of 10% from 2.8 GHz, a band span of 1.7 steps, a trim gain of 1/V, Icp of 25 µA and four times that boosted, r and c of 4.5 kΩ and 0.8 pF). It is used by the logic testbench and by tests, never by the model bench.
 
-`make -C model loop` builds build/model/iliq-loop, which runs one channel and prints the figures below. `--ratio`, `--time`, `--tables` and `--trace` (a CSV file of phase error, vprop, band and word at every feedback edge) are accepted.
+## Model bench
 
-| figure | meaning |
+`benches/model/run.sh` measures every table entry at its corner and then runs `build/model/iliq-figures` on the table. Every deck includes the corner's header and the block netlist, takes its bias currents from the bias block, and runs the reference periodic from t = 0. The bias settles once, in a deck with the pump, propnode, DAC and tail on its outputs and a 100 Ω resistor for the ring's draw. The decks that follow start from that state.
+
+| deck | what it applies | what the table takes from it |
+| --- | --- | --- |
+| settle | 120 ns from reset, parked | the bias's node voltages, for the decks below |
+| blocks | 14 DAC words of 6 ns into the tail's input; vprop held at vrest − 12 mV, vrest, vrest + 50 mV and vrest + 100 mV, plain and boosted, with a both, an up and a down pulse of 0.4 ns at each | fref, vrest, vlow, idac_w*, pump_v*, icp_* |
+| pfd | the PFD into the pump and the BBPD on one fb driver, five probes from −40 to +40 ps, each after a cycle 1.8 ns early; a 10 µA step into a propnode of its own | pfd_reset and pfd_offset from the probes within 30 ps, r and c from the step |
+| bbpd_coarse, bbpd_fine | nine probes each across the bracket where the BBPD flips | bbpd_offset, to an eighth of the coarse bracket's step |
+| ring | 27 windows of 2 ns (band, word, vprop) with the bias, DAC and tail, the ring and its buffers | f_bottom, f_top, f_trim, trim_step; runt pulses over band moves of one and seven bands |
+
+The pump pulses are kept short because the pump's dummy branch droops while one side is steered to vprop. The ring deck loads the buffers on p45, p135, p225 and p315 with a kit inverter and 0.5 fF each in place of the divider and its dummies, as the ring bench does.
+
+## Figures
+
+`iliq-figures --tables FILE [--phases N] [--band-move-checked BANDS]` prints the figures below. The model bench passes 7 as the checked band move when its ring deck found no runt pulse over band moves of one and seven bands, and 0 otherwise.
+
+| figure | definition |
 | --- | --- |
-| divide_ratio | N at the end of the run |
-| lock_time_ns | from reset release to the first feedback edge of the final run of at least 32 edges within 10 ps of the reference |
-| band, word | band and DAC word at the end |
-| final_error_ps | last feedback edge minus the nearest reference edge |
-| lock, lol, cal_fail | logic flags at the end |
+| lock_time_us | worst lock time over N = 16 to 20 and the start phases (the whole reference train delayed by k/16 of a period, k = 0 to 15); a run that has not locked, or has raised cal_fail, by 5 µs counts as 5 µs |
+| unlocked_runs | runs that had not locked by 5 µs |
+| bandwidth_min_mhz, bandwidth_max_mhz | least and greatest −3 dB frequency of the jitter transfer at N = 16 and 20 |
+| peaking_db | greatest jitter-transfer gain at N = 16 and 20, 0 dB when the response never rises above its low-frequency value |
+| runt_pulses | over every change between the three modes at each channel, the band codes that are not thermometer codes, the band moves larger than the checked move, and ring cycles shorter than half the period of the fastest table point |
 
-`make -C model test` checks the proportional node and its phase integral against a fine RK4 solution, the ring edge solver, the divider count and hold, the divider period inside the loop, the BBPD decision 1 ps either side of the reference edge, and table loading. It prints `N passed, M failed`.
+Lock time runs from reset release to the first feedback edge of the final run of at least 32 edges within 10 ps of the reference, in a 5 µs run.
+
+The jitter transfer is measured in normal mode after lock, with 2 ps of sinusoidal reference phase modulation at 0.2 to 60 MHz. Each tone runs for at least 0.6 µs to settle and then at least 1 µs of whole modulation cycles, over which the feedback edges' offsets from the reference grid are taken against the modulation by lock-in. The sweep stops below −6 dB. The bandwidth is interpolated in log frequency between the two tones around −3.01 dB.
+
+The mode changes at each channel start from lock at 4 µs and run 3 µs after each write, in the order integral-hold, band-override at the band in use, integral-hold, normal, band-override, normal, band-override at the neighbouring band, integral-hold and normal.
+
+## Tests
+
+`make -C model test` checks the proportional node and its phase integral against a fine RK4 solution, the ring edge solver, the divider count and hold, the divider period inside the loop, the BBPD decision 1 ps either side of a reference edge and after a phase step, the reference's modulation, phase step, frequency step, level and nearest edge, the feedback error under a reference step in the loop, the first comparison after a close, table loading and refusal (a one-line file, `f_bottom3 nan`, infinite, textual, repeated, unknown and non-positive one-way entries), signed entries, pump and DAC interpolation, and the lock-in, bandwidth and peaking on known responses. It prints `N passed, M failed`.
 
 ## Logic testbench
 
