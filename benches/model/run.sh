@@ -208,7 +208,7 @@ probe_edges() {
     deck_head "model bench, pfd and bbpd"
     echo "$bias_block"
     echo ".include bias.ic"
-    echo "vfb_n fb_n 0 pwl(0 {vdd}$(probe_edges -40 -20 0 20 40))"
+    echo "vfb_n fb_n 0 pwl(0 {vdd}$(probe_edges -60 -30 0 30 60 90))"
     echo "xinvfb 0 vdd fb_n fb INVx1_ASAP7_75t_R"
     line cp_en 1
     line cp_boost 0
@@ -227,17 +227,17 @@ probe_edges() {
     echo ".control"
     echo "set wr_singlescale"
     echo "set wr_vecnames"
-    echo "tran 4p 48n 0 4p uic"
+    echo "tran 4p 56n 0 4p uic"
     echo "wrdata pfd.txt v(ref) v(fb) v(up) v(dn) v(late)"
     measure_line "rc_before avg v(vstep) from=6n to=8n" rc_before
-    measure_line "rc_after avg v(vstep) from=46n to=48n" rc_after
+    measure_line "rc_after avg v(vstep) from=54n to=56n" rc_after
     echo "let rc_level = rc_before + 0.632 * (rc_after - rc_before)"
     measure_line "rc_cross when v(vstep)=\$&rc_level rise=1" rc_cross
     echo ".endc"
     echo ".end"
 } > pfd.sp
 run_spice pfd.sp
-awk -v level="$half" -v probes="-40 -20 0 20 40" -f "$root/benches/model/compare.awk" pfd.txt > pfd.out || exit 1
+awk -v level="$half" -v probes="-60 -30 0 30 60 90" -f "$root/benches/model/compare.awk" pfd.txt > pfd.out || exit 1
 
 # the bbpd's flip to within a quarter ps in two passes of its own, corrected for the skew at the pins
 bbpd_deck() {

@@ -67,7 +67,7 @@ A table is a text file of `name value` or `name,value` lines, where `#` starts a
 | --- | --- | --- |
 | settle | 120 ns from reset, parked | the bias's node voltages, for the decks below |
 | blocks | 14 DAC words of 6 ns into the tail's input; vprop held at vrest − 12 mV, vrest, vrest + 50 mV and vrest + 100 mV, plain and boosted, with a both, an up and a down pulse of 0.4 ns at each | fref, vrest, vlow, idac_w*, pump_v*, icp_* |
-| pfd | the PFD into the pump and the BBPD on one fb driver, five probes from −40 to +40 ps, each after a cycle 1.8 ns early; a 10 µA step into a propnode of its own | pfd_reset and pfd_offset from the probes within 30 ps, r and c from the step |
+| pfd | the PFD into the pump and the BBPD on one fb driver, six probes from −60 to +90 ps, each after a cycle 1.8 ns early; a 10 µA step into a propnode of its own | pfd_reset and pfd_offset from the probes within 30 ps, r and c from the step |
 | bbpd_coarse, bbpd_fine | nine probes each across the bracket where the BBPD flips | bbpd_offset, to an eighth of the coarse bracket's step |
 | ring | 27 windows of 2 ns (band, word, vprop) with the bias, DAC and tail, the ring and its buffers | f_bottom, f_top, f_trim, trim_step; runt pulses over band moves of one and seven bands |
 
