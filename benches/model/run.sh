@@ -227,7 +227,8 @@ probe_edges() {
     echo ".control"
     echo "set wr_singlescale"
     echo "set wr_vecnames"
-    echo "tran 4p 56n 0 4p uic"
+    # 2 ps at most: at ff this deck stopped on "timestep too small" at ref_in with 4 ps
+    echo "tran 2p 56n 0 2p uic"
     echo "wrdata pfd.txt v(ref) v(fb) v(up) v(dn) v(late)"
     measure_line "rc_before avg v(vstep) from=6n to=8n" rc_before
     measure_line "rc_after avg v(vstep) from=54n to=56n" rc_after
@@ -336,7 +337,8 @@ RING
     echo ".control"
     echo "set wr_singlescale"
     echo "set wr_vecnames"
-    echo "tran 4p $((count * 2))n 0 4p uic"
+    # 2.5 ps at most, as on the ring bench, whose slow bands stall at ff on a longer step
+    echo "tran 2.5p $((count * 2))n 0 2.5p uic"
     echo "wrdata ring.txt v(ck0) v(ck90) v(ck180) v(ck270)"
     echo "let applied = v(vprop) - v(vlow)"
     echo "meas tran trim_applied avg applied from=21n to=21.95n"
