@@ -1,7 +1,7 @@
 # Lock time over 2 µs at N = 17
 
-At tt the model bench found a worst lock time of 2.51 µs, at N = 17, against the specification's 2 µs. The other channels locked within 1.51 to 1.73 µs. All 16 start phases of N = 17 took between 2.48 and 2.49 µs, so the cause is the channel and not the phase.
+At tt the model bench found a worst lock time of 2.25 µs, at N = 17, against the specification's 2 µs (bench model, tt, run by signoff sim with the logic merged from main). The other channels locked within 1.57 to 1.72 µs, and all 16 start phases of N = 17 took about the same time, so the cause is the channel and not the phase. At ff the worst was 1.62 µs.
 
-The channel, 4.25 GHz, lies just above the bottom of band 4 (4.18 GHz at word 0 and vlow). The race keeps band 4 and the loop closes at about 0.29 µs, but the word stays at 0 for 64 cycles, so the sequencer steps down to band 3 and preloads the band step of 600 codes from the gain register's reset value. Band 3 needs about 482 codes at this corner, so the word starts 134 codes high. The accumulator works down at about half a code a cycle and reaches 491 at 1.6 µs, after which the fine gear (1/32 code a cycle) spends about 1.2 µs on the last 9 codes while the phase error shrinks from 40 ps to within 10 ps.
+The channel, 4.25 GHz, lies just above the bottom of band 4 (4.18 GHz at word 0 and vlow). The race keeps band 4 and the loop closes at 0.29 µs with the word between 12 and 20 codes. That is inside the 48-code margin of the range rule, so at 0.78 µs the sequencer steps down to band 3 and preloads the band step of about 610 codes from the gain register. Band 3 needs 477 codes at this corner. The coarse gear brings the word to 487 by 1.0 µs, and the gears then halve while the word is still 10 codes high. The fine gear (1/32 code a cycle) then spends about 1.2 µs on those 10 codes, during which the phase error stays at 30 to 42 ps of one sign.
 
-Not fixed. The preload would need to follow the corner's band step in codes (here about 480), or the accumulator would need to stay in a coarser gear until the word is within a few codes, which is the subject of design review R22. Both are changes of the logic or of the value written to its gain register.
+Not fixed. Either the descent must not reach the fine gear until the word is within a few codes, which is the subject of design review R22, or the band plan must keep a channel out of the bottom margin of the band that the race keeps. Both are changes of the logic or of the band plan.

@@ -87,9 +87,9 @@ The pump pulses are kept short because the pump's dummy branch droops while one 
 
 Lock time runs from reset release to the first feedback edge of the final run of at least 32 edges within 10 ps of the reference, in a 5 µs run.
 
-The jitter transfer is measured in normal mode after lock, with 2 ps of sinusoidal reference phase modulation at 0.2 to 60 MHz. Each tone runs for at least 0.6 µs to settle and then at least 1 µs of whole modulation cycles, over which the feedback edges' offsets from the reference grid are taken against the modulation by lock-in. The sweep stops below −6 dB. The bandwidth is interpolated in log frequency between the two tones around −3.01 dB.
+The jitter transfer is measured in normal mode from 0.5 µs after the lock flag rises, with 2 ps of sinusoidal reference phase modulation at 0.2 to 60 MHz. A channel whose flag has not risen by 10 µs stops the bench. Each tone runs for at least 0.6 µs to settle and then at least 1 µs of whole modulation cycles, over which the feedback edges' offsets from the reference grid are taken against the modulation by lock-in. The sweep stops below −6 dB. The bandwidth is interpolated in log frequency between the two tones around −3.01 dB.
 
-The mode changes at each channel start from lock at 4 µs and run 3 µs after each write, in the order integral-hold, band-override at the band in use, integral-hold, normal, band-override, normal, band-override at the neighbouring band, integral-hold and normal.
+The mode changes at each channel start once the lock flag rises (at most 10 µs) and run 3 µs after each write, in the order integral-hold, band-override at the band in use, integral-hold, normal, band-override, normal, band-override at the neighbouring band, integral-hold and normal.
 
 ## Tests
 
