@@ -18,7 +18,6 @@ $1
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
 .include $root/spice/ring.sp
-.include $root/spice/div.sp
 .include kit.sp
 .param wire_scale=1
 .options method=trap klu=0 itl4=50
@@ -83,11 +82,6 @@ band_lines() {
 }
 
 measure_line() { echo "meas tran $1"; echo "echo \"$2 = \$&$2\" >> values.txt"; }
-
-value() {
-    awk -v name="$1" '$1 == name && $2 == "=" { v = $3 } END { if (v == "") exit 1; print v }' values.txt ||
-        { echo "no value for $1" >&2; exit 1; }
-}
 
 # bias settle, with the blocks that take the bias's currents; the ring is a resistor here, since
 # its step would make this run as long as the ring deck. The pump is enabled, because its servo

@@ -5,7 +5,7 @@ The model bench measured a jitter-transfer bandwidth far above the specification
 | corner | run | bandwidth at N = 16 | bandwidth at N = 20 | peaking |
 | --- | --- | --- | --- | --- |
 | tt | model bench by signoff sim | 19.7 MHz | 9.5 MHz | 5.0 dB |
-| ff | model bench by hand | 12.5 MHz | 11.6 MHz | 2.2 dB |
+| ff | model bench by signoff sim | 12.5 MHz | 11.6 MHz | 2.2 dB |
 | ss | model bench by signoff sim | 13.2 MHz | 12.8 MHz | 4.8 dB |
 
 Two causes add up. The same tables run with the integral path frozen (integral-hold entered after lock, otherwise the same sweep) gave the proportional path's bandwidth alone, with no peaking at any corner: 8.7 and 8.4 MHz at tt (N = 16 and 20), 7.7 and 6.9 MHz at ff, and 5.6 and 4.6 MHz at ss. At tt that is already above the limit, because the ring's trim gain is 1.17 to 1.36 per volt rather than the 1.0 of the plan and the pump's up current at vrest is 30 µA rather than 25 µA.
