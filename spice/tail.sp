@@ -1,21 +1,26 @@
 * tail
 .subckt tail vprop idac ibias vring vdd vss
 
-* base current
-Nmn1 ibias ibias vss vss nmos_lvt l=20n nfin=2 $ diode for the 10 ua bias
-Nmn2 pg ibias vss vss nmos_lvt l=20n nfin=16 $ eight times the bias into the pmos diode
-Nmp1 pg pg vdd vdd pmos_lvt l=40n nfin=64 $ wide diode keeps pg near 0.35 v so the trim leg stays saturated, long to match the outputs
-Nmp2 vring pg vdd vdd pmos_lvt l=40n nfin=2214 $ ring base current, wide and long for headroom and output resistance at ss
+* base reference
+Nmn1 ibias ibias vss vss nmos_lvt l=40n nfin=6 $ diode for the bias's 10 ua, long against flicker
+Nmn2 idac ibias vss vss nmos_lvt l=40n nfin=205 $ 34 times the bias, so the dac's full scale is 0.3 of the base
+
+* base and dac in one diode
+* the dac sinks straight from the diode node, so the trim below scales base and dac alike
+Nmp1 idac idac vdd vdd pmos_lvt l=40n nfin=200 $ 2.2 ua a fin puts the node low enough for the trim pair to stay saturated
+Nmp2 vring idac vdd vdd pmos_lvt l=40n nfin=2580 $ 12.9 times the diode, long and wide for headroom and output resistance at ss
 
 * proportional trim
-Nmn3 pg vprop trim vss nmos_slvt l=20n nfin=8 $ slvt conducts down to vprop = 0.25 v
-rtrim trim vss {2.4k*res_scale}
+* a copy of the diode current is split by vprop against mid-supply, and the share on the vprop side
+* is fed back into the diode node, so vprop moves the ring current by a fraction of itself
+Nmt ts idac vdd vdd pmos_rvt l=40n nfin=212 $ about 0.3 of the diode current; rvt, so the share rises with temperature and offsets the pair's falling gm/id
+Nma idac vprop ts vdd pmos_lvt l=40n nfin=340 $ weak inversion for a steep split, lvt lifts ts above the diode node
+Nmb vss vmid ts vdd pmos_lvt l=40n nfin=340 $ matches nma
+rmid1 vdd vmid {50k*res_scale}
+rmid2 vmid vss {50k*res_scale}
 
-* dac current
-Nmp4 idac idac vdd vdd pmos_lvt l=40n nfin=64 $ same density as the base diode at full scale
-Nmp3 vring idac vdd vdd pmos_lvt l=40n nfin=760 $ full scale moves the ring by about 1.7 band steps
-
-cw1 pg vss {0.15f*wire_scale}
-cw2 trim vss {0.15f*wire_scale}
+cw1 idac vss {0.15f*wire_scale}
+cw2 ts vss {0.15f*wire_scale}
 cw3 vring vss {0.15f*wire_scale}
+cw4 vmid vss {0.15f*wire_scale}
 .ends

@@ -1,49 +1,147 @@
 . benches/common.sh
 setup_run
 
-# band plan points: band, end (bottom = word 0 at vlow, top = full word at vrest)
-# the reference band adds word 0 at vrest for the vprop and dac gains
+vdd=$SIGNOFF_VDD
+half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 refband=4
-half=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print v / 2 }')
+full=1023
+settle=120
 
-bits() {
-    i=0
-    while [ $i -lt 7 ]; do
-        if [ $i -lt $((7 - $1)) ]; then printf ' sb%d=1' $i; else printf ' sb%d=0' $i; fi
-        i=$((i + 1))
-    done
+# points in run order: name, band, word, vprop (low or rest), window and settling time in ns
+# a band runs from word 0 at vlow to the full word at vrest, and the reference band adds the two
+# crossed points for the gain on vprop at either word
+# a window holds four cycles of a ring 20% slower than at tt after it settles; the tail settles
+# with a time constant near 0.35 ns, so the points of the gain get 1.8 ns, the first 2.3 ns
+schedule=$(awk -v refband=$refband -v full=$full 'BEGIN {
+    for (b = 0; b < 8; b++) {
+        s = (b == refband) ? 1.8 : 0.8
+        low = 4 / (2.2 * 1.1 ^ b)
+        high = 4 / (2.6 * 1.1 ^ b)
+        if (b == 0) s = 2.3
+        if (b % 2 == 0) {
+            printf "b%d_bottom %d 0 low %.2f %.1f\n", b, b, s + low, s
+            if (b == refband) printf "b%d_rest %d 0 rest %.2f %.1f\n", b, b, s + low, s
+            printf "b%d_top %d %d rest %.2f %.1f\n", b, b, full, s + high, s
+            if (b == refband) printf "b%d_fulllow %d %d low %.2f %.1f\n", b, b, full, s + high, s
+        } else {
+            printf "b%d_top %d %d rest %.2f %.1f\n", b, b, full, s + high, s
+            printf "b%d_bottom %d 0 low %.2f %.1f\n", b, b, s + low, s
+        }
+    }
+}')
+# 50 points a cycle at the fastest band, and at most 2.5 ps at ff, where the slow bands stall on a
+# longer step
+case $SIGNOFF_PROCESS in
+    ff) step=2.5p ;;
+    *) step=3p ;;
+esac
+runts_start=$(echo "$schedule" | awk '{ t += $5 } END { print t }')
+stop=$(awk -v t="$runts_start" 'BEGIN { print t + 3.6 }')
+
+# one pwl a control line: a level for each window, then the band change for runts (band 3 to 4 and
+# back at word 512, vprop at rest); with hold set, the first window's level alone
+pwl() {
+    echo "$schedule" | awk -v line="$1" -v bit="$2" -v vdd="$vdd" -v hold="$hold" '
+        function level(band, word, select) {
+            if (line == "band") return (bit < 7 - band) ? 0 : vdd
+            if (line == "dac") return (int(word / 2 ^ bit) % 2) ? 0 : vdd
+            return select == "rest" ? 1 : 0
+        }
+        {
+            v = level($2, $3, $4)
+            if (hold) { print v; exit }
+            if (NR == 1) out = "0 " v
+            else if (v != previous) out = out sprintf(" %.3fn %s %.3fn %s", t, previous, t + 0.025, v)
+            previous = v; t += $5
+        }
+        END {
+            if (hold) exit
+            runts = level(3, 512, "rest")
+            if (runts != previous) out = out sprintf(" %.3fn %s %.3fn %s", t, previous, t + 0.025, runts)
+            if (line == "band" && bit == 3)
+                out = out sprintf(" %.3fn 0 %.3fn %s %.3fn %s %.3fn 0", t + 0.9, t + 0.925, vdd, t + 2.2, vdd, t + 2.225)
+            print "pwl(" out ")"
+        }'
 }
 
-deck_top() {
-    cat <<HEAD
-ring core, tail and buffers
+# reference, bias, dac, tail, and the logic's lines through kit inverters
+deck_core() {
+    cat <<CORE
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
 .include kit.sp
 .include $root/spice/ring.sp
 .param wire_scale=1
+.options method=trap rshunt=1e12
 vdd vdd 0 {vdd}
 
-* own supplies for ring with tail and for the buffers, for the power figures
+* own supply for tail and ring, for the power figures
 vddr vddr 0 {vdd}
-vddb vddb 0 {vdd}
-.param vrest={vdd/2} vlow={vdd/2-12m}
 
-* the bias block's current follows the switched capacitor, so it scales with cap_scale
-ibias vdd ibias {10u*cap_scale}
-* the bias mirror's output and the dac's drains, without which ibias is stiff enough to stall the step at ff
-cbias ibias 0 2f
-cdac idac 0 5f
-xtail vprop idac ibias vring vddr 0 tail
-HEAD
+* reference periodic from t = 0 through the pins' 100 ohm and 20 ff
+vref refsrc 0 pulse(0 {vdd} 1n 25p 25p 1.975n 4n)
+rref refsrc ref_in {100*res_scale}
+cref ref_in 0 {20f*cap_scale}
+xrefbuf ref_in ref vdd 0 refbuf
+xbias ref ibias_cp ibias_dac ibias_tail vrest vlow vdd 0 bias
+ncp ibias_cp ibias_cp 0 0 nmos_lvt l=20n nfin=4 $ the pump's input diode
+
+* ammeters on the bias lines
+vsdac ibias_dac ibias_dac_in 0
+vstail ibias_tail ibias_tail_in 0
+xidac code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 idac ibias_dac_in vdd 0 idac
+xtail vprop idac ibias_tail_in vring vddr 0 tail
+
+* vprop follows the bias block's own vlow and vrest, as the park switch and the loop filter leave it
+bprop vprop 0 v = v(vlow) + v(select) * (v(vrest) - v(vlow))
+vselect select 0 $(pwl select 0)
+CORE
+    bit=0
+    while [ $bit -lt 10 ]; do
+        echo "vdac_n$bit dac_n$bit 0 $(pwl dac $bit)"
+        echo "xinvcode$bit 0 vdd dac_n$bit code$bit INVx1_ASAP7_75t_R"
+        bit=$((bit + 1))
+    done
+    bit=0
+    while [ $bit -lt 7 ]; do
+        echo "vband_n$bit band_n$bit 0 $(pwl band $bit)"
+        echo "xinvband$bit 0 vdd band_n$bit band$bit INVx1_ASAP7_75t_R"
+        echo "xinvbandb$bit 0 vdd band$bit bandb$bit INVx1_ASAP7_75t_R"
+        bit=$((bit + 1))
+    done
 }
 
-deck_ring() {
+# bias settle at the first point, with the ring's draw near 5 ghz in place of the ring, whose step
+# would make it long
+hold=1
+{
+    echo "ring bench, bias settle"
+    deck_core
+    echo "rring vring 0 {100*res_scale}"
+    echo ".control"
+    echo "set filetype=ascii"
+    echo "tran 4p ${settle}n $(awk -v s="$settle" 'BEGIN { print s - 0.05 }')n 4p"
+    echo "write settle.raw"
+    echo ".endc"
+    echo ".end"
+} > settle.sp
+run_spice settle.sp
+hold=
+# every node but the stand-in's and the devices' own; under uic the supplies need theirs too, or
+# the capacitors to vdd kick their nodes at the start
+awk -f "$root/benches/loop/state.awk" settle.raw | grep -Ev '^\.ic v\(vring\)|#' > settle.ic ||
+    { echo "no settled state in settle.raw" >&2; exit 1; }
+
+# band ends, gain points and the band change, in one transient from the settled state
+{
+    echo "ring bench, band ends"
+    deck_core
     cat <<RING
 xring vring p0 p45 p90 p135 p180 p225 p270 p315 band6 band5 band4 band3 band2 band1 band0
 + bandb6 bandb5 bandb4 bandb3 bandb2 bandb1 bandb0 vddr 0 ring
 
-* buffers, quadrature outputs carry the clock tree
+* buffers on their own supply, quadrature outputs into the clock tree
+vddb vddb 0 {vdd}
 xo0 p0 ck0 vddb 0 obuf
 xo45 p45 ck45 vddb 0 obuf
 xo90 p90 ck90 vddb 0 obuf
@@ -60,146 +158,110 @@ ct270 ck270 0 {10f*cap_scale}
 * divider input estimated as a kit inverter and 0.5 ff, the same dummy on p135 p225 p315
 * a bare two-fin inverter here stops the transient with a timestep too small, the kit cell does not
 RING
-    for n in 45 135 225 315; do
-        echo "xd$n 0 vdd ck$n dv$n INVx1_ASAP7_75t_R"
-        echo "cd$n ck$n 0 {0.5f*cap_scale}"
+    for node in 45 135 225 315; do
+        echo "xd$node 0 vdd ck$node dv$node INVx1_ASAP7_75t_R"
+        echo "cd$node ck$node 0 {0.5f*cap_scale}"
     done
     echo
-    echo "* band lines from the logic through kit inverters"
-    i=0
-    while [ $i -lt 7 ]; do
-        echo "xbs$i 0 vdd bs$i band$i INVx1_ASAP7_75t_R"
-        echo "xbb$i 0 vdd band$i bandb$i INVx1_ASAP7_75t_R"
-        i=$((i + 1))
-    done
-    echo
-    echo ".ic v(p0)=0 v(p180)={vdd/2}"
-    echo ".options method=trap rshunt=1e12"
-}
-
-# band sweep
-{
-    deck_top
-    echo ".param word=0 dvp=0 sb0=1 sb1=1 sb2=1 sb3=1 sb4=1 sb5=1 sb6=1"
-    echo "idac idac 0 {word*100u*cap_scale}"
-    echo "vprop vprop 0 {vrest+dvp}"
-    i=0
-    while [ $i -lt 7 ]; do
-        echo "vbs$i bs$i 0 {vdd*(1-sb$i)}"
-        i=$((i + 1))
-    done
-    deck_ring
+    echo ".include settle.ic"
+    echo ".ic v(vddb)={vdd} v(p0)=0 v(p180)={vdd/2}"
     echo ".control"
-    band=0
-    while [ $band -lt 8 ]; do
-        for end in bottom top rest; do
-            [ $end = rest ] && [ $band -ne $refband ] && continue
-            case $end in
-                bottom) word=0; dvp=-12m ;;
-                top) word=1; dvp=0 ;;
-                rest) word=0; dvp=0 ;;
-            esac
-            # nine edges after 0.3 ns, the window sized from the slower point measured before
-            # shell variables carry that frequency, because every tran starts a new plot
-            case $band.$end in
-                0.bottom) echo "let stop = 4.4e-9" ;;
-                *.bottom) echo "let stop = 0.3e-9 + 9 / (1.04e9 * \$fv_b$((band - 1))_bottom)" ;;
-                *) echo "let stop = 0.3e-9 + 9 / (0.98e9 * \$fv_b${band}_bottom)" ;;
-            esac
-            # at most 2.5 ps: at ff the slow bands stall on a longer step
-            step=$(awk -v b=$band 'BEGIN { s = 1000 / (3.8 * 1.1 ^ b) / 55; if (s > 2.5) s = 2.5; printf "%.2fp", s }')
-            name=b${band}_$end
-            echo "alterparam word=$word"
-            echo "alterparam dvp=$dvp"
-            for kv in $(bits $band); do echo "alterparam $kv"; done
-            echo "reset"
-            echo "set stopv = \"\$&stop\""
-            echo "tran $step \$stopv uic"
-            echo "meas tran t1_$name when v(ck0)=$half rise=1 td=0.3n"
-            echo "meas tran t9_$name when v(ck0)=$half rise=9 td=0.3n"
-            echo "meas tran ir_$name avg i(vddr) from=t1_$name to=t9_$name"
-            echo "meas tran ib_$name avg i(vddb) from=t1_$name to=t9_$name"
-            echo "let f_$name = 8 / (t9_$name - t1_$name) / 1e9"
-            echo "let pr_$name = -(ir_$name + ib_$name) * $SIGNOFF_VDD * 1e3"
-            echo "let pb_$name = -ib_$name * $SIGNOFF_VDD * 1e3"
-            echo "echo \"f_$name = \$&f_$name\""
-            echo "set fv_$name = \"\$&f_$name\""
-            echo "echo \"p_$name = \$&pr_$name\""
-            echo "echo \"pb_$name = \$&pb_$name\""
-        done
-        band=$((band + 1))
-    done
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    echo "tran $step ${stop}n 0 $step uic"
+    echo "$schedule" | awk -v vdd="$vdd" '{
+        from = t + $6; to = t + $5; t += $5
+        printf "meas tran ir_%s avg i(vddr) from=%.3fn to=%.3fn\n", $1, from, to
+        printf "meas tran ib_%s avg i(vddb) from=%.3fn to=%.3fn\n", $1, from, to
+        printf "meas tran vp_%s avg v(vprop) from=%.3fn to=%.3fn\n", $1, from, to
+        printf "let word_%s = 0\n", $1
+        for (bit = 0; bit < 10; bit++)
+            printf "meas tran c%d_%s find v(code%d) at=%.3fn\nlet word_%s = word_%s + %d * (c%d_%s gt %g)\n", bit, $1, bit, from, $1, $1, 2 ^ bit, bit, $1, vdd / 2
+        printf "let band_%s = 7\n", $1
+        for (bit = 0; bit < 7; bit++)
+            printf "meas tran s%d_%s find v(band%d) at=%.3fn\nlet band_%s = band_%s - (s%d_%s gt %g)\n", bit, $1, bit, from, $1, $1, bit, $1, vdd / 2
+        printf "echo \"point %s %.3f %.3f $&ir_%s $&ib_%s $&vp_%s $&word_%s $&band_%s\"\n", $1, from, to, $1, $1, $1, $1, $1
+    }'
+    echo "meas tran itail avg i(vstail) from=0.4n to=${stop}n"
+    echo "meas tran idacbias avg i(vsdac) from=0.4n to=${stop}n"
+    echo "meas tran rest avg v(vrest) from=0.4n to=${stop}n"
+    echo "meas tran low avg v(vlow) from=0.4n to=${stop}n"
+    echo "echo \"applied $&itail $&idacbias $&rest $&low\""
+    echo "wrdata ring.txt v(ck0) v(ck90) v(ck180) v(ck270)"
     echo ".endc"
     echo ".end"
-} > sweep.sp
-run_spice sweep.sp
+} > ring.sp
+run_spice ring.sp
 
-awk -v refband=$refband '
-    $2 == "=" && $1 ~ /^(f|p|pb)_b[0-9]_/ { v[$1] = $3 }
+if [ ! -x "$meas" ]; then
+    echo "no $meas, build it with make meas" >&2
+    exit 1
+fi
+
+# frequency of every window from the edges of ck0
+grep '^point ' ring.log > points.txt
+[ "$(wc -l < points.txt)" -eq "$(echo "$schedule" | wc -l)" ] || { echo "missing points in ring.log" >&2; exit 1; }
+while read -r tag name from to rest; do
+    f=$("$meas" freq --column ck0 --level "$half" --from "${from}e-9" --to "${to}e-9" ring.txt | awk '$1 == "freq_ghz" { print $3 }')
+    [ -n "$f" ] || { echo "no frequency in window $name" >&2; exit 1; }
+    echo "$name $f $rest"
+done < points.txt > freq.txt
+grep '^applied ' ring.log > applied.txt || { echo "no applied bias in ring.log" >&2; exit 1; }
+
+awk -v refband=$refband -v full=$full -v vdd="$vdd" '
+    function abs(x) { return x < 0 ? -x : x }
+    FILENAME ~ /applied/ { itail = abs($2); idac = abs($3); rest = $4; low = $5; next }
+    {
+        f[$1] = $2; ir[$1] = $3; ib[$1] = $4; vp[$1] = $5; word[$1] = $6; band[$1] = $7
+        if ($2 !~ /^[0-9.eE+-]+$/ || $2 <= 0) { print "bad frequency in " $1 > "/dev/stderr"; bad = 1 }
+    }
     END {
-        for (b = 0; b < 8; b++)
-            for (e = 0; e < 2; e++) {
-                k = "f_b" b "_" (e ? "top" : "bottom")
-                if (!(k in v)) { print "missing " k > "/dev/stderr"; exit 1 }
+        if (bad || !(itail > 0)) exit 1
+        for (b = 0; b < 8; b++) for (e = 0; e < 2; e++) {
+            k = "b" b "_" (e ? "top" : "bottom")
+            if (!(k in f)) { print "missing " k > "/dev/stderr"; exit 1 }
+            if (band[k] != b || word[k] != (e ? full : 0)) {
+                print "point " k " ran at band " band[k] " word " word[k] > "/dev/stderr"; exit 1
             }
-        k = "f_b" refband "_rest"
-        if (!(k in v)) { print "missing " k > "/dev/stderr"; exit 1 }
-        printf "fmin_ghz = %.4f\n", v["f_b0_bottom"]
-        printf "fmax_ghz = %.4f\n", v["f_b7_top"]
+        }
+        printf "ibias_tail_ua = %.4f\n", itail * 1e6
+        printf "ibias_dac_ua = %.4f\n", idac * 1e6
+        printf "vrest_v = %.4f\n", rest
+        printf "vlow_v = %.4f\n", low
+        printf "fmin_ghz = %.4f\n", f["b0_bottom"]
+        printf "fmax_ghz = %.4f\n", f["b7_top"]
         worst = 100
         for (b = 0; b < 7; b++) {
-            lo = v["f_b" b+1 "_bottom"]; hi = v["f_b" b "_top"]
-            span = v["f_b" b "_top"] - v["f_b" b "_bottom"]
-            next_span = v["f_b" b+1 "_top"] - v["f_b" b+1 "_bottom"]
+            lo = f["b" b+1 "_bottom"]; hi = f["b" b "_top"]
+            span = f["b" b "_top"] - f["b" b "_bottom"]
+            next_span = f["b" b+1 "_top"] - f["b" b+1 "_bottom"]
             if (next_span > span) span = next_span
             o = 100 * (hi - lo) / span
             if (o < worst) worst = o
         }
         printf "overlap_pct = %.2f\n", worst
         for (b = 0; b < 8; b++) {
-            printf "f_bottom_b%d_ghz = %.4f\n", b, v["f_b" b "_bottom"]
-            printf "f_top_b%d_ghz = %.4f\n", b, v["f_b" b "_top"]
+            k = "b" b "_bottom"
+            printf "f_bottom_b%d_ghz = %.4f\nvprop_bottom_b%d_v = %.4f\nword_bottom_b%d = %d\n", b, f[k], b, vp[k], b, word[k]
+            k = "b" b "_top"
+            printf "f_top_b%d_ghz = %.4f\nvprop_top_b%d_v = %.4f\nword_top_b%d = %d\n", b, f[k], b, vp[k], b, word[k]
         }
-        rest = v["f_b" refband "_rest"]
-        printf "kvco_rel_per_v = %.4f\n", (rest - v["f_b" refband "_bottom"]) / rest / 0.012
-        printf "idac_gain_rel = %.4f\n", (v["f_b" refband "_top"] - rest) / rest
-        # power at the sweep point nearest 5 GHz
+        r = "b" refband "_"
+        if (word[r "rest"] != 0 || word[r "fulllow"] != full) { print "gain points ran at the wrong word" > "/dev/stderr"; exit 1 }
+        printf "kvco_rel_word0 = %.4f\n", (f[r "rest"] - f[r "bottom"]) / f[r "rest"] / (vp[r "rest"] - vp[r "bottom"])
+        printf "kvco_rel_wordfull = %.4f\n", (f[r "top"] - f[r "fulllow"]) / f[r "top"] / (vp[r "top"] - vp[r "fulllow"])
+        printf "idac_gain_rel = %.4f\n", (f[r "top"] - f[r "rest"]) / f[r "rest"]
         best = ""
-        for (k in v) if (k ~ /^f_/) {
-            d = v[k] - 5; if (d < 0) d = -d
+        for (k in f) {
+            d = f[k] - 5; if (d < 0) d = -d
             if (best == "" || d < bestd) { best = k; bestd = d }
         }
-        sub(/^f_/, "", best)
-        printf "ring_power_mw = %.3f\n", v["p_" best]
-        printf "buffer_power_mw = %.3f\n", v["pb_" best]
-    }' sweep.log || exit 1
+        printf "ring_power_mw = %.3f\n", -(ir[best] + ib[best]) * vdd * 1e3
+        printf "buffer_power_mw = %.3f\n", -ib[best] * vdd * 1e3
+    }' applied.txt freq.txt || exit 1
 
-# band change while running: band 3 to 4 at 0.9 ns and back at 2.2 ns, only band3 moves
-{
-    deck_top
-    echo "idac idac 0 {50u*cap_scale}"
-    echo "vprop vprop 0 {vrest}"
-    for i in 0 1 2 4 5 6; do
-        if [ $i -lt 3 ]; then echo "vbs$i bs$i 0 0"; else echo "vbs$i bs$i 0 {vdd}"; fi
-    done
-    echo "vbs3 bs3 0 pwl(0 0 0.9n 0 0.925n {vdd} 2.2n {vdd} 2.225n 0)"
-    deck_ring
-    cat <<CTRL
-.control
-set wr_singlescale
-set wr_vecnames
-tran 3p 3.6n uic
-wrdata runts.txt v(ck0) v(ck90) v(ck180) v(ck270)
-.endc
-.end
-CTRL
-} > runts.sp
-run_spice runts.sp
-
-if [ ! -x "$meas" ]; then
-    echo "no $meas, build it with make meas" >&2
-    exit 1
-fi
-low=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print 0.3 * v }')
-high=$(awk -v v="$SIGNOFF_VDD" 'BEGIN { print 0.7 * v }')
-"$meas" runts --low "$low" --high "$high" --min-freq 2e9 --from 4e-10 runts.txt | grep '^runt_pulses = ' || exit 1
+# band change for runts, band 3 to 4 and back at word 512
+low=$(awk -v v="$vdd" 'BEGIN { print 0.3 * v }')
+high=$(awk -v v="$vdd" 'BEGIN { print 0.7 * v }')
+"$meas" runts --low "$low" --high "$high" --min-freq 2e9 --from "$(awk -v t="$runts_start" 'BEGIN { print (t + 0.4) * 1e-9 }')" ring.txt |
+    grep '^runt_pulses = ' || exit 1
