@@ -127,8 +127,7 @@ hold=1
 } > settle.sp
 run_spice settle.sp
 hold=
-# every node but the stand-in's and the devices' own; under uic the supplies need theirs too, or
-# the capacitors to vdd kick their nodes at the start
+# every node but the stand-in's and the devices' own internal nodes
 awk -f "$root/benches/loop/state.awk" settle.raw | grep -Ev '^\.ic v\(vring\)|#' > settle.ic ||
     { echo "no settled state in settle.raw" >&2; exit 1; }
 
@@ -164,11 +163,13 @@ RING
     done
     echo
     echo ".include settle.ic"
-    echo ".ic v(vddb)={vdd} v(p0)=0 v(p180)={vdd/2}"
+    echo ".ic v(p0)=0 v(p180)={vdd/2}"
     echo ".control"
     echo "set wr_singlescale"
     echo "set wr_vecnames"
-    echo "tran $step ${stop}n 0 $step uic"
+    # no uic: the bias's gate capacitors would start with their internal nodes at zero, which .ic
+    # cannot reach, and kick the mirror gates; the operating point holds the .ic nodes instead
+    echo "tran $step ${stop}n 0 $step"
     echo "$schedule" | awk -v vdd="$vdd" '{
         from = t + $6; to = t + $5; t += $5
         printf "meas tran ir_%s avg i(vddr) from=%.3fn to=%.3fn\n", $1, from, to
