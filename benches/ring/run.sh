@@ -73,10 +73,10 @@ deck_core() {
 .include $root/spice/ring.sp
 .param wire_scale=1
 .options method=trap rshunt=1e12
-vdd vdd 0 {vdd}
+vdd vdd 0 $supply
 
 * own supply for tail and ring, for the power figures
-vddr vddr 0 {vdd}
+vddr vddr 0 $supply
 
 * reference periodic from t = 0 through the pins' 100 ohm and 20 ff
 vref refsrc 0 pulse(0 {vdd} 1n 25p 25p 1.975n 4n)
@@ -113,20 +113,24 @@ CORE
 
 # bias settle at the first point, with the ring's draw near 5 ghz in place of the ring, whose step
 # would make it long
+# it starts from zero on a supply ramp, as the bias starts in the IP: its operating point fails
+# gmin stepping at ss
 hold=1
+supply="pwl(0 0 1n {vdd})"
 {
     echo "ring bench, bias settle"
     deck_core
     echo "rring vring 0 {100*res_scale}"
     echo ".control"
     echo "set filetype=ascii"
-    echo "tran 4p ${settle}n $(awk -v s="$settle" 'BEGIN { print s - 0.05 }')n 4p"
+    echo "tran 4p ${settle}n $(awk -v s="$settle" 'BEGIN { print s - 0.05 }')n 4p uic"
     echo "write settle.raw"
     echo ".endc"
     echo ".end"
 } > settle.sp
 run_spice settle.sp
 hold=
+supply="{vdd}"
 # every node but the stand-in's and the devices' own internal nodes
 awk -f "$root/benches/loop/state.awk" settle.raw | grep -Ev '^\.ic v\(vring\)|#' > settle.ic ||
     { echo "no settled state in settle.raw" >&2; exit 1; }
