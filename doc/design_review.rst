@@ -130,6 +130,157 @@ review. Each was then run on the logic bench around the loop model, and the rule
        hold does not recalibrate, and in hold lol is judged by the cycle count alone.
      - Logic bench case ``integral_hold``.
 
+Review of the first transistor loop
+-----------------------------------
+
+The first transistor cut (all thirteen blocks, the logic in d_cosim, the loop bench in its two-run form) was
+read by three reviewers who had no part in it, one on the analog blocks and benches, one on the logic, model
+and measurements, one on the repository against its rules. Each case was shown by a run unless it says
+arithmetic. R28 to R32 come from a further reading of the changed plan. A test or run marked pending is
+listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R12
+     - The loop bench's tail fit looped ``for word in 0 1`` in the same shell, so the settling run started at
+       word 1 instead of the preset (370 at tt, 725 at ss), 6.6% below 5.0 GHz at tt.
+     - blocks every lock row
+     - The two-run form is gone. The bench prints the preset word and the word read back from the code lines
+       2 ns after the close, and fails when they differ.
+     - ``loop`` bench, figures preset_word and applied_word at every corner.
+   * - R13
+     - The divider released at 3 ns dropped the reference edge at 5 ns, so the switched-capacitor bias held
+       one phase for 4.1 ns and the tail current fell 9%.
+     - blocks lock_cycle_count
+     - The reference is periodic from t = 0, and the phase error is placed by delaying the whole reference
+       train.
+     - ``loop`` bench (placement of the first error, which fails beyond 20 ps of its aim).
+   * - R14
+     - The fitted run integrated in gear against a preset taken in trap (63 ps of static error) and stopped
+       after 15 cycles with the error still falling.
+     - blocks lock_transistors
+     - Trap in every loop deck, and a settling run that goes on until the last ten cycles hold, up to a
+       stated cap.
+     - ``loop`` bench, figure settle_cycles, and the cap reached printed as a miss.
+   * - R15
+     - A signed count error passed -7 slipped cycles, the sign test read a shrinking error as wrong, and the
+       runt count gave 0 on flat columns.
+     - a row can pass a broken circuit
+     - The count error's magnitude, the sign judged by whether the error moves toward zero, and runts and
+       quadrature fail without full-swing edges at the expected rate.
+     - meas tests (early and late errors of both signs, a stopped clock, a flat file).
+   * - R16
+     - The buffers' first stage slices a 0.45 V swing at 9 mV/ps, about 3.2 ps σ a buffer.
+     - fails quadrature_error
+     - A first stage sized for under 0.35 ps σ, or a differential slicer.
+     - ``ring_mismatch`` bench (pending).
+   * - R17
+     - The binary DAC in weak inversion gave a DNL σ of 35.8 LSB at the 512 carry over 16 seeds, 8 of them
+       non-monotonic.
+     - lol and cal_fail on reachable channels
+     - A segmented DAC with unary upper bits and long unit cells in strong inversion.
+     - ``idac`` bench, 16-seed mismatch case with its project rows.
+   * - R18
+     - The beta multiplier put n·VT·ln 4 across the switched capacitor, which is proportional to absolute
+       temperature, and the ring bench fed an ideal 10 µA × cap_scale, so the band ends moved 8 to 15% between
+       -40 and 125 °C unseen.
+     - fails range rows at the crossings
+     - Two cores on the threshold difference of an rvt and an slvt device (about 118 mV, set by the work
+       function and flat over process and temperature), one across the switched capacitor for the tail and
+       DAC. The ring bench is driven by the bias block and the real DAC.
+     - ``bias`` bench currents at every corner, ``ring`` bench rows range_bottom_fast_hot and
+       range_top_slow_cold.
+   * - R19
+     - At ff the bias gave 6.6 µA while the pump and DAC benches used 10 µA, 51% and 47% high.
+     - model tables off by more than the agreement row
+     - Every block bench takes its bias from the bias block.
+     - ``pump``, ``idac``, ``ring`` and ``model`` benches.
+   * - R20
+     - The trim current was (vprop - VGS)/2.4 kΩ, so the relative gain was 0.77, 1.26 and 1.81 per volt at
+       ss, tt and ff, 25% lower at full word.
+     - bandwidth at the crossings
+     - A trim leg that steers a fixed fraction of the base current by vprop.
+     - ``ring`` bench rows on the relative gain at word 0 and full word.
+   * - R21
+     - The model's PFD had no enable, so every close got a boosted up pulse of a whole period.
+     - lock_time judged on another loop
+     - The model's PFD is held in reset while cp_en is low.
+     - Model test on the first comparison after a close.
+   * - R22
+     - The coarse step halved within the pull-in transient, so N = 18 locked only at 4.34 µs on the ss ring
+       tables.
+     - fails lock_time
+     - Sign changes ignored for 32 cycles after a close, a dwell of 8 cycles before a gear halves, the
+       coarse gear again after a band move, the band step in codes as a register field.
+     - Logic bench cases ``placements_*`` and the lock-time check of every case with a band move; ``model``
+       bench row lock_time.
+   * - R23
+     - Once locked the watchdog stopped, so a 6% ring step in band-override left lol set and no cal_fail.
+     - breaks the end-state rule
+     - Every loss of lock re-arms the watchdog.
+     - Logic bench cases ``override_step`` and ``hold_drift``.
+   * - R24
+     - With both loss-of-lock rules removed, or restart ignored, all 12 cases of the logic bench still passed.
+     - weak test
+     - A reference with phase and frequency steps in the model, reset during a run, and cases for lol, its
+       clear, restarts, overrides and reset in every state.
+     - Logic bench cases ``lol_phase_step``, ``lol_frequency_step``, ``restart_*``, ``override_*``,
+       ``reset_in_*``, ``mode_*``; each rule removed from a copy of the logic was caught by one of them.
+   * - R25
+     - ``f_bottom3 nan`` was accepted and a one-line table ran on 17 budget entries.
+     - a figure said to come from the benches can be a budget number
+     - Every name required and finite.
+     - Model tests on missing and garbled tables.
+   * - R26
+     - The loop bench took about 3,600 s a corner, at its own limit, and CI about an hour.
+     - CI past its aim
+     - The whole transistor settling run without a repeated pass, and a preset sweep of the bands at mid word
+       and three words around the target.
+     - CI time recorded in the README.
+   * - R27
+     - 68% of the ring's current passed 20 nm mirrors at a ratio near 277 (arithmetic).
+     - margin on random_jitter
+     - Long, large mirrors at a low ratio and 40 nm ring devices with less padding.
+     - Random-jitter estimate by source (pending).
+   * - R28
+     - At 1/32 code a cycle "within ±2 codes for 64 cycles" always holds, so a slipping override was declared
+       locked (arithmetic).
+     - breaks the end-state rule
+     - Lock needs equal counts over 64 cycles and no long run of one sign; lol on a count difference or 64
+       cycles of one sign; in normal mode lol closes again in the coarse gear.
+     - Logic bench cases ``unreachable_override``, ``override_slipping``, ``hold_drift`` and
+       ``lol_frequency_step``.
+   * - R29
+     - A strict table check refused signed entries such as offsets and the DAC current at word 0
+       (arithmetic).
+     - every model row fails
+     - Finite for signed entries, positive only for frequencies, one-way currents, noise densities and DAC
+       currents above word 0.
+     - Model tests on good and garbled tables.
+   * - R30
+     - Icp followed cap_scale and R followed res_scale, so Icp·R was 0.64 at ff and 1.44 at ss (arithmetic).
+     - fails bandwidth_low at ff
+     - The pump's bias current comes from the threshold-difference step across a resistor of R's kind.
+     - ``bias`` bench figure ibias_cp_scaled_ua, ``pump`` bench Icp·R at every corner.
+   * - R31
+     - Two buffers of 0.5 ps σ sit in every phase pair, about 4.7° worst of 16 seeds before the ring
+       (arithmetic).
+     - fails quadrature_error
+     - 0.35 ps σ a buffer.
+     - ``ring_mismatch`` bench (pending).
+   * - R32
+     - A ring bench at 3 minutes a point needed 17 points a corner (arithmetic).
+     - CI past its aim
+     - One transient a corner through the 16 band ends from the settled bias.
+     - ``ring`` bench CPU time in the README.
+
 Changes to the plan since
 -------------------------
 
@@ -164,3 +315,18 @@ a review by readers who had no part in it.
        nanoseconds after the close at tt, which sped the ring by about 1% and drove an early preset error
        from -27 ps to -59 ps before the pump turned it.
      - ``loop`` bench, phase errors of the first comparisons. Logic bench case ``step_down``.
+   * - Lock allows a run of one BBPD sign of up to 48 cycles in its 64-cycle window, not 32.
+     - A settled loop at the fine step of 1/32 code runs one sign for up to one code of fine steps plus the
+       loop's lag. The logic bench measured runs of up to 35 cycles on the budget tables and 37 with a
+       slow-corner ring gain, and 4 of 240 placements never declared lock under 32.
+     - Logic bench cases ``placements_*``, ``override_slipping`` and ``hold_drift``
+       (doc/notes/logic-lock-run-limit.md).
+   * - In integral-hold, loss of lock is judged on the feedback count alone.
+     - The frozen word holds a static phase error of a few ps, so late keeps one sign in a good hold, and the
+       one-sign rule set lol with no drift at all.
+     - Logic bench cases ``integral_hold``, ``hold_drift_small`` and ``hold_drift``
+       (doc/notes/logic-hold-sign-run.md).
+   * - The band step in codes moves from the gain register to a register of its own at address 5 (reset 600),
+       and the gain register's bits 11 to 8 are unused.
+     - The step is a whole DAC word, wider than the four-bit field that held the lock span.
+     - Logic bench cases ``step_down`` and ``step_register``.
