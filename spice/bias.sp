@@ -14,8 +14,8 @@ Nmn3 nor1 refb vss vss nmos_rvt l=20n nfin=2 $ minimum nor
 Nmn4 nor1 ph2 vss vss nmos_rvt l=20n nfin=2 $ minimum nor
 Nmp5 ph1b nor1 vdd vdd pmos_rvt l=20n nfin=2 $ buffer first stage
 Nmn5 ph1b nor1 vss vss nmos_rvt l=20n nfin=2 $ buffer first stage
-Nmp6 ph1 ph1b vdd vdd pmos_rvt l=20n nfin=4 $ drives two switch gates
-Nmn6 ph1 ph1b vss vss nmos_rvt l=20n nfin=4 $ drives two switch gates
+Nmp6 ph1 ph1b vdd vdd pmos_rvt l=20n nfin=8 $ drives two eight-fin switch gates
+Nmn6 ph1 ph1b vss vss nmos_rvt l=20n nfin=8 $ drives two eight-fin switch gates
 
 Nmp7 nor2s reft vdd vdd pmos_rvt l=20n nfin=4 $ series pair, twice the nmos
 Nmp8 nor2 ph1 nor2s vdd pmos_rvt l=20n nfin=4 $ series pair, twice the nmos
@@ -23,43 +23,64 @@ Nmn7 nor2 reft vss vss nmos_rvt l=20n nfin=2 $ minimum nor
 Nmn8 nor2 ph1 vss vss nmos_rvt l=20n nfin=2 $ minimum nor
 Nmp9 ph2b nor2 vdd vdd pmos_rvt l=20n nfin=2 $ buffer first stage
 Nmn9 ph2b nor2 vss vss nmos_rvt l=20n nfin=2 $ buffer first stage
-Nmp10 ph2 ph2b vdd vdd pmos_rvt l=20n nfin=4 $ drives two switch gates
-Nmn10 ph2 ph2b vss vss nmos_rvt l=20n nfin=4 $ drives two switch gates
+Nmp10 ph2 ph2b vdd vdd pmos_rvt l=20n nfin=8 $ drives two eight-fin switch gates
+Nmn10 ph2 ph2b vss vss nmos_rvt l=20n nfin=8 $ drives two eight-fin switch gates
 
 * switched-capacitor resistor
 * two capacitors alternate, so charge is drawn on both phases and R = 1/(2*csw*fref)
-Nmn11 src ph1 swa vss nmos_rvt l=20n nfin=4 $ settles csw well inside a phase
-Nmn12 swa ph2 vss vss nmos_rvt l=20n nfin=4 $ settles csw well inside a phase
-Nmn13 src ph2 swb vss nmos_rvt l=20n nfin=4 $ settles csw well inside a phase
-Nmn14 swb ph1 vss vss nmos_rvt l=20n nfin=4 $ settles csw well inside a phase
-csa swa vss {0.44p*cap_scale}
-csb swb vss {0.44p*cap_scale}
+Nmn11 src ph1 swa vss nmos_rvt l=20n nfin=8 $ four fins left csw 3% short of src at ss
+Nmn12 swa ph2 vss vss nmos_rvt l=20n nfin=8 $ four fins left csw 3% short of src at ss
+Nmn13 src ph2 swb vss nmos_rvt l=20n nfin=8 $ four fins left csw 3% short of src at ss
+Nmn14 swb ph1 vss vss nmos_rvt l=20n nfin=8 $ four fins left csw 3% short of src at ss
+csa swa vss {0.165p*cap_scale}
+csb swb vss {0.165p*cap_scale}
 csrc src vss {3p*cap_scale}
 
-* beta multiplier
-Nmn15 nb nb vss vss nmos_rvt l=40n nfin=8 $ unit side, long for output resistance
-Nmn16 pb nb src vss nmos_rvt l=40n nfin=32 $ four times the unit
-Nmp11 nb pb vdd vdd pmos_rvt l=40n nfin=8 $ matches the output mirrors
-Nmp12 pb pb vdd vdd pmos_rvt l=40n nfin=8 $ mirror reference, 10 ua
-cpb pb vdd {0.3p*cap_scale}
+* threshold-difference core on the switched capacitor
+* the pair differs in flavour, so the voltage across the capacitor, about 118 mv, is the
+* work-function step from rvt to slvt, flat in temperature and process, and the current
+* follows cap_scale alone
+Nmn15 nb nb vss vss nmos_rvt l=40n nfin=24 $ wide, keeps the pair in weak inversion where the step does not depend on current
+Nmn16 pb nb src vss nmos_slvt l=40n nfin=18 $ three quarters of the unit against the 20% higher slvt mobility, flattest in temperature
+Nmp11 nb pb vdd vdd pmos_rvt l=80n nfin=12 $ long for output resistance, the loads sit at other drain voltages
+Nmp12 pb pb vdd vdd pmos_rvt l=80n nfin=12 $ mirror reference, 10 ua
+cpb pb vdd {0.6p*cap_scale}
 
 * start-up
 rst st vdd {500k*res_scale}
-Nmn17 st nb vss vss nmos_rvt l=40n nfin=4 $ half the core current, still twice rst at ff cold
+Nmn17 st nb vss vss nmos_rvt l=40n nfin=12 $ half the core current, far more than rst can supply
 Nmn18 pb st vss vss nmos_rvt l=20n nfin=2 $ pulls pb down hard while st is high
 
 * ripple filter on the mirror gates
-rf1 pb pf1 {8k*res_scale}
-cf1 pf1 vdd {0.2p*cap_scale}
-rf2 pf1 pf2 {8k*res_scale}
-cf2 pf2 vdd {0.2p*cap_scale}
-rf3 pf2 pf {8k*res_scale}
-cf3 pf vdd {0.2p*cap_scale}
+* the capacitors are slvt gates held in inversion, whose oxide follows the process, so the
+* ladder is slowest at ff, where the ripple is largest, and fastest at ss, where settling is longest
+rf1 pb pf1 {8.5k*res_scale}
+Nmcf1 vdd pf1 vdd vdd pmos_slvt l=200n nfin=560 $ 0.2 pf at tt
+rf2 pf1 pf2 {8.5k*res_scale}
+Nmcf2 vdd pf2 vdd vdd pmos_slvt l=200n nfin=560 $ 0.2 pf at tt
+rf3 pf2 pf {8.5k*res_scale}
+Nmcf3 vdd pf vdd vdd pmos_slvt l=200n nfin=560 $ 0.2 pf at tt
 
-* outputs
-Nmp13 ibias_cp pf vdd vdd pmos_rvt l=40n nfin=8 $ 10 ua, same size as the reference
-Nmp14 ibias_dac pf vdd vdd pmos_rvt l=40n nfin=8 $ 10 ua, same size as the reference
-Nmp15 ibias_tail pf vdd vdd pmos_rvt l=40n nfin=8 $ 10 ua, same size as the reference
+* dac and tail outputs
+Nmp14 ibias_dac pf vdd vdd pmos_rvt l=80n nfin=12 $ 10 ua, same as the reference
+Nmp15 ibias_tail pf vdd vdd pmos_rvt l=80n nfin=12 $ 10 ua, same as the reference
+
+* threshold-difference core on a resistor
+* the same step across a resistor of the proportional node's kind, so icp*r holds
+Nmn19 nr nr vss vss nmos_rvt l=40n nfin=24 $ as the capacitor core
+Nmn20 pr nr srcr vss nmos_slvt l=40n nfin=18 $ as the capacitor core
+Nmp16 nr pr vdd vdd pmos_rvt l=80n nfin=12 $ long for output resistance, the loads sit at other drain voltages
+Nmp17 pr pr vdd vdd pmos_rvt l=80n nfin=12 $ mirror reference, 10 ua
+rcp srcr vss {11.75k*res_scale}
+cpr pr vdd {0.3p*cap_scale}
+
+* start-up of the resistor core
+rstr str vdd {500k*res_scale}
+Nmn21 str nr vss vss nmos_rvt l=40n nfin=12 $ half the core current, far more than rstr can supply
+Nmn22 pr str vss vss nmos_rvt l=20n nfin=2 $ pulls pr down hard while str is high
+
+* pump output
+Nmp13 ibias_cp pr vdd vdd pmos_rvt l=80n nfin=12 $ 10 ua, same as the reference
 
 * vrest and vlow
 * the decoupling is split between the rails in the divider's own ratio, so a supply ramp
@@ -96,4 +117,8 @@ cw20 ibias_dac vss {0.15f*wire_scale}
 cw21 ibias_tail vss {0.15f*wire_scale}
 cw22 vrest vss {0.15f*wire_scale}
 cw23 vlow vss {0.15f*wire_scale}
+cw25 nr vss {0.15f*wire_scale}
+cw26 pr vss {0.15f*wire_scale}
+cw27 srcr vss {0.15f*wire_scale}
+cw28 str vss {0.15f*wire_scale}
 .ends
