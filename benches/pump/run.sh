@@ -39,14 +39,20 @@ windows() {
 # settle within 1% in about 75 ns at tt, so every deck waits this long before it measures
 settle=160
 
+# a deck that starts the bias block from cold ramps the supply, and the held vprop with it,
+# because its operating point at full supply needs gmin stepping that fails at ff
 head_lines() {
+    case $2 in
+        ramp) supply="pwl(0 0 1n {vdd})" ;;
+        *) supply="{vdd}" ;;
+    esac
     cat <<END
 $1
 .include "$SIGNOFF_HEADER"
 .include "$SIGNOFF_NETLIST"
 .include "kit.sp"
 .param wire_scale=1
-vdd vdd 0 {vdd}
+vdd vdd 0 $supply
 * trap is damped because with every unit running into the dummy the plain rule stalled
 * on a reference edge with a step of 1e-24 s
 .options method=trap xmu=0.45
@@ -75,7 +81,7 @@ segment=64
 levels="v045:0.45:plain v040:0.40:plain boost:{vdd/2}:boost rest:{vdd/2}:plain v035:0.35:plain v030:0.30:plain v025:0.25:plain off:{vdd/2}:off"
 
 held_deck() {
-    head_lines "* pump current against vprop"
+    head_lines "* pump current against vprop" ramp
     echo "$levels" | tr ' ' '\n' | awk -F: -v settle=$settle -v seglen=$segment '
         BEGIN { enable = 1; boosted = 0 }
         { start = settle + seglen * (NR - 1); name[NR] = $1; level[NR] = $2; kind[NR] = $3
@@ -88,7 +94,7 @@ held_deck() {
           en = en sprintf(" %gn %s %gn %s", start, enable, start + 0.025, $3 == "off" ? 0 : 1)
           boost = boost sprintf(" %gn %s %gn %s", start, boosted, start + 0.025, $3 == "boost" ? 1 : 0)
           enable = $3 == "off" ? 0 : 1; boosted = $3 == "boost" ? 1 : 0 }
-        END { print "hold pwl(0 " level[1] hold ")"; print "en" en; print "boost" boost; print "stop", start + seglen
+        END { print "hold pwl(0 0 1n " level[1] hold ")"; print "en" en; print "boost" boost; print "stop", start + seglen
               print "windows" windows }' > held_plan.txt
     stop=$(awk '$1 == "stop" { print $2 }' held_plan.txt)
     all=$(awk '$1 == "windows" { for (i = 2; i <= NF; i += 7) printf " %s %s %s %s %s %s", $(i+1), $(i+2), $(i+3), $(i+4), $(i+5), $(i+6) }' held_plan.txt)
@@ -228,9 +234,6 @@ vfb_src fb_src 0 $(echo "$1" | tr ' ' '\n' | awk -F: 'NF {
     END { print "pwl(0 0" text ")" }')
 rfb fb_src fb_in 100
 
-* path under test, started with both flops idle
-* a nodeset is not enough here, the operating point settles in the both-on state
-.ic v(xpfd.upn)={vdd} v(xpfd.dnn)={vdd}
 xfbbuf fb_in fb vdd 0 refbuf
 xpfd ref fb cp_en up upb dn dnb vddpump 0 pfd
 xcp up upb dn dnb cp_en cp_boost ibias vpump vddpump 0 cp
@@ -267,6 +270,13 @@ lock_deck() {
 ven_n en_n 0 pwl(0 0 ${park_at}n 0 $park_at.025n {vdd})
 vboost_n boost_n 0 {vdd}
 vpark_n park_n 0 pwl(0 {vdd} ${park_at}n {vdd} $park_at.025n 0)
+
+* park settling is read on the gap between vprop and vlow
+epark park_gap 0 vprop vlow 1
+
+* path started with both flops idle and the bias settled
+* a nodeset is not enough here, the operating point settles in the both-on state
+.ic v(xpfd.upn)={vdd} v(xpfd.dnn)={vdd}
 $(bias_ic)
 
 .tran 1p $((park_at + 16))n
@@ -275,7 +285,7 @@ $(bias_ic)
 .meas tran width_up trig v(up) val={vdd/2} rise=1 td=$((4 * first - 3))n targ v(up) val={vdd/2} fall=1 td=$((4 * first - 3))n
 .meas tran width_dn trig v(dn) val={vdd/2} rise=1 td=$((4 * first - 3))n targ v(dn) val={vdd/2} fall=1 td=$((4 * first - 3))n
 .meas tran pump_current avg i(vpm) from=$((4 * first - 3))n to=$((4 * first + 1))n
-.meas tran park_settle trig v(park) val={vdd/2} rise=1 td=$((park_at - 1))n targ v(vprop,vlow) val=1m fall=1 td=${park_at}n
+.meas tran park_settle trig v(park) val={vdd/2} rise=1 td=$((park_at - 1))n targ v(park_gap) val=1m fall=1 td=${park_at}n
 .meas tran park_vprop avg v(vprop) from=$((park_at + 14))n to=$((park_at + 16))n
 .meas tran park_vlow avg v(vlow) from=$((park_at + 14))n to=$((park_at + 16))n
 END
@@ -349,7 +359,7 @@ open_at=$((steady + 4))
 close2=$((open_at + 25))
 
 first_deck() {
-    head_lines "* first comparison after the close"
+    head_lines "* first comparison after the close" ramp
     path_lines "$(awk -v c1=$close1 -v s=$steady -v o=$open_at -v c2=$close2 -v e=$error 'BEGIN {
         for (k = c1 + 1; k < o; k++) printf "%d:%s ", k, k == c1 + 1 || k == s ? -e : k == s + 2 ? e : 0
         for (k = c2 + 1; k <= c2 + 3; k++) printf "%d:%s ", k, k == c2 + 1 ? e : 0 }')"

@@ -1,5 +1,11 @@
 # Pump leakage with cp_en low at ss
 
-With cp_en low the unit gates are parked at the rails, so the only current into vprop is the leakage of the off units through whichever steering switch the PFD leaves on. Since the source units became lvt for headroom, that leakage is 145 nA at ss (125 °C), against 3 nA at tt and 0.05 nA at ff. Across the 4.5 kΩ this moves vprop by about 0.7 mV while the pump is disabled and vprop is not parked, and it is negligible against the park switch.
+With cp_en low the unit gates were parked at the rails, so the only current into vprop was the leakage of the off units through whichever steering switch the PFD left on. Since the source units became lvt for headroom, that leakage was 145 nA at ss (125 °C), against 3 nA at tt and 0.05 nA at ff. Across the 4.5 kΩ this moved vprop by about 0.7 mV while the pump was disabled and vprop was not parked.
 
-This is not fixed yet. A series rvt header on the source units, opened with cp_en, would cut it at the cost of some headroom at vprop 0.45 V.
+This is fixed by the change for the first comparison (see the note on it). The units now keep running into the dummy branch while the pump is disabled, and the output switches are held off through their gates. Both ends of an off output switch then sit at vprop within the servo's offset, so almost no voltage drives the leakage.
+
+| Corner | Before (nA) | After (nA) |
+|---|---|---|
+| tt | 3.06 | 0.003 |
+| ss | 145 | 0.84 |
+| ff | 0.05 | 0.006 |

@@ -4,9 +4,35 @@ In the whole-transistor loop at tt the first comparison after the close found th
 The PFD behaved: down rose 40 ps after the feedback edge, up 40 ps after the reference edge, and both fell
 together 55 ps later. Yet vprop fell only 1 mV while down was on alone and rose 8 mV in the 55 ps with both
 switches on, and it kept that step. The error then grew from -38 to -66 ps before the later comparisons,
-which pumped the right way, turned it. The same first-cycle growth shows at ss.
+which pumped the right way, turned it. The same first-cycle growth showed at ss.
 
-With both switches on the pump's net current is the source current less the sink current, so the two differed
-widely at that instant, the source far above the sink. While cp_en is low the pump parks both unit gates and its
-servo, which sets the source current from the dummy branch, runs open. The servo's recovery after the enable is
-the suspected cause. It is not fixed yet, and lock_correction_sign stays open.
+## Cause
+
+While cp_en was low the pump parked the gates of every unit at the rails, so no current ran in the dummy
+branch and the servo was open. In the pump testbench at tt the dummy node drifted up to 0.69 V and the servo
+output ran to the supply. At the enable the sink gates and their 50 fF were connected back to the bias
+diode, whose node fell from 0.39 V to 0.08 V and took about 3 ns to recover, while the servo slewed back from
+the rail. The first comparison comes one reference period after the enable, in the middle of that recovery,
+with the source and sink currents far from each other and from their settled values.
+
+## Fix
+
+This is fixed. The units now run while the pump is disabled, and the servo stays closed around the dummy
+branch. cp_en only steers: each of the four steering switches is driven through a nand or nor gate with the
+enable, so while cp_en is low the output switches are held off and both dummy switches on, whatever the PFD
+drives. The boost units also run while the pump is disabled, so a close under cp_boost starts with the servo
+settled at the boosted current. The price is the boosted current, about 100 µA at tt, drawn while the pump
+waits.
+
+The pump testbench holds cp_en low for 160 ns, raises cp_en and cp_boost together 50 ps after a reference
+edge, and compares the charge of the first comparison, with the feedback edge 30 ps early, with the charge of
+the same error 40 ns later. It then disables the pump for 100 ns and closes it again with the feedback edge
+30 ps late.
+
+| Corner | First, fb early (fC) | Steady, fb early (fC) | First, fb late (fC) | Steady, fb late (fC) |
+|---|---|---|---|---|
+| tt | -3.203 | -3.204 | 3.095 | 2.965 |
+| ss | -2.569 | -2.574 | 2.456 | 2.459 |
+| ff | -4.031 | -4.014 | not run | not run |
+
+At ff the testbench stops at 210 ns, on the reference edge of the late steady comparison, with "timestep too small", under `klu=0` and with a 4 ps step too. The ff figures for fb early come from the same deck stopped at 206 ns. The late close at ff has not been run.
