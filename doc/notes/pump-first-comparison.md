@@ -29,6 +29,8 @@ edge, and compares the charge of the first comparison, with the feedback edge 30
 the same error 40 ns later. It then disables the pump for 100 ns and closes it again with the feedback edge
 30 ps late.
 
+With the old pump and PFD the same deck at tt gave +6.22 fC at the first comparison with fb early, against -3.51 fC in steady state, and +0.79 fC with fb late, against 2.70 fC. The results with the fix are below.
+
 | Corner | First, fb early (fC) | Steady, fb early (fC) | First, fb late (fC) | Steady, fb late (fC) |
 |---|---|---|---|---|
 | tt | -3.203 | -3.204 | 3.095 | 2.965 |
