@@ -10,7 +10,9 @@ deck() {
     period=$(awk -v f="$ghz" 'BEGIN {printf "%.6g", 1e-9 / f}')
     release=$(awk -v t="$period" 'BEGIN {printf "%.6g", 2.3 * t}')
     stop=$(awk -v t="$period" 'BEGIN {printf "%.6g", 44 * t}')
-    step=$(awk -v t="$period" 'BEGIN {s = t / 50; if (s > 4e-12) s = 4e-12; printf "%.6g", s}')
+    # 3 ps at most: at ff a 4 ps step across the swallow edges sends newton off, and every retry
+    # from there fails down to a 5e-24 s step
+    step=$(awk -v t="$period" 'BEGIN {s = t / 50; if (s > 3e-12) s = 3e-12; printf "%.6g", s}')
     cat > "$name.sp" <<DECK
 div bench at $ghz GHz
 .include "$SIGNOFF_HEADER"
@@ -51,8 +53,11 @@ cfb4 fb4 0 1f
 xlf0 0 vdd fb0 fbl0 INVx1_ASAP7_75t_R
 xlf4 0 vdd fb4 fbl4 INVx1_ASAP7_75t_R
 
+* the tspc flops have no dc state, and at ff the operating point fails, so every run starts from uic
+.ic v(vdd)={vdd}
+
 .control
-tran $step $stop 0 $step
+tran $step $stop 0 $step uic
 set wr_singlescale
 set wr_vecnames
 wrdata $name.txt v(clk0) v(fb0) v(clk4) v(fb4) v(rst) i(vsup0) i(vsup4)
