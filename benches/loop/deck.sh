@@ -72,12 +72,13 @@ kick=".ic v(xdut.p0)=0 v(xdut.p180)={vdd/2}"
 band_level() { [ "$2" -lt $((7 - $1)) ] && echo 0 || echo "$vdd"; }
 code_level() { [ $(( ($1 >> $2) & 1 )) -eq 1 ] && echo 0 || echo "$vdd"; }
 
-# pwl sources for a list of windows "band:word" of the given length, from time start
+# pwl sources for a list of windows "band:word" of the given length, from time start, each through 1 kohm
+# into its kit inverter like the logic's lines
 window_sources() {
     start=$1; length=$2; shift 2
     for port in band_n6 band_n5 band_n4 band_n3 band_n2 band_n1 band_n0 dac_n9 dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0; do
         bit=${port#*_n}
-        line="v$port $port 0 pwl(0"
+        line="v$port s_$port 0 pwl(0"
         t=$start; first=1
         for window in "$@"; do
             b=${window%:*}; w=${window#*:}
@@ -94,6 +95,7 @@ window_sources() {
             t=$(awk -v t="$t" -v l="$length" 'BEGIN { print t + l }')
         done
         echo "$line)"
+        echo "rdrive_$port s_$port $port 1k"
     done
     echo "vratio_n2 ratio_n2 0 $( [ $((ratio & 4)) -ne 0 ] && echo 0 || echo "$vdd")"
     echo "vratio_n1 ratio_n1 0 $( [ $((ratio & 2)) -ne 0 ] && echo 0 || echo "$vdd")"

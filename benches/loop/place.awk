@@ -22,7 +22,16 @@ END {
     k = int((fb[0] - ref[nref - 1]) / refperiod + 0.5)
     best = fb[0] - ref[nref - 1] - k * refperiod
     period = (clk[releaseclk - 1] - clk[releaseclk - 11]) / 10
-    q0 = release - clk[releaseclk - 1]
+    # a release a few ps before a divclk edge misses that edge, and the count starts at the next one:
+    # the first feedback edge then lies n + 1 edges after the release, and the release counts as after it
+    counted = 0
+    for (i = releaseclk; i < nclk && clk[i] <= fb[0]; i++) counted++
+    missed = counted - n
+    if (missed != 0 && missed != 1) {
+        printf "place.awk: first feedback edge %d divider clock edges after the release, not %d\n", counted, n > "/dev/stderr"
+        exit 1
+    }
+    q0 = release - clk[releaseclk - 1] - missed * period
     c = q0 + best
     q = c - error * 1e-12
     guard = 0.2 * period

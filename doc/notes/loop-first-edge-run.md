@@ -14,3 +14,5 @@ the first error falls by the delay until the close passes a divider-clock edge, 
 period. The bench picks the delay that gives the wanted error and keeps the close at least a fifth of a ring
 period from that step. Where the wanted error lies beyond the step, it takes the nearest error that keeps that
 margin and prints it.
+
+A release a few picoseconds before a divider-clock edge misses that edge, and the count starts at the next one. In a first run at tt with the step at 3 ps the release fell 7.2 ps before an edge and the first feedback edge came 21 divider-clock edges after it, at N = 20. The bench took that edge as not yet passed, found -30 ps out of reach and placed +105 ps instead. The bench now counts the divider-clock edges from the release to the first feedback edge, takes the release as lying after the missed edge when there are N + 1, and fails when there are neither N nor N + 1.

@@ -10,6 +10,6 @@ the same way at 35, 37 and 111 ns.
 
 The cause was not found. Each failure is a cascade: once one step fails, every smaller step fails too, down to
 ngspice's least step. Every loop deck now runs with `.options klu=0`, which carried the loop runs at tt and ss and
-two dual-mode runs of 650 ns to their ends, at about 7% more CPU time in a test of the dual-mode deck. It
-does not carry ff, where the loop stops between 29.7 and 32 ns as the divider starts counting (listed in
-signoff/pending).
+two dual-mode runs of 650 ns to their ends, at about 7% more CPU time in a test of the dual-mode deck. The
+stop at ff between 29.7 and 32 ns, as the divider starts counting, had a cause of its own: a 4 ps step
+across the divider's swallow edges (div-ff-operating-point.md).
