@@ -46,6 +46,10 @@ $place
 EOF
 echo "first run: close at $close s, first error $first_error ps; reference delayed $delay s for $reachable ps, $margin ps from the divider's edge" >&2
 
+# the bias again, with its reference delayed: a state settled at delay 0 holds the switched-capacitor
+# phases a delay off, which slows the ring for about 15 ns and moves the first comparison by a quarter of the delay
+settle_bias
+
 # settling run: the same deck with the reference train delayed from t = 0. It pauses half a period after
 # each reference edge from the eleventh after the lock window opens, and goes on while the last ten
 # comparisons are not all under 10 ps with the right count, up to the cap of reference cycles after the close
