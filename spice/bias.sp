@@ -54,12 +54,14 @@ Nmn18 pb st vss vss nmos_rvt l=20n nfin=2 $ pulls pb down hard while st is high
 * ripple filter on the mirror gates
 * the capacitors are slvt gates held in inversion, whose oxide follows the process, so the
 * ladder is slowest at ff, where the ripple is largest, and fastest at ss, where settling is longest
+* nmos with source, drain and body at vss: under uic a device's inner nodes start at zero, out of reach
+* of .ic, and a pmos with its channel at vdd kicked the mirror gates at the start of every loop deck
 rf1 pb pf1 {8.5k*res_scale}
-Nmcf1 vdd pf1 vdd vdd pmos_slvt l=200n nfin=560 $ 0.2 pf at tt
+Nmcf1 vss pf1 vss vss nmos_slvt l=200n nfin=560 $ about 0.2 pf at tt
 rf2 pf1 pf2 {8.5k*res_scale}
-Nmcf2 vdd pf2 vdd vdd pmos_slvt l=200n nfin=560 $ 0.2 pf at tt
+Nmcf2 vss pf2 vss vss nmos_slvt l=200n nfin=560 $ about 0.2 pf at tt
 rf3 pf2 pf {8.5k*res_scale}
-Nmcf3 vdd pf vdd vdd pmos_slvt l=200n nfin=560 $ 0.2 pf at tt
+Nmcf3 vss pf vss vss nmos_slvt l=200n nfin=560 $ about 0.2 pf at tt
 
 * dac and tail outputs
 Nmp14 ibias_dac pf vdd vdd pmos_rvt l=80n nfin=12 $ 10 ua, same as the reference
