@@ -33,3 +33,5 @@ The bench finds the threshold twice, after an early preset cycle and after a lat
 | ff | -2.03 | -0.81 | 4.10 | 0.59 | 0 | 0 | 41.6 | 25.3 |
 
 With the chain, the threshold after an early decision was +5.0, +22.6 and 0.0 ps at tt, ss and ff, the figures the bench printed as the offset before it looked from both sides.
+
+Fixed: the BBPD compares against 0.65 vdd behind a ref buffer of two 2-fin inverters.

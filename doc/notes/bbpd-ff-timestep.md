@@ -1,6 +1,6 @@
 # Timestep stall at ff around the reference input
 
-At ff every closed-loop deck stops on "timestep too small" between 29.7 and 32 ns, as the divider first counts, and ngspice has named ref_in and nodes inside the refbuf among the places it stops. The cause is not in the bbpd or the refbuf. Not fixed.
+At ff every closed-loop deck stopped on "timestep too small" between 29.7 and 32 ns, as the divider first counts, and ngspice has named ref_in and nodes inside the refbuf among the places it stops. The cause is not in the bbpd or the refbuf, and it was not found.
 
 ## Small deck
 
@@ -34,3 +34,5 @@ The node that ngspice names is the first node, in netlist order, whose Newton it
 The stop needs the ff model card, the divider counting and a kit inverter on ref or fb. Neither half stops on its own: the refbuf and bbpd with an ideal fb and the ref inverter run 30 ns, and the divider with an ideal clock and the fb inverter runs 30 ns. The bbpd's own output and its kit inverter on late never caused a stop. At each stop the step is cut down to ngspice's least step of 5e-24 s without converging, under trap and gear alike, so a smaller step cannot cure it once it starts.
 
 A step of at most 2 or 3 ps carries the small deck. The closed-loop decks at ff need that cap (or a fix of the Newton failure in the divider's decks), which lies outside this block.
+
+Fixed: the loop bench caps the step at 3 ps, as the divider bench does, which carries the closed-loop decks at ff, though the Newton failure itself was not explained.

@@ -13,3 +13,5 @@ ibias_cp now comes from a second threshold-difference core, the same rvt and slv
 | ff | 125 °C | 0.665 V | 12.48 µA | 9.99 µA |
 
 The core has its own start-up, sized as that of the switched-capacitor core. It needs no ripple filter.
+
+Fixed: ibias_cp comes from the resistor core and is 10 µA divided by res_scale.

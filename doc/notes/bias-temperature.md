@@ -17,3 +17,5 @@ At tt the tail current is 10.00 µA at -40 °C and 10.16 µA at 125 °C. It move
 The switches were doubled to eight fins. With four fins the capacitors charged to 3% short of src at ss, which lowered the current there.
 
 The supply still moves the tail current, through the drain voltages of the pair and of the mirrors: from 0.665 to 0.735 V it rises by 3.5% at ss and -40 °C and by 2.5% at ff and 125 °C. The first core moved by 12.9% and 6.9% at the same points.
+
+Fixed: the core's pair is an rvt diode of 24 fins and an slvt device of 18 fins, whose threshold step sets the current.

@@ -21,3 +21,5 @@ The same 5 GHz deck stops with the FF models at 25 °C (at 6.8 ns) and runs with
 ## Fix
 
 The divider bench and the loop bench cap the step at 3 ps. The divider bench starts from `uic` like the loop decks. A deck of one divider at ff and 5 GHz ran 30 ns with the 3 ps limit, and also with `chgtol=1e-16` at 4 ps, which took 20% more CPU time than the 3 ps limit over 8.8 ns.
+
+Fixed: the divider bench and the loop bench cap the step at 3 ps.

@@ -20,3 +20,5 @@ The hold and fb flops are cleared, so fb is low while rst is high.
 tspc23 gained two ports for this (clk mod_in mod_out p out rst clr set vdd vss). rst clears q1, clr clears q2 and mod_out, and set presets them. The preset only pulls q2b and mod_outb low and relies on b2 and b3 precharging, so set must be asserted while the cell's clock is low. That holds in xc3 and xc4 because their clocks come from cleared q1 outputs.
 
 The div testbench prints first_edge_cycles_r0 and first_edge_cycles_r4 as the input rising edges from the fall of rst up to fb's first rising edge, and it fails a sweep point whose first edge is not exactly N. It also fails if fb rises while rst is high.
+
+Fixed: xc3 and xc4 leave reset preset, and the div bench fails a point whose first edge is not N.

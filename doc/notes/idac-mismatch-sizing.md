@@ -21,3 +21,5 @@ The LSB is near 0.1 µA. Strong inversion then takes about 4 µm of channel for 
 ## Operating point
 
 A trial netlist with a transistor thermometer decoder (about 730 devices) had no DC operating point. Gmin and source stepping both failed with NaN node voltages, with or without rshunt, and so did DC sweeps over the code. Code lines made with floor() in B sources also stop Newton at the first change of a bit. Runs of the DAC must therefore start from uic, as the loop decks do. This rules out a DC sweep for the mismatch seeds and leaves transient runs, whose cost grows with the device count.
+
+Open, listed in signoff/pending as idac-segmented.

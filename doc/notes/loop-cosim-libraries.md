@@ -9,3 +9,5 @@ the Verilator logic crashed the same way.
 The behavioural divider is now an XSPICE `d_state` machine whose table the loop bench writes for its ratio
 (half a division held low after reset, then N states a division), so the only co-simulated library in a run is
 the control logic.
+
+Fixed: the control logic is the only co-simulated library in a loop run.

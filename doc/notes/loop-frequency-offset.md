@@ -10,3 +10,5 @@ shell, so `word` was 1 afterwards, and both closed-loop runs were preset to DAC 
 
 The two-run form and its tail fit are gone. The loop bench now reads the band and word back from the code lines
 at the gates 2 ns after the close, prints them, and fails when they differ from the preset.
+
+Fixed: the two-run form is gone, and the loop bench fails when the code lines differ from the preset.

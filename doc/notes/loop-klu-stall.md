@@ -13,3 +13,5 @@ ngspice's least step. Every loop deck now runs with `.options klu=0`, which carr
 two dual-mode runs of 650 ns to their ends, at about 7% more CPU time in a test of the dual-mode deck. The
 stop at ff between 29.7 and 32 ns, as the divider starts counting, had a cause of its own: a 4 ps step
 across the divider's swallow edges (div-ff-operating-point.md).
+
+Fixed: every loop deck runs with klu=0, though the cause of the stall under KLU was not found.

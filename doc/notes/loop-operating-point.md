@@ -8,3 +8,5 @@ vdd/2) as in the ring bench, and with the bias taken from a settled run.
 The bias-settle run then stopped on "timestep too small" at the reference input on the edges that clock the
 switched-capacitor bias, with a 10 ps step limit. With a 4 ps limit it runs, and the reference input carries
 20 fF of route besides its 100 ohm source, which keeps that node's time constant well above a femtosecond.
+
+Fixed: the loop decks start from uic with the ring kicked and the bias settled, with 20 fF on the reference input and a step of at most 3 ps.

@@ -8,3 +8,5 @@ sped the ring by about 1% while the pump was pulling it back.
 
 A close with a preloaded word (the dac register's or a band move's) now leaves park low, so vprop sits at rest
 by the close. Only the close at word 0 after the race parks it at vlow, where the race judged the band.
+
+Fixed: a preloaded close leaves park low.

@@ -8,3 +8,5 @@ cp_en rose the pump saw a full-period up pulse under cp_boost.
 The PFD now has an enable (port `en`, driven by cp_en). Both flops are held reset while it is low, and the
 enable is released by the reference edge that releases the divider, about 30 ps after that edge reaches the
 PFD, so the first comparison pairs the next reference edge with the first feedback edge.
+
+Fixed: the PFD holds both flops in reset while its enable, driven by cp_en, is low.

@@ -13,3 +13,5 @@ Two causes add up. The same tables run with the integral path frozen (integral-h
 The integral path then more than doubles the bandwidth at ss and adds the peaking everywhere. In lock the accumulator moves by 1/32 code a cycle, but the DAC takes only the top 10 bits, so the ring sees whole-code steps of about 0.02% in frequency, which move the phase by about 0.8 ps a reference cycle. Against 2 ps of modulation that is not small, so the bang-bang path follows the modulation up to several MHz. Its response depends on where the word sits between two codes, which is why N = 16 and N = 20 trade places between runs at the same corner. With the budget tables the loop gave 5.0 MHz with the integral path frozen and 10.4 to 13.3 MHz with it running, so the effect does not depend on the measured tables.
 
 Not fixed. Bringing the bandwidth into range needs both a lower proportional gain (Icp·R·Kp) and an integral path whose smallest step reaches the ring as a fraction of a code, for example by dithering the DAC's lowest bit from the accumulator's lower bits, or a DAC with a finer LSB. Both are changes of the pump, the ring's trim, the logic or the DAC.
+
+Open, listed in signoff/pending as iliq:spec:bandwidth_high and iliq:spec:peaking.

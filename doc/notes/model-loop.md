@@ -97,17 +97,6 @@ The mode changes at each channel start once the lock flag rises (at most 10 µs)
 
 ## Logic testbench
 
-`sh tb/logic/run.sh [TABLES]` from the project root builds build/logic/logic_bench and runs the cases below. Each case prints `case NAME: pass` or `case NAME: FAIL reason` on stderr, with a detail line, and the bench ends with `failures` and `cases` on stdout. Setting ILIQ_MARKS prints every change of band, div_rst, lock and cal_fail for the step-down and override cases.
+`sh tb/logic/run.sh [TABLES]` runs the Verilated logic as the controller of this model, on the budget tables unless a table file is given. Its cases and their pass conditions are listed in logic-control.md.
 
-| case | setup | pass condition |
-| --- | --- | --- |
-| lock_n16 to lock_n20 | default tables, 4 µs | lock, no cal_fail, band as predicted from the tables, lock time under 2 µs |
-| race_edge | band 7 frequency set so the 8th feedback edge after release lands 1 ps before, then 1 ps after, the 8th reference edge | band 6, then band 7, after the first race |
-| step_down | N = 18, channel 0.95 % above the band 5 bottom at vlow (so 0.25 % below it at vrest) | lock in band 4 after exactly one band move |
-| range_low | N = 16, band 0 bottom 5 % above the channel, 12 µs | cal_fail, lock never asserted |
-| range_high | N = 20, band 7 top 5 % below the channel, 12 µs | cal_fail, lock never asserted |
-| unreachable_override | N = 16 locked, then band 0 forced by override, 12 µs | cal_fail, no lock, band 0 |
-| integral_hold | N = 16 locked, hold entered, then ratio 1 written in hold | no lock drop or recalibration in hold, then recalibration, lock at N = 17 in the predicted band, word moving, phase within 10 ps |
-| ratio_refused | ratio 1, then 5 written | control unchanged, ratio_refused set, ratio output 1 |
-
-The race compares eight feedback periods with eight reference periods from a ring phase that is arbitrary at release, so it resolves one ring cycle in 8N (0.6 % to 0.8 %). A band whose bottom lies closer than that below a channel can be kept or stepped over, and the step-down case is placed outside that region for this reason.
+The race compares eight feedback periods with eight reference periods from a ring phase that is arbitrary at release, so it resolves one ring cycle in 8N (0.6 % to 0.8 %), and a band whose bottom lies closer than that below a channel can be kept or stepped over.

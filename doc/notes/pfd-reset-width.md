@@ -13,3 +13,5 @@ The pump testbench reads the reset width as the shorter of the up and dn pulses 
 | ff | 41.5 | 36.0 |
 
 This is not fixed yet. In the pump testbench the width is about 8 ps longer at tt than in the deck of the PFD alone, and the width at ss is still 11 ps over the window. The cause of the difference was not found. The two decks differ in the damped trap rule (`xmu=0.45`) and in the bias block on ref.
+
+Open, listed in signoff/pending as pfd-reset-width.

@@ -9,3 +9,5 @@ This is fixed by the change for the first comparison (see the note on it). The u
 | tt | 3.06 | 0.003 |
 | ss | 145 | 0.84 |
 | ff | 0.05 | 0.006 |
+
+Fixed: the units run into the dummy branch while the pump is disabled, and the output switches are held off through their gates.

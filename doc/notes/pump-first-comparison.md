@@ -38,3 +38,5 @@ With the old pump and PFD the same deck at tt gave +6.22 fC at the first compari
 | ff | -4.031 | -4.014 | not run | not run |
 
 At ff the testbench stops at 210 ns, on the reference edge of the late steady comparison, with "timestep too small", under `klu=0` and with a 4 ps step too. The ff figures for fb early come from the same deck stopped at 206 ns. The late close at ff has not been run.
+
+Fixed at tt and ss, while the late close at ff is open as pump-ff-stall and the loop with the fix as iliq:spec:lock_correction_sign, both in signoff/pending.

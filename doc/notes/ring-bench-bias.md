@@ -7,3 +7,5 @@ The bench now takes its currents from the bias block, clocked by a 250 MHz refer
 The first version started the ring's transient under uic. The supply nodes were left out of the settled state, so the capacitors from vrest and vlow to vdd kicked both taps to about 0.63 V and the ring did not start. With the supplies added it ran, until the bias block's ripple filter moved to gate capacitors. Under uic their internal source and drain nodes start at zero, which .ic cannot reach, and the first step kicked the mirror gates, so the tail bias averaged 3.1 µA over the run at tt instead of 10 µA. The transient now starts from an operating point in which every settled node and the ring's kick are held by .ic, and the bias reads 10.0 µA from the first nanosecond. This is fixed.
 
 The settle run first started from an operating point. With the bias block's gate-capacitor ladder that operating point failed gmin stepping at ss, and ngspice went on to source stepping. The settle run now starts from zero on a 1 ns supply ramp under uic, as the bias starts in the IP, and no operating point is needed.
+
+Fixed: the ring bench takes its currents from the bias block and the DAC and starts its transient from the settled state held by .ic.

@@ -16,3 +16,4 @@ This is fixed. The ring bench prints the relative gain in band 4, from vlow to v
 
 The last two rows are the crossings, where the spread is wider than at the corners (0.89 to 1.40/V) and the rows do not apply. In a DC check of the tail into the ring's load line, the fast and hot crossing left only about 55 mV between the pair's source and the diode node, against 150 to 190 mV at the corners.
 
+Fixed: the tail's pmos pair steers a copy of the diode current, and the rows ring_gain_word0 and ring_gain_wordfull hold the gain.
