@@ -13,3 +13,5 @@ This is fixed. The ladder's capacitors are now slvt PMOS gates of 560 fins at 20
 | ff | 125 °C | 0.665 V | 39 ppm | 38 ns |
 
 Ripple is peak to peak over 300 to 400 ns as a share of the mean, and settling is the last excursion outside 1% of the final mean; the rows bias_ripple and bias_settle hold them to 100 ppm and 100 ns. Settling is slowest at ff and cold, where the hold capacitor against the switched capacitor's resistance is 36 ns, and where the output mirror turns each millivolt on its gates into about 2% of current, so the last millivolt of the core's approach is what the 1% test sees. A hold capacitor of 2 pF was tried to speed that mode, and the ff run stopped on the bench's time-step trap at the first reference edges (bias-timestep), so it stays at 3 pF.
+
+The ladder's gates were then turned into nmos devices with source, drain and body at vss, because a pmos with its channel at vdd started every loop deck under uic with its inner nodes at zero and kicked the mirror gates (the ring of the preset sweep did not oscillate). Plain capacitors of 0.2 pF times cap_scale were tried first and rippled 318.6 ppm at ff, since the gate capacitance at ff is larger than 0.16 pF. With the nmos ladder the bias bench reads 59.7, 34.7 and 76.3 ppm and settles in 48.1, 84.7 and 74.4 ns at tt, ss and ff (bias bench, runs main-bias2-tt, -ss and -ff, the same in the full `signoff run` of that commit). Fixed at tt, ss and ff; the two crossing points were not run again with the nmos ladder.
