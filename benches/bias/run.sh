@@ -42,7 +42,7 @@ Nmtail tail_in tail_in 0 0 nmos_lvt l=20n nfin=2
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p 400n 0 5p
+tran 3p 400n 0 3p
 meas tran tail avg i(vtail) from=300n to=400n
 meas tran cp avg i(vcp) from=300n to=400n
 meas tran dac avg i(vdac) from=300n to=400n
