@@ -240,6 +240,8 @@ bbpd_deck() {
     shift
     {
         deck_head "model bench, bbpd $name"
+        # damped trap: the bbpd's first reference edges stop plain trap on "timestep too small" at ff
+        echo ".options xmu=0.45"
         echo "vfb_n fb_n 0 pwl(0 {vdd}$(probe_edges "$@"))"
         echo "xinvfb 0 vdd fb_n fb INVx1_ASAP7_75t_R"
         line cp_en 1

@@ -25,63 +25,122 @@ races the reference from the fastest band down until the reference wins. The loo
 
 ## Results
 
+Every figure below names its run: the bench, the corner, and whether it comes from transistors (schematic with
+0.15 fF on every local net) or from the loop model on tables that its bench measures on transistors at that
+corner. No layout exists, so no figure is extracted. Unless said, the figures come from `signoff run
+signoff/iliq.toml` of commit fdd5f9d in a working tree (called "the full run" below). The CI run is recorded
+under Benches.
+
 | Row of the specification | Limit | tt | ss | ff | Run |
 | --- | --- | --- | --- | --- | --- |
-| range_bottom (GHz) | at most 4.0 | 2.86 | 2.38 | 3.58 | `ring`, transistors |
-| range_top (GHz) | at least 5.0 | 6.52 | 5.11 | 8.07 | `ring`, transistors |
-| band_overlap (%) | at least 25 | 43.9 | 48.7 | 35.8 | `ring`, transistors |
+| range_bottom (GHz) | at most 4.0 | 2.86 | 2.40 | 3.33 | `ring`, transistors |
+| range_top (GHz) | at least 5.0 | 6.49 | 5.08 | 7.71 | `ring`, transistors |
+| band_overlap (%) | at least 25 | 40.1 | 38.7 | 39.4 | `ring`, transistors |
 | band_change_runts | 0 | 0 | 0 | 0 | `ring`, transistors |
-| range_bottom_fast_hot (GHz), ff at 125 °C and 0.665 V | at most 4.0 | | | 3.71 | `ring`, transistors |
-| range_top_slow_cold (GHz), ss at -40 °C | at least 5.0 | | 5.40 | | `ring`, transistors |
-| lock_transistors_typical, lock_transistors (ps) | at most 10 | 2.30 | 24.5, unmet | stopped | `loop`, whole loop on transistors |
-| lock_cycle_count | 0 | 0 | 0 | stopped | `loop`, whole loop on transistors |
-| lock_correction_sign | 1 | 0, unmet | 0, unmet | stopped | `loop`, whole loop on transistors |
-| logic_bench (failed checks) | 0 | 0 of 12 cases | | | `logic`, Verilator bench around the loop model |
+| range_bottom_fast_hot (GHz), ff at 125 °C and 0.665 V | at most 4.0 | | | 3.34 | `ring`, transistors |
+| range_top_slow_cold (GHz), ss at -40 °C and 0.665 V | at least 5.0 | | 5.61 | | `ring`, transistors |
+| lock_transistors_typical, lock_transistors (ps) | at most 10 | 8.61 | 9.64 | 7.50 | `loop`, whole loop on transistors |
+| lock_cycle_count | 0 | 0 | 0 | 0 | `loop`, whole loop on transistors |
+| lock_correction_sign | 1 | 0, unmet | 0, unmet | 0, unmet | `loop`, whole loop on transistors |
+| lock_time (µs) | at most 2.0 | 3.58, unmet | 1.23 | 3.17, unmet | `model`, loop model |
+| bandwidth_low, bandwidth_high (MHz) | 2.5 to 8 | 14.8 to 15.3, high unmet | 11.0 to 14.7, high unmet | 16.4 to 16.9, high unmet | `model`, loop model |
+| peaking (dB) | at most 2 | 2.29, unmet | 5.16, unmet | 4.84, unmet | `model`, loop model |
+| mode_change_runts | 0 | 0 | 0 | 0 | `model`, loop model |
+| logic_bench (failed checks) | 0 | 0 of 50 cases | | | `logic`, Verilator bench around the loop model |
 | logic_reset (unknown outputs) | 0 | 0 | | | `logic`, Icarus reset test |
-| bbpd_sign (project row) | 0 | 0 | 1 | 0 | `bbpd`, transistors |
 
-The ring figures come from `signoff sim signoff/iliq.toml ring --corner CORNER`, which also runs each corner at
--40 °C and at 125 °C with 0.665 V for the two crossing rows. The ring bench still drives the tail from an ideal
-10 µA scaled by cap_scale, not from the bias block and the DAC, so the range rows do not yet carry the bias's
-temperature drift. That item is open in `signoff/pending`.
+Project rows, which hold the plan's figures at every corner:
 
-The loop figures come from runs of the committed `loop` bench script at tt and ss, started by hand with the
-corner's header and netlist as signoff builds them, one ngspice thread each. The loop bench runs the whole IP
-on transistors with the logic in d_cosim. It settles the bias, sweeps the ring for the band and word
-nearest 5.0 GHz at N = 20, writes them to the logic's registers for a band-override close with a preloaded
-word, and runs once up to the first feedback edge after the close. It then delays the whole reference train so
-that the first comparison reads -30 ps, and runs 24 reference cycles after the close. The word on the DAC's code
-lines 2 ns after the close is read back and must equal the preset, and the first comparison must lie within
-20 ps of the placed error.
+| Row | Limit | tt | ss | ff | Run |
+| --- | --- | --- | --- | --- | --- |
+| ring_gain_word0 (1/V) | 0.88 to 1.32 | 1.234 | 1.046 | 1.099 | `ring`, transistors |
+| ring_gain_wordfull (1/V) | 0.88 to 1.32 | 1.247 | 0.959 | 1.191 | `ring`, transistors |
+| bbpd_sign (points) | 0 | 0 | 0 | 0 | `bbpd`, transistors |
+| bbpd_offset (ps) | -5 to 5 | -0.51 | 1.76 | -0.81 | `bbpd`, transistors |
+| bias_ripple (ppm) | at most 100 | 59.7 | 34.7 | 75.1 | `bias`, transistors, `signoff sim` runs after the 3 ps step of commit 47c5087 |
+| bias_settle (ns) | at most 100 | 48.1 | 84.7 | 74.4 | `bias`, transistors, the same runs |
 
-At tt the preset was band 5, word 361, and the code lines carried 361 at the close. The first comparison read
--38.4 ps against the -30 ps aimed at. The error grew to -65.9 ps at the third comparison, then fell, held within
-10 ps from the tenth comparison on, and ended with a worst of 2.3 ps over the last ten. The ring counted exactly
-10·N cycles in the last ten reference cycles, and the word settled at 354 to 356.
-
-The first correction still reads 0 at tt. At the first comparison the feedback edge came 36 ps early, the down
-switch was on for 95 ps and the up switch for 55 ps, yet vprop rose by 8 mV while both were on. The pump's
-source and sink currents therefore differ widely in the first cycles after the pump is enabled. The pump's
-servo, which is left open while the pump is disabled, is the suspect, and the item is open in
-`signoff/pending`. The next three comparisons, the ones read, pumped the right way.
-
-At ss (band 7, word 713 at the close) the first comparison read -30.2 ps. The error grew to -35.4 ps, crossed
-zero at the ninth comparison, reached 24.5 ps at the nineteenth and was back at 16.4 ps at the last, so it had
-not settled in 24 cycles. A bang-bang integral path settles the phase at the BBPD's offset, which the BBPD
-bench reads as 22.6 ps at ss.
-
-At ff every closed-loop deck stops on "timestep too small" in its first run, between 29.7 and 32 ns, as the
-divider starts counting, so ff has no loop figures. Both corners are open in `signoff/pending`.
-
-The loop was first closed with every block behavioural (`spice/behav/`, the logic in d_cosim) at typical: it
-settled within 5 reference cycles to a worst error of 4.5 ps over the last ten, with a cycle count error of 0
-(loop bench of that time with every block behavioural, 875 s). The blocks were not then swapped for
-transistors one at a time. The transistor blocks went into the loop together, and that item stays open.
-
-Every figure names its run: the bench, the corner, and whether the blocks were transistors (schematic with
-0.15 fF on every local net), behavioural, or the loop model. No layout exists, so no figure is extracted. The
-rows not met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI
+The rows not met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI
 prints.
+
+### Loop on transistors
+
+The `loop` bench runs the whole IP on transistors with the logic in d_cosim. It settles the bias, sweeps the
+ring for the band and word nearest 5.0 GHz at N = 20, and writes them to the logic's registers for a
+band-override close with a preloaded word. A first run goes up to the first feedback edge after the close. The
+whole reference train, periodic from t = 0, is then delayed so that the first comparison reads -30 ps, the bias
+is settled again at that delay, and the settling run goes on until the last ten comparisons lie within 10 ps
+with the ring counting exactly 10·N cycles, or until a cap of 40 reference cycles after the close. The word on
+the DAC's code lines 2 ns after the close is read back and must equal the preset, and the first comparison
+must lie within 20 ps of the placed error. The run stops at the first hold, so lock_error sits just under the
+10 ps that ends it and shows no margin.
+
+| Corner | Preset band, word (applied) | Reference delay (ps) | First error (ps) | Cycles run | Worst of the last ten (ps) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 5, 464 (464) | -40.2 | -28.8 | 18 | 8.61 |
+| ss | 7, 875 (875) | -54.5 | -35.3 | 18 | 9.64 |
+| ff | 3, 730 (730) | -34.9 | -19.9 | 17 | 7.50 |
+
+Phase error at each comparison after the close (ps), from the same runs:
+
+| Corner | Errors |
+| --- | --- |
+| tt | -28.8 -35.8 -35.9 -31.7 -26.3 -20.6 -15.8 -11.7 -8.6 -6.2 -4.6 -3.5 -2.4 -1.3 -0.7 0.1 1.0 1.8 |
+| ss | -35.2 -36.4 -34.5 -30.9 -26.4 -21.8 -17.4 -13.2 -9.6 -6.6 -3.8 -1.7 0.2 1.5 2.7 3.6 4.3 4.2 |
+| ff | -19.9 -29.0 -29.8 -25.9 -19.9 -14.6 -10.4 -7.5 -5.7 -4.0 -3.3 -2.5 -1.8 -1.5 -1.4 -1.2 -1.1 |
+
+The error grows from the first comparison to the second at every corner before it falls, so
+lock_correction_sign reads 0. The pump bench gives the right net charge at the first comparison after the pump
+is enabled (-3.20 fC for a 30 ps early feedback at tt, as in steady state), so the growth does not come from the
+pump's first pulse, and its cause is not yet established.
+
+### Loop model
+
+The `model` bench measures the blocks at the corner on transistors (ring frequency against band, word and vprop,
+pump current against vprop, DAC current against word, PFD and BBPD offsets, every bias from the bias block),
+writes the tables in its run folder and runs the loop model on them with the Verilated logic: the lock time over
+N = 16 to 20 with 16 start phases each, the jitter transfer of 2 ps of sinusoidal reference phase modulation at
+N = 16 and 20, and the runts over every mode change.
+
+The model figures at tt and ff come from `signoff sim signoff/iliq.toml model` after the damped trap was given
+to the model bench's BBPD decks (commit after 47c5087), because the full run's model bench stopped at ff on
+"timestep too small" in its first BBPD deck. The ss figures come from the full run.
+
+| Corner | Worst lock time by N = 16, 17, 18, 19, 20 (µs) | Bandwidth, peaking at N = 16 | At N = 20 |
+| --- | --- | --- | --- |
+| tt | 2.14, 3.58, 2.30, 2.18, 2.28 | 14.8 MHz, 2.29 dB | 15.3 MHz, 2.25 dB |
+| ss | 0.97, 1.02, 1.10, 1.00, 1.23 | 14.7 MHz, 5.16 dB | 11.0 MHz, 3.86 dB |
+| ff | 3.17, 2.95, 2.72, 2.90, 2.68 | 16.4 MHz, 4.59 dB | 16.9 MHz, 4.84 dB |
+
+The bandwidth is about twice the 8 MHz of the row. The proportional path alone gives about 8.5 MHz at tt, and
+the integral path's whole-code DAC steps follow the 2 ps of modulation, which raises the bandwidth and adds the
+peaking (doc/notes/model-bandwidth.md). At tt, N = 17 lies at the bottom of band 4: the loop steps down to band 3
+with the 600-code preload, where it needs about 477, and then creeps in the fine gear (doc/notes/model-lock-time.md).
+Random jitter is not estimated yet.
+
+### Crossings
+
+The shortest bench of each block ran once at each crossing, outside CI, by its committed script with a header
+that sets the case, one ngspice thread each: slow transistors at -40 °C and 0.665 V with passives at 1.2, fast
+transistors at 125 °C and 0.665 V with passives at 0.8, slow transistors (125 °C, 0.665 V) with passives at
+0.8, and fast transistors (-40 °C, 0.735 V) with passives at 1.2. The ring's first two cases are the locked
+crossing rows in the table above.
+
+| Bench, figure | ss, -40 °C, passives 1.2 | ff, 125 °C, passives 0.8 | ss, passives 0.8 | ff, passives 1.2 |
+| --- | --- | --- | --- | --- |
+| `bias`: tail current (µA), ripple (ppm), settling (ns) | 11.50, 165.2 (over 100), 60.6 | 8.29, 39.8, 67.2 | 8.04, 119.4 (over 100), 80.7 | 12.18, 16.4, 93.4 |
+| `bias`: pump current times res_scale (µA) | 9.81 | 9.99 | 9.47 | 10.26 |
+| `idac`: LSB (nA), largest DNL (LSB), monotonic | 103.6, 0.053, yes | 84.2, 0.016, yes | 77.5, 0.046, yes | 118.9, 0.016, yes |
+| `bbpd`: offset (ps), wrong signs | -4.54, 0 | 0.88, 0 | 1.71, 0 | -0.76, 0 |
+| `div`: ratio and first edge at N = 16 and 20, retiming delay (ps) | right, 21.3 | right, 16.9 | right, 24.2 | right, 13.1 |
+| `ring`: band 0 bottom, band 7 top (GHz), overlap (%), relative gain at word 0 and full word (1/V) | 2.56, 5.61, 48.1, 1.386, 1.367 (full run) | 3.34, 7.32, 35.4, 0.895, 0.985 (full run) | 2.74, 5.91, 38.7, 1.028, 1.032 | 3.05, 7.16, 38.4, 1.230, 1.303 |
+| `pump`: Icp·R (mV), reset pulse (ps), first-comparison sign | 107.2, 51.1 (over 50), right | 111.2, 44.9, right | 102.8, 60.8 (over 50), right | 115.3, 36.0, none: the first-comparison deck stopped on "timestep too small" as at ff |
+
+The bias ripples above the plan's 100 ppm at the two slow cases with low mirror gate voltage, where the
+ladder's nmos gates lose capacitance; both are open in `signoff/pending`. The ring's relative gain lies outside
+0.88 to 1.32 at the two temperature crossings, which its rows do not judge. The pump's reset pulse is open
+as `pfd-reset-width`. Each case's run folder was named after its bench and case (for example bias-sscold),
+with the bias bench at its 3 ps step.
 
 ## Set-up
 
@@ -96,6 +155,7 @@ ngspice 45 with OSDI and d_cosim, Verilator 5, Icarus Verilog 13, Yosys, g++ and
 | `make test` | builds everything, runs the unit tests of the measurements and the model, then `signoff run signoff/iliq.toml` |
 | `make dual-mode` | reset, band search and close on transistors at typical for N = 18, with the first 100 reference cycles after the close |
 | `make cost` | ngspice CPU time a reference cycle of the whole transistor deck at 50 and 200 points a ring cycle |
+| `signoff sim signoff/iliq.toml BENCH --corner tt` | one bench at one corner, printing all that it prints (for example `model` for the block tables and the loop model's figures) |
 
 ## Repository
 
@@ -112,35 +172,37 @@ ngspice 45 with OSDI and d_cosim, Verilator 5, Icarus Verilog 13, Yosys, g++ and
 
 ## Benches
 
-Times are those of one ngspice thread (the benches run their simulations one after another), taken as the
-wall time of each deck while other single-thread runs shared the 8-core machine, so they are upper bounds of
-the CPU time. `signoff run` runs the benches that carry rows (ring, bbpd, loop, logic) at every corner in
-parallel, and the ring bench once more at each corner for each crossing row.
+`signoff run` runs the benches that carry rows (ring, bias, bbpd, model, loop, logic) at every corner in
+parallel, and the ring bench once more at each corner for each crossing row. The times below are the sums of
+each bench's ngspice decks as the bench prints them, one thread a run on the shared 8-core machine, so they are
+upper bounds of the CPU time.
 
-| Bench | What it runs | CPU at tt / ss / ff |
-| --- | --- | --- |
-| `ring` | ring, tail, bands and buffers: the 16 band ends, the vprop and DAC gains, a band change for runts | 146 s / 158 s / 130 s, and 107 s (ff at 125 °C) and 162 s (ss at -40 °C) for the crossing rows |
-| `bbpd` | BBPD decision over a phase error from -45% to +45% of a period | 96 s / 94 s / 95 s |
-| `loop` | bias settle, ring sweep and refinement, first run to the close, 24 cycles after the close | 1,847 s / 1,734 s / 636 s to the stop in its first run at 32 ns (settle 51, sweep 174, refinement 104, first run 358, settling run 1,160 at tt) |
-| `logic` | Verilator bench around the loop model (12 cases) and the Icarus reset test | 2 s, no corners |
-| `pump` | refbuf, PFD, pump and proportional node: currents against vprop, reset pulse, charge against phase error | 297 s / 322 s / 324 s |
-| `bias` | switched-capacitor beta multiplier: currents, ripple, settling | 75 s / 70 s / 82 s |
-| `idac` | current DAC: full scale, LSB, DNL at the major carries, settling | 38 s / 37 s / 38 s |
-| `div` | divider: ratio and first edge at N = 16 and 20, speed range | 274 s / 286 s / failed |
-| `dualmode` | reset, band search and close on transistors at N = 18 (`make dual-mode`) | 5,502 s at tt |
+| Bench | What it runs | Seconds at tt / ss / ff | Run |
+| --- | --- | --- | --- |
+| `ring` | bias block, DAC, tail, ring, bands and buffers: bias settle, then one transient through the 16 band ends, two vprop-gain points and a band change for runts | 247 / 253 / 288, and 277 (ff at 125 °C) and 265 (ss at -40 °C) for the crossing rows | full run |
+| `bias` | two threshold-difference cores and the ripple ladder: currents, pump current times res_scale, ripple, settling | 42 / 41 / 45 (5 ps step), about 70 with the 3 ps step | full run; `signoff sim` after commit 47c5087 |
+| `bbpd` | BBPD decision over a phase error from -45% to +45% of a period, flip points after an early and a late decision | 112 / 106 / 107 | full run |
+| `model` | block tables on transistors, then the loop model: lock time, jitter transfer, mode-change runts | 521 / 473 / 519 (the ff rerun; the full run stopped at ff) | full run and the ff rerun |
+| `loop` | bias settle, ring sweep and refinement, first run to the close, bias settle at the placed delay, settling run until ten cycles hold (cap 40) | 2,172 / 2,075 / 2,196 | full run |
+| `logic` | Verilator bench around the loop model (50 cases) and the Icarus reset test | 6, no corners | full run |
+| `pump` | refbuf, PFD, pump and proportional node on the bias block: currents against vprop, Icp·R, leak, reset pulse, charge against phase error, first comparison after enable | 554 / 637 / fails at ff | pump bench runs of the pump's change (pump-tt-7, pump-ss-7, pump-ff-8) |
+| `idac` | current DAC on the bias block: full scale, LSB, DNL at the major carries, settling | 86 / 64 / 76 | idac bench runs of its change (idac-tt-4, idac-ss-2, idac-ff-2) |
+| `div` | divider: ratio and first edge at N = 16 and 20, speed range, 3 ps step | 211 / 166 / 290 | divider bench runs of its change (div-tt-3, div-ss-3, div-ff-2) |
+| `dualmode` | reset, band search and close on transistors at N = 18 (`make dual-mode`) | 5,502 at tt, before the block changes of this release, not run since | |
 
-The ring, bbpd and loop times are the sums of their decks' times in the CI run of commit b9bd183 on a clean
-clone. That whole `.ci/run` took 31.6 minutes on 8 cores, about 87 minutes of ngspice time over all benches,
-and gave the same loop figures at tt and ss as the runs named in the results. The other block figures and times
-are the block benches' own runs at each corner from before this change. The `div` bench does not run at ff, because
-its operating point fails at the clock input (doc/notes/div-ff-operating-point.md).
+The pump, idac and div benches carry no rows and are not part of `signoff run`. The pump bench stops at ff on
+"timestep too small" in its first-comparison deck, which is open in `signoff/pending`.
+
+The full run took 2,451 s (41 minutes) on 8 cores, of which the three loop benches ran the longest.
 
 Every loop deck runs in trap with the Sparse 1.3 solver (`klu=0`), because under KLU the closed-loop decks
-stopped on "timestep too small" at random reference edges (doc/notes/loop-klu-stall.md).
+stopped on "timestep too small" at random reference edges (doc/notes/loop-klu-stall.md), and with a largest
+step of 3 ps, which carries the divider at ff (doc/notes/div-ff-operating-point.md).
 
 ## Dual-mode tuning on transistors
 
-`make dual-mode` runs reset, the band search and the close on transistors at typical for N = 18 (ratio 2),
+The run below was made before the bias, tail, pump, PFD and BBPD changes of this release and has not been
+repeated since. `make dual-mode` runs reset, the band search and the close on transistors at typical for N = 18 (ratio 2),
 with the logic in d_cosim and the bias wait shortened by a register write because the bias starts settled. It
 prints every race (the band at each release of the divider), the band kept, the close, and the phase error of
 each reference cycle after the close (`first100.txt` in its run folder).
@@ -177,7 +239,7 @@ machine, 5,502 s). An earlier run with the logic before its change for preloaded
 
 ## Loop cost
 
-`make cost` runs the whole transistor deck, parked with the ring running, for two reference cycles at 50 and at
+The figures below predate the 3 ps step and the block changes of this release. `make cost` runs the whole transistor deck, parked with the ring running, for two reference cycles at 50 and at
 200 points a ring cycle, and prints the CPU seconds a reference cycle. Its `signoff sim` then reports the loop
 rows as not measured and exits non-zero, because the cost mode prints no loop figures.
 
