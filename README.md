@@ -103,7 +103,7 @@ N = 16 to 20 with 16 start phases each, the jitter transfer of 2 ps of sinusoida
 N = 16 and 20, and the runts over every mode change.
 
 The model figures at tt and ff come from `signoff sim signoff/iliq.toml model` after the damped trap was given
-to the model bench's BBPD decks (commit after 47c5087), because the full run's model bench stopped at ff on
+to the model bench's BBPD decks (the tree of commit 2f403f5), because the full run's model bench stopped at ff on
 "timestep too small" in its first BBPD deck. The ss figures come from the full run.
 
 | Corner | Worst lock time by N = 16, 17, 18, 19, 20 (µs) | Bandwidth, peaking at N = 16 | At N = 20 |
