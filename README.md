@@ -27,9 +27,10 @@ races the reference from the fastest band down until the reference wins. The loo
 
 Every figure below names its run: the bench, the corner, and whether it comes from transistors (schematic with
 0.15 fF on every local net) or from the loop model on tables that its bench measures on transistors at that
-corner. No layout exists, so no figure is extracted. Unless said, the figures come from `signoff run
-signoff/iliq.toml` of commit fdd5f9d in a working tree (called "the full run" below). The CI run is recorded
-under Benches.
+corner. No layout exists, so no figure is extracted. Unless said, the figures come from the CI run of commit
+de601b4 on a clean clone (`CI=true bash .ci/run`, which calls `make test`). An earlier `signoff run` of commit
+fdd5f9d in a working tree gave the same ring, BBPD and loop figures to the last
+digit, and its model bench stopped at ff in a BBPD deck, which was mended before the CI run.
 
 | Row of the specification | Limit | tt | ss | ff | Run |
 | --- | --- | --- | --- | --- | --- |
@@ -42,8 +43,8 @@ under Benches.
 | lock_transistors_typical, lock_transistors (ps) | at most 10 | 8.61 | 9.64 | 7.50 | `loop`, whole loop on transistors |
 | lock_cycle_count | 0 | 0 | 0 | 0 | `loop`, whole loop on transistors |
 | lock_correction_sign | 1 | 0, unmet | 0, unmet | 0, unmet | `loop`, whole loop on transistors |
-| lock_time (µs) | at most 2.0 | 3.58, unmet | 1.23 | 3.17, unmet | `model`, loop model |
-| bandwidth_low, bandwidth_high (MHz) | 2.5 to 8 | 14.8 to 15.3, high unmet | 11.0 to 14.7, high unmet | 16.4 to 16.9, high unmet | `model`, loop model |
+| lock_time (µs) | at most 2.0 | 3.58, unmet | 1.24 | 3.17, unmet | `model`, loop model |
+| bandwidth_low, bandwidth_high (MHz) | 2.5 to 8 | 14.8 to 15.3, high unmet | 11.0 to 14.6, high unmet | 16.4 to 16.9, high unmet | `model`, loop model |
 | peaking (dB) | at most 2 | 2.29, unmet | 5.16, unmet | 4.84, unmet | `model`, loop model |
 | mode_change_runts | 0 | 0 | 0 | 0 | `model`, loop model |
 | logic_bench (failed checks) | 0 | 0 of 50 cases | | | `logic`, Verilator bench around the loop model |
@@ -57,8 +58,8 @@ Project rows, which hold the plan's figures at every corner:
 | ring_gain_wordfull (1/V) | 0.88 to 1.32 | 1.247 | 0.959 | 1.191 | `ring`, transistors |
 | bbpd_sign (points) | 0 | 0 | 0 | 0 | `bbpd`, transistors |
 | bbpd_offset (ps) | -5 to 5 | -0.51 | 1.76 | -0.81 | `bbpd`, transistors |
-| bias_ripple (ppm) | at most 100 | 59.7 | 34.7 | 75.1 | `bias`, transistors, `signoff sim` runs after the 3 ps step of commit 47c5087 |
-| bias_settle (ns) | at most 100 | 48.1 | 84.7 | 74.4 | `bias`, transistors, the same runs |
+| bias_ripple (ppm) | at most 100 | 59.7 | 34.7 | 75.1 | `bias`, transistors |
+| bias_settle (ns) | at most 100 | 48.1 | 84.7 | 74.4 | `bias`, transistors |
 
 The rows not met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI
 prints.
@@ -102,14 +103,13 @@ writes the tables in its run folder and runs the loop model on them with the Ver
 N = 16 to 20 with 16 start phases each, the jitter transfer of 2 ps of sinusoidal reference phase modulation at
 N = 16 and 20, and the runts over every mode change.
 
-The model figures at tt and ff come from `signoff sim signoff/iliq.toml model` after the damped trap was given
-to the model bench's BBPD decks (the tree of commit 2f403f5), because the full run's model bench stopped at ff on
-"timestep too small" in its first BBPD deck. The ss figures come from the full run.
+The model figures come from the CI run. `signoff sim` runs of the model bench at tt and ff on the tree of commit
+2f403f5 gave the same figures.
 
 | Corner | Worst lock time by N = 16, 17, 18, 19, 20 (µs) | Bandwidth, peaking at N = 16 | At N = 20 |
 | --- | --- | --- | --- |
 | tt | 2.14, 3.58, 2.30, 2.18, 2.28 | 14.8 MHz, 2.29 dB | 15.3 MHz, 2.25 dB |
-| ss | 0.97, 1.02, 1.10, 1.00, 1.23 | 14.7 MHz, 5.16 dB | 11.0 MHz, 3.86 dB |
+| ss | 0.97, 1.02, 1.10, 1.01, 1.24 | 14.6 MHz, 5.16 dB | 11.0 MHz, 3.55 dB |
 | ff | 3.17, 2.95, 2.72, 2.90, 2.68 | 16.4 MHz, 4.59 dB | 16.9 MHz, 4.84 dB |
 
 The bandwidth is about twice the 8 MHz of the row. The proportional path alone gives about 8.5 MHz at tt, and
@@ -133,7 +133,7 @@ crossing rows in the table above.
 | `idac`: LSB (nA), largest DNL (LSB), monotonic | 103.6, 0.053, yes | 84.2, 0.016, yes | 77.5, 0.046, yes | 118.9, 0.016, yes |
 | `bbpd`: offset (ps), wrong signs | -4.54, 0 | 0.88, 0 | 1.71, 0 | -0.76, 0 |
 | `div`: ratio and first edge at N = 16 and 20, retiming delay (ps) | right, 21.3 | right, 16.9 | right, 24.2 | right, 13.1 |
-| `ring`: band 0 bottom, band 7 top (GHz), overlap (%), relative gain at word 0 and full word (1/V) | 2.56, 5.61, 48.1, 1.386, 1.367 (full run) | 3.34, 7.32, 35.4, 0.895, 0.985 (full run) | 2.74, 5.91, 38.7, 1.028, 1.032 | 3.05, 7.16, 38.4, 1.230, 1.303 |
+| `ring`: band 0 bottom, band 7 top (GHz), overlap (%), relative gain at word 0 and full word (1/V) | 2.56, 5.61, 48.1, 1.386, 1.367 (CI run) | 3.34, 7.32, 35.4, 0.895, 0.985 (CI run) | 2.74, 5.91, 38.7, 1.028, 1.032 | 3.05, 7.16, 38.4, 1.230, 1.303 |
 | `pump`: Icp·R (mV), reset pulse (ps), first-comparison sign | 107.2, 51.1 (over 50), right | 111.2, 44.9, right | 102.8, 60.8 (over 50), right | 115.3, 36.0, none: the first-comparison deck stopped on "timestep too small" as at ff |
 
 The bias ripples above the plan's 100 ppm at the two slow cases with low mirror gate voltage, where the
@@ -174,17 +174,17 @@ ngspice 45 with OSDI and d_cosim, Verilator 5, Icarus Verilog 13, Yosys, g++ and
 
 `signoff run` runs the benches that carry rows (ring, bias, bbpd, model, loop, logic) at every corner in
 parallel, and the ring bench once more at each corner for each crossing row. The times below are the sums of
-each bench's ngspice decks as the bench prints them, one thread a run on the shared 8-core machine, so they are
-upper bounds of the CPU time.
+each bench's ngspice decks as the bench prints them in the CI run, one thread a run on the shared 8-core
+machine, so they are upper bounds of the CPU time.
 
 | Bench | What it runs | Seconds at tt / ss / ff | Run |
 | --- | --- | --- | --- |
-| `ring` | bias block, DAC, tail, ring, bands and buffers: bias settle, then one transient through the 16 band ends, two vprop-gain points and a band change for runts | 247 / 253 / 288, and 277 (ff at 125 °C) and 265 (ss at -40 °C) for the crossing rows | full run |
-| `bias` | two threshold-difference cores and the ripple ladder: currents, pump current times res_scale, ripple, settling | 42 / 41 / 45 (5 ps step), about 70 with the 3 ps step | full run; `signoff sim` after commit 47c5087 |
-| `bbpd` | BBPD decision over a phase error from -45% to +45% of a period, flip points after an early and a late decision | 112 / 106 / 107 | full run |
-| `model` | block tables on transistors, then the loop model: lock time, jitter transfer, mode-change runts | 521 / 473 / 519 (the ff rerun; the full run stopped at ff) | full run and the ff rerun |
-| `loop` | bias settle, ring sweep and refinement, first run to the close, bias settle at the placed delay, settling run until ten cycles hold (cap 40) | 2,172 / 2,075 / 2,196 | full run |
-| `logic` | Verilator bench around the loop model (50 cases) and the Icarus reset test | 6, no corners | full run |
+| `ring` | bias block, DAC, tail, ring, bands and buffers: bias settle, then one transient through the 16 band ends, two vprop-gain points and a band change for runts | 229 / 221 / 264, and 241 (ff at 125 °C) and 225 (ss at -40 °C) for the crossing rows | CI |
+| `bias` | two threshold-difference cores and the ripple ladder: currents, pump current times res_scale, ripple, settling | 70 / 106 / 111 | CI |
+| `bbpd` | BBPD decision over a phase error from -45% to +45% of a period, flip points after an early and a late decision | 108 / 110 / 107 | CI |
+| `model` | block tables on transistors, then the loop model: lock time, jitter transfer, mode-change runts | 473 / 475 / 513 | CI |
+| `loop` | bias settle, ring sweep and refinement, first run to the close, bias settle at the placed delay, settling run until ten cycles hold (cap 40) | 2,208 / 2,133 / 2,315 | CI |
+| `logic` | Verilator bench around the loop model (50 cases) and the Icarus reset test | 6, no corners | CI |
 | `pump` | refbuf, PFD, pump and proportional node on the bias block: currents against vprop, Icp·R, leak, reset pulse, charge against phase error, first comparison after enable | 554 / 637 / fails at ff | pump bench runs of the pump's change (pump-tt-7, pump-ss-7, pump-ff-8) |
 | `idac` | current DAC on the bias block: full scale, LSB, DNL at the major carries, settling | 86 / 64 / 76 | idac bench runs of its change (idac-tt-4, idac-ss-2, idac-ff-2) |
 | `div` | divider: ratio and first edge at N = 16 and 20, speed range, 3 ps step | 211 / 166 / 290 | divider bench runs of its change (div-tt-3, div-ss-3, div-ff-2) |
@@ -193,7 +193,10 @@ upper bounds of the CPU time.
 The pump, idac and div benches carry no rows and are not part of `signoff run`. The pump bench stops at ff on
 "timestep too small" in its first-comparison deck, which is open in `signoff/pending`.
 
-The full run took 2,451 s (41 minutes) on 8 cores, of which the three loop benches ran the longest.
+The CI run of commit de601b4 on a clean clone took 43.4 minutes on 8 cores from start to verdict (exit 0,
+`SIGNOFF OPEN`, 19 of 32 rows met, every other one on the pending list), of which `signoff run` took 2,545 s and
+the three loop benches ran the longest. Its ngspice decks add up to 9,909 s (165 minutes), within the 200 CPU minutes. The wall time is over
+the 35 minutes aimed at, which is open in `signoff/pending`.
 
 Every loop deck runs in trap with the Sparse 1.3 solver (`klu=0`), because under KLU the closed-loop decks
 stopped on "timestep too small" at random reference edges (doc/notes/loop-klu-stall.md), and with a largest
