@@ -112,7 +112,7 @@ measure_line() { echo "meas tran $1"; echo "echo \"$2 = \$&$2\" >> values.txt"; 
     echo ".end"
 } > settle.sp
 run_spice settle.sp
-awk -v keep="xbias. xcp. ibias_cp ibias_dac ibias_tail vrest vlow" -f "$root/benches/model/state.awk" settle.raw > bias.ic ||
+awk -v keep="xbias. xcp. ibias_cp ibias_dac ibias_tail vrest vlow" -f "$root/benches/loop/state.awk" settle.raw > bias.ic ||
     exit 1
 grep -q "xbias\." bias.ic || { echo "no bias state in settle.raw" >&2; exit 1; }
 
