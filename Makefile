@@ -1,6 +1,9 @@
 SHELL := /bin/sh
 ROOT := $(CURDIR)
 SIGNOFF := signoff
+# twelve runs at once, so that the three loop runs, the longest, start with the ring and model runs
+# instead of queuing behind them
+JOBS := 12
 
 .PHONY: all meas model cosim logic test unit signoff loop-tt dual-mode cost clean
 
@@ -23,10 +26,10 @@ unit: all
 	$(MAKE) -C model test
 
 test: unit
-	$(SIGNOFF) run signoff/iliq.toml
+	$(SIGNOFF) run -j $(JOBS) signoff/iliq.toml
 
 signoff: all
-	$(SIGNOFF) run signoff/iliq.toml
+	$(SIGNOFF) run -j $(JOBS) signoff/iliq.toml
 
 loop-tt: all
 	$(SIGNOFF) sim signoff/iliq.toml loop --corner tt

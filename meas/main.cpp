@@ -4,6 +4,7 @@
 #include <charconv>
 #include <cmath>
 #include <cstdio>
+#include <fstream>
 #include <map>
 #include <set>
 #include <string>
@@ -130,6 +131,28 @@ std::vector<double> edges_of(const Table& table, const std::string& column, doub
     return rising_crossings(table.time(), table.column(column), level, window);
 }
 
+// one number a line, scaled; a blank, garbled or non-finite line fails
+std::vector<double> read_numbers(const std::string& path, double scale)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw MeasError("cannot read " + path);
+    std::vector<double> numbers;
+    std::string line;
+    int row = 0;
+    while (std::getline(in, line)) {
+        ++row;
+        double value;
+        auto [stop, status] = std::from_chars(line.data(), line.data() + line.size(), value);
+        if (status != std::errc() || stop != line.data() + line.size() || !std::isfinite(value))
+            throw MeasError(path + " line " + std::to_string(row) + " is not a number: '" + line + "'");
+        numbers.push_back(value * scale);
+    }
+    if (numbers.empty())
+        throw MeasError(path + " holds no numbers");
+    return numbers;
+}
+
 int run(int argc, char** argv)
 {
     if (argc < 2)
@@ -225,6 +248,22 @@ int run(int argc, char** argv)
         // an unsettled trace still gives its lock error, which the row then judges
         if (lock.settled)
             print("settle_cycles", lock.settle_cycles);
+        return 0;
+    }
+
+    if (command == "step-compare") {
+        Arguments arguments = parse(argc, argv, {"ref", "fb", "level", "from", "model"});
+        Window window = arguments.window();
+        double level = arguments.number("level");
+        Table table = read_wrdata(arguments.file);
+        std::vector<double> transistors = phase_errors(edges_of(table, arguments.text("ref"), level, window),
+                                                       edges_of(table, arguments.text("fb"), level, window));
+        std::vector<double> model = read_numbers(arguments.text("model"), 1e-12);
+        StepError step = step_error(transistors, model);
+        print("step_error_pct", step.percent);
+        print("step_worst_comparison", static_cast<int>(step.worst));
+        print("step_ps", step.step * 1e12);
+        print("step_comparisons", static_cast<int>(transistors.size()));
         return 0;
     }
 

@@ -234,6 +234,31 @@ int correction_sign(const std::vector<double>& errors)
     return std::fabs(errors[1]) < first && std::fabs(errors[2]) < first;
 }
 
+StepError step_error(const std::vector<double>& transistors, const std::vector<double>& model)
+{
+    if (transistors.size() < 3)
+        throw MeasError("step: " + std::to_string(transistors.size()) + " transistor comparisons, need 3");
+    if (model.size() < transistors.size())
+        throw MeasError("step: " + std::to_string(model.size()) + " model comparisons for " +
+                        std::to_string(transistors.size()) + " transistor ones");
+    for (std::size_t k = 0; k < transistors.size(); ++k)
+        if (!std::isfinite(transistors[k]) || !std::isfinite(model[k]))
+            throw MeasError("step: comparison " + std::to_string(k) + " is not finite");
+    StepError result{0.0, 0, std::fabs(transistors.front())};
+    if (!(result.step >= 1e-12))
+        throw MeasError("step: the first transistor error is under 1 ps, so there is no step");
+    double worst = -1.0;
+    for (std::size_t k = 0; k < transistors.size(); ++k) {
+        double difference = std::fabs(model[k] - transistors[k]);
+        if (difference > worst) {
+            worst = difference;
+            result.worst = k;
+        }
+    }
+    result.percent = 100.0 * worst / result.step;
+    return result;
+}
+
 LockResult lock_figures(const std::vector<double>& ref, const std::vector<double>& fb,
                         const std::vector<double>& clk, int ratio, double settle_limit)
 {

@@ -44,6 +44,16 @@ double worst_magnitude(const std::vector<double>& values);
 std::vector<double> phase_errors(const std::vector<double>& ref, const std::vector<double>& fb);
 int correction_sign(const std::vector<double>& errors);
 
+struct StepError {
+    double percent;
+    std::size_t worst;
+    double step;
+};
+
+// largest |model - transistors| over the transistors' comparisons, as a share of the step, which is the
+// magnitude of the transistors' first error
+StepError step_error(const std::vector<double>& transistors, const std::vector<double>& model);
+
 LockResult lock_figures(const std::vector<double>& ref, const std::vector<double>& fb,
                         const std::vector<double>& clk, int ratio, double settle_limit);
 

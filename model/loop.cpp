@@ -351,8 +351,10 @@ void Loop::take_outputs()
             ++band_moves_after_close;
         current_band = band;
     }
-    if (out.cp_en && !previous.cp_en)
+    if (out.cp_en && !previous.cp_en) {
         closed = true;
+        closes.push_back(time);
+    }
     if (!out.cp_en) {
         up = down = false;
         up_clear = down_clear = -1;

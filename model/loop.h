@@ -133,6 +133,8 @@ public:
     std::vector<double> fb_rises;
     std::vector<double> ref_rises;
     std::vector<double> releases;
+    // times at which cp_en rose
+    std::vector<double> closes;
     std::vector<Pulse> pulses;
     Reference reference;
     int band_moves_after_close = 0;

@@ -67,10 +67,7 @@ cck180 ck180 0 10f
 cck270 ck270 0 10f"
 kick=".ic v(xdut.p0)=0 v(xdut.p180)={vdd/2}"
 
-# logic-side levels: each line "port value-at-window-0 value-at-window-1 ..."
-# band b has 7-b ones in its thermometer code; the logic side carries complements
-band_level() { [ "$2" -lt $((7 - $1)) ] && echo 0 || echo "$vdd"; }
-code_level() { [ $(( ($1 >> $2) & 1 )) -eq 1 ] && echo 0 || echo "$vdd"; }
+. "$root/benches/loop/levels.sh"
 
 # pwl sources for a list of windows "band:word" of the given length, from time start, each through 1 kohm
 # into its kit inverter like the logic's lines
@@ -168,12 +165,30 @@ loop_deck() {
     echo "set wr_vecnames"
 }
 
-# ring sweep in windows "band:word" of 2.5 ns, every logic line from a source; leaves NAME.freq
-sweep() {
-    name=$1; shift
+# the lines that the logic drives in the loop, each a dc source through 1 kohm into its kit inverter, with
+# the code lines at a band and word
+level_sources() {
+    for port in $code_ports; do
+        echo "v$port s_$port 0 dc $(port_level "$1" "$2" "$port")"
+        echo "rdrive_$port s_$port $port 1k"
+    done
+    echo "vratio_n2 ratio_n2 0 $( [ $((ratio & 4)) -ne 0 ] && echo 0 || echo "$vdd")"
+    echo "vratio_n1 ratio_n1 0 $( [ $((ratio & 2)) -ne 0 ] && echo 0 || echo "$vdd")"
+    echo "vratio_n0 ratio_n0 0 $( [ $((ratio & 1)) -ne 0 ] && echo 0 || echo "$vdd")"
+    echo "vcp_en_n cp_en_n 0 {vdd}"
+    echo "vcp_boost_n cp_boost_n 0 {vdd}"
+    echo "vpark_n park_n 0 {vdd}"
+    echo "vdiv_rst_n div_rst_n 0 0"
+}
+
+# preset: every band at mid word in windows of 2.5 ns, then in the band whose mid word is nearest the target
+# the guess until 45 ns and three words around it, in one deck whose sources are altered at each window.
+# The bias takes some 40 ns to recover from the start under uic, which moves the ring by about 0.5%, so the
+# words are read where the loop run's second close lies and not in the first windows. Sets band and word.
+preset_sweep() {
     {
-        deck_head "iliq loop bench, $name"
-        window_sources 0 2.5 "$@"
+        deck_head "iliq loop bench, preset sweep"
+        level_sources 7 512
         echo "xdut $dut_ports iliq"
         echo "$loads"
         echo "$kick"
@@ -181,37 +196,34 @@ sweep() {
         echo ".control"
         echo "set wr_singlescale"
         echo "set wr_vecnames"
-        echo "tran 4p $(awk -v c="$#" 'BEGIN { print c * 2.5 }')n 0 4p uic"
-        echo "wrdata $name.txt v(ck0)"
+        echo "stop when time > 2.5n"
+        echo "tran 4p 52.5n 0 4p uic"
+        window=1
+        for band in 6 5 4 3 2 1 0; do
+            level_alters "$band" 512
+            echo "delete all"
+            echo "stop when time > $(awk -v w="$window" 'BEGIN { print (w + 1) * 2.5 }')n"
+            echo "resume"
+            window=$((window + 1))
+        done
+        echo "wrdata sweep.txt v(ck0)"
+        echo "shell sh $root/benches/loop/refine.sh $root $target $meas $half $vdd"
+        echo "source refine.sp"
+        echo "wrdata preset.txt v(ck0)"
         echo ".endc"
         echo ".end"
-    } > "$name.sp"
-    run_spice "$name.sp"
-    index=0
-    for window in "$@"; do
-        from=$(awk -v i="$index" 'BEGIN { print (i * 2.5 + 1.0) * 1e-9 }')
-        to=$(awk -v i="$index" 'BEGIN { print (i * 2.5 + 2.45) * 1e-9 }')
-        f=$("$meas" freq --column "v(ck0)" --level "$half" --from "$from" --to "$to" "$name.txt" | awk '$1 == "freq_ghz" { print $3 }')
-        [ -n "$f" ] || { echo "no frequency in window $window" >&2; exit 1; }
-        echo "$window $f"
-        index=$((index + 1))
-    done > "$name.freq"
-}
-
-# preset: every band at mid word, then three words around the target in the band whose mid word is
-# nearest it; sets band and word
-preset_sweep() {
-    sweep sweep 7:512 6:512 5:512 4:512 3:512 2:512 1:512 0:512
-    band=$(awk -v t="$target" '
-        { split($1, a, ":"); d = $2 > t ? $2 - t : t - $2; if (NR == 1 || d < best) { best = d; pick = a[1] } }
-        END { print pick }' sweep.freq)
-    # a band spans about 17% of its frequency over the 1024 codes
-    guess=$(awk -v t="$target" -v b="$band" '
-        { split($1, a, ":"); if (a[1] == b) f = $2 }
-        END { w = 512 + (t - f) / (f * 0.17 / 1024); if (w < 48) w = 48; if (w > 975) w = 975; printf "%d\n", w }' sweep.freq)
-    # two lead-in windows at the guess: the ring reads about 0.4% low in the first 2.5 ns from the start
-    sweep refine "$band:$guess" "$band:$guess" "$band:$((guess - 48))" "$band:$guess" "$band:$((guess + 48))"
-    sed -i 1,2d refine.freq
+    } > preset.sp
+    rm -f refine.pick refine.sp
+    run_spice preset.sp
+    [ -s refine.pick ] || { echo "preset.sp: no band picked" >&2; exit 1; }
+    read -r band guess < refine.pick
+    for window in "45:$((guess - 48))" "47.5:$guess" "50:$((guess + 48))"; do
+        from=$(awk -v t="${window%:*}" 'BEGIN { print (t + 1.0) * 1e-9 }')
+        to=$(awk -v t="${window%:*}" 'BEGIN { print (t + 2.45) * 1e-9 }')
+        f=$("$meas" freq --column "v(ck0)" --level "$half" --from "$from" --to "$to" preset.txt | awk '$1 == "freq_ghz" { print $3 }')
+        [ -n "$f" ] || { echo "no frequency in the window at ${window%:*} ns" >&2; exit 1; }
+        echo "$band:${window#*:} $f"
+    done > refine.freq
     word=$(awk -v t="$target" '
         { split($1, a, ":"); w[NR] = a[2]; f[NR] = $2 }
         END {

@@ -1,6 +1,6 @@
 # closed loop on transistors at one corner: the bias settled, band and word preset from the deck's own
-# ring sweep, the logic in d_cosim closing the loop in band-override with that preset, and a phase error
-# placed at the first comparison by delaying the whole reference train
+# ring sweep, and the logic in d_cosim closing the loop twice in band-override with that preset. The
+# second close is judged, with a phase error placed at its first comparison by shifting the reference train.
 . benches/common.sh
 setup_run
 
@@ -23,74 +23,64 @@ fi
 preset_sweep
 echo "preset: band $band word $word for $target GHz" >&2
 
-# gain with no bias wait (the bias starts settled), override band, dac preload, then band-override at the ratio
-printf '%05x\n%05x\n%05x\n%05x\nf0000\n' $((0x20000 | 0x0258)) $((0x10000 | band)) $((0x40000 | 0x8000 | word)) \
-    $((0x00000 | (2 << 4) | ratio)) > cosim.hex
+# registers: gain with no bias wait (the bias starts settled), override band, dac preload and band-override at
+# the ratio for a first close, which gives the divider's timing. Four status writes, then the preload again
+# and a restart give the second close, which the rows judge. Both closes come the same way: vprop parked for
+# a cycle, the preset applied, the divider released two reference edges on.
+control=$(( (2 << 4) | ratio ))
+printf '%05x\n' $((0x20000 | 0x0258)) $((0x10000 | band)) $((0x40000 | 0x8000 | word)) $control \
+    $((0x30000)) $((0x30000)) $((0x30000)) $((0x30000)) $((0x40000 | 0x8000 | word)) $((0x100 | control)) \
+    $((0xf0000)) > cosim.hex
 
-# first run: the reference at its nominal phase, up to the first feedback edge after the close
-delay=0
+# one run. It pauses at the first close's first feedback edge, then where the restart opens the pump and
+# parks vprop, and then a reference period and 1 ns later, inside the reference's high level after the
+# preset was applied again. There the whole train from then on is shifted so that the second close's first
+# comparison reads the error aimed at. From the eleventh reference edge after that close it pauses half a
+# period after each reference edge, and goes on while the last ten comparisons are not all under 10 ps with
+# the right count, up to the cap of reference cycles after the close.
+tstop=$(awk -v n="$cap" 'BEGIN { printf "%dn", 120 + 4 * n }')
+code_vectors=$(for node in $code_nodes; do printf 'v(%s) ' "$node"; done)
+rm -f place.fig place.sp from.txt
 {
     loop_deck
-    echo "save refsrc xdut.ref xdut.fb xdut.divclk xdut.div_rst cp_en_n closed fb_closed"
-    echo "stop when v(fb_closed) > $half"
-    echo "tran $step 80n 0 $step uic"
-    echo "wrdata first.txt v(xdut.ref) v(xdut.fb) v(xdut.divclk) v(xdut.div_rst)"
-    echo ".endc"
-    echo ".end"
-} > first.sp
-run_spice first.sp
-place=$(awk -f "$root/benches/loop/place.awk" -v error="$error_ps" -v level="$half" -v n="$n" first.txt) ||
-    { echo "first.sp: no close or no first feedback edge" >&2; exit 1; }
-read -r delay close first_error reachable margin <<EOF
-$place
-EOF
-echo "first run: close at $close s, first error $first_error ps; reference delayed $delay s for $reachable ps, $margin ps from the divider's edge" >&2
-
-# the bias again, with its reference delayed: a state settled at delay 0 holds the switched-capacitor
-# phases a delay off, which slows the ring for about 15 ns and moves the first comparison by a quarter of the delay
-settle_bias
-
-# settling run: the same deck with the reference train delayed from t = 0. It pauses half a period after
-# each reference edge from the eleventh after the lock window opens, and goes on while the last ten
-# comparisons are not all under 10 ps with the right count, up to the cap of reference cycles after the close
-from=$(awk -v t="$close" 'BEGIN { print t + 1e-9 }')
-read -r first_check last_check tstop <<EOF
-$(awk -v c="$close" -v f="$from" -v d="$delay" -v n="$cap" 'BEGIN {
-    m = int((f - 1e-9 - d) / 4e-9) + 1
-    first = 1e-9 + d + 4e-9 * (m + 10) + 2e-9
-    last = first; while (last + 4e-9 <= c + 4e-9 * n) last += 4e-9
-    printf "%.6e %.6e %.4fn\n", first, last, last * 1e9 + 0.5
-}')
-EOF
-cat > held.sh <<EOF
-"$meas" lock --ref "v(xdut.ref)" --fb "v(xdut.fb)" --clk "v(xdut.divclk)" --ratio $n --level $half --from $from loop.txt > check.fig 2> check.err
-awk '\$1 == "lock_error_ps" { e = \$3 } \$1 == "count_error" { c = \$3 }
-    END { printf "*ng_script\\n.control\\nset held = %d\\n.endc\\n", (e != "" && e < 10 && c == 0) }' check.fig > held.sp
-EOF
-{
-    loop_deck
-    echo "save refsrc xdut.ref xdut.fb xdut.divclk xdut.vprop lock cal_fail $code_nodes"
+    echo "save refsrc xdut.ref xdut.fb xdut.divclk xdut.div_rst xdut.vprop xdut.vrest cp_en_n fb_closed lock cal_fail $code_nodes"
     echo "set held = 0"
-    echo "let check = $first_check"
-    echo "stop when time > $first_check"
+    echo "stop when v(fb_closed) > $half"
     echo "tran $step $tstop 0 $step uic"
+    echo "delete all"
+    echo "stop when v(cp_en_n) > $half"
+    echo "resume"
+    echo "let plateau = time[length(time) - 1] + 5e-9"
+    echo "delete all"
+    echo "stop when time > \$&plateau"
+    echo "resume"
+    echo "wrdata place.txt v(xdut.ref) v(xdut.fb) v(xdut.divclk) v(xdut.div_rst) $code_vectors"
+    echo "shell sh $root/benches/loop/place.sh $root $error_ps $half $n $cap $vdd"
+    echo "source place.sp"
+    echo "delete all"
+    echo "stop when time > \$&check"
+    echo "resume"
     echo "while \$held < 1"
-    echo "  wrdata loop.txt v(xdut.ref) v(xdut.fb) v(xdut.divclk) v(xdut.vprop) v(lock) v(cal_fail)"
-    echo "  shell sh held.sh"
+    echo "  wrdata loop.txt v(xdut.ref) v(xdut.fb) v(xdut.divclk) v(xdut.vprop) v(xdut.vrest) v(lock) v(cal_fail)"
+    echo "  shell sh $root/benches/loop/held.sh $meas $n $half"
     echo "  source held.sp"
     echo "  let check = check + 4e-9"
-    echo "  if \$held > 0 or check > $last_check"
+    echo "  if \$held > 0 or check > last_check"
     echo "    break"
     echo "  end"
     echo "  delete all"
     echo "  stop when time > \$&check"
     echo "  resume"
     echo "end"
-    echo "wrdata codes.txt $(for node in $code_nodes; do printf 'v(%s) ' "$node"; done)"
+    echo "wrdata codes.txt $code_vectors"
     echo ".endc"
     echo ".end"
 } > loop.sp
 run_spice loop.sp
+[ -s place.fig ] && [ -s from.txt ] || { echo "loop.sp: the second close was not placed" >&2; exit 1; }
+read -r delay close first_close reachable margin ring_period < place.fig
+from=$(cat from.txt)
+echo "first close: first error $first_close ps; second close at $close s, reference shifted $delay s for $reachable ps, $margin ps from the divider's edge, ring period $ring_period ps before the first release" >&2
 
 # what reached the gates: the band and word on the code lines 2 ns after the close
 applied=$(awk -v t="$close" -v h="$half" 'NR > 1 && $1 >= t + 2e-9 {
@@ -121,4 +111,10 @@ echo "cycles_cap = $cap"
 echo "preset_band = $band"
 echo "preset_word = $word"
 echo "applied_word = $applied_word"
-echo "reference_delay_ps = $(awk -v d="$delay" 'BEGIN { printf "%.1f", d * 1e12 }')"
+echo "reference_shift_ps = $(awk -v d="$delay" 'BEGIN { printf "%.1f", d * 1e12 }')"
+echo "first_close_error_ps = $first_close"
+# the ring's frequency against the target over the ten divider clock periods before the first release, where
+# vprop is still coming back from its park, and vprop against vrest at the second close: the drift that the
+# first correction must overcome
+awk -v p="$ring_period" -v f="$target" 'BEGIN { printf "ring_offset_ppm = %.0f\n", (1e3 / (p * f) - 1) * 1e6 }'
+awk -v t="$close" 'NR > 1 && $1 >= t { printf "vprop_offset_mv = %.2f\n", ($5 - $6) * 1e3; exit }' loop.txt

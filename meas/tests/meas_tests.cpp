@@ -721,6 +721,59 @@ void test_failures()
 
 }
 
+// model against transistors after a placed step
+
+void write_numbers(const std::string& name, const std::vector<std::string>& lines)
+{
+    std::ofstream out(file(name));
+    for (const std::string& line : lines)
+        out << line << "\n";
+}
+
+void test_step()
+{
+    using iliq::step_error;
+    const std::vector<double> transistors{-30, -20, -10, -5};
+
+    // the worst difference, 4 ps, sits last and then second, so the pick is tried in both orders
+    iliq::StepError last = step_error(transistors, {-30, -17, -10, -9, 50});
+    near("step worst last", last.percent, 100.0 * 4 / 30, 1e-9);
+    near("step worst last index", last.worst, 3, 0);
+    iliq::StepError second = step_error(transistors, {-30, -16, -10, -8});
+    near("step worst second", second.percent, 100.0 * 4 / 30, 1e-9);
+    near("step worst second index", second.worst, 1, 0);
+    near("step share of a late step", step_error({30, 20, 10}, {30, 23, 10}).percent, 10, 1e-9);
+    near("step with the sign swapped", step_error(transistors, {30, 20, 10, 5}).percent, 200, 1e-9);
+    near("step size", last.step, 30, 0);
+
+    bool short_model = false, no_step = false, too_few = false;
+    try { step_error(transistors, {-30, -20, -10}); } catch (const std::exception&) { short_model = true; }
+    try { step_error({0.5e-12, 1, 2}, {0, 1, 2}); } catch (const std::exception&) { no_step = true; }
+    try { step_error({-30, -20}, {-30, -20}); } catch (const std::exception&) { too_few = true; }
+    check("step with a short model fails", short_model);
+    check("step with no step fails", no_step);
+    check("step with two comparisons fails", too_few);
+
+    // through the command: the transistor errors from the waves, the model's from a file in ps
+    write_lock("step.txt", {{-30, -20, -10, -5}, {}});
+    const std::string options = "step-compare --ref ref --fb fb --level 0.35 ";
+    write_numbers("step-model.txt", {"-30", "-17", "-10", "-9", "-2"});
+    Result result = run(options + "--model " + file("step-model.txt") + " " + file("step.txt"));
+    near("step-compare percent", figure("step-compare", result, "step_error_pct"), 100.0 * 4 / 30, 0.01);
+    near("step-compare worst", figure("step-compare", result, "step_worst_comparison"), 3, 0);
+    near("step-compare step", figure("step-compare", result, "step_ps"), 30, 0.01);
+    near("step-compare comparisons", figure("step-compare", result, "step_comparisons"), 4, 0);
+
+    write_numbers("step-garbled.txt", {"-30", "-17x", "-10", "-9"});
+    write_numbers("step-blank.txt", {"-30", "", "-10", "-9"});
+    write_numbers("step-short.txt", {"-30", "-17", "-10"});
+    must_fail("step-compare with a garbled model line", options + "--model " + file("step-garbled.txt") + " " + file("step.txt"));
+    must_fail("step-compare with a blank model line", options + "--model " + file("step-blank.txt") + " " + file("step.txt"));
+    must_fail("step-compare with a short model", options + "--model " + file("step-short.txt") + " " + file("step.txt"));
+    must_fail("step-compare with no model file", options + "--model " + file("step-none.txt") + " " + file("step.txt"));
+    must_fail("step-compare without --model", options + file("step.txt"));
+}
+
 int main(int argc, char** argv)
 {
     if (argc != 3) {
@@ -739,6 +792,7 @@ int main(int argc, char** argv)
     test_edge_rate();
     test_lock();
     test_correction_sign();
+    test_step();
     test_worst_of();
     test_failures();
 

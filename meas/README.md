@@ -24,6 +24,7 @@ A column can be named in full (`v(xdut.p0)`) or by its last part (`p0`) when no 
 | `quadrature` | `--columns A,B,C,D --level V --low VL --high VH --min-freq HZ [--from T]` | quadrature_deg |
 | `spur` | `--column NAME --level V --fref HZ [--from T]` | ref_spur_dbc |
 | `lock` | `--ref NAME --fb NAME --clk NAME --ratio N --level V [--from T]` | lock_error_ps, count_error, correction_sign, phase_error_first_ps, settle_cycles |
+| `step-compare` | `--ref NAME --fb NAME --level V --model FILE [--from T]` | step_error_pct, step_worst_comparison, step_ps, step_comparisons |
 
 Each figure is printed on stdout as `name = number`, and nothing else goes to stdout.
 
@@ -42,6 +43,10 @@ Each figure is printed on stdout as `name = number`, and nothing else goes to st
 | correction_sign | 1 when the first correction moved e toward zero, as set out under Lock, else 0. |
 | phase_error_first_ps | e at the first comparison. |
 | settle_cycles | Number of comparisons before the final run in which \|e\| stays under 10 ps. |
+| step_error_pct | Largest \|m_k − e_k\| over the transistors' comparisons, as a percentage of \|e_1\| (the step), where e_k are the comparisons of the file and m_k the numbers of the model file. |
+| step_worst_comparison | k − 1 of the comparison that gives step_error_pct, the first one if several tie. |
+| step_ps | \|e_1\|. |
+| step_comparisons | Number of transistor comparisons judged. |
 
 ## Spur
 
@@ -53,6 +58,10 @@ For every rising crossing of fb that lies within half a reference period of the 
 
 correction_sign judges the first correction by its effect on the phase error. It is 1 when e at the second and at the third comparison both lie strictly between -|e1| and +|e1|, where e1 is the error at the first comparison, and 0 otherwise. A late error of 30 ps that falls to 15.7 ps therefore gives 1 and one that grows to 44 ps gives 0, and the same holds for an early error of -30 ps. An overshoot past zero counts as the right direction as long as it stays smaller than the first error, and a first error of zero gives 0. The third comparison is judged as well, so a correction that helps for one cycle and then drives e back beyond its first size reads 0. Later comparisons are left to lock_error_ps and settle_cycles.
 
+## Step
+
+`step-compare` reads the comparisons e_k of the file as `lock` does, and the model's errors m_k from FILE, one number in ps a line. The model file must hold at least as many numbers as the file has comparisons, and the numbers past those are not used. The first comparison must be at least 1 ps from zero, since it is the step that the figure is a share of.
+
 ## Errors
 
 The tool prints a message on stderr, prints no figure and exits with status 1 in any of these cases:
@@ -62,6 +71,7 @@ The tool prints a message on stderr, prints no figure and exits with status 1 in
 - a column is unknown or matches more than one name,
 - the time column goes back (a repeated time, which ngspice writes at breakpoints, keeps its last row),
 - a command has fewer crossings than it needs (2 for freq, 3 for period-jitter, a whole cycle of A holding an edge of each phase for quadrature, one reference period and two edges a period for spur, 11 ref edges and 10 comparisons for lock),
+- the model file of step-compare cannot be read, holds a blank, garbled or non-finite line, or has fewer numbers than the comparisons, or the first comparison is under 1 ps,
 - a column read by runts or quadrature has a gap longer than 1/`--min-freq` without a full-swing rising edge, or the file has no row after `--from`.
 
 A lock trace whose last phase error is 10 ps or more still gives its other figures, but no settle_cycles.
