@@ -7,11 +7,11 @@ Nmpra2 rarm rst ra1 vdd pmos_lvt l=20n nfin=1 $ arm cut during reset
 Nmnra rarm rst vss vss nmos_slvt l=20n nfin=2 $ clears arm ahead of the state pull-up
 Nmnrs1 upn ref rs1 vss nmos_lvt l=20n nfin=2 $ edge path, sets the up delay
 Nmnrs2 rs1 rarm vss vss nmos_lvt l=20n nfin=2 $ edge path, sets the up delay
-Nmprs upn rstb vdd vdd pmos_slvt l=20n nfin=2 $ reset pull-up, overrides the keeper
+Nmprs upn rstb vdd vdd pmos_slvt l=20n nfin=4 $ reset pull-up, overrides the keeper, wide for a short loop
 Nmprk upn upi vdd vdd pmos_lvt l=40n nfin=1 $ weak keeper, holds state through long errors
 Nmnrk upn upi vss vss nmos_lvt l=40n nfin=1 $ weak keeper
 Nmpri upi upn vdd vdd pmos_lvt l=20n nfin=2 $ drives outputs, reset gate and keeper
-Nmnri upi upn vss vss nmos_slvt l=20n nfin=2 $ drives outputs, reset gate and keeper
+Nmnri upi upn vss vss nmos_slvt l=20n nfin=4 $ drives outputs, reset gate and keeper, wide for a short loop
 
 * fb flop
 Nmpfa1 fa1 fb vdd vdd pmos_lvt l=20n nfin=1 $ mirror of the ref flop
@@ -19,11 +19,11 @@ Nmpfa2 farm rst fa1 vdd pmos_lvt l=20n nfin=1 $ mirror of the ref flop
 Nmnfa farm rst vss vss nmos_slvt l=20n nfin=2 $ mirror of the ref flop
 Nmnfs1 dnn fb fs1 vss nmos_lvt l=20n nfin=2 $ mirror of the ref flop
 Nmnfs2 fs1 farm vss vss nmos_lvt l=20n nfin=2 $ mirror of the ref flop
-Nmpfs dnn rstb vdd vdd pmos_slvt l=20n nfin=2 $ mirror of the ref flop
+Nmpfs dnn rstb vdd vdd pmos_slvt l=20n nfin=4 $ mirror of the ref flop
 Nmpfk dnn dni vdd vdd pmos_lvt l=40n nfin=1 $ mirror of the ref flop
 Nmnfk dnn dni vss vss nmos_lvt l=40n nfin=1 $ mirror of the ref flop
 Nmpfi dni dnn vdd vdd pmos_lvt l=20n nfin=2 $ mirror of the ref flop
-Nmnfi dni dnn vss vss nmos_slvt l=20n nfin=2 $ mirror of the ref flop
+Nmnfi dni dnn vss vss nmos_slvt l=20n nfin=4 $ mirror of the ref flop
 
 * enable
 * both flops are held reset while en is low, so a reference edge seen while the pump is
@@ -32,26 +32,21 @@ Nmpe1 enb en vdd vdd pmos_lvt l=20n nfin=1 $ static input, minimum
 Nmne1 enb en vss vss nmos_lvt l=20n nfin=1 $ static input, minimum
 
 * reset path
-* the loop devices are slvt and the rest lvt, because the reset width then spreads about
-* 1.6 times from ff to ss, against 1.9 with rvt, and the 30 to 50 ps window allows 1.67
+* the reset delay is the resistor into the gate of the rst inverter. the resistor spreads
+* 0.8 to 1.2 and a gate's capacitance is smaller in ss than in ff, so this delay spreads far
+* less from ff to ss than a chain of gates, and the gates left in the loop are wide and slvt
+* to keep their share small
 Nmpn3 nx enb vdd vdd pmos_lvt l=20n nfin=2 $ enable header, twice the nand pull-up
 Nmpn1 both_n upi nx vdd pmos_lvt l=20n nfin=1 $ nand of the two states
 Nmpn2 both_n dni nx vdd pmos_lvt l=20n nfin=1 $ nand of the two states
-Nmnn1 both_n upi nn1 vss nmos_slvt l=20n nfin=2 $ stack of two
-Nmnn2 nn1 dni vss vss nmos_slvt l=20n nfin=2 $ stack of two
+Nmnn1 both_n upi nn1 vss nmos_slvt l=20n nfin=4 $ stack of two, wide for a short loop
+Nmnn2 nn1 dni vss vss nmos_slvt l=20n nfin=4 $ stack of two, wide for a short loop
 Nmnn3 both_n enb vss vss nmos_slvt l=20n nfin=1 $ disable pull-down, static
-Nmpd1 rd1 both_n vdd vdd pmos_slvt l=32n nfin=1 $ longer channel trims the width to the middle of the window
-Nmnd1 rd1 both_n vss vss nmos_slvt l=32n nfin=1 $ longer channel trims the width to the middle of the window
-Nmpd2 rd2 rd1 vdd vdd pmos_slvt l=20n nfin=1 $ minimum devices set the reset delay
-Nmnd2 rd2 rd1 vss vss nmos_slvt l=20n nfin=1 $ minimum devices set the reset delay
-Nmpd5 rd3 rd2 vdd vdd pmos_slvt l=20n nfin=1 $ minimum devices set the reset delay
-Nmnd5 rd3 rd2 vss vss nmos_slvt l=20n nfin=1 $ minimum devices set the reset delay
-Nmpd6 rd4 rd3 vdd vdd pmos_slvt l=20n nfin=1 $ minimum devices set the reset delay
-Nmnd6 rd4 rd3 vss vss nmos_slvt l=20n nfin=1 $ minimum devices set the reset delay
-Nmpd3 rst rd4 vdd vdd pmos_slvt l=20n nfin=2 $ drives both arm clears
-Nmnd3 rst rd4 vss vss nmos_slvt l=20n nfin=2 $ drives both arm clears
-Nmpd4 rstb rst vdd vdd pmos_lvt l=20n nfin=2 $ drives both state pull-ups
-Nmnd4 rstb rst vss vss nmos_slvt l=20n nfin=2 $ drives both state pull-ups
+rdel both_n rd {38k*res_scale}
+Nmpd3 rst rd vdd vdd pmos_slvt l=20n nfin=4 $ its gate and the wire load the delay resistor, drives both arm clears
+Nmnd3 rst rd vss vss nmos_slvt l=20n nfin=4 $ its gate and the wire load the delay resistor, drives both arm clears
+Nmpd4 rstb rst vdd vdd pmos_lvt l=20n nfin=4 $ drives both state pull-ups
+Nmnd4 rstb rst vss vss nmos_slvt l=20n nfin=4 $ drives both state pull-ups
 
 * up outputs, buffer against pass gate and inverter
 Nmpu1 upx upi vdd vdd pmos_lvt l=20n nfin=2 $ first of two, matches the pass gate delay
@@ -85,10 +80,7 @@ cw9 dnn vss {0.15f*wire_scale}
 cw10 dni vss {0.15f*wire_scale}
 cw11 both_n vss {0.15f*wire_scale}
 cw12 nn1 vss {0.15f*wire_scale}
-cw13 rd1 vss {0.15f*wire_scale}
-cw14 rd2 vss {0.15f*wire_scale}
-cw27 rd3 vss {0.15f*wire_scale}
-cw28 rd4 vss {0.15f*wire_scale}
+cw13 rd vss {0.15f*wire_scale}
 cw15 rst vss {0.15f*wire_scale}
 cw16 rstb vss {0.15f*wire_scale}
 cw17 upx vss {0.15f*wire_scale}

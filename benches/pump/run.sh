@@ -371,6 +371,10 @@ ven_n en_n 0 pwl(0 {vdd} $1 {vdd} $(echo $1 | sed 's/n$//' | awk '{ printf "%.3f
 vboost_n boost_n 0 pwl(0 {vdd} $1 {vdd} $(echo $1 | sed 's/n$//' | awk '{ printf "%.3fn", $1 + 0.025 }') 0 $2 0 $(echo $2 | sed 's/n$//' | awk '{ printf "%.3fn", $1 + 0.025 }') {vdd} $3 {vdd} $4 0)
 vpark_n park_n 0 {vdd}
 
+* the default chgtol of 1e-14 c is a hundred times the charge a pfd or switch node swings, so
+* the step never shortened at an edge and stayed at 5 ps through the ff edges until newton
+* failed. at 1e-17 c the step follows the edges.
+.options chgtol=1e-17
 .tran 5p $((2 + 4 * (close2 + 4)))n
 END
     for pair in "first_early $((close1 + 1))" "steady_early $steady" "steady_late $((steady + 2))" "first_late $((close2 + 1))"; do
