@@ -32,10 +32,9 @@ Nmpe1 enb en vdd vdd pmos_lvt l=20n nfin=1 $ static input, minimum
 Nmne1 enb en vss vss nmos_lvt l=20n nfin=1 $ static input, minimum
 
 * reset path
-* the reset delay is the resistor into the gate of the rst inverter. the resistor spreads
-* 0.8 to 1.2 and a gate's capacitance is smaller in ss than in ff, so this delay spreads far
-* less from ff to ss than a chain of gates, and the gates left in the loop are wide and slvt
-* to keep their share small
+* the reset delay is a resistor into the rst inverter's gate, because that rc spreads about
+* 1.2 from ff to ss against 1.7 for gate delays. the gates left in the loop are wide slvt to
+* keep their share of the width small.
 Nmpn3 nx enb vdd vdd pmos_lvt l=20n nfin=2 $ enable header, twice the nand pull-up
 Nmpn1 both_n upi nx vdd pmos_lvt l=20n nfin=1 $ nand of the two states
 Nmpn2 both_n dni nx vdd pmos_lvt l=20n nfin=1 $ nand of the two states

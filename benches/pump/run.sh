@@ -371,9 +371,8 @@ ven_n en_n 0 pwl(0 {vdd} $1 {vdd} $(echo $1 | sed 's/n$//' | awk '{ printf "%.3f
 vboost_n boost_n 0 pwl(0 {vdd} $1 {vdd} $(echo $1 | sed 's/n$//' | awk '{ printf "%.3fn", $1 + 0.025 }') 0 $2 0 $(echo $2 | sed 's/n$//' | awk '{ printf "%.3fn", $1 + 0.025 }') {vdd} $3 {vdd} $4 0)
 vpark_n park_n 0 {vdd}
 
-* the default chgtol of 1e-14 c is a hundred times the charge a pfd or switch node swings, so
-* the step never shortened at an edge and stayed at 5 ps through the ff edges until newton
-* failed. at 1e-17 c the step follows the edges.
+* chgtol is cut so that the step shortens at the pfd and switch edges. the default 1e-14 c is
+* a hundred times their charge swing, and at ff the 5 ps step crossed them until newton failed.
 .options chgtol=1e-17
 .tran 5p $((2 + 4 * (close2 + 4)))n
 END

@@ -29,14 +29,16 @@ edge, and compares the charge of the first comparison, with the feedback edge 30
 the same error 40 ns later. It then disables the pump for 100 ns and closes it again with the feedback edge
 30 ps late.
 
-With the old pump and PFD the same deck at tt gave +6.22 fC at the first comparison with fb early, against -3.51 fC in steady state, and +0.79 fC with fb late, against 2.70 fC. The results with the fix are below.
+With the old pump and PFD the same deck at tt gave +6.22 fC at the first comparison with fb early, against -3.51 fC in steady state, and +0.79 fC with fb late, against 2.70 fC. With the fix it gave the figures below, in runs made after the PFD's reset delay became a resistor and the deck's charge tolerance was tightened (see the notes on the reset width and on the time step).
 
-| Corner | First, fb early (fC) | Steady, fb early (fC) | First, fb late (fC) | Steady, fb late (fC) |
+| Case (run folder) | First, fb early (fC) | Steady, fb early (fC) | First, fb late (fC) | Steady, fb late (fC) |
 |---|---|---|---|---|
-| tt | -3.203 | -3.204 | 3.095 | 2.965 |
-| ss | -2.569 | -2.574 | 2.456 | 2.459 |
-| ff | -4.031 | -4.014 | not run | not run |
+| tt (pump-tt-1) | -3.192 | -3.186 | 3.213 | 3.100 |
+| ss (pump-ss-1) | -2.579 | -2.583 | 2.565 | 2.565 |
+| ff (pump-ff-1) | -4.052 | -4.055 | 4.117 | 3.972 |
 
-At ff the testbench stops at 210 ns, on the reference edge of the late steady comparison, with "timestep too small", under `klu=0` and with a 4 ps step too. The ff figures for fb early come from the same deck stopped at 206 ns. The late close at ff has not been run.
+Before the charge tolerance was tightened the deck stopped at ff on "timestep too small" at 210 ns, and the late close at ff had not been run.
 
-Fixed at tt and ss, while the late close at ff is open as pump-ff-stall and the loop with the fix as iliq:spec:lock_correction_sign, both in signoff/pending.
+The growth of the error after the close in the whole-transistor loop is therefore not the pump's, and it stays open in the loop as iliq:spec:lock_correction_sign in signoff/pending.
+
+Status: fixed
