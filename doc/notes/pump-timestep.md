@@ -45,6 +45,8 @@ The coarse step also showed in the charge. The steady charge with fb late read 4
 
 The first-comparison deck sets `chgtol=1e-17`. The step then shortens at each edge and returns to 5 ps between edges, at about the cost of a 3 ps step and closer to the 1 ps result. The other decks keep their settings: the lock deck runs at 1 ps, and the held-vprop deck averages its currents away from the edges.
 
+With the old PFD and this setting the whole deck also ran at ff (old-ff-first, 4.07 fC at the first comparison with fb late) and with ff transistors and passives at 1.2 (old-ffp12-first, 2.84 fC), 168 s each, so the fix does not rest on the change to the PFD.
+
 The whole testbench ran with this deck at the three corners and the four crossing cases. The figures below are its first-comparison charges, with the time of that deck.
 
 | Case (run folder) | First, fb early (fC) | Steady, fb early (fC) | First, fb late (fC) | Steady, fb late (fC) | Deck (s) |
