@@ -20,6 +20,13 @@ if [ "${LOOP_COST:-0}" = 1 ]; then
     exit 0
 fi
 
+# the model's tables at this corner, measured again in a folder of their own beside the loop run, for
+# model_agreement
+mkdir -p tables
+( cd "$root" && SIGNOFF_DIR="$SIGNOFF_DIR/tables" && . benches/model/tables.sh ) > tables/tables.log 2>&1 &
+tables_job=$!
+trap 'pkill -P $tables_job 2>/dev/null; kill $tables_job 2>/dev/null' EXIT
+
 preset_sweep
 echo "preset: band $band word $word for $target GHz" >&2
 
@@ -106,6 +113,12 @@ awk -v aim="$error_ps" '$1 == "phase_error_first_ps" { seen = 1; d = $3 - aim; i
 cycles=$(awk -v c="$close" 'NR > 1 { t = $1 } END { printf "%d\n", (t - c) / 4e-9 }' loop.txt)
 awk '$1 == "lock_error_ps" { e = $3 } $1 == "count_error" { k = $3 } END { exit !(e != "" && e < 10 && k == 0) }' lock.fig ||
     echo "no hold of ten cycles within the cap of $cap reference cycles after the close" >&2
+# the model's response to the same placed error on the tables measured beside this run
+if ! wait $tables_job; then
+    echo "the tables for model_agreement failed:" >&2; tail -5 tables/tables.log >&2; exit 1
+fi
+sh "$root/benches/loop/agree.sh" "$root" "$meas" "$half" "$from" "$band" "$word" "$ratio" || exit 1
+
 echo "cycles_run = $cycles"
 echo "cycles_cap = $cap"
 echo "preset_band = $band"
