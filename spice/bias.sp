@@ -44,7 +44,10 @@ Nmn15 nb nb vss vss nmos_rvt l=40n nfin=24 $ wide, keeps the pair in weak invers
 Nmn16 pb nb src vss nmos_slvt l=40n nfin=18 $ three quarters of the unit against the 20% higher slvt mobility, flattest in temperature
 Nmp11 nb pb vdd vdd pmos_rvt l=80n nfin=12 $ long for output resistance, the loads sit at other drain voltages
 Nmp12 pb pb vdd vdd pmos_rvt l=80n nfin=12 $ mirror reference, 10 ua
-cpb pb vdd {0.6p*cap_scale}
+
+* cpb takes most of the ripple ahead of the ladder, and much beyond 1.2 pf it overdamps the
+* core and slows settling at ss
+cpb pb vdd {1.2p*cap_scale}
 
 * start-up
 rst st vdd {500k*res_scale}
@@ -52,16 +55,19 @@ Nmn17 st nb vss vss nmos_rvt l=40n nfin=12 $ half the core current, far more tha
 Nmn18 pb st vss vss nmos_rvt l=20n nfin=2 $ pulls pb down hard while st is high
 
 * ripple filter on the mirror gates
-* the capacitors are slvt gates held in inversion, whose oxide follows the process, so the
-* ladder is slowest at ff, where the ripple is largest, and fastest at ss, where settling is longest
+* the capacitors are slvt gates, whose oxide follows the process, so the ladder is slowest at ff,
+* where the ripple is largest, and at ss and cold, where the gates sit near threshold, they keep
+* only half their value
+* each section doubles the resistance and halves the capacitance of the one before, which
+* settles faster than a uniform ladder of the same attenuation at 500 mhz
 * nmos with source, drain and body at vss: under uic a device's inner nodes start at zero, out of reach
 * of .ic, and a pmos with its channel at vdd kicked the mirror gates at the start of every loop deck
-rf1 pb pf1 {8.5k*res_scale}
-Nmcf1 vss pf1 vss vss nmos_slvt l=200n nfin=560 $ about 0.2 pf at tt
-rf2 pf1 pf2 {8.5k*res_scale}
+rf1 pb pf1 {5k*res_scale}
+Nmcf1 vss pf1 vss vss nmos_slvt l=200n nfin=1120 $ about 0.4 pf at tt
+rf2 pf1 pf2 {10k*res_scale}
 Nmcf2 vss pf2 vss vss nmos_slvt l=200n nfin=560 $ about 0.2 pf at tt
-rf3 pf2 pf {8.5k*res_scale}
-Nmcf3 vss pf vss vss nmos_slvt l=200n nfin=560 $ about 0.2 pf at tt
+rf3 pf2 pf {20k*res_scale}
+Nmcf3 vss pf vss vss nmos_slvt l=200n nfin=280 $ about 0.1 pf at tt, some forty times the mirror gates
 
 * dac and tail outputs
 Nmp14 ibias_dac pf vdd vdd pmos_rvt l=80n nfin=12 $ 10 ua, same as the reference
