@@ -58,16 +58,16 @@ Nmn18 pb st vss vss nmos_rvt l=20n nfin=2 $ pulls pb down hard while st is high
 * the capacitors are slvt gates, whose oxide follows the process, so the ladder is slowest at ff,
 * where the ripple is largest, and at ss and cold, where the gates sit near threshold, they keep
 * only half their value
-* each section doubles the resistance and halves the capacitance of the one before, which
-* settles faster than a uniform ladder of the same attenuation at 500 mhz
+* the resistance rises and the capacitance falls from pb toward pf, which settles faster than a
+* uniform ladder of the same attenuation at 500 mhz
 * nmos with source, drain and body at vss: under uic a device's inner nodes start at zero, out of reach
 * of .ic, and a pmos with its channel at vdd kicked the mirror gates at the start of every loop deck
-rf1 pb pf1 {5k*res_scale}
+rf1 pb pf1 {4k*res_scale}
 Nmcf1 vss pf1 vss vss nmos_slvt l=200n nfin=1120 $ about 0.4 pf at tt
 rf2 pf1 pf2 {10k*res_scale}
 Nmcf2 vss pf2 vss vss nmos_slvt l=200n nfin=560 $ about 0.2 pf at tt
-rf3 pf2 pf {20k*res_scale}
-Nmcf3 vss pf vss vss nmos_slvt l=200n nfin=280 $ about 0.1 pf at tt, some forty times the mirror gates
+rf3 pf2 pf {12k*res_scale}
+Nmcf3 vss pf vss vss nmos_slvt l=200n nfin=560 $ about 0.2 pf at tt, so the mirror devices' inner nodes kick pf by only 2 mv under uic
 
 * dac and tail outputs
 Nmp14 ibias_dac pf vdd vdd pmos_rvt l=80n nfin=12 $ 10 ua, same as the reference
