@@ -63,7 +63,7 @@ Nmn18 pb st vss vss nmos_rvt l=20n nfin=2 $ pulls pb down hard while st is high
 * nmos with source, drain and body at vss: under uic a device's inner nodes start at zero, out of reach
 * of .ic, and a pmos with its channel at vdd kicked the mirror gates at the start of every loop deck
 rf1 pb pf1 {4k*res_scale}
-Nmcf1 vss pf1 vss vss nmos_slvt l=200n nfin=1120 $ about 0.4 pf at tt
+Nmcf1 vss pf1 vss vss nmos_slvt l=200n nfin=1120 $ about 0.4 pf at tt, most of the capacitance where the resistance is lowest
 rf2 pf1 pf2 {10k*res_scale}
 Nmcf2 vss pf2 vss vss nmos_slvt l=200n nfin=560 $ about 0.2 pf at tt
 rf3 pf2 pf {12k*res_scale}
