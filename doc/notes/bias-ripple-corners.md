@@ -26,6 +26,8 @@ The bench resolves about 10 ppm of ripple at reltol=1e-5, so figures below that 
 
 The output mirror turns each millivolt on its gates into about 2% of current, so the 1% test follows the last half millivolt of the mirror gates' approach. Settling is slowest at ss, where the core's own loop sets it. The capacitance on pb, with the ladder's capacitors lumped onto it at the loop's frequencies, is the core's second pole. Up to about 1.2 pF of cpb it damps the core's ringing, and beyond that the loop is overdamped and its slow root follows pb. At ff with passives at 1.2 the ladder is slowest (large gates and resistors), and its own settling sets the figure. At 120 ns, where the ring and model benches take the bias state, the tail current is within 0.26% of its final value at every point (ss is the worst, and with the previous filter the worst was 0.20% at ff with passives at 1.2).
 
+The ring bench takes its state at that time, so at ss it now sees the tail and DAC currents 0.14% lower than with the previous filter (11.700 against 11.716 µA of tail current). Its rows still pass at ss, with the bottom of band 0 at 2.3987 against 2.403 GHz, the top of band 7 at 5.075 against 5.0752 GHz and the relative gain at 1.0581 and 0.9489 against 1.0459 and 0.9587 per volt (runs h-bias/ring-ss and h-bias/ring-ss-base, the latter with the previous bias.sp). At ss and -40 °C the ring figures are unchanged (5.6106 against 5.6109 GHz at the top).
+
 ## Earlier forms of the filter
 
 With ideal capacitors the ladder's time constant followed res_scale times cap_scale, 0.64 of nominal at ff and 1.44 at ss, so a ladder long enough for the ripple at ff was too slow at ss (378 ppm at ff and 109.5 ns at ss). A four-section ladder with 0.5 pF on pb gave 134 ppm at ff and 151 ns at ss. Gate capacitors follow the process instead, and the first were slvt pmos gates held in inversion against vdd (84 ppm and 88 ns at ff with 10 kΩ sections). A pmos with its channel at vdd started every loop deck under uic with its inner nodes at zero and kicked the mirror gates, so that the ring of the preset sweep did not oscillate. The gates were therefore turned into nmos devices with source, drain and body at vss, which gave 59.7, 34.7 and 76.3 ppm and 48.1, 84.7 and 74.4 ns at tt, ss and ff (runs main-bias2-tt, -ss and -ff). A hold capacitor of 2 pF in place of 3 pF stopped the ff run on the bench's time-step trap (bias-timestep).
@@ -53,6 +55,6 @@ Attempts, each with its bench runs (folders under /work/runs/h-bias):
 3. cpb at 1.2 pF with sections of 5, 10 and 20 kΩ and gates of 1120, 560 and 280 fins (taper-*, commit 652c870). Every point met both rows, the worst being 60.8 ppm at ss and cold and 87.9 ns at ss. With half the capacitance on pf, the kick from the mirror devices under uic doubled to 4 mV at tt, and at a restart from a saved state the tail current dipped 10.4% against 6.9% with the previous filter (uic/taper-tt, uic/base-tt), so the last gate went back to 560 fins.
 4. cpb at 1.2 pF with sections of 4, 10 and 12 kΩ and gates of 1120, 560 and 560 fins (c3d-*, and final-* from the committed netlist with the same figures), the present filter. A restart from the state at 116.5 ns under uic moves pf by 2.2 mV and the tail current by the same area as with the previous filter (uic/base-tt and uic/c3d-tt).
 
-Other runs were made to find the limits. The previous filter with its ladder resistors shorted settles in 84.3 ns at ss and 71.5 ns at ff with passives at 1.2 (exp/noladder). The ladder of attempt 3 with 0.9 pF on pb settled in 96.7 ns at ss (exp/k2a-cpb0.9). On attempt 3, a start-up injector of 4 or 8 fins settled ss in 82.6 or 78.1 ns but raised its tail current by 0.007% or 0.02% through leakage, so the injector keeps 2 fins (exp/inj4, exp/inj8).
+Other runs were made to find the limits. The previous filter with its ladder resistors shorted settles in 84.3 ns at ss and 71.5 ns at ff with passives at 1.2 (exp/noladder). The ladder of attempt 3 with 0.9 pF on pb settled in 96.7 ns at ss (exp/k2a-cpb0.9). On attempt 3, a start-up injector of 4 or 8 fins settled ss in 82.6 or 78.1 ns but raised its tail current by 0.007% or 0.02% through leakage, so the injector keeps 2 fins (exp/inj4, exp/inj8). With the present ladder, 1.0 pF on pb settled ss in 79.0 ns but left the ss tail current 0.30% short at 120 ns and rippled 78.2 ppm at ss and cold (exp/final-cpb1.0).
 
 Status: fixed
