@@ -44,27 +44,26 @@ cref ref_in 0 {20f*cap_scale}
 xrefbuf ref_in ref vdd 0 refbuf
 xbias ref ibias_cp ibias_dac ibias_tail vrest vlow vdd 0 bias
 
-* receiving diodes of the pump and tail
-Nmcp ibias_cp ibias_cp 0 0 nmos_rvt l=20n nfin=4
-Nmtail ibias_tail ibias_tail 0 0 nmos_rvt l=20n nfin=4
-
 vbias ibias_dac ibias 0
 vsupply vdd vdd_dac 0
 xidac code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 idac ibias vdd_dac 0 idac
 
-* estimate of the tail's input, a diode-connected pmos
+* the tail's input, its diode and the base current mirrored from the bias
+Nmcp ibias_cp ibias_cp 0 0 nmos_rvt l=20n nfin=4
+Nmtail ibias_tail ibias_tail 0 0 nmos_lvt l=40n nfin=6
+Nmbase idac_load ibias_tail 0 0 nmos_lvt l=40n nfin=205
+Nmload idac_load idac_load vdd vdd pmos_lvt l=40n nfin=200
 vout idac_load idac 0
-Nmload idac_load idac_load vdd vdd pmos_rvt l=20n nfin=8
 
 * damp the trapezoidal rule, whose point-to-point ringing on the measured currents
-* is larger than the ripple and lsb read here
+* is larger than the ripple and lsb read here; a 5 ps step stalls the bias at ff
 .options method=trap reltol=1e-4 xmu=0.45
 
 * each word is averaged over the last reference period of its hold, where the bias ripple cancels
 .control
 set wr_singlescale
 set wr_vecnames
-tran 5p $(echo "$words" | awk -v settle=$settle -v hold=$hold '{ print settle + hold * NF }')n 0 5p uic
+tran 3p $(echo "$words" | awk -v settle=$settle -v hold=$hold '{ print settle + hold * NF }')n 0 3p uic
 $(echo "$words" | awk -v settle=$settle -v hold=$hold '{
     for (j = 1; j <= NF; j++) {
         stop = settle + hold * j
@@ -133,3 +132,96 @@ awk -v words="$words" -v step_word="$step_word" -v settle=$settle -v hold=$hold 
         if (last == "" || last > stop - 3e-9) exit 1
         printf "settle_ns = %.2f\n", (last - start) * 1e9
     }' figures.txt idac.txt || { echo "idac current did not settle within half an lsb" >&2; exit 1; }
+
+# mismatch case
+# every device of the dac gets its own delvtrand for each fixed seed, with 25 mv over the root
+# of its fin count as sigma. The bias is the nominal run's current from an ideal source, and each
+# word is an operating point, which the dac has.
+seeds="1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16"
+sigma_mv=25
+ibias=$(awk '$1 == "bias" { print $3 }' figures.txt)
+
+# carries into bit 4 and up everywhere, into bits 1 to 3 in the first 16 words of every 128
+carries=$(awk 'BEGIN {
+    for (word = 16; word < 1024; word += 16) printf "%d ", word
+    for (unit = 0; unit < 8; unit++) printf "%d %d %d ", 128 * unit + 2, 128 * unit + 4, 128 * unit + 8
+}')
+codes=$(echo "0 1023 $carries" | awk '{
+    for (j = 1; j <= NF; j++) { seen[$j] = 1; if ($j > 0) seen[$j - 1] = 1 }
+    for (code in seen) print code
+}' | sort -n | tr '\n' ' ')
+
+# the dac from the netlist under test, one copy a seed with every device line drawn
+awk '/^\.subckt idac /, /^\.ends/' "$SIGNOFF_NETLIST" > idac_cell.sp
+grep -q '^\.ends' idac_cell.sp || { echo "no idac subcircuit in $SIGNOFF_NETLIST" >&2; exit 1; }
+for seed in $seeds; do
+    # park-miller generator and box-muller, so every awk draws the same values
+    awk -v seed=$seed -v sigma=$sigma_mv '
+        function uniform() { state = (state * 16807) % 2147483647; return state / 2147483647 }
+        BEGIN { state = (seed * 7919 + 12345) % 2147483647 }
+        /^\.subckt idac / { sub(/ idac /, " idac_" seed " ") }
+        /^[Nn]/ {
+            fins = $0; sub(/.*nfin=/, "", fins); sub(/[^0-9].*/, "", fins)
+            normal = sqrt(-2 * log(uniform())) * cos(6.283185307179586 * uniform())
+            sub(/ nfin=[0-9]+/, "& delvtrand=" sprintf("%.6g", normal * sigma * 1e-3 / sqrt(fins)))
+        }
+        { print }' idac_cell.sp
+done > mismatch_cells.sp
+
+# one deck a seed, since the operating points of one dac converge far faster than of sixteen together
+for seed in $seeds; do
+    {
+        echo "* idac mismatch, seed $seed"
+        echo ".include \"$SIGNOFF_HEADER\""
+        echo ".include mismatch_cells.sp"
+        echo ".param wire_scale=1"
+        echo ".options noopiter"
+        echo "vdd vdd 0 {vdd}"
+        for bit in 9 8 7 6 5 4 3 2 1 0; do echo "vcode$bit code$bit 0 0"; done
+        echo "ib vdd ibias $ibias"
+        echo "xidac code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 idac ibias vdd 0 idac_$seed"
+        echo "itail vdd tail $ibias"
+        echo "Nmtail tail tail 0 0 nmos_lvt l=40n nfin=6"
+        echo "Nmbase load tail 0 0 nmos_lvt l=40n nfin=205"
+        echo "Nmload load load vdd vdd pmos_lvt l=40n nfin=200"
+        echo "vout load idac 0"
+        echo ".control"
+        for code in $codes; do
+            for bit in 9 8 7 6 5 4 3 2 1 0; do
+                if [ $(( (code >> bit) & 1 )) -eq 1 ]; then level=$SIGNOFF_VDD; else level=0; fi
+                echo "alter vcode$bit dc=$level"
+            done
+            echo "op"
+            echo "echo \"$code \$&i(vout)\" >> mismatch$seed.txt"
+        done
+        echo ".endc"
+        echo ".end"
+    } > mismatch$seed.sp
+    rm -f mismatch$seed.txt
+    run_spice mismatch$seed.sp
+    [ "$(wc -l < mismatch$seed.txt)" -eq "$(echo $codes | wc -w)" ] || { echo "seed $seed: words missing" >&2; exit 1; }
+done
+
+awk -v seeds="$(echo $seeds | wc -w)" -v carries="$carries" -v sigma=$sigma_mv '
+    FNR == 1 { file++ }
+    { current[$1, file] = $2 }
+    END {
+        count = split(carries, carry, " ")
+        monotonic = 1
+        worst = 0
+        for (seed = 1; seed <= seeds; seed++) {
+            lsb = (current[1023, seed] - current[0, seed]) / 1023
+            for (j = 1; j <= count; j++) {
+                step = (current[carry[j], seed] - current[carry[j] - 1, seed]) / lsb
+                if (step <= 0) monotonic = 0
+                dnl = step - 1
+                if (dnl < 0) dnl = -dnl
+                if (dnl > worst) worst = dnl
+            }
+        }
+        printf "idac_mismatch_sigma_mv_one_fin = %d\n", sigma
+        printf "idac_mismatch_seeds = %d\n", seeds
+        printf "idac_mismatch_carries = %d\n", count
+        printf "idac_mismatch_monotonic = %d\n", monotonic
+        printf "idac_dnl_worst_lsb = %.3f\n", worst
+    }' $(for seed in $seeds; do echo mismatch$seed.txt; done)

@@ -1,25 +1,62 @@
 # idac: sizing the segmented DAC for the mismatch case
 
-The segmented DAC (five unary bits, five binary) is not built yet, and spice/idac.sp is still the binary DAC of design review R17. This note keeps what the hand runs at tt showed, so that the sizing starts from them. They were run outside the bench, with an ideal 10 µA into the reference and every cell's drain held at 0.3 V.
+spice/idac.sp is still the binary DAC in weak inversion of design review R17. A segmented DAC was built and sized in three attempts, and none of them meets the mismatch row together with the settling of a reference cycle. This note gives the design that was tried, the limits that decide its size, and the attempts.
 
-## Mismatch against size
+## Design tried
 
-The mismatch case draws one delvtrand for each device, with σ = 25 mV/√nfin whatever the length. A long device drawn as one instance therefore averages nothing, and a stack of gates in series averages over every gate. With 30 seeds, the spread of the DNL at the 31 segment carries was:
+The upper three bits select eight unary units of 128 LSB, and the lower seven bits divide the next unit.
 
-| Unit cell | σ at the segment carries |
+| Part | Devices | Function |
+|---|---|---|
+| Reference and units | 9 | rvt, 150 nm, strong inversion, mirrored from ibias |
+| Unit steering | 40 | merged tree on code9 to code7: each unit out to node y, into the divider at node x as the next unit, or dumped to vdd |
+| Divider | 12 | seven parts of 16 LSB, binary legs of 8 to 1 LSB and a dumped leg, weak inversion with the gates on idac, so that x follows the tail's input |
+| Part steering | 29 | merged tree on code6 to code4 for the parts, a switch pair for each leg |
+| Regulator | 9 | a copy of x at the divider's current density, and a five-transistor amplifier that holds y at the copy through a series device into idac |
+| Complements | 20 | one inverter a code line |
+
+A carry of the upper bits moves the next unit from the divider to y, so the step is the dumped leg's share of that same unit and is positive by construction. The units need not match closely, but each unit must draw the same current at y as it did at x. With 128 LSB a unit, a drain difference of 1 mV moves the carry by 0.03 to 0.07 LSB. Without the regulator, y sits at the tail's input and x about 0.12 V below it, which gives 1.5 to 2.5 LSB at every unit carry.
+
+## Limits
+
+The tail's input is between 0.32 V (ss at full scale) and 0.41 V (ff at zero). The units need about 0.2 V and the divider 3 to 4 VT below that, so the divider must be in weak inversion, where the σ rule gives 0.95 over the root of the fin count in share. The 16-LSB carries of the divider, a part against the four binary legs, then spread by about √(28/K) LSB with K fins an LSB.
+
+The divider's common node x has a time constant of its source capacitance over the next unit's gm, about K × 5 ps, and every change of the lower bits disturbs it through the legs' drains. With K = 100 the 511 to 512 step settles within half an LSB in 4.6 ns, and with K = 400 it does not settle within 7 ns. Matching wants K = 400, settling wants K = 100.
+
+The regulator's offset sets the spread at the unit carries. A 128-fin input pair with a 32-fin load gives about 0.3 LSB with 500 nm units and 0.5 LSB with the more sensitive 150 nm units.
+
+## Mismatch case of the bench
+
+The idac bench draws one delvtrand for every device of the DAC from the netlist under test, with σ = 25 mV/√nfin, for the fixed seeds 1 to 16. The values come from a Park-Miller generator in awk, so every awk gives the same draws. Each seed is a deck of its own, with the bias from an ideal source at the current that the nominal deck measured, and the tail's input as the load. Each word is an operating point, since the DAC has one (the decoder of the earlier trial had none). The carries read are every multiple of 16 and the carries into bits 1 to 3 within the first 16 words of every 128, 87 a seed.
+
+| Figure | Meaning |
 |---|---|
-| one fin an LSB, one device 4 µm long | 2.52 LSB |
-| one fin an LSB, eight gates of 0.5 µm in series | 0.86 LSB |
-| eight fins an LSB, eight gates of 4.25 µm in series | 0.31 LSB |
+| idac_mismatch_sigma_mv_one_fin | σ of delvtrand for one fin (mV) |
+| idac_mismatch_seeds | seeds run |
+| idac_mismatch_carries | carries read a seed |
+| idac_mismatch_monotonic | 1 if every step read is positive over all seeds |
+| idac_dnl_worst_lsb | largest DNL magnitude over seeds and carries, in each seed's own LSB |
 
-The spread follows √63 · (gm/Id) · 25 mV / √(gates × fins an LSB), with gm/Id near 12 /V at 0.4 µA·µm a fin. The worst of 16 seeds over 31 carries lies near 3.2σ. To hold ±1 LSB, gates × fins an LSB must therefore reach about 120.
+With the present DAC the sixteen decks take 53 to 59 CPU seconds at each corner, against 118 to 141 s for the nominal deck. The present DAC gives a worst DNL of 73.7, 54.4 and 96.5 LSB at tt, ss and ff, and is not monotonic (runs bench-tt, bench-ss, bench-ff, and signoff-tt from `signoff sim` with the same figures).
 
-## Why the obvious sizes fail
+## Attempts
 
-The LSB is near 0.1 µA. Strong inversion then takes about 4 µm of channel for each fin, so the gate area grows with the square of the fins an LSB. At 1.1 fF a fin and µm, 16 fins an LSB in ten gates (68 µm in all) put about 1 nF on ibias, which a 10 µA mirror charges in tens of µs. One fin an LSB in a 4 µm stack keeps the array near 5 pF, but it needs about 120 gates a stack, or some 4,500 devices. That is far beyond a 16-seed case of about 4 CPU minutes.
+The table is at tt. Every run has 16 fixed seeds, delvtrand on every device of the DAC with σ = 25 mV/√nfin, 87 carries a seed (every multiple of 16, and 2, 4 and 8 in the first 16 words of each unit).
 
-## Operating point
+| Attempt | Run folders | Divider fins an LSB | Units | Worst DNL (LSB) | Monotonic | Spread at unit, part and leg carries (LSB) | Settling (ns) | Devices |
+|---|---|---|---|---|---|---|---|---|
+| 1 | a1-tt | 100 | 50 fins, 500 nm, slower regulator | 2.307 | no | 0.29, 0.46, 0.32 | 5.35 | 119 |
+| 2 | att2-tt, att2-static | 400 | 21 fins, 150 nm | 1.663 | no | 0.44, 0.26, 0.17 | not within 7 | 119 |
+| 3 | att3-tt, att3-ss, att3-ff | 100 | 21 fins, 150 nm | 1.971 | no | 0.53, 0.47, 0.31 | 4.61 | 119 |
 
-A trial netlist with a transistor thermometer decoder (about 730 devices) had no DC operating point. Gmin and source stepping both failed with NaN node voltages, with or without rshunt, and so did DC sweeps over the code. Code lines made with floor() in B sources also stop Newton at the first change of a bit. Runs of the DAC must therefore start from uic, as the loop decks do. This rules out a DC sweep for the mismatch seeds and leaves transient runs, whose cost grows with the device count.
+Attempt 2 failed the bench's settling check, so its mismatch case was run from the same script on the netlist alone (att2-static). Attempt 3 at the other corners gave a worst DNL of 1.933 and 2.058 LSB at ss and ff, settling in 4.26 and 5.51 ns, and 109.3 µW at ss, over the block's 100 µW. Its LSB is 1.1% to 2.8% below the present DAC's (102.21, 117.56 and 84.42 nA against 103.66, 120.93 and 85.38 nA at tt, ss and ff), and so is its full scale. The netlists are in each run folder as idac_under_test.sp, and attempt 1's as cells.spice.
 
-Open, listed in signoff/pending as idac-segmented.
+Two side trials are not in the table. Stacks of four gates in the divider legs at 100 fins a gate should match as 400 fins with the node capacitance of 100, but the stacks' inner nodes settle slower still (32 LSB left 8 ns after the 0 to 1 step). Wide slvt switches leak 0.67 µA at code 0 at ss, 125 °C, from nodes that a dumped unit pulls near ground; the switches are lvt and the dumped drains are held near 0.4 V.
+
+## What would meet the row
+
+Matching and settling can both be had only with fewer binary legs in the divider. Fifteen parts of 8 LSB need about 200 fins an LSB, and 31 parts of 4 LSB about 100, which adds 30 to 110 devices to the 119 above, plus a regulator pair of about 512 fins. The earlier estimate for a classic segmented DAC with strong-inversion stacks was some 4,500 devices.
+
+The device count sets the loop decks' time. The whole-loop netlist has about 960 devices, of which the present DAC is 51. The DAC alone, 100 ns at a 3 ps step with ten words, took 18.6 CPU seconds with the present 51 devices and 48.9 s with the 119 of attempt 3 (run folder cpu).
+
+Status: open (pending idac-segmented)
