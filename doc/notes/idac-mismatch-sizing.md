@@ -19,7 +19,7 @@ A carry of the upper bits moves the next unit from the divider to y, so the step
 
 ## Limits
 
-The tail's input is between 0.32 V (ss at full scale) and 0.41 V (ff at zero). The units need about 0.2 V and the divider 3 to 4 VT below that, so the divider must be in weak inversion, where the σ rule gives 0.95 over the root of the fin count in share. The 16-LSB carries of the divider, a part against the four binary legs, then spread by about √(28/K) LSB with K fins an LSB.
+The tail's input is between 0.32 V (ss at full scale) and 0.41 V (ff at zero). The units need about 0.2 V at x, and the divider needs 3 to 4 VT between x and the tail's input, so it must be in weak inversion, where the σ rule gives a share spread of 0.95 over the root of the fin count. The 16-LSB carries of the divider, a part against the four binary legs, then spread by about √(28/K) LSB with K fins an LSB.
 
 The divider's common node x has a time constant of its source capacitance over the next unit's gm, about K × 5 ps, and every change of the lower bits disturbs it through the legs' drains. With K = 100 the 511 to 512 step settles within half an LSB in 4.6 ns, and with K = 400 it does not settle within 7 ns. Matching wants K = 400, settling wants K = 100.
 
