@@ -55,7 +55,7 @@ Two side trials are not in the table. Stacks of four gates in the divider legs a
 
 ## What would meet the row
 
-Matching and settling can both be had only with fewer binary legs in the divider. Fifteen parts of 8 LSB need about 200 fins an LSB, and 31 parts of 4 LSB about 100, which adds 30 to 110 devices to the 119 above, plus a regulator pair of about 512 fins. The earlier estimate for a classic segmented DAC with strong-inversion stacks was some 4,500 devices.
+At the 100 fins an LSB of attempt 3, the divider holds ±1 LSB only with 31 unary parts of 4 LSB and two binary legs, together with a regulator pair some four times wider. That adds about 90 devices to the 119 above and is not expected to settle faster than attempt 3, which is already above a reference cycle. A faster divider node needs fewer fins an LSB, which the σ rule does not allow. The earlier estimate for a classic segmented DAC with strong-inversion stacks was some 4,500 devices.
 
 The device count sets the loop decks' time. The whole-loop netlist has about 960 devices, of which the present DAC is 51. The DAC alone, 100 ns at a 3 ps step with ten words, took 18.5 CPU seconds with the present 51 devices and 34.7 s with the 119 of attempt 3 (run folder cpu; an earlier pair on a busier machine gave 18.6 and 48.9 s).
 
