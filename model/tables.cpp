@@ -63,7 +63,7 @@ std::vector<std::string> table_names()
 std::map<std::string, double> budget_entries()
 {
     std::map<std::string, double> entries = {
-        {"fref", 250e6}, {"vrest", 0.35},       {"vlow", 0.338},       {"r", 4.5e3},
+        {"fref", 250e6}, {"vrest", 0.35},       {"vlow", 0.338},       {"r", 3.3e3},
         {"c", 0.8e-12},  {"pfd_reset", 40e-12}, {"pfd_offset", 0.0},   {"bbpd_offset", 0.0},
         {"trim_step", 0.04},
     };

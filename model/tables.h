@@ -11,7 +11,7 @@ struct Tables {
     double fref = 250e6;
     double vrest = 0.35;
     double vlow = 0.338;
-    double r = 4.5e3;
+    double r = 3.3e3;
     double c = 0.8e-12;
     double pfd_reset = 40e-12;
     double pfd_offset = 0.0;

@@ -1,4 +1,6 @@
-module iliq_accum (
+module iliq_accum #(
+    parameter int FRACTION = 10
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        clear,
@@ -10,43 +12,91 @@ module iliq_accum (
     input  logic        late,
     input  logic [3:0]  coarse_step,
     input  logic [3:0]  fine_shift,
-    output logic [15:0] acc,
-    output logic        fine
+    input  logic [3:0]  track_shift,
+    output logic [9:0]  code,
+    output logic [9:0]  word,
+    output logic        fine,
+    output logic        near
 );
 
+    localparam int WIDTH        = 10 + FRACTION;
     localparam int BLANK_CYCLES = 32;
     localparam int DWELL_CYCLES = 8;
 
-    logic [9:0]  coarse;
-    logic [9:0]  fine_step;
-    logic [9:0]  start_step;
-    logic [9:0]  warm_step;
-    logic [9:0]  step;
-    logic [9:0]  half_step;
-    logic [16:0] sum;
-    logic [16:0] diff;
-    logic [5:0]  blank;
-    logic [3:0]  dwell;
-    logic        last_late;
-    logic        have_last;
-    logic        quick;
-    logic        warm;
-    logic        halve;
+    localparam logic [WIDTH-1:0] ONE_CODE = WIDTH'(1) << FRACTION;
+    localparam logic [9:0]       TOP_CODE = 10'd1023;
 
-    // one code is 64 lsb, the fine step never drops below one lsb
-    assign coarse     = {coarse_step, 6'd0};
-    assign fine_step  = (fine_shift > 4'd6) ? 10'd1 : (10'd64 >> fine_shift);
+    logic [WIDTH-1:0]    acc;
+    logic [WIDTH-1:0]    acc_next;
+    logic [WIDTH-1:0]    coarse;
+    logic [WIDTH-1:0]    fine_step;
+    logic [WIDTH-1:0]    start_step;
+    logic [WIDTH-1:0]    warm_step;
+    logic [WIDTH-1:0]    step;
+    logic [WIDTH-1:0]    track_step;
+    logic [WIDTH-1:0]    floor_step;
+    logic [WIDTH-1:0]    half_step;
+    logic [WIDTH:0]      sum;
+    logic [WIDTH:0]      diff;
+    logic [5:0]          blank;
+    logic [3:0]          dwell;
+    logic                last_late;
+    logic                have_last;
+    logic                quick;
+    logic                warm;
+    logic                halve;
+    logic [FRACTION-1:0] residue;
+    logic [FRACTION:0]   dither_sum;
+    logic                carry;
+
+    assign code = acc[WIDTH-1:FRACTION];
+
+    // no step drops below one lsb
+    assign coarse     = WIDTH'(coarse_step) << FRACTION;
+    assign fine_step  = (int'(fine_shift) > FRACTION) ? WIDTH'(1) : (ONE_CODE >> fine_shift);
+    assign track_step = (int'(track_shift) > FRACTION) ? WIDTH'(1) : (ONE_CODE >> track_shift);
     assign start_step = (coarse > fine_step) ? coarse : fine_step;
-    assign half_step  = ((step >> 1) > fine_step) ? (step >> 1) : fine_step;
+
+    // past the fine step the gear keeps halving down to the tracking step, which keeps the
+    // bang-bang path well under the proportional path in lock
+    assign floor_step = (track_step < fine_step) ? track_step : fine_step;
+    assign half_step  = ((step >> 1) > floor_step) ? (step >> 1) : floor_step;
+
+    // below one code the word is close to its target, and the pump leaves its boost
+    assign near = step < ONE_CODE;
 
     // a stored word is expected near lock, so its close starts at one code a cycle and
     // halves at every change of sign with no blanking or dwell
-    assign warm_step  = (fine_step > 10'd64) ? fine_step : 10'd64;
+    assign warm_step  = (fine_step > ONE_CODE) ? fine_step : ONE_CODE;
     assign warm       = preload && preload_warm;
 
-    assign sum   = {1'b0, acc} + {7'd0, step};
-    assign diff  = {1'b0, acc} - {7'd0, step};
-    assign halve = (quick || (blank == '0 && dwell >= 4'(DWELL_CYCLES))) && have_last && late != last_late && !fine;
+    assign sum   = {1'b0, acc} + {1'b0, step};
+    assign diff  = {1'b0, acc} - {1'b0, step};
+    assign halve = (quick || (blank == '0 && dwell >= 4'(DWELL_CYCLES))) && have_last && late != last_late && step > floor_step;
+
+    always_comb
+        if (clear)               acc_next = '0;
+        else if (preload)        acc_next = {preload_word, 1'b1, (FRACTION - 1)'(0)};
+        else if (regear || !run) acc_next = acc;
+        else if (late)           acc_next = sum[WIDTH]  ? '1 : sum[WIDTH-1:0];
+        else                     acc_next = diff[WIDTH] ? '0 : diff[WIDTH-1:0];
+
+    // fraction dither
+    // a first-order sigma-delta adds the fraction to the dac word on average, so the ring sees
+    // steps far below one code. It runs only while the loop tracks, so a close or a hold shows
+    // the plain code, and it never carries past the top code.
+    assign dither_sum = {1'b0, residue} + {1'b0, acc_next[FRACTION-1:0]};
+    assign carry      = run && dither_sum[FRACTION] && acc_next[WIDTH-1:FRACTION] != TOP_CODE;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            residue <= '0;
+            word    <= '0;
+        end else begin
+            word <= acc_next[WIDTH-1:FRACTION] + {9'd0, carry};
+            if (clear || preload || !run) residue <= '0;
+            else                          residue <= dither_sum[FRACTION-1:0];
+        end
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -59,9 +109,7 @@ module iliq_accum (
             have_last <= 1'b0;
             quick     <= 1'b0;
         end else if (clear || preload || regear) begin
-            if (clear)        acc <= '0;
-            else if (preload) acc <= {preload_word, 6'd32};
-
+            acc       <= acc_next;
             quick     <= warm;
             step      <= warm ? warm_step : start_step;
             fine      <= (warm ? warm_step : start_step) == fine_step;
@@ -69,15 +117,14 @@ module iliq_accum (
             dwell     <= '0;
             have_last <= 1'b0;
         end else if (run) begin
-            if (late) acc <= sum[16]  ? 16'hffff : sum[15:0];
-            else      acc <= diff[16] ? 16'h0000 : diff[15:0];
+            acc <= acc_next;
 
             // sign changes during the pull-in after a close are not counted
             if (blank != '0) blank <= blank - 6'd1;
 
             if (halve) begin
                 step  <= half_step;
-                fine  <= half_step == fine_step;
+                fine  <= half_step <= fine_step;
                 dwell <= '0;
             end else if (dwell < 4'(DWELL_CYCLES)) begin
                 dwell <= dwell + 4'd1;

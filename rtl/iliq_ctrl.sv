@@ -26,13 +26,15 @@ module iliq_ctrl (
     logic        race_done;
     logic        race_done_sync;
     logic [7:0]  fb_gray;
-    logic [15:0] acc;
+    logic [9:0]  code;
     logic        fine;
+    logic        near;
 
     logic [1:0]  mode;
     logic [2:0]  override_band;
     logic [3:0]  coarse_step;
     logic [3:0]  fine_shift;
+    logic [3:0]  track_shift;
     logic [3:0]  bias_wait;
     logic [9:0]  band_step;
     logic        preload_valid;
@@ -53,8 +55,6 @@ module iliq_ctrl (
     logic        lost;
     logic        freeze;
     logic        preload_taken;
-
-    assign dac = acc[15:6];
 
     iliq_reset_sync u_reset_sync (
         .clk        (ref_clk),
@@ -95,13 +95,14 @@ module iliq_ctrl (
         .cal_fail      (cal_fail),
         .band          (band_index),
         .state         (state_code),
-        .dac           (dac),
+        .dac           (code),
         .preload_taken (preload_taken),
         .ratio         (ratio),
         .mode          (mode),
         .override_band (override_band),
         .coarse_step   (coarse_step),
         .fine_shift    (fine_shift),
+        .track_shift   (track_shift),
         .bias_wait     (bias_wait),
         .band_step     (band_step),
         .preload_valid (preload_valid),
@@ -125,8 +126,8 @@ module iliq_ctrl (
         .bias_wait        (bias_wait),
         .band_step        (band_step),
         .rearm            (rearm),
-        .fine             (fine),
-        .word             (dac),
+        .near             (near),
+        .word             (code),
         .lock             (lock),
         .lost             (lost),
         .state_code       (state_code),
@@ -160,8 +161,11 @@ module iliq_ctrl (
         .late         (late_q),
         .coarse_step  (coarse_step),
         .fine_shift   (fine_shift),
-        .acc          (acc),
-        .fine         (fine)
+        .track_shift  (track_shift),
+        .code         (code),
+        .word         (dac),
+        .fine         (fine),
+        .near         (near)
     );
 
     iliq_lock u_lock (

@@ -19,6 +19,7 @@ module iliq_regs (
     output logic [2:0]  override_band,
     output logic [3:0]  coarse_step,
     output logic [3:0]  fine_shift,
+    output logic [3:0]  track_shift,
     output logic [3:0]  bias_wait,
     output logic [9:0]  band_step,
     output logic        preload_valid,
@@ -57,6 +58,7 @@ module iliq_regs (
             override_band <= '0;
             coarse_step   <= 4'd8;
             fine_shift    <= 4'd5;
+            track_shift   <= 4'd9;
             bias_wait     <= 4'd6;
             band_step     <= BAND_STEP;
             preload_valid <= 1'b0;
@@ -87,6 +89,7 @@ module iliq_regs (
                     A_GAIN: begin
                         coarse_step <= wdata[3:0];
                         fine_shift  <= wdata[7:4];
+                        track_shift <= wdata[11:8];
                         bias_wait   <= wdata[15:12];
                     end
                     A_STATUS: begin
@@ -111,7 +114,7 @@ module iliq_regs (
             case (addr)
                 A_CONTROL: rdata <= {10'd0, mode, 1'b0, ratio};
                 A_BAND:    rdata <= {13'd0, override_band};
-                A_GAIN:    rdata <= {bias_wait, 4'd0, fine_shift, coarse_step};
+                A_GAIN:    rdata <= {bias_wait, track_shift, fine_shift, coarse_step};
                 A_STATUS:  rdata <= {4'd0, state, 1'b0, band, ratio_refused, cal_fail, lol, lock};
                 A_DAC:     rdata <= {6'd0, dac};
                 A_STEP:    rdata <= {6'd0, band_step};

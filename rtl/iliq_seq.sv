@@ -13,7 +13,7 @@ module iliq_seq #(
     input  logic [3:0] bias_wait,
     input  logic [9:0] band_step,
     input  logic       rearm,
-    input  logic       fine,
+    input  logic       near,
     input  logic [9:0] word,
     input  logic       lock,
     input  logic       lost,
@@ -103,9 +103,9 @@ module iliq_seq #(
         move_down = 1'b0;
         move_up   = 1'b0;
         if (state == S_TRACK && !forced && !freeze) begin
-            if ((word == '0 && zero_run == 7'd63) || (fine && word < EDGE_CODES))
+            if ((word == '0 && zero_run == 7'd63) || (near && word < EDGE_CODES))
                 move_down = 1'b1;
-            else if ((word == TOP_CODE && top_count == 7'd95) || (fine && word > TOP_CODE - EDGE_CODES))
+            else if ((word == TOP_CODE && top_count == 7'd95) || (near && word > TOP_CODE - EDGE_CODES))
                 move_up = 1'b1;
         end
     end
@@ -192,7 +192,7 @@ module iliq_seq #(
                         timer_n      = '0;
                         park_n       = 1'b0;
                         cp_en_n      = 1'b1;
-                        cp_boost_n   = !fine;
+                        cp_boost_n   = !near;
                         div_rst_n    = 1'b0;
                         zero_run_n   = '0;
                         top_window_n = '0;
@@ -203,7 +203,7 @@ module iliq_seq #(
                 S_TRACK: begin
                     timer_n = timer;
                     acc_run = !freeze;
-                    if (fine) cp_boost_n = 1'b0;
+                    if (near) cp_boost_n = 1'b0;
 
                     // a loss of lock in normal mode starts the gears again
                     if (lost && normal_mode) begin

@@ -477,6 +477,92 @@ void case_range(const std::string& name, int ratio, const Tables& tables)
     report(name, reason);
 }
 
+// a word pinned at either end of the dac while the loop tracks never wraps through the dither; from the first
+// sample at the pinned word after `from` to a band move or cal_fail the word stays within two coarse steps of it
+std::string pinned_fault(const Run& run, int pinned, int band, double from)
+{
+    const Loop& loop = run.loop;
+    double failed = fail_rise(run.probe, from);
+    dump(run);
+
+    int at_end = 0, worst = 0;
+    for (const Sample& sample : loop.phase) {
+        if (sample.time <= from)
+            continue;
+        if ((failed >= 0 && sample.time >= failed) || (at_end && sample.band != band))
+            break;
+        if (sample.band != band)
+            continue;
+        if (sample.dac == pinned)
+            ++at_end;
+        else if (at_end)
+            worst = std::max(worst, std::abs(sample.dac - pinned));
+    }
+    std::fprintf(stderr, "  band %d: %d samples at word %d, then %d codes away at most\n", band, at_end, pinned, worst);
+
+    std::string reason = band_fault(loop);
+    if (reason.empty() && at_end < 16)
+        reason = "word not pinned at " + std::to_string(pinned);
+    else if (reason.empty() && worst > 16)
+        reason = "word left " + std::to_string(pinned) + " by " + std::to_string(worst) + " codes";
+    return reason;
+}
+
+// the word pins at 0 in band 5 before the band steps down
+void case_dither_zero()
+{
+    double between = 1.0 + 0.8 * (rest_gain(base_tables, 5) - 1.0);
+    auto run = channel(scaled(18 * base_tables.fref / between / base_tables.f_bottom[5]), 2, 5e-6);
+    report("dither_zero", pinned_fault(*run, 0, 5, 0));
+}
+
+// locked near the top of band 7, then a 3% faster reference pins the word at the top code until cal_fail
+void case_dither_top()
+{
+    auto run = channel(scaled(20 * base_tables.fref / (base_tables.base(7, 950) * rest_gain(base_tables, 7))), 4, 4e-6);
+    Loop& loop = run->loop;
+    if (!loop.state().lock || loop.band() != 7) {
+        report("dither_top", "no lock in band 7 before the step");
+        return;
+    }
+    double stepped = loop.now();
+    loop.reference.frequency_step = 0.03;
+    loop.reference.frequency_step_time = stepped;
+    loop.run_until(stepped + 12e-6);
+    std::string reason = pinned_fault(*run, 1023, 7, stepped);
+    if (reason.empty() && !loop.state().cal_fail)
+        reason = "no cal_fail";
+    report("dither_top", reason);
+}
+
+// in lock the dac carries the fraction, so it steps between neighbouring codes around the register's word
+void case_dither_lock()
+{
+    auto run = channel(base_tables, 1, 4e-6);
+    Loop& loop = run->loop;
+    int word = loop.read(4);
+    loop.run_until(loop.now() + 1e-6);
+    int low = 1023, high = 0, changes = 0;
+    std::size_t first = loop.phase.size() > 200 ? loop.phase.size() - 200 : 0;
+    for (std::size_t k = first; k < loop.phase.size(); ++k) {
+        low = std::min(low, loop.phase[k].dac);
+        high = std::max(high, loop.phase[k].dac);
+        if (k > first && loop.phase[k].dac != loop.phase[k - 1].dac)
+            ++changes;
+    }
+    std::fprintf(stderr, "  register word %d, dac %d to %d over the last 200 cycles, %d changes\n", word, low, high,
+                 changes);
+
+    std::string reason;
+    if (!loop.state().lock)
+        reason = "no lock";
+    else if (high - low > 2 || word < low - 1 || word > high)
+        reason = "dac strays from the word";
+    else if (changes < 20)
+        reason = "no dither";
+    report("dither_lock", reason);
+}
+
 // registers
 void case_registers()
 {
@@ -496,11 +582,11 @@ void case_registers()
                  band_after, step_after);
 
     std::string reason;
-    if (gain != 0x6058)
+    if (gain != 0x6958)
         reason = "gain at reset";
     else if (step != 600)
         reason = "band step at reset";
-    else if (gain_after != 0x3047 || band_after != 5 || step_after != 0x1ff)
+    else if (gain_after != 0x3147 || band_after != 5 || step_after != 0x1ff)
         reason = "written fields not read back";
     report("registers", reason);
 }
@@ -1029,13 +1115,17 @@ int main(int argc, char** argv)
     case_step_register();
     for (int percent : {80, 100, 120})
         case_placements(percent, 100);
-    case_placements(100, 55);
+    case_placements(100, 76);
 
     const Tables& base = base_tables;
     case_range("range_low", 0, scaled(16 * base.fref * 1.05 / base.f_bottom[0]));
     case_range("range_high", 4, scaled(20 * base.fref / 1.05 / (base.base(7, 1023) * rest_gain(base, 7))));
 
     case_unreachable_ratio(scaled(20 * base.fref / 1.05 / (base.base(7, 1023) * rest_gain(base, 7))));
+
+    case_dither_zero();
+    case_dither_top();
+    case_dither_lock();
 
     case_registers();
     case_refused();
