@@ -14,9 +14,9 @@ module iliq_lock (
 
     localparam int WINDOW_CYCLES = 64;
     localparam int RUN_LOCK      = 48;
-    // the fine step is too small to break a run, so a reference wander that the proportional
-    // path follows leaves runs of half its period, and lock is kept for tones down to 1 MHz
-    localparam int RUN_LOST      = 128;
+    // the tracking step is too small to break a run, so a reference wander that the proportional
+    // path follows leaves runs of up to half its period (115 cycles for 2 ps near 1 mhz at ss)
+    localparam int RUN_LOST      = 256;
 
     logic [7:0] gray_meta;
     logic [7:0] gray_sync;
@@ -27,8 +27,8 @@ module iliq_lock (
     logic       window_valid;
     logic       fine_all;
     logic       long_run;
-    logic [7:0] run_length;
-    logic [7:0] run_next;
+    logic [8:0] run_length;
+    logic [8:0] run_next;
     logic       last_late;
     logic       count_ok;
     logic       window_end;
@@ -47,15 +47,15 @@ module iliq_lock (
 
     // run of one sign of late, saturating
     always_comb
-        if (run_length != '0 && late != last_late) run_next = 8'd1;
-        else if (run_length == 8'(RUN_LOST))       run_next = run_length;
-        else                                       run_next = run_length + 8'd1;
+        if (run_length != '0 && late != last_late) run_next = 9'd1;
+        else if (run_length == 9'(RUN_LOST))       run_next = run_length;
+        else                                       run_next = run_length + 9'd1;
 
     assign fb_delta   = fb_count - fb_start;
     assign count_ok   = fb_delta == 8'(WINDOW_CYCLES);
     assign window_end = run && window == '0 && window_valid;
     assign settled    = fine_all && !long_run && count_ok;
-    assign one_sign   = run_next == 8'(RUN_LOST);
+    assign one_sign   = run_next == 9'(RUN_LOST);
 
     // a frozen word leaves a static phase error of up to one code, so late keeps
     // one sign in a good hold and only the count is judged there
@@ -89,10 +89,10 @@ module iliq_lock (
                     window_valid <= 1'b1;
                     fb_start     <= fb_count;
                     fine_all     <= fine;
-                    long_run     <= run_next > 8'(RUN_LOCK);
+                    long_run     <= run_next > 9'(RUN_LOCK);
                 end else begin
                     if (!fine)                    fine_all <= 1'b0;
-                    if (run_next > 8'(RUN_LOCK)) long_run <= 1'b1;
+                    if (run_next > 9'(RUN_LOCK)) long_run <= 1'b1;
                 end
 
                 if (window_end && !lock && settled) lock <= 1'b1;

@@ -15,7 +15,7 @@ The control logic (top module `iliq_ctrl`, rtl/) calibrates the ring band, close
 | reg_wdata | 16 | in | register write data |
 | reg_rdata | 16 | out | register read data, registered, valid one cycle after reg_addr |
 | band | 7 | out | thermometer band select, all ones for band 0, all zeros for band 7 |
-| dac | 10 | out | DAC word, the top 10 bits of the accumulator |
+| dac | 10 | out | DAC word, the accumulator's code with its fraction dithered in while the loop tracks |
 | ratio | 3 | out | N - 16 |
 | cp_en | 1 | out | pump enable |
 | cp_boost | 1 | out | pump boost |
@@ -35,9 +35,9 @@ Writes and reads are synchronous to `ref_clk`. Reads return the value one cycle 
 |---|---|---|---|---|
 | 0 | control | ratio[2:0], mode[5:4], restart[8] | 0 | mode 0 normal, 1 integral-hold, 2 band-override (3 acts as 0), restart self-clears and reads 0 |
 | 1 | band | band[2:0] | 0 | band used in band-override mode |
-| 2 | gain | coarse[3:0], fine[7:4], wait[15:12] | 0x6058 | coarse step in codes, fine step as a right shift of one code, bias wait in units of four reference cycles (0 waits one cycle), bits 11:8 unused and read 0 |
+| 2 | gain | coarse[3:0], fine[7:4], track[11:8], wait[15:12] | 0x6958 | coarse step in codes, fine and tracking steps as right shifts of one code, bias wait in units of four reference cycles (0 waits one cycle) |
 | 3 | status | lock[0], lol[1], cal_fail[2], ratio_refused[3], band[6:4], state[11:8] | | read only, any write clears lol and ratio_refused |
-| 4 | dac | data[9:0], data[15] | 0 | read gives the DAC word, a write with data[15] set stores a preload word, a write with data[15] clear drops it |
+| 4 | dac | data[9:0], data[15] | 0 | read gives the accumulator's code without the dither, a write with data[15] set stores a preload word, a write with data[15] clear drops it |
 | 5 | step | step[9:0] | 600 | band step in codes, the preload distance of a band move |
 
 A control write with a ratio above 4 is ignored as a whole and sets ratio_refused. A control write starts calibration again when the ratio changes, when restart is set, or when the mode changes into normal or band-override. A change into integral-hold does not, but it restarts the watchdog like every other mode change.
@@ -65,18 +65,25 @@ In band-override mode the race is skipped and the band register is applied inste
 
 ## Close and gears
 
-The close holds the divider for two cycles with the new band applied, then releases div_rst, drops park and raises cp_en on one reference edge. The accumulator (16 bits, one code is 64 LSB) starts in the coarse gear with cp_boost high, from 0 after a race and from the preload word after a band move. A preload is placed in the middle of its code (word × 64 + 32). A preloaded close leaves park low while the divider is held, so vprop starts from rest instead of vlow, because parking it would step the ring by vrest - vlow at the close.
+The close holds the divider for two cycles with the new band applied, then releases div_rst, drops park and raises cp_en on one reference edge. The accumulator (20 bits, one code is 1,024 LSB) starts in the coarse gear with cp_boost high, from 0 after a race and from the preload word after a band move. A preload is placed in the middle of its code (word × 1024 + 512). A preloaded close leaves park low while the divider is held, so vprop starts from rest instead of vlow, because parking it would step the ring by vrest - vlow at the close.
 
-`late` is captured on the falling edge of `ref_clk` and used at the next rising edge, because in lock the feedback edge lands on the rising edge and the BBPD output moves tens of ps after it. Each reference cycle the accumulator adds the step when late is 1 and subtracts it when late is 0, saturating at 0 and at 0xffff.
+`late` is captured on the falling edge of `ref_clk` and used at the next rising edge, because in lock the feedback edge lands on the rising edge and the BBPD output moves tens of ps after it. Each reference cycle the accumulator adds the step when late is 1 and subtracts it when late is 0, saturating at 0 and at 0xfffff.
 
 | Gear rule | Value |
 |---|---|
 | coarse step | gain coarse field, 8 codes after reset |
 | fine step | one code shifted right by the gain fine field, 1/32 code after reset, never below 1 LSB |
+| tracking step | one code shifted right by the gain track field, 1/512 code after reset, never below 1 LSB |
 | sign changes ignored after a close | 32 cycles |
 | dwell in a gear before it can halve | 8 cycles |
-| halving | at a change of sign of late once the two rules above allow it, down to the fine step |
-| cp_boost | dropped one cycle after the fine step is reached |
+| halving | at a change of sign of late once the two rules above allow it, down to the tracking step or the fine step, whichever is smaller |
+| cp_boost | dropped one cycle after the step falls below one code |
+
+The fine step gates lock, and the halving goes on past it to the tracking step, which sets the integral path's gain in lock. At 1/32 code the bang-bang path follows 2 ps of reference modulation up to several MHz and adds 2 to 4 dB of peaking to the jitter transfer, while at 1/512 code it stays well below the proportional path (model-bandwidth.md). A lock gate at the tracking step itself would hold the flag back by about 0.5 µs.
+
+cp_boost is dropped below one code rather than at the fine step because the boosted pump's current with both sides on is far from zero in the measured tables (-34 µA at tt and +90 µA at ff, at vrest), which moves vprop by 1 to 3 mV in lock. Under boost the word therefore settles about ten codes away from its plain-pump value, and the fine gear took over 1 µs to cover them (model-lock-time.md).
+
+The DAC word leaves the logic with the accumulator's 10 fraction bits dithered in by a first-order sigma-delta, so the ring sees the fraction on average instead of whole-code steps of about 0.8 ps of phase a reference cycle. The modulator runs only while the accumulator runs, so a close, a hold and the fail state show the plain code, and the first cycle after a close shows the preload word itself. A carry is dropped at the top code, so the word never wraps. It needs no guard at 0, since the dither only adds. The range rules, the dac register and the lock detector use the plain code.
 
 A close from a word stored in the dac register starts at one code a cycle with cp_boost high and halves at every change of sign, with no blanking and no dwell, because such a word is expected to be near lock. The stored word is used by one close only.
 
@@ -88,8 +95,8 @@ While the loop tracks in normal or integral-hold mode (before the hold takes eff
 |---|---|---|
 | DAC word 0 for 64 consecutive cycles | band down | band step |
 | DAC word 1023 for 96 cycles of a 128-cycle window | band up | 1023 - band step |
-| fine step reached and word below 48 | band down | word + band step |
-| fine step reached and word above 975 | band up | word - band step |
+| step below one code and word below 48 | band down | word + band step |
+| step below one code and word above 975 | band up | word - band step |
 
 A second move, or a move below band 0 or above band 7, raises cal_fail. A band set by band-override is never moved.
 
@@ -97,7 +104,7 @@ A second move, or a move below band 0 or above band 7, raises cal_fail. A band s
 
 Lock is judged over windows of 64 reference cycles that start at the close. The feedback count crosses into the reference domain as an 8-bit Gray code, sampled by two flops on the falling edge of `ref_clk`, so in lock it is sampled half a period away from the feedback edge. Lock is declared at the end of a window in which the fine step held throughout, the feedback count advanced by exactly 64, and no run of one value of late was longer than 32 cycles. A run is counted across window boundaries.
 
-Loss of lock is declared on a window whose feedback count is not 64, or on 64 consecutive cycles of one value of late. Lock drops and lol is set until the status register is written. What follows depends on the mode.
+Loss of lock is declared on a window whose feedback count is not 64, or on 256 consecutive cycles of one value of late. At the tracking step the integral path is too slow to break a run, so a reference wander that the proportional path follows leaves runs of up to half its period. With the measured tables and 2 ps of modulation the longest runs came to 115 cycles near 1 MHz at ss (N = 20) and under 80 at tt and ff, and with a rule of 64 cycles the modulation set lol at tt and ss and regeared the loop, which showed as points of 4 to 19 dB in the jitter transfer. A 2% reference frequency step is then reported after about 1 µs.
 
 | Mode | Loss of lock judged on | After a loss |
 |---|---|---|
@@ -143,10 +150,13 @@ The logic bench runs the Verilated logic as the controller of the loop model (mo
 | step_down | N = 18, channel 80% of the way from the band 5 bottom at vlow to its bottom at vrest | lock in band 4 after one band move, new close from word 600 |
 | step_register | as step_down with the band step written to 300 | lock in band 4, new close from word 300 |
 | placements_gain80, _gain100, _gain120 | every channel at 12 placements over one band step, DAC gain at 80, 100 and 120% of the tables | every placement settled and its lock flag raised within 2 µs, with cp_boost low at the flag |
-| placements_gain100_pump55 | as above with the pump current at 55% (bandwidth near 2.5 MHz) | as above |
+| placements_gain100_pump76 | as above with the pump current at 76% (bandwidth near 2.5 MHz with the budget's 3.3 kΩ) | as above |
 | range_low, range_high | N = 16 with band 0 5% above the channel, N = 20 with band 7 5% below it | cal_fail, no lock, loop parked |
 | unreachable_ratio | band 7 top 5% below N = 20, locked at N = 16, then ratio 4 written | cal_fail within the watchdog, no lock |
-| registers | reset values, then writes to gain, band and step | gain 0x6058 and step 600 at reset, written fields read back |
+| registers | reset values, then writes to gain, band and step | gain 0x6958 and step 600 at reset, written fields read back |
+| dither_zero | the step_down channel, whose word pins at 0 in band 5 | at least 16 samples at word 0, then the word within 16 codes of 0 until the band moves |
+| dither_top | N = 20 locked at word 950 of band 7, then a 3% reference frequency step | at least 16 samples at word 1023, then the word within 16 codes of 1023 until cal_fail, and cal_fail |
+| dither_lock | N = 17 locked, the last 200 cycles of a further 1 µs | the DAC word within two neighbouring codes of the dac register's word, and at least 20 changes |
 | ratio_refused | ratio 1 locked, then ratio 5 with restart | control, ratio output and loop unchanged, ratio_refused set and cleared by a status write |
 | restart_from_lock | N = 16 locked, restart | a new race and lock |
 | restart_from_fail | band 0 forced at N = 16 until cal_fail, then the right band and restart | lock |

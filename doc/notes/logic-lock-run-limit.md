@@ -6,4 +6,6 @@ The longest run in a settled loop is set by the DAC's code boundaries, not by th
 
 Fixed by a limit of 48 cycles for lock. The slipping override and the drifting hold still fail to lock, since those give either a count error or runs of thousands of cycles, and all 50 cases of the logic bench pass with it (logic bench, run main-logic-1). The loss-of-lock rule stays at 64 cycles. A limit must stay above 32 plus the loop's lag at a fine step of 1/32 code, and a finer step raises the bound with it. At 1/64 code the bound comes to about 67 cycles, above the 64-cycle loss-of-lock rule, so a fine shift of 6 is expected to lose lock in a settled loop (this was not run).
 
+The argument above holds for whole-code DAC steps. The DAC word now carries the accumulator's fraction through a first-order sigma-delta and the step halves past the fine step to a tracking step of 1/512 code (logic-control.md). A settled loop without modulation then shows runs of 2 to 7 cycles with the measured tables of tt, ss and ff, so the lock limit of 48 cycles keeps its margin. The loss-of-lock rule went to 256 cycles, because runs under reference modulation are no longer bounded by the integral path.
+
 Fixed: the lock detector accepts a one-sign run of up to 48 cycles in the lock window.

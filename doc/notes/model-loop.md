@@ -57,7 +57,7 @@ A table is a text file of `name value` or `name,value` lines, where `#` starts a
 | icp_both (0 to 3) | pump current into vprop with both sides on | A |
 | icp_boost_up, icp_boost_down, icp_boost_both (0 to 3) | the same under cp_boost | A |
 
-`budget_entries()` gives the loop budget at typical in the same form (band steps of 10% from 2.8 GHz, a band span of 1.7 steps, a trim gain of 1/V, Icp of 25 µA and four times that boosted, r and c of 4.5 kΩ and 0.8 pF). It is used by the logic testbench and by tests, never by the model bench.
+`budget_entries()` gives the loop budget at typical in the same form (band steps of 10% from 2.8 GHz, a band span of 1.7 steps, a trim gain of 1/V, Icp of 25 µA and four times that boosted, r and c of 3.3 kΩ and 0.8 pF). It is used by the logic testbench and by tests, never by the model bench.
 
 ## Model bench
 
