@@ -221,8 +221,9 @@ probe_edges() {
     echo ".control"
     echo "set wr_singlescale"
     echo "set wr_vecnames"
-    # 2 ps at most: at ff this deck stopped on "timestep too small" at ref_in with 4 ps
-    echo "tran 2p 56n 0 2p uic"
+    # 1.5 ps at most: at ff this deck stopped on "timestep too small" at ref_in with 4 ps, and at
+    # vhold with 2 ps from another settled bias
+    echo "tran 2p 56n 0 1.5p uic"
     echo "wrdata pfd.txt v(ref) v(fb) v(up) v(dn) v(late)"
     measure_line "rc_before avg v(vstep) from=6n to=8n" rc_before
     measure_line "rc_after avg v(vstep) from=54n to=56n" rc_after
