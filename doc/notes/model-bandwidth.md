@@ -1,6 +1,6 @@
 # Jitter-transfer bandwidth and peaking
 
-The jitter transfer is set by the proportional path, whose crossover is Icp·R·Kp·fref/2π with Kp the ring's relative gain per volt of vprop. The integral path only has to place a zero well below it. The proportional resistor is 3.3 kΩ (spice/propnode.sp), and in lock the accumulator moves by a tracking step of 1/512 code a cycle with its fraction dithered into the DAC word (logic-control.md). The model bench then gives 3.6 to 5.8 MHz with at most 1.4 dB of peaking over the three corners.
+The jitter transfer is set by the proportional path, whose crossover is Icp·R·Kp·fref/2π with Kp the ring's relative gain per volt of vprop. The integral path only has to place a zero well below it. The proportional resistor is 3.3 kΩ (spice/propnode.sp), and in lock the accumulator moves by a tracking step of 1/512 code a cycle with its fraction dithered into the DAC word (logic-control.md). The model bench then gives 3.6 to 5.9 MHz with at most 1.4 dB of peaking over the three corners.
 
 ## What was seen
 
@@ -43,8 +43,11 @@ Each attempt is `signoff sim signoff/iliq.toml model` at the corner, with the ru
 |---|---|---|---|---|---|
 | 0 | none (a06eb4e) | base-tt, base-ss, base-ff | 14.8, 15.3 MHz, 2.29 dB | 14.6, 11.0 MHz, 5.16 dB | 16.4, 16.9 MHz, 4.84 dB |
 | 1 | R of 3.3 kΩ, dither, tracking step, boost below one code, loss of lock after 128 cycles (ed1e2fb) | a1-tt, a1-ss | 5.85, 5.58 MHz, 0.95 dB | 4.36, 3.56 MHz, 1.38 dB | not run |
-| 2 | as 1 with loss of lock after 256 cycles (c3f4317) | a2-tt, a2-ss, a2-ff | A2TT | A2SS | A2FF |
+| 2 | as 1 with loss of lock after 256 cycles (c3f4317) | a2-tt, a2-ss, a2-ff | 5.85, 5.58 MHz, 0.95 dB | 4.36, 3.56 MHz, 1.38 dB | stopped in the PFD deck |
+| 3 | as 2 with the PFD deck at 1.5 ps (62722e2) | a3-tt, a3-ss, a3-ff | 5.86, 5.57 MHz, 0.97 dB | 4.48, 3.56 MHz, 1.42 dB | 5.23, 5.14 MHz, 1.10 dB |
 
-Attempt 1 was not run at ff because the model alone showed runs of one sign up to 115 cycles under 2 ps of modulation near 1 MHz at ss (N = 20), too close to its 128-cycle rule, and attempt 2 replaced it.
+Attempt 1 was not run at ff because the model alone showed runs of one sign up to 115 cycles under 2 ps of modulation near 1 MHz at ss (N = 20), too close to its 128-cycle rule, and attempt 2 replaced it. Attempt 2 stopped at ff on a timestep failure in the bench's PFD deck (model-ff-timestep.md), and attempt 3 is the same design with that deck mended.
+
+With the pump's currents scaled in the tables of a2-tt and a2-ss, the model alone stays within the rows from 70 to 125% of the measured pump: 3.9 to 7.4 MHz with at most 1.3 dB at tt, and 2.6 to 5.3 MHz with at most 1.9 dB at ss, the lowest at 70% and N = 20.
 
 Status: fixed

@@ -1,6 +1,6 @@
 # Lock time
 
-Lock time is set by the bias wait and the band search (about 0.3 µs), the climb in the coarse gear with cp_boost high, and the gear descent. cp_boost is dropped, and the range rules may move the band, once the step falls below one code. The last halvings down to the fine and tracking steps then run on the plain pump. The model bench gives a worst lock time of 0.7 to 1.1 µs over N = 16 to 20 and 16 start phases at the three corners.
+Lock time is set by the bias wait and the band search (about 0.3 µs), the climb in the coarse gear with cp_boost high, and the gear descent. cp_boost is dropped, and the range rules may move the band, once the step falls below one code. The last halvings down to the fine and tracking steps then run on the plain pump. The model bench gives a worst lock time of 0.7 to 1.2 µs over N = 16 to 20 and 16 start phases at the three corners.
 
 ## What was seen
 
@@ -31,7 +31,10 @@ Each attempt is `signoff sim signoff/iliq.toml model` at the corner, with the ru
 |---|---|---|---|---|---|
 | 0 | none (a06eb4e) | base-tt, base-ss, base-ff | 2.14, 3.58, 2.30, 2.18, 2.28 | 0.97, 1.02, 1.10, 1.01, 1.24 | 3.17, 2.95, 2.72, 2.90, 2.68 |
 | 1 | boost and range rules below one code, with the changes of model-bandwidth.md (ed1e2fb) | a1-tt, a1-ss | 0.83, 1.12, 0.88, 0.75, 0.87 | 0.44, 0.54, 0.56, 0.43, 0.68 | not run |
-| 2 | as 1 with loss of lock after 256 cycles (c3f4317) | a2-tt, a2-ss, a2-ff | A2TT | A2SS | A2FF |
+| 2 | as 1 with loss of lock after 256 cycles (c3f4317) | a2-tt, a2-ss, a2-ff | 0.83, 1.12, 0.88, 0.75, 0.87 | 0.44, 0.54, 0.56, 0.43, 0.68 | stopped in the PFD deck |
+| 3 | as 2 with the PFD deck at 1.5 ps (62722e2) | a3-tt, a3-ss, a3-ff | 0.83, 1.14, 0.88, 0.75, 0.87 | 0.44, 0.54, 0.56, 0.43, 0.68 | 1.16, 0.92, 0.83, 0.94, 0.81 |
+
+Attempt 2 stopped at ff on a timestep failure in the bench's PFD deck (model-ff-timestep.md), and attempt 3 is the same design with that deck mended. Scaling the pump's currents from 70 to 125% in the tables of a2-tt and a2-ss moved the worst lock time to at most 1.15 µs at tt and 1.06 µs at ss (model alone).
 
 The pump's boosted mismatch remains, and the loop no longer depends on it for lock time. It still sets the static phase error while cp_boost is high, for example in the first cycles of a close from a stored word.
 
