@@ -12,7 +12,7 @@ N = 17 at tt lies just above the bottom of band 4, so its word closes within the
 
 ## Fix
 
-cp_boost is dropped once the step falls below one code instead of at the fine step, so the last five halvings and the word's final few codes are settled with the plain pump. The range rules for a word near either end of the band act at the same point. The dithered DAC and the tracking step (model-bandwidth.md) do not change the lock time by themselves.
+cp_boost is dropped once the step falls below one code instead of at the fine step, so the last halvings and the word's final few codes are settled with the plain pump. The range rules for a word near either end of the band act at the same point. The dithered DAC and the tracking step (model-bandwidth.md) do not change the lock time by themselves.
 
 Worst lock time by N = 16 to 20, model alone on the tables of base-tt with r scaled to the resistor tried:
 
