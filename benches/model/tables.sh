@@ -114,6 +114,7 @@ run_spice settle.sp
 awk -v keep="xbias. xcp. ibias_cp ibias_dac ibias_tail vrest vlow" -f "$root/benches/loop/state.awk" settle.raw > bias.ic ||
     exit 1
 grep -q "xbias\." bias.ic || { echo "no bias state in settle.raw" >&2; exit 1; }
+awk -f "$root/benches/loop/state.awk" settle.raw | grep -Ev '^\.ic v\((vring|vprop|vdd)\)|#' > settle.ic || exit 1
 
 # windows of 6 ns: a dac word in each, read over its last 2 ns, and a pump state in the first ten
 # (a lead-in and the vprop offsets plain, then a boosted lead-in and the offsets boosted), each with
@@ -220,8 +221,9 @@ probe_edges() {
     echo ".control"
     echo "set wr_singlescale"
     echo "set wr_vecnames"
-    # 2 ps at most: at ff this deck stopped on "timestep too small" at ref_in with 4 ps
-    echo "tran 2p 56n 0 2p uic"
+    # 1.5 ps at most: at ff this deck stopped on "timestep too small" at ref_in with 4 ps, and at
+    # vhold with 2 ps from another settled bias
+    echo "tran 2p 56n 0 1.5p uic"
     echo "wrdata pfd.txt v(ref) v(fb) v(up) v(dn) v(late)"
     measure_line "rc_before avg v(vstep) from=6n to=8n" rc_before
     measure_line "rc_after avg v(vstep) from=54n to=56n" rc_after
@@ -272,10 +274,8 @@ cat pfd.out bbpd_coarse.out bbpd_fine.out >&2
 
 # ring windows of 2 ns as band:word:trim, from the settled bias, with :x on the lead-in windows
 # that the table does not use; the order gives single band steps both ways and the largest moves
-# (7 to 0 and 0 to 7). The bias takes some 40 ns to recover from the start under uic, in which the ring
-# runs up to 0.5% slow, so twenty lead-in windows come first.
-windows=""
-for window in $(seq 20); do windows="$windows 0:0:0:x"; done
+# (7 to 0 and 0 to 7)
+windows="0:0:0:x"
 for band in 0 1 2 3 4 5 6 7; do windows="$windows $band:0:0"; done
 for band in 0 1 2 3 4 5 6 7; do windows="$windows $band:0:1"; done
 windows="$windows 7:1023:0:x"
@@ -285,7 +285,11 @@ count=$(echo $windows | wc -w)
 {
     deck_head "model bench, ring"
     echo "$bias_block"
-    echo ".include bias.ic"
+    # no uic: under uic the devices' internal nodes start at zero, which .ic cannot reach, and the kick
+    # to the bias's mirror gates slows the ring by up to 1% for some 40 ns; the operating point holds
+    # every node of the settle run instead, and rshunt gives the switched-off band capacitors a path
+    echo ".include settle.ic"
+    echo ".options rshunt=1e12"
     line cp_en 0
     line cp_boost 0
     line up 0
@@ -335,7 +339,7 @@ RING
     echo "set wr_singlescale"
     echo "set wr_vecnames"
     # 2.5 ps at most, as on the ring bench, whose slow bands stall at ff on a longer step
-    echo "tran 2.5p $((count * 2))n 0 2.5p uic"
+    echo "tran 2.5p $((count * 2))n 0 2.5p"
     echo "wrdata ring.txt v(ck0) v(ck90) v(ck180) v(ck270)"
     echo "let applied = v(vprop) - v(vlow)"
     # the second window with the trim step applied, clear of the step
