@@ -77,7 +77,7 @@ struct Arguments {
     }
 };
 
-Arguments parse(int argc, char** argv, const std::set<std::string>& allowed)
+Arguments parse(int argc, char** argv, const std::set<std::string>& allowed, bool file_needed = true)
 {
     Arguments arguments;
     for (int i = 2; i < argc; ++i) {
@@ -90,13 +90,15 @@ Arguments parse(int argc, char** argv, const std::set<std::string>& allowed)
                 throw MeasError(word + " needs a value");
             if (!arguments.options.emplace(name, argv[++i]).second)
                 throw MeasError(word + " given twice");
-        } else if (arguments.file.empty()) {
+        } else if (file_needed && arguments.file.empty()) {
             arguments.file = word;
-        } else {
+        } else if (file_needed) {
             throw MeasError("more than one file: " + word);
+        } else {
+            throw MeasError("no file is read: " + word);
         }
     }
-    if (arguments.file.empty())
+    if (file_needed && arguments.file.empty())
         throw MeasError("no wrdata file given");
     return arguments;
 }
@@ -113,6 +115,27 @@ std::vector<std::string> split_list(const std::string& text)
         start = comma + 1;
     }
     return items;
+}
+
+// a comma list of numbers in ps, each also kept as written for figure names
+struct Phases {
+    std::vector<std::string> names;
+    std::vector<double> times;
+};
+
+Phases phases_of(const Arguments& arguments, const std::string& option)
+{
+    Phases phases;
+    for (const std::string& item : split_list(arguments.text(option))) {
+        double value;
+        auto [stop, status] = std::from_chars(item.data(), item.data() + item.size(), value);
+        if (item.empty() || status != std::errc() || stop != item.data() + item.size() || !std::isfinite(value))
+            throw MeasError("--" + option + " holds a value that is not a number: '" + item + "'");
+        std::string bare = item[0] == '-' || item[0] == '+' ? item.substr(1) : item;
+        phases.names.push_back((value < 0.0 ? "m" : "p") + bare);
+        phases.times.push_back(value * 1e-12);
+    }
+    return phases;
 }
 
 void print(const char* name, double value)
@@ -278,6 +301,53 @@ int run(int argc, char** argv)
             throw MeasError("phase-trace: no fb edge within the ref edges");
         for (std::size_t k = 0; k < errors.size(); ++k)
             print(("phase_error_ps_" + std::to_string(k)).c_str(), errors[k] * 1e12);
+        return 0;
+    }
+
+    if (command == "bbpd-sweep") {
+        Arguments arguments = parse(argc, argv, {"ref", "fb", "late", "supply", "level", "vdd", "phases"});
+        double level = arguments.number("level");
+        double vdd = arguments.number("vdd");
+        Phases phases = phases_of(arguments, "phases");
+        Table table = read_wrdata(arguments.file);
+        std::vector<BbpdPoint> points = bbpd_points(table.time(), table.column(arguments.text("ref")),
+                                                    table.column(arguments.text("fb")),
+                                                    table.column(arguments.text("late")), phases.times, level);
+        double power = mean_power(table.time(), table.column(arguments.text("supply")), vdd);
+        BbpdSweep sweep = bbpd_sweep(points, 5e-12);
+        for (std::size_t k = 0; k < points.size(); ++k)
+            print(("late_" + phases.names[k] + "ps").c_str(), static_cast<int>(points[k].late));
+        for (std::size_t k = 0; k < points.size(); ++k)
+            print(("pin_phase_" + phases.names[k] + "ps").c_str(), points[k].pin_phase * 1e12);
+        print("wrong_signs", sweep.wrong_signs);
+        print("clk_to_late_ps", sweep.clk_to_late * 1e12);
+        print("skew_ps", sweep.skew * 1e12);
+        print("bbpd_power_uw", power * 1e6);
+        return 0;
+    }
+
+    if (command == "bbpd-flip") {
+        Arguments arguments = parse(argc, argv, {"ref", "fb", "late", "level", "phases", "preset"});
+        double level = arguments.number("level");
+        double preset = arguments.number("preset") * 1e-12;
+        Phases phases = phases_of(arguments, "phases");
+        Table table = read_wrdata(arguments.file);
+        std::vector<BbpdPoint> points = bbpd_points(table.time(), table.column(arguments.text("ref")),
+                                                    table.column(arguments.text("fb")),
+                                                    table.column(arguments.text("late")), phases.times, level);
+        FlipBracket bracket = flip_bracket(points, preset);
+        print("flip_low_ps", bracket.low * 1e12);
+        print("flip_high_ps", bracket.high * 1e12);
+        print("flip_ps", (bracket.low + bracket.high) / 2 * 1e12);
+        return 0;
+    }
+
+    if (command == "bbpd-offset") {
+        Arguments arguments = parse(argc, argv, {"after-early", "after-late"}, false);
+        double early = arguments.number("after-early");
+        double late = arguments.number("after-late");
+        print("offset_ps", (early + late) / 2);
+        print("hysteresis_ps", early - late);
         return 0;
     }
 

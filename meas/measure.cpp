@@ -36,6 +36,31 @@ std::string nanoseconds(double time)
     return text;
 }
 
+// crossings either way, none at a sample that sits exactly on the level
+std::vector<double> level_crossings(const std::vector<double>& time, const std::vector<double>& signal,
+                                    double level)
+{
+    std::vector<double> crossings;
+    for (std::size_t i = 1; i < time.size(); ++i) {
+        if (!((signal[i - 1] - level) * (signal[i] - level) < 0.0))
+            continue;
+        double fraction = (level - signal[i - 1]) / (signal[i] - signal[i - 1]);
+        crossings.push_back(time[i - 1] + fraction * (time[i] - time[i - 1]));
+    }
+    return crossings;
+}
+
+std::string picoseconds(double time)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g", time * 1e12);
+    return text;
+}
+
+constexpr double late_window = 1e-9;
+constexpr double read_before_next = 50e-12;
+constexpr double read_after_last = 1.5e-9;
+
 }
 
 int count_runts(const std::vector<double>& time, const std::vector<double>& signal,
@@ -285,6 +310,106 @@ LockResult lock_figures(const std::vector<double>& ref, const std::vector<double
     result.settled = settle < errors.size();
     result.settle_cycles = static_cast<int>(settle);
     return result;
+}
+
+std::vector<BbpdPoint> bbpd_points(const std::vector<double>& time, const std::vector<double>& ref,
+                                   const std::vector<double>& fb, const std::vector<double>& late,
+                                   const std::vector<double>& phases, double level)
+{
+    std::vector<double> ref_edges = rising_crossings(time, ref, level, whole_file());
+    std::vector<double> fb_edges = rising_crossings(time, fb, level, whole_file());
+    std::vector<double> late_edges = level_crossings(time, late, level);
+    if (fb_edges.size() != phases.size())
+        throw MeasError("bbpd: " + std::to_string(fb_edges.size()) + " fb rising crossings for "
+                        + std::to_string(phases.size()) + " phases");
+    if (ref_edges.empty())
+        throw MeasError("bbpd: no ref rising crossing");
+
+    std::vector<BbpdPoint> points;
+    for (std::size_t k = 0; k < fb_edges.size(); ++k) {
+        double edge = fb_edges[k];
+        auto nearest = std::lower_bound(ref_edges.begin(), ref_edges.end(), edge);
+        if (nearest == ref_edges.end()
+            || (nearest != ref_edges.begin() && edge - *(nearest - 1) <= *nearest - edge))
+            --nearest;
+
+        BbpdPoint point{phases[k], edge - *nearest, false, false, 0.0};
+        auto moved = std::upper_bound(late_edges.begin(), late_edges.end(), edge);
+        if (moved != late_edges.end() && *moved < edge + late_window) {
+            point.moved = true;
+            point.clk_to_late = *moved - edge;
+        }
+
+        // late is read with fb low again, just before the next fb edge, so the latch must have held it
+        double read = k + 1 < fb_edges.size() ? fb_edges[k + 1] - read_before_next : edge + read_after_last;
+        auto sample = std::lower_bound(time.begin(), time.end(), read);
+        if (sample == time.end())
+            throw MeasError("bbpd: late is read at " + nanoseconds(read) + " ns, past the end of the file");
+        point.late = late[sample - time.begin()] > level;
+        points.push_back(point);
+    }
+    return points;
+}
+
+BbpdSweep bbpd_sweep(const std::vector<BbpdPoint>& points, double dead_band)
+{
+    if (points.empty())
+        throw MeasError("bbpd: no points");
+    BbpdSweep result{0, 0.0, 0.0};
+    int toggles = 0;
+    for (std::size_t k = 0; k < points.size(); ++k) {
+        const BbpdPoint& point = points[k];
+        if (std::fabs(point.phase) > dead_band && point.late != (point.phase > 0.0))
+            ++result.wrong_signs;
+        result.skew += point.phase - point.pin_phase;
+        if (k == 0 || point.late == points[k - 1].late)
+            continue;
+        if (!point.moved)
+            throw MeasError("bbpd: no late edge within 1 ns of the fb edge at " + picoseconds(point.phase) + " ps");
+        result.clk_to_late += point.clk_to_late;
+        ++toggles;
+    }
+    if (toggles == 0)
+        throw MeasError("bbpd: the decision never changes, so there is no clock to late delay");
+    result.clk_to_late /= toggles;
+    result.skew /= static_cast<double>(points.size());
+    return result;
+}
+
+FlipBracket flip_bracket(const std::vector<BbpdPoint>& points, double preset)
+{
+    bool low_found = false;
+    bool high_found = false;
+    FlipBracket bracket{0.0, 0.0};
+    std::string decisions;
+    for (const BbpdPoint& point : points) {
+        if (point.phase == preset)
+            continue;
+        decisions += " " + picoseconds(point.phase) + (point.late ? " late," : " early,");
+        if (!point.late && (!low_found || point.phase > bracket.low)) {
+            bracket.low = point.phase;
+            low_found = true;
+        }
+        if (point.late && (!high_found || point.phase < bracket.high)) {
+            bracket.high = point.phase;
+            high_found = true;
+        }
+    }
+    if (decisions.empty())
+        throw MeasError("bbpd: no probe other than the preset");
+    if (!low_found || !high_found || bracket.low > bracket.high) {
+        decisions.pop_back();
+        throw MeasError("bbpd: the decision does not flip exactly once over the probes (ps):" + decisions);
+    }
+    return bracket;
+}
+
+double mean_power(const std::vector<double>& time, const std::vector<double>& current, double vdd)
+{
+    double charge = 0.0;
+    for (std::size_t i = 1; i < time.size(); ++i)
+        charge += (time[i] - time[i - 1]) * (current[i] + current[i - 1]) / 2.0;
+    return vdd * charge / (time.back() - time.front());
 }
 
 }

@@ -57,4 +57,35 @@ StepError step_error(const std::vector<double>& transistors, const std::vector<d
 LockResult lock_figures(const std::vector<double>& ref, const std::vector<double>& fb,
                         const std::vector<double>& clk, int ratio, double settle_limit);
 
+struct BbpdPoint {
+    double phase;
+    double pin_phase;
+    bool late;
+    bool moved;
+    double clk_to_late;
+};
+
+// one point a fb rising edge, phases in the order of the fb edges
+std::vector<BbpdPoint> bbpd_points(const std::vector<double>& time, const std::vector<double>& ref,
+                                   const std::vector<double>& fb, const std::vector<double>& late,
+                                   const std::vector<double>& phases, double level);
+
+struct BbpdSweep {
+    int wrong_signs;
+    double clk_to_late;
+    double skew;
+};
+
+BbpdSweep bbpd_sweep(const std::vector<BbpdPoint>& points, double dead_band);
+
+struct FlipBracket {
+    double low;
+    double high;
+};
+
+// highest early and lowest late probe, leaving out the points at the preset phase
+FlipBracket flip_bracket(const std::vector<BbpdPoint>& points, double preset);
+
+double mean_power(const std::vector<double>& time, const std::vector<double>& current, double vdd);
+
 }

@@ -48,34 +48,38 @@ wrdata $name.txt v(refp) v(fbp) v(late) i(vsup)
 .end
 DECK
     run_spice "$name.sp"
-    awk -v phases="$phases" -v level="$level" -v vdd="$SIGNOFF_VDD" \
-        -f "$root/benches/bbpd/decide.awk" "$name.txt" > "$name.out" || exit 1
+}
+
+# decisions of one deck by the measurement tool, which takes the phases as a comma list
+decide() {
+    "$meas" "$@" --ref refp --fb fbp --late late --level "$level"
+}
+
+commas() {
+    echo "$*" | tr ' ' ','
+}
+
+figure() {
+    awk -v name="$1" '$1 == name {print $3; found = 1} END {exit !found}' "$2"
 }
 
 # sweep, signs alternating so that late toggles on every point
 sweep="-1800 1800 -1200 1200 -600 600 -100 100 -20 20 -5 5"
+sweep_options="--supply i(vsup) --vdd $SIGNOFF_VDD --phases $(commas $sweep)"
 
 # the first pass measures the fb to ref skew at the pins, the second runs with it removed
 deck skew $sweep
-skew=$(awk '$1 == "point" {sum += $2 - $3; n++} END {printf "%.3f", sum / n}' skew.out)
+decide bbpd-sweep $sweep_options skew.txt > skew.out || exit 1
+skew=$(figure skew_ps skew.out | awk '{printf "%.3f", $1}')
 echo "source skew correction $skew ps" >&2
 deck sweep $sweep
-cat sweep.out >&2
+decide bbpd-sweep $sweep_options sweep.txt > sweep.out || exit 1
+# the log must not carry name = value lines, which signoff would read as figures
+awk '{print "sweep", $1, $3}' sweep.out >&2
 
-awk '$1 == "point" {
-    name = ($2 < 0 ? "m" : "p") ($2 < 0 ? -$2 : $2)
-    print "late_" name "ps = " $4
-}' sweep.out
-
-awk '$1 == "point" && ($2 > 5 || $2 < -5) && $4 != ($2 > 0) {wrong++}
-     END {print "wrong_signs = " wrong + 0}' sweep.out
-awk '$1 == "point" && NR > 1 && $4 != last {
-        if ($5 < 0) {print "no late edge at " $2 " ps" > "/dev/stderr"; bad = 1}
-        sum += $5; n++
-     }
-     $1 == "point" {last = $4}
-     END {if (bad || !n) exit 1; printf "clk_to_late_ps = %.2f\n", sum / n}' sweep.out || exit 1
-awk '$1 == "power_uw" {print "bbpd_power_uw = " $2}' sweep.out
+awk '$1 ~ /^late_/ || $1 == "wrong_signs" {print}
+     $1 == "clk_to_late_ps" {printf "%s = %.2f\n", $1, $3}
+     $1 == "bbpd_power_uw" {printf "%s = %.3f\n", $1, $3}' sweep.out
 
 # decision threshold: four runs of nine probes across the bracket, each probe after a preset cycle
 threshold() {
@@ -85,22 +89,16 @@ threshold() {
     for run in 1 2 3 4; do
         probes=$(awk -v a="$low" -v b="$high" -v p="$preset" 'BEGIN {for (i = 0; i <= 8; i++) printf "%s %.4f ", p, a + (b - a) * i / 8}')
         deck "$tag$run" $probes
-        bracket=$(awk -v p="$preset" '$1 == "point" && $2 != p {
-            if ($4 == 0) low = $2
-            else if (high == "") high = $2
-        } END {if (low == "" || high == "" || low > high) exit 1; print low, high}' "$tag$run.out") || {
-            echo "decision does not flip once inside $low to $high ps" >&2; cat "$tag$run.out" >&2; exit 1; }
-        set -- $bracket
-        low=$1; high=$2
+        decide bbpd-flip --preset "$preset" --phases "$(commas $probes)" "$tag$run.txt" > "$tag$run.out" || exit 1
+        low=$(figure flip_low_ps "$tag$run.out")
+        high=$(figure flip_high_ps "$tag$run.out")
     done
-    awk -v a="$low" -v b="$high" 'BEGIN {printf "%.3f", (a + b) / 2}'
+    figure flip_ps "$tag$run.out"
 }
 
 # the loop dithers between both thresholds, so the offset is their mean
 early=$(threshold -1800 early) || exit 1
 late=$(threshold 1800 late) || exit 1
 echo "threshold after early $early ps, after late $late ps" >&2
-awk -v a="$early" -v b="$late" 'BEGIN {
-    printf "offset_ps = %.2f\n", (a + b) / 2
-    printf "hysteresis_ps = %.2f\n", a - b
-}'
+"$meas" bbpd-offset --after-early "$early" --after-late "$late" > offset.out || exit 1
+awk '{printf "%s = %.2f\n", $1, $3}' offset.out

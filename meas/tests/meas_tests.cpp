@@ -774,6 +774,238 @@ void test_step()
     must_fail("step-compare without --model", options + file("step.txt"));
 }
 
+// bang-bang phase detector
+
+struct BbpdPlan {
+    std::vector<double> phases_ps;
+    std::vector<double> pin_ps;
+    std::vector<int> late;
+    std::vector<double> delay_ps;
+    std::vector<double> held_ps;
+    double stop_after_last = 4 * ns;
+};
+
+const double bbpd_idle_current = 5e-6;
+const double bbpd_pulse_current = 200e-6;
+const double bbpd_pulse_charge = bbpd_pulse_current * 52 * ps;
+
+// ref edges every 4 ns from 3.02 ns, fb edges at the pin phases, late moving delay_ps after each fb
+// edge whose decision differs from the last; held_ps > 0 makes late fall back after that long
+std::string write_bbpd(const std::string& name, const BbpdPlan& plan)
+{
+    std::vector<double> ref, fb;
+    for (std::size_t k = 0; k < plan.pin_ps.size(); ++k) {
+        ref.push_back(3.02 * ns + k * 4 * ns);
+        fb.push_back(ref.back() + plan.pin_ps[k] * ps);
+    }
+
+    Wave late;
+    late.add(0.0, 0.0);
+    int level = 0;
+    for (std::size_t k = 0; k < fb.size(); ++k) {
+        double move = fb[k] + plan.delay_ps[k] * ps;
+        if (plan.late[k] != level) {
+            late.add(move - 5 * ps, level * vdd);
+            late.add(move + 5 * ps, plan.late[k] * vdd);
+            level = plan.late[k];
+        }
+        if (!plan.held_ps.empty() && plan.held_ps[k] > 0) {
+            late.add(move - 5 * ps, 0.0);
+            late.add(move + 5 * ps, vdd);
+            late.add(move + plan.held_ps[k] * ps - 5 * ps, vdd);
+            late.add(move + plan.held_ps[k] * ps + 5 * ps, 0.0);
+        }
+    }
+
+    Wave supply;
+    supply.add(0.0, bbpd_idle_current);
+    for (double edge : fb) {
+        supply.add(edge, bbpd_idle_current);
+        supply.add(edge + 2 * ps, bbpd_idle_current + bbpd_pulse_current);
+        supply.add(edge + 52 * ps, bbpd_idle_current + bbpd_pulse_current);
+        supply.add(edge + 54 * ps, bbpd_idle_current);
+    }
+
+    std::vector<Wave> waves{half_duty(ref, 25 * ps), pulses(fb, 25 * ps, [](std::size_t) { return 400 * ps; }),
+                            late, supply};
+    double stop = fb.back() + plan.stop_after_last;
+    write_waves(file(name), {"v(refp)", "v(fbp)", "v(late)", "i(vsup)"}, corner_grid(waves, stop), waves);
+
+    std::ostringstream phases;
+    for (std::size_t k = 0; k < plan.phases_ps.size(); ++k)
+        phases << (k ? "," : "") << plan.phases_ps[k];
+    return phases.str();
+}
+
+double bbpd_power_uw(const BbpdPlan& plan)
+{
+    double stop = 3.02 * ns + (plan.pin_ps.size() - 1) * 4 * ns + plan.pin_ps.back() * ps + plan.stop_after_last;
+    return vdd * (bbpd_idle_current + plan.pin_ps.size() * bbpd_pulse_charge / stop) * 1e6;
+}
+
+// the 5 ps pair sits inside the sweep, so a later fb edge times the read at +5 ps
+const std::vector<double> bbpd_sweep_phases{-1800, 1800, -1200, 1200, -600, 600, -5, 5, -100, 100, -20, 20};
+
+// a source skew of 15 and 17 ps in turn, late rising 25 ps and falling 41 ps after fb, and late at
+// +5 ps rising but falling back before the next fb edge
+BbpdPlan bbpd_sweep_plan()
+{
+    BbpdPlan plan;
+    plan.phases_ps = bbpd_sweep_phases;
+    for (std::size_t k = 0; k < plan.phases_ps.size(); ++k) {
+        double phase = plan.phases_ps[k];
+        plan.pin_ps.push_back(phase - (k % 2 ? 17 : 15));
+        plan.late.push_back(phase > 0 && phase != 5);
+        plan.delay_ps.push_back(phase > 0 ? 25 : 41);
+        plan.held_ps.push_back(phase == 5 ? 300 : 0);
+    }
+    return plan;
+}
+
+const std::string bbpd_columns = "--ref refp --fb fbp --late late --level 0.35 ";
+const std::string bbpd_sweep_options = "bbpd-sweep " + bbpd_columns + "--supply 'i(vsup)' --vdd 0.7 ";
+
+void test_bbpd_sweep()
+{
+    BbpdPlan plan = bbpd_sweep_plan();
+    std::string phases = write_bbpd("bbpd-sweep.txt", plan);
+    Result result = run(bbpd_sweep_options + "--phases " + phases + " " + file("bbpd-sweep.txt"));
+    for (double phase : bbpd_sweep_phases) {
+        std::ostringstream name;
+        name << "late_" << (phase < 0 ? "m" : "p") << std::fabs(phase) << "ps";
+        near("bbpd-sweep " + name.str(), figure("bbpd-sweep", result, name.str()), phase > 5, 0);
+    }
+    near("bbpd-sweep pin phase -1800", figure("bbpd-sweep", result, "pin_phase_m1800ps"), -1815, 0.01);
+    near("bbpd-sweep pin phase +1800", figure("bbpd-sweep", result, "pin_phase_p1800ps"), 1783, 0.01);
+    near("bbpd-sweep pin phase +5", figure("bbpd-sweep", result, "pin_phase_p5ps"), -12, 0.01);
+    near("bbpd-sweep wrong signs", figure("bbpd-sweep", result, "wrong_signs"), 0, 0);
+    near("bbpd-sweep clock to late", figure("bbpd-sweep", result, "clk_to_late_ps"), (5 * 25 + 4 * 41) / 9.0, 0.01);
+    near("bbpd-sweep skew", figure("bbpd-sweep", result, "skew_ps"), 16, 0.01);
+    near("bbpd-sweep power", figure("bbpd-sweep", result, "bbpd_power_uw"), bbpd_power_uw(plan), 1e-4);
+    check("bbpd-sweep prints 28 lines", result.figures.size() == 28);
+
+    // one wrong point, early side then late side, and every sign swapped
+    BbpdPlan early_wrong = bbpd_sweep_plan();
+    early_wrong.late[4] = 1;
+    phases = write_bbpd("bbpd-early-wrong.txt", early_wrong);
+    near("bbpd-sweep late at -600", figure("bbpd early wrong", run(bbpd_sweep_options + "--phases " + phases + " "
+         + file("bbpd-early-wrong.txt")), "wrong_signs"), 1, 0);
+    BbpdPlan late_wrong = bbpd_sweep_plan();
+    late_wrong.late[9] = 0;
+    phases = write_bbpd("bbpd-late-wrong.txt", late_wrong);
+    near("bbpd-sweep early at +100", figure("bbpd late wrong", run(bbpd_sweep_options + "--phases " + phases + " "
+         + file("bbpd-late-wrong.txt")), "wrong_signs"), 1, 0);
+    BbpdPlan swapped = bbpd_sweep_plan();
+    for (int& late : swapped.late)
+        late = !late;
+    swapped.held_ps.assign(swapped.held_ps.size(), 0);
+    phases = write_bbpd("bbpd-swapped.txt", swapped);
+    near("bbpd-sweep every sign swapped", figure("bbpd swapped", run(bbpd_sweep_options + "--phases " + phases + " "
+         + file("bbpd-swapped.txt")), "wrong_signs"), 10, 0);
+
+    BbpdPlan slow = bbpd_sweep_plan();
+    slow.delay_ps[9] = 1200;
+    phases = write_bbpd("bbpd-slow.txt", slow);
+    must_fail("bbpd-sweep with late 1.2 ns after fb", bbpd_sweep_options + "--phases " + phases + " " + file("bbpd-slow.txt"));
+
+    BbpdPlan stuck = bbpd_sweep_plan();
+    for (int& late : stuck.late)
+        late = 0;
+    stuck.held_ps.assign(stuck.held_ps.size(), 0);
+    phases = write_bbpd("bbpd-stuck.txt", stuck);
+    must_fail("bbpd-sweep with late stuck early", bbpd_sweep_options + "--phases " + phases + " " + file("bbpd-stuck.txt"));
+
+    BbpdPlan cut = bbpd_sweep_plan();
+    cut.stop_after_last = 1 * ns;
+    phases = write_bbpd("bbpd-cut.txt", cut);
+    must_fail("bbpd-sweep with the last read past the end", bbpd_sweep_options + "--phases " + phases + " " + file("bbpd-cut.txt"));
+}
+
+void test_bbpd_flip()
+{
+    // nine probes after each preset, ascending and then descending
+    const std::vector<double> probes{-100, -75, -50, -25, 0, 25, 50, 75, 100};
+    for (int order = 0; order < 2; ++order) {
+        for (double preset : {-1800.0, 1800.0}) {
+            BbpdPlan plan;
+            for (std::size_t i = 0; i < probes.size(); ++i) {
+                double probe = order ? probes[probes.size() - 1 - i] : probes[i];
+                for (double phase : {preset, probe}) {
+                    plan.phases_ps.push_back(phase);
+                    plan.pin_ps.push_back(phase - 16);
+                    plan.late.push_back(phase >= 0);
+                    plan.delay_ps.push_back(30);
+                }
+            }
+            std::string phases = write_bbpd("bbpd-flip.txt", plan);
+            std::ostringstream name;
+            name << "bbpd-flip " << (order ? "descending" : "ascending") << " after " << preset;
+            std::ostringstream options;
+            options << "bbpd-flip " << bbpd_columns << "--preset " << preset << " --phases " << phases << " ";
+            Result result = run(options.str() + file("bbpd-flip.txt"));
+            near(name.str() + " low", figure(name.str(), result, "flip_low_ps"), -25, 1e-9);
+            near(name.str() + " high", figure(name.str(), result, "flip_high_ps"), 0, 1e-9);
+            near(name.str() + " middle", figure(name.str(), result, "flip_ps"), -12.5, 1e-9);
+        }
+    }
+
+    // a probe at +50 ps reads early as well, so the decision flips three times
+    BbpdPlan twice;
+    for (double probe : probes) {
+        for (double phase : {-1800.0, probe}) {
+            twice.phases_ps.push_back(phase);
+            twice.pin_ps.push_back(phase - 16);
+            twice.late.push_back(phase >= 0 && phase != 50);
+            twice.delay_ps.push_back(30);
+        }
+    }
+    std::string phases = write_bbpd("bbpd-twice.txt", twice);
+    std::string options = "bbpd-flip " + bbpd_columns + "--preset -1800 --phases " + phases + " ";
+    must_fail("bbpd-flip flipping three times", options + file("bbpd-twice.txt"));
+    must_fail("bbpd-flip without a preset", "bbpd-flip " + bbpd_columns + "--phases " + phases + " " + file("bbpd-twice.txt"));
+    must_fail("bbpd-flip with only the preset", "bbpd-flip " + bbpd_columns + "--preset -1800 --phases "
+              + "-1800,-1800,-1800,-1800,-1800,-1800,-1800,-1800,-1800,-1800,-1800,-1800,-1800,-1800,-1800,-1800,-1800,-1800 "
+              + file("bbpd-twice.txt"));
+}
+
+void test_bbpd_offset()
+{
+    Result result = run("bbpd-offset --after-early 2.5 --after-late -1.25");
+    near("bbpd-offset offset", figure("bbpd-offset", result, "offset_ps"), 0.625, 1e-9);
+    near("bbpd-offset hysteresis", figure("bbpd-offset", result, "hysteresis_ps"), 3.75, 1e-9);
+    Result swapped = run("bbpd-offset --after-early -1.25 --after-late 2.5");
+    near("bbpd-offset swapped offset", figure("bbpd-offset swapped", swapped, "offset_ps"), 0.625, 1e-9);
+    near("bbpd-offset swapped hysteresis", figure("bbpd-offset swapped", swapped, "hysteresis_ps"), -3.75, 1e-9);
+    must_fail("bbpd-offset with a garbled threshold", "bbpd-offset --after-early 2.5p --after-late -1.25");
+    must_fail("bbpd-offset with one threshold", "bbpd-offset --after-early 2.5");
+    must_fail("bbpd-offset given a file", "bbpd-offset --after-early 2.5 --after-late -1.25 " + file("bbpd-sweep.txt"));
+}
+
+void test_bbpd_failures()
+{
+    std::string phases = write_bbpd("bbpd-sweep.txt", bbpd_sweep_plan());
+    std::string table = file("bbpd-sweep.txt");
+    must_fail("bbpd-sweep with a point short", bbpd_sweep_options + "--phases " + phases.substr(0, phases.rfind(','))
+              + " " + table);
+    must_fail("bbpd-sweep with a point over", bbpd_sweep_options + "--phases " + phases + ",7 " + table);
+    must_fail("bbpd-sweep with a garbled phase", bbpd_sweep_options + "--phases -1800,18x0,-1200 " + table);
+    must_fail("bbpd-sweep with an empty phase", bbpd_sweep_options + "--phases -1800,,-1200 " + table);
+    must_fail("bbpd-sweep without --phases", bbpd_sweep_options + table);
+    must_fail("bbpd-sweep without a supply", "bbpd-sweep " + bbpd_columns + "--vdd 0.7 --phases " + phases + " " + table);
+    must_fail("bbpd-sweep with an unknown late column", "bbpd-sweep --ref refp --fb fbp --late lateb --level 0.35 "
+              "--supply 'i(vsup)' --vdd 0.7 --phases " + phases + " " + table);
+    must_fail("bbpd-sweep on a missing file", bbpd_sweep_options + "--phases " + phases + " " + file("bbpd-none.txt"));
+
+    std::string text = slurp(table);
+    std::size_t row = text.find('\n', text.size() / 2) + 1;
+    std::string garbled = text;
+    garbled.replace(text.find('e', row), 1, "x");
+    std::ofstream(file("bbpd-garbled.txt")) << garbled;
+    must_fail("bbpd-sweep on a garbled row", bbpd_sweep_options + "--phases " + phases + " " + file("bbpd-garbled.txt"));
+    std::ofstream(file("bbpd-truncated.txt")) << text.substr(0, row);
+    must_fail("bbpd-sweep on a file cut short", bbpd_sweep_options + "--phases " + phases + " " + file("bbpd-truncated.txt"));
+}
+
 int main(int argc, char** argv)
 {
     if (argc != 3) {
@@ -793,6 +1025,10 @@ int main(int argc, char** argv)
     test_lock();
     test_correction_sign();
     test_step();
+    test_bbpd_sweep();
+    test_bbpd_flip();
+    test_bbpd_offset();
+    test_bbpd_failures();
     test_worst_of();
     test_failures();
 

@@ -25,6 +25,9 @@ A column can be named in full (`v(xdut.p0)`) or by its last part (`p0`) when no 
 | `spur` | `--column NAME --level V --fref HZ [--from T]` | ref_spur_dbc |
 | `lock` | `--ref NAME --fb NAME --clk NAME --ratio N --level V [--from T]` | lock_error_ps, count_error, correction_sign, phase_error_first_ps, settle_cycles |
 | `step-compare` | `--ref NAME --fb NAME --level V --model FILE [--from T]` | step_error_pct, step_worst_comparison, step_ps, step_comparisons |
+| `bbpd-sweep` | `--ref NAME --fb NAME --late NAME --supply NAME --level V --vdd V --phases LIST` | late_Pps, pin_phase_Pps, wrong_signs, clk_to_late_ps, skew_ps, bbpd_power_uw |
+| `bbpd-flip` | `--ref NAME --fb NAME --late NAME --level V --phases LIST --preset PS` | flip_low_ps, flip_high_ps, flip_ps |
+| `bbpd-offset` | `--after-early PS --after-late PS` | offset_ps, hysteresis_ps |
 
 Each figure is printed on stdout as `name = number`, and nothing else goes to stdout.
 
@@ -47,6 +50,17 @@ Each figure is printed on stdout as `name = number`, and nothing else goes to st
 | step_worst_comparison | k − 1 of the comparison that gives step_error_pct, the first one if several tie. |
 | step_ps | \|e_1\|. |
 | step_comparisons | Number of transistor comparisons judged. |
+| late_Pps | Decision at the point of phase P, 1 for late and 0 for early. |
+| pin_phase_Pps | Pin phase of that point. |
+| wrong_signs | Points more than 5 ps from zero whose decision is not late for a positive phase and early for a negative one. |
+| clk_to_late_ps | Mean delay from fb to late over the points whose decision differs from that of the point before. |
+| skew_ps | Mean of the phase less the pin phase over the points. |
+| bbpd_power_uw | VDD times the mean of the supply column over the whole file, integrated by the trapezoidal rule. |
+| flip_low_ps | Highest probe phase that reads early. |
+| flip_high_ps | Lowest probe phase that reads late. |
+| flip_ps | Mean of flip_low_ps and flip_high_ps. |
+| offset_ps | Mean of the thresholds after an early and after a late preset. |
+| hysteresis_ps | Threshold after an early preset less the threshold after a late preset. |
 
 ## Spur
 
@@ -62,6 +76,16 @@ correction_sign judges the first correction by its effect on the phase error. It
 
 `step-compare` reads the comparisons e_k of the file as `lock` does, and the model's errors m_k from FILE, one number in ps a line. The model file must hold at least as many numbers as the file has comparisons, and the numbers past those are not used. The first comparison must be at least 1 ps from zero, since it is the step that the figure is a share of.
 
+## Phase detector
+
+`bbpd-sweep` and `bbpd-flip` read one deck of the BBPD testbench, which places one fb pulse in each reference cycle. `--phases` lists the phase of every fb pulse in ps, in time order and separated by commas, and the file must hold exactly one rising crossing of fb for each. A point is named by its phase as written in the list, with m in place of a minus sign and p otherwise, so -1800 gives late_m1800ps.
+
+The pin phase of a point is its fb crossing time minus the nearest ref crossing time (the earlier one on a tie). Its decision is taken from the first sample of late at or after 50 ps before the next fb crossing, or 1.5 ns after the last one, and is late when late is above the level. The decision is read with fb low again, so the latch must have held it. The delay from fb to late is the time from the fb crossing to the first crossing of the level by late, in either direction, within the next 1 ns. The supply column must be the current drawn by the block.
+
+`bbpd-flip` leaves out the points at the `--preset` phase, which are the preset cycles, and judges the rest as probes. The probes can be in any order, but every probe that reads early must lie below every probe that reads late.
+
+`bbpd-offset` reads no file. It takes the two thresholds (flip_ps of the last bracket) found after an early and after a late preset.
+
 ## Errors
 
 The tool prints a message on stderr, prints no figure and exits with status 1 in any of these cases:
@@ -72,6 +96,10 @@ The tool prints a message on stderr, prints no figure and exits with status 1 in
 - the time column goes back (a repeated time, which ngspice writes at breakpoints, keeps its last row),
 - a command has fewer crossings than it needs (2 for freq, 3 for period-jitter, a whole cycle of A holding an edge of each phase for quadrature, one reference period and two edges a period for spur, 11 ref edges and 10 comparisons for lock),
 - the model file of step-compare cannot be read, holds a blank, garbled or non-finite line, or has fewer numbers than the comparisons, or the first comparison is under 1 ps,
-- a column read by runts or quadrature has a gap longer than 1/`--min-freq` without a full-swing rising edge, or the file has no row after `--from`.
+- a column read by runts or quadrature has a gap longer than 1/`--min-freq` without a full-swing rising edge, or the file has no row after `--from`,
+- an entry of `--phases` is empty or not a number, the fb crossings are not as many as the phases, ref has no rising crossing, or a decision would be read after the last row,
+- bbpd-sweep finds no change of decision, or a change without a crossing of late within 1 ns of its fb crossing,
+- bbpd-flip finds no early or no late probe, or an early probe above a late one,
+- bbpd-offset is given a file.
 
 A lock trace whose last phase error is 10 ps or more still gives its other figures, but no settle_cycles.
