@@ -41,7 +41,7 @@ std::unique_ptr<Run> start(const Tables& tables, const Options& options, double 
     loop.reference.phase_step = shift;
     loop.reference.phase_step_time = shift_time;
     int control = (2 << 4) | options.ratio;
-    loop.write(2, 0x0258);
+    loop.write(2, 0x0958);
     loop.write(1, options.band);
     loop.write(4, 0x8000 | options.word);
     loop.write(0, control);

@@ -12,7 +12,7 @@ settle_bias
 
 # the bias wait shortened (the bias starts settled), then the ratio in normal mode: the logic parks,
 # races from band 7 down and closes
-printf '%05x\n%05x\nf0000\n' $((0x20000 | 0x0258)) "$ratio" > cosim.hex
+printf '%05x\n%05x\nf0000\n' $((0x20000 | 0x0958)) "$ratio" > cosim.hex
 
 step=$(awk -v f="$target" -v p="$points" 'BEGIN { s = 1e3 / (f * p); if (s > 4) s = 4; printf "%.3gp", s }')
 {

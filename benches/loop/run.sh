@@ -35,7 +35,7 @@ echo "preset: band $band word $word for $target GHz" >&2
 # and a restart give the second close, which the rows judge. Both closes come the same way: vprop parked for
 # a cycle, the preset applied, the divider released two reference edges on.
 control=$(( (2 << 4) | ratio ))
-printf '%05x\n' $((0x20000 | 0x0258)) $((0x10000 | band)) $((0x40000 | 0x8000 | word)) $control \
+printf '%05x\n' $((0x20000 | 0x0958)) $((0x10000 | band)) $((0x40000 | 0x8000 | word)) $control \
     $((0x30000)) $((0x30000)) $((0x30000)) $((0x30000)) $((0x40000 | 0x8000 | word)) $((0x100 | control)) \
     $((0xf0000)) > cosim.hex
 
