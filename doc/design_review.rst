@@ -330,3 +330,26 @@ a review by readers who had no part in it.
        and the gain register's bits 11 to 8 are unused.
      - The step is a whole DAC word, wider than the four-bit field that held the lock span.
      - Logic bench cases ``step_down`` and ``step_register``.
+   * - The accumulator is 20 bits with 10 fraction bits, and a first-order sigma-delta dithers the fraction
+       into the DAC word while the accumulator runs. The dither drops its carry at the top code and only
+       adds, so the word never wraps.
+     - The ring saw only whole codes, about 0.8 ps of phase a reference cycle each, so the bang-bang path
+       followed the 2 ps of modulation and set a bandwidth near 15 MHz with 2.3 to 5.2 dB of peaking.
+     - ``model`` bench rows bandwidth_high and peaking; logic bench cases ``dither_zero``, ``dither_top``
+       and ``dither_lock`` (doc/notes/model-bandwidth.md).
+   * - Past the fine step of 1/32 code, which still gates lock, the step keeps halving to a tracking step of
+       1/512 code, held in the gain register's bits 11 to 8 (reset 9, so the gain register resets to
+       0x6958). cp_boost drops, and the range rules for a word near either end act, once the step is below
+       one code rather than at the fine step.
+     - The boosted pump's current with both sides on (-34 µA at tt, +90 µA at ff) moved vprop while boost
+       was on, so the word settled about ten codes off and crept back at 1/32 code a cycle for over 1 µs.
+     - ``model`` bench row lock_time (doc/notes/model-lock-time.md).
+   * - Loss of lock on one BBPD sign needs 256 cycles, not 64.
+     - With the tracking step, 2 ps of modulation near 1 MHz gives runs of one sign of up to 115 cycles at
+       ss, N = 20, and at 64 the sweep raised lol and regeared the loop. A 2% frequency step is then
+       reported after about 1 µs.
+     - Logic bench, which relocks within 2 µs after a frequency step (doc/notes/logic-lock-run-limit.md).
+   * - R of the proportional node is 3.3 kΩ, not 4.5 kΩ.
+     - The proportional path alone gave 7.8 MHz at tt. Under cp_boost the worst lag while holding one band
+       step is 0.18, 0.23 and 0.24 of a period at tt, ss and ff, under the 0.35 of the plan.
+     - ``model`` bench rows bandwidth_low and bandwidth_high.
