@@ -302,10 +302,11 @@ a review by readers who had no part in it.
        divisions), and tspc23 has ``rst``, ``clr`` and ``set`` ports for that.
      - The race compares K feedback periods from one release with K reference periods.
      - ``div`` bench figures first_edge_cycles_r0 and first_edge_cycles_r4.
-   * - The dac register takes a preload word, and a preloaded close starts at one code a cycle.
-     - A stored word shortens relock, and a band move with its 600-code preload must pull in before the
-       watchdog.
-     - Logic bench case ``step_down``, ``loop`` bench.
+   * - The dac register takes a preload word. A close from it starts at the fine step, halving at every change
+       of sign, with the pump boosted until the first change of sign or for 16 cycles.
+     - A stored word shortens relock. It first started at one code a cycle, which after the loop's dynamics
+       changed rang by 17 ps for 40 cycles after a 30 ps error in the transistor loop at every corner.
+     - Logic bench cases ``preload_close`` and ``step_down``, ``loop`` bench.
    * - The gain register holds the bias wait (bits 15 to 12, four cycles a count, 24 cycles after reset).
      - A start from a settled bias need not wait 96 ns, which is a quarter of a transistor run.
      - ``loop`` bench.

@@ -48,6 +48,7 @@ module iliq_accum #(
     logic [FRACTION-1:0] residue;
     logic [FRACTION:0]   dither_sum;
     logic                carry;
+    logic [4:0]          pull;
 
     assign code = acc[WIDTH-1:FRACTION];
 
@@ -62,12 +63,15 @@ module iliq_accum #(
     assign floor_step = (track_step < fine_step) ? track_step : fine_step;
     assign half_step  = ((step >> 1) > floor_step) ? (step >> 1) : floor_step;
 
-    // below one code the word is close to its target, and the pump leaves its boost
-    assign near = step < ONE_CODE;
+    // below one code the word is close to its target, and the pump leaves its boost, except while
+    // a close from a stored word pulls the phase in
+    assign near = step < ONE_CODE && pull == '0;
 
-    // a stored word is expected near lock, so its close starts at one code a cycle and
-    // halves at every change of sign with no blanking or dwell
-    assign warm_step  = (fine_step > ONE_CODE) ? fine_step : ONE_CODE;
+    // a stored word is expected near lock, so its close starts at the fine step and halves at every
+    // change of sign with no blanking or dwell. The pump stays boosted until the first change of
+    // sign, or for 16 cycles, because at one code a cycle the integral path outran the proportional
+    // path and rang by 17 ps for 40 cycles after a 30 ps error.
+    assign warm_step  = fine_step;
     assign warm       = preload && preload_warm;
 
     assign sum   = {1'b0, acc} + {1'b0, step};
@@ -108,6 +112,7 @@ module iliq_accum #(
             last_late <= 1'b0;
             have_last <= 1'b0;
             quick     <= 1'b0;
+            pull      <= '0;
         end else if (clear || preload || regear) begin
             acc       <= acc_next;
             quick     <= warm;
@@ -116,6 +121,7 @@ module iliq_accum #(
             blank     <= warm ? 6'd0 : 6'(BLANK_CYCLES);
             dwell     <= '0;
             have_last <= 1'b0;
+            pull      <= warm ? 5'd16 : 5'd0;
         end else if (run) begin
             acc <= acc_next;
 
@@ -129,6 +135,7 @@ module iliq_accum #(
             end else if (dwell < 4'(DWELL_CYCLES)) begin
                 dwell <= dwell + 4'd1;
             end
+            if (pull != '0) pull <= (have_last && late != last_late) ? 5'd0 : pull - 5'd1;
             last_late <= late;
             have_last <= 1'b1;
         end

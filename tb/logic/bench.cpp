@@ -766,6 +766,59 @@ void case_override_lock()
     report("override_lock", reason);
 }
 
+// a close from the dac register's preload: the stored word of a locked run, a boosted pull-in, and the
+// word held within the dither while the fine step pulls the phase in
+void case_preload_close()
+{
+    const int ratio = 3;
+    int band = expected_band(base_tables, ratio);
+    auto locked = start(base_tables, 0);
+    locked->loop.write(1, band);
+    locked->loop.write(0, 0x20 | ratio);
+    locked->loop.run_until(4e-6);
+    int stored = locked->loop.state().dac;
+
+    auto run = start(base_tables, 0);
+    Loop& loop = run->loop;
+    loop.write(1, band);
+    loop.write(4, 0x8000 | stored);
+    loop.write(0, 0x20 | ratio);
+    loop.run_until(1e-6);
+    if (loop.closes.empty()) {
+        report("preload_close", "no close");
+        return;
+    }
+    double close = loop.closes.front();
+    run = start(base_tables, 0);
+    Loop& again = run->loop;
+    again.write(1, band);
+    again.write(4, 0x8000 | stored);
+    again.write(0, 0x20 | ratio);
+    again.run_until(close + 2.5 * period);
+    bool boosted = again.state().cp_boost;
+    int furthest = 0;
+    for (const Sample& sample : again.phase)
+        if (sample.time > close)
+            furthest = std::max(furthest, std::abs(sample.dac - stored));
+    again.run_until(close + 20.5 * period);
+    for (const Sample& sample : again.phase)
+        if (sample.time > close)
+            furthest = std::max(furthest, std::abs(sample.dac - stored));
+    bool dropped = !again.state().cp_boost;
+    again.run_until(close + 4e-6);
+    std::fprintf(stderr, "  stored word %d, boost %d after two cycles and %d after twenty, word within %d codes\n",
+                 stored, boosted, !dropped, furthest);
+
+    std::string reason = lock_fault(*run, ratio, band, close);
+    if (reason.empty() && !boosted)
+        reason = "the pump was not boosted after the close";
+    else if (reason.empty() && !dropped)
+        reason = "the boost outlasted twenty cycles";
+    else if (reason.empty() && furthest > 1)
+        reason = "the word moved " + std::to_string(furthest) + " codes in the pull-in";
+    report("preload_close", reason);
+}
+
 // band 0 is far below the channel, so the loop slips a cycle every few reference cycles
 void case_unreachable(const std::string& name, int ratio)
 {
@@ -1136,6 +1189,7 @@ int main(int argc, char** argv)
     case_restart_late();
 
     case_override_lock();
+    case_preload_close();
     case_unreachable("unreachable_override", 0);
     case_unreachable("override_slipping", 4);
     case_override_step();

@@ -7,8 +7,9 @@ tree, with lock, loss-of-lock and calibration-failed flags.
 
 The loop is a hybrid ring PLL. A tristate PFD of TSPC flops drives a current-steering charge pump into an RC
 proportional node, which trims the tail current of a four-stage pseudo-differential current-starved ring. A
-sense-amplifier bang-bang detector feeds a 16-bit digital accumulator clocked at the reference, whose top ten
-bits set a binary current DAC into the same tail. Eight switched-capacitor bands cover the range. After reset
+sense-amplifier bang-bang detector feeds a 20-bit digital accumulator clocked at the reference, whose top ten
+bits set a binary current DAC into the same tail, with a first-order sigma-delta dithering the ten fraction
+bits into the word. Eight switched-capacitor bands cover the range. After reset
 the logic chooses the band by dual-mode tuning: the pump is tristated, the proportional node is parked and the
 DAC word is held at 0, the feedback divider and a reference counter are released together, and the divided ring
 races the reference from the fastest band down until the reference wins. The loop then closes.
@@ -66,34 +67,28 @@ prints.
 
 ### Loop on transistors
 
-The `loop` bench runs the whole IP on transistors with the logic in d_cosim. It settles the bias, sweeps the
-ring for the band and word nearest 5.0 GHz at N = 20, and writes them to the logic's registers for a
-band-override close with a preloaded word. A first run goes up to the first feedback edge after the close. The
-whole reference train, periodic from t = 0, is then delayed so that the first comparison reads -30 ps, the bias
-is settled again at that delay, and the settling run goes on until the last ten comparisons lie within 10 ps
-with the ring counting exactly 10·N cycles, or until a cap of 40 reference cycles after the close. The word on
-the DAC's code lines 2 ns after the close is read back and must equal the preset, and the first comparison
-must lie within 20 ps of the placed error. The run stops at the first hold, so lock_error sits just under the
-10 ps that ends it and shows no margin.
+The `loop` bench runs the whole IP on transistors with the logic in d_cosim. It settles the bias, then finds
+the band and word nearest 5.0 GHz at N = 20 in one deck: every band at mid word in windows of 2.5 ns, then the
+best band's guess until 45 ns and three words around it. Every deck starts under uic, whose first step kicks the
+bias's mirror gates, and the ring runs up to 0.5% slow for some 40 ns after it, so the words are read from
+45 to 52.5 ns (doc/notes/loop-preset-drift.md). One run then closes the loop twice in band-override with that
+preset word. The first close gives the divider's timing. Inside the second close's hold, before its release,
+the whole reference train from there on is shifted so that the first comparison reads -30 ps, and the run goes
+on until the last ten comparisons lie within 10 ps with the ring counting exactly 10·N cycles, or until a cap of
+40 reference cycles after the close. Both closes come through the bias wait, which parks vprop for a cycle, so
+the ring starts each close about 1.4% slow and comes back with the proportional node's time constant; the bench
+prints that drift as ring_offset_ppm (over the ten ring periods before the first release) and vprop_offset_mv
+(at the judged close). The word on the DAC's code lines 2 ns after the close is read back and must equal the
+preset, and the first comparison must lie within 20 ps of the placed error. The run stops at the first hold, so
+lock_error sits just under the 10 ps that ends it and shows no margin.
 
-| Corner | Preset band, word (applied) | Reference delay (ps) | First error (ps) | Cycles run | Worst of the last ten (ps) |
-| --- | --- | --- | --- | --- | --- |
-| tt | 5, 464 (464) | -40.2 | -28.8 | 18 | 8.61 |
-| ss | 7, 875 (875) | -54.5 | -35.3 | 18 | 9.64 |
-| ff | 3, 730 (730) | -34.9 | -19.9 | 17 | 7.50 |
+Beside the run, the bench measures the model's tables again in a folder of its own, and runs the loop model on
+them through the same register writes and two closes, with the ring's frequency at the preset word taken from
+the bench's own refine windows and the first comparison placed at the transistors' first error. model_agreement
+is the largest difference between the two responses over the transistors' comparisons, as a share of the first
+error (`iliq-meas step-compare`).
 
-Phase error at each comparison after the close (ps), from the same runs:
-
-| Corner | Errors |
-| --- | --- |
-| tt | -28.8 -35.8 -35.9 -31.7 -26.3 -20.6 -15.8 -11.7 -8.6 -6.2 -4.6 -3.5 -2.4 -1.3 -0.7 0.1 1.0 1.8 |
-| ss | -35.2 -36.4 -34.5 -30.9 -26.4 -21.8 -17.4 -13.2 -9.6 -6.6 -3.8 -1.7 0.2 1.5 2.7 3.6 4.3 4.2 |
-| ff | -19.9 -29.0 -29.8 -25.9 -19.9 -14.6 -10.4 -7.5 -5.7 -4.0 -3.3 -2.5 -1.8 -1.5 -1.4 -1.2 -1.1 |
-
-The error grows from the first comparison to the second at every corner before it falls, so
-lock_correction_sign reads 0. The pump bench gives the right net charge at the first comparison after the pump
-is enabled (-3.20 fC for a 30 ps early feedback at tt, as in steady state), so the growth does not come from the
-pump's first pulse, and its cause is not yet established.
+RESULTS_LOOP
 
 ### Loop model
 
@@ -103,19 +98,15 @@ writes the tables in its run folder and runs the loop model on them with the Ver
 N = 16 to 20 with 16 start phases each, the jitter transfer of 2 ps of sinusoidal reference phase modulation at
 N = 16 and 20, and the runts over every mode change.
 
-The model figures come from the CI run. `signoff sim` runs of the model bench at tt and ff on the tree of commit
-2f403f5 gave the same figures.
+RESULTS_MODEL
 
-| Corner | Worst lock time by N = 16, 17, 18, 19, 20 (µs) | Bandwidth, peaking at N = 16 | At N = 20 |
-| --- | --- | --- | --- |
-| tt | 2.14, 3.58, 2.30, 2.18, 2.28 | 14.8 MHz, 2.29 dB | 15.3 MHz, 2.25 dB |
-| ss | 0.97, 1.02, 1.10, 1.01, 1.24 | 14.6 MHz, 5.16 dB | 11.0 MHz, 3.55 dB |
-| ff | 3.17, 2.95, 2.72, 2.90, 2.68 | 16.4 MHz, 4.59 dB | 16.9 MHz, 4.84 dB |
-
-The bandwidth is about twice the 8 MHz of the row. The proportional path alone gives about 8.5 MHz at tt, and
-the integral path's whole-code DAC steps follow the 2 ps of modulation, which raises the bandwidth and adds the
-peaking (doc/notes/model-bandwidth.md). At tt, N = 17 lies at the bottom of band 4: the loop steps down to band 3
-with the 600-code preload, where it needs about 477, and then creeps in the fine gear (doc/notes/model-lock-time.md).
+The loop's dynamics were brought into the rows by three changes (doc/notes/model-bandwidth.md,
+doc/notes/model-lock-time.md, and the plan changes in doc/design_review.rst). The proportional node's R is
+3.3 kΩ instead of 4.5 kΩ, since the proportional path alone gave 7.8 MHz at tt. The accumulator carries ten
+fraction bits, which a first-order sigma-delta dithers into the DAC word, so the integral path no longer moves
+the ring in whole codes of 0.8 ps a reference cycle that followed the 2 ps of modulation. Past the fine step the
+step halves on to a tracking step of 1/512 code, and cp_boost drops once the step is below one code, because the
+boosted pump's current with both sides on (-34 µA at tt, +90 µA at ff) had left the word about ten codes off.
 Random jitter is not estimated yet.
 
 ### Crossings
@@ -128,19 +119,24 @@ crossing rows in the table above.
 
 | Bench, figure | ss, -40 °C, passives 1.2 | ff, 125 °C, passives 0.8 | ss, passives 0.8 | ff, passives 1.2 |
 | --- | --- | --- | --- | --- |
-| `bias`: tail current (µA), ripple (ppm), settling (ns) | 11.50, 165.2 (over 100), 60.6 | 8.29, 39.8, 67.2 | 8.04, 119.4 (over 100), 80.7 | 12.18, 16.4, 93.4 |
+| `bias`: tail current (µA), ripple (ppm), settling (ns) | 11.50, 69.5, 79.8 | 8.29, 14.5, 83.3 | 8.04, 46.0, 72.9 | 12.18, 0.0 (under what the bench resolves), 87.6 |
 | `bias`: pump current times res_scale (µA) | 9.81 | 9.99 | 9.47 | 10.26 |
 | `idac`: LSB (nA), largest DNL (LSB), monotonic | 103.6, 0.053, yes | 84.2, 0.016, yes | 77.5, 0.046, yes | 118.9, 0.016, yes |
 | `bbpd`: offset (ps), wrong signs | -4.54, 0 | 0.88, 0 | 1.71, 0 | -0.76, 0 |
 | `div`: ratio and first edge at N = 16 and 20, retiming delay (ps) | right, 21.3 | right, 16.9 | right, 24.2 | right, 13.1 |
 | `ring`: band 0 bottom, band 7 top (GHz), overlap (%), relative gain at word 0 and full word (1/V) | 2.56, 5.61, 48.1, 1.386, 1.367 (CI run) | 3.34, 7.32, 35.4, 0.895, 0.985 (CI run) | 2.74, 5.91, 38.7, 1.028, 1.032 | 3.05, 7.16, 38.4, 1.230, 1.303 |
-| `pump`: Icp·R (mV), reset pulse (ps), first-comparison sign | 107.2, 51.1 (over 50), right | 111.2, 44.9, right | 102.8, 60.8 (over 50), right | 115.3, 36.0, none: the first-comparison deck stopped on "timestep too small" as at ff |
+| `pump`: Icp·R (mV), reset pulse (ps), leak with cp_en low (nA), first-comparison sign | 107.2, 41.5, 0.047, right | 111.2, 35.4, 0.82, right | 102.8, 36.9, 3.64 (over 1), right | 115.3, 42.4, 0.067, right |
 
-The bias ripples above the plan's 100 ppm at the two slow cases with low mirror gate voltage, where the
-ladder's nmos gates lose capacitance; both are open in `signoff/pending`. The ring's relative gain lies outside
-0.88 to 1.32 at the two temperature crossings, which its rows do not judge. The pump's reset pulse is open
-as `pfd-reset-width`. Each case's run folder was named after its bench and case (for example bias-sscold),
-with the bias bench at its 3 ps step.
+The bias rows come from the bias bench runs of the ripple filter's change (1.2 pF on pb and a ladder whose
+sections rise in impedance; runs final-sscold, final-ffp08, final-ssp08 and final-ffp12), which also gave
+19.9, 8.7 and 25.4 ppm and 62.6, 90.4 and 73.4 ns at tt, ss and ff. The pump rows come from the pump bench runs
+of the PFD's change (reset delay from a resistor into the reset gate; runs pump-sscold-1, pump-ffp08-1,
+pump-ssp08-1 and pump-ffp12-1) with R still at 4.5 kΩ, and give 38.0, 44.6 and 32.9 ps of reset pulse at tt, ss
+and ff. The first-comparison deck runs at ff since it sets a charge tolerance of 1e-17 C
+(doc/notes/pump-timestep.md). The disabled pump leaks 3.64 nA at ss with passives at 0.8, which is open as
+`pump-crossing-leak`. The idac row predates the idac bench's load, which now copies the tail's input. The ring's
+relative gain lies outside 0.88 to 1.32 at the two temperature crossings, which its rows do not judge. The div
+and bbpd rows, and the ring's two untimed cases, were not run again after the bias and PFD changes.
 
 ## Set-up
 
