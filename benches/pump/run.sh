@@ -279,6 +279,10 @@ epark park_gap 0 vprop vlow 1
 .ic v(xpfd.upn)={vdd} v(xpfd.dnn)={vdd}
 $(bias_ic)
 
+* chgtol is cut as in the first-comparison deck. with the default the step never shortened
+* at the edges, and at ff and -40 c the charges a few ps from zero error were off by up to
+* 0.02 fc, which read as a dead zone of 3 to 5 ps.
+.options chgtol=1e-17
 .tran 1p $((park_at + 16))n
 .meas tran vprop_max max v(vprop) from=$((4 * first - 3))n to=$((4 * first + 1))n
 .meas tran vprop_min min v(vprop) from=$((4 * first - 3))n to=$((4 * first + 1))n

@@ -2,7 +2,7 @@
 
 With cp_en low the unit gates were parked at the rails, so the only current into vprop was the leakage of the off units through whichever steering switch the PFD left on. Since the source units became lvt for headroom, that leakage was 145 nA at ss (125 °C), against 3 nA at tt and 0.05 nA at ff. Across the 4.5 kΩ this moved vprop by about 0.7 mV while the pump was disabled and vprop was not parked.
 
-This is fixed by the change for the first comparison (see the note on it). The units now keep running into the dummy branch while the pump is disabled, and the output switches are held off through their gates. Both ends of an off output switch then sit at vprop within the servo's offset, so almost no voltage drives the leakage.
+This is fixed by the change for the first comparison (see the note on it). The units now keep running into the dummy branch while the pump is disabled, and the output switches are held off through their gates. An off output switch then sees only the drop of the dummy switch beside it, with its gate at the rail. At the slow crossing with small passives that drop was still too large (see the note on the crossing leak).
 
 | Corner | Before (nA) | After (nA) |
 |---|---|---|

@@ -4,4 +4,6 @@ In a cycle with zero phase error the first pump delivered -0.075 fC at tt, -0.11
 
 Since the pump change that drives each steering switch through a nand or nor gate with the enable (see the note on the first comparison), the pump testbench reads +0.006 fC at tt, +0.013 fC at ss and +0.020 fC at ff at zero error (runs pump-tt-7, pump-ss-7 and pump-ff-8). The switches have not been sized against each other and no half-size dummies were added on vprop, which remain the next step if the charge must come down further, watched with charge_fc_0.
 
-Fixed in effect: 0.020 fC at the pump current of about 25 µA is under 1 fs of static phase, far below the BBPD's offset, so the switch sizing was left as it is.
+Once the pmos pair was widened to 16 fins for the leak at the slow crossing, the figures became -0.032 fC at tt, -0.025 fC at ss and -0.041 fC at ff (fix2-tt, fix2-ss and fix2-ff).
+
+Fixed in effect: 0.04 fC at the pump current of about 30 µA is about 1.3 ps of the PFD's phase, and in lock the integral path holds the phase at the BBPD's offset, so the switch sizing was left as it is.

@@ -59,4 +59,8 @@ The whole testbench ran with this deck at the three corners and the four crossin
 | ff, 125 °C, 0.665 V, passives 0.8 (pump-ffp08-1) | -3.935 | -3.936 | 3.873 | 3.836 | 178 |
 | ff, -40 °C, 0.735 V, passives 1.2 (pump-ffp12-1) | -2.729 | -2.742 | 2.871 | 2.648 | 157 |
 
+## Charges near zero error in the lock deck
+
+The lock deck's 1 ps step did not resolve the edges either. With the default chgtol the step stays at 1 ps through the PFD and switch edges, and with ff transistors at -40 °C, 0.735 V and passives at 1.2 the charges of the cycles near zero error moved by up to 0.017 fC when the same deck ran with `chgtol=1e-17` (pump-ffp12-1 against x-ffp12-lock-base). That is 40% of the charge expected at 2 ps, so the dead zone read 3 ps, and 5 ps once the pmos steering pair was widened (fix2-ffp12). With the tighter setting both pumps gave 1 ps (x-ffp12-lock-base and x-ffp12-lock-wp16, about 195 s each). The lock deck now sets `chgtol=1e-17` as well.
+
 Status: fixed
