@@ -39,9 +39,14 @@ The dead zone of 5 ps with ff transistors at -40 °C (3 ps before) came from the
 
 | Case (run folder) | Dead zone (ps) | Charge at zero error (fC) | Ripple (mV) |
 |---|---|---|---|
+| tt (fix3-tt) | 1 | -0.0258 | 0.279 |
+| ss (fix3-ss) | 1 | -0.0239 | 0.236 |
 | ff (fix3-ff) | 1 | -0.0423 | 0.400 |
+| ss, 125 °C, 0.665 V, passives 0.8 (fix3-ssp08) | 1 | -0.0122 | 0.363 |
+| ss, -40 °C, 0.665 V, passives 1.2 (fix3-sscold) | 1 | -0.0167 | 0.185 |
 | ff, -40 °C, 0.735 V, passives 1.2 (fix3-ffp12) | 1 | -0.0579 | 0.280 |
-FIX3_ROWS
+
+The case with ff transistors at 125 °C and passives at 0.8 was not run again, and its dead zone of 1 ps comes from the older lock deck (fix2-ffp08).
 
 Note that with vprop at 0.45 V the slow crossing still leaks about 2.5 nA in the DC operating point (6.7 nA with the 8-fin pair), because psrc comes closer to vdd. The bench reads the leak at vdd/2, and the sequencer parks vprop at vlow while the pump is disabled.
 
@@ -68,6 +73,9 @@ The bench prints the seconds of each deck as below.
 | fix2-ffp12 | 152 | 1 | 190 | 136 |
 | fix3-ff | 154 | 2 | 207 | 157 |
 | fix3-ffp12 | 155 | 2 | 207 | 157 |
-FIX3_TIMES
+| fix3-tt | 184 | 2 | 216 | 166 |
+| fix3-ssp08 | 183 | 2 | 215 | 159 |
+| fix3-ss | 164 | 2 | 212 | 155 |
+| fix3-sscold | 165 | 2 | 210 | 164 |
 
 Status: fixed
