@@ -38,10 +38,7 @@ deck_head() {
     # xspice bridges would cut trtol to 1 and the step to a third; their delays are explicit here
     # itl4: more newton iterations at a time point, where many logic lines switch at once
     # klu=0: under KLU these decks stalled on "timestep too small" at points that moved with every option
-    # chgtol: the default 1e-14 C is about a hundred times the charge a PFD or switch node swings, so the
-    # step control never shortened the step at an edge, and at ff the settling run stopped on "timestep
-    # too small" just after a reference edge (as the pump bench did)
-    echo ".options method=trap klu=0 xtrtol=7 itl4=50 chgtol=1e-17"
+    echo ".options method=trap klu=0 xtrtol=7 itl4=50"
     echo "vdd vdd 0 {vdd}"
     echo "* under uic every node starts at zero: the supply starts at its value, so no capacitor to it kicks its node"
     echo ".ic v(vdd)={vdd}"
