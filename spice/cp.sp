@@ -52,8 +52,8 @@ Nmng7 sdd_g dn ng7 vss nmos_rvt l=20n nfin=6 $ stack of two, matches the pull-up
 Nmng8 ng7 en vss vss nmos_rvt l=20n nfin=6 $ stack of two, matches the pull-up
 
 * steering switches
-Nmsu psrc su_g vprop vdd pmos_lvt l=20n nfin=16 $ psrc 0.15 v above vprop at 110 ua in ss with small passives, so the off switch leaks under 0.1 na
-Nmsud psrc sud_g dummy vdd pmos_lvt l=20n nfin=16 $ same as the output switch
+Nmsu psrc su_g vprop vdd pmos_lvt l=20n nfin=8 $ headroom at 100 ua in ss, at some cost in injection
+Nmsud psrc sud_g dummy vdd pmos_lvt l=20n nfin=8 $ same as the output switch
 Nmsd nsrc sd_g vprop vss nmos_lvt l=20n nfin=8 $ headroom at 100 ua in ss, at some cost in injection
 Nmsdd nsrc sdd_g dummy vss nmos_lvt l=20n nfin=8 $ same as the output switch
 

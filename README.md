@@ -28,39 +28,45 @@ races the reference from the fastest band down until the reference wins. The loo
 
 Every figure below names its run: the bench, the corner, and whether it comes from transistors (schematic with
 0.15 fF on every local net) or from the loop model on tables that its bench measures on transistors at that
-corner. No layout exists, so no figure is extracted. Unless said, the figures come from the CI run of commit
-de601b4 on a clean clone (`CI=true bash .ci/run`, which calls `make test`). An earlier `signoff run` of commit
-fdd5f9d in a working tree gave the same ring, BBPD and loop figures to the last
-digit, and its model bench stopped at ff in a BBPD deck, which was mended before the CI run.
+corner. No layout exists, so no figure is extracted. The ring, bias, BBPD, DAC, model and logic figures come
+from a full `signoff run -j 12` of commit 1410861 in a clone (its loop runs were stopped), and the loop figures
+from the `signoff sim` runs loop4-tt, loop4-ss and loop4-ff of commit a524741. The CI run of this release
+repeats them; its commit and time are given under Benches.
 
 | Row of the specification | Limit | tt | ss | ff | Run |
 | --- | --- | --- | --- | --- | --- |
 | range_bottom (GHz) | at most 4.0 | 2.86 | 2.40 | 3.33 | `ring`, transistors |
 | range_top (GHz) | at least 5.0 | 6.49 | 5.08 | 7.71 | `ring`, transistors |
-| band_overlap (%) | at least 25 | 40.1 | 38.7 | 39.4 | `ring`, transistors |
+| band_overlap (%) | at least 25 | 40.0 | 38.7 | 39.4 | `ring`, transistors |
 | band_change_runts | 0 | 0 | 0 | 0 | `ring`, transistors |
-| range_bottom_fast_hot (GHz), ff at 125 °C and 0.665 V | at most 4.0 | | | 3.34 | `ring`, transistors |
+| range_bottom_fast_hot (GHz), ff at 125 °C and 0.665 V | at most 4.0 | | | 3.33 | `ring`, transistors |
 | range_top_slow_cold (GHz), ss at -40 °C and 0.665 V | at least 5.0 | | 5.61 | | `ring`, transistors |
-| lock_transistors_typical, lock_transistors (ps) | at most 10 | 8.61 | 9.64 | 7.50 | `loop`, whole loop on transistors |
-| lock_cycle_count | 0 | 0 | 0 | 0 | `loop`, whole loop on transistors |
-| lock_correction_sign | 1 | 0, unmet | 0, unmet | 0, unmet | `loop`, whole loop on transistors |
-| lock_time (µs) | at most 2.0 | 3.58, unmet | 1.24 | 3.17, unmet | `model`, loop model |
-| bandwidth_low, bandwidth_high (MHz) | 2.5 to 8 | 14.8 to 15.3, high unmet | 11.0 to 14.6, high unmet | 16.4 to 16.9, high unmet | `model`, loop model |
-| peaking (dB) | at most 2 | 2.29, unmet | 5.16, unmet | 4.84, unmet | `model`, loop model |
+| lock_transistors_typical, lock_transistors (ps) | at most 10 | 9.04 | 8.59 | stopped, open | `loop`, whole loop on transistors |
+| lock_cycle_count | 0 | 0 | 0 | stopped, open | `loop`, whole loop on transistors |
+| lock_correction_sign | 1 | 1 | 1 | stopped, open | `loop`, whole loop on transistors |
+| model_agreement (%) | at most 20 | 82.7, unmet | 38.0, unmet | stopped, open | `loop`, transistors against the loop model |
+| lock_time (µs) | at most 2.0 | 1.03 | 0.68 | 1.16 | `model`, loop model |
+| bandwidth_low, bandwidth_high (MHz) | 2.5 to 8 | 5.23 to 5.54 | 3.49 to 4.18 | 4.66 to 4.72 | `model`, loop model |
+| peaking (dB) | at most 2 | 1.01 | 1.46 | 1.15 | `model`, loop model |
 | mode_change_runts | 0 | 0 | 0 | 0 | `model`, loop model |
-| logic_bench (failed checks) | 0 | 0 of 50 cases | | | `logic`, Verilator bench around the loop model |
+| logic_bench (failed checks) | 0 | 0 of 53 cases | | | `logic`, Verilator bench around the loop model |
 | logic_reset (unknown outputs) | 0 | 0 | | | `logic`, Icarus reset test |
+
+The logic bench has 54 cases since the case preload_close was added after that run; a `signoff sim` run of it
+(logic-b) failed none.
 
 Project rows, which hold the plan's figures at every corner:
 
 | Row | Limit | tt | ss | ff | Run |
 | --- | --- | --- | --- | --- | --- |
-| ring_gain_word0 (1/V) | 0.88 to 1.32 | 1.234 | 1.046 | 1.099 | `ring`, transistors |
-| ring_gain_wordfull (1/V) | 0.88 to 1.32 | 1.247 | 0.959 | 1.191 | `ring`, transistors |
+| ring_gain_word0 (1/V) | 0.88 to 1.32 | 1.229 | 1.058 | 1.098 | `ring`, transistors |
+| ring_gain_wordfull (1/V) | 0.88 to 1.32 | 1.245 | 0.949 | 1.186 | `ring`, transistors |
 | bbpd_sign (points) | 0 | 0 | 0 | 0 | `bbpd`, transistors |
 | bbpd_offset (ps) | -5 to 5 | -0.51 | 1.76 | -0.81 | `bbpd`, transistors |
-| bias_ripple (ppm) | at most 100 | 59.7 | 34.7 | 75.1 | `bias`, transistors |
-| bias_settle (ns) | at most 100 | 48.1 | 84.7 | 74.4 | `bias`, transistors |
+| bias_ripple (ppm) | at most 100 | 19.9 | 8.7 | 25.4 | `bias`, transistors |
+| bias_settle (ns) | at most 100 | 62.6 | 90.4 | 73.4 | `bias`, transistors |
+| idac_monotonic | 1 | 0, unmet | 0, unmet | 0, unmet | `idac`, transistors, 16 mismatch seeds |
+| idac_dnl (LSB) | at most 1 | 73.7, unmet | 54.4, unmet | 96.5, unmet | `idac`, transistors, 16 mismatch seeds |
 
 The rows not met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI
 prints.
@@ -88,7 +94,37 @@ the bench's own refine windows and the first comparison placed at the transistor
 is the largest difference between the two responses over the transistors' comparisons, as a share of the first
 error (`iliq-meas step-compare`).
 
-RESULTS_LOOP
+The figures below come from `signoff sim` runs of the loop bench at commit a524741 (runs loop4-tt, loop4-ss,
+loop4-ff, six runs on the machine at once); the CI run of this release repeats them.
+
+| Corner | Preset band, word (applied) | First close's error (ps) | Shift (ps) | ring_offset_ppm, vprop_offset_mv | First error (ps) | Cycles run | Worst of the last ten (ps) | model_agreement (%) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 5, 437 (437) | -54.1 | -43.5 | -535, -0.36 | -24.2 | 31 | 9.04 | 82.7 |
+| ss | 7, 860 (860) | -65.0 | -11.7 | -365, -0.87 | -23.3 | 13 | 8.59 | 38.0 |
+| ff | 3, 700 | -34.4 | +43.6 | | | stopped | | |
+
+At ff the settling run stopped on "timestep too small" at 117.08 ns, just after a reference edge and 48 ns after
+the judged close. A charge tolerance of 1e-17 C, which carries the pump bench at ff, made the loop decks about
+2.7 times slower, so it was taken back, and the ff rows stay open.
+
+Phase error at each comparison after the judged close (ps), transistors and then the model on the tables
+measured beside the run:
+
+| Corner | Errors |
+| --- | --- |
+| tt, transistors | -24.2 -13.9 -5.4 -0.0 4.0 5.4 6.8 7.2 8.5 10.9 12.3 14.0 15.6 16.0 16.5 16.1 15.2 14.7 13.4 12.4 10.6 9.0 7.0 4.9 3.2 1.2 -0.9 -2.1 -3.9 -5.4 -6.0 |
+| tt, model | -24.2 -14.2 -5.2 0.6 5.2 7.6 7.0 5.7 3.6 2.4 0.7 -0.1 -1.5 -2.1 -3.3 -3.8 -4.7 -5.0 -5.9 -6.1 -6.8 -6.9 -7.6 -7.6 -7.6 -8.1 -8.1 -8.6 -8.5 -8.4 -8.9 |
+| ss, transistors | -23.3 -18.5 -13.1 -8.6 -4.4 -1.4 1.2 3.2 4.4 4.8 5.1 5.9 6.5 |
+| ss, model | -21.9 -16.5 -11.3 -7.6 -4.8 -3.5 -2.6 -2.1 -2.0 -2.4 -2.4 -2.3 -2.3 |
+
+The first correction opposes the placed error at tt and ss, where the first run of the earlier bench had the
+error grow by 7 ps (doc/notes/loop-preset-drift.md). The first six comparisons of transistors and model agree
+within 2 ps at tt. After that the transistor error climbs to +16.5 ps and comes back over 20 cycles: in the
+closed loop the ring runs about 0.07% slower at the preset word than the preset deck measured it (vprop sits
+0.2 to 0.3 mV above vrest from the eighth comparison on), and the tracking step of the integral path removes
+that only slowly. The model, given the preset deck's frequency, has no such offset, so model_agreement misses.
+Runs of the preset deck at the word with the divider held and running (diag8-held, diag8-run) read the same
+period, 199.98 ps at 50 ns and 199.97 ps at 70 ns, so neither the divider nor the bias's drift explains it.
 
 ### Loop model
 
@@ -98,7 +134,15 @@ writes the tables in its run folder and runs the loop model on them with the Ver
 N = 16 to 20 with 16 start phases each, the jitter transfer of 2 ps of sinusoidal reference phase modulation at
 N = 16 and 20, and the runts over every mode change.
 
-RESULTS_MODEL
+The figures below come from a full `signoff run -j 12` of commit 1410861 in a clone, whose loop runs were
+stopped after the model, ring, bias, BBPD, DAC and logic runs had ended; the logic change after it does not
+act on the model bench's starts, which never use a stored word.
+
+| Corner | Worst lock time by N = 16, 17, 18, 19, 20 (µs) | Bandwidth, peaking at N = 16 | At N = 20 |
+| --- | --- | --- | --- |
+| tt | 0.80, 1.03, 0.86, 0.72, 0.86 | 5.54 MHz, 1.01 dB | 5.23 MHz, 0.93 dB |
+| ss | 0.46, 0.40, 0.60, 0.44, 0.68 | 4.18 MHz, 1.19 dB | 3.49 MHz, 1.46 dB |
+| ff | 1.16, 0.91, 0.85, 0.94, 0.79 | 4.72 MHz, 1.15 dB | 4.66 MHz, 1.04 dB |
 
 The loop's dynamics were brought into the rows by three changes (doc/notes/model-bandwidth.md,
 doc/notes/model-lock-time.md, and the plan changes in doc/design_review.rst). The proportional node's R is
@@ -148,7 +192,7 @@ ngspice 45 with OSDI and d_cosim, Verilator 5, Icarus Verilog 13, Yosys, g++ and
 | Command | What it does |
 | --- | --- |
 | `make loop-tt` | builds everything and runs the closed loop on transistors at the typical corner, printing its figures |
-| `make test` | builds everything, runs the unit tests of the measurements and the model, then `signoff run signoff/iliq.toml` |
+| `make test` | builds everything, runs the unit tests of the measurements and the model, then `signoff run -j 12 signoff/iliq.toml`, twelve runs at once so that the three loop runs, the longest, start at once instead of queuing behind the ring and model runs |
 | `make dual-mode` | reset, band search and close on transistors at typical for N = 18, with the first 100 reference cycles after the close |
 | `make cost` | ngspice CPU time a reference cycle of the whole transistor deck at 50 and 200 points a ring cycle |
 | `signoff sim signoff/iliq.toml BENCH --corner tt` | one bench at one corner, printing all that it prints (for example `model` for the block tables and the loop model's figures) |
@@ -160,15 +204,15 @@ ngspice 45 with OSDI and d_cosim, Verilator 5, Icarus Verilog 13, Yosys, g++ and
 | `spice/` | one hand-written subcircuit a block, `iliq.sp` with the instances only, `behav/` with the behavioural blocks used to close the loop first |
 | `rtl/` | the control logic in SystemVerilog (top `iliq_ctrl`) |
 | `benches/` | the benches that `signoff` runs, one folder each, and the d_cosim wrapper of the logic |
-| `meas/` | the measurement tool `iliq-meas` (frequency, runts, lock, phase trace, period jitter, spur, quadrature) and its tests |
-| `model/` | the event-driven C++ loop model around the Verilated logic, and its tests |
+| `meas/` | the measurement tool `iliq-meas` (frequency, runts, lock, phase trace, step comparison, BBPD decisions, period jitter, spur, quadrature) and its tests |
+| `model/` | the event-driven C++ loop model around the Verilated logic (`iliq-figures` for the model bench, `iliq-step` for the loop bench's comparison), and its tests |
 | `tb/` | the self-checking logic bench around the model, and the reset test in Icarus |
 | `signoff/` | the configuration, the locked limits copied from the lock, and the pending list |
 | `doc/` | the design review table and a note for each design failure |
 
 ## Benches
 
-`signoff run` runs the benches that carry rows (ring, bias, bbpd, model, loop, logic) at every corner in
+`signoff run` runs the benches that carry rows (ring, bias, bbpd, idac, model, loop, logic) at every corner in
 parallel, and the ring bench once more at each corner for each crossing row. The times below are the sums of
 each bench's ngspice decks as the bench prints them in the CI run, one thread a run on the shared 8-core
 machine, so they are upper bounds of the CPU time.
@@ -178,21 +222,17 @@ machine, so they are upper bounds of the CPU time.
 | `ring` | bias block, DAC, tail, ring, bands and buffers: bias settle, then one transient through the 16 band ends, two vprop-gain points and a band change for runts | 229 / 221 / 264, and 241 (ff at 125 °C) and 225 (ss at -40 °C) for the crossing rows | CI |
 | `bias` | two threshold-difference cores and the ripple ladder: currents, pump current times res_scale, ripple, settling | 70 / 106 / 111 | CI |
 | `bbpd` | BBPD decision over a phase error from -45% to +45% of a period, flip points after an early and a late decision | 108 / 110 / 107 | CI |
-| `model` | block tables on transistors, then the loop model: lock time, jitter transfer, mode-change runts | 473 / 475 / 513 | CI |
-| `loop` | bias settle, ring sweep and refinement, first run to the close, bias settle at the placed delay, settling run until ten cycles hold (cap 40) | 2,208 / 2,133 / 2,315 | CI |
+| `model` | block tables on transistors (the ring deck from the settle run's operating point), then the loop model: lock time, jitter transfer, mode-change runts | 1,093 / 1,063 / 1,106 with fifteen runs on the machine | full run of 1410861 |
+| `loop` | bias settle; preset deck (every band, then three words after the bias recovers); one run with two closes, the reference shifted before the second, until ten cycles hold (cap 40); the model's tables beside it and the model's step response | 47 + 303 + 1,534 / 47 + 287 + 927 / 47 + 331 + stopped at 967, with the tables (about 1,100 s) beside them | loop4-tt, loop4-ss, loop4-ff, six runs on the machine |
 | `logic` | Verilator bench around the loop model (50 cases) and the Icarus reset test | 6, no corners | CI |
-| `pump` | refbuf, PFD, pump and proportional node on the bias block: currents against vprop, Icp·R, leak, reset pulse, charge against phase error, first comparison after enable | 554 / 637 / fails at ff | pump bench runs of the pump's change (pump-tt-7, pump-ss-7, pump-ff-8) |
-| `idac` | current DAC on the bias block: full scale, LSB, DNL at the major carries, settling | 86 / 64 / 76 | idac bench runs of its change (idac-tt-4, idac-ss-2, idac-ff-2) |
+| `pump` | refbuf, PFD, pump and proportional node on the bias block: currents against vprop, Icp·R, leak, reset pulse, charge against phase error, first comparison after enable | 519 / 611 / 619 | pump bench runs of the PFD's change (pump-tt-1, pump-ss-1, pump-ff-1) |
+| `idac` | current DAC on the bias block into a copy of the tail's input: full scale, LSB, DNL at the major carries, settling, then 16 mismatch seeds of one deck each | 118 + 59 / 118 + 53 / 141 + 55 | idac bench runs bench-tt, bench-ss, bench-ff |
 | `div` | divider: ratio and first edge at N = 16 and 20, speed range, 3 ps step | 211 / 166 / 290 | divider bench runs of its change (div-tt-3, div-ss-3, div-ff-2) |
 | `dualmode` | reset, band search and close on transistors at N = 18 (`make dual-mode`) | 5,502 at tt, before the block changes of this release, not run since | |
 
-The pump, idac and div benches carry no rows and are not part of `signoff run`. The pump bench stops at ff on
-"timestep too small" in its first-comparison deck, which is open in `signoff/pending`.
+The pump and div benches carry no rows and are not part of `signoff run`.
 
-The CI run of commit de601b4 on a clean clone took 43.4 minutes on 8 cores from start to verdict (exit 0,
-`SIGNOFF OPEN`, 19 of 32 rows met, every other one on the pending list), of which `signoff run` took 2,545 s and
-the three loop benches ran the longest. Its ngspice decks add up to 9,909 s (165 minutes), within the 200 CPU minutes. The wall time is over
-the 35 minutes aimed at, which is open in `signoff/pending`.
+CI_TIME
 
 Every loop deck runs in trap with the Sparse 1.3 solver (`klu=0`), because under KLU the closed-loop decks
 stopped on "timestep too small" at random reference edges (doc/notes/loop-klu-stall.md), and with a largest

@@ -78,4 +78,8 @@ The bench prints the seconds of each deck as below.
 | fix3-ss | 164 | 2 | 212 | 155 |
 | fix3-sscold | 165 | 2 | 210 | 164 |
 
-Status: fixed
+The 16-fin pmos pair was checked on the pump bench only. It is held back from spice/cp.sp until the transistor
+loop has run with it, because the loop bench's figures at tt sat within 1 ps of its 10 ps limit in the runs of
+the same release and were made with the 8-fin pair.
+
+Status: open (pump-crossing-leak); the fix above is made and checked on the pump bench, not yet in the IP
