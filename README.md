@@ -28,10 +28,10 @@ races the reference from the fastest band down until the reference wins. The loo
 
 Every figure below names its run: the bench, the corner, and whether it comes from transistors (schematic with
 0.15 fF on every local net) or from the loop model on tables that its bench measures on transistors at that
-corner. No layout exists, so no figure is extracted. The ring, bias, BBPD, DAC, model and logic figures come
-from a full `signoff run -j 12` of commit 1410861 in a clone (its loop runs were stopped), and the loop figures
-from the `signoff sim` runs loop4-tt, loop4-ss and loop4-ff of commit a524741. The CI run of this release
-repeats them; its commit and time are given under Benches.
+corner. No layout exists, so no figure is extracted. The figures come from the CI run of commit 01772ce on a
+clean clone (`CI=true bash .ci/run`, which calls `make test`). A full `signoff run -j 12` of commit 1410861 in
+a clone and the `signoff sim` loop runs loop4-tt, loop4-ss and loop4-ff of commit a524741, made before it,
+gave the same figures to the last digit.
 
 | Row of the specification | Limit | tt | ss | ff | Run |
 | --- | --- | --- | --- | --- | --- |
@@ -49,11 +49,10 @@ repeats them; its commit and time are given under Benches.
 | bandwidth_low, bandwidth_high (MHz) | 2.5 to 8 | 5.23 to 5.54 | 3.49 to 4.18 | 4.66 to 4.72 | `model`, loop model |
 | peaking (dB) | at most 2 | 1.01 | 1.46 | 1.15 | `model`, loop model |
 | mode_change_runts | 0 | 0 | 0 | 0 | `model`, loop model |
-| logic_bench (failed checks) | 0 | 0 of 53 cases | | | `logic`, Verilator bench around the loop model |
+| logic_bench (failed checks) | 0 | 0 of 54 cases | | | `logic`, Verilator bench around the loop model |
 | logic_reset (unknown outputs) | 0 | 0 | | | `logic`, Icarus reset test |
 
-The logic bench has 54 cases since the case preload_close was added after that run; a `signoff sim` run of it
-(logic-b) failed none.
+The logic bench of the CI run has 54 cases, the case preload_close among them, and failed none.
 
 Project rows, which hold the plan's figures at every corner:
 
@@ -94,8 +93,8 @@ the bench's own refine windows and the first comparison placed at the transistor
 is the largest difference between the two responses over the transistors' comparisons, as a share of the first
 error (`iliq-meas step-compare`).
 
-The figures below come from `signoff sim` runs of the loop bench at commit a524741 (runs loop4-tt, loop4-ss,
-loop4-ff, six runs on the machine at once); the CI run of this release repeats them.
+The figures below come from the CI run of 01772ce; the `signoff sim` runs loop4-tt, loop4-ss and loop4-ff of
+a524741 gave the same to the last digit.
 
 | Corner | Preset band, word (applied) | First close's error (ps) | Shift (ps) | ring_offset_ppm, vprop_offset_mv | First error (ps) | Cycles run | Worst of the last ten (ps) | model_agreement (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -134,9 +133,7 @@ writes the tables in its run folder and runs the loop model on them with the Ver
 N = 16 to 20 with 16 start phases each, the jitter transfer of 2 ps of sinusoidal reference phase modulation at
 N = 16 and 20, and the runts over every mode change.
 
-The figures below come from a full `signoff run -j 12` of commit 1410861 in a clone, whose loop runs were
-stopped after the model, ring, bias, BBPD, DAC and logic runs had ended; the logic change after it does not
-act on the model bench's starts, which never use a stored word.
+The figures below come from the CI run of 01772ce; the full run of 1410861 gave the same.
 
 | Corner | Worst lock time by N = 16, 17, 18, 19, 20 (µs) | Bandwidth, peaking at N = 16 | At N = 20 |
 | --- | --- | --- | --- |
@@ -214,25 +211,30 @@ ngspice 45 with OSDI and d_cosim, Verilator 5, Icarus Verilog 13, Yosys, g++ and
 
 `signoff run` runs the benches that carry rows (ring, bias, bbpd, idac, model, loop, logic) at every corner in
 parallel, and the ring bench once more at each corner for each crossing row. The times below are the sums of
-each bench's ngspice decks as the bench prints them in the CI run, one thread a run on the shared 8-core
-machine, so they are upper bounds of the CPU time.
+each bench's ngspice decks as the bench prints them in the CI run of 01772ce, one thread a run with up to fifteen
+runs on the 8-core machine, so they are upper bounds of the CPU time.
 
 | Bench | What it runs | Seconds at tt / ss / ff | Run |
 | --- | --- | --- | --- |
-| `ring` | bias block, DAC, tail, ring, bands and buffers: bias settle, then one transient through the 16 band ends, two vprop-gain points and a band change for runts | 229 / 221 / 264, and 241 (ff at 125 °C) and 225 (ss at -40 °C) for the crossing rows | CI |
-| `bias` | two threshold-difference cores and the ripple ladder: currents, pump current times res_scale, ripple, settling | 70 / 106 / 111 | CI |
-| `bbpd` | BBPD decision over a phase error from -45% to +45% of a period, flip points after an early and a late decision | 108 / 110 / 107 | CI |
-| `model` | block tables on transistors (the ring deck from the settle run's operating point), then the loop model: lock time, jitter transfer, mode-change runts | 1,093 / 1,063 / 1,106 with fifteen runs on the machine | full run of 1410861 |
-| `loop` | bias settle; preset deck (every band, then three words after the bias recovers); one run with two closes, the reference shifted before the second, until ten cycles hold (cap 40); the model's tables beside it and the model's step response | 47 + 303 + 1,534 / 47 + 287 + 927 / 47 + 331 + stopped at 967, with the tables (about 1,100 s) beside them | loop4-tt, loop4-ss, loop4-ff, six runs on the machine |
+| `ring` | bias block, DAC, tail, ring, bands and buffers: bias settle, then one transient through the 16 band ends, two vprop-gain points and a band change for runts | 501 / 510 / 597, and 539 (ff at 125 °C) and 506 (ss at -40 °C) for the crossing rows | CI |
+| `bias` | two threshold-difference cores and the ripple ladder: currents, pump current times res_scale, ripple, settling | 183 / 187 / 178 | CI |
+| `bbpd` | BBPD decision over a phase error from -45% to +45% of a period, flip points after an early and a late decision | 243 / 293 / 281 | CI |
+| `model` | block tables on transistors (the ring deck from the settle run's operating point), then the loop model: lock time, jitter transfer, mode-change runts | 1,088 / 1,073 / 1,085 | CI |
+| `loop` | bias settle; preset deck (every band, then three words after the bias recovers); one run with two closes, the reference shifted before the second, until ten cycles hold (cap 40); the model's tables beside it and the model's step response | 95 + 821 + 1,535 / 82 + 755 + 1,062 / 81 + 895 + 1,030 (stopped), and the tables beside them 1,051 / 1,025 / 1,059 | CI |
 | `logic` | Verilator bench around the loop model (50 cases) and the Icarus reset test | 6, no corners | CI |
 | `pump` | refbuf, PFD, pump and proportional node on the bias block: currents against vprop, Icp·R, leak, reset pulse, charge against phase error, first comparison after enable | 519 / 611 / 619 | pump bench runs of the PFD's change (pump-tt-1, pump-ss-1, pump-ff-1) |
-| `idac` | current DAC on the bias block into a copy of the tail's input: full scale, LSB, DNL at the major carries, settling, then 16 mismatch seeds of one deck each | 118 + 59 / 118 + 53 / 141 + 55 | idac bench runs bench-tt, bench-ss, bench-ff |
+| `idac` | current DAC on the bias block into a copy of the tail's input: full scale, LSB, DNL at the major carries, settling, then 16 mismatch seeds of one deck each | 358 / 370 / 331 | CI |
 | `div` | divider: ratio and first edge at N = 16 and 20, speed range, 3 ps step | 211 / 166 / 290 | divider bench runs of its change (div-tt-3, div-ss-3, div-ff-2) |
 | `dualmode` | reset, band search and close on transistors at N = 18 (`make dual-mode`) | 5,502 at tt, before the block changes of this release, not run since | |
 
 The pump and div benches carry no rows and are not part of `signoff run`.
 
-CI_TIME
+The CI run of commit 01772ce on a clean clone took 41.8 minutes on 8 cores from the start of `make test` to
+the verdict (exit 0, `SIGNOFF OPEN`, 20 of 34 rows met, every other one on the pending list), and used 192
+processor minutes in all (191.4 user and 0.7 system, as `times` printed it), within the 200. The loop runs set
+the wall time: each started at once under `-j 12`, and their preset decks took 755 to 895 s with fifteen runs on
+the machine against about 300 s with six. The 35 minutes aimed at are missed, which is open in
+`signoff/pending`.
 
 Every loop deck runs in trap with the Sparse 1.3 solver (`klu=0`), because under KLU the closed-loop decks
 stopped on "timestep too small" at random reference edges (doc/notes/loop-klu-stall.md), and with a largest

@@ -34,4 +34,8 @@ edges from the second preset to the second release follow those of the first.
 | --- | --- | --- | --- | --- | --- |
 | tt | CI of de601b4 / loop3-tt | 464, 436 | -28.8 / -33.9 | -28.8 -35.8 -35.9 -31.7 / -33.9 -22.1 -9.9 -0.2 6.4 10.1 10.3 8.6 | 0 / 1 |
 
-Status: fixed at tt; ss and ff are judged by the CI run.
+With the loop's new dynamics and the close from a stored word at the fine step (doc/notes/loop-preload-ringing.md),
+the runs loop4-tt and loop4-ss read -24.2, -13.9, -5.4 ps and -23.3, -18.5, -13.1 ps, correction_sign 1 at both.
+At ff the same run stopped on "timestep too small" after the judged close, so ff is not judged.
+
+Status: fixed at tt and ss; ff open under lock_correction_sign in signoff/pending.
