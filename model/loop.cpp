@@ -354,6 +354,7 @@ void Loop::take_outputs()
     if (out.cp_en && !previous.cp_en) {
         closed = true;
         closes.push_back(time);
+        close_words.push_back(out.dac);
     }
     if (!out.cp_en) {
         up = down = false;

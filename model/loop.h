@@ -135,6 +135,7 @@ public:
     std::vector<double> releases;
     // times at which cp_en rose
     std::vector<double> closes;
+    std::vector<int> close_words;
     std::vector<Pulse> pulses;
     Reference reference;
     int band_moves_after_close = 0;

@@ -27,6 +27,7 @@ module iliq_ctrl (
     logic        race_done_sync;
     logic [7:0]  fb_gray;
     logic [9:0]  code;
+    logic [9:0]  word;
     logic        fine;
     logic        near;
 
@@ -163,10 +164,17 @@ module iliq_ctrl (
         .fine_shift   (fine_shift),
         .track_shift  (track_shift),
         .code         (code),
-        .word         (dac),
+        .word         (word),
         .fine         (fine),
         .near         (near)
     );
+
+    // dac code register
+    // the code lines move on the falling reference edge, half a cycle away from the pfd's and pump's
+    // edges, so the dac's carries settle while the proportional path is quiet
+    always_ff @(negedge ref_clk or negedge rst_sync_n)
+        if (!rst_sync_n) dac <= '0;
+        else             dac <= word;
 
     iliq_lock u_lock (
         .clk       (ref_clk),

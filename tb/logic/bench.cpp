@@ -266,11 +266,17 @@ std::string lock_fault(const Run& run, int ratio, int band, double from)
 }
 
 // the dac word that the first close in `band` after `from` started from, or -1
+// the word on the code lines when the pump opens, at the first close after the move to the band
 int close_word(const Loop& loop, int band, double from)
 {
-    for (const Mark& mark : loop.changes)
-        if (mark.time > from && mark.band == band)
-            return mark.dac;
+    for (const Mark& mark : loop.changes) {
+        if (mark.time <= from || mark.band != band)
+            continue;
+        for (std::size_t k = 0; k < loop.closes.size(); ++k)
+            if (loop.closes[k] >= mark.time)
+                return loop.close_words[k];
+        return -1;
+    }
     return -1;
 }
 
