@@ -9,8 +9,15 @@ vvp -n "$out/tb_reset.vvp" > "$out/sim.log" 2>&1 || {
     cat "$out/sim.log" >&2; exit 1
 }
 
-grep -v '^unknown_outputs = ' "$out/sim.log" >&2
-line=$(grep '^unknown_outputs = [0-9]*$' "$out/sim.log") || {
-    echo "no result in $out/sim.log" >&2; exit 1
+grep -v '^unknown_outputs = \|^cal_fail_reached = ' "$out/sim.log" >&2
+unknown=$(grep '^unknown_outputs = [0-9]*$' "$out/sim.log") || {
+    echo "no unknown_outputs in $out/sim.log" >&2; exit 1
 }
-echo "$line"
+reached=$(grep '^cal_fail_reached = [01]$' "$out/sim.log") || {
+    echo "no cal_fail_reached in $out/sim.log" >&2; exit 1
+}
+echo "$unknown"
+echo "$reached"
+
+# no row judges cal_fail_reached, so the exit code carries it
+[ "$reached" = "cal_fail_reached = 1" ]

@@ -19,6 +19,7 @@ module tb_reset;
     integer resets   = 0;
     logic   checking = 1'b0;
     logic   bad_reset_value;
+    logic   cal_fail_reached = 1'b0;
     logic   [7:0] states_seen = '0;
 
     iliq_ctrl dut (.*);
@@ -117,8 +118,10 @@ module tb_reset;
         repeat (200) @(posedge ref_clk);
         write(3'd0, 16'h0007);
         write(3'd0, 16'h0100);
+        // no channel is reachable here, so the watchdog must have raised cal_fail and parked in fail
         repeat (2100) @(posedge ref_clk);
-        if (cal_fail !== 1'b1) $display("note: cal_fail not raised by the watchdog");
+        cal_fail_reached = cal_fail === 1'b1 && reg_rdata[11:8] === 4'd7;
+        if (!cal_fail_reached) $display("cal_fail not reached: cal_fail %b, state %0d", cal_fail, reg_rdata[11:8]);
         pulse_reset(1);
         repeat (40) @(posedge ref_clk);
 
@@ -126,6 +129,7 @@ module tb_reset;
         $display("output_checks = %0d", checks);
         $display("states_reached = %0d", $countones(states_seen));
         $display("unknown_outputs = %0d", unknown);
+        $display("cal_fail_reached = %0d", cal_fail_reached);
         $finish;
     end
 
