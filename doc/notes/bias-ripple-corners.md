@@ -10,7 +10,7 @@ The two switched capacitors alternate, so the core draws its charge at 500 MHz a
 
 The ladder's capacitors are gates with source, drain and body at vss. Their oxide follows the process (1.33 times its tt value at ff and 0.79 times at ss), so the ladder is slowest at ff, where the ripple is largest. Because the resistance rises and the capacitance falls from pb toward pf, the ladder settles faster than a uniform ladder with the same attenuation at 500 MHz. The capacitor on pf has 560 fins, because the mirror devices' inner nodes start at zero under uic and kick pf by an amount set by that capacitor (2 mV at tt from a saved state).
 
-Ripple is peak to peak over 300 to 400 ns as a share of the mean, and settling is the last excursion outside 1% of the final mean. The rows bias_ripple and bias_settle hold them to 100 ppm and 100 ns at every corner and crossing. The bias bench gives the following figures (tt, ss and ff under signoff, the crossings by hand, runs under /work/runs/h-bias).
+Ripple is peak to peak over 300 to 400 ns as a share of the mean, and settling is the last excursion outside 1% of the final mean. The rows bias_ripple and bias_settle hold them to 100 ppm and 100 ns at every corner and crossing. The bias bench gives the following figures (tt, ss and ff under signoff, the crossings by hand).
 
 | Process | Temperature | Supply | Passives | Ripple | Settling | ibias_tail | ibias_dac | Run |
 |---|---|---|---|---|---|---|---|---|
@@ -48,7 +48,7 @@ With 0.6 pF on pb and a uniform ladder of 8.5 kΩ sections and 560-fin gates, th
 
 Ideal capacitors in the ladder do not help, because they shrink with the passives at the points where the resistors are small as well (ff, and ss at 125 °C, with passives at 0.8), as the plain capacitors tried earlier showed at ff (318.6 ppm). The ripple current from the core into pb is nearly fixed by the switched capacitor, so a larger cpb lowers the ripple in proportion at every point. The ladder's shape was chosen with a small deck of the diode, cpb, ladder and mirror gates at each point's bias, whose 500 MHz transfer scaled the measured ripple to within 10% of the later bench runs.
 
-Attempts, each with its bench runs (folders under /work/runs/h-bias):
+Attempts, each with its bench runs:
 
 1. cpb at 1.2 pF with the uniform ladder (exp/cpb1.2). The ripple was 86.9 ppm at ss and cold, 59.7 ppm at ss and hot with passives at 0.8, 38.8 ppm at ff and 17.4 ppm at ss. Settling was 78.6, 87.9, 76.6 and 86.8 ns there, and 93.3 ns at ff with passives at 1.2 (8.2 ppm). It met both rows at the five points run, with 7 ns to spare at ff and cold.
 2. cpb at 1.8 pF with the uniform ladder (exp/cpb1.8). The ripple at ss and cold came down to 60.8 ppm, but the core was overdamped and settled in 113.3 ns at ss.

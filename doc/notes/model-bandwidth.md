@@ -37,7 +37,7 @@ The rows with a tracking step also drop cp_boost below one code (model-lock-time
 
 ## Attempts on the model bench
 
-Each attempt is `signoff sim signoff/iliq.toml model` at the corner, with the run folder under /work/runs/h-dyn/. Bandwidth is given at N = 16 and 20, peaking as the larger of the two.
+Each attempt is `signoff sim signoff/iliq.toml model` at the corner, named by its run. Bandwidth is given at N = 16 and 20, peaking as the larger of the two.
 
 | Attempt | Change | Run | tt | ss | ff |
 |---|---|---|---|---|---|

@@ -25,7 +25,7 @@ Worst lock time by N = 16 to 20, model alone on the tables of base-tt with r sca
 
 ## Attempts on the model bench
 
-Each attempt is `signoff sim signoff/iliq.toml model` at the corner, with the run folder under /work/runs/h-dyn/. The figure is the worst lock time over 16 start phases for N = 16, 17, 18, 19 and 20.
+Each attempt is `signoff sim signoff/iliq.toml model` at the corner, named by its run. The figure is the worst lock time over 16 start phases for N = 16, 17, 18, 19 and 20.
 
 | Attempt | Change | Run | tt (µs) | ss (µs) | ff (µs) |
 |---|---|---|---|---|---|
