@@ -23,26 +23,32 @@ First review
        multiply and the top was taken with vprop at its maximum instead of at rest.
      - fails range rows
      - Band plan of 2.8 GHz (band 0 bottom) to 6.3 GHz (band 7 top, full word, vprop at vrest) at typical.
-     - ``ring`` bench rows range_bottom, range_top and band_overlap at tt, ss and ff. Crossing runs pending.
+     - ``ring`` bench rows range_bottom, range_top and band_overlap at tt, ss and ff, and the crossing rows
+       range_bottom_fast_hot and range_top_slow_cold.
    * - R2
      - A plain beta multiplier (current as 1/(μR²)) runs the ring at half its frequency at ss and -40 °C
        and twice it at ff, 125 °C and 0.665 V.
      - fails range rows at the crossings
      - The multiplier's resistor is a switched capacitor clocked by the reference, made of the same
        capacitors as the bands, with its ripple filtered on the mirror gates.
-     - ``bias`` bench (currents against cap_scale and temperature). Crossing runs of the ring bench pending.
+     - ``bias`` bench currents at tt, ss and ff, each corner with its own temperature and cap_scale. ``ring``
+       bench crossing rows range_bottom_fast_hot and range_top_slow_cold.
    * - R3
      - A sign-change rule for lock is never met in a noiseless bang-bang limit cycle, so the coarse gear never
        ends and the watchdog raises cal_fail on good channels.
      - blocks lock
      - The step halves at each change of sign down to 1/32 code, and lock needs the fine step and a stable
        word (tightened further by case S1 below).
-     - Logic bench case ``lock_all_channels``, lock flag of the ``loop`` bench.
+     - Logic bench cases ``lock_n16`` to ``lock_n20`` (each ratio on the budget tables, locked in the expected
+       band with the lock flag within 2 µs and cp_boost low at the flag). The ``model`` bench stops when N = 16
+       or 20 has no lock flag by 10 µs on the corner's tables. The ``loop`` bench stops before the lock flag
+       can rise and does not judge it.
    * - R4
      - A fine step of one code gives a limit cycle near 4.5 ps, a damping near 0.24 and about 7 dB of peaking.
      - fails peaking and bandwidth_high
-     - 16-bit accumulator, DAC on its top 10 bits, fine step of 1/32 code.
-     - Model rows bandwidth and peaking (pending).
+     - 16-bit accumulator, DAC on its top 10 bits, fine step of 1/32 code. The accumulator is now 20 bits
+       with a dithered fraction (see Changes to the plan since).
+     - ``model`` bench rows bandwidth_low, bandwidth_high and peaking at tt, ss and ff.
    * - R5
      - A channel just above a band's bottom at rest pins the word at 0, because the race runs at vlow and the
        loop rests at vrest.
@@ -59,7 +65,9 @@ First review
      - At 2.5 MHz the proportional path holds 6.3% of frequency against band steps of 8 to 11%.
      - blocks lock at low bandwidth
      - The pump runs at four times Icp under cp_boost until the fine gear is reached.
-     - ``pump`` bench figure icp_boost_ua. Model close from a band bottom pending.
+     - ``pump`` bench figure icp_boost_ua, which no row judges (the pump bench is not part of ``signoff
+       run``). Logic bench cases ``placements_*``, channels over one band step each closed from word 0 at vlow,
+       on the budget tables, and the ``model`` bench row lock_time on each corner's tables.
    * - R8
      - A BBPD clocked by the reference misreads a lag beyond the divider's short output pulse.
      - blocks lock
@@ -69,12 +77,13 @@ First review
      - A band-override to band 0 at N = 20 after lock slips cycles and never ends in lock or cal_fail.
      - breaks the end-state rule
      - The watchdog restarts at every entry to calibration, and the top-code rule counts 96 of 128 cycles.
-     - Logic bench case ``override_unreachable``.
+     - Logic bench cases ``override_slipping`` (N = 20) and ``unreachable_override`` (N = 16), each an
+       override to band 0 after lock that must raise cal_fail within the watchdog and never declare lock.
    * - R10
      - The lock-time budget left 1.0 µs for acquisition at one code a cycle against about 500 codes a band.
      - fails lock_time
      - Coarse step of 8 codes, budget of 0.1 µs bias, 0.4 µs search, 0.6 µs climb and 0.5 µs descent.
-     - Model row lock_time (pending).
+     - ``model`` bench row lock_time at tt, ss and ff.
    * - R11
      - The in-lock bench at 1 ps steps and every fault rerun at three corners overrun CI.
      - CI overrun
@@ -168,7 +177,8 @@ listed in ``signoff/pending``.
      - blocks lock_transistors
      - Trap in every loop deck, and a settling run that goes on until the last ten cycles hold, up to a
        stated cap.
-     - ``loop`` bench, figure settle_cycles, and the cap reached printed as a miss.
+     - ``loop`` bench figures cycles_run and settle_cycles (printed only when the last ten comparisons hold),
+       and the cap reached printed as a miss.
    * - R15
      - A signed count error passed -7 slipped cycles, the sign test read a shrinking error as wrong, and the
        runt count gave 0 on flat columns.
@@ -185,8 +195,11 @@ listed in ``signoff/pending``.
      - The binary DAC in weak inversion gave a DNL σ of 35.8 LSB at the 512 carry over 16 seeds, 8 of them
        non-monotonic.
      - lol and cal_fail on reachable channels
-     - A segmented DAC with unary upper bits and long unit cells in strong inversion.
-     - ``idac`` bench, 16-seed mismatch case with its project rows.
+     - A segmented DAC with unary upper bits and long unit cells in strong inversion. Open: the binary DAC is
+       still the IP's DAC, and three recorded attempts at a segmented DAC missed (best worst DNL 1.66 LSB,
+       never monotonic over the 16 seeds, 4.3 to 5.5 ns of settling).
+     - ``idac`` bench rows idac_monotonic and idac_dnl over 16 mismatch seeds, unmet at tt, ss and ff (worst
+       DNL 73.7, 54.4 and 96.5 LSB). Pending as ``idac-segmented``.
    * - R18
      - The beta multiplier put n·VT·ln 4 across the switched capacitor, which is proportional to absolute
        temperature, and the ring bench fed an ideal 10 µA × cap_scale, so the band ends moved 8 to 15% between
@@ -207,20 +220,23 @@ listed in ``signoff/pending``.
        ss, tt and ff, 25% lower at full word.
      - bandwidth at the crossings
      - A trim leg that steers a fixed fraction of the base current by vprop.
-     - ``ring`` bench rows on the relative gain at word 0 and full word.
+     - ``ring`` bench rows ring_gain_word0 and ring_gain_wordfull (0.88 to 1.32 1/V) at tt, ss and ff. At ss,
+       -40 °C, 0.665 V with passives at 1.2 the gain is 1.386 and 1.367 1/V, which no row judges (pending as
+       ``ring-gain-slow-cold``).
    * - R21
      - The model's PFD had no enable, so every close got a boosted up pulse of a whole period.
      - lock_time judged on another loop
      - The model's PFD is held in reset while cp_en is low.
-     - Model test on the first comparison after a close.
+     - Model tests ``pfd_first_after_close`` and ``pfd_first_charge``.
    * - R22
      - The coarse step halved within the pull-in transient, so N = 18 locked only at 4.34 µs on the ss ring
        tables.
      - fails lock_time
      - Sign changes ignored for 32 cycles after a close, a dwell of 8 cycles before a gear halves, the
        coarse gear again after a band move, the band step in codes as a register field.
-     - Logic bench cases ``placements_*`` and the lock-time check of every case with a band move; ``model``
-       bench row lock_time.
+     - ``model`` bench row lock_time on each corner's tables, not yet run with either rule removed. On the
+       budget tables the logic bench passes with the blanking removed from a copy of the logic, and fails
+       ``lock_n18``, ``step_down``, ``placements_gain80`` and ``placements_gain100`` with the dwell removed.
    * - R23
      - Once locked the watchdog stopped, so a 6% ring step in band-override left lol set and no cal_fail.
      - breaks the end-state rule
@@ -237,7 +253,7 @@ listed in ``signoff/pending``.
      - ``f_bottom3 nan`` was accepted and a one-line table ran on 17 budget entries.
      - a figure said to come from the benches can be a budget number
      - Every name required and finite.
-     - Model tests on missing and garbled tables.
+     - Model tests ``tables_one_line``, ``tables_nan`` and the other ``tables_*`` refusals.
    * - R26
      - The loop bench took about 3,600 s a corner, at its own limit, and CI about an hour.
      - CI past its aim
@@ -263,12 +279,13 @@ listed in ``signoff/pending``.
      - every model row fails
      - Finite for signed entries, positive only for frequencies, one-way currents, noise densities and DAC
        currents above word 0.
-     - Model tests on good and garbled tables.
+     - Model tests ``tables_load``, ``tables_signed_*`` and the ``tables_*`` refusals.
    * - R30
      - Icp followed cap_scale and R followed res_scale, so Icp·R was 0.64 at ff and 1.44 at ss (arithmetic).
      - fails bandwidth_low at ff
      - The pump's bias current comes from the threshold-difference step across a resistor of R's kind.
-     - ``bias`` bench figure ibias_cp_scaled_ua, ``pump`` bench Icp·R at every corner.
+     - ``bias`` bench figure ibias_cp_scaled_ua and ``pump`` bench figure icp_r_mv at every corner, which no
+       row judges.
    * - R31
      - Two buffers of 0.5 ps σ sit in every phase pair, about 4.7° worst of 16 seeds before the ring
        (arithmetic).
@@ -284,8 +301,8 @@ listed in ``signoff/pending``.
 Changes to the plan since
 -------------------------
 
-The first loop changed the plan in the places below. Each is covered by the run named, and none has yet had
-a review by readers who had no part in it.
+The first loop changed the plan in the places below. Each is covered by the run named, and the review that
+follows read them.
 
 .. list-table::
    :header-rows: 1
@@ -321,12 +338,12 @@ a review by readers who had no part in it.
        loop's lag. The logic bench measured runs of up to 35 cycles on the budget tables and 37 with a
        slow-corner ring gain, and 4 of 240 placements never declared lock under 32.
      - Logic bench cases ``placements_*``, ``override_slipping`` and ``hold_drift``
-       (doc/notes/logic-lock-run-limit.md).
+       (design note *Lock missed on a one-sign run of 35 cycles*).
    * - In integral-hold, loss of lock is judged on the feedback count alone.
      - The frozen word holds a static phase error of a few ps, so late keeps one sign in a good hold, and the
        one-sign rule set lol with no drift at all.
      - Logic bench cases ``integral_hold``, ``hold_drift_small`` and ``hold_drift``
-       (doc/notes/logic-hold-sign-run.md).
+       (design note *One-sign loss of lock in integral-hold*).
    * - The band step in codes moves from the gain register to a register of its own at address 5 (reset 600),
        and the gain register's bits 11 to 8 are unused.
      - The step is a whole DAC word, wider than the four-bit field that held the lock span.
@@ -337,20 +354,152 @@ a review by readers who had no part in it.
      - The ring saw only whole codes, about 0.8 ps of phase a reference cycle each, so the bang-bang path
        followed the 2 ps of modulation and set a bandwidth near 15 MHz with 2.3 to 5.2 dB of peaking.
      - ``model`` bench rows bandwidth_high and peaking; logic bench cases ``dither_zero``, ``dither_top``
-       and ``dither_lock`` (doc/notes/model-bandwidth.md).
+       and ``dither_lock`` (design note *Jitter-transfer bandwidth and peaking*).
    * - Past the fine step of 1/32 code, which still gates lock, the step keeps halving to a tracking step of
        1/512 code, held in the gain register's bits 11 to 8 (reset 9, so the gain register resets to
        0x6958). cp_boost drops, and the range rules for a word near either end act, once the step is below
        one code rather than at the fine step.
      - The boosted pump's current with both sides on (-34 µA at tt, +90 µA at ff) moved vprop while boost
        was on, so the word settled about ten codes off and crept back at 1/32 code a cycle for over 1 µs.
-     - ``model`` bench row lock_time (doc/notes/model-lock-time.md).
+     - ``model`` bench row lock_time (design note *Lock time*).
    * - Loss of lock on one BBPD sign needs 256 cycles, not 64.
      - With the tracking step, 2 ps of modulation near 1 MHz gives runs of one sign of up to 115 cycles at
        ss, N = 20, and at 64 the sweep raised lol and regeared the loop. A 2% frequency step is then
        reported after about 1 µs.
-     - Logic bench, which relocks within 2 µs after a frequency step (doc/notes/logic-lock-run-limit.md).
+     - Logic bench case ``lol_frequency_step``, which must relock within 2 µs after a 2% frequency step (design
+       note *Lock missed on a one-sign run of 35 cycles*).
    * - R of the proportional node is 3.3 kΩ, not 4.5 kΩ.
      - The proportional path alone gave 7.8 MHz at tt. Under cp_boost the worst lag while holding one band
        step is 0.18, 0.23 and 0.24 of a period at tt, ss and ff, under the 0.35 of the plan.
      - ``model`` bench rows bandwidth_low and bandwidth_high.
+
+Review of the loop locking at typical and slow
+----------------------------------------------
+
+The loop locked on transistors at tt and ss, the model bench ran on measured tables, and the logic gained its
+lock detector and gears. Three reviewers who had no part in the work read the netlists, the loop and model
+benches, the logic and the documents, with the clean-clone CI run of that state beside them, and worked cases
+by hand (R33 to R41). A further reviewer read the plan's changes for those and found R42 to R44. A test or run
+marked not yet run does not exist or has not passed at this commit, and these rows are to be checked against
+the tests when they are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R33
+     - The settling run stopped at the first window of ten comparisons under 10 ps and judged that same window,
+       so lock_error lay under 10 ps whenever the run stopped before its cap (9.04 ps at tt with the newest
+       error still falling, 8.59 ps at ss with it rising).
+     - lock rows pass without showing settling
+     - After the first hold the run goes on for ten more comparisons, and lock_error is the worst of those ten.
+       The slope of the ten (ps a cycle) is printed beside it.
+     - ``loop`` bench figure lock_error_ps over the ten comparisons after the first hold (rows
+       lock_transistors_typical and lock_transistors) at tt, ss and ff. Not yet run.
+   * - R34
+     - vrest was a 35 kΩ / 35 kΩ tap with about 7.8 pF, a time constant near 136 ns. The pump's average current
+       during pull-in moves it, which adds a slow pole and zero near the loop bandwidth that the model held
+       ideal (arithmetic).
+     - fails model_agreement, bandwidth optimistic
+     - vrest comes from a stiff source whose impedance stays under R/10 from DC to five times the bandwidth.
+       The model's tables measure that impedance and the model carries it as a second RC state.
+     - A project row on vrest's impedance (``bias`` bench, current step), and the ``loop`` bench row
+       model_agreement at tt, ss and ff. Not yet run.
+   * - R35
+     - A close from a stored word halved at every change of sign with no dwell, so it reached the tracking
+       step whether or not the word was right, and a 0.07% offset (about 3.5 codes) took about 1,800 cycles
+       to remove. In normal mode the stored word was also taken after a race, so a close in another band
+       started about 600 codes off (arithmetic).
+     - lock_transistors, cal_fail on a reachable channel
+     - The fine step is the floor until lock is declared, and tracking starts only after lock. The stored word
+       is used only in band-override and integral-hold. A close from a stored word that sees 48 cycles of one
+       sign before lock returns to the coarse gear.
+     - Logic bench cases ``stored_word_off13``, ``stored_word_off600`` and ``stale_stored_word``, and the
+       ``loop`` bench. Not yet run.
+   * - R36
+     - The near-end rule acted in tracking whatever the lock state, so drift after lock moved the band and
+       cleared lock with lol low. After an earlier move the same drift raised cal_fail and parked a running
+       loop (arithmetic).
+     - breaks the flags' meaning
+     - The near-end and zero-run rules act only before lock. After lock a word within the edge margin raises
+       lol, and in normal mode the loop recalibrates. lol is set whenever lock falls other than at a
+       requested calibration.
+     - Logic bench case ``drift_after_lock``. Not yet run.
+   * - R37
+     - tail.sp mirrored the bias's 10 µA by 34 and then 12.9 into the ring with no filter. The two devices'
+       white current noise gives 10 to 13 ps rms above the loop bandwidth at tt and 12 to 16 ps at ss
+       (arithmetic).
+     - fails random_jitter
+     - The tail's base mirror gate is filtered below the loop bandwidth, with the filter resistor's own noise
+       counted, and the DAC's reference gate the same way. The random-jitter estimate lists the bias path as a
+       source.
+     - Tail noise row on the ``tailnoise`` bench, at most -152 dB/Hz at 5 MHz, and random_jitter by source.
+       Not yet run.
+   * - R38
+     - In weak inversion the 511 to 512 step spreads by about 22 LSB σ, and the 16 seeds gave gaps of 74 to
+       97 LSB. A channel inside the gap dithers between 511 and 512, a 1.5% frequency step of about 60 ps of
+       phase a reference cycle (arithmetic).
+     - lock and jitter at a major carry
+     - The best segmented attempt replaces the binary DAC, its settling judged on the step that the loop
+       makes. The DAC's code register updates on the falling reference edge, away from the PFD's and pump's
+       edges.
+     - ``idac`` bench rows idac_monotonic and idac_dnl and its dithered-carry row (R43), and a model test
+       with a seed's DAC step. The register's edge is in the IP. The segmented DAC is pending as
+       ``idac-segmented``, and the rest is not yet run.
+   * - R39
+     - vprop is held to vss by cprop, while vmid, the trim pair's other input, is a bare 50 kΩ / 50 kΩ
+       divider of vdd. Above about 60 MHz vprop - vmid follows half the supply ripple, so 1 mV at 250 MHz
+       gives about -44 dBc (arithmetic).
+     - reference spur on a die
+     - vmid is decoupled to vss as vprop is.
+     - ``ring`` bench supply pushing, printed at DC and at 250 MHz. Not yet run.
+   * - R40
+     - In tracking the dithered code lines switched 30 to 50 ps after each reference edge, on the PFD's rise
+       and its reset pulse, and the ff settling run stopped on "timestep too small" at 117.08 ns (loop4-ff).
+     - ff lock rows open
+     - The code register moves on the falling reference edge. If the step still fails, the ff run alone
+       takes a charge tolerance of 1e-16 C.
+     - ``loop`` bench at ff. The register's edge is in the IP, and the run is not yet run with it.
+   * - R41
+     - This table named cases ``lock_all_channels`` and ``override_unreachable``, which the logic bench calls
+       otherwise. It said that every rule removed from a copy of the logic was caught, while the design note
+       *Coarse step spent during pull-in* records the bench passing with the blanking or the dwell removed,
+       and it gave the segmented DAC as R17's fix while the DAC is binary. The ring's relative gain at the
+       slow-cold crossing (1.386 and 1.367 1/V) lay above 1.32 unlisted, the reset test judged none of the
+       states it reached, and three design notes named machine paths.
+     - the review table cannot be trusted
+     - Every test named here was checked against the logic bench, the benches and the signoff configuration,
+       and each name or claim that differed was corrected (R1 to R4, R7, R9, R10, R14, R17, R20 to R22, R24,
+       R25, R29, R30). The crossing gain is pending as ``ring-gain-slow-cold``. The reset test prints
+       cal_fail_reached and exits non-zero when its unreachable case does not end in cal_fail.
+     - The reset test's cal_fail_reached, judged by the logic bench's exit code. It reads 0 on copies of the
+       logic with cal_fail's flag or the watchdog's move to fail removed. This table, read at each review.
+   * - R42
+     - In band-override a reachable channel settling at word 990, inside the 48-code margin, declared lock,
+       lost it at once and declared it again at the next window, so the watchdog never ran out. In
+       integral-hold a one-sign loss rule would raise lol and then cal_fail on a good hold (arithmetic).
+     - breaks the end-state rule
+     - The loss rules depend on the mode. Normal mode uses the count, the one-sign run and the edge margin,
+       integral-hold the count only, and band-override the count and the one-sign run.
+     - Logic bench cases ``override_in_margin`` and ``hold_one_sign``. Not yet run.
+   * - R43
+     - The sigma-delta sends whole codes, so an accumulator at 511.5 toggles 511 and 512 every reference cycle,
+       a full carry on ten code lines, which the best segmented attempt settles in 4.3 to 5.5 ns against
+       4.0 ns between updates. The DNL rows and the model's table are static (arithmetic).
+     - carries untested in motion
+     - The idac bench toggles 511 and 512, and one 16-code carry, on every falling reference edge for 16
+       cycles, and the mean current must lie within 0.5 LSB of the static mean. The model's seed case uses
+       that step.
+     - ``idac`` bench dithered-carry row, and the model test with a seed's DAC step. Not yet run.
+   * - R44
+     - A mirror keeps its relative noise whatever its ratio. The bias block's copied diode alone is about
+       -140 dB/Hz, 12 dB above the row, and current alone would need about 0.4 mA a branch (arithmetic).
+     - an attempt spent on a dead end
+     - The tail's base gate, after every 10 µA device, and the DAC's reference gate are filtered. Nmn2, Nmp1
+       and the trim pair are sized with the row in view.
+     - Tail noise row on the ``tailnoise`` bench, at most -152 dB/Hz at 5 MHz. Not yet run.
