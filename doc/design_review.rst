@@ -248,11 +248,11 @@ listed in ``signoff/pending``.
      - A reference with phase and frequency steps in the model, reset during a run, and cases for lol, its
        clear, restarts, overrides and reset in every state.
      - Logic bench cases ``lol_phase_step``, ``lol_frequency_step``, ``restart_*``, ``override_*``,
-       ``reset_in_*``, ``mode_*``. Copies of the logic at this release with a rule removed fail these cases:
-       both loss rules, ``dither_top``, ``override_step``, ``lol_phase_step``, ``lol_frequency_step`` and
-       ``hold_drift``; the count rule alone, ``lol_phase_step`` and ``hold_drift``; the one-sign rule alone,
-       ``dither_top`` and ``lol_frequency_step``; restart, the three ``restart_*`` cases. A copy without the
-       blanking of R22 fails none.
+       ``reset_in_*``, ``mode_*``. A copy of the logic at this release without both loss rules fails
+       ``dither_top``, ``override_step``, ``lol_phase_step``, ``lol_frequency_step`` and ``hold_drift``.
+       Without the count rule it fails ``lol_phase_step`` and ``hold_drift``, and without the one-sign rule
+       ``dither_top`` and ``lol_frequency_step``. With restart ignored it fails the three ``restart_*``
+       cases. A copy without the blanking of R22 fails none.
    * - R25
      - ``f_bottom3 nan`` was accepted and a one-line table ran on 17 budget entries.
      - a figure said to come from the benches can be a budget number
