@@ -234,9 +234,10 @@ listed in ``signoff/pending``.
      - fails lock_time
      - Sign changes ignored for 32 cycles after a close, a dwell of 8 cycles before a gear halves, the
        coarse gear again after a band move, the band step in codes as a register field.
-     - ``model`` bench row lock_time on each corner's tables, not yet run with either rule removed. On the
-       budget tables the logic bench passes with the blanking removed from a copy of the logic, and fails
-       ``lock_n18``, ``step_down``, ``placements_gain80`` and ``placements_gain100`` with the dwell removed.
+     - ``model`` bench row lock_time on each corner's tables, not yet run with the blanking or the dwell
+       removed. On the budget tables the logic bench passes on a copy of the logic without the blanking, and
+       fails ``lock_n18``, ``step_down``, ``placements_gain80`` and ``placements_gain100`` on a copy without
+       the dwell.
    * - R23
      - Once locked the watchdog stopped, so a 6% ring step in band-override left lol set and no cal_fail.
      - breaks the end-state rule
