@@ -216,6 +216,12 @@ void Loop::advance(double t)
     time = t;
 }
 
+void Loop::scale_ring(double factor)
+{
+    for (double& f : tables.f_bottom)
+        f *= factor;
+}
+
 void Loop::run_until(double t_end)
 {
     double period = 1.0 / tables.fref;

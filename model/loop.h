@@ -125,6 +125,9 @@ public:
     double voltage() const { return vprop; }
     int divide_ratio() const { return 16 + out.ratio; }
 
+    // drift of every band's frequency during a run, as temperature or supply would move it
+    void scale_ring(double factor);
+
     // last fb sample that starts a run within `window` to the end, or -1
     double lock_time(double window = 10e-12) const;
 

@@ -50,11 +50,10 @@ module iliq_ctrl (
     logic        acc_preload;
     logic        acc_preload_warm;
     logic [9:0]  acc_preload_word;
-    logic        acc_regear;
     logic        acc_run;
     logic        lock_run;
     logic        lost;
-    logic        freeze;
+    logic        slip;
     logic        preload_taken;
 
     iliq_reset_sync u_reset_sync (
@@ -143,10 +142,8 @@ module iliq_ctrl (
         .acc_preload      (acc_preload),
         .acc_preload_warm (acc_preload_warm),
         .acc_preload_word (acc_preload_word),
-        .acc_regear       (acc_regear),
         .acc_run          (acc_run),
         .lock_run         (lock_run),
-        .freeze           (freeze),
         .preload_taken    (preload_taken)
     );
 
@@ -157,9 +154,10 @@ module iliq_ctrl (
         .preload      (acc_preload),
         .preload_warm (acc_preload_warm),
         .preload_word (acc_preload_word),
-        .regear       (acc_regear),
         .run          (acc_run),
         .late         (late_q),
+        .lock         (lock),
+        .slip         (slip),
         .coarse_step  (coarse_step),
         .fine_shift   (fine_shift),
         .track_shift  (track_shift),
@@ -180,14 +178,16 @@ module iliq_ctrl (
         .clk       (ref_clk),
         .rst_n     (rst_sync_n),
         .run       (lock_run),
-        .hold      (freeze),
+        .mode      (mode),
+        .word      (code),
         .late      (late_q),
         .fine      (fine),
         .fb_gray   (fb_gray),
         .lol_clear (status_write),
         .lock      (lock),
         .lol       (lol),
-        .lost      (lost)
+        .lost      (lost),
+        .slip      (slip)
     );
 
 endmodule

@@ -2,21 +2,25 @@ module iliq_lock (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       run,
-    input  logic       hold,
+    input  logic [1:0] mode,
+    input  logic [9:0] word,
     input  logic       late,
     input  logic       fine,
     input  logic [7:0] fb_gray,
     input  logic       lol_clear,
     output logic       lock,
     output logic       lol,
-    output logic       lost
+    output logic       lost,
+    output logic       slip
 );
 
     localparam int WINDOW_CYCLES = 64;
-    localparam int RUN_LOCK      = 48;
+    localparam int RUN_LOCK      = 32;
     // the tracking step is too small to break a run, so a reference wander that the proportional
     // path follows leaves runs of up to half its period (115 cycles for 2 ps near 1 mhz at ss)
     localparam int RUN_LOST      = 256;
+    localparam logic [9:0] EDGE_CODES = 10'd48;
+    localparam logic [9:0] TOP_CODE   = 10'd1023;
 
     logic [7:0] gray_meta;
     logic [7:0] gray_sync;
@@ -25,6 +29,7 @@ module iliq_lock (
     logic [7:0] fb_delta;
     logic [5:0] window;
     logic       window_valid;
+    logic       window_seen;
     logic       fine_all;
     logic       long_run;
     logic [8:0] run_length;
@@ -34,6 +39,9 @@ module iliq_lock (
     logic       window_end;
     logic       settled;
     logic       one_sign;
+    logic       normal_mode;
+    logic       hold_mode;
+    logic       at_edge;
 
     // sample the feedback count on the falling edge of ref_clk because in lock
     // the feedback edge lands on the rising edge
@@ -56,15 +64,24 @@ module iliq_lock (
     assign window_end = run && window == '0 && window_valid;
     assign settled    = fine_all && !long_run && count_ok;
     assign one_sign   = run_next == 9'(RUN_LOST);
+    // the divider starts with the first window, which therefore comes up short
+    assign slip       = window_end && window_seen && !count_ok;
 
-    // a frozen word leaves a static phase error of up to one code, so late keeps
-    // one sign in a good hold and only the count is judged there
-    assign lost = lock && run && ((window_end && !count_ok) || (one_sign && !hold));
+    // loss rules by mode
+    // a frozen word leaves a static phase error of up to one code, so late keeps one sign in a good
+    // hold and only the count is judged there. An override may settle at any word, so the edge
+    // margin is judged in normal mode only.
+    assign hold_mode   = mode == 2'd1;
+    assign normal_mode = mode != 2'd1 && mode != 2'd2;
+    assign at_edge     = word < EDGE_CODES || word > TOP_CODE - EDGE_CODES;
+    assign lost        = lock && run && ((window_end && !count_ok) || (one_sign && !hold_mode) ||
+                                         (at_edge && normal_mode));
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
             window       <= '0;
             window_valid <= 1'b0;
+            window_seen  <= 1'b0;
             fb_start     <= '0;
             fine_all     <= 1'b0;
             long_run     <= 1'b0;
@@ -78,6 +95,7 @@ module iliq_lock (
             if (!run) begin
                 window       <= '0;
                 window_valid <= 1'b0;
+                window_seen  <= 1'b0;
                 run_length   <= '0;
                 lock         <= 1'b0;
             end else begin
@@ -95,6 +113,7 @@ module iliq_lock (
                     if (run_next > 9'(RUN_LOCK)) long_run <= 1'b1;
                 end
 
+                if (window_end) window_seen <= 1'b1;
                 if (window_end && !lock && settled) lock <= 1'b1;
 
                 if (lost) begin

@@ -31,10 +31,8 @@ module iliq_seq #(
     output logic       acc_preload,
     output logic       acc_preload_warm,
     output logic [9:0] acc_preload_word,
-    output logic       acc_regear,
     output logic       acc_run,
     output logic       lock_run,
-    output logic       freeze,
     output logic       preload_taken
 );
 
@@ -56,7 +54,6 @@ module iliq_seq #(
     logic [10:0] watchdog, watchdog_n;
     logic        frozen;
     logic        moved, moved_n;
-    logic        forced, forced_n;
     logic        move_valid, move_valid_n;
     logic [9:0]  move_word, move_word_n;
     logic [6:0]  zero_run, zero_run_n;
@@ -65,6 +62,7 @@ module iliq_seq #(
     logic [2:0]  band_index_n;
     logic        cp_en_n, cp_boost_n, park_n, div_rst_n, cal_fail_n;
 
+    logic        freeze;
     logic        hold_mode;
     logic        override_mode;
     logic        normal_mode;
@@ -102,7 +100,7 @@ module iliq_seq #(
     always_comb begin
         move_down = 1'b0;
         move_up   = 1'b0;
-        if (state == S_TRACK && !forced && !freeze) begin
+        if (state == S_TRACK && normal_mode && !lock) begin
             if ((word == '0 && zero_run == 7'd63) || (near && word < EDGE_CODES))
                 move_down = 1'b1;
             else if ((word == TOP_CODE && top_count == 7'd95) || (near && word > TOP_CODE - EDGE_CODES))
@@ -115,7 +113,6 @@ module iliq_seq #(
         timer_n      = timer;
         watchdog_n   = watchdog;
         moved_n      = moved;
-        forced_n     = forced;
         move_valid_n = move_valid;
         move_word_n  = move_word;
         zero_run_n   = zero_run;
@@ -132,7 +129,6 @@ module iliq_seq #(
         acc_preload      = 1'b0;
         acc_preload_warm = 1'b0;
         acc_preload_word = move_word;
-        acc_regear       = 1'b0;
         acc_run          = 1'b0;
         preload_taken    = 1'b0;
 
@@ -156,7 +152,6 @@ module iliq_seq #(
                 S_BIAS:
                     if (timer >= bias_cycles - 8'd1) begin
                         timer_n  = '0;
-                        forced_n = override_mode;
                         if (override_mode) begin
                             band_index_n = override_band;
                             state_n      = S_CLOSE_RST;
@@ -201,22 +196,29 @@ module iliq_seq #(
                     end
 
                 S_TRACK: begin
-                    timer_n = timer;
-                    acc_run = !freeze;
-                    if (near) cp_boost_n = 1'b0;
-
-                    // a loss of lock in normal mode starts the gears again
-                    if (lost && normal_mode) begin
-                        acc_regear = 1'b1;
-                        cp_boost_n = 1'b1;
-                    end
+                    timer_n    = timer;
+                    acc_run    = !freeze;
+                    cp_boost_n = !near;
 
                     zero_run_n   = (word == '0) ? zero_run + 7'd1 : 7'd0;
                     top_window_n = top_window + 7'd1;
                     if (top_window == 7'd127) top_count_n = '0;
                     else if (word == TOP_CODE) top_count_n = top_count + 7'd1;
 
-                    if (move_down || move_up) begin
+                    // a loss of lock in normal mode calibrates again from the race
+                    if (lost && normal_mode) begin
+                        state_n      = S_BIAS;
+                        timer_n      = '0;
+                        moved_n      = 1'b0;
+                        move_valid_n = 1'b0;
+                        band_index_n = 3'd7;
+                        cp_en_n      = 1'b0;
+                        cp_boost_n   = 1'b0;
+                        park_n       = 1'b1;
+                        div_rst_n    = 1'b1;
+                        acc_clear    = 1'b1;
+                        acc_run      = 1'b0;
+                    end else if (move_down || move_up) begin
                         if (moved || (move_down && band_index == 3'd0) || (move_up && band_index == 3'd7)) begin
                             state_n = S_FAIL;
                         end else begin
@@ -250,7 +252,7 @@ module iliq_seq #(
                     acc_preload_word = move_word_n;
                     move_valid_n     = 1'b0;
                     park_n           = 1'b0;
-                end else if (preload_valid) begin
+                end else if (preload_valid && !normal_mode) begin
                     acc_preload      = 1'b1;
                     acc_preload_warm = 1'b1;
                     acc_preload_word = preload_word;
@@ -288,7 +290,6 @@ module iliq_seq #(
             watchdog   <= '0;
             frozen     <= 1'b0;
             moved      <= 1'b0;
-            forced     <= 1'b0;
             move_valid <= 1'b0;
             move_word  <= '0;
             zero_run   <= '0;
@@ -307,7 +308,6 @@ module iliq_seq #(
             watchdog   <= watchdog_n;
             frozen     <= freeze && !recal;
             moved      <= moved_n;
-            forced     <= forced_n;
             move_valid <= move_valid_n;
             move_word  <= move_word_n;
             zero_run   <= zero_run_n;

@@ -825,6 +825,200 @@ void case_preload_close()
     report("preload_close", reason);
 }
 
+// the word that an override at `band` settles to at `ratio`, as a locked run would store it
+int locked_word(int ratio, int band)
+{
+    auto run = start(base_tables, 0);
+    run->loop.write(1, band);
+    run->loop.write(0, 0x20 | ratio);
+    run->loop.run_until(4e-6);
+    return run->loop.state().lock ? run->loop.read(4) : -1;
+}
+
+// a close in band-override from a stored word `offset` codes off the settled one
+void case_stored_word(int offset)
+{
+    const int ratio = 3;
+    std::string name = "stored_word_off" + std::to_string(offset);
+    int band = expected_band(base_tables, ratio);
+    int settled = locked_word(ratio, band);
+    if (settled < 0) {
+        report(name, "no lock in band-override");
+        return;
+    }
+    int stored = settled + offset <= 1023 ? settled + offset : settled - offset;
+
+    auto run = start(base_tables, 0);
+    Loop& loop = run->loop;
+    loop.write(1, band);
+    loop.write(4, 0x8000 | stored);
+    loop.write(0, 0x20 | ratio);
+    loop.run_until(4e-6);
+    if (loop.closes.empty()) {
+        report(name, "no close");
+        return;
+    }
+    double close = loop.closes.front();
+    int from = loop.close_words.front();
+    std::fprintf(stderr, "  settled word %d, stored word %d, close from %d, word at the end %d\n", settled, stored,
+                 from, loop.read(4));
+
+    std::string reason = lock_fault(*run, ratio, band, close);
+    if (reason.empty() && from != stored)
+        reason = "close from word " + std::to_string(from) + ", not the stored word";
+    else if (reason.empty() && loop.releases.size() != 1)
+        reason = "a race was run";
+    report(name, reason);
+}
+
+// a word stored for an override is left alone by a close after a race in normal mode
+void case_stale_stored_word()
+{
+    const int ratio = 2;
+    int band = expected_band(base_tables, ratio);
+    auto run = start(base_tables, 0);
+    Loop& loop = run->loop;
+    loop.write(4, 0x8000 | 900);
+    loop.write(0, ratio);
+    loop.run_until(4e-6);
+    if (loop.closes.empty()) {
+        report("stale_stored_word", "no close");
+        return;
+    }
+    double close = loop.closes.front();
+    int from = loop.close_words.front();
+    int climbed = 0;
+    for (const Sample& sample : loop.phase)
+        if (sample.time > close && sample.time < close + 12 * period)
+            climbed = std::max(climbed, sample.dac - from);
+    std::fprintf(stderr, "  close from word %d, %d codes up in the first 12 cycles\n", from, climbed);
+
+    std::string reason = lock_fault(*run, ratio, band, loop.release_time());
+    if (reason.empty() && from != 0)
+        reason = "close after the race from word " + std::to_string(from);
+    else if (reason.empty() && climbed < 24)
+        reason = "close not in the coarse gear";
+    report("stale_stored_word", reason);
+}
+
+// a slow drift of the ring after lock carries the word into the edge margin, and the loop calibrates again
+void case_drift_after_lock()
+{
+    const int ratio = 2;
+    const int kept = 4;
+    double target = (16 + ratio) * base_tables.fref;
+    Tables tables = scaled(target / (base_tables.base(kept, 100) * rest_gain(base_tables, kept)));
+    auto run = channel(tables, ratio, 4e-6);
+    Loop& loop = run->loop;
+    if (!loop.state().lock || loop.band() != kept) {
+        report("drift_after_lock", "no lock in band " + std::to_string(kept) + " before the drift");
+        return;
+    }
+
+    // temperature and supply together raise the ring by 1.2% over 400 us, in steps of 1 ppm
+    double start_drift = loop.now();
+    std::size_t releases = loop.releases.size();
+    int locked_word = loop.read(4);
+    const double total = 0.012, span = 400e-6;
+    int steps = int(total / 1e-6);
+    for (int k = 0; k < steps; ++k) {
+        loop.run_until(start_drift + span * (k + 1) / steps);
+        loop.scale_ring(1.0 + 1e-6);
+    }
+    loop.run_until(loop.now() + 4e-6);
+
+    double lost = lol_rise(run->probe, start_drift);
+    double dropped = lock_fall(run->probe, start_drift);
+    int word_at_loss = -1;
+    for (const Sample& sample : loop.phase)
+        if (lost >= 0 && sample.time < lost)
+            word_at_loss = sample.dac;
+    dump(*run);
+    std::fprintf(stderr, "  word %d at lock, lol %.1f us into the drift at word %d, band %d at the end, races %d\n",
+                 locked_word, lost < 0 ? -1.0 : (lost - start_drift) * 1e6, word_at_loss, loop.band(),
+                 int(loop.releases.size() - releases));
+
+    std::string reason;
+    if (lost < 0)
+        reason = "no lol";
+    else if (dropped < 0 || std::fabs(dropped - lost) > period / 2)
+        reason = "lock did not drop with lol";
+    else if (word_at_loss < 32 || word_at_loss > 48)
+        reason = "lol at word " + std::to_string(word_at_loss) + ", not at the edge margin";
+    else if (fail_rise(run->probe, start_drift) >= 0)
+        reason = "cal_fail";
+    else if (loop.releases.size() < releases + 2)
+        reason = "no race after the loss";
+    else
+        reason = lock_fault(*run, ratio, kept - 1, lost);
+    report("drift_after_lock", reason);
+}
+
+// an override whose channel settles inside the edge margin keeps its lock
+void case_override_in_margin()
+{
+    const int ratio = 1;
+    const int band = 5;
+    double target = (16 + ratio) * base_tables.fref;
+    Tables tables = scaled(target / (base_tables.base(band, 995) * rest_gain(base_tables, band)));
+    auto run = start(tables, 0);
+    Loop& loop = run->loop;
+    loop.write(1, band);
+    loop.write(0, 0x20 | ratio);
+    loop.run_until(12e-6);
+    int word = loop.read(4);
+    std::fprintf(stderr, "  word %d, lol %d, lock rises %d\n", word, loop.state().lol, lock_rises(run->probe, 0));
+
+    std::string reason = lock_fault(*run, ratio, band, loop.release_time());
+    if (reason.empty() && word <= 1023 - 48)
+        reason = "settled at word " + std::to_string(word) + ", outside the edge margin";
+    else if (reason.empty() && (loop.state().lol || lol_rise(run->probe, 0) >= 0))
+        reason = "lol";
+    else if (reason.empty() && lock_rises(run->probe, 0) != 1)
+        reason = "lock declared " + std::to_string(lock_rises(run->probe, 0)) + " times";
+    report("override_in_margin", reason);
+}
+
+// a hold whose frozen word leaves a steady error of one sign keeps lock
+void case_hold_one_sign()
+{
+    auto run = channel(base_tables, 0, 3e-6);
+    Loop& loop = run->loop;
+    if (!loop.state().lock) {
+        report("hold_one_sign", "no lock before the hold");
+        return;
+    }
+    loop.write(0, 0x10);
+    double stepped = loop.now() + 20 * period;
+    loop.reference.frequency_step = 0.0005;
+    loop.reference.frequency_step_time = stepped;
+    loop.run_until(stepped + 12e-6);
+
+    int longest = 0, length = 0;
+    bool last = false;
+    for (const Sample& sample : loop.phase) {
+        if (sample.time <= stepped)
+            continue;
+        bool sign = sample.error > 0;
+        length = (length && sign == last) ? length + 1 : 1;
+        last = sign;
+        longest = std::max(longest, length);
+    }
+    std::fprintf(stderr, "  longest run of one sign %d cycles, lol %d, lock %d, cal_fail %d\n", longest,
+                 loop.state().lol, loop.state().lock, loop.state().cal_fail);
+
+    std::string reason;
+    if (longest < 1000)
+        reason = "no steady error of one sign";
+    else if (lol_rise(run->probe, stepped) >= 0)
+        reason = "lol";
+    else if (lock_fall(run->probe, stepped) >= 0 || !loop.state().lock)
+        reason = "lock dropped";
+    else if (fail_rise(run->probe, stepped) >= 0)
+        reason = "cal_fail";
+    report("hold_one_sign", reason);
+}
+
 // band 0 is far below the channel, so the loop slips a cycle every few reference cycles
 void case_unreachable(const std::string& name, int ratio)
 {
@@ -1196,6 +1390,10 @@ int main(int argc, char** argv)
 
     case_override_lock();
     case_preload_close();
+    case_stored_word(13);
+    case_stored_word(600);
+    case_stale_stored_word();
+    case_override_in_margin();
     case_unreachable("unreachable_override", 0);
     case_unreachable("override_slipping", 4);
     case_override_step();
@@ -1206,6 +1404,8 @@ int main(int argc, char** argv)
     case_hold();
     case_hold_drift_small();
     case_hold_drift();
+    case_hold_one_sign();
+    case_drift_after_lock();
 
     for (int from = 0; from < 4; ++from)
         for (int to = 0; to < 4; ++to)
