@@ -5,7 +5,7 @@ SIGNOFF := signoff
 # instead of queuing behind them
 JOBS := 12
 
-.PHONY: all meas model cosim logic test unit signoff loop-tt dual-mode cost clean
+.PHONY: all meas model cosim logic logic-removals test unit signoff loop-tt dual-mode cost clean
 
 all: meas model cosim logic
 
@@ -42,3 +42,7 @@ clean:
 
 cost: all
 	LOOP_COST=1 $(SIGNOFF) sim signoff/iliq.toml loop --corner tt --out build/signoff/iliq.cost
+
+# each rule of the logic removed from a copy in turn, against the logic bench (about 8 minutes)
+logic-removals:
+	sh tests/cases/logic-removals/run.sh

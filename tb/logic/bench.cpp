@@ -541,6 +541,31 @@ void case_dither_top()
     report("dither_top", reason);
 }
 
+// as dither_top in band-override, where the word may stay at the top code after the loss until the watchdog;
+// after the loss the step is back at the fine step, so the lock is placed at word 1000 to reach the top in time
+void case_dither_top_override()
+{
+    auto run = start(scaled(20 * base_tables.fref / (base_tables.base(7, 1000) * rest_gain(base_tables, 7))), 0);
+    Loop& loop = run->loop;
+    loop.write(1, 7);
+    loop.write(0, 0x24);
+    loop.run_until(4e-6);
+    if (!loop.state().lock || loop.band() != 7) {
+        report("dither_top_override", "no lock in band 7 before the step");
+        return;
+    }
+    double stepped = loop.now();
+    loop.reference.frequency_step = 0.03;
+    loop.reference.frequency_step_time = stepped;
+    loop.run_until(stepped + 12e-6);
+    std::string reason = pinned_fault(*run, 1023, 7, stepped);
+    if (reason.empty() && lol_rise(run->probe, stepped) < 0)
+        reason = "no lol";
+    else if (reason.empty() && !loop.state().cal_fail)
+        reason = "no cal_fail";
+    report("dither_top_override", reason);
+}
+
 // in lock the dac carries the fraction, so it steps between neighbouring codes around the register's word
 void case_dither_lock()
 {
@@ -1378,6 +1403,7 @@ int main(int argc, char** argv)
 
     case_dither_zero();
     case_dither_top();
+    case_dither_top_override();
     case_dither_lock();
 
     case_registers();
