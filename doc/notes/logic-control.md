@@ -57,7 +57,7 @@ The state field reads as follows.
 
 ## Calibration
 
-Every entry to calibration (reset, restart, a new ratio, a change into normal or band-override) parks the loop with cp_en low, park high, div_rst high, the accumulator at 0 and band 7, and waits for the bias (24 reference cycles unless the gain register's wait is changed). Then each race releases div_rst on a reference edge and counts reference edges from that edge. The feedback counter counts `fb_clk` rising edges and sets a done flop at the eighth. The reference side samples done in the first synchroniser stage at the eighth reference edge and reads the second stage two cycles later. If the feedback finished first the band is too fast, so the band steps down one and the race repeats after two cycles with div_rst high. The first band that the reference beats is kept. A loss at band 0 raises cal_fail.
+Every entry to calibration (reset, restart, a new ratio, a change into normal or band-override, and a loss of lock in normal mode) parks the loop with cp_en low, park high, div_rst high, the accumulator at 0 and band 7, and waits for the bias (24 reference cycles unless the gain register's wait is changed). Then each race releases div_rst on a reference edge and counts reference edges from that edge. The feedback counter counts `fb_clk` rising edges and sets a done flop at the eighth. The reference side samples done in the first synchroniser stage at the eighth reference edge and reads the second stage two cycles later. If the feedback finished first the band is too fast, so the band steps down one and the race repeats after two cycles with div_rst high. The first band that the reference beats is kept. A loss at band 0 raises cal_fail.
 
 The race compares 8 feedback periods with 8 reference periods only if the divider gives its first rising edge one full division after div_rst falls. A divider whose first edge comes after half a division biases the race by 1/16 of a period (6%), so the band would be one too slow.
 
@@ -65,7 +65,7 @@ In band-override mode the race is skipped and the band register is applied inste
 
 ## Close and gears
 
-The close holds the divider for two cycles with the new band applied, then releases div_rst, drops park and raises cp_en on one reference edge. The accumulator (20 bits, one code is 1,024 LSB) starts in the coarse gear with cp_boost high, from 0 after a race and from the preload word after a band move. A preload is placed in the middle of its code (word × 1024 + 512). A preloaded close leaves park low while the divider is held, so vprop starts from rest instead of vlow, because parking it would step the ring by vrest - vlow at the close.
+The close holds the divider for two cycles with the new band applied, then releases div_rst, drops park and raises cp_en on one reference edge. The accumulator (20 bits, one code is 1,024 LSB) starts in the coarse gear with cp_boost high, from 0 after a race and from the preload word after a band move. This holds in normal mode whatever the dac register stores, because a stored word is used only in band-override and integral-hold. A preload is placed in the middle of its code (word × 1024 + 512). A preloaded close leaves park low while the divider is held, so vprop starts from rest instead of vlow, because parking it would step the ring by vrest - vlow at the close.
 
 `late` is captured on the falling edge of `ref_clk` and used at the next rising edge, because in lock the feedback edge lands on the rising edge and the BBPD output moves tens of ps after it. Each reference cycle the accumulator adds the step when late is 1 and subtracts it when late is 0, saturating at 0 and at 0xfffff.
 
@@ -73,23 +73,23 @@ The close holds the divider for two cycles with the new band applied, then relea
 |---|---|
 | coarse step | gain coarse field, 8 codes after reset |
 | fine step | one code shifted right by the gain fine field, 1/32 code after reset, never below 1 LSB |
-| tracking step | one code shifted right by the gain track field, 1/512 code after reset, never below 1 LSB |
+| tracking step | one code shifted right by the gain track field, 1/512 code after reset, never below 1 LSB, used only after lock |
 | sign changes ignored after a close | 32 cycles |
 | dwell in a gear before it can halve | 8 cycles |
-| halving | at a change of sign of late once the two rules above allow it, down to the tracking step or the fine step, whichever is smaller |
-| cp_boost | dropped one cycle after the step falls below one code |
+| halving | at a change of sign of late once the two rules above allow it, down to the fine step before lock, and after lock down to the tracking step or the fine step, whichever is smaller |
+| cp_boost | dropped one cycle after the step falls below one code, raised again whenever the step returns to the coarse gear |
 
-The fine step gates lock, and the halving goes on past it to the tracking step, which sets the integral path's gain in lock. At 1/32 code the bang-bang path follows 2 ps of reference modulation up to several MHz and adds 2 to 4 dB of peaking to the jitter transfer, while at 1/512 code it stays well below the proportional path (model-bandwidth.md). A lock gate at the tracking step itself would hold the flag back by about 0.5 µs.
+The fine step gates lock and is the floor of the gears until lock is declared. Only then does the halving go on to the tracking step, which sets the integral path's gain in lock. A tracking step reached before lock leaves an offset in place for thousands of cycles (3.5 codes take about 1,800 cycles at 1/512 code) while the proportional path carries 20 ps or more. If lock is lost in band-override, where the loop keeps tracking, the step returns to the fine step. At 1/32 code the bang-bang path follows 2 ps of reference modulation up to several MHz and adds 2 to 4 dB of peaking to the jitter transfer, while at 1/512 code it stays well below the proportional path (model-bandwidth.md). A lock gate at the tracking step itself would hold the flag back by about 0.5 µs.
 
 cp_boost is dropped below one code rather than at the fine step because the boosted pump's current with both sides on is far from zero in the measured tables (-34 µA at tt and +90 µA at ff, at vrest), which moves vprop by 1 to 3 mV in lock. Under boost the word therefore settles about ten codes away from its plain-pump value, and the fine gear took over 1 µs to cover them (model-lock-time.md).
 
 The DAC word leaves the logic with the accumulator's 10 fraction bits dithered in by a first-order sigma-delta, so the ring sees the fraction on average instead of whole-code steps of about 0.8 ps of phase a reference cycle. The modulator runs only while the accumulator runs, so a close, a hold and the fail state show the plain code, and the first cycle after a close shows the preload word itself. A carry is dropped at the top code, so the word never wraps. It needs no guard at 0, since the dither only adds. The range rules, the dac register and the lock detector use the plain code.
 
-A close from a word stored in the dac register starts at one code a cycle with cp_boost high and halves at every change of sign, with no blanking and no dwell, because such a word is expected to be near lock. The stored word is used by one close only.
+A close from a word stored in the dac register is made only in band-override and integral-hold. It starts at the fine step with no blanking and no dwell, because such a word is expected to be near lock, and cp_boost stays high until the first change of sign or for 16 cycles. A stored word that is far off shows before lock as a run of 48 cycles of one sign, or as a slipped cycle (a window whose feedback count is not 64) where the error lies beyond the proportional path's reach. Either sends the close back to the coarse gear from its current word, with the blanking, dwell and cp_boost of any other close. The first window after a close is not judged for a slip, because the divider starts with it and its count comes up short. The stored word is used by one close only, and a close in normal mode leaves it in the register.
 
 ## Range rules
 
-While the loop tracks in normal or integral-hold mode (before the hold takes effect), the band can move once. Every move closes again in the coarse gear.
+While the loop tracks in normal mode and lock has not been declared, the band can move once. Every move closes again in the coarse gear.
 
 | Condition | Move | Preload of the next close |
 |---|---|---|
@@ -98,19 +98,21 @@ While the loop tracks in normal or integral-hold mode (before the hold takes eff
 | step below one code and word below 48 | band down | word + band step |
 | step below one code and word above 975 | band up | word - band step |
 
-A second move, or a move below band 0 or above band 7, raises cal_fail. A band set by band-override is never moved.
+A second move, or a move below band 0 or above band 7, raises cal_fail. A band set by band-override is never moved, and no band moves in integral-hold. After lock the edge rows of this table are replaced by the loss of lock at the edge margin below.
 
 ## Lock
 
 Lock is judged over windows of 64 reference cycles that start at the close. The feedback count crosses into the reference domain as an 8-bit Gray code, sampled by two flops on the falling edge of `ref_clk`, so in lock it is sampled half a period away from the feedback edge. Lock is declared at the end of a window in which the fine step held throughout, the feedback count advanced by exactly 64, and no run of one value of late was longer than 32 cycles. A run is counted across window boundaries.
 
-Loss of lock is declared on a window whose feedback count is not 64, or on 256 consecutive cycles of one value of late. At the tracking step the integral path is too slow to break a run, so a reference wander that the proportional path follows leaves runs of up to half its period. With the measured tables and 2 ps of modulation the longest runs came to 115 cycles near 1 MHz at ss (N = 20) and under 80 at tt and ff, and with a rule of 64 cycles the modulation set lol at tt and ss and regeared the loop, which showed as points of 4 to 19 dB in the jitter transfer. A 2% reference frequency step is then reported after about 1 µs.
+Loss of lock is judged on three rules, which apply by mode as in the table below: a window whose feedback count is not 64, 256 consecutive cycles of one value of late, and a word within 48 codes of either end (below 48 or above 975). At the tracking step the integral path is too slow to break a run, so a reference wander that the proportional path follows leaves runs of up to half its period. With the measured tables and 2 ps of modulation the longest runs came to 115 cycles near 1 MHz at ss (N = 20) and under 80 at tt and ff, and with a rule of 64 cycles the modulation set lol at tt and ss and regeared the loop, which showed as points of 4 to 19 dB in the jitter transfer. A 2% reference frequency step is then reported after about 1 µs.
 
 | Mode | Loss of lock judged on | After a loss |
 |---|---|---|
-| normal | count and sign run | the gears start again from the coarse step with cp_boost high, from the current word and band |
-| band-override | count and sign run | the loop keeps tracking in its gear, only the watchdog restarts |
+| normal | count, sign run and edge margin | calibration again from the bias wait and the race |
+| band-override | count and sign run | the loop keeps tracking from the fine step, only the watchdog restarts |
 | integral-hold | count only | the accumulator stays frozen, only the watchdog restarts |
+
+Every loss of lock sets lol, which stays set until status is written. Lock falls otherwise only at a requested calibration (reset, restart, a new ratio or a mode write), because the band rules act only before lock. In normal mode a die that drifts out of its band after lock therefore recovers through a new race with lol raised, and it ends in cal_fail only when no band reaches the channel. An override may settle at any word, so the edge margin is not judged there.
 
 In integral-hold the frozen word leaves a static phase error of up to one DAC code, about 6 ps with the budget tables, so late keeps one value in a good hold and the sign run cannot be used there. A drift that the proportional path holds keeps lock in hold (a 0.1% reference step gave a static error of 40 ps). A drift that it cannot hold slips cycles and loses lock on the count. Lock cannot be declared again with a frozen word, so the watchdog ends such a hold in cal_fail.
 
@@ -155,7 +157,8 @@ The logic bench runs the Verilated logic as the controller of the loop model (mo
 | unreachable_ratio | band 7 top 5% below N = 20, locked at N = 16, then ratio 4 written | cal_fail within the watchdog, no lock |
 | registers | reset values, then writes to gain, band and step | gain 0x6958 and step 600 at reset, written fields read back |
 | dither_zero | the step_down channel, whose word pins at 0 in band 5 | at least 16 samples at word 0, then the word within 16 codes of 0 until the band moves |
-| dither_top | N = 20 locked at word 950 of band 7, then a 3% reference frequency step | at least 16 samples at word 1023, then the word within 16 codes of 1023 until cal_fail, and cal_fail |
+| dither_top | N = 20 locked at word 950 of band 7, then a 3% reference frequency step | at least 16 samples at word 1023, then the word within 16 codes of 1023 until cal_fail, and cal_fail (a listed miss, logic-dither-top.md) |
+| dither_top_override | as dither_top in band-override, locked at word 1000 | as dither_top, with lol |
 | dither_lock | N = 17 locked, the last 200 cycles of a further 1 µs | the DAC word within two neighbouring codes of the dac register's word, and at least 20 changes |
 | ratio_refused | ratio 1 locked, then ratio 5 with restart | control, ratio output and loop unchanged, ratio_refused set and cleared by a status write |
 | restart_from_lock | N = 16 locked, restart | a new race and lock |
@@ -163,6 +166,10 @@ The logic bench runs the Verilated logic as the controller of the loop model (mo
 | restart_late | band 0 forced at N = 16, restart about 150 cycles before the watchdog would expire | lock, no cal_fail |
 | watchdog_mode_change | band 0 forced at N = 16, integral-hold written 1,500 cycles after the close | no new calibration, cal_fail 2,000 cycles after the write |
 | override_lock | N = 19 with the predicted band forced | lock with no race |
+| preload_close | as override_lock with the settled word of an earlier run stored | cp_boost high two cycles after the close and low after twenty, the word within one code in the pull-in, lock |
+| stored_word_off13, stored_word_off600 | as override_lock with the settled word plus 13 or 600 codes stored | the close from the stored word, lock within 2 µs, no race |
+| stale_stored_word | word 900 stored, then N = 18 in normal mode | the close after the race from word 0, at least 24 codes up in its first 12 cycles, lock |
+| override_in_margin | N = 17 in band-override at band 5, the channel at word 995 | lock declared once and held to 12 µs with the word above 975, no lol |
 | unreachable_override | N = 16 locked, then band 0 forced | cal_fail within the watchdog, no lock |
 | override_slipping | N = 20 locked, then band 0 forced (a slip every few cycles) | cal_fail within the watchdog, no lock |
 | override_step | N = 16 locked in band-override, then a 6% reference frequency step | lol, no new lock, cal_fail 2,000 cycles after the lol |
@@ -171,6 +178,8 @@ The logic bench runs the Verilated logic as the controller of the loop model (mo
 | integral_hold | N = 16 locked, hold entered, then ratio 1 written in hold | no lock drop, no recalibration, state 6 and the word fixed in hold, then a new calibration and lock at N = 17 |
 | hold_drift_small | N = 16 locked, hold, then a 0.1% reference frequency step | lock held, no lol, no new lock, no cal_fail |
 | hold_drift | as above with a 15% step | lol, word and band fixed, no new lock, cal_fail 2,000 cycles after the lol |
+| hold_one_sign | N = 16 locked, hold, then a 0.05% reference frequency step | a run of one sign over 1,000 cycles, lock held, no lol, no cal_fail |
+| drift_after_lock | N = 18 locked at word 99 of band 4, then the ring raised by 1.2% over 400 µs | lol with lock dropping at the edge margin (word 32 to 48), a new race, lock in band 3 within 2 µs of the lol, no cal_fail |
 | mode_A_to_B | N = 17 locked in mode A, then mode B, for every pair of the four mode codes | a new calibration exactly when B is normal or band-override and differs from A (3 counted as 0), otherwise lock kept, state 6 in hold, lock at the end |
 | reset_in_bias to reset_in_fail | reset pulled for three cycles in each of the eight states | every output at its reset value during reset, then lock at N = 16 from the release |
 
