@@ -19,6 +19,6 @@ The DAC word now carries the accumulator's fraction through a first-order sigma-
 | DAC gain 120% | 1783 ns |
 | DAC gain 100%, pump 76% | 1891 ns |
 
-A limit of 48 leaves a hole that 32 closes. A channel that slips one cycle every 64 to 96 reference cycles gives runs of 32 to 48 cycles between slips, and a window that falls between two slips counts exactly 64 feedback edges, so 48 could declare it locked. The loop model does not produce such a slow slip. With band 7 forced at N = 20 and the channel 2 to 12% above the band's top, the proportional path holds the loop at word 0 with no slip, and from 14% on it slips every 3.4 to 4.9 reference cycles (a scan in a scratch copy of the logic bench, run h-logic-slip-scan). No case of the bench therefore tells 32 from 48, and the limit stays at the review's 32, which has no such hole. The margin to the 2 µs lock limit is 109 ns in the worst placement set.
+A limit of 48 leaves a hole that 32 closes. A channel that slips one cycle every 64 to 96 reference cycles gives runs of 32 to 48 cycles between slips, and a window that falls between two slips counts exactly 64 feedback edges, so 48 could declare it locked. The loop model does not produce such a slow slip. With band 7 forced at N = 20 and the channel 2 to 13% above the band's top, the proportional path holds the loop at word 0 with no slip, and from 14% on it slips every 3.4 to 4.9 reference cycles (a scan in a scratch copy of the logic bench, run h-logic-slip-scan). No case of the bench therefore tells 32 from 48, and the limit stays at the review's 32, which has no such hole. The margin to the 2 µs lock limit is 109 ns in the worst placement set.
 
 Fixed: the lock detector accepts a one-sign run of up to 32 cycles in the lock window.
