@@ -89,11 +89,11 @@ module iliq_accum #(
     assign halve = (quick || (blank == '0 && dwell >= 4'(DWELL_CYCLES))) && have_last && late != last_late && step > floor_step;
 
     always_comb
-        if (clear)               acc_next = '0;
-        else if (preload)        acc_next = {preload_word, 1'b1, (FRACTION - 1)'(0)};
+        if (clear)                  acc_next = '0;
+        else if (preload)           acc_next = {preload_word, 1'b1, (FRACTION - 1)'(0)};
         else if (warm_lost || !run) acc_next = acc;
-        else if (late)           acc_next = sum[WIDTH]  ? '1 : sum[WIDTH-1:0];
-        else                     acc_next = diff[WIDTH] ? '0 : diff[WIDTH-1:0];
+        else if (late)              acc_next = sum[WIDTH]  ? '1 : sum[WIDTH-1:0];
+        else                        acc_next = diff[WIDTH] ? '0 : diff[WIDTH-1:0];
 
     // fraction dither
     // a first-order sigma-delta adds the fraction to the dac word on average, so the ring sees
@@ -114,17 +114,17 @@ module iliq_accum #(
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            acc       <= '0;
-            step      <= '0;
-            fine      <= 1'b0;
-            blank     <= '0;
-            dwell     <= '0;
-            last_late <= 1'b0;
-            have_last <= 1'b0;
-            quick     <= 1'b0;
-            pull      <= '0;
+            acc        <= '0;
+            step       <= '0;
+            fine       <= 1'b0;
+            blank      <= '0;
+            dwell      <= '0;
+            last_late  <= 1'b0;
+            have_last  <= 1'b0;
+            quick      <= 1'b0;
+            pull       <= '0;
             warm_close <= 1'b0;
-            warm_run  <= '0;
+            warm_run   <= '0;
         end else if (clear || preload || (run && warm_lost)) begin
             acc        <= acc_next;
             quick      <= warm;
@@ -158,9 +158,9 @@ module iliq_accum #(
             last_late <= late;
             have_last <= 1'b1;
 
-            if (lock)                                 warm_close <= 1'b0;
-            if (!have_last || late != last_late)      warm_run   <= 6'd1;
-            else if (warm_run != 6'(WARM_RUN - 1))    warm_run   <= warm_run + 6'd1;
+            if (lock) warm_close <= 1'b0;
+            if (!have_last || late != last_late)   warm_run <= 6'd1;
+            else if (warm_run != 6'(WARM_RUN - 1)) warm_run <= warm_run + 6'd1;
         end
 
 endmodule

@@ -14,13 +14,13 @@ module iliq_lock (
     output logic       slip
 );
 
-    localparam int WINDOW_CYCLES = 64;
-    localparam int RUN_LOCK      = 32;
+    localparam int         WINDOW_CYCLES = 64;
+    localparam int         RUN_LOCK      = 32;
     // the tracking step is too small to break a run, so a reference wander that the proportional
     // path follows leaves runs of up to half its period (115 cycles for 2 ps near 1 mhz at ss)
-    localparam int RUN_LOST      = 256;
-    localparam logic [9:0] EDGE_CODES = 10'd48;
-    localparam logic [9:0] TOP_CODE   = 10'd1023;
+    localparam int         RUN_LOST      = 256;
+    localparam logic [9:0] EDGE_CODES    = 10'd48;
+    localparam logic [9:0] TOP_CODE      = 10'd1023;
 
     logic [7:0] gray_meta;
     logic [7:0] gray_sync;

@@ -97,6 +97,7 @@ module iliq_seq #(
     assign step_down = word_down[10] ? '0 : word_down[9:0];
     assign keep_word = move_down ? step_up : step_down;
 
+    // band rules, in normal mode before lock only
     always_comb begin
         move_down = 1'b0;
         move_up   = 1'b0;
@@ -247,6 +248,8 @@ module iliq_seq #(
                 cp_boost_n = 1'b0;
                 park_n     = 1'b1;
                 div_rst_n  = 1'b1;
+
+                // a band move's preload, else a stored word, which serves band-override and integral-hold only
                 if (move_valid_n) begin
                     acc_preload      = 1'b1;
                     acc_preload_word = move_word_n;
