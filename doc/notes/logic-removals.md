@@ -1,8 +1,8 @@
 # Logic rule removals
 
-Each rule that design review R35, R36 and R42 added to the logic is removed in turn from a copy of rtl/, and the logic bench is built against the copy. A removal is caught when the case named on the patch's Case line fails. The patches are in tests/cases/logic-removals/, one rule each, and every patch opens by saying that it plants a deliberate test bug. `make logic-removals` runs them (tests/cases/logic-removals/run.sh), leaving each copy, its build log and its bench log in build/logic-removals/. The script prints one line a removal and the figures removals, caught, missed and broken, and it fails when a removal is missed or a copy does not build or run. It takes about 8 minutes (6.3 processor minutes), most of it in the Verilator builds, so it is not part of `make unit`.
+Each rule that design review R35, R36 and R42 added to the logic is removed in turn from a copy of rtl/, and the logic bench is built against the copy. A removal is caught when the case named on the patch's Case line fails. The patches are in tests/cases/logic-removals/, one rule each, and every patch opens by saying that it plants a deliberate test bug. `make logic-removals` runs them (tests/cases/logic-removals/run.sh), leaving each copy, its build log and its bench log in build/logic-removals/. The script prints one line a removal and the figures removals, caught, missed and broken, and it fails when a removal is missed or a copy does not build or run. It takes about 8 minutes (6.3 processor minutes in run h-logic-removals-2), most of it in the Verilator builds, so it is not part of `make unit`.
 
-The table comes from run h-logic-removals-1 (commit bcd0c87). dither_top fails in every copy, as it does in the logic itself (logic-dither-top.md), and is left out of the last column.
+The table comes from run h-logic-removals-2 (commit 7349f48), and run h-logic-removals-1 (commit bcd0c87) gave the same. dither_top fails in every copy, as it does in the logic itself (logic-dither-top.md), and is left out of the last column.
 
 | Removal | Rule removed | Case | Caught | Other cases that failed |
 |---|---|---|---|---|
