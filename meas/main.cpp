@@ -1,6 +1,7 @@
 #include "measure.hpp"
 #include "wave.hpp"
 
+#include <algorithm>
 #include <charconv>
 #include <cmath>
 #include <cstdio>
@@ -176,6 +177,28 @@ std::vector<double> read_numbers(const std::string& path, double scale)
     return numbers;
 }
 
+// time average of a column by the trapezoidal rule, with the window's ends interpolated
+double window_mean(const std::vector<double>& time, const std::vector<double>& value, double from, double to)
+{
+    if (!(to > from))
+        throw MeasError("dither-mean: a window ends before it starts");
+    if (time.size() < 2 || from < time.front() || to > time.back())
+        throw MeasError("dither-mean: a window lies outside the file");
+    auto at = [&](std::size_t i, double t) {
+        double share = (t - time[i - 1]) / (time[i] - time[i - 1]);
+        return value[i - 1] + share * (value[i] - value[i - 1]);
+    };
+    double area = 0.0;
+    for (std::size_t i = 1; i < time.size(); ++i) {
+        double start = std::max(time[i - 1], from);
+        double stop = std::min(time[i], to);
+        if (!(stop > start))
+            continue;
+        area += (stop - start) * (at(i, start) + at(i, stop)) / 2.0;
+    }
+    return area / (to - from);
+}
+
 int run(int argc, char** argv)
 {
     if (argc < 2)
@@ -348,6 +371,36 @@ int run(int argc, char** argv)
         double late = arguments.number("after-late");
         print("offset_ps", (early + late) / 2);
         print("hysteresis_ps", early - late);
+        return 0;
+    }
+
+    if (command == "dither-mean") {
+        Arguments arguments = parse(argc, argv, {"column", "lsb", "windows"});
+        double lsb = arguments.number("lsb");
+        if (!(lsb > 0.0))
+            throw MeasError("--lsb must be positive");
+        std::vector<double> times;
+        for (const std::string& item : split_list(arguments.text("windows"))) {
+            double value;
+            auto [stop, status] = std::from_chars(item.data(), item.data() + item.size(), value);
+            if (item.empty() || status != std::errc() || stop != item.data() + item.size() || !std::isfinite(value))
+                throw MeasError("--windows holds a value that is not a number: '" + item + "'");
+            times.push_back(value);
+        }
+        if (times.size() % 6 != 0)
+            throw MeasError("--windows needs six times a toggle");
+        Table table = read_wrdata(arguments.file);
+        const std::vector<double>& current = table.column(arguments.text("column"));
+        std::vector<double> errors;
+        for (std::size_t k = 0; k < times.size(); k += 6) {
+            double toggled = window_mean(table.time(), current, times[k], times[k + 1]);
+            double first = window_mean(table.time(), current, times[k + 2], times[k + 3]);
+            double second = window_mean(table.time(), current, times[k + 4], times[k + 5]);
+            errors.push_back((toggled - (first + second) / 2.0) / lsb);
+        }
+        for (std::size_t k = 0; k < errors.size(); ++k)
+            print(("dither_error_" + std::to_string(k + 1) + "_lsb").c_str(), errors[k]);
+        print("dither_mean_error_lsb", worst_magnitude(errors));
         return 0;
     }
 

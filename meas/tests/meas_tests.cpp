@@ -1006,6 +1006,63 @@ void test_bbpd_failures()
     must_fail("bbpd-sweep on a file cut short", bbpd_sweep_options + "--phases " + phases + " " + file("bbpd-truncated.txt"));
 }
 
+// dithered carry
+
+void test_dither_mean()
+{
+    // a square wave of 1 and 3 ua at 8 ns, with a 0.6 ua exponential tail that each rising move
+    // leaves behind, after holds of 1 and 3 ua
+    auto current = [](double t) {
+        if (t < 10 * ns)
+            return 1e-6;
+        if (t < 20 * ns)
+            return 3e-6;
+        double phase = std::fmod(t - 20 * ns, 8 * ns);
+        double level = phase < 4 * ns ? 1e-6 : 3e-6;
+        if (phase >= 4 * ns)
+            level -= 0.6e-6 * std::exp(-(phase - 4 * ns) / (0.5 * ns));
+        return level;
+    };
+    // second toggle: the mirror image, its tail on the falling move
+    auto mirror = [&](double t) { return 4e-6 - current(t); };
+    std::vector<double> grid = uniform_grid(84 * ns, 2 * ps);
+    write_table(file("dither.txt"), {"idac_ua", "other"}, grid, {current, mirror});
+
+    // the tail's area is 0.3 fc a period of 8 ns, so the mean lies 37.5 na below 2 ua
+    std::string windows = "--windows 20e-9,84e-9,2e-9,10e-9,12e-9,20e-9";
+    Result low = run("dither-mean --column idac_ua --lsb 0.1e-6 " + windows + " " + file("dither.txt"));
+    near("dither-mean error", figure("dither-mean", low, "dither_error_1_lsb"), -0.375, 0.002);
+    near("dither-mean worst", figure("dither-mean", low, "dither_mean_error_lsb"), 0.375, 0.002);
+    Result high = run("dither-mean --column other --lsb 0.1e-6 " + windows + " " + file("dither.txt"));
+    near("dither-mean mirror sign", figure("dither-mean mirror", high, "dither_error_1_lsb"), 0.375, 0.002);
+
+    // two toggles, the worst by magnitude in either order
+    std::string twice = "--windows 20e-9,84e-9,2e-9,10e-9,12e-9,20e-9,20e-9,84e-9,12e-9,20e-9,2e-9,10e-9";
+    Result both = run("dither-mean --column idac_ua --lsb 0.2e-6 " + twice + " " + file("dither.txt"));
+    near("dither-mean second", figure("dither-mean both", both, "dither_error_2_lsb"), -0.1875, 0.001);
+    near("dither-mean worst of two", figure("dither-mean both", both, "dither_mean_error_lsb"), 0.1875, 0.001);
+    std::string skewed = "20e-9,84e-9,2e-9,10e-9,2e-9,10e-9";
+    Result first = run("dither-mean --column idac_ua --lsb 0.1e-6 --windows 20e-9,84e-9,2e-9,10e-9,12e-9,20e-9,"
+                       + skewed + " " + file("dither.txt"));
+    Result last = run("dither-mean --column idac_ua --lsb 0.1e-6 --windows " + skewed
+                      + ",20e-9,84e-9,2e-9,10e-9,12e-9,20e-9 " + file("dither.txt"));
+    near("dither-mean skewed", figure("dither-mean first", first, "dither_error_2_lsb"), 9.625, 0.002);
+    near("dither-mean worst first", figure("dither-mean first", first, "dither_mean_error_lsb"), 9.625, 0.002);
+    near("dither-mean worst last", figure("dither-mean last", last, "dither_mean_error_lsb"), 9.625, 0.002);
+    near("dither-mean order kept", figure("dither-mean last", last, "dither_error_2_lsb"), -0.375, 0.002);
+
+    // bad input
+    must_fail("dither-mean five times", "dither-mean --column idac_ua --lsb 1e-7 --windows 20e-9,84e-9,2e-9,10e-9,12e-9 " + file("dither.txt"));
+    must_fail("dither-mean garbled time", "dither-mean --column idac_ua --lsb 1e-7 --windows 20e-9,84x,2e-9,10e-9,12e-9,20e-9 " + file("dither.txt"));
+    must_fail("dither-mean past the file", "dither-mean --column idac_ua --lsb 1e-7 --windows 20e-9,90e-9,2e-9,10e-9,12e-9,20e-9 " + file("dither.txt"));
+    must_fail("dither-mean window reversed", "dither-mean --column idac_ua --lsb 1e-7 --windows 84e-9,20e-9,2e-9,10e-9,12e-9,20e-9 " + file("dither.txt"));
+    must_fail("dither-mean zero lsb", "dither-mean --column idac_ua --lsb 0 " + windows + " " + file("dither.txt"));
+    must_fail("dither-mean no column", "dither-mean --column vout --lsb 1e-7 " + windows + " " + file("dither.txt"));
+    must_fail("dither-mean missing file", "dither-mean --column idac_ua --lsb 1e-7 " + windows + " " + file("absent.txt"));
+    write_numbers("dither_garbled.txt", {" time idac_ua", " 0 1e-6", " 1e-9 abc"});
+    must_fail("dither-mean garbled file", "dither-mean --column idac_ua --lsb 1e-7 --windows 0,1e-9,0,1e-9,0,1e-9 " + file("dither_garbled.txt"));
+}
+
 int main(int argc, char** argv)
 {
     if (argc != 3) {
@@ -1029,6 +1086,7 @@ int main(int argc, char** argv)
     test_bbpd_flip();
     test_bbpd_offset();
     test_bbpd_failures();
+    test_dither_mean();
     test_worst_of();
     test_failures();
 

@@ -494,6 +494,104 @@ void test_transfer()
 
 }
 
+// the integral path alone in tracking: a bang-bang step on every rising reference edge and the word,
+// with a first-order sigma-delta on the fraction, moved on the falling edge as the code register does
+struct TrackingController : Controller {
+    int band_code = 0x7f;
+    int ratio = 4;
+    long accumulator = 0;
+    long step = 1;
+    long residue = 0;
+    int word = 0;
+    bool late = false;
+    void set_reset(bool) override {}
+    void set_late(bool value) override { late = value; }
+    void set_write(bool, int, int) override {}
+    void ref_edge(bool level, double) override
+    {
+        const long one_code = 1 << 10;
+        if (level) {
+            accumulator += late ? step : -step;
+            accumulator = std::clamp(accumulator, 0L, 1023 * one_code);
+            return;
+        }
+        long sum = residue + accumulator % one_code;
+        word = std::min(1023L, accumulator / one_code + sum / one_code);
+        residue = sum % one_code;
+    }
+    void fb_edge(bool, double) override {}
+    int read_data() override { return 0; }
+    Outputs outputs() override
+    {
+        Outputs out;
+        out.band_code = band_code;
+        out.ratio = ratio;
+        out.dac = word;
+        out.cp_en = true;
+        out.park = false;
+        out.div_rst = false;
+        return out;
+    }
+};
+
+struct GapSwing {
+    double peak_to_peak;
+    double worst;
+    int slips;
+};
+
+// a dac table with the 511 to 512 step widened to `gap` lsb, and a reference that puts the lock
+// in the middle of the gap at n = 20 in band 4, with vprop at rest
+GapSwing gap_swing(double gap)
+{
+    std::map<std::string, double> entries = budget_entries();
+    double lsb = 100e-6 / 1023.0;
+    entries["idac_w511"] = 511.5 * lsb - gap * lsb / 2;
+    entries["idac_w512"] = 511.5 * lsb + gap * lsb / 2;
+    Tables tables = make_tables(entries);
+    const int band = 4;
+    entries["fref"] = (tables.freq(band, 511, tables.vrest) + tables.freq(band, 512, tables.vrest)) / 40;
+    tables = make_tables(entries);
+
+    TrackingController controller;
+    controller.band_code = 0x7f >> band;
+    controller.accumulator = (511L << 10) + 512;
+    controller.word = 511;
+    Loop loop(tables, controller);
+    loop.run_until(6e-6);
+
+    GapSwing swing{0.0, 0.0, 0};
+    double low = 1.0, high = -1.0;
+    for (const Sample& sample : loop.phase) {
+        if (sample.time < 2e-6)
+            continue;
+        low = std::min(low, sample.error);
+        high = std::max(high, sample.error);
+        swing.worst = std::max(swing.worst, std::fabs(sample.error));
+        swing.slips += std::fabs(sample.error) > 0.5 / loop.reference.frequency;
+    }
+    swing.peak_to_peak = high - low;
+    return swing;
+}
+
+// worst seed's 511 to 512 step at tt, static step plus twice the dithered carry's mean error
+const double dac_gap_lsb = 74.7;
+
+// design review R38: a channel inside the 511 to 512 gap toggles a whole carry every few cycles
+void test_dac_gap()
+{
+    GapSwing fine = gap_swing(2.0);
+    GapSwing wide = gap_swing(dac_gap_lsb);
+    std::printf("dac gap 2 lsb: %.2f ps peak to peak, worst %.2f ps\n", fine.peak_to_peak * 1e12,
+                fine.worst * 1e12);
+    std::printf("dac gap %.1f lsb: %.2f ps peak to peak, worst %.2f ps\n", dac_gap_lsb,
+                wide.peak_to_peak * 1e12, wide.worst * 1e12);
+    check("dac_gap_fine_locked", fine.slips == 0 && fine.worst < 10e-12, number(fine.worst));
+    check("dac_gap_wide_locked", wide.slips == 0 && wide.worst < 100e-12, number(wide.worst));
+    check("dac_gap_wide_swings", wide.peak_to_peak > 5 * fine.peak_to_peak,
+          number(wide.peak_to_peak) + " against " + number(fine.peak_to_peak));
+}
+
 int main()
 {
     Tables tables = budget_tables();
@@ -508,6 +606,7 @@ int main()
     test_pump_and_dac();
     test_transfer();
     test_tables();
+    test_dac_gap();
     std::printf("%d passed, %d failed\n", passed, failed);
     return failed ? 1 : 0;
 }
