@@ -28,6 +28,7 @@ A column can be named in full (`v(xdut.p0)`) or by its last part (`p0`) when no 
 | `bbpd-sweep` | `--ref NAME --fb NAME --late NAME --supply NAME --level V --vdd V --phases LIST` | late_Pps, pin_phase_Pps, wrong_signs, clk_to_late_ps, skew_ps, bbpd_power_uw |
 | `bbpd-flip` | `--ref NAME --fb NAME --late NAME --level V --phases LIST --preset PS` | flip_low_ps, flip_high_ps, flip_ps |
 | `bbpd-offset` | `--after-early PS --after-late PS` | offset_ps, hysteresis_ps |
+| `dither-mean` | `--column NAME --lsb I --windows LIST` | dither_error_K_lsb, dither_mean_error_lsb |
 
 Each figure is printed on stdout as `name = number`, and nothing else goes to stdout.
 
@@ -61,6 +62,8 @@ Each figure is printed on stdout as `name = number`, and nothing else goes to st
 | flip_ps | Mean of flip_low_ps and flip_high_ps. |
 | offset_ps | Mean of the thresholds after an early and after a late preset. |
 | hysteresis_ps | Threshold after an early preset less the threshold after a late preset. |
+| dither_error_K_lsb | Mean of the column over toggle K's window less the mean of its two hold means, divided by `--lsb`. |
+| dither_mean_error_lsb | Largest \|dither_error_K_lsb\| over the toggles. |
 
 ## Spur
 
@@ -86,6 +89,10 @@ The pin phase of a point is its fb crossing time minus the nearest ref crossing 
 
 `bbpd-offset` reads no file. It takes the two thresholds (flip_ps of the last bracket) found after an early and after a late preset.
 
+## Dithered carry
+
+`dither-mean` reads a current column and compares a toggled code pair with the same two codes held. `--windows` lists six times in seconds for each toggle, separated by commas: the start and end of the toggled window, then of the first hold, then of the second hold. Every mean is the column's integral over its window by the trapezoidal rule, with the window's ends interpolated, divided by the window's length. `--lsb` is in the column's own unit. The toggled window should span whole periods of the toggle, starting at a code change from a settled hold.
+
 ## Errors
 
 The tool prints a message on stderr, prints no figure and exits with status 1 in any of these cases:
@@ -101,5 +108,6 @@ The tool prints a message on stderr, prints no figure and exits with status 1 in
 - bbpd-sweep finds no change of decision, or a change without a crossing of late within 1 ns of its fb crossing,
 - bbpd-flip finds no early or no late probe, or an early probe above a late one,
 - bbpd-offset is given a file.
+- dither-mean is given a list whose length is not a multiple of six, a window that ends before it starts or lies outside the file, or an `--lsb` that is not positive.
 
 A lock trace whose last phase error is 10 ps or more still gives its other figures, but no settle_cycles.

@@ -53,10 +53,22 @@ Attempt 2 failed the bench's settling check, so its mismatch case was run from t
 
 Two side trials are not in the table. Stacks of four gates in the divider legs at 100 fins a gate should match as 400 fins with the node capacitance of 100, but the stacks' inner nodes settle slower still (32 LSB left 8 ns after the 0 to 1 step). Wide slvt switches leak 0.67 µA at code 0 at ss, 125 °C, from nodes that a dumped unit pulls near ground; the switches are lvt and the dumped drains are held near 0.4 V.
 
+## Fourth attempt
+
+The netlists of attempts 1 to 3 were kept only in their run folders, which no longer exist, so attempt 3 could not be placed in the IP as it stood. It was rebuilt from the description above (scratch folder build/scratch/seg4-tt, netlist idac_under_test.sp, 163 devices), with three changes: 42-fin units of 150 nm against a 30-fin reference, so that the units sit further into saturation; series pads of switches gated by vdd, so that every path from a unit to y or x passes three switches; and a pmos series device of 384 fins under a regulator with a 128-fin lvt pair and 32-fin loads, both 150 nm long.
+
+Operating points at tt with 10 µA into the reference and the tail's input as load gave a full scale of 105.2 µA, against the binary DAC's 106.0 µA. The 511 to 512 step was 0.35 LSB, because y sat 2.6 to 2.9 mV under x and x itself fell 1.9 mV across the carry, while the unit's current moves by about 0.064 LSB a millivolt of drain (a 42-fin 150 nm unit at 0.2 V gives 6.6 nA/mV). Inside the unit the binary legs gave steps of only 0.06 to 0.07 LSB between 496 and 511, and the step from 506 to 507 was negative (-0.19 LSB), so the divider does not divide as drawn, and the cause was not found.
+
+Each operating point of this netlist took about 1.5 s against about 20 ms for the binary DAC, with dynamic gmin stepping at every word, and a DC sweep of the word from its previous solution stopped on gmin and source stepping near word 51. The mismatch case of the bench, 16 seeds of some 174 words, would take about 70 minutes a corner at that rate. The attempt was stopped there and the binary DAC stays in the IP.
+
+| Attempt | Folder | Full scale (µA) | 511 to 512 step (LSB) | y less x at 511 and 512 (mV) | Steps 497 to 511 (LSB) | Time an operating point |
+|---|---|---|---|---|---|---|
+| 4 | build/scratch/seg4-tt | 105.2 | 0.35 | -2.6, -2.9 | 0.06 to 0.07, one at -0.19 | 1.5 s |
+
 ## What would meet the row
 
 At the 100 fins an LSB of attempt 3, the divider holds ±1 LSB only with 31 unary parts of 4 LSB and two binary legs, together with a regulator pair some four times wider. That adds about 90 devices to the 119 above and is not expected to settle faster than attempt 3, which is already above a reference cycle. A faster divider node needs fewer fins an LSB, which the σ rule does not allow. The earlier estimate for a classic segmented DAC with strong-inversion stacks was some 4,500 devices.
 
 The device count sets the loop decks' time. The whole-loop netlist has about 960 devices, of which the present DAC is 51. The DAC alone, 100 ns at a 3 ps step with ten words, took 18.5 CPU seconds with the present 51 devices and 34.7 s with the 119 of attempt 3 (run folder cpu; an earlier pair on a busier machine gave 18.6 and 48.9 s).
 
-Status: open (pending idac-segmented)
+Status: open (pending idac-segmented). Four attempts are recorded, and the best worst DNL over the 16 seeds is still attempt 2's 1.663 LSB, or attempt 3's 1.971 LSB among those that settle.
