@@ -7,22 +7,60 @@ settle=150
 hold=10
 edge=0.025
 
-# each code line is driven from its source through a kit inverter, so the source carries the complement
-drivers=$(echo "$words" | awk -v settle=$settle -v hold=$hold -v edge=$edge '{
-    for (bit = 9; bit >= 0; bit--) {
-        pwl = ""
-        previous = -1
-        for (j = 1; j <= NF; j++) {
-            level = int($j / 2 ^ bit) % 2 ? 0 : 1
-            start = settle + hold * (j - 1)
-            if (j == 1) pwl = "0 " level "*vdd"
-            else if (level != previous) pwl = pwl " " start "n " previous "*vdd " start + edge "n " level "*vdd"
-            previous = level
-        }
-        printf "vcode%d code%d_src 0 pwl(%s)\n", bit, bit, pwl
-        printf "xinv%d 0 vdd code%d_src code%d INVx1_ASAP7_75t_R\n", bit, bit, bit
+# after the words, the dithered carries: each pair of codes alternates on every falling reference edge
+# (2 ns into each 4 ns period) for 16 periods, after holds of both codes
+toggles="504:520 511:512"
+toggle_periods=16
+schedule=$(echo "$words" | awk -v settle=$settle -v hold=$hold -v toggles="$toggles" -v periods=$toggle_periods '{
+    for (j = 1; j <= NF; j++) printf "%g %d\n", settle + hold * (j - 1), $j
+    time = settle + hold * NF
+    count = split(toggles, pair, " ")
+    for (k = 1; k <= count; k++) {
+        split(pair[k], code, ":")
+        printf "%g %d\n%g %d\n", time, code[1], time + 12, code[2]
+        printf "%g %d\n", time + 24, code[1]
+        start = time + 32
+        for (period = 0; period < periods; period++)
+            printf "%g %d\n", start + 4 * period, period % 2 ? code[1] : code[2]
+        time = start + 4 * periods
     }
-}' | sed 's/\([01]\)\*vdd/{\1*vdd}/g')
+    printf "%g -1\n", time
+}')
+stop_time=$(echo "$schedule" | awk 'END { print $1 }')
+
+# each code line is driven from its source through a kit inverter, so the source carries the complement
+drivers=$(echo "$schedule" | awk -v edge=$edge '
+    $2 >= 0 { count++; at[count] = $1; word[count] = $2 }
+    END {
+        for (bit = 9; bit >= 0; bit--) {
+            pwl = ""
+            previous = -1
+            for (j = 1; j <= count; j++) {
+                level = int(word[j] / 2 ^ bit) % 2 ? 0 : 1
+                if (j == 1) pwl = "0 " level "*vdd"
+                else if (level != previous) pwl = pwl " " at[j] "n " previous "*vdd " at[j] + edge "n " level "*vdd"
+                previous = level
+            }
+            printf "vcode%d code%d_src 0 pwl(%s)\n", bit, bit, pwl
+            printf "xinv%d 0 vdd code%d_src code%d INVx1_ASAP7_75t_R\n", bit, bit, bit
+        }
+    }' | sed 's/\([01]\)\*vdd/{\1*vdd}/g')
+
+# the static windows are the last reference period of each hold, and the toggled windows span the 16
+# periods. The word on the code lines is read back in the middle of each hold and of the first two
+# toggled periods.
+windows=$(echo "$schedule" | awk -v toggles="$toggles" -v periods=$toggle_periods '
+    { at[NR] = $1; word[NR] = $2 }
+    END {
+        count = split(toggles, pair, " ")
+        first = NR - count * (3 + periods)
+        for (k = 1; k <= count; k++) {
+            base = first + (k - 1) * (3 + periods)
+            printf "hold%d_a %g %g\n", k, at[base + 1] - 4, at[base + 1]
+            printf "hold%d_b %g %g\n", k, at[base + 2] - 4, at[base + 2]
+            printf "toggle%d %g %g\n", k, at[base + 3], at[base + 3] + 4 * periods
+        }
+    }')
 
 cat > idac.sp <<DECK
 * idac bench
@@ -63,7 +101,7 @@ vout idac_load idac 0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 3p $(echo "$words" | awk -v settle=$settle -v hold=$hold '{ print settle + hold * NF }')n 0 3p uic
+tran 3p ${stop_time}n 0 3p uic
 $(echo "$words" | awk -v settle=$settle -v hold=$hold '{
     for (j = 1; j <= NF; j++) {
         stop = settle + hold * j
@@ -78,6 +116,17 @@ $(echo "$words" | awk -v settle=$settle -v hold=$hold '{
     printf "echo \"load = $&load\" >> figures.txt\n"
     printf "echo \"bias = $&bias\" >> figures.txt\n"
 }')
+$(echo "$windows" | awk '{
+    for (bit = 9; bit >= 0; bit--) {
+        printf "meas tran %s_bit%d find v(code%d) at=%gn\n", $1, bit, bit, $1 ~ /^toggle/ ? $2 + 2 : ($2 + $3) / 2
+        printf "echo \"%s_bit%d = $&%s_bit%d\" >> figures.txt\n", $1, bit, $1, bit
+    }
+    if ($1 ~ /^toggle/)
+        for (bit = 9; bit >= 0; bit--) {
+            printf "meas tran %s_next_bit%d find v(code%d) at=%gn\n", $1, bit, bit, $2 + 6
+            printf "echo \"%s_next_bit%d = $&%s_next_bit%d\" >> figures.txt\n", $1, bit, $1, bit
+        }
+}')
 let idac_ua = i(vout)*1e6
 wrdata idac.txt idac_ua
 .endc
@@ -86,7 +135,13 @@ DECK
 
 rm -f figures.txt idac.txt
 run_spice idac.sp
-for name in $(for word in $words; do echo word$word; done) supply load bias; do
+bits=$(echo "$windows" | awk '{
+    for (bit = 9; bit >= 0; bit--) {
+        printf "%s_bit%d ", $1, bit
+        if ($1 ~ /^toggle/) printf "%s_next_bit%d ", $1, bit
+    }
+}')
+for name in $(for word in $words; do echo word$word; done) supply load bias $bits; do
     grep -q "^$name = [-+0-9.eE]*\$" figures.txt || { echo "measure $name missing" >&2; exit 1; }
 done
 [ -s idac.txt ] || { echo "no idac waveform" >&2; exit 1; }
@@ -132,6 +187,41 @@ awk -v words="$words" -v step_word="$step_word" -v settle=$settle -v hold=$hold 
         if (last == "" || last > stop - 3e-9) exit 1
         printf "settle_ns = %.2f\n", (last - start) * 1e9
     }' figures.txt idac.txt || { echo "idac current did not settle within half an lsb" >&2; exit 1; }
+
+# dithered carries
+# the word on the code lines is read back in each window, and the mean current of the toggled periods
+# is compared with the mean of the two holds by iliq-meas
+echo "$windows" | awk -v vdd="$SIGNOFF_VDD" -v toggles="$toggles" '
+    FNR == NR { value[$1] = $3; next }
+    { window[$1] = 1 }
+    END {
+        count = split(toggles, pair, " ")
+        for (k = 1; k <= count; k++) {
+            split(pair[k], code, ":")
+            split("hold" k "_a hold" k "_b toggle" k " toggle" k "_next", name, " ")
+            for (j = 1; j <= 4; j++) {
+                word = 0
+                for (bit = 9; bit >= 0; bit--) word = word * 2 + (value[name[j] "_bit" bit] > vdd / 2)
+                read[j] = word
+                printf "dither%d_word_%s = %d\n", k, j <= 2 ? (j == 1 ? "hold_a" : "hold_b") : (j == 3 ? "first" : "second"), word
+            }
+            if (read[1] != code[1] || read[2] != code[2] || read[3] != code[2] || read[4] != code[1]) {
+                printf "dither %d: words read back %d %d %d %d, not %s\n", k, read[1], read[2], read[3], read[4], pair[k] > "/dev/stderr"
+                failed = 1
+            }
+        }
+        exit failed
+    }' figures.txt - || exit 1
+
+lsb_ua=$(awk '{ value[$1] = $3 } END { printf "%.9g", (value["word1023"] - value["word0"]) * 1e6 / 1023 }' figures.txt)
+dither_windows=$(echo "$windows" | awk '{ printf "%s%ge-9,%ge-9", (NR > 1 ? "," : ""), $2, $3 }' |
+    awk -F, '{
+        for (k = 0; k < NF / 6; k++)
+            printf "%s%s,%s,%s,%s,%s,%s", (k ? "," : ""), $(6*k+5), $(6*k+6), $(6*k+1), $(6*k+2), $(6*k+3), $(6*k+4)
+    }')
+"$meas" dither-mean --column idac_ua --lsb "$lsb_ua" --windows "$dither_windows" idac.txt > dither.txt ||
+    { echo "dither-mean failed" >&2; exit 1; }
+awk '{ sub(/^dither_/, "idac_dither_"); print }' dither.txt
 
 # mismatch case
 # every device of the dac gets its own delvtrand for each fixed seed, with 25 mv over the root
