@@ -7,6 +7,7 @@
 #include <iomanip>
 #include <map>
 #include <string>
+#include <tuple>
 #include <vector>
 
 #include "../loop.h"
@@ -538,6 +539,7 @@ struct GapSwing {
     double peak_to_peak;
     double worst;
     int slips;
+    int last_word;
 };
 
 // a dac table with the 511 to 512 step widened to `gap` lsb, and a reference that puts the lock
@@ -560,7 +562,7 @@ GapSwing gap_swing(double gap)
     Loop loop(tables, controller);
     loop.run_until(6e-6);
 
-    GapSwing swing{0.0, 0.0, 0};
+    GapSwing swing{0.0, 0.0, 0, loop.phase.back().dac};
     double low = 1.0, high = -1.0;
     for (const Sample& sample : loop.phase) {
         if (sample.time < 2e-6)
@@ -574,22 +576,28 @@ GapSwing gap_swing(double gap)
     return swing;
 }
 
-// worst seed's 511 to 512 step at tt, static step plus twice the dithered carry's mean error
-const double dac_gap_lsb = 74.7;
+// dynamic 511 to 512 steps at tt, each a seed's static step from the idac bench's mismatch case plus
+// twice the dithered carry's mean error of -1.83 lsb (run h-dac-tt-3): seed 1, the worst seed, folds
+// back by 72.7 lsb, and seed 10 has the widest gap, 53.8 lsb
+const double dac_fold_lsb = -72.72 - 2 * 1.83;
+const double dac_gap_lsb = 53.81 - 2 * 1.83;
 
 // design review R38: a channel inside the 511 to 512 gap toggles a whole carry every few cycles
 void test_dac_gap()
 {
     GapSwing fine = gap_swing(2.0);
     GapSwing wide = gap_swing(dac_gap_lsb);
-    std::printf("dac gap 2 lsb: %.2f ps peak to peak, worst %.2f ps\n", fine.peak_to_peak * 1e12,
-                fine.worst * 1e12);
-    std::printf("dac gap %.1f lsb: %.2f ps peak to peak, worst %.2f ps\n", dac_gap_lsb,
-                wide.peak_to_peak * 1e12, wide.worst * 1e12);
+    GapSwing fold = gap_swing(dac_fold_lsb);
+    for (auto [name, gap, swing] : {std::make_tuple("gap", 2.0, fine), std::make_tuple("gap", dac_gap_lsb, wide),
+                                    std::make_tuple("fold", dac_fold_lsb, fold)})
+        std::printf("dac %s %.2f lsb: %.2f ps peak to peak, worst %.2f ps\n", name, gap,
+                    swing.peak_to_peak * 1e12, swing.worst * 1e12);
     check("dac_gap_fine_locked", fine.slips == 0 && fine.worst < 10e-12, number(fine.worst));
     check("dac_gap_wide_locked", wide.slips == 0 && wide.worst < 100e-12, number(wide.worst));
     check("dac_gap_wide_swings", wide.peak_to_peak > 5 * fine.peak_to_peak,
           number(wide.peak_to_peak) + " against " + number(fine.peak_to_peak));
+    // a step that folds back leaves no channel toggling across it, and the word walks out of the fold
+    check("dac_fold_leaves", fold.slips == 0 && fold.last_word < 511, std::to_string(fold.last_word));
 }
 
 int main()
