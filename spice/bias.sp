@@ -90,16 +90,29 @@ Nmn22 pr str vss vss nmos_rvt l=20n nfin=2 $ pulls pr down hard while str is hig
 * pump output
 Nmp13 ibias_cp pr vdd vdd pmos_rvt l=80n nfin=12 $ 10 ua, same as the reference
 
-* vrest and vlow
+* vrest and vlow taps
 * the decoupling is split between the rails in the divider's own ratio, so a supply ramp
 * lands both taps on their final values without waiting for the rc
-rd1 vdd vrest {35k*res_scale}
-rd2 vrest vlow {1.2k*res_scale}
+rd1 vdd vtap {35k*res_scale}
+rd2 vtap vlow {1.2k*res_scale}
 rd3 vlow vss {33.8k*res_scale}
-crup vrest vdd {3p*cap_scale}
-crdn vrest vss {3p*cap_scale}
+ctup vtap vdd {0.5p*cap_scale}
+ctdn vtap vss {0.5p*cap_scale}
 clup vlow vdd {0.483p*cap_scale}
 cldn vlow vss {0.517p*cap_scale}
+
+* vrest buffer, unity gain on the tap
+* the output capacitance sets the dominant pole, so the output impedance stays near
+* 1/(a1*gm) up to the loop's crossing and falls with the capacitance above it
+Nmb1 btail nr vss vss nmos_rvt l=40n nfin=12 $ 5 ua from the resistor core, which carries no switching ripple
+Nmb2 bm vrest btail vss nmos_slvt l=40n nfin=8 $ input pair, weak inversion on the 0.35 v common mode
+Nmb3 bo vtap btail vss nmos_slvt l=40n nfin=8 $ input pair
+Nmb4 bm bm vdd vdd pmos_rvt l=40n nfin=4 $ mirror load, 2.5 ua
+Nmb5 bo bm vdd vdd pmos_rvt l=40n nfin=4 $ mirror load
+Nmb6 vrest bo vdd vdd pmos_rvt l=40n nfin=48 $ output, twelve load units at twelve times their current, so no systematic offset
+Nmb7 vrest nr vss vss nmos_rvt l=40n nfin=72 $ 30 ua sink, above the 20 ua that the pump can push into vrest
+crup vrest vdd {3p*cap_scale}
+crdn vrest vss {3p*cap_scale}
 
 cw1 refb vss {0.15f*wire_scale}
 cw2 reft vss {0.15f*wire_scale}
@@ -129,4 +142,8 @@ cw25 nr vss {0.15f*wire_scale}
 cw26 pr vss {0.15f*wire_scale}
 cw27 srcr vss {0.15f*wire_scale}
 cw28 str vss {0.15f*wire_scale}
+cw29 vtap vss {0.15f*wire_scale}
+cw30 btail vss {0.15f*wire_scale}
+cw31 bm vss {0.15f*wire_scale}
+cw32 bo vss {0.15f*wire_scale}
 .ends
