@@ -26,28 +26,80 @@ int decode_band(int code)
 
 double RcNode::voltage(double v0, double current, double dt) const
 {
-    double vinf = target(current);
+    double vinf = vrest + current * r;
     return vinf + (v0 - vinf) * std::exp(-dt / tau());
 }
 
 double RcNode::area(double v0, double current, double dt, double vref) const
 {
-    double vinf = target(current);
+    double vinf = vrest + current * r;
     return (vinf - vref) * dt - (v0 - vinf) * tau() * std::expm1(-dt / tau());
 }
 
-double Ring::cycles(double base, const RcNode& node, double v0, double current, double dt,
+// the two nodes' distances from their final values, each a sum of the two modes
+RcNode::Modes RcNode::modes(NodeState start, double current) const
+{
+    double a = 1.0 / (r * c), b = 1.0 / (r * cs), g = 1.0 / (rs * cs);
+    double half = 0.5 * (a + b + g);
+    // the slow rate from the product, since the difference loses it when rs is small
+    double fast = -(half + std::sqrt(half * half - a * g));
+    double slow = a * g / fast;
+
+    double rest_inf = vrest + current * rs;
+    double prop = start.vprop - (rest_inf + current * r);
+    double rest = start.vrest - rest_inf;
+    double prop_rate = -a * prop + a * rest;
+    double rest_rate = b * prop - (b + g) * rest;
+
+    Modes m{fast, slow, 0, 0, 0, 0};
+    m.prop_fast = (prop_rate - slow * prop) / (fast - slow);
+    m.prop_slow = prop - m.prop_fast;
+    m.rest_fast = (rest_rate - slow * rest) / (fast - slow);
+    m.rest_slow = rest - m.rest_fast;
+    return m;
+}
+
+NodeState RcNode::settle(NodeState start, double current, double dt) const
+{
+    if (ideal())
+        return {voltage(start.vprop, current, dt), vrest};
+    Modes m = modes(start, current);
+    double fast = std::exp(m.fast * dt), slow = std::exp(m.slow * dt);
+    double rest_inf = vrest + current * rs;
+    return {rest_inf + current * r + m.prop_fast * fast + m.prop_slow * slow,
+            rest_inf + m.rest_fast * fast + m.rest_slow * slow};
+}
+
+double RcNode::area(NodeState start, double current, double dt, double vref) const
+{
+    if (ideal())
+        return area(start.vprop, current, dt, vref);
+    Modes m = modes(start, current);
+    return (target(current) - vref) * dt + m.prop_fast * std::expm1(m.fast * dt) / m.fast +
+           m.prop_slow * std::expm1(m.slow * dt) / m.slow;
+}
+
+double RcNode::held_rest(double start, double held, double dt) const
+{
+    if (ideal())
+        return vrest;
+    double parallel = r * rs / (r + rs);
+    double vinf = (vrest * r + held * rs) / (r + rs);
+    return vinf + (start - vinf) * std::exp(-dt / (parallel * cs));
+}
+
+double Ring::cycles(double base, const RcNode& node, NodeState start, double current, double dt,
                     bool clamped) const
 {
     if (clamped)
-        return base * (1.0 + gain() * (v0 - tables->vlow)) * dt;
-    return base * (dt + gain() * node.area(v0, current, dt, tables->vlow));
+        return base * (1.0 + gain() * (start.vprop - tables->vlow)) * dt;
+    return base * (dt + gain() * node.area(start, current, dt, tables->vlow));
 }
 
-double Ring::time_to(double base, const RcNode& node, double v0, double current, double want,
+double Ring::time_to(double base, const RcNode& node, NodeState start, double current, double want,
                      bool clamped) const
 {
-    double f0 = base * (1.0 + gain() * (v0 - tables->vlow));
+    double f0 = base * (1.0 + gain() * (start.vprop - tables->vlow));
     if (f0 <= 0)
         throw std::runtime_error("ring stopped");
     double dt = want / f0;
@@ -56,9 +108,9 @@ double Ring::time_to(double base, const RcNode& node, double v0, double current,
 
     // newton on a monotonic phase, the rate follows the rc node
     for (int step = 0; step < 60; ++step) {
-        double v = node.voltage(v0, current, dt);
+        double v = node.settle(start, current, dt).vprop;
         double rate = base * (1.0 + gain() * (v - tables->vlow));
-        double miss = cycles(base, node, v0, current, dt, false) - want;
+        double miss = cycles(base, node, start, current, dt, false) - want;
         double next = dt - miss / rate;
         if (next <= 0)
             next = dt / 2;
@@ -150,8 +202,9 @@ double Reference::nearest_rise(double t) const
 
 Loop::Loop(const Tables& tables_in, Controller& controller_in)
     : tables(tables_in), controller(controller_in),
-      node{tables_in.r, tables_in.c, tables_in.vrest}, ring{&tables},
-      bbpd{&reference, tables_in.bbpd_offset}, vprop(tables_in.vlow)
+      node{tables_in.r, tables_in.c, tables_in.vrest, tables_in.vrest_r, tables_in.vrest_c},
+      ring{&tables}, bbpd{&reference, tables_in.bbpd_offset}, vprop(tables_in.vlow),
+      vrest(tables_in.vrest)
 {
     reference.frequency = tables_in.fref;
     controller.set_reset(true);
@@ -209,10 +262,16 @@ void Loop::advance(double t)
     double base = tables.base(current_band, out.dac);
     double amps = current();
     ring.band = current_band;
-    ring_fraction += ring.cycles(base, node, vprop, amps, dt, out.park);
+    NodeState state{vprop, vrest};
+    ring_fraction += ring.cycles(base, node, state, amps, dt, out.park);
     ring_fraction = std::min(ring_fraction, 1.0);
-    if (!out.park)
-        vprop = node.voltage(vprop, amps, dt);
+    if (out.park) {
+        vrest = node.held_rest(vrest, vprop, dt);
+    } else {
+        state = node.settle(state, amps, dt);
+        vprop = state.vprop;
+        vrest = state.vrest;
+    }
     time = t;
 }
 
@@ -225,7 +284,7 @@ void Loop::run_until(double t_end)
         double t_ref = reference.edge(ref_next);
         double base = tables.base(current_band, out.dac);
         ring.band = current_band;
-        double t_ring = time + ring.time_to(base, node, vprop, current(),
+        double t_ring = time + ring.time_to(base, node, NodeState{vprop, vrest}, current(),
                                             std::max(1.0 - ring_fraction, 0.0), out.park);
 
         double t_next = std::min({t_ref, t_ring, t_end});

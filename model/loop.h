@@ -10,15 +10,35 @@
 
 namespace iliq {
 
-// parallel r to vrest and c to ground, driven by a constant current between events
+struct NodeState {
+    double vprop, vrest;
+};
+
+// parallel r to vrest and c to ground, driven by a constant current between events; vrest is a
+// second node with its source's resistance rs to the open-circuit level and cs to ground, and
+// rs = 0 holds it ideal
 struct RcNode {
     double r, c, vrest;
+    double rs = 0.0, cs = 0.0;
 
     double tau() const { return r * c; }
-    double target(double current) const { return vrest + current * r; }
+    bool ideal() const { return rs <= 0.0; }
+    double target(double current) const { return vrest + current * (r + rs); }
     double voltage(double v0, double current, double dt) const;
     // integral of (v - vref) over dt
     double area(double v0, double current, double dt, double vref) const;
+
+    NodeState settle(NodeState start, double current, double dt) const;
+    double area(NodeState start, double current, double dt, double vref) const;
+    // vrest while vprop is held at `held` by the park switch
+    double held_rest(double start, double held, double dt) const;
+
+private:
+    struct Modes {
+        double fast, slow;
+        double prop_fast, prop_slow, rest_fast, rest_slow;
+    };
+    Modes modes(NodeState start, double current) const;
 };
 
 // ring cycles over dt with f linear in v on the rc node
@@ -28,11 +48,23 @@ struct Ring {
 
     double gain() const { return tables->trim_gain.at(band); }
 
-    double cycles(double base, const RcNode& node, double v0, double current, double dt,
+    double cycles(double base, const RcNode& node, NodeState start, double current, double dt,
                   bool clamped) const;
     // time to add `cycles` ring cycles
-    double time_to(double base, const RcNode& node, double v0, double current, double cycles,
+    double time_to(double base, const RcNode& node, NodeState start, double current, double cycles,
                    bool clamped) const;
+
+    // with vrest at the node's open-circuit level
+    double cycles(double base, const RcNode& node, double v0, double current, double dt,
+                  bool clamped) const
+    {
+        return cycles(base, node, NodeState{v0, node.vrest}, current, dt, clamped);
+    }
+    double time_to(double base, const RcNode& node, double v0, double current, double want,
+                   bool clamped) const
+    {
+        return time_to(base, node, NodeState{v0, node.vrest}, current, want, clamped);
+    }
 };
 
 struct Divider {
@@ -123,6 +155,7 @@ public:
     const Outputs& state() const { return out; }
     int band() const { return current_band; }
     double voltage() const { return vprop; }
+    double rest_voltage() const { return vrest; }
     int divide_ratio() const { return 16 + out.ratio; }
 
     // last fb sample that starts a run within `window` to the end, or -1
@@ -162,6 +195,7 @@ private:
 
     double time = 0.0;
     double vprop;
+    double vrest;
     double ring_fraction = 0.0;
     std::int64_t ring_edges = 0;
     double last_ring_edge = -1.0;

@@ -45,8 +45,9 @@ double interpolate(const std::vector<double>& x, const std::vector<double>& y, d
 
 std::vector<std::string> table_names()
 {
-    std::vector<std::string> names = {"fref", "vrest", "vlow", "r", "c", "pfd_reset", "pfd_offset",
-                                      "bbpd_offset", "trim_step"};
+    std::vector<std::string> names = {"fref",      "vrest",      "vlow",        "vrest_r",
+                                      "vrest_c",   "r",          "c",           "pfd_reset",
+                                      "pfd_offset", "bbpd_offset", "trim_step"};
     for (const char* kind : {"f_bottom", "f_top", "f_trim"})
         for (int band = 0; band < 8; ++band)
             names.push_back(kind + std::to_string(band));
@@ -65,7 +66,7 @@ std::map<std::string, double> budget_entries()
     std::map<std::string, double> entries = {
         {"fref", 250e6}, {"vrest", 0.35},       {"vlow", 0.338},       {"r", 3.3e3},
         {"c", 0.8e-12},  {"pfd_reset", 40e-12}, {"pfd_offset", 0.0},   {"bbpd_offset", 0.0},
-        {"trim_step", 0.04},
+        {"trim_step", 0.04}, {"vrest_r", 100.0},  {"vrest_c", 6e-12},
     };
 
     // 10% band steps from 2.8 GHz, a span of 1.7 steps from word 0 at vlow to the full word at vrest
@@ -124,6 +125,8 @@ Tables make_tables(const std::map<std::string, double>& entries)
     tables.vlow = at("vlow");
     tables.r = at("r");
     tables.c = at("c");
+    tables.vrest_r = at("vrest_r");
+    tables.vrest_c = at("vrest_c");
     tables.pfd_reset = at("pfd_reset");
     tables.pfd_offset = at("pfd_offset");
     tables.bbpd_offset = at("bbpd_offset");

@@ -13,6 +13,9 @@ struct Tables {
     double vlow = 0.338;
     double r = 3.3e3;
     double c = 0.8e-12;
+    // vrest's source resistance and capacitance, zero for an ideal vrest
+    double vrest_r = 0.0;
+    double vrest_c = 0.0;
     double pfd_reset = 40e-12;
     double pfd_offset = 0.0;
     double bbpd_offset = 0.0;

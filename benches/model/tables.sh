@@ -235,6 +235,25 @@ probe_edges() {
 run_spice pfd.sp
 awk -v level="$half" -v probes="-60 -30 0 30 60 90" -f "$root/benches/model/compare.awk" pfd.txt > pfd.out || exit 1
 
+# vrest's source resistance from a 20 ua step into it; its capacitance is the netlist's 6 pf, read
+# back through cap_scale, since the buffer's own response is far faster than the loop's
+{
+    deck_head "model bench, vrest source"
+    echo "$bias_block"
+    echo ".include bias.ic"
+    echo "vcap_scale cap_scale_probe 0 {cap_scale}"
+    echo "irest 0 vrest pwl(0 0 30n 0 30.01n 20u)"
+    echo ".control"
+    echo "tran 2p 60n 0 2p uic"
+    measure_line "rest_before avg v(vrest) from=24n to=30n" rest_before
+    measure_line "rest_after avg v(vrest) from=50n to=60n" rest_after
+    measure_line "rest_step avg i(irest) from=50n to=60n" rest_step
+    measure_line "rest_cap_scale avg v(cap_scale_probe) from=50n to=60n" rest_cap_scale
+    echo ".endc"
+    echo ".end"
+} > vrest.sp
+run_spice vrest.sp
+
 # the bbpd's flip to within a quarter ps in two passes of its own, corrected for the skew at the pins
 bbpd_deck() {
     name=$1
@@ -381,6 +400,9 @@ awk -v words="$dac_words" '
     END {
         printf "fref %.9g\n", 18 / (need("tr19") - need("tr1"))
         printf "vrest %.6g\nvlow %.6g\n", need("vrest"), need("vlow")
+        step = need("rest_step"); step = step < 0 ? -step : step
+        printf "vrest_r %.6g\n", step > 0 ? (need("rest_after") - need("rest_before")) / step : 0
+        printf "vrest_c %.6g\n", 6e-12 * need("rest_cap_scale")
         r = (need("rc_after") - need("rc_before")) / 10e-6
         printf "r %.6g\nc %.6g\n", r, (need("rc_cross") - 8.005e-9) / r
         printf "trim_step %.6g\n", need("trim_applied")

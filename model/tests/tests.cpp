@@ -101,6 +101,93 @@ void test_rc(const Tables& tables)
     check("rc_settles", std::fabs(v_end - (tables.vrest + 25e-6 * tables.r)) < 1e-12, number(v_end));
 }
 
+// a current step from rest into r and c with a source of rs = r and cs = c behind vrest: the rates
+// are (-3 ± sqrt 5)/2 of 1/(rc), and the modes' shapes (1, (-1 ± sqrt 5)/2) give the closed form
+void test_rest_node(const Tables& tables)
+{
+    const double r = 3.3e3, c = 0.8e-12, v0 = 0.35, current = 25e-6;
+    RcNode node{r, c, v0, r, c};
+    double tau = r * c, root5 = std::sqrt(5.0);
+    double slow = (-3 + root5) / 2, fast = (-3 - root5) / 2;
+    double phi = (-1 + root5) / 2, psi = (-1 - root5) / 2;
+    double k_slow = (2 * psi - 1) / (phi - psi), k_fast = -2 - k_slow;
+    auto exact = [&](double t) {
+        double es = std::exp(slow * t / tau), ef = std::exp(fast * t / tau);
+        return NodeState{v0 + current * r * (2 + k_slow * es + k_fast * ef),
+                         v0 + current * r * (1 + k_slow * phi * es + k_fast * psi * ef)};
+    };
+    check("rest_closed_form_start", std::fabs(exact(0).vprop - v0) < 1e-15 && std::fabs(exact(0).vrest - v0) < 1e-15);
+
+    for (double t : {0.05 * tau, 0.3 * tau, tau, 4 * tau, 30 * tau}) {
+        NodeState got = node.settle({v0, v0}, current, t);
+        NodeState want = exact(t);
+        check("rest_two_node_prop", std::fabs(got.vprop - want.vprop) < 1e-12,
+              number(got.vprop) + " against " + number(want.vprop));
+        check("rest_two_node_rest", std::fabs(got.vrest - want.vrest) < 1e-12,
+              number(got.vrest) + " against " + number(want.vrest));
+
+        // simpson on the closed form
+        const int pieces = 20000;
+        double h = t / pieces, sum = 0;
+        for (int k = 0; k <= pieces; ++k)
+            sum += (k == 0 || k == pieces ? 1 : k % 2 ? 4 : 2) * (exact(k * h).vprop - tables.vlow);
+        double area = node.area(NodeState{v0, v0}, current, t, tables.vlow);
+        check("rest_two_node_area", std::fabs(area - sum * h / 3) < 1e-9 * t,
+              number(area) + " against " + number(sum * h / 3));
+    }
+    NodeState end = node.settle({0.2, 0.5}, -current, 1e-6);
+    check("rest_two_node_settles", std::fabs(end.vprop - (v0 - 2 * current * r)) < 1e-12 &&
+                                       std::fabs(end.vrest - (v0 - current * r)) < 1e-12,
+          number(end.vprop) + " " + number(end.vrest));
+
+    // uneven pieces from an unsettled start
+    NodeState whole = node.settle({0.30, 0.37}, current, 5 * tau), split{0.30, 0.37};
+    double area_whole = node.area(NodeState{0.30, 0.37}, current, 5 * tau, tables.vlow), area_split = 0;
+    double left = 5 * tau;
+    for (int k = 1; left > 0; ++k) {
+        double piece = std::min(left, tau * 0.07 * (k % 5 + 1));
+        area_split += node.area(split, current, piece, tables.vlow);
+        split = node.settle(split, current, piece);
+        left -= piece;
+    }
+    check("rest_two_node_split", std::fabs(split.vprop - whole.vprop) < 1e-12 &&
+                                     std::fabs(split.vrest - whole.vrest) < 1e-12 &&
+                                     std::fabs(area_split - area_whole) < 1e-12 * tau,
+          number(split.vprop - whole.vprop));
+
+    // held vprop: vrest settles on the divider of r and rs with their parallel resistance
+    double vinf = (v0 * r + tables.vlow * r) / (2 * r);
+    double held = node.held_rest(v0, tables.vlow, 0.5 * r * c);
+    check("rest_held", std::fabs(held - (vinf + (v0 - vinf) * std::exp(-1.0))) < 1e-12, number(held));
+
+    // a very stiff vrest gives the single rc node's answer
+    RcNode ideal{tables.r, tables.c, tables.vrest};
+    RcNode stiff{tables.r, tables.c, tables.vrest, 1e-5, 6e-12};
+    check("rest_stiff_not_ideal", !stiff.ideal() && ideal.ideal());
+    for (double dt : {40e-12, 1e-9, 7e-9, 40e-9})
+        for (double amps : {25e-6, -100e-6}) {
+            double v = ideal.voltage(tables.vlow, amps, dt);
+            NodeState got = stiff.settle({tables.vlow, tables.vrest}, amps, dt);
+            check("rest_stiff_voltage", std::fabs(got.vprop - v) < 2e-9 && std::fabs(got.vrest - tables.vrest) < 2e-9,
+                  number(got.vprop) + " against " + number(v));
+            double area = ideal.area(tables.vlow, amps, dt, tables.vlow);
+            double got_area = stiff.area(NodeState{tables.vlow, tables.vrest}, amps, dt, tables.vlow);
+            check("rest_stiff_area", std::fabs(got_area - area) < 2e-9 * dt,
+                  number(got_area) + " against " + number(area));
+        }
+    Ring ring{&tables};
+    double base = tables.base(4, 512);
+    double dt_ideal = ring.time_to(base, ideal, tables.vlow, 25e-6, 20.0, false);
+    double dt_stiff = ring.time_to(base, stiff, NodeState{tables.vlow, tables.vrest}, 25e-6, 20.0, false);
+    check("rest_stiff_ring", std::fabs(dt_stiff - dt_ideal) < 1e-16, number(dt_stiff - dt_ideal));
+
+    // a soft vrest lets the ring's frequency sag as the pump's current moves it
+    RcNode soft{tables.r, tables.c, tables.vrest, 17.5e3, 7.8e-12};
+    double dt_soft = ring.time_to(base, soft, NodeState{tables.vlow, tables.vrest}, 25e-6, 200.0, false);
+    double dt_far = ring.time_to(base, ideal, tables.vlow, 25e-6, 200.0, false);
+    check("rest_soft_faster", dt_soft < dt_far, number(dt_soft) + " against " + number(dt_far));
+}
+
 void test_ring_edge(const Tables& tables)
 {
     RcNode node{tables.r, tables.c, tables.vrest};
@@ -387,6 +474,20 @@ void test_tables()
     check("tables_negative_pump", !loads_with("icp_boost_down0", "-1e-4"));
     check("tables_zero_dac", !loads_with("idac_w1", "0"));
     check("tables_zero_resistor", !loads_with("r", "0"));
+    check("tables_zero_rest_resistor", !loads_with("vrest_r", "0"));
+    check("tables_negative_rest_resistor", !loads_with("vrest_r", "-50"));
+    check("tables_nan_rest_resistor", !loads_with("vrest_r", "nan"));
+    check("tables_zero_rest_capacitor", !loads_with("vrest_c", "0"));
+    {
+        std::map<std::string, double> partial = budget_entries();
+        partial.erase("vrest_r");
+        write_table(path, partial);
+        check("tables_missing_rest_resistor", throws([&] { load_tables(path); }, &message) &&
+                                                  message.find("vrest_r") != std::string::npos,
+              message);
+        std::remove(path.c_str());
+    }
+    check("tables_rest_read", std::fabs(tables.vrest_r - 100.0) < 1e-12 && std::fabs(tables.vrest_c - 6e-12) < 1e-24);
     check("tables_falling_pump_points", !loads_with("pump_v2", "0.30"));
     check("tables_dac_not_rising", !loads_with("idac_w0", "2e-4"));
     check("tables_unknown", !loads_with("f_bottom8", "3e9"));
@@ -498,6 +599,7 @@ int main()
 {
     Tables tables = budget_tables();
     test_rc(tables);
+    test_rest_node(tables);
     test_ring_edge(tables);
     test_divider();
     test_loop_divider(tables);
