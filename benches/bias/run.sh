@@ -38,7 +38,8 @@ Nmtail tail_in tail_in 0 0 nmos_lvt l=20n nfin=2
 
 * current step into vrest after the bias windows: up by step_ua, then down by twice that
 .param step_ua=20
-istep 0 vrest pwl(0 0 400n 0 400.1n {step_ua*1u} 470n {step_ua*1u} 470.1n {-step_ua*1u})
+istep 0 step_in pwl(0 0 400n 0 400.1n {step_ua*1u} 470n {step_ua*1u} 470.1n {-step_ua*1u})
+vstep step_in vrest 0
 
 * damp the trapezoidal rule, whose point-to-point ringing on the measured currents
 * is larger than the ripple and lsb read here
@@ -64,8 +65,8 @@ meas tran rest_up_max max v(vrest) from=400n to=440n
 meas tran rest_up_min min v(vrest) from=400n to=440n
 meas tran rest_down_max max v(vrest) from=470n to=510n
 meas tran rest_down_min min v(vrest) from=470n to=510n
-meas tran step_up avg i(istep) from=450n to=470n
-meas tran step_down avg i(istep) from=520n to=540n
+meas tran step_up avg i(vstep) from=450n to=470n
+meas tran step_down avg i(vstep) from=520n to=540n
 echo "ibias_tail_ua = \$&tail" > figures.txt
 echo "ibias_cp_ua = \$&cp" >> figures.txt
 echo "ibias_dac_ua = \$&dac" >> figures.txt

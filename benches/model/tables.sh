@@ -242,12 +242,13 @@ awk -v level="$half" -v probes="-60 -30 0 30 60 90" -f "$root/benches/model/comp
     echo "$bias_block"
     echo ".include bias.ic"
     echo "vcap_scale cap_scale_probe 0 {cap_scale}"
-    echo "irest 0 vrest pwl(0 0 30n 0 30.01n 20u)"
+    echo "irest 0 rest_in pwl(0 0 30n 0 30.01n 20u)"
+    echo "vrest_in rest_in vrest 0"
     echo ".control"
     echo "tran 2p 60n 0 2p uic"
     measure_line "rest_before avg v(vrest) from=24n to=30n" rest_before
     measure_line "rest_after avg v(vrest) from=50n to=60n" rest_after
-    measure_line "rest_step avg i(irest) from=50n to=60n" rest_step
+    measure_line "rest_step avg i(vrest_in) from=50n to=60n" rest_step
     measure_line "rest_cap_scale avg v(cap_scale_probe) from=50n to=60n" rest_cap_scale
     echo ".endc"
     echo ".end"
