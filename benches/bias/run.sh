@@ -38,7 +38,7 @@ Nmtail tail_in tail_in 0 0 nmos_lvt l=20n nfin=2
 
 * current step into vrest after the bias windows: up by step_ua, then down by twice that
 .param step_ua=20
-istep 0 step_in pwl(0 0 400n 0 400.1n {step_ua*1u} 470n {step_ua*1u} 470.1n {-step_ua*1u})
+istep 0 step_in pwl(0 0 400n 0 400.1n {step_ua*1u} 440n {step_ua*1u} 440.1n {-step_ua*1u})
 vstep step_in vrest 0
 
 * damp the trapezoidal rule, whose point-to-point ringing on the measured currents
@@ -47,7 +47,7 @@ vstep step_in vrest 0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 3p 540n 0 3p
+tran 3p 480n 0 3p
 meas tran tail avg i(vtail) from=300n to=400n
 meas tran cp avg i(vcp) from=300n to=400n
 meas tran dac avg i(vdac) from=300n to=400n
@@ -59,14 +59,14 @@ meas tran supply avg i(vsupply) from=300n to=400n
 meas tran supply_v avg v(vdd) from=300n to=400n
 meas tran res_scale avg v(res_scale_probe) from=300n to=400n
 meas tran rest_before avg v(vrest) from=380n to=400n
-meas tran rest_up avg v(vrest) from=450n to=470n
-meas tran rest_down avg v(vrest) from=520n to=540n
+meas tran rest_up avg v(vrest) from=430n to=440n
+meas tran rest_down avg v(vrest) from=470n to=480n
 meas tran rest_up_max max v(vrest) from=400n to=440n
 meas tran rest_up_min min v(vrest) from=400n to=440n
-meas tran rest_down_max max v(vrest) from=470n to=510n
-meas tran rest_down_min min v(vrest) from=470n to=510n
-meas tran step_up avg i(vstep) from=450n to=470n
-meas tran step_down avg i(vstep) from=520n to=540n
+meas tran rest_down_max max v(vrest) from=440n to=480n
+meas tran rest_down_min min v(vrest) from=440n to=480n
+meas tran step_up avg i(vstep) from=430n to=440n
+meas tran step_down avg i(vstep) from=470n to=480n
 echo "ibias_tail_ua = \$&tail" > figures.txt
 echo "ibias_cp_ua = \$&cp" >> figures.txt
 echo "ibias_dac_ua = \$&dac" >> figures.txt
