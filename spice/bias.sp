@@ -91,13 +91,17 @@ Nmn22 pr str vss vss nmos_rvt l=20n nfin=2 $ pulls pr down hard while str is hig
 Nmp13 ibias_cp pr vdd vdd pmos_rvt l=80n nfin=12 $ 10 ua, same as the reference
 
 * vrest and vlow taps
-* the decoupling is split between the rails in the divider's own ratio, so a supply ramp
-* lands both taps on their final values without waiting for the rc
-rd1 vdd vtap {35k*res_scale}
-rd2 vtap vlow {1.2k*res_scale}
+* vlow hangs from the buffered vrest, not from the tap: parked, the proportional node's r joins
+* vrest to vlow, and a vlow on the tap's divider closed a loop through the buffer that lifted
+* both by some 50 mv
+* the decoupling is split between the rails in each divider's own ratio, so a supply ramp
+* lands every tap on its final value without waiting for the rc
+rt1 vdd vtap {70k*res_scale}
+rt2 vtap vss {70k*res_scale}
+ctup vtap vdd {0.125p*cap_scale}
+ctdn vtap vss {0.125p*cap_scale}
+rd2 vrest vlow {1.2k*res_scale}
 rd3 vlow vss {33.8k*res_scale}
-ctup vtap vdd {0.5p*cap_scale}
-ctdn vtap vss {0.5p*cap_scale}
 clup vlow vdd {0.483p*cap_scale}
 cldn vlow vss {0.517p*cap_scale}
 
@@ -109,8 +113,8 @@ Nmb2 bm vrest btail vss nmos_slvt l=40n nfin=8 $ input pair, weak inversion on t
 Nmb3 bo vtap btail vss nmos_slvt l=40n nfin=8 $ input pair
 Nmb4 bm bm vdd vdd pmos_rvt l=40n nfin=4 $ mirror load, 2.5 ua
 Nmb5 bo bm vdd vdd pmos_rvt l=40n nfin=4 $ mirror load
-Nmb6 vrest bo vdd vdd pmos_rvt l=40n nfin=48 $ output, twelve load units at twelve times their current, so no systematic offset
-Nmb7 vrest nr vss vss nmos_rvt l=40n nfin=72 $ 30 ua sink, above the 20 ua that the pump can push into vrest
+Nmb6 vrest bo vdd vdd pmos_rvt l=40n nfin=64 $ output, sixteen load units at sixteen times their current (the sink and vlow's divider), so no systematic offset
+Nmb7 vrest nr vss vss nmos_rvt l=40n nfin=72 $ 30 ua sink, so the output keeps 20 ua in hand above the 10 ua of vlow's divider when the pump pushes 20 ua into vrest
 crup vrest vdd {3p*cap_scale}
 crdn vrest vss {3p*cap_scale}
 
