@@ -402,7 +402,7 @@ awk -v words="$dac_words" '
         printf "fref %.9g\n", 18 / (need("tr19") - need("tr1"))
         printf "vrest %.6g\nvlow %.6g\n", need("vrest"), need("vlow")
         step = need("rest_step"); step = step < 0 ? -step : step
-        printf "vrest_r %.6g\n", step > 0 ? (need("rest_after") - need("rest_before")) / step : 0
+        printf "vrest_r %.6g\n", (step > 0 ? (need("rest_after") - need("rest_before")) / step : 0)
         printf "vrest_c %.6g\n", 6e-12 * need("rest_cap_scale")
         r = (need("rc_after") - need("rc_before")) / 10e-6
         printf "r %.6g\nc %.6g\n", r, (need("rc_cross") - 8.005e-9) / r
