@@ -82,10 +82,10 @@ model carries vrest as a second node with that source behind it, moved by the cu
 exactly between events as the sum of the network's two modes. While parked, vprop is held at vlow and vrest
 relaxes through R and its source. A table with vrest_r or vrest_c missing, not finite or not positive is refused.
 
-At tt the deck reads 32.2 Ω (run h-vrest-model-tt-2, whose table line was lost to an awk expression read as a
-redirection, and whose figures were therefore worked by hand from its own measures). On the tables of that run the
-loop model gives a lock time of 1.05 µs, 5.30 to 5.77 MHz of bandwidth and 1.03 dB of peaking. With the old
-divider's 17.5 kΩ and 7.8 pF in place of the buffer it gives 9.50 to 9.77 MHz and 3.87 dB, so the model that held
-the old vrest ideal was optimistic by that much.
+At tt the deck reads 32.2 Ω, and the model bench gives a lock time of 1.054 µs, 5.30 to 5.77 MHz of bandwidth,
+1.03 dB of peaking and no runt pulses (run h-vrest-model-tt-3; the CI run of 01772ce, with vrest ideal, gave 1.03 µs,
+5.23 to 5.54 MHz and 1.01 dB). On those tables with the old divider's 17.5 kΩ and 7.8 pF in place of the buffer,
+the loop model gives 9.50 to 9.77 MHz and 3.87 dB, so the model that held the old vrest ideal was optimistic by
+that much.
 
 Status: fixed for the impedance and the model. model_agreement waits for the loop bench on this design.
