@@ -2,8 +2,16 @@
 .subckt tail vprop idac ibias vring vdd vss
 
 * base reference
-Nmn1 ibias ibias vss vss nmos_lvt l=40n nfin=6 $ diode for the bias's 10 ua, long against flicker
-Nmn2 idac ibias vss vss nmos_lvt l=40n nfin=205 $ 34 times the bias, so the dac's full scale is 0.3 of the base
+Nmn1 ibias ibias vss vss nmos_lvt l=250n nfin=6 $ diode for the bias's 10 ua, as long as nmn2
+Nmn2 idac gate vss vss nmos_lvt l=250n nfin=205 $ 34 times the bias, so the dac's full scale is 0.3 of the base; long for a gm/id near 12, which takes 2 db off its noise and 5 db off rgate's
+
+* gate filter
+* every 10 ua device of the bias block sits ahead of this gate, so their white noise, some
+* -140 db/hz of the current, is cut here, far below the loop bandwidth
+* the resistor's own noise falls as 1/(r c^2) above the corner, so r is large and c only as
+* large as the bias's 10 ua can charge within the start-up window
+rgate ibias gate {20meg*res_scale}
+cgate gate vss {1p*cap_scale}
 
 * base and dac in one diode
 * the dac sinks straight from the diode node, so the trim below scales base and dac alike
@@ -16,11 +24,32 @@ Nmp2 vring idac vdd vdd pmos_lvt l=40n nfin=2580 $ 12.9 times the diode, long an
 Nmt ts idac vdd vdd pmos_rvt l=40n nfin=212 $ rvt from an lvt diode, so its share rises with temperature (0.17 at ff, 0.29 at tt, 0.43 at ss) and offsets the pair's falling gm/id
 Nma idac vprop ts vdd pmos_lvt l=40n nfin=340 $ weak inversion for a steep split, lvt lifts ts above the diode node
 Nmb vss vmid ts vdd pmos_lvt l=40n nfin=340 $ matches nma
-rmid1 vdd vmid {50k*res_scale}
-rmid2 vmid vss {50k*res_scale}
+
+* mid-supply reference
+* vmid is held to vss as vprop is, so supply ripple does not reach the trim pair as a difference
+rmid1 vdd vtap {20k*res_scale}
+rmid2 vtap vss {20k*res_scale}
+rmid vtap vmid {2meg*res_scale}
+cmid vmid vss {1p*cap_scale}
+
+* start-up bypass
+* a copy of the diode current charges the timer, so the bypass holds for a fixed time after the
+* tail draws current, whatever cap_scale does to the bias current and to ct alike
+* the timer starts at zero under uic as well as on a supply ramp, so a deck that restores only the
+* bias block's state still gets the bypass
+Nmc timer idac vdd vdd pmos_lvt l=40n nfin=1 $ about 1.7 ua, a fin of the diode
+ctimer timer vss {0.4p*cap_scale}
+Nmip start timer vdd vdd pmos_rvt l=20n nfin=1 $ inverter, slow input is harmless here
+Nmin start timer vss vss nmos_rvt l=20n nfin=1 $ inverter
+Nmsg ibias start gate vss nmos_slvt l=20n nfin=8 $ slvt for a low resistance with 0.3 v of overdrive
+Nmsm vtap start vmid vss nmos_slvt l=20n nfin=4 $ slvt, vmid charges in 10 ns from the tap
 
 cw1 idac vss {0.15f*wire_scale}
 cw2 ts vss {0.15f*wire_scale}
 cw3 vring vss {0.15f*wire_scale}
 cw4 vmid vss {0.15f*wire_scale}
+cw5 gate vss {0.15f*wire_scale}
+cw6 vtap vss {0.15f*wire_scale}
+cw7 timer vss {0.15f*wire_scale}
+cw8 start vss {0.15f*wire_scale}
 .ends

@@ -41,7 +41,7 @@ stop=$(awk -v t="$runts_start" 'BEGIN { print t + 3.6 }')
 # one pwl a control line: a level for each window, then the band change for runts (band 3 to 4 and
 # back at word 512, vprop at rest); with hold set, the first window's level alone
 pwl() {
-    echo "$schedule" | awk -v line="$1" -v bit="$2" -v vdd="$vdd" -v hold="$hold" '
+    echo "$schedule" | awk -v line="$1" -v bit="$2" -v vdd="$vdd" -v hold="$hold" -v fixed="$fixed" '
         function level(band, word, select) {
             if (line == "band") return (bit < 7 - band) ? 0 : vdd
             if (line == "dac") return (int(word / 2 ^ bit) % 2) ? 0 : vdd
@@ -50,12 +50,13 @@ pwl() {
         {
             v = level($2, $3, $4)
             if (hold) { print v; exit }
+            if (fixed) { split(fixed, f, " "); print level(f[1], f[2], f[3]); exit }
             if (NR == 1) out = "0 " v
             else if (v != previous) out = out sprintf(" %.3fn %s %.3fn %s", t, previous, t + 0.025, v)
             previous = v; t += $5
         }
         END {
-            if (hold) exit
+      if (hold fixed) exit
             runts = level(3, 512, "rest")
             if (runts != previous) out = out sprintf(" %.3fn %s %.3fn %s", t, previous, t + 0.025, runts)
             if (line == "band" && bit == 3)
@@ -76,7 +77,7 @@ deck_core() {
 vdd vdd 0 $supply
 
 * own supply for tail and ring, for the power figures
-vddr vddr 0 $supply
+vddr vddr 0 ${ring_supply:-$supply}
 
 * reference periodic from t = 0 through the pins' 100 ohm and 20 ff
 vref refsrc 0 pulse(0 {vdd} 1n 25p 25p 1.975n 4n)
@@ -93,7 +94,7 @@ xidac code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 idac ibias_dac
 xtail vprop idac ibias_tail_in vring vddr 0 tail
 
 * vprop follows the bias block's own vlow and vrest, as the park switch and the loop filter leave it
-bprop vprop 0 v = v(vlow) + v(select) * (v(vrest) - v(vlow))
+bprop vprop 0 v = v(vlow) + v(select) * (v(vrest) - v(vlow)) + ${prop_shift:-0}
 vselect select 0 $(pwl select 0)
 CORE
     bit=0
@@ -135,16 +136,14 @@ supply="{vdd}"
 awk -f "$root/benches/loop/state.awk" settle.raw | grep -Ev '^\.ic v\(vring\)|#' > settle.ic ||
     { echo "no settled state in settle.raw" >&2; exit 1; }
 
-# band ends, gain points and the band change, in one transient from the settled state
-{
-    echo "ring bench, band ends"
-    deck_core
+# ring, buffers and the divider's estimated input
+ring_block() {
     cat <<RING
 xring vring p0 p45 p90 p135 p180 p225 p270 p315 band6 band5 band4 band3 band2 band1 band0
 + bandb6 bandb5 bandb4 bandb3 bandb2 bandb1 bandb0 vddr 0 ring
 
 * buffers on their own supply, quadrature outputs into the clock tree
-vddb vddb 0 {vdd}
+vddb vddb 0 ${ring_supply:-{vdd\}}
 xo0 p0 ck0 vddb 0 obuf
 xo45 p45 ck45 vddb 0 obuf
 xo90 p90 ck90 vddb 0 obuf
@@ -165,6 +164,13 @@ RING
         echo "xd$node 0 vdd ck$node dv$node INVx1_ASAP7_75t_R"
         echo "cd$node ck$node 0 {0.5f*cap_scale}"
     done
+}
+
+# band ends, gain points and the band change, in one transient from the settled state
+{
+    echo "ring bench, band ends"
+    deck_core
+    ring_block
     echo
     echo ".include settle.ic"
     echo ".ic v(p0)=0 v(p180)={vdd/2}"
@@ -187,6 +193,10 @@ RING
             printf "meas tran s%d_%s find v(band%d) at=%.3fn\nlet band_%s = band_%s - (s%d_%s gt %g)\n", bit, $1, bit, from, $1, $1, bit, $1, vdd / 2
         printf "echo \"point %s %.3f %.3f $&ir_%s $&ib_%s $&vp_%s $&word_%s $&band_%s\"\n", $1, from, to, $1, $1, $1, $1, $1
     }'
+    # ring supply and current in band 4 at word 512 and rest, the tail noise bench's operating point
+    echo "meas tran vring_op avg v(vring) from=$(awk -v t="$runts_start" 'BEGIN { print t + 1.6 }')n to=$(awk -v t="$runts_start" 'BEGIN { print t + 2.2 }')n"
+    echo "meas tran iring_op avg i(vddr) from=$(awk -v t="$runts_start" 'BEGIN { print t + 1.6 }')n to=$(awk -v t="$runts_start" 'BEGIN { print t + 2.2 }')n"
+    echo "echo \"operating $&vring_op $&iring_op\""
     echo "meas tran itail avg i(vstail) from=0.4n to=${stop}n"
     echo "meas tran idacbias avg i(vsdac) from=0.4n to=${stop}n"
     echo "meas tran rest avg v(vrest) from=0.4n to=${stop}n"
@@ -212,6 +222,8 @@ while read -r tag name from to rest; do
     echo "$name $f $rest"
 done < points.txt > freq.txt
 grep '^applied ' ring.log > applied.txt || { echo "no applied bias in ring.log" >&2; exit 1; }
+grep '^operating ' ring.log | awk '{ printf "vring_b4_w512_v = %.4f\niring_b4_w512_ma = %.4f\n", $2, -$3 * 1e3 }'
+
 
 awk -v refband=$refband -v full=$full -v vdd="$vdd" '
     function abs(x) { return x < 0 ? -x : x }
@@ -270,3 +282,47 @@ low=$(awk -v v="$vdd" 'BEGIN { print 0.3 * v }')
 high=$(awk -v v="$vdd" 'BEGIN { print 0.7 * v }')
 "$meas" runts --low "$low" --high "$high" --min-freq 2e9 --from "$(awk -v t="$runts_start" 'BEGIN { print (t + 0.4) * 1e-9 }')" ring.txt |
     grep '^runt_pulses = ' || exit 1
+
+# supply pushing at the settled bias: band 4, word 512, vprop at rest, the tail, ring and buffers at
+# 10 mv either side of the supply, with vprop and vmid moved by half the step as their dividers do
+# at dc; the bias block keeps its supply and state
+fixed="4 512 rest"
+for side in low high; do
+    case $side in
+        low) step_v=-0.01 ;;
+        high) step_v=0.01 ;;
+    esac
+    ring_supply=$(awk -v v="$vdd" -v d="$step_v" 'BEGIN { print v + d }')
+    prop_shift=$(awk -v d="$step_v" 'BEGIN { print d / 2 }')
+    {
+        echo "ring bench, supply pushing $side"
+        deck_core
+        ring_block
+        echo
+        grep -Ev '^\.ic v\(xtail\.(vmid|vtap)\)' settle.ic
+        echo ".ic v(xtail.vmid)=$(awk -v v="$ring_supply" 'BEGIN { print v / 2 }')"
+        echo ".ic v(p0)=0 v(p180)={vdd/2}"
+        echo ".control"
+        echo "set wr_singlescale"
+        echo "set wr_vecnames"
+        echo "tran $step 5n 0 $step"
+        echo "meas tran supply avg v(vddr) from=2n to=5n"
+        echo "meas tran mid avg v(xtail.vmid) from=2n to=5n"
+        echo "meas tran prop avg v(vprop) from=2n to=5n"
+        echo "echo \"pushing $&supply $&mid $&prop\""
+        echo "wrdata push_$side.txt v(ck0)"
+        echo ".endc"
+        echo ".end"
+    } > "push_$side.sp"
+    run_spice "push_$side.sp"
+    grep '^pushing ' "push_$side.log" > "applied_$side.txt" || { echo "no applied supply in push_$side.log" >&2; exit 1; }
+    "$meas" freq --column ck0 --level "$(awk -v v="$ring_supply" 'BEGIN { print v / 2 }')" --from 2e-9 --to 5e-9 "push_$side.txt" |
+        awk '$1 == "freq_ghz" { print $3 }' > "freq_$side.txt"
+    [ -s "freq_$side.txt" ] || { echo "no frequency in the pushing run at the $side supply" >&2; exit 1; }
+done
+paste applied_low.txt freq_low.txt applied_high.txt freq_high.txt | awk '{
+    printf "push_supply_low_v = %.4f\npush_vmid_low_v = %.4f\npush_vprop_low_v = %.4f\npush_f_low_ghz = %.5f\n", $2, $3, $4, $5
+    printf "push_supply_high_v = %.4f\npush_vmid_high_v = %.4f\npush_vprop_high_v = %.4f\npush_f_high_ghz = %.5f\n", $7, $8, $9, $10
+    f = ($5 + $10) / 2
+    printf "supply_pushing_dc_pct_per_v = %.2f\n", 100 * ($10 - $5) / f / ($7 - $2)
+}'
