@@ -2,43 +2,43 @@
 .subckt tail vprop idac ibias vring vdd vss
 
 * base reference
-Nmn1 ibias ibias vss vss nmos_lvt l=250n nfin=6 $ diode for the bias's 10 ua, as long as nmn2
-Nmn2 idac gate vss vss nmos_lvt l=250n nfin=205 $ 34 times the bias, so the dac's full scale is 0.3 of the base; long for a gm/id near 12, which takes 2 db off its noise and 5 db off rgate's
+Nmn1 ibias ibias vss vss nmos_lvt l=150n nfin=6 $ diode for the bias's 10 ua, as long as nmn2
+Nmn2 idac gate vss vss nmos_lvt l=150n nfin=220 $ 37 times the bias, which restores the ring current that the short mirror's drain mismatch gave; 150 nm for a gm/id near 14, which takes 1.5 db off its noise, while 250 nm leaked 3.4 mv across rgate at ss
 
 * gate filter
 * every 10 ua device of the bias block sits ahead of this gate, so their white noise, some
 * -140 db/hz of the current, is cut here, far below the loop bandwidth
 * the resistor's own noise falls as 1/(r c^2) above the corner, so r is large and c only as
 * large as the bias's 10 ua can charge within the start-up window
-rgate ibias gate {20meg*res_scale}
-cgate gate vss {1p*cap_scale}
+rgate ibias gate {10meg*res_scale} $ 11 khz with cgate, its own noise near -162 db/hz at 5 mhz
+cgate gate vss {1.4p*cap_scale} $ the 10 ua charges it in about 55 ns
 
 * base and dac in one diode
 * the dac sinks straight from the diode node, so the trim below scales base and dac alike
-Nmp1 idac idac vdd vdd pmos_lvt l=40n nfin=200 $ 1.5 to 2 ua a fin puts the node low enough for the trim pair to stay saturated
+Nmp1 idac idac vdd vdd pmos_lvt l=40n nfin=200 $ 1.5 to 2 ua a fin puts the node low enough for the trim pair to stay saturated; the largest noise source, but 80 nm with nmp2 and nmt gained under 0.3 db and moved the trim's share
 Nmp2 vring idac vdd vdd pmos_lvt l=40n nfin=2580 $ 12.9 times the diode, long and wide for headroom and output resistance at ss
 
 * proportional trim
 * a copy of the diode current is split by vprop against mid-supply, and the share on the vprop side
 * is fed back into the diode node, so vprop moves the ring current by a fraction of itself
-Nmt ts idac vdd vdd pmos_rvt l=40n nfin=212 $ rvt from an lvt diode, so its share rises with temperature (0.17 at ff, 0.29 at tt, 0.43 at ss) and offsets the pair's falling gm/id
-Nma idac vprop ts vdd pmos_lvt l=40n nfin=340 $ weak inversion for a steep split, lvt lifts ts above the diode node
+Nmt ts idac vdd vdd pmos_rvt l=40n nfin=212 $ rvt from an lvt diode, so its share rises with temperature (0.17 at ff, 0.29 at tt, 0.43 at ss) and offsets the pair's falling gm/id; noise near -165 db/hz, left as it is
+Nma idac vprop ts vdd pmos_lvt l=40n nfin=340 $ weak inversion for a steep split, lvt lifts ts above the diode node; carries a sixth of the diode current, so its noise stays near -166 db/hz
 Nmb vss vmid ts vdd pmos_lvt l=40n nfin=340 $ matches nma
 
 * mid-supply reference
 * vmid is held to vss as vprop is, so supply ripple does not reach the trim pair as a difference
-rmid1 vdd vtap {20k*res_scale}
+rmid1 vdd vtap {20k*res_scale} $ a 10 kohm tap charges cmid in 10 ns through the bypass
 rmid2 vtap vss {20k*res_scale}
-rmid vtap vmid {2meg*res_scale}
+rmid vtap vmid {2meg*res_scale} $ 80 khz with cmid, vmid's noise near -166 db/hz at 5 mhz
 cmid vmid vss {1p*cap_scale}
 
 * start-up bypass
 * a copy of the diode current charges the timer, so the bypass holds for a fixed time after the
-* tail draws current, whatever cap_scale does to the bias current and to ct alike
+* tail draws current, whatever cap_scale does to the bias current and to ctimer alike
 * the timer starts at zero under uic as well as on a supply ramp, so a deck that restores only the
 * bias block's state still gets the bypass
 Nmc timer idac vdd vdd pmos_lvt l=40n nfin=1 $ about 1.7 ua, a fin of the diode
-ctimer timer vss {0.4p*cap_scale}
+ctimer timer vss {0.2p*cap_scale} $ releases the bypass some 50 ns after the tail draws current, so the inverter has settled before the settle decks end at ss
 Nmip start timer vdd vdd pmos_rvt l=20n nfin=1 $ inverter, slow input is harmless here
 Nmin start timer vss vss nmos_rvt l=20n nfin=1 $ inverter
 Nmsg ibias start gate vss nmos_slvt l=20n nfin=8 $ slvt for a low resistance with 0.3 v of overdrive

@@ -1,0 +1,73 @@
+# Tail noise above the loop bandwidth
+
+The ring's current was a 441-fold copy of one 10 µA branch of the bias block, with no filter anywhere on the
+way. The white noise of the bias block's output devices, of the ripple ladder's resistors and of the tail's
+own diode therefore reached the ring whole above the 5.3 MHz loop bandwidth. With the old tail the tail noise
+bench reads -129.3 dB/Hz at 5 MHz at tt (scratch run old, the bench deck on the tail of 37b5aea), against the
+-152 dB/Hz of the tail_noise row.
+
+## Design
+
+The base mirror's gate is now filtered. rgate (10 MΩ) and cgate (1.4 pF) sit between the diode Nmn1 and the
+gate of Nmn2, with a corner near 11 kHz, so every 10 µA device of the bias block that feeds the tail is cut by
+more than 50 dB at 5 MHz. Above the corner the resistor's own noise at the gate falls as 1/(R·C²), so R is large
+and C is only as large as the bias's 10 µA can charge within the start-up window. The mirror is 150 nm long,
+which lowers Nmn2's gm/ID from about 21 to 14 and with it both its own noise and rgate's share. At 250 nm the
+gate leakage of Nmn2 dropped 3.4 mV across a 20 MΩ rgate at ss, and the ring lost range (see below), so the
+length stops at 150 nm and rgate at 10 MΩ. Nmn2 has 220 fins against the diode's 6, which restores the ring
+current that the short mirror's drain mismatch gave.
+
+The trim's reference vmid is filtered to vss as vprop is. A 20 kΩ / 20 kΩ tap feeds vmid through 2 MΩ into
+1 pF, so the tap's and the resistor's noise is cut near 80 kHz.
+
+A start-up bypass holds both filters short while the bias settles. An slvt switch (Nmsg) ties the gate to the
+diode, and a second one (Nmsm) ties vmid to the tap, while the node start is high. start is the inverse of a
+timer node that a one-fin copy of the tail's diode charges into 0.3 pF. The timer's current follows the bias
+current and the capacitor follows cap_scale, so the release comes at about the same time after the tail draws
+current at every corner. The timer starts at zero under uic as on a supply ramp, so a deck that restores only
+the bias block's state still gets the bypass. At the operating point the timer sits at vdd and start at vss,
+which the noise bench checks.
+
+## Start-up
+
+A 160 ns transient of the ring bench's settle deck at tt (scratch run settle, with cgate 1 pF and the timer on
+0.4 pF) showed the tail current within 0.1% of its final value at 95 ns and the bypass released at 108 ns.
+The ring bench's settle then ends at 120 ns with the gate held. The final sizes charge 1.4 pF and release the
+bypass about a quarter earlier.
+
+## Figures
+
+The tail noise bench runs .noise on the tail and the DAC at band 4, word 512 and vprop at rest, with the ring
+replaced by a source that holds vring at the voltage that the ring bench reads at that point. The bias block
+has no operating point, so its mirror reference is fed by an ideal current at the bias current that the ring
+bench reads, and the ripple ladder and the output devices are copied at their sizes.
+
+| Corner | Run | Total at 1, 5, 10 MHz (dB/Hz) | Tail at 5 MHz | DAC devices at 5 MHz | Bias copies at 5 MHz |
+| --- | --- | --- | --- | --- | --- |
+| tt | h-tail-noise-tt-4 | TT1, TT5, TT10 | TTT | TTD | TTB |
+| ss | h-tail-noise-ss-4 | SS1, SS5, SS10 | SST | SSD | SSB |
+| ff | h-tail-noise-ff-4 | FF1, FF5, FF10 | FFT | FFD | FFB |
+
+The bias copies reach the ring through the DAC only, whose reference gate has no filter yet (Nmp15, the tail's
+own input, is below -190 dB/Hz). Until the DAC's reference is filtered the row is set by the DAC's path.
+
+The tail's own share misses -152 dB/Hz at tt by about 1 dB. Its largest sources are the diode Nmp1 and the
+mirror Nmn2. Three sizings were recorded at tt with vring held at 0.45 V:
+
+| Attempt | Sizes | Tail share at 5 MHz (dB/Hz) | Run |
+| --- | --- | --- | --- |
+| 1 | filter of 20 MΩ and 1 pF, mirror at 40 nm | -150.0 (Nmn2 -154.5, Nmp1 -155.3, rgate -156.6) | scratch n1 |
+| 2 | mirror at 250 nm | -151.2 (Nmp1 -155.0, Nmn2 -156.2, rgate -162.0) | scratch sweep, h-tail-noise-tt-3 |
+| 3 | mirror at 400 nm, Nmp1, Nmp2 and Nmt at 80 nm, Nmp2 with 3600 fins | -151.8, with 2.2 mV of gate drop across rgate and the trim's share moved | scratch sweep |
+
+A device's relative noise falls only as its overdrive and current rise, and the base branch cannot carry
+more current without shrinking the DAC's share of the range. The remaining step needs the DAC's reference
+filtered and, for the tail itself, more current in the diode branch with the DAC scaled with it.
+
+## Range at ss
+
+With the mirror at 250 nm, 205 fins and rgate at 20 MΩ the ring bench at ss read range_top 4.93 GHz against
+5.0 (run h-tail-ss-2): the longer mirror lost the extra current that the 40 nm mirror's drain mismatch had given,
+and the gate leakage took 3.4 mV across rgate at 125 °C. The sizes above give RSS at ss (run h-tail-ss-3).
+
+Status: open under iliq:spec:tail_noise. The range at ss is fixed.
