@@ -33,12 +33,14 @@ rmid vtap vmid {2meg*res_scale} $ 80 khz with cmid, vmid's noise near -166 db/hz
 cmid vmid vss {1p*cap_scale}
 
 * start-up bypass
-* a copy of the diode current charges the timer, so the bypass holds for a fixed time after the
-* tail draws current, whatever cap_scale does to the bias current and to ctimer alike
+* a copy of the bias current charges the timer, so the bypass holds for about the same time after
+* the bias starts at every corner, whatever cap_scale does to that current and to ctimer alike
 * the timer starts at zero under uic as well as on a supply ramp, so a deck that restores only the
 * bias block's state still gets the bypass
-Nmc timer idac vdd vdd pmos_lvt l=40n nfin=1 $ about 1.7 ua, a fin of the diode
-ctimer timer vss {0.2p*cap_scale} $ releases the bypass some 50 ns after the tail draws current, so the inverter has settled before the settle decks end at ss
+Nmc1 mirror ibias vss vss nmos_lvt l=150n nfin=1 $ a fin of the diode nmn1, about 1.7 ua
+Nmc2 mirror mirror vdd vdd pmos_lvt l=40n nfin=1 $ turns the copy toward vdd
+Nmc3 timer mirror vdd vdd pmos_lvt l=40n nfin=1 $ matches nmc2
+ctimer timer vss {0.45p*cap_scale} $ releases the bypass near 100 ns after the bias starts, after its overshoot
 Nmip start timer vdd vdd pmos_rvt l=20n nfin=1 $ inverter, slow input is harmless here
 Nmin start timer vss vss nmos_rvt l=20n nfin=1 $ inverter
 Nmsg ibias start gate vss nmos_slvt l=20n nfin=8 $ slvt for a low resistance with 0.3 v of overdrive
@@ -52,4 +54,5 @@ cw5 gate vss {0.15f*wire_scale}
 cw6 vtap vss {0.15f*wire_scale}
 cw7 timer vss {0.15f*wire_scale}
 cw8 start vss {0.15f*wire_scale}
+cw9 mirror vss {0.15f*wire_scale}
 .ends

@@ -5,7 +5,8 @@ vdd=$SIGNOFF_VDD
 half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 refband=4
 full=1023
-settle=120
+# the tail's start-up bypass releases some 100 ns after the bias starts
+settle=160
 
 # points in run order: name, band, word, vprop (low or rest), window and settling time in ns
 # a band runs from word 0 at vlow to the full word at vrest, and the reference band adds the two
@@ -135,6 +136,13 @@ supply="{vdd}"
 # every node but the stand-in's and the devices' own internal nodes
 awk -f "$root/benches/loop/state.awk" settle.raw | grep -Ev '^\.ic v\(vring\)|#' > settle.ic ||
     { echo "no settled state in settle.raw" >&2; exit 1; }
+# the filtered base gate against its diode, and the start-up bypass, at the end of the settle
+awk -F'[=)]' '$1 == ".ic v(xtail.gate" { gate = $3 } $1 == ".ic v(ibias_tail_in" { diode = $3 }
+    $1 == ".ic v(xtail.start" { start = $3 }
+    END {
+        if (gate == "" || diode == "" || start == "") { print "no tail gate in settle.ic" > "/dev/stderr"; exit 1 }
+        printf "tail_gate_offset_mv = %.3f\ntail_start_v = %.4f\n", (gate - diode) * 1e3, start
+    }' settle.ic || exit 1
 
 # ring, buffers and the divider's estimated input
 ring_block() {

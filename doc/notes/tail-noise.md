@@ -22,18 +22,36 @@ The trim's reference vmid is filtered to vss as vprop is. A 20 kΩ / 20 kΩ tap 
 
 A start-up bypass holds both filters short while the bias settles. An slvt switch (Nmsg) ties the gate to the
 diode, and a second one (Nmsm) ties vmid to the tap, while the node start is high. start is the inverse of a
-timer node that a one-fin copy of the tail's diode charges into 0.3 pF. The timer's current follows the bias
-current and the capacitor follows cap_scale, so the release comes at about the same time after the tail draws
-current at every corner. The timer starts at zero under uic as on a supply ramp, so a deck that restores only
+timer node that a one-fin copy of the tail's diode charges into 0.35 pF. The timer's current follows the bias
+current and the capacitor follows cap_scale, so the release does not follow the passives' spread. It comes after the
+bias block's overshoot and before the end of the ring bench's 160 ns settle at every corner (see below). The timer starts at zero under uic as on a supply ramp, so a deck that restores only
 the bias block's state still gets the bypass. At the operating point the timer sits at vdd and start at vss,
 which the noise bench checks.
 
 ## Start-up
 
-A 160 ns transient of the ring bench's settle deck at tt (scratch run settle, with cgate 1 pF and the timer on
-0.4 pF) showed the tail current within 0.1% of its final value at 95 ns and the bypass released at 108 ns.
-The ring bench's settle then ends at 120 ns with the gate held. The final sizes charge 1.4 pF and release the
-bypass about a quarter earlier.
+A 160 ns transient of the ring bench's settle deck at tt (scratch run settle, with cgate at 1 pF and the timer
+on 0.4 pF) showed the tail current within 0.1% of its final value at 95 ns and the bypass released at 108 ns.
+The bias block's output overshoots by about 4% near 40 ns on its way up, so the bypass must not release
+before the bias has settled, or the gate keeps the overshoot for the filter's 14 µs time constant.
+
+Two timers failed. On 0.3 pF the bypass was still releasing when the ring bench's 120 ns settle ended at ss
+(start at 0.36 V), and the ring deck's operating point then failed gmin stepping (run h-tail-ss-3). On 0.2 pF
+the bypass released at ff before the overshoot had gone, and the gate kept 36.4 mV above its diode: the ring
+ran from 5.19 to 10.52 GHz with 4.0% of band overlap (run h-tail-ff-4). The timer is now on 0.35 pF, the ring
+bench settles for 160 ns, and it prints the gate's offset from its diode at the end of the settle
+(tail_gate_offset_mv) and the bypass's control (tail_start_v).
+
+| Corner | tail_gate_offset_mv | tail_start_v | Run |
+| --- | --- | --- | --- |
+| tt | GOTT | STTT | h-tail-tt-5 |
+| ss | GOSS | STSS | h-tail-ss-5 |
+| ff | GOFF | STFF | h-tail-ff-5 |
+
+The loop and model benches keep only the bias block's state between their settle and their later decks, so
+the tail's gate, vmid and timer start at zero under uic in every loop deck. The bypass then charges the gate
+from the bias's 10 µA, which takes some 50 ns before the ring draws its current. Those benches must carry the
+tail's nodes (xdut.xtail in the loop bench, xtail in the model bench's bias state) as they carry the bias's.
 
 ## Figures
 
@@ -44,9 +62,9 @@ bench reads, and the ripple ladder and the output devices are copied at their si
 
 | Corner | Run | Total at 1, 5, 10 MHz (dB/Hz) | Tail at 5 MHz | DAC devices at 5 MHz | Bias copies at 5 MHz |
 | --- | --- | --- | --- | --- | --- |
-| tt | h-tail-noise-tt-4 | TT1, TT5, TT10 | TTT | TTD | TTB |
-| ss | h-tail-noise-ss-4 | SS1, SS5, SS10 | SST | SSD | SSB |
-| ff | h-tail-noise-ff-4 | FF1, FF5, FF10 | FFT | FFD | FFB |
+| tt | h-tail-noise-tt-5 | TT1, TT5, TT10 | TTT | TTD | TTB |
+| ss | h-tail-noise-ss-5 | SS1, SS5, SS10 | SST | SSD | SSB |
+| ff | h-tail-noise-ff-5 | FF1, FF5, FF10 | FFT | FFD | FFB |
 
 The bias copies reach the ring through the DAC only, whose reference gate has no filter yet (Nmp15, the tail's
 own input, is below -190 dB/Hz). Until the DAC's reference is filtered the row is set by the DAC's path.
@@ -68,6 +86,6 @@ filtered and, for the tail itself, more current in the diode branch with the DAC
 
 With the mirror at 250 nm, 205 fins and rgate at 20 MΩ the ring bench at ss read range_top 4.93 GHz against
 5.0 (run h-tail-ss-2): the longer mirror lost the extra current that the 40 nm mirror's drain mismatch had given,
-and the gate leakage took 3.4 mV across rgate at 125 °C. The sizes above give RSS at ss (run h-tail-ss-3).
+and the gate leakage took 3.4 mV across rgate at 125 °C. The sizes above give RSS at ss (run h-tail-ss-5).
 
-Status: open under iliq:spec:tail_noise. The range at ss is fixed.
+Status: open under iliq:spec:tail_noise and loop-tail-state. The range at ss and the start-up are fixed.
