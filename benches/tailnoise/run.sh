@@ -2,11 +2,11 @@
 setup_run
 
 # band 4 at word 512 with vprop at rest: ring supply and bias current from the ring bench at each
-# corner (vring_b4_w512_v and ibias_tail_ua of runs h-tail-tt-2, h-tail-ss-2 and h-tail-ff-2)
+# corner (vring_b4_w512_v and ibias_tail_ua of runs h-tail-tt-6, h-tail-ss-6 and h-tail-ff-6)
 case $SIGNOFF_CORNER in
-    tt) vring=0.3977; ibias=9.901 ;;
-    ss) vring=0.45; ibias=12.0 ;;
-    ff) vring=0.45; ibias=8.0 ;;
+    tt) vring=0.4063; ibias=9.990 ;;
+    ss) vring=0.4306; ibias=11.353 ;;
+    ff) vring=0.3773; ibias=8.227 ;;
     *) echo "no operating point for corner $SIGNOFF_CORNER" >&2; exit 1 ;;
 esac
 word=512

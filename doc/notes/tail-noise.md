@@ -35,18 +35,26 @@ on 0.4 pF) showed the tail current within 0.1% of its final value at 95 ns and t
 The bias block's output overshoots by about 4% near 40 ns on its way up, so the bypass must not release
 before the bias has settled, or the gate keeps the overshoot for the filter's 14 µs time constant.
 
-Two timers failed. On 0.3 pF the bypass was still releasing when the ring bench's 120 ns settle ended at ss
-(start at 0.36 V), and the ring deck's operating point then failed gmin stepping (run h-tail-ss-3). On 0.2 pF
-the bypass released at ff before the overshoot had gone, and the gate kept 36.4 mV above its diode: the ring
-ran from 5.19 to 10.52 GHz with 4.0% of band overlap (run h-tail-ff-4). The timer is now on 0.35 pF, the ring
-bench settles for 160 ns, and it prints the gate's offset from its diode at the end of the settle
-(tail_gate_offset_mv) and the bypass's control (tail_start_v).
+The timer was first charged by a one-fin copy of the tail's diode, whose current follows the ring's and is
+half as large again at ff as at tt. On 0.3 pF the bypass was still releasing when the ring bench's 120 ns
+settle ended at ss (start at 0.36 V), and the ring deck's operating point then failed gmin stepping (run
+h-tail-ss-3). On 0.2 pF the bypass released at ff before the overshoot had gone, and the gate kept 36.4 mV
+above its diode: the ring ran from 5.19 to 10.52 GHz with 4.0% of band overlap (run h-tail-ff-4). On 0.35 pF,
+with the ring bench's settle at 160 ns, the gate still kept 8.9 mV at ff (run h-tail-ff-5, stopped after its
+settle). The timer now runs from a one-fin copy of Nmn1, so it follows the bias current, on 0.45 pF. The ring
+bench prints the gate's offset from its diode at the end of its settle (tail_gate_offset_mv) and the bypass's
+control (tail_start_v).
 
 | Corner | tail_gate_offset_mv | tail_start_v | Run |
 | --- | --- | --- | --- |
-| tt | GOTT | STTT | h-tail-tt-5 |
-| ss | GOSS | STSS | h-tail-ss-5 |
-| ff | GOFF | STFF | h-tail-ff-5 |
+| tt | -0.134 | 0.0002 | h-tail-tt-6 |
+| ss | -0.384 | 0.0310 | h-tail-ss-6 |
+| ff | 2.278 | 0.0000 | h-tail-ff-6 |
+| ss at -40 °C | -0.131 | 0.0239 | h-tail-sscold-6 |
+
+At ss the offset is the gate leakage's drop across rgate. At ff the bypass still releases while the bias
+recovers from its overshoot, and 2.3 mV on the gate moves the base current by about 3%, which the filter then
+holds for some 14 µs.
 
 The loop and model benches keep only the bias block's state between their settle and their later decks, so
 the tail's gate, vmid and timer start at zero under uic in every loop deck. The bypass then charges the gate
@@ -62,15 +70,15 @@ bench reads, and the ripple ladder and the output devices are copied at their si
 
 | Corner | Run | Total at 1, 5, 10 MHz (dB/Hz) | Tail at 5 MHz | DAC devices at 5 MHz | Bias copies at 5 MHz |
 | --- | --- | --- | --- | --- | --- |
-| tt | h-tail-noise-tt-5 | TT1, TT5, TT10 | TTT | TTD | TTB |
-| ss | h-tail-noise-ss-5 | SS1, SS5, SS10 | SST | SSD | SSB |
-| ff | h-tail-noise-ff-5 | FF1, FF5, FF10 | FFT | FFD | FFB |
+| tt | h-tail-noise-tt-6 | -141.97, -145.32, -146.03 | -151.12 | -153.84 | -147.57 |
+| ss | h-tail-noise-ss-6 | -144.21, -146.46, -147.00 | -152.20 | -154.29 | -148.90 |
+| ff | h-tail-noise-ff-6 | -138.97, -144.10, -145.08 | -149.31 | -153.05 | -146.53 |
 
 The bias copies reach the ring through the DAC only, whose reference gate has no filter yet (Nmp15, the tail's
 own input, is below -190 dB/Hz). Until the DAC's reference is filtered the row is set by the DAC's path.
 
-The tail's own share misses -152 dB/Hz at tt by about 1 dB. Its largest sources are the diode Nmp1 and the
-mirror Nmn2. Three sizings were recorded at tt with vring held at 0.45 V:
+The tail's own share misses -152 dB/Hz by about 1 dB at tt and 2.7 dB at ff, where rgate and cgate are 20% smaller
+and rgate reaches -155.0 dB/Hz. Its largest sources are the diode Nmp1 and the mirror Nmn2. Three sizings were recorded at tt with vring held at 0.45 V:
 
 | Attempt | Sizes | Tail share at 5 MHz (dB/Hz) | Run |
 | --- | --- | --- | --- |
@@ -86,6 +94,6 @@ filtered and, for the tail itself, more current in the diode branch with the DAC
 
 With the mirror at 250 nm, 205 fins and rgate at 20 MΩ the ring bench at ss read range_top 4.93 GHz against
 5.0 (run h-tail-ss-2): the longer mirror lost the extra current that the 40 nm mirror's drain mismatch had given,
-and the gate leakage took 3.4 mV across rgate at 125 °C. The sizes above give RSS at ss (run h-tail-ss-5).
+and the gate leakage took 3.4 mV across rgate at 125 °C. The final sizes give 5.09 GHz at ss (run h-tail-ss-6).
 
-Status: open under iliq:spec:tail_noise and loop-tail-state. The range at ss and the start-up are fixed.
+Status: open under iliq:spec:tail_noise, tail-startup-ff and loop-tail-state. The range at ss is fixed.
