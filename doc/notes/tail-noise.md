@@ -90,6 +90,20 @@ A device's relative noise falls only as its overdrive and current rise, and the 
 more current without shrinking the DAC's share of the range. The remaining step needs the DAC's reference
 filtered and, for the tail itself, more current in the diode branch with the DAC scaled with it.
 
+## Ring rows
+
+The ring bench on the final tail meets its rows at tt, ss and ff.
+
+| Corner | range_bottom, range_top (GHz) | band_overlap (%) | ring_gain_word0, ring_gain_wordfull (1/V) | Runts | Run |
+| --- | --- | --- | --- | --- | --- |
+| tt | 2.933, 6.587 | 38.62 | 1.2336, 1.2452 | 0 | h-tail-tt-6 |
+| ss | 2.417, 5.088 | 38.52 | 1.0379, 0.9456 | 0 | h-tail-ss-6 |
+| ff | 3.537, 8.036 | 35.15 | 1.1351, 1.1864 | 0 | h-tail-ff-6 |
+| ss at -40 °C | 2.623, 5.675 | 46.93 | 1.3960, 1.3612 | 0 | h-tail-sscold-6 |
+
+At the slow and cold crossing the relative gain is still above 1.32/V (1.396 and 1.361 against 1.386 and 1.367
+before), so the change does not mend it.
+
 ## Range at ss
 
 With the mirror at 250 nm, 205 fins and rgate at 20 MΩ the ring bench at ss read range_top 4.93 GHz against
