@@ -22,9 +22,10 @@ The trim's reference vmid is filtered to vss as vprop is. A 20 kΩ / 20 kΩ tap 
 
 A start-up bypass holds both filters short while the bias settles. An slvt switch (Nmsg) ties the gate to the
 diode, and a second one (Nmsm) ties vmid to the tap, while the node start is high. start is the inverse of a
-timer node that a one-fin copy of the tail's diode charges into 0.35 pF. The timer's current follows the bias
-current and the capacitor follows cap_scale, so the release does not follow the passives' spread. It comes after the
-bias block's overshoot and before the end of the ring bench's 160 ns settle at every corner (see below). The timer starts at zero under uic as on a supply ramp, so a deck that restores only
+timer node that a one-fin copy of the diode Nmn1, turned by a pmos mirror, charges into 0.45 pF. The timer's
+current follows the bias current and the capacitor follows cap_scale, so the release does not follow the
+passives' spread. It comes before the end of the ring bench's 160 ns settle at every corner, and after the
+bias block's overshoot everywhere but at ff (see below). The timer starts at zero under uic as on a supply ramp, so a deck that restores only
 the bias block's state still gets the bypass. At the operating point the timer sits at vdd and start at vss,
 which the noise bench checks.
 
