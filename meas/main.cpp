@@ -253,13 +253,35 @@ int run(int argc, char** argv)
     }
 
     if (command == "lock") {
-        Arguments arguments = parse(argc, argv, {"ref", "fb", "clk", "ratio", "level", "from"});
+        Arguments arguments = parse(argc, argv, {"ref", "fb", "clk", "ratio", "level", "from", "hold-by"});
         Window window = arguments.window();
         double level = arguments.number("level");
         int ratio = arguments.integer("ratio");
         if (ratio < 1)
             throw MeasError("--ratio must be positive");
         Table table = read_wrdata(arguments.file);
+        if (arguments.has("hold-by")) {
+            HoldResult hold = hold_figures(edges_of(table, arguments.text("ref"), level, window),
+                                           edges_of(table, arguments.text("fb"), level, window),
+                                           edges_of(table, arguments.text("clk"), level, window),
+                                           ratio, 10e-12, arguments.integer("hold-by"));
+            print("comparisons", static_cast<int>(hold.errors.size()));
+            print("phase_error_first_ps", hold.errors.front() * 1e12);
+            print("correction_sign", correction_sign(hold.errors));
+            if (hold.hold_comparison > 0)
+                print("hold_comparison", hold.hold_comparison);
+            // a trace still short of its judged ten prints no lock figures
+            if (hold.complete) {
+                print("lock_error_ps", hold.lock_error * 1e12);
+                print("count_error", hold.count_error);
+                print("lock_slope_ps_per_cycle", hold.slope * 1e12);
+                print("hold_missed", hold.missed ? 1 : 0);
+                if (hold.missed)
+                    std::fprintf(stderr, "lock: no hold of ten comparisons within the first %s, so every "
+                                         "comparison is judged\n", arguments.text("hold-by").c_str());
+            }
+            return 0;
+        }
         LockResult lock = lock_figures(edges_of(table, arguments.text("ref"), level, window),
                                        edges_of(table, arguments.text("fb"), level, window),
                                        edges_of(table, arguments.text("clk"), level, window),

@@ -312,6 +312,96 @@ LockResult lock_figures(const std::vector<double>& ref, const std::vector<double
     return result;
 }
 
+namespace {
+
+// least-squares slope of values against their index
+double index_slope(const std::vector<double>& values, std::size_t begin, std::size_t end)
+{
+    double count = static_cast<double>(end - begin);
+    double mean_index = (count - 1.0) / 2.0;
+    double mean_value = 0.0;
+    for (std::size_t k = begin; k < end; ++k)
+        mean_value += values[k];
+    mean_value /= count;
+    double covariance = 0.0;
+    double spread = 0.0;
+    for (std::size_t k = begin; k < end; ++k) {
+        double index = static_cast<double>(k - begin) - mean_index;
+        covariance += index * (values[k] - mean_value);
+        spread += index * index;
+    }
+    return covariance / spread;
+}
+
+}
+
+HoldResult hold_figures(const std::vector<double>& ref, const std::vector<double>& fb,
+                        const std::vector<double>& clk, int ratio, double limit, int hold_by)
+{
+    if (hold_by < 10)
+        throw MeasError("lock: a hold needs ten comparisons, so --hold-by must be 10 or more");
+    need_edges(ref, 11, "lock ref");
+    double ref_period = (ref.back() - ref.front()) / static_cast<double>(ref.size() - 1);
+
+    // each comparison with the index of its ref edge, as phase_errors pairs them
+    HoldResult result{};
+    std::vector<std::size_t> paired;
+    for (double edge : fb) {
+        if (edge < ref.front() - 0.5 * ref_period || edge > ref.back() + 0.5 * ref_period)
+            continue;
+        auto after = std::lower_bound(ref.begin(), ref.end(), edge);
+        if (after == ref.end() || (after != ref.begin() && edge - *(after - 1) < *after - edge))
+            --after;
+        result.errors.push_back(edge - *after);
+        paired.push_back(static_cast<std::size_t>(after - ref.begin()));
+    }
+    const std::vector<double>& errors = result.errors;
+    if (errors.size() < 3)
+        throw MeasError("lock: " + std::to_string(errors.size()) + " fb/ref comparisons, need 3");
+
+    // ring cycles over the ten reference periods that end at comparison k's ref edge, or -1 where
+    // the file starts too late for them
+    auto count_error = [&](std::size_t k) {
+        if (paired[k] < 10)
+            return -1;
+        double begin = ref[paired[k] - 10];
+        double end = ref[paired[k]];
+        auto counted = std::lower_bound(clk.begin(), clk.end(), end) - std::lower_bound(clk.begin(), clk.end(), begin);
+        return std::abs(static_cast<int>(counted) - 10 * ratio);
+    };
+
+    std::size_t last_hold = std::min(errors.size(), static_cast<std::size_t>(hold_by));
+    for (std::size_t k = 9; k < last_hold && result.hold_comparison == 0; ++k) {
+        bool under = true;
+        for (std::size_t j = k - 9; j <= k; ++j)
+            under = under && std::fabs(errors[j]) < limit;
+        if (under && count_error(k) == 0)
+            result.hold_comparison = static_cast<int>(k + 1);
+    }
+
+    std::size_t begin, end;
+    if (result.hold_comparison > 0) {
+        begin = static_cast<std::size_t>(result.hold_comparison);
+        end = begin + 10;
+        if (errors.size() < end)
+            return result;
+        result.lock_error = worst_magnitude(std::vector<double>(errors.begin() + begin, errors.begin() + end));
+    } else {
+        if (errors.size() < static_cast<std::size_t>(hold_by))
+            return result;
+        result.missed = true;
+        end = errors.size();
+        begin = end - 10;
+        result.lock_error = worst_magnitude(errors);
+    }
+    result.complete = true;
+    result.count_error = count_error(end - 1);
+    if (result.count_error < 0)
+        throw MeasError("lock: too few ref edges before the judged comparisons");
+    result.slope = index_slope(errors, begin, end);
+    return result;
+}
+
 std::vector<BbpdPoint> bbpd_points(const std::vector<double>& time, const std::vector<double>& ref,
                                    const std::vector<double>& fb, const std::vector<double>& late,
                                    const std::vector<double>& phases, double level)

@@ -57,6 +57,21 @@ StepError step_error(const std::vector<double>& transistors, const std::vector<d
 LockResult lock_figures(const std::vector<double>& ref, const std::vector<double>& fb,
                         const std::vector<double>& clk, int ratio, double settle_limit);
 
+struct HoldResult {
+    std::vector<double> errors;
+    int hold_comparison;
+    bool complete;
+    bool missed;
+    double lock_error;
+    int count_error;
+    double slope;
+};
+
+// the first ten comparisons under limit with the ring count exact, within hold_by comparisons, then
+// the ten after them; a trace with no such hold by then is judged over every comparison it has
+HoldResult hold_figures(const std::vector<double>& ref, const std::vector<double>& fb,
+                        const std::vector<double>& clk, int ratio, double limit, int hold_by);
+
 struct BbpdPoint {
     double phase;
     double pin_phase;

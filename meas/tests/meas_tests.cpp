@@ -613,6 +613,94 @@ void test_lock()
     }
 }
 
+// settling(), one more error under 10 ps, which holds at comparison 15, then the ten judged after it
+std::vector<double> held_trace(const std::vector<double>& after, double extra = 30)
+{
+    std::vector<double> errors = settling({2}, 80);
+    errors.insert(errors.end(), after.begin(), after.end());
+    if (extra != 0)
+        errors.push_back(extra);
+    return errors;
+}
+
+void test_lock_hold()
+{
+    const std::string options = "--ref ref --fb fb --clk p0 --ratio 20 --level 0.35 --hold-by 40 ";
+    std::vector<double> rising;
+    for (int k = 0; k < 10; ++k)
+        rising.push_back(-8.5 + 2 * k);
+    std::vector<double> falling(rising.rbegin(), rising.rend());
+
+    // an extra clk edge before the hold and one inside the judged ten
+    write_lock("hold.txt", {held_trace(rising), {{3, 1}, {20, 1}}});
+    Result result = run("lock " + options + file("hold.txt"));
+    near("hold comparison", figure("hold", result, "hold_comparison"), 15, 0);
+    near("hold error over the ten after, not the last ten", figure("hold", result, "lock_error_ps"), 9.5, 0.01);
+    near("hold slope rising", figure("hold", result, "lock_slope_ps_per_cycle"), 2, 0.01);
+    near("hold count over the ten after", figure("hold", result, "count_error"), 1, 0);
+    near("hold not missed", figure("hold", result, "hold_missed"), 0, 0);
+    near("hold first error", figure("hold", result, "phase_error_first_ps"), 80, 0.01);
+    near("hold comparisons", figure("hold", result, "comparisons"), 26, 0);
+
+    write_lock("hold-falling.txt", {held_trace(falling), {}});
+    Result down = run("lock " + options + file("hold-falling.txt"));
+    near("hold error falling", figure("hold falling", down, "lock_error_ps"), 9.5, 0.01);
+    near("hold slope falling", figure("hold falling", down, "lock_slope_ps_per_cycle"), -2, 0.01);
+    near("hold count clean", figure("hold falling", down, "count_error"), 0, 0);
+
+    std::vector<double> negative(10, 1.0);
+    negative[2] = -9.25;
+    negative[7] = 8.75;
+    write_lock("hold-negative.txt", {held_trace(negative), {}});
+    near("hold error negative first", figure("hold negative",
+         run("lock " + options + file("hold-negative.txt")), "lock_error_ps"), 9.25, 0.01);
+    std::reverse(negative.begin(), negative.end());
+    write_lock("hold-negative-last.txt", {held_trace(negative), {}});
+    near("hold error negative last", figure("hold negative last",
+         run("lock " + options + file("hold-negative-last.txt")), "lock_error_ps"), 9.25, 0.01);
+
+    // an error after the hold beyond the limit is judged, though the hold's own ten were under it
+    std::vector<double> escaped(10, 1.0);
+    escaped[3] = 12;
+    write_lock("hold-escaped.txt", {held_trace(escaped), {}});
+    near("hold error after the stop rule", figure("hold escaped",
+         run("lock " + options + file("hold-escaped.txt")), "lock_error_ps"), 12, 0.01);
+
+    // a count error inside the first window puts the hold five comparisons later
+    write_lock("hold-count.txt", {held_trace(std::vector<double>(16, 1.0)), {{10, 1}}});
+    Result late = run("lock " + options + file("hold-count.txt"));
+    near("hold after a wrong count", figure("hold count", late, "hold_comparison"), 21, 0);
+    near("hold after a wrong count error", figure("hold count", late, "lock_error_ps"), 1, 0.01);
+
+    // a hold at comparison 15 misses a deadline of 14 and meets one of 15
+    Result missed = run("lock --ref ref --fb fb --clk p0 --ratio 20 --level 0.35 --hold-by 14 " + file("hold.txt"));
+    near("hold missed", figure("hold missed", missed, "hold_missed"), 1, 0);
+    near("hold missed judges every comparison", figure("hold missed", missed, "lock_error_ps"), 80, 0.01);
+    check("hold missed has no hold comparison", !missed.figures.count("hold_comparison"), "hold_comparison printed");
+    check("hold missed says why", missed.err.find("no hold") != std::string::npos, missed.err);
+    near("hold at the deadline", figure("hold deadline",
+         run("lock --ref ref --fb fb --clk p0 --ratio 20 --level 0.35 --hold-by 15 " + file("hold.txt")),
+         "hold_comparison"), 15, 0);
+
+    // short of the ten after the hold, or of the deadline: no lock figures yet
+    write_lock("hold-short.txt", {held_trace(std::vector<double>(9, 1.0), 0), {}});
+    Result short_trace = run("lock " + options + file("hold-short.txt"));
+    near("hold short comparison", figure("hold short", short_trace, "hold_comparison"), 15, 0);
+    check("hold short has no lock error", !short_trace.figures.count("lock_error_ps"), "lock_error_ps printed");
+    write_lock("hold-none.txt", {std::vector<double>(20, 15.0), {}});
+    Result none = run("lock " + options + file("hold-none.txt"));
+    near("no hold yet", figure("no hold", none, "comparisons"), 20, 0);
+    check("no hold yet has no lock error", !none.figures.count("lock_error_ps"), "lock_error_ps printed");
+
+    must_fail("hold by fewer than ten", "lock --ref ref --fb fb --clk p0 --ratio 20 --level 0.35 --hold-by 9 " +
+              file("hold.txt"));
+    must_fail("hold by garbled", "lock --ref ref --fb fb --clk p0 --ratio 20 --level 0.35 --hold-by 4x " +
+              file("hold.txt"));
+    must_fail("hold with a missing clk", "lock --ref ref --fb fb --clk p90 --ratio 20 --level 0.35 --hold-by 40 " +
+              file("hold.txt"));
+    must_fail("hold on a missing file", "lock " + options + file("absent.txt"));
+}
+
 void test_correction_sign()
 {
     using iliq::correction_sign;
@@ -1023,6 +1111,7 @@ int main(int argc, char** argv)
     test_runts();
     test_edge_rate();
     test_lock();
+    test_lock_hold();
     test_correction_sign();
     test_step();
     test_bbpd_sweep();

@@ -24,6 +24,7 @@ A column can be named in full (`v(xdut.p0)`) or by its last part (`p0`) when no 
 | `quadrature` | `--columns A,B,C,D --level V --low VL --high VH --min-freq HZ [--from T]` | quadrature_deg |
 | `spur` | `--column NAME --level V --fref HZ [--from T]` | ref_spur_dbc |
 | `lock` | `--ref NAME --fb NAME --clk NAME --ratio N --level V [--from T]` | lock_error_ps, count_error, correction_sign, phase_error_first_ps, settle_cycles |
+| `lock` with a deadline | `--ref NAME --fb NAME --clk NAME --ratio N --level V --hold-by K [--from T]` | comparisons, phase_error_first_ps, correction_sign, hold_comparison, lock_error_ps, count_error, lock_slope_ps_per_cycle, hold_missed |
 | `step-compare` | `--ref NAME --fb NAME --level V --model FILE [--from T]` | step_error_pct, step_worst_comparison, step_ps, step_comparisons |
 | `bbpd-sweep` | `--ref NAME --fb NAME --late NAME --supply NAME --level V --vdd V --phases LIST` | late_Pps, pin_phase_Pps, wrong_signs, clk_to_late_ps, skew_ps, bbpd_power_uw |
 | `bbpd-flip` | `--ref NAME --fb NAME --late NAME --level V --phases LIST --preset PS` | flip_low_ps, flip_high_ps, flip_ps |
@@ -46,6 +47,10 @@ Each figure is printed on stdout as `name = number`, and nothing else goes to st
 | correction_sign | 1 when the first correction moved e toward zero, as set out under Lock, else 0. |
 | phase_error_first_ps | e at the first comparison. |
 | settle_cycles | Number of comparisons before the final run in which \|e\| stays under 10 ps. |
+| hold_comparison | With `--hold-by K`, the comparison k (from 1) that ends the first ten comparisons under 10 ps whose ten reference cycles, ending at k's ref edge, hold exactly 10·N clk crossings, if k is at most K. |
+| lock_error_ps, count_error with `--hold-by` | Worst \|e\| over the ten comparisons after hold_comparison, and the count over their ten reference cycles. Without a hold by K, the worst over every comparison, and the count over the last ten. |
+| lock_slope_ps_per_cycle | Least-squares slope of e against k over the same ten comparisons. |
+| hold_missed | 1 when no hold came by comparison K, which a message on stderr states, else 0. |
 | step_error_pct | Largest \|m_k − e_k\| over the transistors' comparisons, as a percentage of \|e_1\| (the step), where e_k are the comparisons of the file and m_k the numbers of the model file. |
 | step_worst_comparison | k − 1 of the comparison that gives step_error_pct, the first one if several tie. |
 | step_ps | \|e_1\|. |
@@ -103,3 +108,5 @@ The tool prints a message on stderr, prints no figure and exits with status 1 in
 - bbpd-offset is given a file.
 
 A lock trace whose last phase error is 10 ps or more still gives its other figures, but no settle_cycles.
+
+With `--hold-by`, a trace that has a hold but not yet ten comparisons after it, or no hold and fewer than K comparisons, prints comparisons, phase_error_first_ps, correction_sign and any hold_comparison, and no lock figures. The loop bench reads that at each pause to decide when to stop. `--hold-by` under 10 fails.
