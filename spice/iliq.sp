@@ -26,11 +26,11 @@ xob135 p135 dummy135 vdd vss obuf
 xob225 p225 dummy225 vdd vss obuf
 xob315 p315 dummy315 vdd vss obuf
 
-* feedback divider, and dummies held in reset that carry its clock load on the other phases
+* feedback divider, and the clock load of its input stage on the other phases
 xdiv divclk ratio2 ratio1 ratio0 div_rst fb vdd vss div
-xdum135 dummy135 vss dum135_mod vss dum135_out vdd vdd vss vdd vss tspc23
-xdum225 dummy225 vss dum225_mod vss dum225_out vdd vdd vss vdd vss tspc23
-xdum315 dummy315 vss dum315_mod vss dum315_out vdd vdd vss vdd vss tspc23
+xdum135 dummy135 vdd vss divload
+xdum225 dummy225 vdd vss divload
+xdum315 dummy315 vdd vss divload
 
 * logic to gates
 xinvband6 vss vdd band_n6 band6 INVx1_ASAP7_75t_R

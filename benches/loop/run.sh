@@ -4,9 +4,18 @@
 . benches/common.sh
 setup_run
 
+# processor time of every deck this bench ran, its own and the tables' beside it
+bench_cpu() {
+    times | awk 'NR == 2 {
+        split($1, user, /[ms]/); split($2, system, /[ms]/)
+        printf "bench_cpu_s = %.0f\n", user[1] * 60 + user[2] + system[1] * 60 + system[2] }'
+}
+
 ratio=${LOOP_RATIO:-4}
 error_ps=${LOOP_ERROR_PS:--30}
-cap=${LOOP_CAP_CYCLES:-40}
+# the first hold must come by comparison hold_by, and the ten after it are judged
+hold_by=${LOOP_HOLD_BY:-40}
+cap=$((hold_by + 10))
 points=${LOOP_POINTS:-50}
 . "$root/benches/loop/deck.sh"
 # 3 ps at most: at ff a 4 ps step across the divider's swallow edges sends newton off, and every
@@ -25,7 +34,7 @@ fi
 mkdir -p tables
 ( cd "$root" && SIGNOFF_DIR="$SIGNOFF_DIR/tables" && . benches/model/tables.sh ) > tables/tables.log 2>&1 &
 tables_job=$!
-trap 'pkill -P $tables_job 2>/dev/null; kill $tables_job 2>/dev/null' EXIT
+trap 'pkill -P $tables_job 2>/dev/null; kill $tables_job 2>/dev/null; bench_cpu' EXIT
 
 preset_sweep
 echo "preset: band $band word $word for $target GHz" >&2
@@ -43,8 +52,8 @@ printf '%05x\n' $((0x20000 | 0x0958)) $((0x10000 | band)) $((0x40000 | 0x8000 | 
 # parks vprop, and then a reference period and 1 ns later, inside the reference's high level after the
 # preset was applied again. There the whole train from then on is shifted so that the second close's first
 # comparison reads the error aimed at. From the eleventh reference edge after that close it pauses half a
-# period after each reference edge, and goes on while the last ten comparisons are not all under 10 ps with
-# the right count, up to the cap of reference cycles after the close.
+# period after each reference edge, and goes on to the tenth comparison after the first hold of ten (under
+# 10 ps, the count exact), or to comparison hold_by when no hold has come by then.
 tstop=$(awk -v n="$cap" 'BEGIN { printf "%dn", 120 + 4 * n }')
 code_vectors=$(for node in $code_nodes; do printf 'v(%s) ' "$node"; done)
 rm -f place.fig place.sp from.txt
@@ -69,7 +78,7 @@ rm -f place.fig place.sp from.txt
     echo "resume"
     echo "while \$held < 1"
     echo "  wrdata loop.txt v(xdut.ref) v(xdut.fb) v(xdut.divclk) v(xdut.vprop) v(xdut.vrest) v(lock) v(cal_fail)"
-    echo "  shell sh $root/benches/loop/held.sh $meas $n $half"
+    echo "  shell sh $root/benches/loop/held.sh $meas $n $half $hold_by"
     echo "  source held.sp"
     echo "  let check = check + 4e-9"
     echo "  if \$held > 0 or check > last_check"
@@ -102,17 +111,20 @@ echo "applied at the close: band $applied_band word $applied_word" >&2
 [ "$applied_band" = "$band" ] && [ "$applied_word" = "$word" ] ||
     { echo "the code lines carry band $applied_band word $applied_word, not the preset $band $word" >&2; exit 1; }
 
-"$meas" lock --ref "v(xdut.ref)" --fb "v(xdut.fb)" --clk "v(xdut.divclk)" --ratio "$n" --level "$half" --from "$from" loop.txt > lock.fig || exit 1
+"$meas" lock --ref "v(xdut.ref)" --fb "v(xdut.fb)" --clk "v(xdut.divclk)" --ratio "$n" --level "$half" --from "$from" \
+    --hold-by "$hold_by" loop.txt > lock.fig || exit 1
+grep -q '^lock_error_ps ' lock.fig ||
+    { echo "loop.sp ended before the ten comparisons after the hold, or before comparison $hold_by" >&2; cat lock.fig >&2; exit 1; }
 cat lock.fig
 
 # a first comparison far from the placed error means the run did not start as the rows assume
 awk -v aim="$error_ps" '$1 == "phase_error_first_ps" { seen = 1; d = $3 - aim; if (d < -20 || d > 20) bad = 1 }
     END { exit !(seen && !bad) }' lock.fig ||
     { echo "the first comparison is more than 20 ps from the placed $error_ps ps" >&2; exit 1; }
-# cycles taken to hold ten, or a miss at the cap
 cycles=$(awk -v c="$close" 'NR > 1 { t = $1 } END { printf "%d\n", (t - c) / 4e-9 }' loop.txt)
-awk '$1 == "lock_error_ps" { e = $3 } $1 == "count_error" { k = $3 } END { exit !(e != "" && e < 10 && k == 0) }' lock.fig ||
-    echo "no hold of ten cycles within the cap of $cap reference cycles after the close" >&2
+awk '$1 == "hold_missed" && $3 != 0 { exit 1 }' lock.fig ||
+    echo "no hold of ten comparisons by comparison $hold_by after the close: lock_error is the worst of all $cycles cycles run" >&2
+
 # the model's response to the same placed error on the tables measured beside this run
 if ! wait $tables_job; then
     echo "the tables for model_agreement failed:" >&2; tail -5 tables/tables.log >&2; exit 1
@@ -120,7 +132,7 @@ fi
 sh "$root/benches/loop/agree.sh" "$root" "$meas" "$half" "$from" "$band" "$word" "$ratio" || exit 1
 
 echo "cycles_run = $cycles"
-echo "cycles_cap = $cap"
+echo "hold_deadline = $hold_by"
 echo "preset_band = $band"
 echo "preset_word = $word"
 echo "applied_word = $applied_word"
