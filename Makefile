@@ -1,8 +1,8 @@
 SHELL := /bin/sh
 ROOT := $(CURDIR)
 SIGNOFF := signoff
-# twelve runs at once, so that the three loop runs, the longest, start with the ring and model runs
-# instead of queuing behind them
+# twelve runs at once; signoff starts them in the order of the configuration's benches, where the loop
+# and model runs, the longest, come first
 JOBS := 12
 
 .PHONY: all meas model cosim logic test unit signoff loop-tt dual-mode cost clean

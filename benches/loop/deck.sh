@@ -183,15 +183,52 @@ level_sources() {
     echo "vdiv_rst_n div_rst_n 0 0"
 }
 
+# the part of iliq that sets the ring's frequency with the loop open, for the preset: the ring and its
+# buffers with their loads, the tail, the dac, the bias and the parked proportional node. The pump stays,
+# disabled, since it takes the bias's current and leaks into vprop. The divider and its dummies are their
+# clocked input stages, all in reset during the preset.
+ring_ports="ref_in ck0 ck90 ck180 ck270 band_n6 band_n5 band_n4 band_n3 band_n2 band_n1 band_n0 dac_n9 dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0 cp_en_n cp_boost_n park_n vdd 0"
+ring_part() {
+    echo ".subckt iliq_ring $(echo "$ring_ports" | sed 's/ 0$/ vss/')"
+    echo "xrefbuf ref_in ref vdd vss refbuf"
+    echo "xbias ref ibias_cp ibias_dac ibias_tail vrest vlow vdd vss bias"
+    echo "xcp vss vdd vss vdd cp_en cp_boost ibias_cp vprop vdd vss cp"
+    echo "xprop vprop vrest vlow park vdd vss propnode"
+    echo "xidac code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 idac ibias_dac vdd vss idac"
+    echo "xtail vprop idac ibias_tail vring vdd vss tail"
+    echo "xring vring p0 p45 p90 p135 p180 p225 p270 p315 band6 band5 band4 band3 band2 band1 band0 bandb6 bandb5 bandb4 bandb3 bandb2 bandb1 bandb0 vdd vss ring"
+    for phase in 0 90 180 270; do echo "xob$phase p$phase ck$phase vdd vss obuf"; done
+    echo "xob45 p45 divclk vdd vss obuf"
+    for phase in 135 225 315; do echo "xob$phase p$phase dummy$phase vdd vss obuf"; done
+    for net in divclk dummy135 dummy225 dummy315; do echo "xload$net $net vdd vss divload"; done
+    for bit in 6 5 4 3 2 1 0; do
+        echo "xinvband$bit vss vdd band_n$bit band$bit INVx1_ASAP7_75t_R"
+        echo "xinvbandb$bit vss vdd band$bit bandb$bit INVx1_ASAP7_75t_R"
+        echo "cwband$bit band$bit vss {0.15f*wire_scale}"
+        echo "cwbandb$bit bandb$bit vss {0.15f*wire_scale}"
+    done
+    for bit in 9 8 7 6 5 4 3 2 1 0; do
+        echo "xinvcode$bit vss vdd dac_n$bit code$bit INVx1_ASAP7_75t_R"
+        echo "cwcode$bit code$bit vss {0.15f*wire_scale}"
+    done
+    for line in cp_en cp_boost park; do
+        echo "xinv$line vss vdd ${line}_n $line INVx1_ASAP7_75t_R"
+        echo "cw$line $line vss {0.15f*wire_scale}"
+    done
+    echo ".ends"
+}
+
 # preset: every band at mid word in windows of 2.5 ns, then in the band whose mid word is nearest the target
-# the guess until 45 ns and three words around it, in one deck whose sources are altered at each window.
+# the guess until 45 ns and three words around it, in one deck of iliq_ring whose sources are altered at each
+# window.
 # The bias takes some 40 ns to recover from the start under uic, which moves the ring by about 0.5%, so the
 # words are read where the loop run's second close lies and not in the first windows. Sets band and word.
 preset_sweep() {
     {
         deck_head "iliq loop bench, preset sweep"
         level_sources 7 512
-        echo "xdut $dut_ports iliq"
+        ring_part
+        echo "xdut $ring_ports iliq_ring"
         echo "$loads"
         echo "$kick"
         echo ".include bias.ic"

@@ -4,11 +4,13 @@
 . benches/common.sh
 setup_run
 
-# processor time of every deck this bench ran, its own and the tables' beside it
+# processor time of every deck this bench ran, its own and the tables' beside it; times goes to a file
+# because in a pipe it would run in a subshell, which has no children
 bench_cpu() {
-    times | awk 'NR == 2 {
-        split($1, user, /[ms]/); split($2, system, /[ms]/)
-        printf "bench_cpu_s = %.0f\n", user[1] * 60 + user[2] + system[1] * 60 + system[2] }'
+    times > cpu.txt
+    awk 'NR == 2 {
+        split($1, user, /[ms]/); split($2, kernel, /[ms]/)
+        printf "bench_cpu_s = %.1f\n", user[1] * 60 + user[2] + kernel[1] * 60 + kernel[2] }' cpu.txt
 }
 
 ratio=${LOOP_RATIO:-4}
@@ -49,8 +51,9 @@ printf '%05x\n' $((0x20000 | 0x0958)) $((0x10000 | band)) $((0x40000 | 0x8000 | 
     $((0xf0000)) > cosim.hex
 
 # one run. It pauses at the first close's first feedback edge, then where the restart opens the pump and
-# parks vprop, and then a reference period and 1 ns later, inside the reference's high level after the
-# preset was applied again. There the whole train from then on is shifted so that the second close's first
+# parks vprop, and then two reference periods and 1 ns later, inside the reference's high level after the
+# preset was applied again. The pause waits a second period because the word register moves on the
+# falling reference edge, a reference period after the band, and the placement reads the whole preset. There the whole train from then on is shifted so that the second close's first
 # comparison reads the error aimed at. From the eleventh reference edge after that close it pauses half a
 # period after each reference edge, and goes on to the tenth comparison after the first hold of ten (under
 # 10 ps, the count exact), or to comparison hold_by when no hold has come by then.
@@ -66,7 +69,7 @@ rm -f place.fig place.sp from.txt
     echo "delete all"
     echo "stop when v(cp_en_n) > $half"
     echo "resume"
-    echo "let plateau = time[length(time) - 1] + 5e-9"
+    echo "let plateau = time[length(time) - 1] + 9e-9"
     echo "delete all"
     echo "stop when time > \$&plateau"
     echo "resume"

@@ -78,20 +78,24 @@ best band's guess until 45 ns and three words around it. Every deck starts under
 bias's mirror gates, and the ring runs up to 0.5% slow for some 40 ns after it, so the words are read from
 45 to 52.5 ns (doc/notes/loop-preset-drift.md). One run then closes the loop twice in band-override with that
 preset word. The first close gives the divider's timing. Inside the second close's hold, before its release,
-the whole reference train from there on is shifted so that the first comparison reads -30 ps, and the run goes
-on until the last ten comparisons lie within 10 ps with the ring counting exactly 10·N cycles, or until a cap of
-40 reference cycles after the close. Both closes come through the bias wait, which parks vprop for a cycle, so
+the whole reference train from there on is shifted so that the first comparison reads -30 ps. The first hold is
+the first ten comparisons within 10 ps with the ring counting exactly 10·N cycles over their ten reference
+cycles, and it must come within 40 comparisons of the close. The run goes on for ten comparisons after it, and
+lock_error, count_error and lock_slope_ps_per_cycle (a least-squares fit) are judged over those ten, so a
+loop that holds and then drifts out fails. hold_comparison gives the comparison that ends the hold. A run
+with no hold by comparison 40 stops there, prints hold_missed = 1 and the worst error of every comparison
+as lock_error, which fails the rows, and says why on stderr. Both closes come through the bias wait, which parks vprop for a cycle, so
 the ring starts each close about 1.4% slow and comes back with the proportional node's time constant; the bench
 prints that drift as ring_offset_ppm (over the ten ring periods before the first release) and vprop_offset_mv
 (at the judged close). The word on the DAC's code lines 2 ns after the close is read back and must equal the
-preset, and the first comparison must lie within 20 ps of the placed error. The run stops at the first hold, so
-lock_error sits just under the 10 ps that ends it and shows no margin.
+preset, and the first comparison must lie within 20 ps of the placed error.
 
 Beside the run, the bench measures the model's tables again in a folder of its own, and runs the loop model on
 them through the same register writes and two closes, with the ring's frequency at the preset word taken from
 the bench's own refine windows and the first comparison placed at the transistors' first error. model_agreement
-is the largest difference between the two responses over the transistors' comparisons, as a share of the first
-error (`iliq-meas step-compare`).
+is the largest difference between the two responses over every comparison of the transistors, the ten after
+the hold among them, as a share of the first error (`iliq-meas step-compare`). The bench ends with
+bench_cpu_s, the processor seconds of every deck it ran, the tables' included.
 
 The figures below come from the CI run of 01772ce; the `signoff sim` runs loop4-tt, loop4-ss and loop4-ff of
 a524741 gave the same to the last digit.
@@ -189,7 +193,7 @@ ngspice 45 with OSDI and d_cosim, Verilator 5, Icarus Verilog 13, Yosys, g++ and
 | Command | What it does |
 | --- | --- |
 | `make loop-tt` | builds everything and runs the closed loop on transistors at the typical corner, printing its figures |
-| `make test` | builds everything, runs the unit tests of the measurements and the model, then `signoff run -j 12 signoff/iliq.toml`, twelve runs at once so that the three loop runs, the longest, start at once instead of queuing behind the ring and model runs |
+| `make test` | builds everything, runs the unit tests of the measurements and the model, then `signoff run -j 12 signoff/iliq.toml`, twelve runs at once, started in the order of the configuration's benches, where the loop and model runs, the longest, come first |
 | `make dual-mode` | reset, band search and close on transistors at typical for N = 18, with the first 100 reference cycles after the close |
 | `make cost` | ngspice CPU time a reference cycle of the whole transistor deck at 50 and 200 points a ring cycle |
 | `signoff sim signoff/iliq.toml BENCH --corner tt` | one bench at one corner, printing all that it prints (for example `model` for the block tables and the loop model's figures) |
