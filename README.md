@@ -74,7 +74,10 @@ prints.
 
 The `loop` bench runs the whole IP on transistors with the logic in d_cosim. It settles the bias, then finds
 the band and word nearest 5.0 GHz at N = 20 in one deck: every band at mid word in windows of 2.5 ns, then the
-best band's guess until 45 ns and three words around it. Every deck starts under uic, whose first step kicks the
+best band's guess until 45 ns and three words around it. That deck holds only the part of the IP that sets the
+ring's frequency with the loop open (iliq_ring: ring, buffers, divider clock loads, tail, DAC, bias, proportional
+node and the disabled pump), which picks the same word as the whole IP at tt and costs about half as much (note
+Loop bench over its time budget). Every deck starts under uic, whose first step kicks the
 bias's mirror gates, and the ring runs up to 0.5% slow for some 40 ns after it, so the words are read from
 45 to 52.5 ns (doc/notes/loop-preset-drift.md). One run then closes the loop twice in band-override with that
 preset word. The first close gives the divider's timing. Inside the second close's hold, before its release,
@@ -98,7 +101,11 @@ the hold among them, as a share of the first error (`iliq-meas step-compare`). T
 bench_cpu_s, the processor seconds of every deck it ran, the tables' included.
 
 The figures below come from the CI run of 01772ce; the `signoff sim` runs loop4-tt, loop4-ss and loop4-ff of
-a524741 gave the same to the last digit.
+a524741 gave the same to the last digit. They predate the judged ten comparisons after the hold and the DAC
+register's move to the falling reference edge, so their lock figures are those of the old stop rule. The first
+runs since (h-loop-tt-1 and h-loop-ff-1) chose the same band and word at tt and ff and then stopped at the
+second close's placement, whose pause came before the word landed on its falling edge; the pause is mended,
+and the lock rows are not measured since.
 
 | Corner | Preset band, word (applied) | First close's error (ps) | Shift (ps) | ring_offset_ppm, vprop_offset_mv | First error (ps) | Cycles run | Worst of the last ten (ps) | model_agreement (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -224,7 +231,7 @@ runs on the 8-core machine, so they are upper bounds of the CPU time.
 | `bias` | two threshold-difference cores and the ripple ladder: currents, pump current times res_scale, ripple, settling | 183 / 187 / 178 | CI |
 | `bbpd` | BBPD decision over a phase error from -45% to +45% of a period, flip points after an early and a late decision | 243 / 293 / 281 | CI |
 | `model` | block tables on transistors (the ring deck from the settle run's operating point), then the loop model: lock time, jitter transfer, mode-change runts | 1,088 / 1,073 / 1,085 | CI |
-| `loop` | bias settle; preset deck (every band, then three words after the bias recovers); one run with two closes, the reference shifted before the second, until ten cycles hold (cap 40); the model's tables beside it and the model's step response | 95 + 821 + 1,535 / 82 + 755 + 1,062 / 81 + 895 + 1,030 (stopped), and the tables beside them 1,051 / 1,025 / 1,059 | CI |
+| `loop` | bias settle; preset deck on the ring's part of iliq (every band, then three words after the bias recovers); one run with two closes, the reference shifted before the second, to ten comparisons after the first hold (which must come by comparison 40); the model's tables beside it and the model's step response | 95 + 821 + 1,535 / 82 + 755 + 1,062 / 81 + 895 + 1,030 (stopped), and the tables beside them 1,051 / 1,025 / 1,059 | CI |
 | `logic` | Verilator bench around the loop model (50 cases) and the Icarus reset test | 6, no corners | CI |
 | `pump` | refbuf, PFD, pump and proportional node on the bias block: currents against vprop, Icp·R, leak, reset pulse, charge against phase error, first comparison after enable | 519 / 611 / 619 | pump bench runs of the PFD's change (pump-tt-1, pump-ss-1, pump-ff-1) |
 | `idac` | current DAC on the bias block into a copy of the tail's input: full scale, LSB, DNL at the major carries, settling, then 16 mismatch seeds of one deck each | 358 / 370 / 331 | CI |
