@@ -52,11 +52,12 @@ printf '%05x\n' $((0x20000 | 0x0958)) $((0x10000 | band)) $((0x40000 | 0x8000 | 
 
 # one run. It pauses at the first close's first feedback edge, then where the restart opens the pump and
 # parks vprop, and then two reference periods and 1 ns later, inside the reference's high level after the
-# preset was applied again. The pause waits a second period because the word register moves on the
-# falling reference edge, a reference period after the band, and the placement reads the whole preset. There the whole train from then on is shifted so that the second close's first
-# comparison reads the error aimed at. From the eleventh reference edge after that close it pauses half a
-# period after each reference edge, and goes on to the tenth comparison after the first hold of ten (under
-# 10 ps, the count exact), or to comparison hold_by when no hold has come by then.
+# preset was applied again (the word register moves on the falling reference edge, half a period after
+# the band, and the placement reads the whole preset). There the whole train from then on is shifted so
+# that the second close's first comparison reads the error aimed at. From the eleventh reference edge after
+# that close it pauses half a period after each reference edge, and goes on to the tenth comparison after
+# the first hold of ten (under 10 ps, the count exact), or to comparison hold_by when no hold has come by
+# then.
 tstop=$(awk -v n="$cap" 'BEGIN { printf "%dn", 120 + 4 * n }')
 code_vectors=$(for node in $code_nodes; do printf 'v(%s) ' "$node"; done)
 rm -f place.fig place.sp from.txt
