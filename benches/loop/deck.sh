@@ -6,7 +6,6 @@ ratio=${LOOP_RATIO:-4}
 n=$((16 + ratio))
 target=$(awk -v n="$n" 'BEGIN { printf "%.9g", n * 0.25 }')
 behav=${ILIQ_BEHAV:-}
-chgtol=${LOOP_CHGTOL:-}
 
 rm -f iliq_cosim.so
 [ -f "$root/build/cosim/iliq_cosim.so" ] && cp "$root/build/cosim/iliq_cosim.so" .
@@ -159,7 +158,6 @@ loop_deck() {
     for line in band_n6 band_n5 band_n4 band_n3 band_n2 band_n1 band_n0 dac_n9 dac_n8 dac_n7 dac_n6 dac_n5 dac_n4 dac_n3 dac_n2 dac_n1 dac_n0 ratio_n2 ratio_n1 ratio_n0 cp_en_n cp_boost_n park_n div_rst_n; do
         echo "rdrive_$line a_$line $line 1k"
     done
-    [ -n "$chgtol" ] && echo ".options chgtol=$chgtol"
     echo "bclosed closed 0 v = u(time - 10n) * u($half - v(cp_en_n))"
     echo "bfbclosed fb_closed 0 v = v(closed) * v(xdut.fb)"
     echo ".control"
