@@ -197,12 +197,14 @@ probe_edges() {
 }
 
 # pfd into the pump with the bbpd on the same ref and fb, at the coarse probes; the propnode's r
-# and c from a current step
+# and c from a current step. The probes span the bbpd's flip at every corner and hold the two within
+# 30 ps that the pfd's figures average.
+pfd_probes="-30 0 30 60"
 {
     deck_head "model bench, pfd and bbpd"
     echo "$bias_block"
     echo ".include bias.ic"
-    echo "vfb_n fb_n 0 pwl(0 {vdd}$(probe_edges -60 -30 0 30 60 90))"
+    echo "vfb_n fb_n 0 pwl(0 {vdd}$(probe_edges $pfd_probes))"
     echo "xinvfb 0 vdd fb_n fb INVx1_ASAP7_75t_R"
     line cp_en 1
     line cp_boost 0
@@ -223,17 +225,17 @@ probe_edges() {
     echo "set wr_vecnames"
     # 1.5 ps at most: at ff this deck stopped on "timestep too small" at ref_in with 4 ps, and at
     # vhold with 2 ps from another settled bias
-    echo "tran 2p 56n 0 1.5p uic"
+    echo "tran 2p 40n 0 1.5p uic"
     echo "wrdata pfd.txt v(ref) v(fb) v(up) v(dn) v(late)"
     measure_line "rc_before avg v(vstep) from=6n to=8n" rc_before
-    measure_line "rc_after avg v(vstep) from=54n to=56n" rc_after
+    measure_line "rc_after avg v(vstep) from=38n to=40n" rc_after
     echo "let rc_level = rc_before + 0.632 * (rc_after - rc_before)"
     measure_line "rc_cross when v(vstep)=\$&rc_level rise=1" rc_cross
     echo ".endc"
     echo ".end"
 } > pfd.sp
 run_spice pfd.sp
-awk -v level="$half" -v probes="-60 -30 0 30 60 90" -f "$root/benches/model/compare.awk" pfd.txt > pfd.out || exit 1
+awk -v level="$half" -v probes="$pfd_probes" -f "$root/benches/model/compare.awk" pfd.txt > pfd.out || exit 1
 
 # the bbpd's flip to within a quarter ps in two passes of its own, corrected for the skew at the pins
 bbpd_deck() {
@@ -272,9 +274,11 @@ set -- $(flip bbpd_coarse.out)
 bbpd_deck bbpd_fine $(awk -v a="$1" -v b="$2" 'BEGIN { for (i = 0; i <= 8; i++) printf "%.3f ", a + (b - a) * i / 8 }')
 cat pfd.out bbpd_coarse.out bbpd_fine.out >&2
 
-# ring windows of 2 ns as band:word:trim, from the settled bias, with :x on the lead-in windows
+# ring windows of 1.6 ns as band:word:trim, from the settled bias, with :x on the lead-in windows
 # that the table does not use; the order gives single band steps both ways and the largest moves
-# (7 to 0 and 0 to 7)
+# (7 to 0 and 0 to 7). Within the read windows only the band or the trim moves, and the ring follows
+# either within 0.7 ns; the word moves in the lead-ins alone, since the dac is slower.
+ring_ns=1.6
 windows="0:0:0:x"
 for band in 0 1 2 3 4 5 6 7; do windows="$windows $band:0:0"; done
 for band in 0 1 2 3 4 5 6 7; do windows="$windows $band:0:1"; done
@@ -298,13 +302,13 @@ count=$(echo $windows | wc -w)
     echo "xinvdnb 0 vdd dn dnb INVx1_ASAP7_75t_R"
     echo "xcp up upb dn dnb cp_en cp_boost ibias_cp vprop_cp vdd 0 cp"
     echo "vcp vprop_cp vrest 0"
-    code_lines 0 2 $(for window in $windows; do echo "$window" | cut -d: -f2; done)
-    band_lines 0 2 $(for window in $windows; do echo "${window%%:*}"; done)
-    echo "$windows" | awk -v step=$trim_step '{
+    code_lines 0 $ring_ns $(for window in $windows; do echo "$window" | cut -d: -f2; done)
+    band_lines 0 $ring_ns $(for window in $windows; do echo "${window%%:*}"; done)
+    echo "$windows" | awk -v step=$trim_step -v length_ns=$ring_ns '{
         text = "pwl(0 0"
         for (i = 2; i <= NF; i++) {
             split($(i - 1), a, ":"); split($i, b, ":")
-            if (a[3] != b[3]) text = text sprintf(" %gn %g %gn %g", 2 * (i - 1), a[3] * step, 2 * (i - 1) + 0.02, b[3] * step)
+            if (a[3] != b[3]) text = text sprintf(" %gn %g %gn %g", length_ns * (i - 1), a[3] * step, length_ns * (i - 1) + 0.02, b[3] * step)
         }
         print "vtrim trim 0 " text ")" }'
     echo "bprop vprop 0 v = v(vlow) + v(trim)"
@@ -339,12 +343,12 @@ RING
     echo "set wr_singlescale"
     echo "set wr_vecnames"
     # 2.5 ps at most, as on the ring bench, whose slow bands stall at ff on a longer step
-    echo "tran 2.5p $((count * 2))n 0 2.5p"
+    echo "tran 2.5p $(awk -v c="$count" -v l="$ring_ns" 'BEGIN { print c * l }')n 0 2.5p"
     echo "wrdata ring.txt v(ck0) v(ck90) v(ck180) v(ck270)"
     echo "let applied = v(vprop) - v(vlow)"
     # the second window with the trim step applied, clear of the step
     trim_window=$(echo $windows | awk '{ for (i = 1; i <= NF; i++) if ($i ~ /:1$/) { print i; exit } }')
-    echo "meas tran trim_applied avg applied from=$((trim_window * 2 + 1))n to=$((trim_window * 2 + 1)).95n"
+    echo "meas tran trim_applied avg applied from=$(awk -v w="$trim_window" -v l="$ring_ns" 'BEGIN { print w * l + 0.7 }')n to=$(awk -v w="$trim_window" -v l="$ring_ns" 'BEGIN { print (w + 1) * l - 0.05 }')n"
     echo "echo \"trim_applied = \$&trim_applied\" >> values.txt"
     echo ".endc"
     echo ".end"
@@ -353,8 +357,8 @@ run_spice ring.sp
 
 index=0
 for window in $windows; do
-    from=$(awk -v i="$index" 'BEGIN { print (i * 2 + 0.9) * 1e-9 }')
-    to=$(awk -v i="$index" 'BEGIN { print (i * 2 + 1.95) * 1e-9 }')
+    from=$(awk -v i="$index" -v l="$ring_ns" 'BEGIN { print (i * l + 0.7) * 1e-9 }')
+    to=$(awk -v i="$index" -v l="$ring_ns" 'BEGIN { print ((i + 1) * l - 0.05) * 1e-9 }')
     f=$("$meas" freq --column "v(ck0)" --level "$half" --from "$from" --to "$to" ring.txt | awk '$1 == "freq_ghz" { print $3 }')
     [ -n "$f" ] || { echo "no frequency in window $index ($window)" >&2; exit 1; }
     echo "$window $f"
