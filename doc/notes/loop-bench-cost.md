@@ -19,6 +19,14 @@ inverters of the band and code lines. The PFD, BBPD, divider chain and the logic
 about 466 devices. divload stands for the divider's own clock load there, which it undercounts by the eight
 clocked devices of the hold and retiming flops.
 
+The model's tables, which the loop bench measures again beside itself, read the ring in windows of 1.6 ns
+instead of 2 ns, from 0.7 ns into each window, since within the read windows only the band or the trim moves
+and the word moves in the lead-ins alone. The PFD deck has the four probes from -30 to +60 ps in 40 ns instead
+of six in 56 ns. The four still bracket the BBPD's flip at every corner and hold the two within 30 ps that the
+PFD's figures average, and the proportional node's step has settled by 38 ns. A third change, DAC and pump
+windows of 4 ns instead of 6, moved the pump's currents by 2 to 8% without boost and by far more under it,
+and the DAC's by 0.1 to 0.4%, so it was taken back.
+
 signoff starts the benches in the order of the configuration, so the loop and model benches now come first.
 The bench prints bench_cpu_s at its end, the processor seconds of its own decks and of the tables beside it.
 
@@ -33,6 +41,25 @@ are the preset deck of h-loop-tt-1 cut to its first 8 ns, from that run's settle
 | the same with divload dummies | 104 |
 | the same on iliq_ring | 61 |
 | whole preset sweep (52.5 ns) on iliq_ring, scratch run presetring | 381 |
+
+In the bench the preset deck took 901 s of wall time on the whole iliq (h-loop-tt-1) and 525 s on iliq_ring
+(h-loop-tt-2), both with ten to twelve runs on the machine.
+
+The tables were measured again by the committed script with the changes, from the netlists and headers of
+h-loop-tt-1 and h-loop-ff-1 (scratch runs tables-tt and tables-ff), against those two runs' own tables, with
+ten to twelve runs on the machine (wall seconds as the bench prints them):
+
+| Deck | tt before, after | ff before, after | Largest difference in the table |
+| --- | --- | --- | --- |
+| ring | 957, 538 | 1,037, 546 | 139 ppm at tt, 255 ppm at ff (band 0 at word 0), relative trim gain within 0.7% |
+| pfd | 234, 188 | 245, 156 | none: every probe, r and c to the digit |
+| whole tables | 1,800, 1,354 | 1,903, 1,410 | |
+
+The whole tables after the change count the DAC and pump deck at its time before, since the scratch runs
+carried the 4 ns windows that were taken back. The tables come down by about a quarter, short of the half
+aimed at, because the bias settle (215 to 290 s), the
+DAC and pump deck and the PFD deck all carry the switched-capacitor bias at a step of 4 ps or less, and none
+of them could be shortened without moving an entry.
 
 The preset sweep of h-loop-tt-1 (whole iliq with divload, 901 s of wall time) and the same deck on iliq_ring
 (scratch run presetring, from the same settled bias) chose the same band and guess (band 5, word 472). Their
