@@ -16,4 +16,6 @@ level of the reference, now the one after the word has landed, and before the se
 Both closes keep the same course from the word to the release (24 ns apart), so the shift that places the
 first error is laid out as before.
 
-Status: fixed in the bench; the run h-loop-tt-2 checks the placement at tt.
+Status: fixed. With the longer pause h-loop-tt-2 placed the second close at 69.02 ns at tt, with the reference
+shifted by -65.5 ps for a first error of -30 ps, 95.7 ps from the divider's edge (first close's error -115.3 ps,
+ring period 200.11 ps before the first release).
