@@ -105,8 +105,8 @@ a524741 gave the same to the last digit. They predate the judged ten comparisons
 register's move to the falling reference edge, so their lock figures are those of the old stop rule. The first
 runs since (h-loop-tt-1 and h-loop-ff-1) chose the same band and word at tt and ff and then stopped at the
 second close's placement, whose pause came before the word landed on its falling edge. With the pause mended,
-h-loop-tt-2 placed the second close at tt, but no run has yet reached the hold and the ten comparisons after it,
-so the lock rows are not measured since.
+h-loop-tt-2 placed the second close at tt, but its first comparison read +6.1 ps against the -30 ps aimed
+at, and the error rose to +22.1 ps over eleven comparisons, so the lock rows are not measured since.
 
 | Corner | Preset band, word (applied) | First close's error (ps) | Shift (ps) | ring_offset_ppm, vprop_offset_mv | First error (ps) | Cycles run | Worst of the last ten (ps) | model_agreement (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |

@@ -16,6 +16,13 @@ level of the reference, now the one after the word has landed, and before the se
 Both closes keep the same course from the word to the release (24 ns apart), so the shift that places the
 first error is laid out as before.
 
-Status: fixed. With the longer pause h-loop-tt-2 placed the second close at 69.02 ns at tt, with the reference
-shifted by -65.5 ps for a first error of -30 ps, 95.7 ps from the divider's edge (first close's error -115.3 ps,
-ring period 200.11 ps before the first release).
+With the longer pause h-loop-tt-2 placed the second close at 69.02 ns at tt, with the reference shifted by
+-65.5 ps for a first error of -30 ps, 95.7 ps from the divider's edge (first close's error -115.3 ps, ring
+period 200.11 ps before the first release). The first comparison then read +6.1 ps, 36 ps from the error
+aimed at, and the errors rose over the next ten comparisons: 6.1, 13.1, 14.6, 13.1, 13.6, 14.7, 16.2, 17.7,
+19.2, 20.7 and 22.1 ps, with vprop 0.4 to 0.7 mV above vrest. The bench's own check (the first comparison
+within 20 ps of the placed error) fails such a run. The placement's rule that both closes run the same
+course from the preset to the release no longer holds to within the 20 ps, and the first close's error
+(-115.3 ps against -54.1 ps in loop4-tt) suggests that the logic's close now differs between the two closes.
+
+Status: open. The pause is mended, the placement is not (lock_transistors in signoff/pending).
