@@ -74,27 +74,39 @@ prints.
 
 The `loop` bench runs the whole IP on transistors with the logic in d_cosim. It settles the bias, then finds
 the band and word nearest 5.0 GHz at N = 20 in one deck: every band at mid word in windows of 2.5 ns, then the
-best band's guess until 45 ns and three words around it. Every deck starts under uic, whose first step kicks the
+best band's guess until 45 ns and three words around it. That deck holds only the part of the IP that sets the
+ring's frequency with the loop open (iliq_ring: ring, buffers, divider clock loads, tail, DAC, bias, proportional
+node and the disabled pump), which picks the same word as the whole IP at tt and costs about half as much (note
+Loop bench over its time budget). Every deck starts under uic, whose first step kicks the
 bias's mirror gates, and the ring runs up to 0.5% slow for some 40 ns after it, so the words are read from
 45 to 52.5 ns (doc/notes/loop-preset-drift.md). One run then closes the loop twice in band-override with that
 preset word. The first close gives the divider's timing. Inside the second close's hold, before its release,
-the whole reference train from there on is shifted so that the first comparison reads -30 ps, and the run goes
-on until the last ten comparisons lie within 10 ps with the ring counting exactly 10·N cycles, or until a cap of
-40 reference cycles after the close. Both closes come through the bias wait, which parks vprop for a cycle, so
+the whole reference train from there on is shifted so that the first comparison reads -30 ps. The first hold is
+the first ten comparisons within 10 ps with the ring counting exactly 10·N cycles over their ten reference
+cycles, and it must come within 40 comparisons of the close. The run goes on for ten comparisons after it, and
+lock_error, count_error and lock_slope_ps_per_cycle (a least-squares fit) are judged over those ten, so a
+loop that holds and then drifts out fails. hold_comparison gives the comparison that ends the hold. A run
+with no hold by comparison 40 stops there, prints hold_missed = 1 and the worst error of every comparison
+as lock_error, which fails the rows, and says why on stderr. Both closes come through the bias wait, which parks vprop for a cycle, so
 the ring starts each close about 1.4% slow and comes back with the proportional node's time constant; the bench
 prints that drift as ring_offset_ppm (over the ten ring periods before the first release) and vprop_offset_mv
 (at the judged close). The word on the DAC's code lines 2 ns after the close is read back and must equal the
-preset, and the first comparison must lie within 20 ps of the placed error. The run stops at the first hold, so
-lock_error sits just under the 10 ps that ends it and shows no margin.
+preset, and the first comparison must lie within 20 ps of the placed error.
 
 Beside the run, the bench measures the model's tables again in a folder of its own, and runs the loop model on
 them through the same register writes and two closes, with the ring's frequency at the preset word taken from
 the bench's own refine windows and the first comparison placed at the transistors' first error. model_agreement
-is the largest difference between the two responses over the transistors' comparisons, as a share of the first
-error (`iliq-meas step-compare`).
+is the largest difference between the two responses over every comparison of the transistors, the ten after
+the hold among them, as a share of the first error (`iliq-meas step-compare`). The bench ends with
+bench_cpu_s, the processor seconds of every deck it ran, the tables' included.
 
 The figures below come from the CI run of 01772ce; the `signoff sim` runs loop4-tt, loop4-ss and loop4-ff of
-a524741 gave the same to the last digit.
+a524741 gave the same to the last digit. They predate the judged ten comparisons after the hold and the DAC
+register's move to the falling reference edge, so their lock figures are those of the old stop rule. The first
+runs since (h-loop-tt-1 and h-loop-ff-1) chose the same band and word at tt and ff and then stopped at the
+second close's placement, whose pause came before the word landed on its falling edge. With the pause mended,
+h-loop-tt-2 placed the second close at tt, but its first comparison read +6.1 ps against the -30 ps aimed
+at, and the error rose to +22.1 ps over eleven comparisons, so the lock rows are not measured since.
 
 | Corner | Preset band, word (applied) | First close's error (ps) | Shift (ps) | ring_offset_ppm, vprop_offset_mv | First error (ps) | Cycles run | Worst of the last ten (ps) | model_agreement (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -189,7 +201,7 @@ ngspice 45 with OSDI and d_cosim, Verilator 5, Icarus Verilog 13, Yosys, g++ and
 | Command | What it does |
 | --- | --- |
 | `make loop-tt` | builds everything and runs the closed loop on transistors at the typical corner, printing its figures |
-| `make test` | builds everything, runs the unit tests of the measurements and the model, then `signoff run -j 12 signoff/iliq.toml`, twelve runs at once so that the three loop runs, the longest, start at once instead of queuing behind the ring and model runs |
+| `make test` | builds everything, runs the unit tests of the measurements and the model, then `signoff run -j 12 signoff/iliq.toml`, twelve runs at once, started in the order of the configuration's benches, where the loop and model runs, the longest, come first |
 | `make dual-mode` | reset, band search and close on transistors at typical for N = 18, with the first 100 reference cycles after the close |
 | `make cost` | ngspice CPU time a reference cycle of the whole transistor deck at 50 and 200 points a ring cycle |
 | `signoff sim signoff/iliq.toml BENCH --corner tt` | one bench at one corner, printing all that it prints (for example `model` for the block tables and the loop model's figures) |
@@ -220,7 +232,7 @@ runs on the 8-core machine, so they are upper bounds of the CPU time.
 | `bias` | two threshold-difference cores and the ripple ladder: currents, pump current times res_scale, ripple, settling | 183 / 187 / 178 | CI |
 | `bbpd` | BBPD decision over a phase error from -45% to +45% of a period, flip points after an early and a late decision | 243 / 293 / 281 | CI |
 | `model` | block tables on transistors (the ring deck from the settle run's operating point), then the loop model: lock time, jitter transfer, mode-change runts | 1,088 / 1,073 / 1,085 | CI |
-| `loop` | bias settle; preset deck (every band, then three words after the bias recovers); one run with two closes, the reference shifted before the second, until ten cycles hold (cap 40); the model's tables beside it and the model's step response | 95 + 821 + 1,535 / 82 + 755 + 1,062 / 81 + 895 + 1,030 (stopped), and the tables beside them 1,051 / 1,025 / 1,059 | CI |
+| `loop` | bias settle; preset deck on the ring's part of iliq (every band, then three words after the bias recovers); one run with two closes, the reference shifted before the second, to ten comparisons after the first hold (which must come by comparison 40); the model's tables beside it and the model's step response | 95 + 821 + 1,535 / 82 + 755 + 1,062 / 81 + 895 + 1,030 (stopped), and the tables beside them 1,051 / 1,025 / 1,059 | CI |
 | `logic` | Verilator bench around the loop model (50 cases) and the Icarus reset test | 6, no corners | CI |
 | `pump` | refbuf, PFD, pump and proportional node on the bias block: currents against vprop, Icp·R, leak, reset pulse, charge against phase error, first comparison after enable | 519 / 611 / 619 | pump bench runs of the PFD's change (pump-tt-1, pump-ss-1, pump-ff-1) |
 | `idac` | current DAC on the bias block into a copy of the tail's input: full scale, LSB, DNL at the major carries, settling, then 16 mismatch seeds of one deck each | 358 / 370 / 331 | CI |

@@ -1,0 +1,74 @@
+# Loop bench over its time budget
+
+CI must finish within 40 minutes and 250 processor minutes, and the loop bench at one corner within 25
+minutes of wall time with about twelve signoff runs on the 8 cores. The CI run of 01772ce took 41.8 minutes,
+set by the loop runs (preset decks of 755 to 895 s and settling runs of 1,030 to 1,535 s), and the judged ten
+comparisons after the hold (lock_error read at the stop threshold) lengthen the settling run by 40 ns.
+
+## Changes
+
+The three dummy dividers on p135, p225 and p315 were whole tspc23 cells held in reset, 183 devices that load
+the ring's buffers the same as the divider's first cell. Each is now divload, the twelve clocked devices of
+tspc23 with their wire loads, and the nets that the cell's other devices hold at a rail in reset are tied
+to that rail. The whole iliq falls from about 964 devices to 817.
+
+The preset sweep runs on iliq_ring, the part of iliq that sets the ring's frequency with the loop open: the
+ring, its eight buffers, divload on divclk and on the three dummy phases, the tail, the DAC, the bias, the
+proportional node and the disabled pump (which takes the bias's current and leaks into vprop), with the kit
+inverters of the band and code lines. The PFD, BBPD, divider chain and the logic's other lines are left out,
+about 466 devices. divload stands for the divider's own clock load there, which it undercounts by the eight
+clocked devices of the hold and retiming flops.
+
+The model's tables, which the loop bench measures again beside itself, read the ring in windows of 1.6 ns
+instead of 2 ns, from 0.7 ns into each window, since within the read windows only the band or the trim moves
+and the word moves in the lead-ins alone. The PFD deck has the four probes from -30 to +60 ps in 40 ns instead
+of six in 56 ns. The four still bracket the BBPD's flip at every corner and hold the two within 30 ps that the
+PFD's figures average, and the proportional node's step has settled by 38 ns. A third change, DAC and pump
+windows of 4 ns instead of 6, moved the pump's currents by 2 to 8% without boost and by far more under it,
+and the DAC's by 0.1 to 0.4%, so it was taken back.
+
+signoff starts the benches in the order of the configuration, so the loop and model benches now come first.
+The bench prints bench_cpu_s at its end, the processor seconds of its own decks and of the tables beside it.
+
+## Cost and agreement
+
+Each figure is the processor time of one ngspice run at tt with about ten runs on the 8 cores. The 8 ns decks
+are the preset deck of h-loop-tt-1 cut to its first 8 ns, from that run's settled bias, in build/scratch/cost.
+
+| Deck | Processor time (s) |
+| --- | --- |
+| preset deck, 8 ns, whole iliq with tspc23 dummies (as at 37b5aea) | 122 |
+| the same with divload dummies | 104 |
+| the same on iliq_ring | 61 |
+| whole preset sweep (52.5 ns) on iliq_ring, scratch run presetring | 381 |
+
+In the bench the preset deck took 901 s of wall time on the whole iliq (h-loop-tt-1) and 525 s on iliq_ring
+(h-loop-tt-2), both with ten to twelve runs on the machine.
+
+The tables were measured again by the committed script with the changes, from the netlists and headers of
+h-loop-tt-1 and h-loop-ff-1 (scratch runs tables-tt and tables-ff), against those two runs' own tables, with
+ten to twelve runs on the machine (wall seconds as the bench prints them):
+
+| Deck | tt before, after | ff before, after | Largest difference in the table |
+| --- | --- | --- | --- |
+| ring | 957, 538 | 1,037, 546 | 139 ppm at tt, 255 ppm at ff (band 0 at word 0), relative trim gain within 0.7% |
+| pfd | 234, 188 | 245, 156 | none: every probe, r and c to the digit |
+| whole tables | 1,800, 1,354 | 1,903, 1,410 | |
+
+The whole tables after the change count the DAC and pump deck at its time before, since the scratch runs
+carried the 4 ns windows that were taken back. The tables come down by about a quarter, short of the half
+aimed at, because the bias settle (215 to 290 s), the
+DAC and pump deck and the PFD deck all carry the switched-capacitor bias at a step of 4 ps or less, and none
+of them could be shortened without moving an entry.
+
+The preset sweep of h-loop-tt-1 (whole iliq with divload, 901 s of wall time) and the same deck on iliq_ring
+(scratch run presetring, from the same settled bias) chose the same band and guess (band 5, word 472). Their
+refine windows read 4.98980, 5.02721 and 5.06388 GHz on iliq_ring against 4.99018, 5.02684 and 5.06417 GHz on
+the whole iliq, within 76 ppm either way, and the word at 5.0 GHz interpolates to 437.09 against 436.86, so
+both give word 437. The band sweep at word 512 agrees within 136 ppm in every band. Both h-loop-tt-1 and
+h-loop-ff-1 chose the same band and word as loop4-tt and loop4-ff before divload (band 5 word 437 at tt,
+band 3 word 700 at ff).
+
+Status: open under ci-time. The loop bench's settling run alone needs about 1,800 s of wall time to the
+second close with the machine shared as above (h-loop-tt-1 reached 62 ns in 1,753 s), so a corner cannot
+finish in 25 minutes with the present deck whatever the preset costs.
