@@ -107,7 +107,7 @@ window_sources() {
 # bias settle: the bias with the blocks that take its currents, parked, without the ring, whose
 # step would make this run as long as the loop itself; the state is kept for the runs that follow
 settle_bias() {
-    settle=${LOOP_SETTLE_NS:-120}
+    settle=${LOOP_SETTLE_NS:-160}
     {
         deck_head "iliq loop bench, bias settle"
         echo ".subckt bias_only ref_in vdd vss"
@@ -132,7 +132,7 @@ settle_bias() {
         echo ".end"
     } > settle.sp
     run_spice settle.sp
-    awk -v keep="" -f "$root/benches/loop/state.awk" settle.raw | grep -E '^\.ic v\((xdut\.xbias\.|xdut\.ibias_|xdut\.vrest|xdut\.vlow|xdut\.vprop)' > bias.ic ||
+    awk -v keep="" -f "$root/benches/loop/state.awk" settle.raw | grep -E '^\.ic v\((xdut\.xbias\.|xdut\.xtail\.|xdut\.ibias_|xdut\.vrest|xdut\.vlow|xdut\.vprop)' > bias.ic ||
         { echo "no bias state in settle.raw" >&2; exit 1; }
 }
 

@@ -105,7 +105,7 @@ measure_line() { echo "meas tran $1"; echo "echo \"$2 = \$&$2\" >> values.txt"; 
     echo ".ic v(vrest)={vdd/2} v(vlow)={vdd/2-12m} v(vprop)={vdd/2-12m}"
     echo ".control"
     echo "set filetype=ascii"
-    echo "tran 4p 120n 119.95n 4p uic"
+    echo "tran 4p 160n 159.95n 4p uic"
     echo "write settle.raw"
     echo ".endc"
     echo ".end"
@@ -114,6 +114,10 @@ run_spice settle.sp
 awk -v keep="xbias. xcp. ibias_cp ibias_dac ibias_tail vrest vlow" -f "$root/benches/loop/state.awk" settle.raw > bias.ic ||
     exit 1
 grep -q "xbias\." bias.ic || { echo "no bias state in settle.raw" >&2; exit 1; }
+# the tail's filtered gate, vmid and start-up timer, for the decks that hold the tail; under uic they
+# would start at zero and run the bypass again
+awk -v keep="xtail." -f "$root/benches/loop/state.awk" settle.raw > tail.ic || exit 1
+grep -q "xtail\.gate" tail.ic || { echo "no tail state in settle.raw" >&2; exit 1; }
 awk -f "$root/benches/loop/state.awk" settle.raw | grep -Ev '^\.ic v\((vring|vprop|vdd)\)|#' > settle.ic || exit 1
 
 # windows of 6 ns: a dac word in each, read over its last 2 ns, and a pump state in the first ten
@@ -130,6 +134,7 @@ pump_states="0 $pump_offsets 0 $pump_offsets"
     echo "xidac code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 idac ibias_dac vdd 0 idac"
     echo "vdac idac_tail idac 0"
     echo "xtail vrest idac_tail ibias_tail vring vdd 0 tail"
+    echo ".include tail.ic"
     echo "rring vring 0 100"
     echo
     echo "* vprop held at vrest plus an offset, the pump's current read in vpump"
