@@ -413,8 +413,10 @@ the tests when they are built.
      - fails model_agreement, bandwidth optimistic
      - vrest comes from a stiff source whose impedance stays under R/10 from DC to five times the bandwidth.
        The model's tables measure that impedance and the model carries it as a second RC state.
-     - A project row on vrest's impedance (``bias`` bench, current step), and the ``loop`` bench row
-       model_agreement at tt, ss and ff. Not yet run.
+     - Project row vrest_impedance on the ``bias`` bench (a 20 µA step each way, the worst over 40 ns as a
+       share of R): 0.031, 0.037 and 0.029 at tt, ss and ff (bias bench runs h-vrest-bias-*-4). The model's
+       tables carry vrest_r and vrest_c, with model tests ``rest_two_node_*`` and ``rest_stiff_*``. The
+       ``loop`` bench row model_agreement is not yet measured on the stiff vrest.
    * - R35
      - A close from a stored word halved at every change of sign with no dwell, so it reached the tracking
        step whether or not the word was right, and a 0.07% offset (about 3.5 codes) took about 1,800 cycles
@@ -424,8 +426,9 @@ the tests when they are built.
      - The fine step is the floor until lock is declared, and tracking starts only after lock. The stored word
        is used only in band-override and integral-hold. A close from a stored word that sees 48 cycles of one
        sign before lock returns to the coarse gear.
-     - Logic bench cases ``stored_word_off13``, ``stored_word_off600`` and ``stale_stored_word``, and the
-       ``loop`` bench. Not yet run.
+     - Logic bench cases ``stored_word_off13``, ``stored_word_off600`` and ``stale_stored_word`` (pass in
+       run h-logic-2, and fail on the removal copies warm-run, warm-slip and stored-word-in-normal). The
+       removal fine-floor is not caught. The ``loop`` bench is not yet measured with them.
    * - R36
      - The near-end rule acted in tracking whatever the lock state, so drift after lock moved the band and
        cleared lock with lol low. After an earlier move the same drift raised cal_fail and parked a running
@@ -434,7 +437,8 @@ the tests when they are built.
      - The near-end and zero-run rules act only before lock. After lock a word within the edge margin raises
        lol, and in normal mode the loop recalibrates. lol is set whenever lock falls other than at a
        requested calibration.
-     - Logic bench case ``drift_after_lock``. Not yet run.
+     - Logic bench case ``drift_after_lock`` (passes in run h-logic-2, and fails on the removal copies
+       edge-loss and loss-keeps-tracking). The removal band-rules-after-lock is not caught.
    * - R37
      - tail.sp mirrored the bias's 10 µA by 34 and then 12.9 into the ring with no filter. The two devices'
        white current noise gives 10 to 13 ps rms above the loop bandwidth at tt and 12 to 16 ps at ss
@@ -443,8 +447,10 @@ the tests when they are built.
      - The tail's base mirror gate is filtered below the loop bandwidth, with the filter resistor's own noise
        counted, and the DAC's reference gate the same way. The random-jitter estimate lists the bias path as a
        source.
-     - Tail noise row on the ``tailnoise`` bench, at most -152 dB/Hz at 5 MHz, and random_jitter by source.
-       Not yet run.
+     - Project row tail_noise on the ``tailnoise`` bench, at most -152 dB/Hz at 5 MHz: -145.3, -146.5 and
+       -144.1 dB/Hz at tt, ss and ff (runs h-tail-noise-*-6), pending as ``iliq:spec:tail_noise``. The tail's
+       own share is -151.1 dB/Hz at tt, and the DAC's unfiltered reference gate passes the bias block's
+       noise (pending ``idac-reference-filter``). random_jitter by source is not built.
    * - R38
      - In weak inversion the 511 to 512 step spreads by about 22 LSB σ, and the 16 seeds gave gaps of 74 to
        97 LSB. A channel inside the gap dithers between 511 and 512, a 1.5% frequency step of about 60 ps of
@@ -453,16 +459,18 @@ the tests when they are built.
      - The best segmented attempt replaces the binary DAC, its settling judged on the step that the loop
        makes. The DAC's code register updates on the falling reference edge, away from the PFD's and pump's
        edges.
-     - ``idac`` bench rows idac_monotonic and idac_dnl and its dithered-carry row (R43), and a model test
-       with a seed's DAC step. The register's edge is in the IP. The segmented DAC is pending as
-       ``idac-segmented``, and the rest is not yet run.
+     - ``idac`` bench rows idac_monotonic and idac_dnl and its dithered-carry row (R43), and the model tests
+       ``dac_gap_*``. The register's edge is in the IP. The segmented DAC missed in a fourth attempt and is
+       pending as ``idac-segmented``, so the binary DAC's rows stay unmet.
    * - R39
      - vprop is held to vss by cprop, while vmid, the trim pair's other input, is a bare 50 kΩ / 50 kΩ
        divider of vdd. Above about 60 MHz vprop - vmid follows half the supply ripple, so 1 mV at 250 MHz
        gives about -44 dBc (arithmetic).
      - reference spur on a die
      - vmid is decoupled to vss as vprop is.
-     - ``ring`` bench supply pushing, printed at DC and at 250 MHz. Not yet run.
+     - ``ring`` bench supply_pushing_dc_pct_per_v (38.4 %/V at tt, run h-tail-tt-6) and the ``tailnoise``
+       bench's vmid ripple at 250 MHz (1.16 µV a mV, against 546 before). The ring current's own ripple
+       through the DAC's reference device grew and is pending as ``supply-ripple-dac``.
    * - R40
      - In tracking the dithered code lines switched 30 to 50 ps after each reference edge, on the PFD's rise
        and its reset pulse, and the ff settling run stopped on "timestep too small" at 117.08 ns (loop4-ff).
@@ -491,7 +499,8 @@ the tests when they are built.
      - breaks the end-state rule
      - The loss rules depend on the mode. Normal mode uses the count, the one-sign run and the edge margin,
        integral-hold the count only, and band-override the count and the one-sign run.
-     - Logic bench cases ``override_in_margin`` and ``hold_one_sign``. Not yet run.
+     - Logic bench cases ``override_in_margin`` and ``hold_one_sign`` (pass in run h-logic-2, and fail on the
+       removal copies band-rules-any-mode, edge-loss-any-mode and sign-loss-in-hold).
    * - R43
      - The sigma-delta sends whole codes, so an accumulator at 511.5 toggles 511 and 512 every reference cycle,
        a full carry on ten code lines, which the best segmented attempt settles in 4.3 to 5.5 ns against
@@ -500,11 +509,13 @@ the tests when they are built.
      - The idac bench toggles 511 and 512, and one 16-code carry, on every falling reference edge for 16
        cycles, and the mean current must lie within 0.5 LSB of the static mean. The model's seed case uses
        that step.
-     - ``idac`` bench dithered-carry row, and the model test with a seed's DAC step. Not yet run.
+     - Project row idac_dither_mean_error on the ``idac`` bench: 1.83, 2.11 and 1.67 LSB at tt, ss and ff
+       with the binary DAC (runs h-dac-tt-3, h-dac-ss-2, h-dac-ff-1), pending. Model tests ``dac_gap_*``.
    * - R44
      - A mirror keeps its relative noise whatever its ratio. The bias block's copied diode alone is about
        -140 dB/Hz, 12 dB above the row, and current alone would need about 0.4 mA a branch (arithmetic).
      - an attempt spent on a dead end
      - The tail's base gate, after every 10 µA device, and the DAC's reference gate are filtered. Nmn2, Nmp1
        and the trim pair are sized with the row in view.
-     - Tail noise row on the ``tailnoise`` bench, at most -152 dB/Hz at 5 MHz. Not yet run.
+     - Project row tail_noise on the ``tailnoise`` bench (see R37). The tail's base gate is filtered; the DAC's
+       reference gate is not (pending ``idac-reference-filter``).

@@ -132,8 +132,9 @@ settle_bias() {
         echo ".end"
     } > settle.sp
     run_spice settle.sp
-    awk -v keep="" -f "$root/benches/loop/state.awk" settle.raw | grep -E '^\.ic v\((xdut\.xbias\.|xdut\.xtail\.|xdut\.ibias_|xdut\.vrest|xdut\.vlow|xdut\.vprop)' > bias.ic ||
+    awk -v keep="" -f "$root/benches/loop/state.awk" settle.raw | grep -E '^\.ic v\((xdut\.xbias\.|xdut\.xtail\.|xdut\.ibias_|xdut\.vrest|xdut\.vlow|xdut\.vprop)' > settle.ic ||
         { echo "no bias state in settle.raw" >&2; exit 1; }
+    awk -v prefix=xdut. -f "$root/benches/loop/settled.awk" settle.ic > bias.ic || exit 1
 }
 
 code_nodes="xdut.band6 xdut.band5 xdut.band4 xdut.band3 xdut.band2 xdut.band1 xdut.band0 xdut.code9 xdut.code8 xdut.code7 xdut.code6 xdut.code5 xdut.code4 xdut.code3 xdut.code2 xdut.code1 xdut.code0"

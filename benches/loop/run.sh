@@ -63,7 +63,7 @@ code_vectors=$(for node in $code_nodes; do printf 'v(%s) ' "$node"; done)
 rm -f place.fig place.sp from.txt
 {
     loop_deck
-    echo "save refsrc xdut.ref xdut.fb xdut.divclk xdut.div_rst xdut.vprop xdut.vrest cp_en_n fb_closed lock cal_fail $code_nodes"
+    echo "save refsrc xdut.ref xdut.fb xdut.divclk xdut.div_rst xdut.vprop xdut.vrest xdut.vlow xdut.park xdut.vring xdut.idac xdut.up xdut.dn cp_en_n fb_closed lock cal_fail $code_nodes"
     echo "set held = 0"
     echo "stop when v(fb_closed) > $half"
     echo "tran $step $tstop 0 $step uic"
@@ -75,6 +75,7 @@ rm -f place.fig place.sp from.txt
     echo "stop when time > \$&plateau"
     echo "resume"
     echo "wrdata place.txt v(xdut.ref) v(xdut.fb) v(xdut.divclk) v(xdut.div_rst) $code_vectors"
+    echo "wrdata closes.txt v(xdut.vprop) v(xdut.vrest) v(xdut.vlow) v(xdut.park) v(xdut.vring) v(xdut.idac) v(xdut.up) v(xdut.dn)"
     echo "shell sh $root/benches/loop/place.sh $root $error_ps $half $n $cap $vdd"
     echo "source place.sp"
     echo "delete all"

@@ -116,9 +116,9 @@ awk -v keep="xbias. xcp. ibias_cp ibias_dac ibias_tail vrest vlow" -f "$root/ben
 grep -q "xbias\." bias.ic || { echo "no bias state in settle.raw" >&2; exit 1; }
 # the tail's filtered gate, vmid and start-up timer, for the decks that hold the tail; under uic they
 # would start at zero and run the bypass again
-awk -v keep="xtail." -f "$root/benches/loop/state.awk" settle.raw > tail.ic || exit 1
-grep -q "xtail\.gate" tail.ic || { echo "no tail state in settle.raw" >&2; exit 1; }
-awk -f "$root/benches/loop/state.awk" settle.raw | grep -Ev '^\.ic v\((vring|vprop|vdd)\)|#' > settle.ic || exit 1
+awk -f "$root/benches/loop/state.awk" settle.raw | grep -Ev '^\.ic v\((vring|vprop|vdd)\)|#' > settled.ic || exit 1
+awk -f "$root/benches/loop/settled.awk" settled.ic > settle.ic || exit 1
+grep -E '^\.ic v\(xtail\.' settle.ic > tail.ic || { echo "no tail state in settle.raw" >&2; exit 1; }
 
 # windows of 6 ns: a dac word in each, read over its last 2 ns, and a pump state in the first ten
 # (a lead-in and the vprop offsets plain, then a boosted lead-in and the offsets boosted), each with
