@@ -405,7 +405,9 @@ the tests when they are built.
      - After the first hold the run goes on for ten more comparisons, and lock_error is the worst of those ten.
        The slope of the ten (ps a cycle) is printed beside it.
      - ``loop`` bench figure lock_error_ps over the ten comparisons after the first hold (rows
-       lock_transistors_typical and lock_transistors) at tt, ss and ff. Not yet run.
+       lock_transistors_typical and lock_transistors) at tt, ss and ff, with ``iliq-meas lock --hold-by`` and
+       its tests. Not measured yet: no run has held (diag-tt-2 at tt runs 700 ppm slow after the close), and
+       the CI run of 502b16a stopped every loop bench at its time-out.
    * - R34
      - vrest was a 35 kΩ / 35 kΩ tap with about 7.8 pF, a time constant near 136 ns. The pump's average current
        during pull-in moves it, which adds a slow pole and zero near the loop bandwidth that the model held
@@ -477,7 +479,10 @@ the tests when they are built.
      - ff lock rows open
      - The code register moves on the falling reference edge. If the step still fails, the ff run alone
        takes a charge tolerance of 1e-16 C.
-     - ``loop`` bench at ff. The register's edge is in the IP, and the run is not yet run with it.
+     - ``loop`` bench at ff. The register's edge is in the IP. The run diag-ff-2 placed its second close and
+       was stopped before the first comparison. The CI run of 502b16a made 21 comparisons at ff with no
+       time-step stop and held from the thirteenth, before its 75-minute time-out, so the lock rows at ff are
+       not judged yet.
    * - R41
      - This table named cases ``lock_all_channels`` and ``override_unreachable``, which the logic bench calls
        otherwise. It said that every rule removed from a copy of the logic was caught, while the design note

@@ -28,47 +28,71 @@ races the reference from the fastest band down until the reference wins. The loo
 
 Every figure below names its run: the bench, the corner, and whether it comes from transistors (schematic with
 0.15 fF on every local net) or from the loop model on tables that its bench measures on transistors at that
-corner. No layout exists, so no figure is extracted. The figures come from the CI run of commit 01772ce on a
-clean clone (`CI=true bash .ci/run`, which calls `make test`). A full `signoff run -j 12` of commit 1410861 in
-a clone and the `signoff sim` loop runs loop4-tt, loop4-ss and loop4-ff of commit a524741, made before it,
-gave the same figures to the last digit.
+corner. No layout exists, so no figure is extracted. The block figures come from the CI run of commit 502b16a
+on a clean clone (`CI=true bash .ci/run`, which calls `make test`). In that run every model bench stopped at its
+time-out of 30 minutes in its table decks, and every loop bench at its time-out of 75 minutes, so the model
+rows come from the `signoff sim` runs final-model-tt, final-model-ss and final-model-ff of the same tree with
+the model bench's time-out at 60 minutes, and the loop rows are not measured (see Loop on transistors).
 
 | Row of the specification | Limit | tt | ss | ff | Run |
 | --- | --- | --- | --- | --- | --- |
-| range_bottom (GHz) | at most 4.0 | 2.86 | 2.40 | 3.33 | `ring`, transistors |
-| range_top (GHz) | at least 5.0 | 6.49 | 5.08 | 7.71 | `ring`, transistors |
-| band_overlap (%) | at least 25 | 40.0 | 38.7 | 39.4 | `ring`, transistors |
+| range_bottom (GHz) | at most 4.0 | 2.93 | 2.42 | 3.54 | `ring`, transistors |
+| range_top (GHz) | at least 5.0 | 6.59 | 5.09 | 8.03 | `ring`, transistors |
+| band_overlap (%) | at least 25 | 38.7 | 38.5 | 35.0 | `ring`, transistors |
 | band_change_runts | 0 | 0 | 0 | 0 | `ring`, transistors |
-| range_bottom_fast_hot (GHz), ff at 125 °C and 0.665 V | at most 4.0 | | | 3.33 | `ring`, transistors |
-| range_top_slow_cold (GHz), ss at -40 °C and 0.665 V | at least 5.0 | | 5.61 | | `ring`, transistors |
-| lock_transistors_typical, lock_transistors (ps) | at most 10 | 9.04 | 8.59 | stopped, open | `loop`, whole loop on transistors |
-| lock_cycle_count | 0 | 0 | 0 | stopped, open | `loop`, whole loop on transistors |
-| lock_correction_sign | 1 | 1 | 1 | stopped, open | `loop`, whole loop on transistors |
-| model_agreement (%) | at most 20 | 82.7, unmet | 38.0, unmet | stopped, open | `loop`, transistors against the loop model |
-| lock_time (µs) | at most 2.0 | 1.03 | 0.68 | 1.16 | `model`, loop model |
-| bandwidth_low, bandwidth_high (MHz) | 2.5 to 8 | 5.23 to 5.54 | 3.49 to 4.18 | 4.66 to 4.72 | `model`, loop model |
-| peaking (dB) | at most 2 | 1.01 | 1.46 | 1.15 | `model`, loop model |
-| mode_change_runts | 0 | 0 | 0 | 0 | `model`, loop model |
-| logic_bench (failed checks) | 0 | 0 of 54 cases | | | `logic`, Verilator bench around the loop model |
-| logic_reset (unknown outputs) | 0 | 0 | | | `logic`, Icarus reset test |
+| range_bottom_fast_hot (GHz), ff at 125 °C and 0.665 V | at most 4.0 | | | 3.73 | `ring`, transistors |
+| range_top_slow_cold (GHz), ss at -40 °C and 0.665 V | at least 5.0 | | 5.67 | | `ring`, transistors |
+| lock_transistors_typical, lock_transistors (ps) | at most 10 | not measured | not measured | not measured | `loop`, whole loop on transistors |
+| lock_cycle_count | 0 | not measured | not measured | not measured | `loop`, whole loop on transistors |
+| lock_correction_sign | 1 | not measured (first errors opposed) | not measured (first errors opposed) | not measured (first errors opposed) | `loop`, whole loop on transistors |
+| model_agreement (%) | at most 20 | not measured | not measured | not measured | `loop`, transistors against the loop model |
+| lock_time (µs) | at most 2.0 | 1.00 | 0.78 | 1.10 | `model`, loop model (final-model-*) |
+| bandwidth_low, bandwidth_high (MHz) | 2.5 to 8 | 5.22 to 5.53 | 3.44 to 4.16 | 4.78 to 4.79 | `model`, loop model (final-model-*) |
+| peaking (dB) | at most 2 | 0.98 | 1.40 | 1.17 | `model`, loop model (final-model-*) |
+| mode_change_runts | 0 | 0 | 0 | 0 | `model`, loop model (final-model-*) |
+| logic_bench (failed checks) | 0 | 1 of 61 cases, unmet | | | `logic`, Verilator bench around the loop model |
+| logic_reset (unknown outputs) | 0 | 0 | | | `logic`, Icarus reset test, which also reached cal_fail |
 
-The logic bench of the CI run has 54 cases, the case preload_close among them, and failed none.
+The logic bench's one failure is dither_top, a listed miss (doc/notes/logic-dither-top.md).
 
 Project rows, which hold the plan's figures at every corner:
 
 | Row | Limit | tt | ss | ff | Run |
 | --- | --- | --- | --- | --- | --- |
-| ring_gain_word0 (1/V) | 0.88 to 1.32 | 1.229 | 1.058 | 1.098 | `ring`, transistors |
-| ring_gain_wordfull (1/V) | 0.88 to 1.32 | 1.245 | 0.949 | 1.186 | `ring`, transistors |
+| ring_gain_word0 (1/V) | 0.88 to 1.32 | 1.219 | 1.037 | 1.121 | `ring`, transistors |
+| ring_gain_wordfull (1/V) | 0.88 to 1.32 | 1.229 | 0.945 | 1.183 | `ring`, transistors |
+| tail_noise (dB/Hz at 5 MHz) | at most -152 | -145.3, unmet | -146.5, unmet | -144.1, unmet | `tailnoise`, .noise on transistors |
 | bbpd_sign (points) | 0 | 0 | 0 | 0 | `bbpd`, transistors |
 | bbpd_offset (ps) | -5 to 5 | -0.51 | 1.76 | -0.81 | `bbpd`, transistors |
-| bias_ripple (ppm) | at most 100 | 19.9 | 8.7 | 25.4 | `bias`, transistors |
+| bias_ripple (ppm) | at most 100 | 19.9 | 8.7 | 26.6 | `bias`, transistors |
 | bias_settle (ns) | at most 100 | 62.6 | 90.4 | 73.4 | `bias`, transistors |
+| vrest_impedance (share of R) | at most 0.1 | 0.031 | 0.037 | 0.029 | `bias`, transistors, 20 µA steps |
 | idac_monotonic | 1 | 0, unmet | 0, unmet | 0, unmet | `idac`, transistors, 16 mismatch seeds |
 | idac_dnl (LSB) | at most 1 | 73.7, unmet | 54.4, unmet | 96.5, unmet | `idac`, transistors, 16 mismatch seeds |
+| idac_dither_mean_error (LSB) | at most 0.5 | 1.83, unmet | 2.11, unmet | 1.67, unmet | `idac`, transistors, 511 and 512 toggled |
 
-The rows not met, and every part of the specification not built yet, are listed in `signoff/pending`, which CI
-prints.
+The ring bench also prints the supply pushing at DC, 38.4, 62.4 and 36.0 %/V at tt, ss and ff, and the tail's
+filtered gate against its diode at the end of its settle, -0.13, -0.38 and 2.28 mV (11.7 mV at ff, 125 °C and
+0.665 V). The rows not met, and every part of the specification not built yet, are listed in `signoff/pending`,
+which CI prints.
+
+### Changes of this release
+
+The figures in this section come from `signoff sim` runs of each change on its own branch, before the
+branches were merged, named beside each figure. The CI run of the merged tree is in the tables above.
+
+| Change | Figures | Runs |
+| --- | --- | --- |
+| vrest from a two-stage unity-gain buffer on the vdd/2 tap, vlow hung from vrest through its own divider | vrest_impedance 0.031, 0.037 and 0.029 of R at tt, ss and ff (33, 85 and 17 Ω at DC, 103, 148 and 77 Ω at worst over 40 ns); vrest moved by under 0.1 mV; bias power 88, 78 and 104 µW | h-vrest-bias-tt-4, -ss-4, -ff-4 |
+| The model carries vrest as a second RC node (vrest_r measured, vrest_c from the netlist) | lock time 1.05 µs, bandwidth 5.30 to 5.77 MHz, peaking 1.03 dB at tt; the old divider's 17.5 kΩ and 7.8 pF on the same tables gave 9.50 to 9.77 MHz and 3.87 dB | h-vrest-model-tt-3 |
+| Tail: base mirror gate filtered by 10 MΩ and 1.4 pF with a timed start-up bypass, mirror at 150 nm, vmid filtered to vss | tail_noise -145.3, -146.5 and -144.1 dB/Hz at 5 MHz (tail share -151.1, -152.2, -149.3); ring range 2.93 to 6.59, 2.42 to 5.09 and 3.54 to 8.04 GHz; supply pushing 38.4, 62.4 and 36.0 %/V at DC | h-tail-noise-*-6, h-tail-tt-6, -ss-6, -ff-6 |
+| DAC code register on the falling reference edge; idac bench toggles 504 and 520, then 511 and 512, on every falling edge | idac_dither_mean_error 1.83, 2.11 and 1.67 LSB (limit 0.5); segmented attempt 4 missed | h-dac-tt-3, h-dac-ss-2, h-dac-ff-1 |
+| Logic: fine step the floor until lock, stored word only in band-override and integral-hold, a warm close back to the coarse gear after 48 cycles of one sign or a slipped window, band rules before lock in normal mode, loss rules by mode with a new race in normal mode, lock run limit 32 | 60 of 61 cases pass; dither_top is a listed miss; 8 of 10 rule removals caught (`make logic-removals`) | h-logic-2, h-logic-removals-1 and -2 |
+| Loop bench: ten comparisons judged after the first hold, which must come by comparison 40; preset on the ring's part of the IP; dummy dividers as their clocked input stage (divload); tables in about three quarters of their time | preset 901 to 525 s and tables 1,800 to about 1,350 s at tt under the same load | h-loop-tt-1, h-loop-tt-2 |
+
+The tail's filter settles in tens of µs, and its bypass opens on a timer, so the loop and model benches set the
+filtered gate and vmid to their settled values after their bias settle, which had left the gate 34 mV high at tt
+and 109 mV high at ff (doc/notes/loop-tail-state.md). The start-up itself is open as `tail-startup`.
 
 ### Loop on transistors
 
@@ -100,42 +124,36 @@ is the largest difference between the two responses over every comparison of the
 the hold among them, as a share of the first error (`iliq-meas step-compare`). The bench ends with
 bench_cpu_s, the processor seconds of every deck it ran, the tables' included.
 
-The figures below come from the CI run of 01772ce; the `signoff sim` runs loop4-tt, loop4-ss and loop4-ff of
-a524741 gave the same to the last digit. They predate the judged ten comparisons after the hold and the DAC
-register's move to the falling reference edge, so their lock figures are those of the old stop rule. The first
-runs since (h-loop-tt-1 and h-loop-ff-1) chose the same band and word at tt and ff and then stopped at the
-second close's placement, whose pause came before the word landed on its falling edge. With the pause mended,
-h-loop-tt-2 placed the second close at tt, but its first comparison read +6.1 ps against the -30 ps aimed
-at, and the error rose to +22.1 ps over eleven comparisons, so the lock rows are not measured since.
+The loop rows are not measured at this commit. In the CI run of 502b16a every loop bench placed its second
+close and then stopped at its time-out of 75 minutes in the closed-loop deck, which under CI's load runs about
+22 s of wall time a nanosecond. The comparisons it had made by then, read from each run's loop.txt by `iliq-meas
+phase-trace`:
+
+| Corner | Preset band, word | First close's error (ps) | Shift (ps) | Errors after the second close (ps) |
+| --- | --- | --- | --- | --- |
+| tt | 5, 211 | +53.3 | -4.8 | -30.0 -23.3 -17.4 -13.4 -13.8 -15.8 -17.7 -19.7 -21.3 -22.7 -23.8 -25.2 -26.3 -27.2 -27.9 -28.5 -29.0 -29.5 -29.9 -30.3 -30.6 -30.9 -31.1 |
+| ss | 7, 770 | +11.0 | -26.6 | -28.3 -26.8 -24.5 -22.3 -22.8 -24.6 -26.8 -28.9 -31.0 -32.7 -34.3 -35.9 -37.5 -38.7 -40.0 -41.0 -42.0 -43.1 -43.9 -44.8 -45.6 -46.4 -47.1 -47.7 -48.3 |
+| ff | 3, 362 | -124.2 | +32.6 | -33.6 -23.3 -14.7 -9.7 -7.4 -6.5 -6.1 -5.5 -5.2 -5.4 -5.7 -5.4 -5.2 -5.2 -5.2 -5.2 -5.2 -5.4 -6.8 -8.3 -9.6 |
+
+The first correction opposes the placed error at every corner. At ff the loop held from the thirteenth
+comparison at about -5 ps and then began to drift out. At tt and ss the error turns back after three or four
+comparisons and runs out at 1.3 to 2 ps a cycle, slowing: the ring runs some 700 ppm (tt) and more (ss) slower in
+the closed loop than the preset deck measured it at the same word. The run diag-tt-2 of commit ee25cd6, which
+made the same tt errors, saved vprop, vrest, vlow, park, vring and the DAC's output around both closes, and
+these follow the same course within 0.1 mV from the preset to the release, so the offset starts at the close.
+The dithered word's mean DAC current lies about 1.8 LSB below its static value on the idac bench, which would
+account for about half of it at tt (doc/notes/loop-dither-offset.md). The fine step removes the offset at 1/32
+code a cycle, so the close sees more than 48 cycles of one sign before a hold and returns to the coarse gear. No
+ff run has stopped on "timestep too small" since the DAC register moved to the falling reference edge.
+
+The figures of the previous release (CI run of 01772ce, old stop rule, DAC register on the rising edge, loose
+vrest, unfiltered tail) are kept below for comparison.
 
 | Corner | Preset band, word (applied) | First close's error (ps) | Shift (ps) | ring_offset_ppm, vprop_offset_mv | First error (ps) | Cycles run | Worst of the last ten (ps) | model_agreement (%) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | tt | 5, 437 (437) | -54.1 | -43.5 | -535, -0.36 | -24.2 | 31 | 9.04 | 82.7 |
 | ss | 7, 860 (860) | -65.0 | -11.7 | -365, -0.87 | -23.3 | 13 | 8.59 | 38.0 |
 | ff | 3, 700 | -34.4 | +43.6 | | | stopped | | |
-
-At ff the settling run stopped on "timestep too small" at 117.08 ns, just after a reference edge and 48 ns after
-the judged close. A charge tolerance of 1e-17 C, which carries the pump bench at ff, made the loop decks about
-2.7 times slower, so it was taken back, and the ff rows stay open.
-
-Phase error at each comparison after the judged close (ps), transistors and then the model on the tables
-measured beside the run:
-
-| Corner | Errors |
-| --- | --- |
-| tt, transistors | -24.2 -13.9 -5.4 -0.0 4.0 5.4 6.8 7.2 8.5 10.9 12.3 14.0 15.6 16.0 16.5 16.1 15.2 14.7 13.4 12.4 10.6 9.0 7.0 4.9 3.2 1.2 -0.9 -2.1 -3.9 -5.4 -6.0 |
-| tt, model | -24.2 -14.2 -5.2 0.6 5.2 7.6 7.0 5.7 3.6 2.4 0.7 -0.1 -1.5 -2.1 -3.3 -3.8 -4.7 -5.0 -5.9 -6.1 -6.8 -6.9 -7.6 -7.6 -7.6 -8.1 -8.1 -8.6 -8.5 -8.4 -8.9 |
-| ss, transistors | -23.3 -18.5 -13.1 -8.6 -4.4 -1.4 1.2 3.2 4.4 4.8 5.1 5.9 6.5 |
-| ss, model | -21.9 -16.5 -11.3 -7.6 -4.8 -3.5 -2.6 -2.1 -2.0 -2.4 -2.4 -2.3 -2.3 |
-
-The first correction opposes the placed error at tt and ss, where the first run of the earlier bench had the
-error grow by 7 ps (doc/notes/loop-preset-drift.md). The first six comparisons of transistors and model agree
-within 2 ps at tt. After that the transistor error climbs to +16.5 ps and comes back over 20 cycles: in the
-closed loop the ring runs about 0.07% slower at the preset word than the preset deck measured it (vprop sits
-0.2 to 0.3 mV above vrest from the eighth comparison on), and the tracking step of the integral path removes
-that only slowly. The model, given the preset deck's frequency, has no such offset, so model_agreement misses.
-Runs of the preset deck at the word with the divider held and running (diag8-held, diag8-run) read the same
-period, 199.98 ps at 50 ns and 199.97 ps at 70 ns, so neither the divider nor the bias's drift explains it.
 
 ### Loop model
 
@@ -145,13 +163,16 @@ writes the tables in its run folder and runs the loop model on them with the Ver
 N = 16 to 20 with 16 start phases each, the jitter transfer of 2 ps of sinusoidal reference phase modulation at
 N = 16 and 20, and the runts over every mode change.
 
-The figures below come from the CI run of 01772ce; the full run of 1410861 gave the same.
+The figures below come from the `signoff sim` runs final-model-tt, final-model-ss and final-model-ff of the
+tree of 502b16a with the model bench's time-out at 60 minutes (1,209, 1,168 and 1,216 s of decks, with up to
+six runs on the machine). The model now carries vrest behind its measured source resistance, and runs the logic
+of this release.
 
 | Corner | Worst lock time by N = 16, 17, 18, 19, 20 (µs) | Bandwidth, peaking at N = 16 | At N = 20 |
 | --- | --- | --- | --- |
-| tt | 0.80, 1.03, 0.86, 0.72, 0.86 | 5.54 MHz, 1.01 dB | 5.23 MHz, 0.93 dB |
-| ss | 0.46, 0.40, 0.60, 0.44, 0.68 | 4.18 MHz, 1.19 dB | 3.49 MHz, 1.46 dB |
-| ff | 1.16, 0.91, 0.85, 0.94, 0.79 | 4.72 MHz, 1.15 dB | 4.66 MHz, 1.04 dB |
+| tt | 0.81, 0.89, 0.72, 1.00, 0.72 | 5.53 MHz, 0.98 dB | 5.22 MHz, 0.95 dB |
+| ss | 0.49, 0.73, 0.56, 0.53, 0.78 | 4.16 MHz, 1.06 dB | 3.44 MHz, 1.40 dB |
+| ff | 0.98, 0.95, 1.00, 0.86, 1.10 | 4.79 MHz, 1.17 dB | 4.78 MHz, 1.04 dB |
 
 The loop's dynamics were brought into the rows by three changes (doc/notes/model-bandwidth.md,
 doc/notes/model-lock-time.md, and the plan changes in doc/design_review.rst). The proportional node's R is
@@ -188,7 +209,10 @@ pump-ssp08-1 and pump-ffp12-1) with R still at 4.5 kΩ, and give 38.0, 44.6 and 
 and ff. The first-comparison deck runs at ff since it sets a charge tolerance of 1e-17 C
 (doc/notes/pump-timestep.md). The disabled pump leaks 3.64 nA at ss with passives at 0.8, which is open as
 `pump-crossing-leak`. The idac row predates the idac bench's load, which now copies the tail's input. The ring's
-relative gain lies outside 0.88 to 1.32 at the two temperature crossings, which its rows do not judge. The div
+relative gain lies outside 0.88 to 1.32 at ss and -40 °C (1.386 and 1.367 1/V), which its rows do not judge
+(pending `ring-gain-slow-cold`); with the filtered tail it reads 1.396 and 1.361 1/V there, with the range at
+2.62 to 5.68 GHz and 46.9% of overlap (run h-tail-sscold-6). The stiff vrest keeps its impedance at 0.024 and
+0.046 of R at the two temperature crossings (bias bench runs cross-sscold and cross-ffhot). The div
 and bbpd rows, and the ring's two untimed cases, were not run again after the bias and PFD changes.
 
 ## Set-up
@@ -202,6 +226,7 @@ ngspice 45 with OSDI and d_cosim, Verilator 5, Icarus Verilog 13, Yosys, g++ and
 | --- | --- |
 | `make loop-tt` | builds everything and runs the closed loop on transistors at the typical corner, printing its figures |
 | `make test` | builds everything, runs the unit tests of the measurements and the model, then `signoff run -j 12 signoff/iliq.toml`, twelve runs at once, started in the order of the configuration's benches, where the loop and model runs, the longest, come first |
+| `make logic-removals` | the logic bench on copies of the logic with one rule removed each (patches in tests/cases/logic-removals), and which removals it caught |
 | `make dual-mode` | reset, band search and close on transistors at typical for N = 18, with the first 100 reference cycles after the close |
 | `make cost` | ngspice CPU time a reference cycle of the whole transistor deck at 50 and 200 points a ring cycle |
 | `signoff sim signoff/iliq.toml BENCH --corner tt` | one bench at one corner, printing all that it prints (for example `model` for the block tables and the loop model's figures) |
@@ -213,40 +238,45 @@ ngspice 45 with OSDI and d_cosim, Verilator 5, Icarus Verilog 13, Yosys, g++ and
 | `spice/` | one hand-written subcircuit a block, `iliq.sp` with the instances only, `behav/` with the behavioural blocks used to close the loop first |
 | `rtl/` | the control logic in SystemVerilog (top `iliq_ctrl`) |
 | `benches/` | the benches that `signoff` runs, one folder each, and the d_cosim wrapper of the logic |
-| `meas/` | the measurement tool `iliq-meas` (frequency, runts, lock, phase trace, step comparison, BBPD decisions, period jitter, spur, quadrature) and its tests |
+| `meas/` | the measurement tool `iliq-meas` (frequency, runts, lock, phase trace, step comparison, BBPD decisions, dithered DAC mean, period jitter, spur, quadrature) and its tests |
 | `model/` | the event-driven C++ loop model around the Verilated logic (`iliq-figures` for the model bench, `iliq-step` for the loop bench's comparison), and its tests |
 | `tb/` | the self-checking logic bench around the model, and the reset test in Icarus |
+| `tests/cases/` | the logic's rule-removal patches, each a deliberate test bug applied to a copy, and their script |
 | `signoff/` | the configuration, the locked limits copied from the lock, and the pending list |
 | `doc/` | the design review table and a note for each design failure |
 
 ## Benches
 
-`signoff run` runs the benches that carry rows (ring, bias, bbpd, idac, model, loop, logic) at every corner in
-parallel, and the ring bench once more at each corner for each crossing row. The times below are the sums of
-each bench's ngspice decks as the bench prints them in the CI run of 01772ce, one thread a run with up to fifteen
-runs on the 8-core machine, so they are upper bounds of the CPU time.
+`signoff run` runs the benches that carry rows (loop, model, ring, tailnoise, bias, idac, bbpd, logic) at every
+corner, twelve at once, in the configuration's order, and the ring bench once more at each corner for each
+crossing row. The times below are the sums of each bench's ngspice decks as the bench prints them (wall
+seconds of each deck) in the CI run of 502b16a, one thread a run with up to fifteen runs on the 8-core
+machine, so they are upper bounds of the processor time, about twice it under that load.
 
 | Bench | What it runs | Seconds at tt / ss / ff | Run |
 | --- | --- | --- | --- |
-| `ring` | bias block, DAC, tail, ring, bands and buffers: bias settle, then one transient through the 16 band ends, two vprop-gain points and a band change for runts | 501 / 510 / 597, and 539 (ff at 125 °C) and 506 (ss at -40 °C) for the crossing rows | CI |
-| `bias` | two threshold-difference cores and the ripple ladder: currents, pump current times res_scale, ripple, settling | 183 / 187 / 178 | CI |
-| `bbpd` | BBPD decision over a phase error from -45% to +45% of a period, flip points after an early and a late decision | 243 / 293 / 281 | CI |
-| `model` | block tables on transistors (the ring deck from the settle run's operating point), then the loop model: lock time, jitter transfer, mode-change runts | 1,088 / 1,073 / 1,085 | CI |
-| `loop` | bias settle; preset deck on the ring's part of iliq (every band, then three words after the bias recovers); one run with two closes, the reference shifted before the second, to ten comparisons after the first hold (which must come by comparison 40); the model's tables beside it and the model's step response | 95 + 821 + 1,535 / 82 + 755 + 1,062 / 81 + 895 + 1,030 (stopped), and the tables beside them 1,051 / 1,025 / 1,059 | CI |
-| `logic` | Verilator bench around the loop model (50 cases) and the Icarus reset test | 6, no corners | CI |
-| `pump` | refbuf, PFD, pump and proportional node on the bias block: currents against vprop, Icp·R, leak, reset pulse, charge against phase error, first comparison after enable | 519 / 611 / 619 | pump bench runs of the PFD's change (pump-tt-1, pump-ss-1, pump-ff-1) |
-| `idac` | current DAC on the bias block into a copy of the tail's input: full scale, LSB, DNL at the major carries, settling, then 16 mismatch seeds of one deck each | 358 / 370 / 331 | CI |
+| `loop` | bias settle; preset deck on the ring's part of iliq (every band, then three words after the bias recovers); one run with two closes, the reference shifted before the second, to ten comparisons after the first hold (which must come by comparison 40); the model's tables beside it and the model's step response | settle and preset 759, 688 and 788 s of preset at tt, ss and ff, then stopped at the 75-minute time-out in the closed-loop deck | CI |
+| `model` | bias settle of 160 ns, block tables on transistors (the ring deck from the settle run's operating point), vrest's source, then the loop model: lock time, jitter transfer, mode-change runts | stopped at the 30-minute time-out in the ring deck (settle 454 s at tt); the time-out is now 60 minutes | CI |
+| `ring` | bias block, DAC, tail, ring, bands and buffers: bias settle of 160 ns, one transient through the 16 band ends, two vprop-gain points and a band change for runts, two supply-pushing decks | 1,387 / 1,354 / 1,630, and 1,536 (ff at 125 °C) and 1,353 (ss at -40 °C) for the crossing rows | CI |
+| `tailnoise` | .noise of the tail and DAC with copies of the bias block's output devices | 3 / 4 / 3 | CI |
+| `bias` | two threshold-difference cores, the ripple ladder and the vrest buffer: currents, pump current times res_scale, ripple, settling, vrest's impedance | 468 / 465 / 469 | CI |
+| `bbpd` | BBPD decision over a phase error from -45% to +45% of a period, flip points after an early and a late decision | 458 / 482 / 493 | CI |
+| `idac` | current DAC on the bias block into a copy of the tail's input: full scale, LSB, DNL at the major carries, settling, two toggled code pairs, then 16 mismatch seeds of one deck each | 1,005 / 966 / 1,059 | CI |
+| `logic` | Verilator bench around the loop model (61 cases) and the Icarus reset test | 6, no corners | CI |
+| `pump` | refbuf, PFD, pump and proportional node on the bias block: currents against vprop, Icp·R, leak, reset pulse, charge against phase error, first comparison after enable | 1,363 at tt with the vrest buffer | h-vrest-pump-tt-1 |
 | `div` | divider: ratio and first edge at N = 16 and 20, speed range, 3 ps step | 211 / 166 / 290 | divider bench runs of its change (div-tt-3, div-ss-3, div-ff-2) |
-| `dualmode` | reset, band search and close on transistors at N = 18 (`make dual-mode`) | 5,502 at tt, before the block changes of this release, not run since | |
+| `dualmode` | reset, band search and close on transistors at N = 18 (`make dual-mode`) | 5,502 at tt, before the block changes of the last two releases, not run since | |
 
 The pump and div benches carry no rows and are not part of `signoff run`.
 
-The CI run of commit 01772ce on a clean clone took 41.8 minutes on 8 cores from the start of `make test` to
-the verdict (exit 0, `SIGNOFF OPEN`, 20 of 34 rows met, every other one on the pending list), and used 192
-processor minutes in all (191.4 user and 0.7 system, as `times` printed it), within the 200. The loop runs set
-the wall time: each started at once under `-j 12`, and their preset decks took 755 to 895 s with fifteen runs on
-the machine against about 300 s with six. The 35 minutes aimed at are missed, which is open in
-`signoff/pending`.
+The CI run of commit 502b16a on a clean clone (`CI=true bash .ci/run`, started 18:53, verdict at 20:12) took
+about 80 minutes of wall time on 8 cores and ended in `SIGNOFF FAIL`: every model bench stopped at its
+30-minute time-out in its table decks, which left lock_time, bandwidth_low, bandwidth_high, peaking and
+mode_change_runts without a figure, and every loop bench stopped at its 75-minute time-out. Every other failure
+was on the pending list. The model bench's time-out is now 60 minutes, and the runs final-model-* of the same
+tree met those five rows at every corner. The processor time of that CI run was not printed, because `make
+test` exited non-zero before `times`. The 40 minutes of wall time and the 250 processor minutes aimed at are
+missed, which is open in `signoff/pending` as `ci-time`.
 
 Every loop deck runs in trap with the Sparse 1.3 solver (`klu=0`), because under KLU the closed-loop decks
 stopped on "timestep too small" at random reference edges (doc/notes/loop-klu-stall.md), and with a largest

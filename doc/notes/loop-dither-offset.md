@@ -19,4 +19,8 @@ close from a stored word returns to the coarse gear after 48 and no hold comes w
 model's DAC table is static, so it sees none of this and model_agreement cannot be met until the DAC's dithered
 mean is mended or measured into the table.
 
+The CI run of 502b16a showed the same at every corner before its loop benches stopped at their time-out: tt
+ran out to -31.1 ps by comparison 23, ss to -48.3 ps by comparison 25, and ff held near -5 ps from comparison
+13 and then drifted to -9.6 ps by comparison 21.
+
 Status: open (iliq:spec:lock_transistors, iliq:spec:idac_dither_mean_error).
