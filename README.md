@@ -276,7 +276,8 @@ mode_change_runts without a figure, and every loop bench stopped at its 75-minut
 was on the pending list. The model bench's time-out is now 60 minutes, and the runs final-model-* of the same
 tree met those five rows at every corner. The processor time of that CI run was not printed, because `make
 test` exited non-zero before `times`. The 40 minutes of wall time and the 250 processor minutes aimed at are
-missed, which is open in `signoff/pending` as `ci-time`.
+missed, which is open in `signoff/pending` as `ci-time`. The ring bench's decks took up to 1,630 s at ff under
+that load, close to the default 30 minutes, so its time-out is now 45 minutes.
 
 Every loop deck runs in trap with the Sparse 1.3 solver (`klu=0`), because under KLU the closed-loop decks
 stopped on "timestep too small" at random reference edges (doc/notes/loop-klu-stall.md), and with a largest
