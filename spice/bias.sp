@@ -96,10 +96,10 @@ Nmp13 ibias_cp pr vdd vdd pmos_rvt l=80n nfin=12 $ 10 ua, same as the reference
 * both by some 50 mv
 * the decoupling is split between the rails in each divider's own ratio, so a supply ramp
 * lands every tap on its final value without waiting for the rc
-rt1 vdd vtap {70k*res_scale}
-rt2 vtap vss {70k*res_scale}
-ctup vtap vdd {0.125p*cap_scale}
-ctdn vtap vss {0.125p*cap_scale}
+rt1 vdd vtap {70k*res_scale} $ vdd/2 tap at 5 ua, a few uw
+rt2 vtap vss {70k*res_scale} $ matches rt1
+ctup vtap vdd {0.125p*cap_scale} $ half of the tap's decoupling, in the divider's ratio
+ctdn vtap vss {0.125p*cap_scale} $ matches ctup
 rd2 vrest vlow {1.2k*res_scale}
 rd3 vlow vss {33.8k*res_scale}
 clup vlow vdd {0.483p*cap_scale}
@@ -115,8 +115,8 @@ Nmb4 bm bm vdd vdd pmos_rvt l=40n nfin=4 $ mirror load, 2.5 ua
 Nmb5 bo bm vdd vdd pmos_rvt l=40n nfin=4 $ mirror load
 Nmb6 vrest bo vdd vdd pmos_rvt l=40n nfin=64 $ output, sixteen load units at sixteen times their current (the sink and vlow's divider), so no systematic offset
 Nmb7 vrest nr vss vss nmos_rvt l=40n nfin=72 $ 30 ua sink, so the output keeps 20 ua in hand above the 10 ua of vlow's divider when the pump pushes 20 ua into vrest
-crup vrest vdd {3p*cap_scale}
-crdn vrest vss {3p*cap_scale}
+crup vrest vdd {3p*cap_scale} $ with crdn the 6 pf that sets the buffer's dominant pole
+crdn vrest vss {3p*cap_scale} $ matches crup
 
 cw1 refb vss {0.15f*wire_scale}
 cw2 reft vss {0.15f*wire_scale}

@@ -28,9 +28,9 @@ Nmb vss vmid ts vdd pmos_lvt l=40n nfin=340 $ matches nma
 * mid-supply reference
 * vmid is held to vss as vprop is, so supply ripple does not reach the trim pair as a difference
 rmid1 vdd vtap {20k*res_scale} $ a 10 kohm tap charges cmid in 10 ns through the bypass
-rmid2 vtap vss {20k*res_scale}
+rmid2 vtap vss {20k*res_scale} $ matches rmid1
 rmid vtap vmid {2meg*res_scale} $ 80 khz with cmid, vmid's noise near -166 db/hz at 5 mhz
-cmid vmid vss {1p*cap_scale}
+cmid vmid vss {1p*cap_scale} $ held to vss as cprop holds vprop
 
 * start-up bypass
 * a copy of the bias current charges the timer, so the bypass holds for about the same time after
