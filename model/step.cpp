@@ -150,25 +150,36 @@ int main(int argc, char** argv)
         double shift = errors.front() - options.error;
         std::vector<double> best;
         double best_shift = 0.0;
+        // the shift also moves the first close's state at the release, so the first error does not follow it
+        // one for one: each candidate is corrected by its own miss, four times at most
         for (double candidate : {shift, shift + ring_period, shift - ring_period}) {
-            auto run = start(tables, options, candidate, shift_time);
-            run->loop.run_until(horizon + std::fabs(candidate));
-            Close placed = second_close(run->loop);
-            if (placed.release < 0)
-                continue;
-            std::vector<double> trace = errors_after(run->loop, placed.release);
-            if (trace.empty())
-                continue;
-            if (best.empty() || std::fabs(trace.front() - options.error) < std::fabs(best.front() - options.error)) {
-                best = trace;
-                best_shift = candidate;
+            for (int attempt = 0; attempt < 4; ++attempt) {
+                auto run = start(tables, options, candidate, shift_time);
+                run->loop.run_until(horizon + std::fabs(candidate));
+                Close placed = second_close(run->loop);
+                if (placed.release < 0)
+                    break;
+                std::vector<double> trace = errors_after(run->loop, placed.release);
+                if (trace.empty())
+                    break;
+                double miss = trace.front() - options.error;
+                if (best.empty() || std::fabs(miss) < std::fabs(best.front() - options.error)) {
+                    best = trace;
+                    best_shift = candidate;
+                }
+                if (std::fabs(miss) <= 0.1e-12)
+                    break;
+                candidate += miss;
             }
         }
         if (best.size() < static_cast<std::size_t>(options.cycles))
             throw std::runtime_error("the placed run gave " + std::to_string(best.size()) + " comparisons, need " +
                                      std::to_string(options.cycles));
         if (std::fabs(best.front() - options.error) > 2e-12)
-            throw std::runtime_error("no shift put the first comparison within 2 ps of the error aimed at");
+            throw std::runtime_error("no shift put the first comparison within 2 ps of the error aimed at (natural " +
+                                     std::to_string(errors.front() * 1e12) + " ps, best " +
+                                     std::to_string(best.front() * 1e12) + " ps at a shift of " +
+                                     std::to_string(best_shift * 1e12) + " ps)");
 
         std::fprintf(stderr, "model: natural first error %.2f ps, shift %.2f ps, ring %.6f GHz at band %d word %d\n",
                      errors.front() * 1e12, best_shift * 1e12, 1e-9 / ring_period, options.band, options.word);

@@ -235,7 +235,8 @@ preset_sweep() {
         echo "set wr_singlescale"
         echo "set wr_vecnames"
         echo "stop when time > 2.5n"
-        echo "tran 4p 52.5n 0 4p uic"
+        # the closed loop's own step: trap's frequency follows the step, 790 ppm faster at 3 ps than at 4
+        echo "tran $step 52.5n 0 $step uic"
         window=1
         for band in 6 5 4 3 2 1 0; do
             level_alters "$band" 512
