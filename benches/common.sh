@@ -20,14 +20,25 @@ kit_cells() {
         sed -E 's/^M([0-9A-Za-z_]+) /NM\1 /; s/ W=[^ ]+//'
 }
 
-# run one deck and fail on anything that is not a clean finish
+# run one deck and fail on anything that is not a clean finish. Decks run at a lower priority than the
+# loop bench's own, which sets ILIQ_SPICE_NICE=0, so that under signoff's load its chain of settle, preset
+# and closed loop, the longest in CI, keeps a core while the short benches share the rest
 run_spice() {
     deck=$1
     log=${deck%.*}.log
     start=$(date +%s)
-    ngspice -b "$deck" > "$log" 2>&1
+    # times to files, since in a pipe it would run in a subshell, which has no children
+    times > .cpu_before
+    nice -n "${ILIQ_SPICE_NICE:-10}" ngspice -b "$deck" > "$log" 2>&1
     status=$?
-    echo "$deck: $(( $(date +%s) - start )) s" >&2
+    times > .cpu_after
+    cpu=$(awk 'FNR == 2 {
+            split($1, user, /[ms]/); split($2, kernel, /[ms]/)
+            t = user[1] * 60 + user[2] + kernel[1] * 60 + kernel[2]
+            if (FILENAME ~ /after/) after = t; else before = t
+        }
+        END { printf "%.0f", after - before }' .cpu_before .cpu_after)
+    echo "$deck: $(( $(date +%s) - start )) s, processor $cpu s" >&2
     if [ $status -ne 0 ]; then
         echo "ngspice exited $status on $deck" >&2; tail -20 "$log" >&2; exit 1
     fi

@@ -13,6 +13,7 @@ bench_cpu() {
         printf "bench_cpu_s = %.1f\n", user[1] * 60 + user[2] + kernel[1] * 60 + kernel[2] }' cpu.txt
 }
 
+export ILIQ_SPICE_NICE=0
 ratio=${LOOP_RATIO:-4}
 error_ps=${LOOP_ERROR_PS:--30}
 # the first hold must come by comparison hold_by, and the ten after it are judged
@@ -34,7 +35,7 @@ fi
 # the model's tables at this corner, measured again in a folder of their own beside the loop run, for
 # model_agreement
 mkdir -p tables
-( cd "$root" && SIGNOFF_DIR="$SIGNOFF_DIR/tables" && . benches/model/tables.sh ) > tables/tables.log 2>&1 &
+( cd "$root" && SIGNOFF_DIR="$SIGNOFF_DIR/tables" && ILIQ_SPICE_NICE=10 && . benches/model/tables.sh ) > tables/tables.log 2>&1 &
 tables_job=$!
 trap 'pkill -P $tables_job 2>/dev/null; kill $tables_job 2>/dev/null; bench_cpu' EXIT
 
