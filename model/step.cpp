@@ -187,6 +187,16 @@ int main(int argc, char** argv)
             auto run = start(tables, options, best_shift, shift_time);
             run->loop.run_until(horizon + std::fabs(best_shift));
             Close placed = second_close(run->loop);
+            auto probe = start(tables, options, best_shift, shift_time);
+            for (double t = placed.release - 8e-9; t < placed.release + 40e-9; t += 1e-9) {
+                probe->loop.run_until(t);
+                std::fprintf(stderr, "state %.1f ns cp_en %d cp_boost %d park %d vprop %.3f mV\n", t * 1e9,
+                             probe->loop.state().cp_en, probe->loop.state().cp_boost, probe->loop.state().park,
+                             (probe->loop.voltage() - tables.vrest) * 1e3);
+            }
+            for (const Pulse& pulse : run->loop.pulses)
+                if (pulse.start > placed.release - 8e-9 && pulse.start < placed.release + 40e-9)
+                    std::fprintf(stderr, "pulse %.3f ns width %.2f ps\n", pulse.start * 1e9, pulse.width * 1e12);
             for (const Sample& sample : run->loop.phase)
                 if (sample.time > placed.release)
                     std::fprintf(stderr, "trace %.3f ns error %.3f ps vprop %.3f mV dac %d\n", sample.time * 1e9,

@@ -177,8 +177,16 @@ double Tables::dac_fraction(int word) const
 double Tables::pump(bool up, bool down, bool boost, double vprop) const
 {
     const Pump& table = boost ? boosted : plain;
-    if (up && down)
-        return interpolate(pump_v, table.both, vprop);
+    if (up && down) {
+        double both = interpolate(pump_v, plain.both, vprop);
+        if (!boost)
+            return both;
+        // the pfd's overlap of some 37 ps never reaches the boosted pump's steady both-on state, which its
+        // servo takes nanoseconds to settle into, so the plain overlap scales with the boost's own gain
+        double gain = (interpolate(pump_v, boosted.up, vprop) / interpolate(pump_v, plain.up, vprop) +
+                       interpolate(pump_v, boosted.down, vprop) / interpolate(pump_v, plain.down, vprop)) / 2;
+        return both * gain;
+    }
     if (up)
         return interpolate(pump_v, table.up, vprop);
     if (down)

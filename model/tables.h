@@ -29,7 +29,8 @@ struct Tables {
     std::vector<int> dac_words;
     std::vector<double> dac_current;
 
-    // pump current into vprop at the listed vprop points, plain and boosted
+    // pump current into vprop at the listed vprop points, plain and boosted; the boosted both-on entry is
+    // the pump's steady state, kept as measured, and the loop's overlaps use the plain one scaled instead
     struct Pump {
         std::vector<double> up, down, both;
     };

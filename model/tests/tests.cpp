@@ -531,6 +531,19 @@ void test_pump_and_dac()
     check("pump_down_sign", std::fabs(tables.pump(false, true, false, v1) + 28e-6) < 1e-15);
     check("pump_both", std::fabs(tables.pump(true, true, false, v1) + 1e-6) < 1e-15);
     check("pump_boost", std::fabs(tables.pump(true, false, true, v1) - 120e-6) < 1e-15);
+
+    // boosted overlap: the plain overlap times the mean of the two sides' boost gains, whatever the
+    // steady both-on entry says
+    entries["icp_boost_down1"] = 84e-6;
+    entries["icp_boost_both1"] = -40e-6;
+    tables = make_tables(entries);
+    double overlap = -1e-6 * (120.0 / 30.0 + 84.0 / 28.0) / 2;
+    check("pump_boost_overlap", std::fabs(tables.pump(true, true, true, v1) - overlap) < 1e-15,
+          number(tables.pump(true, true, true, v1)));
+    entries["icp_boost_up1"] = 60e-6;
+    tables = make_tables(entries);
+    check("pump_boost_overlap_gain", std::fabs(tables.pump(true, true, true, v1) + 1e-6 * 2.5) < 1e-15,
+          number(tables.pump(true, true, true, v1)));
     check("pump_off", tables.pump(false, false, true, v1) == 0.0);
     check("pump_clamped", std::fabs(tables.pump(true, false, false, 0.0) - 20e-6) < 1e-15);
 
