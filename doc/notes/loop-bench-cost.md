@@ -72,3 +72,12 @@ band 3 word 700 at ff).
 Status: open under ci-time. The loop bench's settling run alone needs about 1,800 s of wall time to the
 second close with the machine shared as above (h-loop-tt-1 reached 62 ns in 1,753 s), so a corner cannot
 finish in 25 minutes with the present deck whatever the preset costs.
+
+## Priority
+
+In the CI run of 502b16a twelve benches and the three table runs beside the loop benches shared the 8
+cores, and the loop's closed-loop deck ran about 22 s of wall time a nanosecond against some 6 s of
+processor time a nanosecond alone. Every deck now runs at nice 10 except the loop bench's own settle, preset
+and closed loop, which run at nice 0, so the three loop chains keep a core each while the other benches and
+the tables share the rest. Every deck also prints its processor time beside its wall time in the bench's
+log (`run_spice`), so a bench's processor time at a corner is the sum of its decks'.
