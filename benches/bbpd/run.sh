@@ -4,50 +4,29 @@ setup_run
 level=$(echo "$SIGNOFF_VDD" | awk '{print $1 / 2}')
 skew=0
 
-# one deck with one fb edge a ref cycle, at the pin phases (ps) in $2 onwards
+# one deck of a kind (sweep.sp or flip.sp) with one fb pulse a ref cycle, at the pin phases (ps)
+# in $3 onwards
+# the edge times are written with six digits, which puts every edge after 10 ns on a 0.1 ps grid,
+# coarser than the probes of the last flip run
 deck() {
-    name=$1; shift
-    phases="$*"
-    edges=$(echo "$phases" | awk -v skew="$skew" '{
-        for (k = 1; k <= NF; k++) {
-            start = 3e-9 + (k - 1) * 4e-9 + ($k + skew) * 1e-12
-            printf " %.6g 0 %.6g {vdd} %.6g {vdd} %.6g 0", start, start + 25e-12, start + 425e-12, start + 450e-12
-        }
-    }')
-    stop=$(echo "$phases" | awk '{printf "%.6g", 3e-9 + NF * 4e-9}')
-    cat > "$name.sp" <<DECK
-bbpd bench
-.include "$SIGNOFF_HEADER"
-.include "$SIGNOFF_NETLIST"
-.include kit.sp
-.param wire_scale=1
-vdd vdd 0 {vdd}
-.options method=trap xmu=0.45
-
-* 250 mhz ref through the refbuf, which also drives the pfd (1 ff estimate)
-vref refsrc 0 pulse(0 {vdd} 3n 25p 25p {2n-25p} 4n)
-rref refsrc refin 100
-xrefbuf refin refp vdd 0 refbuf
-cref refp 0 1f
-
-* fb, one 400 ps pulse a cycle at the swept phase
-vfb fbsrc 0 pwl(0 0$edges)
-rfb fbsrc fbp 100
-
-* bbpd on its own supply, late into the logic's kit inverter
-vsup vdd vddb 0
-xbbpd fbp refp late vddb 0 bbpd
-xlate 0 vdd late lateb INVx1_ASAP7_75t_R
-
-.control
-tran 1p $stop 0 2p
-set wr_singlescale
-set wr_vecnames
-wrdata $name.txt v(refp) v(fbp) v(late) i(vsup)
-.endc
-.end
-DECK
+    kind=$1 name=$2; shift 2
+    pulses=$(grep -o '{rise[0-9]*}' "$root/benches/bbpd/$kind.sp" | sort -u | wc -l)
+    [ $# -eq "$pulses" ] || { echo "$kind.sp takes $pulses phases, not $#" >&2; exit 1; }
+    {
+        echo ".include \"$SIGNOFF_HEADER\""
+        echo ".include \"$SIGNOFF_NETLIST\""
+        echo "$*" | awk -v skew="$skew" '{
+            for (k = 1; k <= NF; k++) {
+                start = 3e-9 + (k - 1) * 4e-9 + ($k + skew) * 1e-12
+                printf ".param rise%d=%.6g fall%d=%.6g\n", k, start, k, start + 425e-12
+            }
+        }'
+    } > setup.sp
+    cp setup.sp "$name.setup.sp"
+    cp "$root/benches/bbpd/$kind.sp" "$name.sp"
+    rm -f bbpd.txt
     run_spice "$name.sp"
+    mv bbpd.txt "$name.txt"
 }
 
 # decisions of one deck by the measurement tool, which takes the phases as a comma list
@@ -68,11 +47,11 @@ sweep="-1800 1800 -1200 1200 -600 600 -100 100 -20 20 -5 5"
 sweep_options="--supply i(vsup) --vdd $SIGNOFF_VDD --phases $(commas $sweep)"
 
 # the first pass measures the fb to ref skew at the pins, the second runs with it removed
-deck skew $sweep
+deck sweep skew $sweep
 decide bbpd-sweep $sweep_options skew.txt > skew.out || exit 1
 skew=$(figure skew_ps skew.out | awk '{printf "%.3f", $1}')
 echo "source skew correction $skew ps" >&2
-deck sweep $sweep
+deck sweep sweep $sweep
 decide bbpd-sweep $sweep_options sweep.txt > sweep.out || exit 1
 # the log must not carry name = value lines, which signoff would read as figures
 awk '{print "sweep", $1, $3}' sweep.out >&2
@@ -88,7 +67,7 @@ threshold() {
     high=100
     for run in 1 2 3 4; do
         probes=$(awk -v a="$low" -v b="$high" -v p="$preset" 'BEGIN {for (i = 0; i <= 8; i++) printf "%s %.4f ", p, a + (b - a) * i / 8}')
-        deck "$tag$run" $probes
+        deck flip "$tag$run" $probes
         decide bbpd-flip --preset "$preset" --phases "$(commas $probes)" "$tag$run.txt" > "$tag$run.out" || exit 1
         low=$(figure flip_low_ps "$tag$run.out")
         high=$(figure flip_high_ps "$tag$run.out")
