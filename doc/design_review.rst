@@ -406,8 +406,10 @@ the tests when they are built.
        The slope of the ten (ps a cycle) is printed beside it.
      - ``loop`` bench figure lock_error_ps over the ten comparisons after the first hold (rows
        lock_transistors_typical and lock_transistors) at tt, ss and ff, with ``iliq-meas lock --hold-by`` and
-       its tests. Not measured yet: no run has held (diag-tt-2 at tt runs 700 ppm slow after the close), and
-       the CI run of 502b16a stopped every loop bench at its time-out.
+       its tests. The runs s2-loop-tt-1, s2-loop-ss-1 and s2-loop-ff-1 held at comparisons 13, 18 and 13, and
+       lock_error over the ten after the hold was 4.76, 6.85 and 0.71 ps with count_error 0 and slopes of
+       +0.16 to +0.25 ps a cycle toward the BBPD's threshold. Before that, no run had held, because the preset
+       sweep's 4 ps step put the ring 790 ppm slower than the closed loop's 3 ps (doc/notes/loop-preset-step.md).
    * - R34
      - vrest was a 35 kΩ / 35 kΩ tap with about 7.8 pF, a time constant near 136 ns. The pump's average current
        during pull-in moves it, which adds a slow pole and zero near the loop bandwidth that the model held
@@ -418,7 +420,9 @@ the tests when they are built.
      - Project row vrest_impedance on the ``bias`` bench (a 20 µA step each way, the worst over 40 ns as a
        share of R): 0.031, 0.037 and 0.029 at tt, ss and ff (bias bench runs h-vrest-bias-*-4). The model's
        tables carry vrest_r and vrest_c, with model tests ``rest_two_node_*`` and ``rest_stiff_*``. The
-       ``loop`` bench row model_agreement is not yet measured on the stiff vrest.
+       ``loop`` bench row model_agreement on the stiff vrest is 3.54% at tt (files of s2-loop-tt-1), and 26.8% and
+       25.0% at ss and ff (s2-loop-ss-1, s2-loop-ff-1), where the model's pump zero from the steady both-on
+       current misses the transistors' by about 10 ps (doc/notes/model-boost-overlap.md).
    * - R35
      - A close from a stored word halved at every change of sign with no dwell, so it reached the tracking
        step whether or not the word was right, and a 0.07% offset (about 3.5 codes) took about 1,800 cycles
@@ -481,8 +485,8 @@ the tests when they are built.
        takes a charge tolerance of 1e-16 C.
      - ``loop`` bench at ff. The register's edge is in the IP. The run diag-ff-2 placed its second close and
        was stopped before the first comparison. The CI run of 502b16a made 21 comparisons at ff with no
-       time-step stop and held from the thirteenth, before its 75-minute time-out, so the lock rows at ff are
-       not judged yet.
+       time-step stop and held from the thirteenth, before its 75-minute time-out. The run s2-loop-ff-1 went
+       through without a time-step stop and without the charge tolerance, and held with lock_error 0.71 ps.
    * - R41
      - This table named cases ``lock_all_channels`` and ``override_unreachable``, which the logic bench calls
        otherwise. It said that every rule removed from a copy of the logic was caught, while the design note

@@ -101,7 +101,9 @@ the band and word nearest 5.0 GHz at N = 20 in one deck: every band at mid word 
 best band's guess until 45 ns and three words around it. That deck holds only the part of the IP that sets the
 ring's frequency with the loop open (iliq_ring: ring, buffers, divider clock loads, tail, DAC, bias, proportional
 node and the disabled pump), which picks the same word as the whole IP at tt and costs about half as much (note
-Loop bench over its time budget). Every deck starts under uic, whose first step kicks the
+Loop bench over its time budget). It runs at the closed loop's own largest step of 3 ps, because trap's ring
+frequency follows the step: at 4 ps the preset read the ring 790 ppm slower than the closed loop ran it, which
+was the whole of the closed loop's offset against its preset (doc/notes/loop-preset-step.md). Every deck starts under uic, whose first step kicks the
 bias's mirror gates, and the ring runs up to 0.5% slow for some 40 ns after it, so the words are read from
 45 to 52.5 ns (doc/notes/loop-preset-drift.md). One run then closes the loop twice in band-override with that
 preset word. The first close gives the divider's timing. Inside the second close's hold, before its release,
@@ -124,27 +126,31 @@ is the largest difference between the two responses over every comparison of the
 the hold among them, as a share of the first error (`iliq-meas step-compare`). The bench ends with
 bench_cpu_s, the processor seconds of every deck it ran, the tables' included.
 
-The loop rows are not measured at this commit. In the CI run of 502b16a every loop bench placed its second
-close and then stopped at its time-out of 75 minutes in the closed-loop deck, which under CI's load runs about
-22 s of wall time a nanosecond. The comparisons it had made by then, read from each run's loop.txt by `iliq-meas
-phase-trace`:
+The runs s2-loop-tt-1, s2-loop-ss-1 and s2-loop-ff-1 (`signoff sim` of the tree of 39973a5, the agreement with the model of 344d6ed, with up to twelve
+single-thread runs on the 8 cores) held at every corner, and the comparisons after the second close, read by
+`iliq-meas phase-trace` from each run's loop.txt, were:
 
-| Corner | Preset band, word | First close's error (ps) | Shift (ps) | Errors after the second close (ps) |
-| --- | --- | --- | --- | --- |
-| tt | 5, 211 | +53.3 | -4.8 | -30.0 -23.3 -17.4 -13.4 -13.8 -15.8 -17.7 -19.7 -21.3 -22.7 -23.8 -25.2 -26.3 -27.2 -27.9 -28.5 -29.0 -29.5 -29.9 -30.3 -30.6 -30.9 -31.1 |
-| ss | 7, 770 | +11.0 | -26.6 | -28.3 -26.8 -24.5 -22.3 -22.8 -24.6 -26.8 -28.9 -31.0 -32.7 -34.3 -35.9 -37.5 -38.7 -40.0 -41.0 -42.0 -43.1 -43.9 -44.8 -45.6 -46.4 -47.1 -47.7 -48.3 |
-| ff | 3, 362 | -124.2 | +32.6 | -33.6 -23.3 -14.7 -9.7 -7.4 -6.5 -6.1 -5.5 -5.2 -5.4 -5.7 -5.4 -5.2 -5.2 -5.2 -5.2 -5.2 -5.4 -6.8 -8.3 -9.6 |
+| Corner | Preset band, word | Errors after the second close (ps) | Hold ends at | lock_error (ps) | count_error | Slope (ps a cycle) |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 4, 840 | -27.8 -18.5 -11.0 -6.2 -5.1 -5.0 -5.3 -5.3 -5.5 -5.2 -5.0 -5.0 -5.1 -4.8 -4.5 -4.3 -4.0 -3.8 -3.6 -3.5 -3.3 -3.1 -3.0 | 13 | 4.76 | 0 | +0.197 |
+| ss | 7, 761 | -29.5 -24.5 -19.1 -14.5 -12.1 -11.0 -10.5 -10.1 -9.8 -9.4 -9.0 -8.8 -8.6 -8.3 -7.9 -7.6 -7.3 -7.1 -6.8 -6.5 -6.3 -6.0 -5.8 -5.6 -5.4 -5.1 -4.8 -4.7 | 18 | 6.85 | 0 | +0.245 |
+| ff | 3, 358 | -33.8 -20.6 -10.5 -4.6 -2.3 -1.3 -1.1 -0.9 -0.7 -0.9 -1.1 -0.9 -0.8 -0.7 -0.7 -0.6 -0.6 -0.5 -0.3 -0.1 +0.2 +0.4 +0.6 | 13 | 0.71 | 0 | +0.156 |
 
-The first correction opposes the placed error at every corner. At ff the loop held from the thirteenth
-comparison at about -5 ps and then began to drift out. At tt and ss the error turns back after three or four
-comparisons and runs out at 1.3 to 2 ps a cycle, slowing: the ring runs some 700 ppm (tt) and more (ss) slower in
-the closed loop than the preset deck measured it at the same word. The run diag-tt-2 of commit ee25cd6, which
-made the same tt errors, saved vprop, vrest, vlow, park, vring and the DAC's output around both closes, and
-these follow the same course within 0.1 mV from the preset to the release, so the offset starts at the close.
-The dithered word's mean DAC current lies about 1.8 LSB below its static value on the idac bench, which would
-account for about half of it at tt (doc/notes/loop-dither-offset.md). The fine step removes the offset at 1/32
-code a cycle, so the close sees more than 48 cycles of one sign before a hold and returns to the coarse gear. No
-ff run has stopped on "timestep too small" since the DAC register moved to the falling reference edge.
+The first correction opposes the placed error at every corner (correction_sign 1). The error first settles
+where the proportional path holds what is left of the preset's offset, about -5 ps at tt and -10 ps at ss,
+and the fine step then takes it toward the BBPD's threshold at 0.16 to 0.25 ps a cycle. The closed-loop decks
+took 2,584, 2,836 and 2,740 s of wall time with the tables beside them, and the whole bench 4,443, 4,340 and
+4,400 s of processor time (bench_cpu_s).
+
+model_agreement is 3.54% at tt, 26.8% at ss and 25.0% at ff. At tt the model, on the tables measured beside
+the run, follows the transistors within 1 ps from the third comparison on, once its pump's overlap under boost is
+the plain overlap scaled by the boost's gain (doc/notes/model-boost-overlap.md). At ss and ff the model settles
+to a different level: near -0.6 ps at ss, where the transistors sit near -10 ps, and near -8.3 ps at ff, where
+they sit near -1 ps. The model's level there comes from the plain both-on current of the tables' steady
+windows, which puts the pump's zero at -0.1 ps at ss and -10.6 ps at ff, so the PFD's overlap does not reach
+the steady both-on state at those corners either. Those two corners stay pending until the overlap's charge
+is measured in a transient. The agreement figures at tt were made by the bench's own comparison script on the
+files of s2-loop-tt-1 after the model's change, and those at ss and ff by the bench itself.
 
 The figures of the previous release (CI run of 01772ce, old stop rule, DAC register on the rising edge, loose
 vrest, unfiltered tail) are kept below for comparison.
