@@ -27,3 +27,16 @@ bandwidth, and 0.98 to 1.03 dB of peaking.
 
 The overlap under boost is not measured on its own. A transient of the PFD and pump under boost at the
 table's probes would measure it, and until then the scaled plain overlap is an estimate.
+
+## ss and ff
+
+At ss and ff the model settles about 10 ps away from the transistors (model_agreement 26.8% and 25.0% in
+s2-loop-ss-1 and s2-loop-ff-1), and there the plain both-on entry is the cause: it puts the pump's zero at
+-0.1 ps at ss and -10.6 ps at ff, where the transistors settle near -10 and -1 ps. The tables' PFD deck was
+run again with the current into the held vprop written out, plain and under boost, at each corner (scratch
+folder overlap, on the settled bias of each s2-loop run). The charge of each probe's comparison, less what the
+steady one-sided currents give for the one-sided part of its pulses, leaves an overlap current that scatters
+from -11.6 to -2.5 µA across the four probes at tt, plain, and from -27 to +22 µA under boost. The
+steady currents therefore do not describe the pulses' one-sided part either, and a lumped overlap current
+cannot mend it. The pump wants a charge table per comparison against the PFD's net width, plain and boosted,
+measured from those probes, in place of currents integrated over the pulses. That is not built.
