@@ -83,6 +83,10 @@ branches were merged, named beside each figure. The CI run of the merged tree is
 
 | Change | Figures | Runs |
 | --- | --- | --- |
+| Loop bench: the preset sweep runs at the closed loop's 3 ps step instead of 4 ps | the ring at band 5, word 211 reads 4.99981 GHz at 4 ps and 5.00375 GHz at 3 ps on iliq_ring, the whole of the closed loop's former offset; the loop now holds at tt, ss and ff (lock_error 4.76, 6.85 and 0.71 ps) | scratch folder bandhist, s2-loop-tt-1, -ss-1, -ff-1 |
+| Model: an overlap under boost takes the plain both-on current times the boost's gain | model_agreement at tt 47.9% before, 3.54% after; lock time 1.00 to 0.81 µs, 0.78 to 0.70 µs and 1.10 to 1.07 µs at tt, ss and ff on the same tables | files and tables of s2-loop-tt-1, -ss-1, -ff-1 |
+| Benches: every deck prints its processor time; decks run at nice 10 except the loop bench's own | | |
+| bbpd, div, bias and pump benches as committed decks whose values the scripts set as .param lines | every printed figure as before at tt | s2-decks-*-before and -after |
 | vrest from a two-stage unity-gain buffer on the vdd/2 tap, vlow hung from vrest through its own divider | vrest_impedance 0.031, 0.037 and 0.029 of R at tt, ss and ff (33, 85 and 17 Ω at DC, 103, 148 and 77 Ω at worst over 40 ns); vrest moved by under 0.1 mV; bias power 88, 78 and 104 µW | h-vrest-bias-tt-4, -ss-4, -ff-4 |
 | The model carries vrest as a second RC node (vrest_r measured, vrest_c from the netlist) | lock time 1.05 µs, bandwidth 5.30 to 5.77 MHz, peaking 1.03 dB at tt; the old divider's 17.5 kΩ and 7.8 pF on the same tables gave 9.50 to 9.77 MHz and 3.87 dB | h-vrest-model-tt-3 |
 | Tail: base mirror gate filtered by 10 MΩ and 1.4 pF with a timed start-up bypass, mirror at 150 nm, vmid filtered to vss | tail_noise -145.3, -146.5 and -144.1 dB/Hz at 5 MHz (tail share -151.1, -152.2, -149.3); ring range 2.93 to 6.59, 2.42 to 5.09 and 3.54 to 8.04 GHz; supply pushing 38.4, 62.4 and 36.0 %/V at DC | h-tail-noise-*-6, h-tail-tt-6, -ss-6, -ff-6 |
