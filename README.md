@@ -78,8 +78,8 @@ which CI prints.
 
 ### Changes of this release
 
-The figures in this section come from `signoff sim` runs of each change on its own branch, before the
-branches were merged, named beside each figure. The CI run of the merged tree is in the tables above.
+The figures in this section come from `signoff sim` runs of each change, named beside each figure. The first
+four rows are this release's, and the rest come from the previous release's branches before they were merged.
 
 | Change | Figures | Runs |
 | --- | --- | --- |
