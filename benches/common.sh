@@ -27,17 +27,19 @@ run_spice() {
     deck=$1
     log=${deck%.*}.log
     start=$(date +%s)
-    # times to files, since in a pipe it would run in a subshell, which has no children
-    times > .cpu_before
-    nice -n "${ILIQ_SPICE_NICE:-10}" ngspice -b "$deck" > "$log" 2>&1
+    # ngspice alone in a subshell, whose times then count it and nothing else; the bench shell's own
+    # times would also take in a background job reaped meanwhile, such as the loop bench's tables
+    (
+        nice -n "${ILIQ_SPICE_NICE:-10}" ngspice -b "$deck" > "$log" 2>&1
+        status=$?
+        times > .cpu_deck
+        exit $status
+    )
     status=$?
-    times > .cpu_after
     cpu=$(awk 'FNR == 2 {
             split($1, user, /[ms]/); split($2, kernel, /[ms]/)
-            t = user[1] * 60 + user[2] + kernel[1] * 60 + kernel[2]
-            if (FILENAME ~ /after/) after = t; else before = t
-        }
-        END { printf "%.0f", after - before }' .cpu_before .cpu_after)
+            printf "%.0f", user[1] * 60 + user[2] + kernel[1] * 60 + kernel[2]
+        }' .cpu_deck)
     echo "$deck: $(( $(date +%s) - start )) s, processor $cpu s" >&2
     if [ $status -ne 0 ]; then
         echo "ngspice exited $status on $deck" >&2; tail -20 "$log" >&2; exit 1
