@@ -28,11 +28,10 @@ races the reference from the fastest band down until the reference wins. The loo
 
 Every figure below names its run: the bench, the corner, and whether it comes from transistors (schematic with
 0.15 fF on every local net) or from the loop model on tables that its bench measures on transistors at that
-corner. No layout exists, so no figure is extracted. The block figures come from the CI run of commit 502b16a
-on a clean clone (`CI=true bash .ci/run`, which calls `make test`). In that run every model bench stopped at its
-time-out of 30 minutes in its table decks, and every loop bench at its time-out of 75 minutes, so the model
-rows come from the `signoff sim` runs final-model-tt, final-model-ss and final-model-ff of the same tree with
-the model bench's time-out at 60 minutes, and the loop rows are not measured (see Loop on transistors).
+corner. No layout exists, so no figure is extracted. The figures come from the CI run of commit 197a4e9 on a
+clean clone (`CI=true bash .ci/run`, which calls `make test`), which ended in `SIGNOFF OPEN`: 23 of 37 rows met
+and every other one on the pending list. Later commits change only documents, the pending list and the
+processor-time line of each deck.
 
 | Row of the specification | Limit | tt | ss | ff | Run |
 | --- | --- | --- | --- | --- | --- |
@@ -42,14 +41,14 @@ the model bench's time-out at 60 minutes, and the loop rows are not measured (se
 | band_change_runts | 0 | 0 | 0 | 0 | `ring`, transistors |
 | range_bottom_fast_hot (GHz), ff at 125 °C and 0.665 V | at most 4.0 | | | 3.73 | `ring`, transistors |
 | range_top_slow_cold (GHz), ss at -40 °C and 0.665 V | at least 5.0 | | 5.67 | | `ring`, transistors |
-| lock_transistors_typical, lock_transistors (ps) | at most 10 | not measured | not measured | not measured | `loop`, whole loop on transistors |
-| lock_cycle_count | 0 | not measured | not measured | not measured | `loop`, whole loop on transistors |
-| lock_correction_sign | 1 | not measured (first errors opposed) | not measured (first errors opposed) | not measured (first errors opposed) | `loop`, whole loop on transistors |
-| model_agreement (%) | at most 20 | not measured | not measured | not measured | `loop`, transistors against the loop model |
-| lock_time (µs) | at most 2.0 | 1.00 | 0.78 | 1.10 | `model`, loop model (final-model-*) |
-| bandwidth_low, bandwidth_high (MHz) | 2.5 to 8 | 5.22 to 5.53 | 3.44 to 4.16 | 4.78 to 4.79 | `model`, loop model (final-model-*) |
-| peaking (dB) | at most 2 | 0.98 | 1.40 | 1.17 | `model`, loop model (final-model-*) |
-| mode_change_runts | 0 | 0 | 0 | 0 | `model`, loop model (final-model-*) |
+| lock_transistors_typical, lock_transistors (ps) | at most 10 | 4.76 | 6.85 | 0.71 | `loop`, whole loop on transistors, worst of the ten comparisons after the hold |
+| lock_cycle_count | 0 | 0 | 0 | 0 | `loop`, whole loop on transistors |
+| lock_correction_sign | 1 | 1 | 1 | 1 | `loop`, whole loop on transistors |
+| model_agreement (%) | at most 20 | 3.54 | 26.8, unmet | 25.0, unmet | `loop`, transistors against the loop model |
+| lock_time (µs) | at most 2.0 | 0.81 | 0.70 | 1.07 | `model`, loop model |
+| bandwidth_low, bandwidth_high (MHz) | 2.5 to 8 | 5.22 to 5.50 | 3.41 to 4.06 | 4.74 to 4.77 | `model`, loop model |
+| peaking (dB) | at most 2 | 1.03 | 1.44 | 1.13 | `model`, loop model |
+| mode_change_runts | 0 | 0 | 0 | 0 | `model`, loop model |
 | logic_bench (failed checks) | 0 | 1 of 61 cases, unmet | | | `logic`, Verilator bench around the loop model |
 | logic_reset (unknown outputs) | 0 | 0 | | | `logic`, Icarus reset test, which also reached cal_fail |
 
@@ -132,7 +131,8 @@ bench_cpu_s, the processor seconds of every deck it ran, the tables' included.
 
 The runs s2-loop-tt-1, s2-loop-ss-1 and s2-loop-ff-1 (`signoff sim` of the tree of 39973a5, the agreement with the model of 344d6ed, with up to twelve
 single-thread runs on the 8 cores) held at every corner, and the comparisons after the second close, read by
-`iliq-meas phase-trace` from each run's loop.txt, were:
+`iliq-meas phase-trace` from each run's loop.txt, were as below. The CI run of 197a4e9 made the same
+figures to the last printed digit at every corner.
 
 | Corner | Preset band, word | Errors after the second close (ps) | Hold ends at | lock_error (ps) | count_error | Slope (ps a cycle) |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -259,35 +259,34 @@ ngspice 45 with OSDI and d_cosim, Verilator 5, Icarus Verilog 13, Yosys, g++ and
 
 `signoff run` runs the benches that carry rows (loop, model, ring, tailnoise, bias, idac, bbpd, logic) at every
 corner, twelve at once, in the configuration's order, and the ring bench once more at each corner for each
-crossing row. The times below are the sums of each bench's ngspice decks as the bench prints them (wall
-seconds of each deck) in the CI run of 502b16a, one thread a run with up to fifteen runs on the 8-core
-machine, so they are upper bounds of the processor time, about twice it under that load.
+crossing row. Every deck prints its wall and processor time in its bench's log, and the times below are the
+sums of each bench's decks in the CI run of 197a4e9 (one thread a run, up to fifteen runs on the 8-core
+machine). The loop bench's own decks run at nice 0 and all others at nice 10. In that run the
+closed-loop deck's line also took in the tables beside it, which finished during it, so its processor time
+below is that line less the tables' sum; each deck is now timed in a subshell of its own.
 
-| Bench | What it runs | Seconds at tt / ss / ff | Run |
-| --- | --- | --- | --- |
-| `loop` | bias settle; preset deck on the ring's part of iliq (every band, then three words after the bias recovers); one run with two closes, the reference shifted before the second, to ten comparisons after the first hold (which must come by comparison 40); the model's tables beside it and the model's step response | settle and preset 759, 688 and 788 s of preset at tt, ss and ff, then stopped at the 75-minute time-out in the closed-loop deck | CI |
-| `model` | bias settle of 160 ns, block tables on transistors (the ring deck from the settle run's operating point), vrest's source, then the loop model: lock time, jitter transfer, mode-change runts | stopped at the 30-minute time-out in the ring deck (settle 454 s at tt); the time-out is now 60 minutes | CI |
-| `ring` | bias block, DAC, tail, ring, bands and buffers: bias settle of 160 ns, one transient through the 16 band ends, two vprop-gain points and a band change for runts, two supply-pushing decks | 1,387 / 1,354 / 1,630, and 1,536 (ff at 125 °C) and 1,353 (ss at -40 °C) for the crossing rows | CI |
-| `tailnoise` | .noise of the tail and DAC with copies of the bias block's output devices | 3 / 4 / 3 | CI |
-| `bias` | two threshold-difference cores, the ripple ladder and the vrest buffer: currents, pump current times res_scale, ripple, settling, vrest's impedance | 468 / 465 / 469 | CI |
-| `bbpd` | BBPD decision over a phase error from -45% to +45% of a period, flip points after an early and a late decision | 458 / 482 / 493 | CI |
-| `idac` | current DAC on the bias block into a copy of the tail's input: full scale, LSB, DNL at the major carries, settling, two toggled code pairs, then 16 mismatch seeds of one deck each | 1,005 / 966 / 1,059 | CI |
-| `logic` | Verilator bench around the loop model (61 cases) and the Icarus reset test | 6, no corners | CI |
-| `pump` | refbuf, PFD, pump and proportional node on the bias block: currents against vprop, Icp·R, leak, reset pulse, charge against phase error, first comparison after enable | 1,363 at tt with the vrest buffer | h-vrest-pump-tt-1 |
-| `div` | divider: ratio and first edge at N = 16 and 20, speed range, 3 ps step | 211 / 166 / 290 | divider bench runs of its change (div-tt-3, div-ss-3, div-ff-2) |
-| `dualmode` | reset, band search and close on transistors at N = 18 (`make dual-mode`) | 5,502 at tt, before the block changes of the last two releases, not run since | |
+| Bench | What it runs | Processor seconds at tt / ss / ff (wall) |
+| --- | --- | --- |
+| `loop` | bias settle; preset deck on the ring's part of iliq (every band, then three words after the bias recovers); one run with two closes, the reference shifted before the second, to ten comparisons after the first hold (which must come by comparison 40); the model's tables beside it and the model's step response | settle 179 / 185 / 185, preset 504 / 471 / 504, closed loop 2,472 / 2,683 / 2,677, tables 1,215 / 1,189 / 1,246; bench_cpu_s 4,371 / 4,529 / 4,613 (closed-loop deck 2,490 / 2,706 / 2,702 s of wall time) |
+| `model` | bias settle of 160 ns, block tables on transistors (the ring deck from the settle run's operating point), vrest's source, then the loop model: lock time, jitter transfer, mode-change runts | 1,224 / 1,206 / 1,255 (2,751 / 2,753 / 2,829) |
+| `ring` | bias block, DAC, tail, ring, bands and buffers: bias settle of 160 ns, one transient through the 16 band ends, two vprop-gain points and a band change for runts, two supply-pushing decks | 727 / 713 / 828, and 791 (ff at 125 °C) and 720 (ss at -40 °C) for the crossing rows (1,739 / 1,671 / 1,940, 1,857, 1,714) |
+| `tailnoise` | .noise of the tail and DAC with copies of the bias block's output devices | 2 / 2 / 2 |
+| `bias` | two threshold-difference cores, the ripple ladder and the vrest buffer: currents, pump current times res_scale, ripple, settling, vrest's impedance | 212 / 229 / 238 (508 / 553 / 575) |
+| `bbpd` | BBPD decision over a phase error from -45% to +45% of a period, flip points after an early and a late decision | 277 / 240 / 236 (650 / 601 / 593) |
+| `idac` | current DAC on the bias block into a copy of the tail's input: full scale, LSB, DNL at the major carries, settling, two toggled code pairs, then 16 mismatch seeds of one deck each | 639 / 647 / 779 (1,136 / 1,124 / 1,222) |
+| `logic` | Verilator bench around the loop model (61 cases) and the Icarus reset test | 6, no corners |
+| `pump` | refbuf, PFD, pump and proportional node on the bias block: currents against vprop, Icp·R, leak, reset pulse, charge against phase error, first comparison after enable | 1,363 s of wall time at tt with the vrest buffer (h-vrest-pump-tt-1) |
+| `div` | divider: ratio and first edge at N = 16 and 20, speed range, 3 ps step | 211 / 166 / 290 s of wall time (div-tt-3, div-ss-3, div-ff-2) |
+| `dualmode` | reset, band search and close on transistors at N = 18 (`make dual-mode`) | 5,502 s of wall time at tt, before the block changes of the last two releases, not run since |
 
 The pump and div benches carry no rows and are not part of `signoff run`.
 
-The CI run of commit 502b16a on a clean clone (`CI=true bash .ci/run`, started 18:53, verdict at 20:12) took
-about 80 minutes of wall time on 8 cores and ended in `SIGNOFF FAIL`: every model bench stopped at its
-30-minute time-out in its table decks, which left lock_time, bandwidth_low, bandwidth_high, peaking and
-mode_change_runts without a figure, and every loop bench stopped at its 75-minute time-out. Every other failure
-was on the pending list. The model bench's time-out is now 60 minutes, and the runs final-model-* of the same
-tree met those five rows at every corner. The processor time of that CI run was not printed, because `make
-test` exited non-zero before `times`. The 40 minutes of wall time and the 250 processor minutes aimed at are
-missed, which is open in `signoff/pending` as `ci-time`. The ring bench's decks took up to 1,630 s at ff under
-that load, close to the default 30 minutes, so its time-out is now 45 minutes.
+The CI run of commit 197a4e9 on a clean clone (`CI=true bash .ci/run`, started 00:23, verdict at 01:23) took
+3,586 s from `make test` to the verdict on 8 cores and 412.6 processor minutes (410 min 10 s user, 2 min 29 s
+system, from `times`), and ended in `SIGNOFF OPEN`. The loop benches set the wall time. Their closed-loop
+decks ran at about 99% of a core and still took about 15 s of processor time a nanosecond, against some 6 s on
+a quiet machine, so the shared machine, not the priority, sets their pace. The 40 minutes and 250 processor
+minutes aimed at are missed, which is open in `signoff/pending` as `ci-time`.
 
 Every loop deck runs in trap with the Sparse 1.3 solver (`klu=0`), because under KLU the closed-loop decks
 stopped on "timestep too small" at random reference edges (doc/notes/loop-klu-stall.md), and with a largest
