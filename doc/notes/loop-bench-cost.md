@@ -81,3 +81,10 @@ processor time a nanosecond alone. Every deck now runs at nice 10 except the loo
 and closed loop, which run at nice 0, so the three loop chains keep a core each while the other benches and
 the tables share the rest. Every deck also prints its processor time beside its wall time in the bench's
 log (`run_spice`), so a bench's processor time at a corner is the sum of its decks'.
+
+In the CI run of 197a4e9 the three closed-loop decks ran at about 99% of a core each and still took some
+15 s of processor time a nanosecond, 2,472 to 2,683 s for 165 to 185 ns, and the loop benches ended at about
+57 minutes, when their tables beside them were done. The priority gave the loop its core, but the shared
+machine slows every core's work some 2.5 times against a quiet one, so the wall time stays over budget.
+
+Status: open under ci-time.
