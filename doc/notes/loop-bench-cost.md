@@ -69,10 +69,6 @@ both give word 437. The band sweep at word 512 agrees within 136 ppm in every ba
 h-loop-ff-1 chose the same band and word as loop4-tt and loop4-ff before divload (band 5 word 437 at tt,
 band 3 word 700 at ff).
 
-Status: open under ci-time. The loop bench's settling run alone needs about 1,800 s of wall time to the
-second close with the machine shared as above (h-loop-tt-1 reached 62 ns in 1,753 s), so a corner cannot
-finish in 25 minutes with the present deck whatever the preset costs.
-
 ## Priority
 
 In the CI run of 502b16a twelve benches and the three table runs beside the loop benches shared the 8
@@ -83,8 +79,8 @@ the tables share the rest. Every deck also prints its processor time beside its 
 log (`run_spice`), so a bench's processor time at a corner is the sum of its decks'.
 
 In the CI run of 197a4e9 the three closed-loop decks ran at about 99% of a core each and still took some
-15 s of processor time a nanosecond, 2,472 to 2,683 s for 165 to 185 ns, and the loop benches ended at about
-57 minutes, when their tables beside them were done. The priority gave the loop its core, but the shared
-machine slows every core's work some 2.5 times against a quiet one, so the wall time stays over budget.
+15 s of processor time a nanosecond, 2,472 to 2,683 s for 165 to 185 ns, and the loop benches' own decks
+took 53 to 57 minutes of wall time. The priority gave the loop its core, but the shared machine slows every
+core's work some 2.5 times against a quiet one, so the wall time stays over budget.
 
 Status: open under ci-time.
