@@ -173,16 +173,16 @@ writes the tables in its run folder and runs the loop model on them with the Ver
 N = 16 to 20 with 16 start phases each, the jitter transfer of 2 ps of sinusoidal reference phase modulation at
 N = 16 and 20, and the runts over every mode change.
 
-The figures below come from the `signoff sim` runs final-model-tt, final-model-ss and final-model-ff of the
-tree of 502b16a with the model bench's time-out at 60 minutes (1,209, 1,168 and 1,216 s of decks, with up to
-six runs on the machine). The model now carries vrest behind its measured source resistance, and runs the logic
-of this release.
+The figures below come from the CI run of 197a4e9 (1,224, 1,206 and 1,255 s of processor time). The model
+carries vrest behind its measured source resistance, and in the PFD's overlap under boost it takes the plain
+both-on current times the boost's gain (doc/notes/model-boost-overlap.md), which brought the worst lock time
+from 1.00, 0.78 and 1.10 µs down to 0.81, 0.70 and 1.07 µs on the same tables.
 
 | Corner | Worst lock time by N = 16, 17, 18, 19, 20 (µs) | Bandwidth, peaking at N = 16 | At N = 20 |
 | --- | --- | --- | --- |
-| tt | 0.81, 0.89, 0.72, 1.00, 0.72 | 5.53 MHz, 0.98 dB | 5.22 MHz, 0.95 dB |
-| ss | 0.49, 0.73, 0.56, 0.53, 0.78 | 4.16 MHz, 1.06 dB | 3.44 MHz, 1.40 dB |
-| ff | 0.98, 0.95, 1.00, 0.86, 1.10 | 4.79 MHz, 1.17 dB | 4.78 MHz, 1.04 dB |
+| tt | 0.68, 0.81, 0.64, 0.71, 0.47 | 5.50 MHz, 1.03 dB | 5.22 MHz, 0.93 dB |
+| ss | 0.49, 0.70, 0.56, 0.44, 0.67 | 4.06 MHz, 1.00 dB | 3.41 MHz, 1.44 dB |
+| ff | 0.66, 0.62, 0.83, 0.83, 1.07 | 4.77 MHz, 1.13 dB | 4.74 MHz, 1.04 dB |
 
 The loop's dynamics were brought into the rows by three changes (doc/notes/model-bandwidth.md,
 doc/notes/model-lock-time.md, and the plan changes in doc/design_review.rst). The proportional node's R is
@@ -190,7 +190,8 @@ doc/notes/model-lock-time.md, and the plan changes in doc/design_review.rst). Th
 fraction bits, which a first-order sigma-delta dithers into the DAC word, so the integral path no longer moves
 the ring in whole codes of 0.8 ps a reference cycle that followed the 2 ps of modulation. Past the fine step the
 step halves on to a tracking step of 1/512 code, and cp_boost drops once the step is below one code, because the
-boosted pump's current with both sides on (-34 µA at tt, +90 µA at ff) had left the word about ten codes off.
+boosted pump's steady current with both sides on (-34 µA at tt, +90 µA at ff), which the model then used in
+every overlap, had left the word about ten codes off.
 Random jitter is not estimated yet.
 
 ### Crossings
