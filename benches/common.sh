@@ -29,6 +29,7 @@ run_spice() {
     start=$(date +%s)
     # ngspice alone in a subshell, whose times then count it and nothing else; the bench shell's own
     # times would also take in a background job reaped meanwhile, such as the loop bench's tables
+    rm -f .cpu_deck
     (
         nice -n "${ILIQ_SPICE_NICE:-10}" ngspice -b "$deck" > "$log" 2>&1
         status=$?
@@ -39,7 +40,8 @@ run_spice() {
     cpu=$(awk 'FNR == 2 {
             split($1, user, /[ms]/); split($2, kernel, /[ms]/)
             printf "%.0f", user[1] * 60 + user[2] + kernel[1] * 60 + kernel[2]
-        }' .cpu_deck)
+        }' .cpu_deck 2>/dev/null)
+    [ -n "$cpu" ] || cpu=unknown
     echo "$deck: $(( $(date +%s) - start )) s, processor $cpu s" >&2
     if [ $status -ne 0 ]; then
         echo "ngspice exited $status on $deck" >&2; tail -20 "$log" >&2; exit 1

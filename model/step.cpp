@@ -183,25 +183,6 @@ int main(int argc, char** argv)
 
         std::fprintf(stderr, "model: natural first error %.2f ps, shift %.2f ps, ring %.6f GHz at band %d word %d\n",
                      errors.front() * 1e12, best_shift * 1e12, 1e-9 / ring_period, options.band, options.word);
-        if (std::getenv("ILIQ_STEP_TRACE")) {
-            auto run = start(tables, options, best_shift, shift_time);
-            run->loop.run_until(horizon + std::fabs(best_shift));
-            Close placed = second_close(run->loop);
-            auto probe = start(tables, options, best_shift, shift_time);
-            for (double t = placed.release - 8e-9; t < placed.release + 40e-9; t += 1e-9) {
-                probe->loop.run_until(t);
-                std::fprintf(stderr, "state %.1f ns cp_en %d cp_boost %d park %d vprop %.3f mV\n", t * 1e9,
-                             probe->loop.state().cp_en, probe->loop.state().cp_boost, probe->loop.state().park,
-                             (probe->loop.voltage() - tables.vrest) * 1e3);
-            }
-            for (const Pulse& pulse : run->loop.pulses)
-                if (pulse.start > placed.release - 8e-9 && pulse.start < placed.release + 40e-9)
-                    std::fprintf(stderr, "pulse %.3f ns width %.2f ps\n", pulse.start * 1e9, pulse.width * 1e12);
-            for (const Sample& sample : run->loop.phase)
-                if (sample.time > placed.release)
-                    std::fprintf(stderr, "trace %.3f ns error %.3f ps vprop %.3f mV dac %d\n", sample.time * 1e9,
-                                 sample.error * 1e12, (sample.vprop - tables.vrest) * 1e3, sample.dac);
-        }
         for (int k = 0; k < options.cycles; ++k)
             std::printf("%.4f\n", best[k] * 1e12);
         return 0;

@@ -4,17 +4,9 @@
 .param wire_scale=1
 vdd vdd 0 pwl(0 0 1n {vdd})
 
-* refbuf stand-in, two inverters sized as the refbuf block
-.subckt refbuf_standin ref_in ref vdd vss
-Nmp1 mid ref_in vdd vdd pmos_rvt l=20n nfin=2 $ as the refbuf input stage
-Nmn1 mid ref_in vss vss nmos_rvt l=20n nfin=2 $ as the refbuf input stage
-Nmp2 ref mid vdd vdd pmos_rvt l=20n nfin=4 $ as the refbuf output stage
-Nmn2 ref mid vss vss nmos_rvt l=20n nfin=4 $ as the refbuf output stage
-.ends
-
 vref ref_src 0 pulse(0 {vdd} 2n 25p 25p 1.975n 4n)
 rref ref_src ref_in 100
-xrefbuf ref_in ref vdd 0 refbuf_standin
+xrefbuf ref_in ref vdd 0 refbuf
 
 * corner read back from the deck
 vres_scale res_scale_probe 0 {res_scale}
