@@ -30,8 +30,10 @@ Every figure below names its run: the bench, the corner, and whether it comes fr
 0.15 fF on every local net) or from the loop model on tables that its bench measures on transistors at that
 corner. No layout exists, so no figure is extracted. The figures come from the CI run of commit 197a4e9 on a
 clean clone (`CI=true bash .ci/run`, which calls `make test`), which ended in `SIGNOFF OPEN`: 23 of 37 rows met
-and every other one on the pending list. Later commits change only documents, the pending list and the
-processor-time line of each deck.
+and every other one on the pending list. Later commits change documents, the pending list, the processor-time
+line of each deck, a diagnostic switch taken out of `iliq-step`, and the bias bench, which now drives the bias
+block through the refbuf cell instead of a copy without its wire loads; its figures are unchanged to the printed
+digit at tt, ss and ff (runs review-bias-tt, -ss, -ff).
 
 | Row of the specification | Limit | tt | ss | ff | Run |
 | --- | --- | --- | --- | --- | --- |
