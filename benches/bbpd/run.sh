@@ -6,8 +6,7 @@ skew=0
 
 # one deck of a kind (sweep.sp or flip.sp) with one fb pulse a ref cycle, at the pin phases (ps)
 # in $3 onwards
-# the edge times are written with six digits, which puts every edge after 10 ns on a 0.1 ps grid,
-# coarser than the probes of the last flip run
+# twelve digits keep the edges to 1e-21 s, finer than the last flip run's probe spacing
 deck() {
     kind=$1 name=$2; shift 2
     pulses=$(grep -o '{rise[0-9]*}' "$root/benches/bbpd/$kind.sp" | sort -u | wc -l)
@@ -18,7 +17,7 @@ deck() {
         echo "$*" | awk -v skew="$skew" '{
             for (k = 1; k <= NF; k++) {
                 start = 3e-9 + (k - 1) * 4e-9 + ($k + skew) * 1e-12
-                printf ".param rise%d=%.6g fall%d=%.6g\n", k, start, k, start + 425e-12
+                printf ".param rise%d=%.12g fall%d=%.12g\n", k, start, k, start + 425e-12
             }
         }'
     } > setup.sp

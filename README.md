@@ -64,7 +64,7 @@ Project rows, which hold the plan's figures at every corner:
 | ring_gain_wordfull (1/V) | 0.88 to 1.32 | 1.229 | 0.945 | 1.183 | `ring`, transistors |
 | tail_noise (dB/Hz at 5 MHz) | at most -152 | -145.3, unmet | -146.5, unmet | -144.1, unmet | `tailnoise`, .noise on transistors |
 | bbpd_sign (points) | 0 | 0 | 0 | 0 | `bbpd`, transistors |
-| bbpd_offset (ps) | -5 to 5 | -0.51 | 1.76 | -0.81 | `bbpd`, transistors |
+| bbpd_offset (ps) | -5 to 5 | -0.56 | 1.76 | -0.78 | `bbpd`, transistors (runs digits-bbpd-tt, -ss, -ff) |
 | bias_ripple (ppm) | at most 100 | 19.9 | 8.7 | 26.6 | `bias`, transistors |
 | bias_settle (ns) | at most 100 | 62.6 | 90.4 | 73.4 | `bias`, transistors |
 | vrest_impedance (share of R) | at most 0.1 | 0.031 | 0.037 | 0.029 | `bias`, transistors, 20 µA steps |
@@ -88,6 +88,7 @@ four rows are this release's, and the rest come from the previous release's bran
 | Model: an overlap under boost takes the plain both-on current times the boost's gain | model_agreement at tt 47.9% before, 3.54% after; lock time 1.00 to 0.81 µs, 0.78 to 0.70 µs and 1.10 to 1.07 µs at tt, ss and ff on the same tables | files and tables of s2-loop-tt-1, -ss-1, -ff-1 |
 | Benches: every deck prints its processor time; decks run at nice 10 except the loop bench's own | | |
 | bbpd, div, bias and pump benches as committed decks whose values the scripts set as .param lines | every printed figure as before at tt | s2-decks-*-before and -after |
+| bbpd bench: fb edge times written to twelve digits instead of six, which had put every edge after 10 ns on a 0.1 ps grid | bbpd_offset -0.51 to -0.56 ps at tt, 1.76 at ss unchanged, -0.81 to -0.78 ps at ff; hysteresis 0.68, 0.73 and 0.63 ps | digits-bbpd-tt, -ss, -ff |
 | vrest from a two-stage unity-gain buffer on the vdd/2 tap, vlow hung from vrest through its own divider | vrest_impedance 0.031, 0.037 and 0.029 of R at tt, ss and ff (33, 85 and 17 Ω at DC, 103, 148 and 77 Ω at worst over 40 ns); vrest moved by under 0.1 mV; bias power 88, 78 and 104 µW | h-vrest-bias-tt-4, -ss-4, -ff-4 |
 | The model carries vrest as a second RC node (vrest_r measured, vrest_c from the netlist) | lock time 1.05 µs, bandwidth 5.30 to 5.77 MHz, peaking 1.03 dB at tt; the old divider's 17.5 kΩ and 7.8 pF on the same tables gave 9.50 to 9.77 MHz and 3.87 dB | h-vrest-model-tt-3 |
 | Tail: base mirror gate filtered by 10 MΩ and 1.4 pF with a timed start-up bypass, mirror at 150 nm, vmid filtered to vss | tail_noise -145.3, -146.5 and -144.1 dB/Hz at 5 MHz (tail share -151.1, -152.2, -149.3); ring range 2.93 to 6.59, 2.42 to 5.09 and 3.54 to 8.04 GHz; supply pushing 38.4, 62.4 and 36.0 %/V at DC | h-tail-noise-*-6, h-tail-tt-6, -ss-6, -ff-6 |
