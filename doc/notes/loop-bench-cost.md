@@ -80,7 +80,26 @@ log (`run_spice`), so a bench's processor time at a corner is the sum of its dec
 
 In the CI run of 197a4e9 the three closed-loop decks ran at about 99% of a core each and still took some
 15 s of processor time a nanosecond, 2,472 to 2,683 s for 165 to 185 ns, and the loop benches' own decks
-took 53 to 57 minutes of wall time. The priority gave the loop its core, but the shared machine slows every
-core's work some 2.5 times against a quiet one, so the wall time stays over budget.
+took 53 to 57 minutes of wall time. The priority gave the loop its core, so the wall time is the deck's own
+processor time.
+
+## Where the closed loop's time goes
+
+The first 8 ns of the closed-loop deck of that CI run at tt (scratch folder cost2, with two helpers' runs on
+the machine) took 84.6 s: 2,716 time points, all but one accepted, 4.0 Newton iterations a point, and 86% of
+the time in loading the devices' equations. The points come at the 3 ps ceiling of the step almost
+everywhere (1,326 of the 1,353 saved points between 120 and 124 ns of the CI run are 3 ps apart), so the
+cost is that of the iliq's 817 BSIM-CMG devices at one evaluation a Newton iteration, some 8 ms an
+iteration. The 6 s a nanosecond quoted before was that of a parked deck at a coarser step, not of the closed
+loop. Load alone does not explain the rest: eight copies of the tables' vrest deck side by side took 30.5 to
+33.5 s of processor time each against 31.5 s for one alone (scratch folder par).
+
+The closed loop runs 161 to 181 ns (the second close near 69 ns, then the hold and the ten comparisons after
+it), and that alone is 41 to 45 minutes a corner, over the 25 aimed at and the 40 of the whole CI. Three
+corners take 131 of the 250 processor minutes before any other bench. Within the present method (the whole
+iliq on transistors at the preset sweep's step, two closes, the ten comparisons after the hold) CI's budget
+cannot be met; a cheaper method would have to shorten the
+69 ns before the second close, which the first close spends finding the divider's timing for the placed
+error.
 
 Status: open under ci-time.
