@@ -233,16 +233,16 @@ double Loop::current() const
     return tables.pump(up, down, out.cp_boost, vprop);
 }
 
-// both sides on: reset after the pfd's delay, the offset keeping one side on for longer
+// both sides on: reset after the pfd's delay. The pfd's offset is not added here, since the charge table
+// measured the real pfd and already holds it.
 void Loop::compare()
 {
     if (!up || !down || up_clear >= 0 || down_clear >= 0)
         return;
-    double reset = time + tables.pfd_reset;
-    up_clear = reset + std::max(tables.pfd_offset, 0.0);
-    down_clear = reset + std::max(-tables.pfd_offset, 0.0);
+    up_clear = down_clear = time + tables.pfd_reset;
 }
 
+// the comparison's charge beyond its one-sided current lands on the node's capacitor as it ends
 void Loop::clear_pfd(bool up_side)
 {
     (up_side ? up : down) = false;
@@ -250,8 +250,10 @@ void Loop::clear_pfd(bool up_side)
     (up_side ? up_end : down_end) = time;
     if (up || down)
         return;
-    pulses.push_back({std::min(up_since, down_since),
-                      (up_end - up_since) - (down_end - down_since)});
+    double width = down_since - up_since;
+    pulses.push_back({std::min(up_since, down_since), width});
+    if (!out.park && out.cp_en)
+        vprop += tables.extra_charge(width, out.cp_boost, vprop) / node.c;
 }
 
 void Loop::advance(double t)

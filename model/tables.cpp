@@ -15,6 +15,7 @@ const int dac_table_words[] = {0, 1, 2, 4, 8, 16, 32, 64, 128, 256, 511, 512, 76
 const int pump_points = 4;
 const char* const pump_kinds[] = {"icp_up", "icp_down", "icp_both", "icp_boost_up", "icp_boost_down",
                                   "icp_boost_both"};
+const int charge_points = 2;
 
 bool starts(const std::string& name, const std::string& prefix)
 {
@@ -26,7 +27,7 @@ bool is_signed(const std::string& name)
 {
     return name == "pfd_offset" || name == "bbpd_offset" || name == "vrest" || name == "vlow" ||
            name == "idac_w0" || starts(name, "pump_v") || starts(name, "icp_both") ||
-           starts(name, "icp_boost_both");
+           starts(name, "icp_boost_both") || starts(name, "charge");
 }
 
 double interpolate(const std::vector<double>& x, const std::vector<double>& y, double at)
@@ -58,6 +59,11 @@ std::vector<std::string> table_names()
     for (const char* kind : pump_kinds)
         for (int k = 0; k < pump_points; ++k)
             names.push_back(kind + std::to_string(k));
+    for (const char* kind : {"charge", "charge_boost"})
+        for (int k = 0; k < charge_points; ++k) {
+            names.push_back(kind + std::string("_width") + std::to_string(k));
+            names.push_back(kind + std::to_string(k));
+        }
     return names;
 }
 
@@ -91,6 +97,16 @@ std::map<std::string, double> budget_entries()
         entries["icp_boost_up" + point] = 100e-6;
         entries["icp_boost_down" + point] = 100e-6;
         entries["icp_boost_both" + point] = 0.0;
+    }
+
+    // comparisons that carry the one-sided current over their net width and nothing more
+    const double widths[] = {-20e-12, 10e-12}, boosted_widths[] = {-50e-12, 40e-12};
+    for (int k = 0; k < charge_points; ++k) {
+        std::string point = std::to_string(k);
+        entries["charge_width" + point] = widths[k];
+        entries["charge" + point] = 25e-6 * widths[k];
+        entries["charge_boost_width" + point] = boosted_widths[k];
+        entries["charge_boost" + point] = 100e-6 * boosted_widths[k];
     }
     return entries;
 }
@@ -159,6 +175,22 @@ Tables make_tables(const std::map<std::string, double>& entries)
         tables.boosted.down.push_back(at("icp_boost_down" + point));
         tables.boosted.both.push_back(at("icp_boost_both" + point));
     }
+
+    for (const char* kind : {"charge", "charge_boost"}) {
+        Tables::Charge& table = kind == std::string("charge") ? tables.plain_charge : tables.boosted_charge;
+        for (int k = 0; k < charge_points; ++k) {
+            std::string point = std::to_string(k);
+            table.width.push_back(at(kind + std::string("_width") + point));
+            table.charge.push_back(at(kind + point));
+        }
+        // a pump whose charge falls as up leads, or whose probes do not straddle zero width, is a
+        // garbled table and not a pump
+        std::string name = kind;
+        if (table.width.front() >= 0 || table.width.back() <= 0)
+            throw std::runtime_error("tables: " + name + "_width0 and 1 do not straddle zero");
+        if (table.charge.back() <= table.charge.front())
+            throw std::runtime_error("tables: " + name + " does not rise with the width");
+    }
     return tables;
 }
 
@@ -177,21 +209,34 @@ double Tables::dac_fraction(int word) const
 double Tables::pump(bool up, bool down, bool boost, double vprop) const
 {
     const Pump& table = boost ? boosted : plain;
-    if (up && down) {
-        double both = interpolate(pump_v, plain.both, vprop);
-        if (!boost)
-            return both;
-        // the pfd's overlap of some 37 ps never reaches the boosted pump's steady both-on state, which its
-        // servo takes nanoseconds to settle into, so the plain overlap scales with the boost's own gain
-        double gain = (interpolate(pump_v, boosted.up, vprop) / interpolate(pump_v, plain.up, vprop) +
-                       interpolate(pump_v, boosted.down, vprop) / interpolate(pump_v, plain.down, vprop)) / 2;
-        return both * gain;
-    }
+    if (up && down)
+        return 0.0;
     if (up)
         return interpolate(pump_v, table.up, vprop);
     if (down)
         return -interpolate(pump_v, table.down, vprop);
     return 0.0;
+}
+
+// q(w, v) = i(w, v) w + dq(w) s(v): the one-sided current i of the leading side over the net width w,
+// and the table's charge beyond it at vrest, dq, held at its ends and scaled by the pump's current at
+// vprop, s = (i_up(v) + i_down(v)) / (i_up(vrest) + i_down(vrest))
+double Tables::comparison_charge(double width, bool boost, double vprop) const
+{
+    return pump(width > 0, width < 0, boost, vprop) * std::fabs(width) + extra_charge(width, boost, vprop);
+}
+
+double Tables::extra_charge(double width, bool boost, double vprop) const
+{
+    const Charge& table = boost ? boosted_charge : plain_charge;
+    std::vector<double> beyond;
+    for (std::size_t k = 0; k < table.width.size(); ++k) {
+        double w = table.width[k];
+        beyond.push_back(table.charge[k] - pump(w > 0, w < 0, boost, vrest) * std::fabs(w));
+    }
+    double scale = (pump(true, false, boost, vprop) - pump(false, true, boost, vprop)) /
+                   (pump(true, false, boost, vrest) - pump(false, true, boost, vrest));
+    return interpolate(table.width, beyond, width) * scale;
 }
 
 Tables load_tables(const std::string& path)

@@ -29,13 +29,19 @@ struct Tables {
     std::vector<int> dac_words;
     std::vector<double> dac_current;
 
-    // pump current into vprop at the listed vprop points, plain and boosted; the boosted both-on entry is
-    // the pump's steady state, kept as measured, and the loop's overlaps use the plain one scaled instead
+    // pump current into vprop at the listed vprop points, plain and boosted; the both-on entries are the
+    // pump's steady state, kept as measured but not used, since the overlap's charge is in the charge table
     struct Pump {
         std::vector<double> up, down, both;
     };
     std::vector<double> pump_v;
     Pump plain, boosted;
+
+    // charge into vprop held at vrest in one comparison, against its net width (fb less ref edge)
+    struct Charge {
+        std::vector<double> width, charge;
+    };
+    Charge plain_charge, boosted_charge;
 
     // every entry as read, by name
     std::map<std::string, double> entries;
@@ -48,7 +54,11 @@ struct Tables {
     {
         return base(band, word) * (1.0 + trim_gain.at(band) * (vprop - vlow));
     }
+    // one-sided current, and none while both sides are on
     double pump(bool up, bool down, bool boost, double vprop) const;
+    // charge of a whole comparison, and what it adds to the one-sided current over the net width
+    double comparison_charge(double width, bool boost, double vprop) const;
+    double extra_charge(double width, bool boost, double vprop) const;
 };
 
 // names of every entry a table must hold

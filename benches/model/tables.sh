@@ -189,13 +189,20 @@ pump_states="0 $pump_offsets 0 $pump_offsets"
 run_spice blocks.sp
 
 # fb edges for the probes (ps from the reference edge), each after a cycle 1.8 ns early so that the
-# bbpd's latch must flip; the first reference edges get a feedback edge of their own
+# bbpd's latch must flip, or after a cycle of its own skew with "repeat" first; the first reference
+# edges get a feedback edge of their own
 probe_edges() {
-    echo "$@" | awk '{
-        printf " 2.2e-09 {vdd} 2.22e-09 0 3.2e-09 0 3.22e-09 {vdd}"
+    lead=-1800
+    [ "$1" = repeat ] && { lead=; shift; }
+    echo "$@" | awk -v lead="$lead" '{
+        if (lead == "") {
+            start = 4e-9 + $1 * 1e-12
+            printf " %.6g {vdd} %.6g 0 %.6g 0 %.6g {vdd}", start - 10e-12, start + 10e-12, start + 990e-12, start + 1010e-12
+        } else
+            printf " 2.2e-09 {vdd} 2.22e-09 0 3.2e-09 0 3.22e-09 {vdd}"
         for (k = 1; k <= NF; k++)
             for (pass = 0; pass < 2; pass++) {
-                start = 8e-9 * k + pass * 4e-9 + (pass ? $k : -1800) * 1e-12
+                start = 8e-9 * k + pass * 4e-9 + (pass || lead == "" ? $k : lead) * 1e-12
                 printf " %.6g {vdd} %.6g 0 %.6g 0 %.6g {vdd}", start - 10e-12, start + 10e-12, start + 990e-12, start + 1010e-12
             }
     }'
@@ -203,16 +210,24 @@ probe_edges() {
 
 # pfd into the pump with the bbpd on the same ref and fb, at the coarse probes; the propnode's r
 # and c from a current step. The probes span the bbpd's flip at every corner and hold the two within
-# 30 ps that the pfd's figures average.
-pfd_probes="-30 0 30 60"
+# 30 ps that the pfd's figures average. The charge into the held vprop is read from each probe's
+# second comparison, which follows one of the same skew as in the loop, because the 1.8 ns lead cycle
+# droops the pump's sources and moved the next comparison's charge by 0.1 to 0.25 fC plain and 0.5 fC
+# under boost. The first two probes run under boost and the others plain, since boost turned on
+# mid-deck still moved a charge 6 ns later by up to 2 fC, and turned off by 0.02 fC at most.
+pfd_probes="0 30 -30 60"
+boost_probes="0 30"
 {
     deck_head "model bench, pfd and bbpd"
     echo "$bias_block"
     echo ".include bias.ic"
-    echo "vfb_n fb_n 0 pwl(0 {vdd}$(probe_edges $pfd_probes))"
+    echo "vfb_n fb_n 0 pwl(0 {vdd}$(probe_edges repeat $pfd_probes))"
     echo "xinvfb 0 vdd fb_n fb INVx1_ASAP7_75t_R"
     line cp_en 1
-    line cp_boost 0
+    # boost switched 2 ns before a probe's first comparison
+    line cp_boost "$(pwl_windows 6 8 $(for probe in $pfd_probes; do
+        case " $boost_probes " in *" $probe "*) echo 1 ;; *) echo 0 ;; esac
+    done))"
     echo "xpfd ref fb cp_en up upb dn dnb vdd 0 pfd"
     echo "xcp up upb dn dnb cp_en cp_boost ibias_cp vprop vdd 0 cp"
     echo "vhold vprop vrest 0"
@@ -231,7 +246,7 @@ pfd_probes="-30 0 30 60"
     # 1.5 ps at most: at ff this deck stopped on "timestep too small" at ref_in with 4 ps, and at
     # vhold with 2 ps from another settled bias
     echo "tran 2p 40n 0 1.5p uic"
-    echo "wrdata pfd.txt v(ref) v(fb) v(up) v(dn) v(late)"
+    echo "wrdata pfd.txt v(ref) v(fb) v(up) v(dn) v(late) i(vhold)"
     measure_line "rc_before avg v(vstep) from=6n to=8n" rc_before
     measure_line "rc_after avg v(vstep) from=38n to=40n" rc_after
     echo "let rc_level = rc_before + 0.632 * (rc_after - rc_before)"
@@ -289,8 +304,8 @@ bbpd_deck() {
 }
 
 flip() {
-    awk '$1 == "probe" { if ($5 == 0) low = $2; else if (high == "") high = $2 }
-        END { if (low == "" || high == "" || low > high) exit 1; printf "%g %g\n", low, high }' "$1" ||
+    sort -k2,2g "$1" | awk '$1 == "probe" { if ($5 == 0) low = $2; else if (high == "") high = $2 }
+        END { if (low == "" || high == "" || low > high) exit 1; printf "%g %g\n", low, high }' ||
         { echo "the bbpd does not flip once in $1" >&2; cat "$1" >&2; exit 1; }
 }
 set -- $(flip pfd.out)
@@ -400,10 +415,18 @@ checked=7
 [ "$ring_runts" -eq 0 ] || checked=0
 
 # the table, every entry read back from the decks above
-awk -v words="$dac_words" '
+awk -v words="$dac_words" -v boost_probes="$boost_probes" '
     FILENAME == "values.txt" && $2 == "=" { v[$1] = $3; next }
     FILENAME == "ring.freq" { split($1, w, ":"); if (w[4] != "x") f[w[1] ":" w[2] ":" w[3]] = $2 * 1e9; next }
-    FILENAME == "pfd.out" && $1 == "probe" { n++; skew[n] = $3; up[n] = $6; dn[n] = $7; next }
+    FILENAME == "pfd.out" && $1 == "probe" {
+        n++; skew[n] = $3; up[n] = $6; dn[n] = $7
+        mode = index(" " boost_probes " ", " " $2 " ") ? "charge_boost" : "charge"
+        if ($8 == "") { print "no charge for probe " $2 " in pfd.out" > "/dev/stderr"; bad = 1 }
+        point = count_of[mode]++
+        name[++charges] = mode "_width" point; value[charges] = $3 * 1e-12
+        name[++charges] = mode point; value[charges] = $8 * 1e-15
+        next
+    }
     FILENAME == "bbpd_fine.out" && $1 == "probe" { if ($5 == 0) early = $3; else if (late == "") late = $3 }
     function need(name) { if (!(name in v)) { print "missing " name > "/dev/stderr"; bad = 1 } return v[name] }
     function ring(key) { if (!(key in f)) { print "missing ring point " key > "/dev/stderr"; bad = 1 } return f[key] }
@@ -429,6 +452,12 @@ awk -v words="$dac_words" '
             printf "icp_up%d %.6g\nicp_down%d %.6g\nicp_both%d %.6g\n", p, need("up_" p), p, -need("dn_" p), p, need("both_" p)
             printf "icp_boost_up%d %.6g\nicp_boost_down%d %.6g\nicp_boost_both%d %.6g\n", p, need("up_" q), p, -need("dn_" q), p, need("both_" q)
         }
+
+        # pump: charge per comparison against the net width at the pins, plain and boosted
+        if (count_of["charge"] != 2 || count_of["charge_boost"] != 2) {
+            print "pfd.out wants two plain and two boosted probes" > "/dev/stderr"; bad = 1
+        }
+        for (k = 1; k <= charges; k++) printf "%s %.6g\n", name[k], value[k]
 
         # pfd: net up time less the skew at the pins, within 30 ps of zero skew
         for (k = 1; k <= n; k++) if (skew[k] > -30 && skew[k] < 30 && up[k] > 0 && dn[k] > 0) {

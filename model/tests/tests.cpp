@@ -377,6 +377,8 @@ void test_pfd_enable(Tables tables)
     double period = 1.0 / tables.fref;
     tables.f_bottom[0] = 16 / (period + 100e-12);
     tables.vrest = tables.vlow;
+    for (double& charge : tables.boosted_charge.charge)
+        charge += 2e-15;
     ClosingController controller;
     Loop loop(tables, controller);
     loop.run_until(30e-9);
@@ -393,11 +395,20 @@ void test_pfd_enable(Tables tables)
               late <= 100e-12,
           found ? number(first.start) + " " + number(first.width) : "no pulse");
 
+    // the one-sided part by the feedback edge, and the rest of the table's charge once the pfd resets
     double charge = tables.pump(true, false, true, tables.vlow) * first.width;
     double want = tables.vlow + charge / tables.c;
     double got = loop.phase.empty() ? 0 : loop.phase.front().vprop;
     check("pfd_first_charge", std::fabs(got - want) < 0.05 * charge / tables.c,
           number(got) + " against " + number(want));
+
+    ClosingController again;
+    Loop reset(tables, again);
+    reset.run_until(first.start + first.width + tables.pfd_reset + 1e-12);
+    charge = tables.comparison_charge(first.width, true, tables.vlow);
+    want = tables.vlow + charge / tables.c;
+    check("pfd_first_whole_charge", std::fabs(reset.voltage() - want) < 0.05 * charge / tables.c,
+          number(reset.voltage()) + " against " + number(want));
 }
 
 bool throws(const std::function<void()>& action, std::string* message = nullptr)
@@ -529,21 +540,8 @@ void test_pump_and_dac()
     check("pump_interpolate", std::fabs(tables.pump(true, false, false, middle) - 25e-6) < 1e-15,
           number(tables.pump(true, false, false, middle)));
     check("pump_down_sign", std::fabs(tables.pump(false, true, false, v1) + 28e-6) < 1e-15);
-    check("pump_both", std::fabs(tables.pump(true, true, false, v1) + 1e-6) < 1e-15);
+    check("pump_both", tables.pump(true, true, false, v1) == 0.0 && tables.pump(true, true, true, v1) == 0.0);
     check("pump_boost", std::fabs(tables.pump(true, false, true, v1) - 120e-6) < 1e-15);
-
-    // boosted overlap: the plain overlap times the mean of the two sides' boost gains, whatever the
-    // steady both-on entry says
-    entries["icp_boost_down1"] = 84e-6;
-    entries["icp_boost_both1"] = -40e-6;
-    tables = make_tables(entries);
-    double overlap = -1e-6 * (120.0 / 30.0 + 84.0 / 28.0) / 2;
-    check("pump_boost_overlap", std::fabs(tables.pump(true, true, true, v1) - overlap) < 1e-15,
-          number(tables.pump(true, true, true, v1)));
-    entries["icp_boost_up1"] = 60e-6;
-    tables = make_tables(entries);
-    check("pump_boost_overlap_gain", std::fabs(tables.pump(true, true, true, v1) + 1e-6 * 2.5) < 1e-15,
-          number(tables.pump(true, true, true, v1)));
     check("pump_off", tables.pump(false, false, true, v1) == 0.0);
     check("pump_clamped", std::fabs(tables.pump(true, false, false, 0.0) - 20e-6) < 1e-15);
 
@@ -560,6 +558,55 @@ void test_pump_and_dac()
           number(tables.dac_fraction(640)));
     double gain = tables.dac_gain[2];
     check("dac_word_gain", std::fabs(tables.base(2, 512) / tables.f_bottom[2] - (1 + 0.25 * gain)) < 1e-12);
+}
+
+// plain probes at -20 and +10 ps with 0.2 and 0.15 fC beyond 25 ua, and a pump of twice the current at
+// pump_v3; boosted probes at -50 and +40 ps with 1 fC beyond and 0.5 fC short of 100 ua
+void test_charge()
+{
+    std::map<std::string, double> entries = budget_entries();
+    for (int k = 0; k < 4; ++k) {
+        std::string point = std::to_string(k);
+        entries["icp_up" + point] = entries["icp_down" + point] = k == 3 ? 50e-6 : 25e-6;
+    }
+    entries["charge0"] = -0.3e-15;
+    entries["charge1"] = 0.4e-15;
+    entries["charge_boost0"] = -4e-15;
+    entries["charge_boost1"] = 3.5e-15;
+    Tables tables = make_tables(entries);
+    double rest = tables.vrest, v3 = entries["pump_v3"];
+    auto near = [](double got, double want) { return std::fabs(got - want) < 1e-21; };
+    auto charge = [&](double width, bool boost, double vprop) {
+        return tables.comparison_charge(width, boost, vprop);
+    };
+
+    check("charge_probes", near(charge(-20e-12, false, rest), -0.3e-15) && near(charge(10e-12, false, rest), 0.4e-15),
+          number(charge(-20e-12, false, rest)) + " " + number(charge(10e-12, false, rest)));
+    check("charge_between", near(charge(-5e-12, false, rest), 0.05e-15), number(charge(-5e-12, false, rest)));
+    check("charge_beyond", near(charge(-200e-12, false, rest), -4.8e-15) && near(charge(1e-9, false, rest), 25.15e-15),
+          number(charge(-200e-12, false, rest)) + " " + number(charge(1e-9, false, rest)));
+    check("charge_vprop", near(charge(-20e-12, false, v3), -0.6e-15) && near(charge(10e-12, false, v3), 0.8e-15),
+          number(charge(-20e-12, false, v3)));
+    check("charge_boost", near(charge(-50e-12, true, rest), -4e-15) && near(charge(40e-12, true, rest), 3.5e-15) &&
+                              near(charge(-5e-12, true, rest), -0.25e-15),
+          number(charge(-5e-12, true, rest)));
+    check("charge_extra", near(tables.extra_charge(-20e-12, false, rest), 0.2e-15) &&
+                              near(tables.extra_charge(0.0, true, rest), 1e-15 - 1.5e-15 * 5.0 / 9.0),
+          number(tables.extra_charge(0.0, true, rest)));
+
+    // a swapped sign, probes on one side of zero, a missing or garbled entry
+    auto refused = [&](const std::string& name, double value) {
+        std::map<std::string, double> changed = entries;
+        changed[name] = value;
+        return throws([&] { make_tables(changed); });
+    };
+    check("charge_swapped", refused("charge0", 0.5e-15) && refused("charge_boost1", -5e-15));
+    check("charge_width_swapped", refused("charge_width0", 20e-12) && refused("charge_boost_width1", -40e-12));
+    std::map<std::string, double> missing = entries;
+    missing.erase("charge_boost1");
+    check("charge_missing", throws([&] { make_tables(missing); }));
+    check("charge_garbled", !loads_with("charge0", "-0.3fC") && !loads_with("charge_width1", "nan"));
+    check("charge_signed", loads_with("charge1", "-1e-17"));
 }
 
 // first-order response 1 / (1 + j f / f3), sampled at the reference rate
@@ -727,6 +774,7 @@ int main()
     test_loop_reference(tables);
     test_pfd_enable(tables);
     test_pump_and_dac();
+    test_charge();
     test_transfer();
     test_tables();
     test_dac_gap();
