@@ -1,42 +1,41 @@
-# Model overshoot under boost
+# Pump charge per comparison
 
-With the preset at the closed loop's step (doc/notes/loop-preset-step.md), the loop bench at tt
-(s2-loop-tt-1, band 4, word 840) held from its fourth comparison: -27.85, -18.50, -11.00, -6.23, -5.09,
--5.05 ps and then -5.0 to -3.0 ps while the fine step took up the last code. The loop model on the tables
-measured beside that run, closed the same way, ran -27.88, -16.59, -6.52, +0.49, +5.23, +8.30 ps and then
-drifted back to -5.2 ps over fifteen comparisons. model_agreement read 47.9%.
+The loop model takes the pump's charge for each comparison from a charge table measured in the tables' PFD deck, plain and under boost, in place of currents integrated over the PFD's pulses. This note gives the cause that led there, the fix, and what still misses at ss.
 
 ## Cause
 
-The logic holds cp_boost for the first six comparisons of the close in both. Under boost the model drove
-vprop with the table's both-on current, -34.4 µA at vrest, for the PFD's 37 ps overlap in every
-comparison. That entry is the boosted pump's steady state with both sides held on for nanoseconds, in which
-its servo settles away from the plain state (pending row pump-boost-both). The model's equilibrium under
-boost therefore sat near +12 ps, which its error made for until boost dropped, while the transistors stayed
-at the plain equilibrium near -5 ps, where the down pulse's charge cancels the plain overlap's +3.85 µA.
+With the pump's currents from the steady windows of the blocks deck, the model settled about 10 ps away from the transistors at ss and ff (model_agreement 26.8% and 25.0% on the files of s2-loop-ss-1 and s2-loop-ff-1), and met tt with 3.54% only after the boosted overlap was replaced by the plain one scaled by the boost's gain. The steady both-on current put the pump's zero at -5.8, -0.1 and -10.6 ps at tt, ss and ff.
+
+The PFD deck was run again in a copy of each saved run with the current in vhold written out. The charge of each comparison, taken over the 4 ns around its reference edge, shows three things.
+
+- The 1.8 ns lead cycle before each probe droops the pump's sources, so the next comparison's charge is 0.1 to 0.25 fC off plain and about 0.5 fC off under boost. At tt a -19.7 ps comparison gives -0.577 fC after that cycle and -0.449 fC after one of its own skew.
+- After a comparison of its own skew, the plain charge is the one-sided steady current over the net width to within 0.04 fC at tt. The PFD's 37 ps overlap adds almost nothing, where the steady both-on entry had added +0.14 fC.
+- The boosted pump carries state from one comparison to the next. Two equal comparisons in a row differ by up to 0.35 fC at tt and 0.4 fC at ff, and after a comparison 60 ps away the charge moves by up to 1.1 fC. Boost turned on mid-deck moved a charge 6 ns later by up to 2 fC, and boost turned off moved it by 0.02 fC at most.
+
+The transistor loop bears this out. Its charge per comparison, from vprop in loop.txt as c·Δv plus the integral of (vprop - vrest)/r over each 4 ns, is -0.097 fC at -5.05 ps in s2-loop-tt-1, -0.178 fC at -10.07 ps in s2-loop-ss-1 and between -0.02 and +0.04 fC near -1 ps in s2-loop-ff-1. The new plain table gives -0.174, -0.189 and -0.116 fC there, and the steady currents had given +0.018, -0.201 and +0.297 fC.
 
 ## Fix
 
-In an overlap under boost the model takes the plain both-on current times the boost's gain, the mean of the
-boosted to plain ratio of the two sides at the same vprop (3.7 at vrest, tt). The boosted both-on entry is
-still measured and printed. On the tables of s2-loop-tt-1 the model then runs -27.88, -18.79, -11.24, -7.22,
--5.52, -5.04 ps, and model_agreement reads 3.54% (comparison 3). Using 4 or the down side's ratio alone
-instead gives 3.72% and 4.29%, so the figure does not hang on that choice. The model bench's rows on the
-same tables moved from 1.003 to 0.807 µs of lock time, 5.22 to 5.53 MHz against 5.22 to 5.50 MHz of
-bandwidth, and 0.98 to 1.03 dB of peaking.
+The PFD deck runs its probes at 0, +30, -30 and +60 ps (nominal) in that order, each twice in a row, the first also on the lead edge. The first two run under boost and the last two plain, and the charge is read from each probe's second comparison. The tables take `charge_width0`, `charge_width1`, `charge0` and `charge1` from the plain probes and `charge_boost_*` from the boosted ones. The PFD's figures still come from the probes within 30 ps, and the BBPD's bracket is read from the probes sorted by skew, so bbpd_coarse and bbpd_fine run as before.
 
-The overlap under boost is not measured on its own. A transient of the PFD and pump under boost at the
-table's probes would measure it, and until then the scaled plain overlap is an estimate.
+A comparison of net width w puts q(w, v) = i(w, v)·|w| + Δq(w)·s(v) into vprop, as the model's reference note describes. The one-sided current flows while one side is on, nothing flows while both are on, and the remainder Δq lands on c when the PFD resets. The PFD's offset is part of the measured charge, so the model's PFD now clears both sides together.
 
-## ss and ff
+The deck keeps its 40 ns and its cost. At tt on the shared machine it took 78.5 processor seconds before and 79 to 91 s after, which is within the machine's spread. pfd_reset stays where the same deck gives it in a copy of each run, and pfd_offset moves by 0.01 to 0.015 ps, which the model no longer uses.
 
-At ss and ff the model settles about 10 ps away from the transistors (model_agreement 26.8% and 25.0% in
-s2-loop-ss-1 and s2-loop-ff-1), and there the plain both-on entry is the cause: it puts the pump's zero at
--0.1 ps at ss and -10.6 ps at ff, where the transistors settle near -10 and -1 ps. The tables' PFD deck was
-run again with the current into the held vprop written out, plain and under boost, at each corner (scratch
-folder overlap, on the settled bias of each s2-loop run). The charge of each probe's comparison, less what the
-steady one-sided currents give for the one-sided part of its pulses, leaves an overlap current that scatters
-from -11.6 to -2.5 µA across the four probes at tt, plain, and from -27 to +22 µA under boost. The
-steady currents therefore do not describe the pulses' one-sided part either, and a lumped overlap current
-cannot mend it. The pump wants a charge table per comparison against the PFD's net width, plain and boosted,
-measured from those probes, in place of currents integrated over the pulses. That is not built.
+## Results
+
+On the files of the saved loop runs, with only the PFD deck rerun in a copy of each (scratch folders s3-model-tt, -ss and -ff) and agree.sh run as the loop bench calls it:
+
+| corner | loop run | before | after | worst comparison |
+| --- | --- | --- | --- | --- |
+| tt | s2-loop-tt-1 | 3.54% | 12.93% | 22 |
+| ss | s2-loop-ss-1 | 26.8% | 22.42% | 12 |
+| ff | s2-loop-ff-1 | 25.0% | 4.26% | 2 |
+
+Three attempts were recorded. The first took the boosted probes at -30 and +60 ps with boost turned on again mid-deck and gave 21.8%, 23.7% and 15.6%. The second put the boosted probes first behind the 1.8 ns lead cycle and gave 24.9%, 21.6% and 12.5%. The third is the deck above.
+
+## ss
+
+At ss the transistors slow down after the third comparison and then drift from -12 to -4.7 ps over 24 comparisons, while the model runs on to -2 ps by comparison 12. The model holds boost for 16 comparisons at tt and ss, since its BBPD does not change sign. The transistors' charge per comparison from the fourth comparison on (-0.30 fC at -14.5 ps, -0.25 fC at -12.2 ps) matches the plain table (-0.28 and -0.23 fC) and not the boosted one (-0.99 and -0.81 fC), so the transistors appear to leave boost after three comparisons. The loop bench writes neither cp_boost nor late, so this cannot be read back. A copy of bbpd_coarse with each probe after one of its own skew flips between -0.1 and +3.8 ps at the pins, so the BBPD alone does not explain an early change of sign.
+
+The ring's frequency at the preset also matters. The refine windows at ss end at word 705, and agree.sh extrapolates them to 5.000008 GHz at word 761. The transistors' periods and vprop over comparisons 6 to 20 put the ring at 5.00023 GHz at vrest, with the word dithering. With the ring at 5.0003 GHz the model gives 19.3%.

@@ -8,15 +8,21 @@ The loop model in model/ is an event-driven C++17 simulation of the ring PLL aro
 | --- | --- |
 | ring | f = f_bottom(band) · (1 + dac_gain(band) · dac_fraction(word)) · (1 + trim_gain(band) · (vprop − vlow)) |
 | DAC | dac_fraction(word) is the DAC current above word 0 as a share of its full-scale step, interpolated in the DAC table |
-| pump and propnode | the pump table's current for up, down or both at the present vprop (plain or boosted), into r to vrest in parallel with c to ground |
+| pump and propnode | the one-sided current of the pump table at the present vprop (plain or boosted) while one side is on, none while both are on, and at the end of each comparison the charge table's remainder, below; into r to vrest in parallel with c to ground |
 | park | holds vprop at vlow exactly |
-| PFD | up on the reference edge, down on the feedback edge, both cleared pfd_reset after the second, with the side that pfd_offset favours held on for that much longer; held in reset while cp_en is low |
+| PFD | up on the reference edge, down on the feedback edge, both cleared pfd_reset after the second; held in reset while cp_en is low. pfd_offset is not applied, since the charge table holds it |
 | divider | N = 16 + ratio, rising output at the N-th ring edge after release, falling at the N/2-th, held and cleared while div_rst is high |
 | BBPD | late when the reference is high at the feedback edge plus bbpd_offset |
 | reference | rising edges every 1/fref, delayed by sinusoidal phase modulation, a phase step and a frequency step, each from a given time |
 | controller | the Verilated iliq_ctrl, clocked on both edges of ref_clk and fb_clk |
 
 The PFD samples cp_en as it stood before each edge. The reference edge at which the sequencer closes the loop therefore pumps nothing, as in the circuit, and the first comparison after a close is the next pair of edges (design review R21).
+
+A comparison of net width w, the feedback edge less the reference edge, puts the charge
+
+q(w, v) = i(w, v) · |w| + Δq(w) · s(v)
+
+into vprop, with i the leading side's one-sided current at vprop = v, which the intervals between events deliver, and Δq(w) the charge table's charge less that current over w at vrest, interpolated between the two probes and held beyond them. It lands on c when the PFD resets. The scale s(v) is the sum of the up and down currents at v over their sum at vrest, so that Δq follows vprop as the pump table does. The plain and boosted tables each have their own probes.
 
 The pump current is taken at the vprop of the start of each interval between events. Ring edges are at most a few hundred picoseconds apart, so vprop moves by well under a millivolt within one interval.
 
@@ -37,7 +43,7 @@ The members of `Loop::reference` may be set before a run or between calls to `ru
 
 ## Tables
 
-A table is a text file of `name value` or `name,value` lines, where `#` starts a comment. Every name below must be present exactly once, and no other name is accepted. A value that is not a number, is not finite, or follows a second value on its line is refused. Quantities that can only have one sign must be positive: frequencies, r, c, pfd_reset, trim_step, the one-way pump currents and the DAC current above word 0. Offsets, node voltages, the pump's mismatch current with both sides on and the DAC current at word 0 may be zero or negative (design review R25, R29). The pump's vprop points must rise, and the DAC's full-scale current must exceed its word-0 current.
+A table is a text file of `name value` or `name,value` lines, where `#` starts a comment. Every name below must be present exactly once, and no other name is accepted. A value that is not a number, is not finite, or follows a second value on its line is refused. Quantities that can only have one sign must be positive: frequencies, r, c, pfd_reset, trim_step, the one-way pump currents and the DAC current above word 0. Offsets, node voltages, the pump's mismatch current with both sides on, the charge table and the DAC current at word 0 may be zero or negative (design review R25, R29). The pump's vprop points must rise, the DAC's full-scale current must exceed its word-0 current, and each charge table's two widths must lie either side of zero with the charge rising from the first to the second.
 
 | name | meaning | unit |
 | --- | --- | --- |
@@ -56,6 +62,11 @@ A table is a text file of `name value` or `name,value` lines, where `#` starts a
 | icp_up, icp_down (0 to 3) | pump current with one side on, magnitude | A |
 | icp_both (0 to 3) | pump current into vprop with both sides on | A |
 | icp_boost_up, icp_boost_down, icp_boost_both (0 to 3) | the same under cp_boost | A |
+| charge_width0, charge_width1 | net width of the plain charge probes, fb less ref at the pins | s |
+| charge0, charge1 | charge into vprop held at vrest in one plain comparison of that width | C |
+| charge_boost_width0, _width1, charge_boost0, charge_boost1 | the same under cp_boost | s, C |
+
+The both-on entries are measured and printed but no longer used by the model.
 
 `budget_entries()` gives the loop budget at typical in the same form (band steps of 10% from 2.8 GHz, a band span of 1.7 steps, a trim gain of 1/V, Icp of 25 µA and four times that boosted, r and c of 3.3 kΩ and 0.8 pF). It is used by the logic testbench and by tests, never by the model bench.
 
@@ -65,13 +76,13 @@ A table is a text file of `name value` or `name,value` lines, where `#` starts a
 
 | deck | what it applies | what the table takes from it |
 | --- | --- | --- |
-| settle | 120 ns from reset, parked | the bias's node voltages, for the decks below |
+| settle | 160 ns from reset, parked | the bias's node voltages, for the decks below |
 | blocks | 14 DAC words of 6 ns into the tail's input; vprop held at vrest − 12 mV, vrest, vrest + 50 mV and vrest + 100 mV, plain and boosted, with a both, an up and a down pulse of 0.4 ns at each | fref, vrest, vlow, idac_w*, pump_v*, icp_* |
-| pfd | the PFD into the pump and the BBPD on one fb driver, six probes from −60 to +90 ps, each after a cycle 1.8 ns early; a 10 µA step into a propnode of its own | pfd_reset and pfd_offset from the probes within 30 ps, r and c from the step |
+| pfd | the PFD into the pump and the BBPD on one fb driver, probes at 0, +30, −30 and +60 ps in that order, each following a comparison of its own skew, the first two under boost; a 10 µA step into a propnode of its own | pfd_reset and pfd_offset from the probes within 30 ps, the charge tables from the current in vhold over 4 ns around each probe, r and c from the step |
 | bbpd_coarse, bbpd_fine | nine probes each across the bracket where the BBPD flips | bbpd_offset, to an eighth of the coarse bracket's step |
-| ring | 27 windows of 2 ns (band, word, vprop) with the bias, DAC and tail, the ring and its buffers | f_bottom, f_top, f_trim, trim_step; runt pulses over band moves of one and seven bands |
+| ring | 27 windows of 1.6 ns (band, word, vprop) with the bias, DAC and tail, the ring and its buffers | f_bottom, f_top, f_trim, trim_step; runt pulses over band moves of one and seven bands |
 
-The pump pulses are kept short because the pump's dummy branch droops while one side is steered to vprop. The ring deck loads the buffers on p45, p135, p225 and p315 with a kit inverter and 0.5 fF each in place of the divider and its dummies, as the ring bench does.
+The pump pulses are kept short because the pump's dummy branch droops while one side is steered to vprop. For the same reason the charge probes follow a comparison of their own skew and not the bracket's 1.8 ns lead cycle, which moved the next comparison's charge by 0.1 to 0.5 fC. Boost is only ever turned off in the PFD deck, since turned on mid-deck it moved a charge 6 ns later by up to 2 fC. The boosted pump also carries some state from one comparison to the next: two equal comparisons in a row differ by up to 0.35 fC at tt. The ring deck loads the buffers on p45, p135, p225 and p315 with a kit inverter and 0.5 fF each in place of the divider and its dummies, as the ring bench does.
 
 ## Figures
 
@@ -93,7 +104,7 @@ The mode changes at each channel start once the lock flag rises (at most 10 µs)
 
 ## Tests
 
-`make -C model test` checks the proportional node and its phase integral against a fine RK4 solution, the ring edge solver, the divider count and hold, the divider period inside the loop, the BBPD decision 1 ps either side of a reference edge and after a phase step, the reference's modulation, phase step, frequency step, level and nearest edge, the feedback error under a reference step in the loop, the first comparison after a close, table loading and refusal (a one-line file, `f_bottom3 nan`, infinite, textual, repeated, unknown and non-positive one-way entries), signed entries, pump and DAC interpolation, and the lock-in, bandwidth and peaking on known responses. It prints `N passed, M failed`.
+`make -C model test` checks the proportional node and its phase integral against a fine RK4 solution, the ring edge solver, the divider count and hold, the divider period inside the loop, the BBPD decision 1 ps either side of a reference edge and after a phase step, the reference's modulation, phase step, frequency step, level and nearest edge, the feedback error under a reference step in the loop, the first comparison after a close, table loading and refusal (a one-line file, `f_bottom3 nan`, infinite, textual, repeated, unknown and non-positive one-way entries), signed entries, pump and DAC interpolation, the charge per comparison at, between and beyond the probes, plain, boosted and at a vprop of twice the current, and the refusal of a charge table with a swapped sign or width, a missing entry or a garbled value, and the lock-in, bandwidth and peaking on known responses. It prints `N passed, M failed`.
 
 ## Logic testbench
 
