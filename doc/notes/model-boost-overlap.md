@@ -20,7 +20,7 @@ The PFD deck runs its probes at 0, +30, -30 and +60 ps (nominal) in that order, 
 
 A comparison of net width w puts q(w, v) = i(w, v)·|w| + Δq(w)·s(v) into vprop, as the model's reference note describes. The one-sided current flows while one side is on, nothing flows while both are on, and the remainder Δq lands on c when the PFD resets. The PFD's offset is part of the measured charge, so the model's PFD now clears both sides together.
 
-The deck keeps its 40 ns and its cost. At tt on the shared machine it took 78.5 processor seconds before and 79 to 91 s after, which is within the machine's spread. pfd_reset stays where the same deck gives it in a copy of each run, and pfd_offset moves by 0.01 to 0.015 ps, which the model no longer uses.
+The deck keeps its 40 ns and its cost. At tt on the shared machine it took 78.5 processor seconds before and 79 to 91 s after, which is within the machine's spread. pfd_reset stays within 0.001 ps of the saved tables, and pfd_offset moves by 0.005 to 0.015 ps, which the model no longer uses.
 
 ## Results
 
@@ -29,10 +29,10 @@ On the files of the saved loop runs, with only the PFD deck rerun in a copy of e
 | corner | loop run | before | after | worst comparison |
 | --- | --- | --- | --- | --- |
 | tt | s2-loop-tt-1 | 3.54% | 12.93% | 22 |
-| ss | s2-loop-ss-1 | 26.8% | 22.42% | 12 |
-| ff | s2-loop-ff-1 | 25.0% | 4.26% | 2 |
+| ss | s2-loop-ss-1 | 26.8% | 22.45% | 12 |
+| ff | s2-loop-ff-1 | 25.0% | 4.28% | 2 |
 
-Three attempts were recorded. The first took the boosted probes at -30 and +60 ps with boost turned on again mid-deck and gave 21.8%, 23.7% and 15.6%. The second put the boosted probes first behind the 1.8 ns lead cycle and gave 24.9%, 21.6% and 12.5%. The third is the deck above.
+Three attempts were recorded. The first took the boosted probes at -30 and +60 ps with boost turned on again mid-deck and gave 21.8%, 23.7% and 15.6%. The second put the boosted probes first behind the 1.8 ns lead cycle and gave 24.9%, 21.6% and 12.5%. Both were read with the edges' level at 0.35 V at every corner rather than at half the corner's supply. The third is the deck above.
 
 ## ss
 
