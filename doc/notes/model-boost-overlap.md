@@ -20,7 +20,7 @@ The PFD deck runs its probes at 0, +30, -30 and +60 ps (nominal) in that order, 
 
 A comparison of net width w puts q(w, v) = i(w, v)·|w| + Δq(w)·s(v) into vprop, as the model's reference note describes. The one-sided current flows while one side is on, nothing flows while both are on, and the remainder Δq lands on c when the PFD resets. The PFD's offset is part of the measured charge, so the model's PFD now clears both sides together.
 
-The deck keeps its 40 ns and its cost. At tt on the shared machine it took 78.5 processor seconds before and 79 to 91 s after, which is within the machine's spread. pfd_reset stays within 0.001 ps of the saved tables, and pfd_offset moves by 0.005 to 0.015 ps, which the model no longer uses.
+The deck keeps its 40 ns and its cost. At tt on the shared machine the old deck took 78.5 processor seconds in a copy of s2-loop-tt-1, and the new one 79 to 91 s in the same copy and 73 s in s3-model-tt-1, which is within the machine's spread. pfd_reset stays within 0.001 ps of the saved tables, and pfd_offset moves by 0.005 to 0.015 ps, which the model no longer uses.
 
 ## Results
 
@@ -33,6 +33,16 @@ On the files of the saved loop runs, with only the PFD deck rerun in a copy of e
 | ff | s2-loop-ff-1 | 25.0% | 4.28% | 2 |
 
 Three attempts were recorded. The first took the boosted probes at -30 and +60 ps with boost turned on again mid-deck and gave 21.8%, 23.7% and 15.6%. The second put the boosted probes first behind the 1.8 ns lead cycle and gave 24.9%, 21.6% and 12.5%. Both were read with the edges' level at 0.35 V at every corner rather than at half the corner's supply. The third is the deck above.
+
+The model bench's rows with the charge table, against the CI run of 197a4e9:
+
+| corner | run | lock time | bandwidth | peaking | CI lock time | CI bandwidth | CI peaking |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | s3-model-tt-1 | 0.859 µs | 4.80 to 5.04 MHz | 1.07 dB | 0.81 µs | 5.22 to 5.50 MHz | 1.03 dB |
+| ss | s3-model-ss-1 | 0.754 µs | 3.41 to 4.13 MHz | 1.42 dB | 0.70 µs | 3.41 to 4.06 MHz | 1.44 dB |
+| ff | s3-model-ff-1 | 0.791 µs | 4.25 to 4.29 MHz | 1.25 dB | 1.07 µs | 4.74 to 4.77 MHz | 1.13 dB |
+
+Their decks took 732, 695 and 889 processor seconds, the PFD deck 73, 75 and 97 s of them.
 
 ## ss
 
