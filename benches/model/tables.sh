@@ -214,7 +214,7 @@ probe_edges() {
 # second comparison, which follows one of the same skew as in the loop, because the 1.8 ns lead cycle
 # droops the pump's sources and moved the next comparison's charge by 0.1 to 0.25 fC plain and 0.5 fC
 # under boost. The first two probes run under boost and the others plain, since boost turned on
-# mid-deck still moved a charge 6 ns later by up to 2 fC, and turned off by 0.02 fC at most.
+# mid-deck still moved a charge 6 ns later by up to 2 fC, and turned off by 0.03 fC at most.
 pfd_probes="0 30 -30 60"
 boost_probes="0 30"
 {

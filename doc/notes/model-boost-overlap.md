@@ -9,10 +9,10 @@ With the pump's currents from the steady windows of the blocks deck, the model s
 The PFD deck was run again in a copy of each saved run with the current in vhold written out. The charge of each comparison, taken over the 4 ns around its reference edge, shows three things.
 
 - The 1.8 ns lead cycle before each probe droops the pump's sources, so the next comparison's charge is 0.1 to 0.25 fC off plain and about 0.5 fC off under boost. At tt a -19.7 ps comparison gives -0.577 fC after that cycle and -0.449 fC after one of its own skew.
-- After a comparison of its own skew, the plain charge is the one-sided steady current over the net width to within 0.04 fC at tt. The PFD's 37 ps overlap adds almost nothing, where the steady both-on entry had added +0.14 fC.
-- The boosted pump carries state from one comparison to the next. Two equal comparisons in a row differ by up to 0.35 fC at tt and 0.4 fC at ff, and after a comparison 60 ps away the charge moves by up to 1.1 fC. Boost turned on mid-deck moved a charge 6 ns later by up to 2 fC, and boost turned off moved it by 0.02 fC at most.
+- After a comparison of its own skew, the plain charge at tt is the one-sided steady current over the net width to within 0.04 fC from -20 to +10 ps, so the PFD's 37 ps overlap adds almost nothing there, where the steady both-on entry had added +0.14 fC. At -50 and +40 ps the charge falls 0.06 and 0.14 fC short of the steady current.
+- The boosted pump carries state from one comparison to the next. Two equal comparisons in a row differ by up to 0.35 fC at tt and 0.45 fC at ff, and after a comparison 60 ps away the charge moves by up to 1.1 fC. Boost turned on mid-deck moved a charge 6 ns later by up to 2 fC, and boost turned off moved it by 0.03 fC at most.
 
-The transistor loop bears this out. Its charge per comparison, from vprop in loop.txt as c·Δv plus the integral of (vprop - vrest)/r over each 4 ns, is -0.097 fC at -5.05 ps in s2-loop-tt-1, -0.178 fC at -10.07 ps in s2-loop-ss-1 and between -0.02 and +0.04 fC near -1 ps in s2-loop-ff-1. The new plain table gives -0.174, -0.189 and -0.116 fC there, and the steady currents had given +0.018, -0.201 and +0.297 fC.
+The transistor loop gives a check. Its charge per comparison, from vprop in loop.txt as c·Δv plus the integral of (vprop - vrest)/r over each 4 ns, is -0.097 fC at -5.05 ps in s2-loop-tt-1, -0.178 fC at -10.07 ps in s2-loop-ss-1 and between -0.02 and +0.04 fC near -1 ps in s2-loop-ff-1. The new plain table gives -0.174, -0.189 and -0.116 fC there, 0.08, 0.01 and about 0.1 fC away, and the steady currents had given +0.018, -0.201 and +0.297 fC, 0.12, 0.02 and about 0.3 fC away.
 
 ## Fix
 
