@@ -1,6 +1,6 @@
 # Pump charge per comparison
 
-The loop model takes the pump's charge for each comparison from a charge table measured in the tables' PFD deck, plain and under boost, in place of currents integrated over the PFD's pulses. This note gives the cause that led there, the fix, and what still misses at ss.
+The loop model takes the pump's charge for each comparison from a charge table measured in the tables' PFD deck, plain and under boost, in place of currents integrated over the PFD's pulses.
 
 ## Cause
 
@@ -18,13 +18,13 @@ The transistor loop gives a check. Its charge per comparison, from vprop in loop
 
 The PFD deck runs its probes at 0, +30, -30 and +60 ps (nominal) in that order, each twice in a row, the first also on the lead edge. The first two run under boost and the last two plain, and the charge is read from each probe's second comparison. The tables take `charge_width0`, `charge_width1`, `charge0` and `charge1` from the plain probes and `charge_boost_*` from the boosted ones. The PFD's figures still come from the probes within 30 ps, and the BBPD's bracket is read from the probes sorted by skew, so bbpd_coarse and bbpd_fine run as before.
 
-A comparison of net width w puts q(w, v) = i(w, v)·|w| + Δq(w)·s(v) into vprop, as the model's reference note describes. The one-sided current flows while one side is on, nothing flows while both are on, and the remainder Δq lands on c when the PFD resets. The PFD's offset is part of the measured charge, so the model's PFD now clears both sides together.
+A comparison of net width w puts q(w, v) = i(w, v)·|w| + Δq(w)·s(v) into vprop, as "Loop model and logic testbench" gives it under Blocks. The one-sided current flows while one side is on, nothing flows while both are on, and the remainder Δq lands on c when the PFD resets. The PFD's offset is part of the measured charge, so the model's PFD now clears both sides together.
 
 The deck keeps its 40 ns and its cost. At tt on the shared machine the old deck took 78.5 processor seconds in a copy of s2-loop-tt-1, and the new one 79 to 91 s in the same copy and 73 s in s3-model-tt-1, which is within the machine's spread. pfd_reset stays within 0.001 ps of the saved tables, and pfd_offset moves by 0.005 to 0.015 ps, which the model no longer uses.
 
 ## Results
 
-On the files of the saved loop runs, with only the PFD deck rerun in a copy of each (scratch folders s3-model-tt, -ss and -ff) and agree.sh run as the loop bench calls it:
+On the files of the saved loop runs, with only the PFD deck rerun in a copy of each and agree.sh run as the loop bench calls it:
 
 | corner | loop run | before | after | worst comparison |
 | --- | --- | --- | --- | --- |
