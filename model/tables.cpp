@@ -190,6 +190,13 @@ Tables make_tables(const std::map<std::string, double>& entries)
             throw std::runtime_error("tables: " + name + "_width0 and 1 do not straddle zero");
         if (table.charge.back() <= table.charge.front())
             throw std::runtime_error("tables: " + name + " does not rise with the width");
+
+        bool boost = &table == &tables.boosted_charge;
+        for (int k = 0; k < charge_points; ++k) {
+            double w = table.width[k];
+            table.beyond.push_back(table.charge[k] - tables.pump(w > 0, w < 0, boost, tables.vrest) * std::fabs(w));
+        }
+        table.rest_current = tables.pump(true, false, boost, tables.vrest) - tables.pump(false, true, boost, tables.vrest);
     }
     return tables;
 }
@@ -220,7 +227,7 @@ double Tables::pump(bool up, bool down, bool boost, double vprop) const
 
 // q(w, v) = i(w, v) w + dq(w) s(v): the one-sided current i of the leading side over the net width w,
 // and the table's charge beyond it at vrest, dq, held at its ends and scaled by the pump's current at
-// vprop, s = (i_up(v) + i_down(v)) / (i_up(vrest) + i_down(vrest))
+// vprop, s = (i_up(v) + i_down(v)) / (i_up(vrest) + i_down(vrest)) with the denominator as loaded
 double Tables::comparison_charge(double width, bool boost, double vprop) const
 {
     return pump(width > 0, width < 0, boost, vprop) * std::fabs(width) + extra_charge(width, boost, vprop);
@@ -229,14 +236,8 @@ double Tables::comparison_charge(double width, bool boost, double vprop) const
 double Tables::extra_charge(double width, bool boost, double vprop) const
 {
     const Charge& table = boost ? boosted_charge : plain_charge;
-    std::vector<double> beyond;
-    for (std::size_t k = 0; k < table.width.size(); ++k) {
-        double w = table.width[k];
-        beyond.push_back(table.charge[k] - pump(w > 0, w < 0, boost, vrest) * std::fabs(w));
-    }
-    double scale = (pump(true, false, boost, vprop) - pump(false, true, boost, vprop)) /
-                   (pump(true, false, boost, vrest) - pump(false, true, boost, vrest));
-    return interpolate(table.width, beyond, width) * scale;
+    double scale = (pump(true, false, boost, vprop) - pump(false, true, boost, vprop)) / table.rest_current;
+    return interpolate(table.width, table.beyond, width) * scale;
 }
 
 Tables load_tables(const std::string& path)

@@ -37,9 +37,12 @@ struct Tables {
     std::vector<double> pump_v;
     Pump plain, boosted;
 
-    // charge into vprop held at vrest in one comparison, against its net width (fb less ref edge)
+    // charge into vprop held at vrest in one comparison, against its net width (fb less ref edge); beyond
+    // is the charge less the one-sided current over the width, and rest_current the sum of the up and
+    // down currents at vrest, both as loaded, so that currents scaled afterwards scale the whole charge
     struct Charge {
-        std::vector<double> width, charge;
+        std::vector<double> width, charge, beyond;
+        double rest_current = 0.0;
     };
     Charge plain_charge, boosted_charge;
 

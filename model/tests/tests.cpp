@@ -377,7 +377,7 @@ void test_pfd_enable(Tables tables)
     double period = 1.0 / tables.fref;
     tables.f_bottom[0] = 16 / (period + 100e-12);
     tables.vrest = tables.vlow;
-    for (double& charge : tables.boosted_charge.charge)
+    for (double& charge : tables.boosted_charge.beyond)
         charge += 2e-15;
     ClosingController controller;
     Loop loop(tables, controller);
@@ -607,6 +607,13 @@ void test_charge()
     check("charge_missing", throws([&] { make_tables(missing); }));
     check("charge_garbled", !loads_with("charge0", "-0.3fC") && !loads_with("charge_width1", "nan"));
     check("charge_signed", loads_with("charge1", "-1e-17"));
+
+    // currents scaled after loading scale the whole charge, as the logic testbench's pump cases do
+    for (auto* currents : {&tables.plain.up, &tables.plain.down})
+        for (double& current : *currents)
+            current *= 0.5;
+    check("charge_scaled", near(charge(-20e-12, false, rest), -0.15e-15) && near(charge(-5e-12, false, rest), 0.025e-15),
+          number(charge(-20e-12, false, rest)));
 }
 
 // first-order response 1 / (1 + j f / f3), sampled at the reference rate

@@ -22,7 +22,7 @@ A comparison of net width w, the feedback edge less the reference edge, puts the
 
 q(w, v) = i(w, v) · |w| + Δq(w) · s(v)
 
-into vprop, with i the leading side's one-sided current at vprop = v, which the intervals between events deliver, and Δq(w) the charge table's charge less that current over w at vrest, interpolated between the two probes and held beyond them. It lands on c when the PFD resets. The scale s(v) is the sum of the up and down currents at v over their sum at vrest, so that Δq follows vprop as the pump table does. The plain and boosted tables each have their own probes.
+into vprop, with i the leading side's one-sided current at vprop = v, which the intervals between events deliver, and Δq(w) the charge table's charge less that current over w at vrest, interpolated between the two probes and held beyond them. It lands on c when the PFD resets. The scale s(v) is the sum of the up and down currents at v over their sum at vrest as loaded, so that Δq follows vprop as the pump table does and follows currents scaled after loading, as the logic testbench scales them. The plain and boosted tables each have their own probes.
 
 The pump current is taken at the vprop of the start of each interval between events. Ring edges are at most a few hundred picoseconds apart, so vprop moves by well under a millivolt within one interval.
 
@@ -104,7 +104,7 @@ The mode changes at each channel start once the lock flag rises (at most 10 µs)
 
 ## Tests
 
-`make -C model test` checks the proportional node and its phase integral against a fine RK4 solution, the ring edge solver, the divider count and hold, the divider period inside the loop, the BBPD decision 1 ps either side of a reference edge and after a phase step, the reference's modulation, phase step, frequency step, level and nearest edge, the feedback error under a reference step in the loop, the first comparison after a close, table loading and refusal (a one-line file, `f_bottom3 nan`, infinite, textual, repeated, unknown and non-positive one-way entries), signed entries, pump and DAC interpolation, the charge per comparison at, between and beyond the probes, plain, boosted and at a vprop of twice the current, and the refusal of a charge table with a swapped sign or width, a missing entry or a garbled value, and the lock-in, bandwidth and peaking on known responses. It prints `N passed, M failed`.
+`make -C model test` checks the proportional node and its phase integral against a fine RK4 solution, the ring edge solver, the divider count and hold, the divider period inside the loop, the BBPD decision 1 ps either side of a reference edge and after a phase step, the reference's modulation, phase step, frequency step, level and nearest edge, the feedback error under a reference step in the loop, the first comparison after a close, table loading and refusal (a one-line file, `f_bottom3 nan`, infinite, textual, repeated, unknown and non-positive one-way entries), signed entries, pump and DAC interpolation, the charge per comparison at, between and beyond the probes, plain, boosted and at a vprop of twice the current, a charge that follows currents scaled after loading, and the refusal of a charge table with a swapped sign or width, a missing entry or a garbled value, and the lock-in, bandwidth and peaking on known responses. It prints `N passed, M failed`.
 
 ## Logic testbench
 
