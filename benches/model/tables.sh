@@ -190,7 +190,7 @@ run_spice blocks.sp
 
 # fb edges for the probes (ps from the reference edge), each after a cycle 1.8 ns early so that the
 # bbpd's latch must flip, or after a cycle of its own skew with "repeat" first; the first reference
-# edges get a feedback edge of their own
+# edges get a feedback edge of their own, at the first probe's skew with "repeat"
 probe_edges() {
     lead=-1800
     [ "$1" = repeat ] && { lead=; shift; }
