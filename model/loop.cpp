@@ -381,7 +381,7 @@ void Loop::on_fb(bool level)
     bool enabled = out.cp_en;
     fb_rises.push_back(time);
     double error = time - reference.nearest_rise(time);
-    phase.push_back({time, error, vprop, current_band, out.dac, ring_edges});
+    phase.push_back({time, error, vprop, current_band, out.dac, ring_edges, out.cp_boost});
 
     // the bbpd flop settles after the edge, so the logic sees the new late from the next edge on
     controller.fb_edge(true, time);

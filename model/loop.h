@@ -130,6 +130,7 @@ struct Sample {
     int band;
     int dac;
     std::int64_t ring_edge;
+    bool boost;
 };
 
 struct Mark {

@@ -79,6 +79,19 @@ std::vector<double> errors_after(const Loop& loop, double release)
     return errors;
 }
 
+// comparisons from the first after the release while the pump was still boosted at the feedback edge
+int boosted_after(const Loop& loop, double release)
+{
+    int count = 0;
+    for (const Sample& sample : loop.phase)
+        if (sample.time > release) {
+            if (!sample.boost)
+                break;
+            ++count;
+        }
+    return count;
+}
+
 Options parse(int argc, char** argv)
 {
     Options options;
@@ -150,6 +163,7 @@ int main(int argc, char** argv)
         double shift = errors.front() - options.error;
         std::vector<double> best;
         double best_shift = 0.0;
+        int best_boost = 0;
         // the shift also moves the first close's state at the release, so the first error does not follow it
         // one for one: each candidate is corrected by its own miss, four times at most
         for (double candidate : {shift, shift + ring_period, shift - ring_period}) {
@@ -166,6 +180,7 @@ int main(int argc, char** argv)
                 if (best.empty() || std::fabs(miss) < std::fabs(best.front() - options.error)) {
                     best = trace;
                     best_shift = candidate;
+                    best_boost = boosted_after(run->loop, placed.release);
                 }
                 if (std::fabs(miss) <= 0.1e-12)
                     break;
@@ -183,6 +198,7 @@ int main(int argc, char** argv)
 
         std::fprintf(stderr, "model: natural first error %.2f ps, shift %.2f ps, ring %.6f GHz at band %d word %d\n",
                      errors.front() * 1e12, best_shift * 1e12, 1e-9 / ring_period, options.band, options.word);
+        std::fprintf(stderr, "model: pump boosted for the first %d comparisons of the close\n", best_boost);
         for (int k = 0; k < options.cycles; ++k)
             std::printf("%.4f\n", best[k] * 1e12);
         return 0;

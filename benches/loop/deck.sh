@@ -218,8 +218,8 @@ ring_part() {
 }
 
 # preset: every band at mid word in windows of 2.5 ns, then in the band whose mid word is nearest the target
-# the guess until 45 ns and three words around it, in one deck of iliq_ring whose sources are altered at each
-# window.
+# the guess until 45 ns, three words around it and the word picked from those three, in one deck of iliq_ring
+# whose sources are altered at each window.
 # The bias takes some 40 ns to recover from the start under uic, which moves the ring by about 0.5%, so the
 # words are read where the loop run's second close lies and not in the first windows. Sets band and word.
 preset_sweep() {
@@ -236,7 +236,7 @@ preset_sweep() {
         echo "set wr_vecnames"
         echo "stop when time > 2.5n"
         # the closed loop's own step: trap's frequency follows the step, 790 ppm faster at 3 ps than at 4
-        echo "tran $step 52.5n 0 $step uic"
+        echo "tran $step 55n 0 $step uic"
         window=1
         for band in 6 5 4 3 2 1 0; do
             level_alters "$band" 512
@@ -249,28 +249,26 @@ preset_sweep() {
         echo "shell sh $root/benches/loop/refine.sh $root $target $meas $half $vdd"
         echo "source refine.sp"
         echo "wrdata preset.txt v(ck0)"
+        echo "shell sh $root/benches/loop/word.sh $root $target $meas $half $vdd"
+        echo "source word.sp"
+        echo "wrdata preset.txt v(ck0)"
         echo ".endc"
         echo ".end"
     } > preset.sp
-    rm -f refine.pick refine.sp
+    rm -f refine.pick refine.sp refine.freq word.pick word.sp
     run_spice preset.sp
     [ -s refine.pick ] || { echo "preset.sp: no band picked" >&2; exit 1; }
+    [ -s refine.freq ] && [ -s word.pick ] || { echo "preset.sp: no word picked from the refine windows" >&2; exit 1; }
     read -r band guess < refine.pick
-    for window in "45:$((guess - 48))" "47.5:$guess" "50:$((guess + 48))"; do
-        from=$(awk -v t="${window%:*}" 'BEGIN { print (t + 1.0) * 1e-9 }')
-        to=$(awk -v t="${window%:*}" 'BEGIN { print (t + 2.45) * 1e-9 }')
-        f=$("$meas" freq --column "v(ck0)" --level "$half" --from "$from" --to "$to" preset.txt | awk '$1 == "freq_ghz" { print $3 }')
-        [ -n "$f" ] || { echo "no frequency in the window at ${window%:*} ns" >&2; exit 1; }
-        echo "$band:${window#*:} $f"
-    done > refine.freq
-    word=$(awk -v t="$target" '
-        { split($1, a, ":"); w[NR] = a[2]; f[NR] = $2 }
-        END {
-            i = (t < f[2]) ? 1 : 2
-            x = w[i] + (t - f[i]) * (w[i + 1] - w[i]) / (f[i + 1] - f[i])
-            if (x < 0 || x > 1023) { print "word " x " outside the dac" > "/dev/stderr"; exit 1 }
-            printf "%d\n", x + 0.5
-        }' refine.freq) || { cat sweep.freq refine.freq >&2; exit 1; }
+    read -r first_word < word.pick
+
+    # the fourth window reads the ring at the word picked from the three; the word is then taken again
+    # between the windows that bracket the target, since the first guess can leave it outside all three
+    f=$("$meas" freq --column "v(ck0)" --level "$half" --from 53.5e-9 --to 54.95e-9 preset.txt | awk '$1 == "freq_ghz" { print $3 }')
+    [ -n "$f" ] || { echo "no frequency in the window at 52.5 ns" >&2; exit 1; }
+    echo "$band:$first_word $f" >> refine.freq
+    word=$(awk -v target="$target" -f "$root/benches/loop/word.awk" refine.freq) || { cat sweep.freq refine.freq >&2; exit 1; }
+    echo "preset: windows at words $(awk '{ split($1, a, ":"); printf "%s ", a[2] }' refine.freq)read $(awk '{ printf "%s ", $2 }' refine.freq)GHz" >&2
 }
 
 # cpu seconds a reference cycle of the whole deck, parked, band 4 at word 512, at 50 and 200 points a ring cycle

@@ -1,6 +1,6 @@
 # in-run step of the preset sweep: the band whose mid word lies nearest the target from sweep.txt, a first
 # guess at the word, and the ngspice commands (refine.sp) that hold the guess until 45 ns and then run the
-# windows guess - 48, guess and guess + 48; the band and guess go to refine.pick
+# windows guess - 48, guess and guess + 48 to 52.5 ns; the band and guess go to refine.pick
 # usage: sh refine.sh ROOT TARGET_GHZ MEAS LEVEL VDD, in the run folder
 root=$1 target=$2 meas=$3 half=$4 vdd=$5
 . "$root/benches/loop/levels.sh"
@@ -39,6 +39,7 @@ echo "$band $guess" > refine.pick
         level_alters "$band" "${window#*:}"
     done
     echo "delete all"
+    echo "stop when time > 52.5n"
     echo "resume"
     echo ".endc"
 } > refine.sp

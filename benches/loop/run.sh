@@ -64,7 +64,7 @@ code_vectors=$(for node in $code_nodes; do printf 'v(%s) ' "$node"; done)
 rm -f place.fig place.sp from.txt
 {
     loop_deck
-    echo "save refsrc xdut.ref xdut.fb xdut.divclk xdut.div_rst xdut.vprop xdut.vrest xdut.vlow xdut.park xdut.vring xdut.idac xdut.up xdut.dn cp_en_n fb_closed lock cal_fail $code_nodes"
+    echo "save refsrc xdut.ref xdut.fb xdut.divclk xdut.div_rst xdut.vprop xdut.vrest xdut.vlow xdut.park xdut.vring xdut.idac xdut.up xdut.dn cp_en_n cp_boost_n late_l fb_closed lock cal_fail $code_nodes"
     echo "set held = 0"
     echo "stop when v(fb_closed) > $half"
     echo "tran $step $tstop 0 $step uic"
@@ -83,7 +83,7 @@ rm -f place.fig place.sp from.txt
     echo "stop when time > \$&check"
     echo "resume"
     echo "while \$held < 1"
-    echo "  wrdata loop.txt v(xdut.ref) v(xdut.fb) v(xdut.divclk) v(xdut.vprop) v(xdut.vrest) v(lock) v(cal_fail)"
+    echo "  wrdata loop.txt v(xdut.ref) v(xdut.fb) v(xdut.divclk) v(xdut.vprop) v(xdut.vrest) v(lock) v(cal_fail) v(cp_boost_n) v(late_l)"
     echo "  shell sh $root/benches/loop/held.sh $meas $n $half $hold_by"
     echo "  source held.sp"
     echo "  let check = check + 4e-9"
@@ -128,6 +128,20 @@ awk -v aim="$error_ps" '$1 == "phase_error_first_ps" { seen = 1; d = $3 - aim; i
     END { exit !(seen && !bad) }' lock.fig ||
     { echo "the first comparison is more than 20 ps from the placed $error_ps ps" >&2; exit 1; }
 cycles=$(awk -v c="$close" 'NR > 1 { t = $1 } END { printf "%d\n", (t - c) / 4e-9 }' loop.txt)
+# what the logic drove and saw after the close: the pump's boost at each feedback edge (cp_boost_n low), and
+# the bbpd's late flag at each falling reference edge, where the logic samples it
+awk -v from="$from" -v h="$half" '
+    NR == 1 { for (k = 1; k <= NF; k++) column[$k] = k; next }
+    {
+        ref = $column["v(xdut.ref)"] > h; fb = $column["v(xdut.fb)"] > h
+        if ($1 > from && fb && !last_fb && boosting) {
+            if ($column["v(cp_boost_n)"] < h) boosted++; else boosting = 0
+        }
+        if ($1 > from && !ref && last_ref && n < 20) { late = late " " ($column["v(late_l)"] < h ? 1 : 0); n++ }
+        last_ref = ref; last_fb = fb
+    }
+    BEGIN { boosting = 1 }
+    END { printf "transistors: pump boosted for the first %d comparisons of the close; late at the falling reference edges:%s\n", boosted, late }' loop.txt >&2
 awk '$1 == "hold_missed" && $3 != 0 { exit 1 }' lock.fig ||
     echo "no hold of ten comparisons by comparison $hold_by after the close: lock_error is the worst of all $cycles cycles run" >&2
 
