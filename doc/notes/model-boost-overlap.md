@@ -49,3 +49,13 @@ Their decks took 732, 695 and 889 processor seconds, the PFD deck 73, 75 and 97 
 At ss the transistors slow down after the third comparison and then drift from -12 to -4.7 ps over 24 comparisons, while the model runs on to -2 ps by comparison 12. The model holds boost for 16 comparisons at tt and ss, since its BBPD does not change sign. The transistors' charge per comparison from the fourth comparison on (-0.30 fC at -14.5 ps, -0.25 fC at -12.2 ps) matches the plain table (-0.28 and -0.23 fC) and not the boosted one (-0.99 and -0.81 fC), so the transistors appear to leave boost after three comparisons. The loop bench writes neither cp_boost nor late, so this cannot be read back. A copy of bbpd_coarse with each probe after one of its own skew flips between -0.1 and +3.8 ps at the pins, so the BBPD alone does not explain an early change of sign.
 
 The ring's frequency at the preset also matters. The refine windows at ss end at word 705, and agree.sh extrapolates them to 5.000008 GHz at word 761. The transistors' periods and vprop over comparisons 6 to 20 put the ring at 5.00023 GHz at vrest, with the word dithering. With the ring at 5.0003 GHz the model gives 19.3%.
+
+The loop bench now writes cp_boost_n and late_l and reads the ring at the preset word in a fourth window.
+In runs s3-loop-tt-1, -ss-1 and -ff-1, on the same preset words and closed-loop decks as the s2-loop runs, the
+transistors kept the boost for 3, 3 and 17 comparisons and the model for 17 at every corner. At tt and ss the
+logic's late flag at the first falling reference edge after the close still held the first close's decision,
+whose sign was the other way, and the pull counter took it for a change of sign (logic-stale-late). The
+fourth window read 5.00007 GHz at word 761 at ss, against the 5.000008 GHz that the three windows gave.
+model_agreement read 10.34%, 21.77% and 4.27% at tt, ss and ff.
+
+Status: open (pending iliq:spec:model_agreement, logic-stale-late).
