@@ -420,9 +420,11 @@ the tests when they are built.
      - Project row vrest_impedance on the ``bias`` bench (a 20 µA step each way, the worst over 40 ns as a
        share of R): 0.031, 0.037 and 0.029 at tt, ss and ff (bias bench runs h-vrest-bias-*-4). The model's
        tables carry vrest_r and vrest_c, with model tests ``rest_two_node_*`` and ``rest_stiff_*``. The
-       ``loop`` bench row model_agreement on the stiff vrest is 3.54% at tt (files of s2-loop-tt-1), and 26.8% and
-       25.0% at ss and ff (s2-loop-ss-1, s2-loop-ff-1), where the model's pump zero from the steady both-on
-       current misses the transistors' by about 10 ps (doc/notes/model-boost-overlap.md).
+       ``loop`` bench row model_agreement on the stiff vrest, with the pump's charge per comparison from a
+       table, is 10.34%, 21.77% and 4.27% at tt, ss and ff (runs s3-loop-tt-1, -ss-1, -ff-1). At ss the
+       transistors leave the boost after three comparisons and the model after seventeen, because the logic
+       takes the late flag from before the close as its first decision (doc/notes/logic-stale-late.md, mend
+       held out on branch stale-late).
    * - R35
      - A close from a stored word halved at every change of sign with no dwell, so it reached the tracking
        step whether or not the word was right, and a 0.07% offset (about 3.5 codes) took about 1,800 cycles
@@ -456,7 +458,10 @@ the tests when they are built.
      - Project row tail_noise on the ``tailnoise`` bench, at most -152 dB/Hz at 5 MHz: -145.3, -146.5 and
        -144.1 dB/Hz at tt, ss and ff (runs h-tail-noise-*-6), pending as ``iliq:spec:tail_noise``. The tail's
        own share is -151.1 dB/Hz at tt, and the DAC's unfiltered reference gate passes the bias block's
-       noise (pending ``idac-reference-filter``). random_jitter by source is not built.
+       noise (pending ``idac-reference-filter``). Branch s3-bias, with both gates filtered, gives -154.48,
+       -155.39 and -152.88 dB/Hz (runs s3-bias-tailnoise-tt-3, -ss-3, -ff-2), but the closed loop does not
+       hold on it (doc/notes/loop-tail-dac-branch.md), so it is held out. random_jitter by source is not
+       built.
    * - R38
      - In weak inversion the 511 to 512 step spreads by about 22 LSB σ, and the 16 seeds gave gaps of 74 to
        97 LSB. A channel inside the gap dithers between 511 and 512, a 1.5% frequency step of about 60 ps of
@@ -519,7 +524,9 @@ the tests when they are built.
        cycles, and the mean current must lie within 0.5 LSB of the static mean. The model's seed case uses
        that step.
      - Project row idac_dither_mean_error on the ``idac`` bench: 1.83, 2.11 and 1.67 LSB at tt, ss and ff
-       with the binary DAC (runs h-dac-tt-3, h-dac-ss-2, h-dac-ff-1), pending. Model tests ``dac_gap_*``.
+       with the binary DAC (runs h-dac-tt-3, h-dac-ss-2, h-dac-ff-1), pending; 0.021, 0.083 and 0.069 LSB
+       with the saturated switches of the held-out branch s3-bias (runs s3-bias-idac-tt-3, -ss-3, -ff-3).
+       Model tests ``dac_gap_*``.
    * - R44
      - A mirror keeps its relative noise whatever its ratio. The bias block's copied diode alone is about
        -140 dB/Hz, 12 dB above the row, and current alone would need about 0.4 mA a branch (arithmetic).
@@ -527,4 +534,4 @@ the tests when they are built.
      - The tail's base gate, after every 10 µA device, and the DAC's reference gate are filtered. Nmn2, Nmp1
        and the trim pair are sized with the row in view.
      - Project row tail_noise on the ``tailnoise`` bench (see R37). The tail's base gate is filtered; the DAC's
-       reference gate is not (pending ``idac-reference-filter``).
+       reference gate is filtered only on the held-out branch s3-bias (pending ``idac-reference-filter``).

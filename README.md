@@ -80,15 +80,18 @@ which CI prints.
 ### Changes of this release
 
 The figures in this section come from `signoff sim` runs of each change, named beside each figure. The first
-four rows are this release's, and the rest come from the previous release's branches before they were merged.
+three rows are this release's, the next four came with the CI run of 197a4e9, and the rest come from earlier
+branches before they were merged.
 
 | Change | Figures | Runs |
 | --- | --- | --- |
+| Model: the pump's charge per comparison from a table against the PFD's net width, plain and boosted, measured on repeated probes of the tables' PFD deck, in place of currents integrated over the pulses | model_agreement 10.34%, 21.77% and 4.27% at tt, ss and ff (3.54%, 26.8% and 25.0% before); lock time 0.86, 0.75 and 0.79 µs; the plain table lands within 0.01 to 0.1 fC of the transistor loop's own charge per comparison | s3-loop-tt-1, -ss-1, -ff-1; s3-model-tt-1, -ss-1, -ff-1 |
+| Loop bench: a fourth preset window at the word picked from the three, and the word taken again between the windows that bracket the target; the bench prints the comparisons under boost and the late flags after the close | the same preset words at tt, ss and ff (840, 761, 358), with the ring read at the word itself (4.99999, 5.00007 and 5.000003 GHz); at ss the three windows had ended 56 words short of it | s3-loop-tt-1, -ss-1, -ff-1 |
+| bbpd bench: fb edge times written to twelve digits instead of six, which had put every edge after 10 ns on a 0.1 ps grid | bbpd_offset -0.51 to -0.56 ps at tt, 1.76 at ss unchanged, -0.81 to -0.78 ps at ff; hysteresis 0.68, 0.73 and 0.63 ps | digits-bbpd-tt, -ss, -ff |
 | Loop bench: the preset sweep runs at the closed loop's 3 ps step instead of 4 ps | the ring at band 5, word 211 reads 4.99981 GHz at 4 ps and 5.00375 GHz at 3 ps on iliq_ring, the whole of the closed loop's former offset; the loop now holds at tt, ss and ff (lock_error 4.76, 6.85 and 0.71 ps) | scratch folder bandhist, s2-loop-tt-1, -ss-1, -ff-1 |
 | Model: an overlap under boost takes the plain both-on current times the boost's gain | model_agreement at tt 47.9% before, 3.54% after; lock time 1.00 to 0.81 µs, 0.78 to 0.70 µs and 1.10 to 1.07 µs at tt, ss and ff on the same tables | files and tables of s2-loop-tt-1, -ss-1, -ff-1 |
 | Benches: every deck prints its processor time; decks run at nice 10 except the loop bench's own | | |
 | bbpd, div, bias and pump benches as committed decks whose values the scripts set as .param lines | every printed figure as before at tt | s2-decks-*-before and -after |
-| bbpd bench: fb edge times written to twelve digits instead of six, which had put every edge after 10 ns on a 0.1 ps grid | bbpd_offset -0.51 to -0.56 ps at tt, 1.76 at ss unchanged, -0.81 to -0.78 ps at ff; hysteresis 0.68, 0.73 and 0.63 ps | digits-bbpd-tt, -ss, -ff |
 | vrest from a two-stage unity-gain buffer on the vdd/2 tap, vlow hung from vrest through its own divider | vrest_impedance 0.031, 0.037 and 0.029 of R at tt, ss and ff (33, 85 and 17 Ω at DC, 103, 148 and 77 Ω at worst over 40 ns); vrest moved by under 0.1 mV; bias power 88, 78 and 104 µW | h-vrest-bias-tt-4, -ss-4, -ff-4 |
 | The model carries vrest as a second RC node (vrest_r measured, vrest_c from the netlist) | lock time 1.05 µs, bandwidth 5.30 to 5.77 MHz, peaking 1.03 dB at tt; the old divider's 17.5 kΩ and 7.8 pF on the same tables gave 9.50 to 9.77 MHz and 3.87 dB | h-vrest-model-tt-3 |
 | Tail: base mirror gate filtered by 10 MΩ and 1.4 pF with a timed start-up bypass, mirror at 150 nm, vmid filtered to vss | tail_noise -145.3, -146.5 and -144.1 dB/Hz at 5 MHz (tail share -151.1, -152.2, -149.3); ring range 2.93 to 6.59, 2.42 to 5.09 and 3.54 to 8.04 GHz; supply pushing 38.4, 62.4 and 36.0 %/V at DC | h-tail-noise-*-6, h-tail-tt-6, -ss-6, -ff-6 |
@@ -100,18 +103,29 @@ The tail's filter settles in tens of µs, and its bypass opens on a timer, so th
 filtered gate and vmid to their settled values after their bias settle, which had left the gate 34 mV high at tt
 and 109 mV high at ff (doc/notes/loop-tail-state.md). The start-up itself is open as `tail-startup`.
 
+### Held out of this release
+
+Two branches carry mends that their own benches meet but the transistor loop does not yet take.
+
+| Branch | Change | Its benches | Closed loop |
+| --- | --- | --- | --- |
+| s3-bias | the tail at five times its branch current with a degenerated base mirror and a held start-up bypass; the DAC with saturated nmos_sram switches, a split drive and its reference gate filtered through 10 MΩ and 1 pF | tail_noise -154.48, -155.39 and -152.88 dB/Hz, idac_dither_mean_error 0.021, 0.083 and 0.069 LSB, every ring row met (s3-bias-tailnoise-*, s3-bias-idac-*-3, s3-bias-ring-*-1) | at ff "timestep too small" at 97.06 ns; at tt and ss the error runs away at 2 to 3 ps a cycle after the boost ends (s3-final-loop-tt-1, -ss-1, -ff-1; doc/notes/loop-tail-dac-branch.md) |
+| stale-late | the accumulator skips the first cycle after a close, whose late flag is the decision from before the close; logic bench case stale_late and removal first-track | 61 of 62 logic cases pass (dither_top the listed miss), 9 of 11 removals caught | run only on the s3-bias merge (s3-logic-loop-tt-1, -ss-1), where the boost lasted until the first real change of sign (doc/notes/logic-stale-late.md) |
+
 ### Loop on transistors
 
 The `loop` bench runs the whole IP on transistors with the logic in d_cosim. It settles the bias, then finds
 the band and word nearest 5.0 GHz at N = 20 in one deck: every band at mid word in windows of 2.5 ns, then the
-best band's guess until 45 ns and three words around it. That deck holds only the part of the IP that sets the
+best band's guess until 45 ns and three words around it. A fourth window then reads the ring at
+the word picked from the three, and the word is taken again between the two windows that bracket the target.
+That deck holds only the part of the IP that sets the
 ring's frequency with the loop open (iliq_ring: ring, buffers, divider clock loads, tail, DAC, bias, proportional
 node and the disabled pump), which picks the same word as the whole IP at tt and costs about half as much (note
 Loop bench over its time budget). It runs at the closed loop's own largest step of 3 ps, because trap's ring
 frequency follows the step: at 4 ps the preset read the ring 790 ppm slower than the closed loop ran it, which
 was the whole of the closed loop's offset against its preset (doc/notes/loop-preset-step.md). Every deck starts under uic, whose first step kicks the
 bias's mirror gates, and the ring runs up to 0.5% slow for some 40 ns after it, so the words are read from
-45 to 52.5 ns (doc/notes/loop-preset-drift.md). One run then closes the loop twice in band-override with that
+45 to 55 ns (doc/notes/loop-preset-drift.md). One run then closes the loop twice in band-override with that
 preset word. The first close gives the divider's timing. Inside the second close's hold, before its release,
 the whole reference train from there on is shifted so that the first comparison reads -30 ps. The first hold is
 the first ten comparisons within 10 ps with the ring counting exactly 10·N cycles over their ten reference
@@ -127,15 +141,18 @@ preset, and the first comparison must lie within 20 ps of the placed error.
 
 Beside the run, the bench measures the model's tables again in a folder of its own, and runs the loop model on
 them through the same register writes and two closes, with the ring's frequency at the preset word taken from
-the bench's own refine windows and the first comparison placed at the transistors' first error. model_agreement
+the bench's own refine windows that bracket it and the first comparison placed at the transistors' first error. model_agreement
 is the largest difference between the two responses over every comparison of the transistors, the ten after
-the hold among them, as a share of the first error (`iliq-meas step-compare`). The bench ends with
+the hold among them, as a share of the first error (`iliq-meas step-compare`). The log shows, for the transistors and the model,
+how many comparisons after the close ran with the pump boosted, and the transistors' late flag at each falling
+reference edge. The bench ends with
 bench_cpu_s, the processor seconds of every deck it ran, the tables' included.
 
 The runs s2-loop-tt-1, s2-loop-ss-1 and s2-loop-ff-1 (`signoff sim` of the tree of 39973a5, the agreement with the model of 344d6ed, with up to twelve
 single-thread runs on the 8 cores) held at every corner, and the comparisons after the second close, read by
-`iliq-meas phase-trace` from each run's loop.txt, were as below. The CI run of 197a4e9 made the same
-figures to the last printed digit at every corner.
+`iliq-meas phase-trace` from each run's loop.txt, were as below. The CI run of 197a4e9 and the runs
+s3-loop-tt-1, -ss-1 and -ff-1 of this release, whose fourth preset window picked the same words, made the same
+transistor figures to the last printed digit at every corner.
 
 | Corner | Preset band, word | Errors after the second close (ps) | Hold ends at | lock_error (ps) | count_error | Slope (ps a cycle) |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -149,15 +166,22 @@ and the fine step then takes it toward the BBPD's threshold at 0.16 to 0.25 ps a
 took 2,584, 2,836 and 2,740 s of wall time with the tables beside them, and the whole bench 4,443, 4,340 and
 4,400 s of processor time (bench_cpu_s).
 
-model_agreement is 3.54% at tt, 26.8% at ss and 25.0% at ff. At tt the model, on the tables measured beside
-the run, follows the transistors within 1 ps from the third comparison on, once its pump's overlap under boost is
-the plain overlap scaled by the boost's gain (doc/notes/model-boost-overlap.md). At ss and ff the model settles
-to a different level: near -0.6 ps at ss, where the transistors sit near -10 ps, and near -8.3 ps at ff, where
-they sit near -1 ps. The model's level there comes from the plain both-on current of the tables' steady
-windows, which puts the pump's zero at -0.1 ps at ss and -10.6 ps at ff, so the PFD's overlap does not reach
-the steady both-on state at those corners either. Those two corners stay pending until the overlap's charge
-is measured in a transient. The agreement figures at tt were made by the bench's own comparison script on the
-files of s2-loop-tt-1 after the model's change, and those at ss and ff by the bench itself.
+model_agreement is 10.34% at tt, 21.77% at ss and 4.27% at ff (runs s3-loop-tt-1, -ss-1, -ff-1), with the
+model's pump taking its charge per comparison from a table against the PFD's net width, plain and boosted
+(doc/notes/model-boost-overlap.md). The earlier 3.54% at tt came from two errors that cancelled: the steady
+both-on current had put the pump's zero at -5.8 ps. The model's responses were:
+
+| Corner | Model's errors after the second close (ps) | Boosted comparisons, transistors and model |
+| --- | --- | --- |
+| tt | -27.9 -19.3 -12.0 -7.7 -5.6 -4.6 -4.2 -3.8 -3.6 -3.8 -3.9 -3.7 -3.6 -3.5 -3.5 -3.4 -3.4 -2.1 -1.5 -1.1 -0.7 -0.4 -0.1 | 3, 17 |
+| ss | -29.5 -23.8 -18.2 -13.7 -10.3 -7.8 -6.0 -4.6 -3.6 -3.1 -2.8 -2.5 -2.2 -2.0 -1.9 -1.8 -1.7 -1.5 -1.4 -1.4 -1.4 -1.4 -1.4 -1.2 -1.0 -1.1 -1.1 -0.9 | 3, 17 |
+| ff | -33.8 -19.6 -9.0 -4.1 -2.1 -1.4 -1.1 -0.7 -0.5 -0.8 -0.9 -0.6 -0.5 -0.4 -0.4 -0.4 -0.4 -0.0 +0.2 +0.4 +0.6 +0.8 +1.0 | 17, 17 |
+
+At tt and ss the transistors left the boost after three comparisons and the model after seventeen. The logic
+took the late flag at the first falling reference edge after the close, before any comparison of that close,
+as its first decision. The first close had left it at the other sign in the transistors (+39.7 and +18.8 ps)
+and at the same sign in the model, so the transistors' pull counter saw a change of sign at once. At ff both
+kept the boost, and the two agree within 4.3%. The logic's mend is held out (see above), so ss stays pending.
 
 The figures of the previous release (CI run of 01772ce, old stop rule, DAC register on the rising edge, loose
 vrest, unfiltered tail) are kept below for comparison.
