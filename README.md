@@ -28,12 +28,9 @@ races the reference from the fastest band down until the reference wins. The loo
 
 Every figure below names its run: the bench, the corner, and whether it comes from transistors (schematic with
 0.15 fF on every local net) or from the loop model on tables that its bench measures on transistors at that
-corner. No layout exists, so no figure is extracted. The figures come from the CI run of commit 197a4e9 on a
+corner. No layout exists, so no figure is extracted. The figures come from the CI run of commit ca1a3c0 on a
 clean clone (`CI=true bash .ci/run`, which calls `make test`), which ended in `SIGNOFF OPEN`: 23 of 37 rows met
-and every other one on the pending list. Later commits change documents, the pending list, the processor-time
-line of each deck, a diagnostic switch taken out of `iliq-step`, and the bias bench, which now drives the bias
-block through the refbuf cell instead of a copy without its wire loads; its figures are unchanged to the printed
-digit at tt, ss and ff (runs review-bias-tt, -ss, -ff).
+and every other one on the pending list. Later commits change documents only.
 
 | Row of the specification | Limit | tt | ss | ff | Run |
 | --- | --- | --- | --- | --- | --- |
@@ -46,10 +43,10 @@ digit at tt, ss and ff (runs review-bias-tt, -ss, -ff).
 | lock_transistors_typical, lock_transistors (ps) | at most 10 | 4.76 | 6.85 | 0.71 | `loop`, whole loop on transistors, worst of the ten comparisons after the hold |
 | lock_cycle_count | 0 | 0 | 0 | 0 | `loop`, whole loop on transistors |
 | lock_correction_sign | 1 | 1 | 1 | 1 | `loop`, whole loop on transistors |
-| model_agreement (%) | at most 20 | 3.54 | 26.8, unmet | 25.0, unmet | `loop`, transistors against the loop model |
-| lock_time (µs) | at most 2.0 | 0.81 | 0.70 | 1.07 | `model`, loop model |
-| bandwidth_low, bandwidth_high (MHz) | 2.5 to 8 | 5.22 to 5.50 | 3.41 to 4.06 | 4.74 to 4.77 | `model`, loop model |
-| peaking (dB) | at most 2 | 1.03 | 1.44 | 1.13 | `model`, loop model |
+| model_agreement (%) | at most 20 | 10.34 | 21.77, unmet | 4.27 | `loop`, transistors against the loop model |
+| lock_time (µs) | at most 2.0 | 0.86 | 0.75 | 0.79 | `model`, loop model |
+| bandwidth_low, bandwidth_high (MHz) | 2.5 to 8 | 4.80 to 5.04 | 3.41 to 4.13 | 4.25 to 4.29 | `model`, loop model |
+| peaking (dB) | at most 2 | 1.07 | 1.42 | 1.25 | `model`, loop model |
 | mode_change_runts | 0 | 0 | 0 | 0 | `model`, loop model |
 | logic_bench (failed checks) | 0 | 1 of 61 cases, unmet | | | `logic`, Verilator bench around the loop model |
 | logic_reset (unknown outputs) | 0 | 0 | | | `logic`, Icarus reset test, which also reached cal_fail |
@@ -150,9 +147,9 @@ bench_cpu_s, the processor seconds of every deck it ran, the tables' included.
 
 The runs s2-loop-tt-1, s2-loop-ss-1 and s2-loop-ff-1 (`signoff sim` of the tree of 39973a5, the agreement with the model of 344d6ed, with up to twelve
 single-thread runs on the 8 cores) held at every corner, and the comparisons after the second close, read by
-`iliq-meas phase-trace` from each run's loop.txt, were as below. The CI run of 197a4e9 and the runs
-s3-loop-tt-1, -ss-1 and -ff-1 of this release, whose fourth preset window picked the same words, made the same
-transistor figures to the last printed digit at every corner.
+`iliq-meas phase-trace` from each run's loop.txt, were as below. The CI run of 197a4e9 made the same
+figures, and so did this release's runs s3-loop-tt-1, -ss-1 and -ff-1 and its CI run of ca1a3c0, whose fourth
+preset window picked the same words, each transistor figure to the last printed digit at every corner.
 
 | Corner | Preset band, word | Errors after the second close (ps) | Hold ends at | lock_error (ps) | count_error | Slope (ps a cycle) |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -162,9 +159,9 @@ transistor figures to the last printed digit at every corner.
 
 The first correction opposes the placed error at every corner (correction_sign 1). The error first settles
 where the proportional path holds what is left of the preset's offset, about -5 ps at tt and -10 ps at ss,
-and the fine step then takes it toward the BBPD's threshold at 0.16 to 0.25 ps a cycle. The closed-loop decks
-took 2,584, 2,836 and 2,740 s of wall time with the tables beside them, and the whole bench 4,443, 4,340 and
-4,400 s of processor time (bench_cpu_s).
+and the fine step then takes it toward the BBPD's threshold at 0.16 to 0.25 ps a cycle. In the CI run of ca1a3c0 the closed-loop decks
+took 2,104, 2,199 and 2,194 s of wall time, and the whole bench 3,591, 3,661 and 3,697 s of processor time
+(bench_cpu_s).
 
 model_agreement is 10.34% at tt, 21.77% at ss and 4.27% at ff (runs s3-loop-tt-1, -ss-1, -ff-1), with the
 model's pump taking its charge per comparison from a table against the PFD's net width, plain and boosted
@@ -200,16 +197,17 @@ writes the tables in its run folder and runs the loop model on them with the Ver
 N = 16 to 20 with 16 start phases each, the jitter transfer of 2 ps of sinusoidal reference phase modulation at
 N = 16 and 20, and the runts over every mode change.
 
-The figures below come from the CI run of 197a4e9 (1,224, 1,206 and 1,255 s of processor time). The model
-carries vrest behind its measured source resistance, and in the PFD's overlap under boost it takes the plain
-both-on current times the boost's gain (doc/notes/model-boost-overlap.md), which brought the worst lock time
-from 1.00, 0.78 and 1.10 µs down to 0.81, 0.70 and 1.07 µs on the same tables.
+The figures below come from the CI run of ca1a3c0 (995, 961 and 1,012 s of processor time). The model
+carries vrest behind its measured source resistance, and the pump's charge per comparison comes from a table
+against the PFD's net width, plain and boosted, measured on repeated probes of the tables' PFD deck
+(doc/notes/model-boost-overlap.md). The earlier scaled overlap had given 0.81, 0.70 and 1.07 µs of worst lock
+time (CI run of 197a4e9).
 
 | Corner | Worst lock time by N = 16, 17, 18, 19, 20 (µs) | Bandwidth, peaking at N = 16 | At N = 20 |
 | --- | --- | --- | --- |
-| tt | 0.68, 0.81, 0.64, 0.71, 0.47 | 5.50 MHz, 1.03 dB | 5.22 MHz, 0.93 dB |
-| ss | 0.49, 0.70, 0.56, 0.44, 0.67 | 4.06 MHz, 1.00 dB | 3.41 MHz, 1.44 dB |
-| ff | 0.66, 0.62, 0.83, 0.83, 1.07 | 4.77 MHz, 1.13 dB | 4.74 MHz, 1.04 dB |
+| tt | 0.57, 0.67, 0.53, 0.86, 0.64 | 5.04 MHz, 1.07 dB | 4.80 MHz, 1.03 dB |
+| ss | 0.46, 0.75, 0.56, 0.44, 0.69 | 4.13 MHz, 0.97 dB | 3.41 MHz, 1.42 dB |
+| ff | 0.62, 0.63, 0.70, 0.54, 0.79 | 4.25 MHz, 1.25 dB | 4.29 MHz, 1.08 dB |
 
 The loop's dynamics were brought into the rows by three changes (doc/notes/model-bandwidth.md,
 doc/notes/model-lock-time.md, and the plan changes in doc/design_review.rst). The proportional node's R is
@@ -288,20 +286,18 @@ ngspice 45 with OSDI and d_cosim, Verilator 5, Icarus Verilog 13, Yosys, g++ and
 `signoff run` runs the benches that carry rows (loop, model, ring, tailnoise, bias, idac, bbpd, logic) at every
 corner, twelve at once, in the configuration's order, and the ring bench once more at each corner for each
 crossing row. Every deck prints its wall and processor time in its bench's log, and the times below are the
-sums of each bench's decks in the CI run of 197a4e9 (one thread a run, up to fifteen runs on the 8-core
-machine). The loop bench's own decks run at nice 0 and all others at nice 10. In that run the
-closed-loop deck's line also took in the tables beside it, which finished during it, so its processor time
-below is that line less the tables' sum; each deck is now timed in a subshell of its own.
+sums of each bench's decks in the CI run of ca1a3c0 (one thread a run, up to fifteen runs on the 8-core
+machine). The loop bench's own decks run at nice 0 and all others at nice 10.
 
 | Bench | What it runs | Processor seconds at tt / ss / ff (wall) |
 | --- | --- | --- |
-| `loop` | bias settle; preset deck on the ring's part of iliq (every band, then three words after the bias recovers); one run with two closes, the reference shifted before the second, to ten comparisons after the first hold (which must come by comparison 40); the model's tables beside it and the model's step response | settle 179 / 185 / 185, preset 504 / 471 / 504, closed loop 2,472 / 2,683 / 2,677, tables 1,215 / 1,189 / 1,246; bench_cpu_s 4,371 / 4,529 / 4,613 (closed-loop deck 2,490 / 2,706 / 2,702 s of wall time) |
-| `model` | bias settle of 160 ns, block tables on transistors (the ring deck from the settle run's operating point), vrest's source, then the loop model: lock time, jitter transfer, mode-change runts | 1,224 / 1,206 / 1,255 (2,751 / 2,753 / 2,829) |
-| `ring` | bias block, DAC, tail, ring, bands and buffers: bias settle of 160 ns, one transient through the 16 band ends, two vprop-gain points and a band change for runts, two supply-pushing decks | 727 / 713 / 828, and 791 (ff at 125 °C) and 720 (ss at -40 °C) for the crossing rows (1,739 / 1,671 / 1,940, 1,857, 1,714) |
-| `tailnoise` | .noise of the tail and DAC with copies of the bias block's output devices | 2 / 2 / 2 |
-| `bias` | two threshold-difference cores, the ripple ladder and the vrest buffer: currents, pump current times res_scale, ripple, settling, vrest's impedance | 212 / 229 / 238 (508 / 553 / 575) |
-| `bbpd` | BBPD decision over a phase error from -45% to +45% of a period, flip points after an early and a late decision | 277 / 240 / 236 (650 / 601 / 593) |
-| `idac` | current DAC on the bias block into a copy of the tail's input: full scale, LSB, DNL at the major carries, settling, two toggled code pairs, then 16 mismatch seeds of one deck each | 639 / 647 / 779 (1,136 / 1,124 / 1,222) |
+| `loop` | bias settle; preset deck on the ring's part of iliq (every band, then three words after the bias recovers and the word picked from them); one run with two closes, the reference shifted before the second, to ten comparisons after the first hold (which must come by comparison 40); the model's tables beside it and the model's step response | settle 145 / 148 / 143, preset 385 / 378 / 383, closed loop 2,093 / 2,189 / 2,183, tables 965 / 943 / 983; bench_cpu_s 3,591 / 3,661 / 3,697 (closed-loop deck 2,104 / 2,199 / 2,194 s of wall time) |
+| `model` | bias settle of 160 ns, block tables on transistors (the ring deck from the settle run's operating point), vrest's source, then the loop model: lock time, jitter transfer, mode-change runts | 995 / 961 / 1,012 (2,199 / 2,135 / 2,230) |
+| `ring` | bias block, DAC, tail, ring, bands and buffers: bias settle of 160 ns, one transient through the 16 band ends, two vprop-gain points and a band change for runts, two supply-pushing decks | 579 / 562 / 647, and 632 (ff at 125 °C) and 577 (ss at -40 °C) for the crossing rows (1,340 / 1,310 / 1,523, 1,476, 1,340) |
+| `tailnoise` | .noise of the tail and DAC with copies of the bias block's output devices | 1 / 2 / 1 |
+| `bias` | two threshold-difference cores, the ripple ladder and the vrest buffer: currents, pump current times res_scale, ripple, settling, vrest's impedance | 161 / 167 / 176 (393 / 400 / 424) |
+| `bbpd` | BBPD decision over a phase error from -45% to +45% of a period, flip points after an early and a late decision | 212 / 181 / 187 (495 / 449 / 460) |
+| `idac` | current DAC on the bias block into a copy of the tail's input: full scale, LSB, DNL at the major carries, settling, two toggled code pairs, then 16 mismatch seeds of one deck each | 509 / 511 / 623 (910 / 887 / 968) |
 | `logic` | Verilator bench around the loop model (61 cases) and the Icarus reset test | 6, no corners |
 | `pump` | refbuf, PFD, pump and proportional node on the bias block: currents against vprop, Icp·R, leak, reset pulse, charge against phase error, first comparison after enable | 1,363 s of wall time at tt with the vrest buffer (h-vrest-pump-tt-1) |
 | `div` | divider: ratio and first edge at N = 16 and 20, speed range, 3 ps step | 211 / 166 / 290 s of wall time (div-tt-3, div-ss-3, div-ff-2) |
@@ -309,12 +305,14 @@ below is that line less the tables' sum; each deck is now timed in a subshell of
 
 The pump and div benches carry no rows and are not part of `signoff run`.
 
-The CI run of commit 197a4e9 on a clean clone (`CI=true bash .ci/run`, started 00:23, verdict at 01:23) took
-3,586 s from `make test` to the verdict on 8 cores and 412.6 processor minutes (410 min 10 s user, 2 min 29 s
-system, from `times`), and ended in `SIGNOFF OPEN`. The loop benches set the wall time. Their closed-loop
-decks ran at about 99% of a core and still took about 15 s of processor time a nanosecond, against some 6 s on
-a quiet machine, so the shared machine, not the priority, sets their pace. The 40 minutes and 250 processor
-minutes aimed at are missed, which is open in `signoff/pending` as `ci-time`.
+The CI run of commit ca1a3c0 on a clean clone (`CI=true bash .ci/run`, started 06:01, verdict at 06:49) took
+2,858 s from `make test` to the verdict on 8 cores and 330.7 processor minutes (328 min 54 s user, 1 min 48 s
+system, from `times`), and ended in `SIGNOFF OPEN`; the CI run of 197a4e9 had taken 3,586 s and 412.6
+processor minutes. The loop benches set the wall time: their
+closed-loop decks run 161 to 181 ns at the preset sweep's 3 ps step, almost every point at that ceiling, at
+four Newton iterations a point over the iliq's 817 devices, some 12 to 14 s of processor time a nanosecond
+(doc/notes/loop-bench-cost.md). The three of them alone take 108 processor minutes and 35 to 37 minutes each.
+The 40 minutes and 250 processor minutes aimed at are missed, which is open in `signoff/pending` as `ci-time`.
 
 Every loop deck runs in trap with the Sparse 1.3 solver (`klu=0`), because under KLU the closed-loop decks
 stopped on "timestep too small" at random reference edges (doc/notes/loop-klu-stall.md), and with a largest
