@@ -95,8 +95,9 @@ loop. Load alone does not explain the rest: eight copies of the tables' vrest de
 33.5 s of processor time each against 31.5 s for one alone (scratch folder par).
 
 The closed loop runs 161 to 181 ns (the second close near 69 ns, then the hold and the ten comparisons after
-it), and that alone is 41 to 45 minutes a corner, over the 25 aimed at and the 40 of the whole CI. Three
-corners take 131 of the 250 processor minutes before any other bench. Within the present method (the whole
+it), and that alone is 35 to 37 minutes a corner in the CI run of ca1a3c0 (2,093 to 2,189 s of processor
+time) and 41 to 45 in that of 197a4e9, over the 25 aimed at. Three corners take 108 to 131 of the 250
+processor minutes before any other bench. Within the present method (the whole
 iliq on transistors at the preset sweep's step, two closes, the ten comparisons after the hold) CI's budget
 cannot be met; a cheaper method would have to shorten the
 69 ns before the second close, which the first close spends finding the divider's timing for the placed
