@@ -107,7 +107,7 @@ Two branches carry mends that their own benches meet but the transistor loop doe
 | Branch | Change | Its benches | Closed loop |
 | --- | --- | --- | --- |
 | s3-bias | the tail at five times its branch current with a degenerated base mirror and a held start-up bypass; the DAC with saturated nmos_sram switches, a split drive and its reference gate filtered through 10 MΩ and 1 pF | tail_noise -154.48, -155.39 and -152.88 dB/Hz, idac_dither_mean_error 0.021, 0.083 and 0.069 LSB, every ring row met (s3-bias-tailnoise-*, s3-bias-idac-*-3, s3-bias-ring-*-1) | at ff "timestep too small" at 97.06 ns; at tt and ss the error runs away at 2 to 3 ps a cycle after the boost ends (s3-final-loop-tt-1, -ss-1, -ff-1; doc/notes/loop-tail-dac-branch.md) |
-| stale-late | the accumulator skips the first cycle after a close, whose late flag is the decision from before the close; logic bench case stale_late and removal first-track | 61 of 62 logic cases pass (dither_top the listed miss), 9 of 11 removals caught | run only on the s3-bias merge (s3-logic-loop-tt-1, -ss-1), where the boost lasted until the first real change of sign (doc/notes/logic-stale-late.md) |
+| stale-late | the accumulator skips the first cycle after a close, whose late flag is the decision from before the close; logic bench case stale_late and removal first-track | 61 of 62 logic cases pass (dither_top the listed miss), 9 of 11 removals caught | every lock row and model_agreement met at tt, ss and ff: lock_error 1.46, 1.56 and 0.79 ps, model_agreement 8.54%, 2.91% and 4.27% (stale-loop-tt-1, -ss-1, -ff-1, made after the CI run of ca1a3c0; doc/notes/logic-stale-late.md) |
 
 ### Loop on transistors
 
