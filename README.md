@@ -30,7 +30,7 @@ Every figure below names its run: the bench, the corner, and whether it comes fr
 0.15 fF on every local net) or from the loop model on tables that its bench measures on transistors at that
 corner. No layout exists, so no figure is extracted. The figures come from the CI run of commit ca1a3c0 on a
 clean clone (`CI=true bash .ci/run`, which calls `make test`), which ended in `SIGNOFF OPEN`: 23 of 37 rows met
-and every other one on the pending list. Later commits change documents only.
+and every other one on the pending list. Later commits change documents and the reasons on the pending list only.
 
 | Row of the specification | Limit | tt | ss | ff | Run |
 | --- | --- | --- | --- | --- | --- |
