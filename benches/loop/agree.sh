@@ -12,19 +12,8 @@ count=$(grep -c '^phase_error_ps_' trace.fig)
 first=$(awk '$1 == "phase_error_ps_0" { print $3 }' trace.fig)
 [ -n "$first" ] && [ "$count" -ge 3 ] || { echo "too few comparisons in loop.txt" >&2; exit 1; }
 
-# the ring at the preset word, from the refine windows that bracket it (vprop at rest); a word read twice
-# keeps its later window
-ring=$(awk -v word="$word" '
-    { split($1, a, ":"); if (!(a[2] in at)) { n++; w[n] = a[2]; at[a[2]] = n } f[at[a[2]]] = $2 }
-    END {
-        if (n < 2) exit 1
-        for (i = 1; i <= n; i++)
-            for (j = i + 1; j <= n; j++)
-                if (w[j] < w[i]) { x = w[i]; w[i] = w[j]; w[j] = x; x = f[i]; f[i] = f[j]; f[j] = x }
-        i = 1
-        while (i < n - 1 && w[i + 1] < word) i++
-        printf "%.9g\n", f[i] + (word - w[i]) * (f[i + 1] - f[i]) / (w[i + 1] - w[i])
-    }' refine.freq) || { echo "no ring frequency at the preset from refine.freq" >&2; exit 1; }
+# the ring at the preset word, from the refine windows that bracket it (vprop at rest)
+ring=$(awk -v word="$word" -f "$root/benches/loop/windows.awk" -f "$root/benches/loop/ring_at.awk" refine.freq) || { echo "no ring frequency at the preset from refine.freq" >&2; exit 1; }
 
 "$step" --tables tables/tables.txt --ratio "$ratio" --band "$band" --word "$word" --error-ps "$first" \
     --cycles "$count" --ring-ghz "$ring" > model_step.txt || exit 1

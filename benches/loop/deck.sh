@@ -267,7 +267,7 @@ preset_sweep() {
     f=$("$meas" freq --column "v(ck0)" --level "$half" --from 53.5e-9 --to 54.95e-9 preset.txt | awk '$1 == "freq_ghz" { print $3 }')
     [ -n "$f" ] || { echo "no frequency in the window at 52.5 ns" >&2; exit 1; }
     echo "$band:$first_word $f" >> refine.freq
-    word=$(awk -v target="$target" -f "$root/benches/loop/word.awk" refine.freq) || { cat sweep.freq refine.freq >&2; exit 1; }
+    word=$(awk -v target="$target" -f "$root/benches/loop/windows.awk" -f "$root/benches/loop/word.awk" refine.freq) || { cat sweep.freq refine.freq >&2; exit 1; }
     echo "preset: windows at words $(awk '{ split($1, a, ":"); printf "%s ", a[2] }' refine.freq)read $(awk '{ printf "%s ", $2 }' refine.freq)GHz" >&2
 }
 

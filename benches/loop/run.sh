@@ -131,7 +131,11 @@ cycles=$(awk -v c="$close" 'NR > 1 { t = $1 } END { printf "%d\n", (t - c) / 4e-
 # what the logic drove and saw after the close: the pump's boost at each feedback edge (cp_boost_n low), and
 # the bbpd's late flag at each falling reference edge, where the logic samples it
 awk -v from="$from" -v h="$half" '
-    NR == 1 { for (k = 1; k <= NF; k++) column[$k] = k; next }
+    NR == 1 {
+        for (k = 1; k <= NF; k++) column[$k] = k
+        if (!("v(cp_boost_n)" in column) || !("v(late_l)" in column)) { missing = 1; exit 1 }
+        next
+    }
     {
         ref = $column["v(xdut.ref)"] > h; fb = $column["v(xdut.fb)"] > h
         if ($1 > from && fb && !last_fb && boosting) {
@@ -141,7 +145,10 @@ awk -v from="$from" -v h="$half" '
         last_ref = ref; last_fb = fb
     }
     BEGIN { boosting = 1 }
-    END { printf "transistors: pump boosted for the first %d comparisons of the close; late at the falling reference edges:%s\n", boosted, late }' loop.txt >&2
+    END {
+        if (missing) { print "loop.txt has no cp_boost_n or late_l column" > "/dev/stderr"; exit 1 }
+        printf "transistors: pump boosted for the first %d comparisons of the close; late at the falling reference edges:%s\n", boosted, late
+    }' loop.txt >&2 || exit 1
 awk '$1 == "hold_missed" && $3 != 0 { exit 1 }' lock.fig ||
     echo "no hold of ten comparisons by comparison $hold_by after the close: lock_error is the worst of all $cycles cycles run" >&2
 

@@ -1,11 +1,8 @@
-# the dac word for target (GHz) from lines band:word frequency: between the two windows that bracket the
-# target, or past the nearest two where none do; a word read twice keeps its later window
-{ split($1, a, ":"); if (!(a[2] in at)) { n++; w[n] = a[2]; at[a[2]] = n } f[at[a[2]]] = $2 }
+# with windows.awk: the dac word for target (GHz), between the two windows that bracket the target, or past
+# the nearest two where none do
 END {
     if (n < 2) exit 1
-    for (i = 1; i <= n; i++)
-        for (j = i + 1; j <= n; j++)
-            if (w[j] < w[i]) { x = w[i]; w[i] = w[j]; w[j] = x; x = f[i]; f[i] = f[j]; f[j] = x }
+    sort_windows()
     pick = 0
     for (i = 1; i < n; i++)
         if ((f[i] - target) * (f[i + 1] - target) <= 0) { pick = i; break }

@@ -18,7 +18,7 @@ for window in "45:$((guess - 48))" "47.5:$guess" "50:$((guess + 48))"; do
     [ -n "$f" ] || fail "no frequency in the window at ${window%:*} ns"
     echo "$band:${window#*:} $f"
 done > refine.freq
-word=$(awk -v target="$target" -f "$root/benches/loop/word.awk" refine.freq) || fail "no word for $target GHz"
+word=$(awk -v target="$target" -f "$root/benches/loop/windows.awk" -f "$root/benches/loop/word.awk" refine.freq) || fail "no word for $target GHz"
 echo "$word" > word.pick
 
 {

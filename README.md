@@ -30,7 +30,12 @@ Every figure below names its run: the bench, the corner, and whether it comes fr
 0.15 fF on every local net) or from the loop model on tables that its bench measures on transistors at that
 corner. No layout exists, so no figure is extracted. The figures come from the CI run of commit ca1a3c0 on a
 clean clone (`CI=true bash .ci/run`, which calls `make test`), which ended in `SIGNOFF OPEN`: 23 of 37 rows met
-and every other one on the pending list. Later commits change documents and the reasons on the pending list only.
+and every other one on the pending list. Later commits change documents, the reasons on the
+pending list and, after a review of the change, two loop bench scripts: the refine windows' sort is shared by
+the word pick and the agreement's ring frequency (benches/loop/windows.awk), and the boost and late trace fails
+on a loop.txt without its columns. Those two were checked on the saved files of s3-loop-tt-1, -ss-1 and -ff-1
+(the same words, ring frequencies, trace and model_agreement 21.7683542% at ss) but have not been through a CI
+run.
 
 | Row of the specification | Limit | tt | ss | ff | Run |
 | --- | --- | --- | --- | --- | --- |

@@ -86,7 +86,7 @@ processor time.
 ## Where the closed loop's time goes
 
 The first 8 ns of the closed-loop deck of that CI run at tt (scratch folder cost2, with two helpers' runs on
-the machine) took 84.6 s: 2,716 time points, all but one accepted, 4.0 Newton iterations a point, and 86% of
+the machine) took 84.4 s of user time: 2,716 time points, all but one accepted, 4.0 Newton iterations a point, and 86% of
 the time in loading the devices' equations. The points come at the 3 ps ceiling of the step almost
 everywhere (1,326 of the 1,353 saved points between 120 and 124 ns of the CI run are 3 ps apart), so the
 cost is that of the iliq's 817 BSIM-CMG devices at one evaluation a Newton iteration, some 8 ms an
