@@ -196,9 +196,11 @@ module iliq_seq #(
                         state_n      = S_TRACK;
                     end
 
+                // the divider leaves reset with the close, so the first cycle holds no comparison and
+                // its late flag is still the decision from before the close: the accumulator skips it
                 S_TRACK: begin
-                    timer_n    = timer;
-                    acc_run    = !freeze;
+                    timer_n    = (timer == '0) ? 8'd1 : timer;
+                    acc_run    = !freeze && timer != '0;
                     cp_boost_n = !near;
 
                     zero_run_n   = (word == '0) ? zero_run + 7'd1 : 7'd0;
