@@ -36,7 +36,7 @@ $(build)/iliq-figures: $(sources) transfer.cpp figures.cpp verilated_controller.
 		-Mdir $(build)/figures -o $@ -CFLAGS "-std=c++17 -O2 -I$(CURDIR)" \
 		$(root)/rtl/iliq_ctrl.sv $(addprefix $(CURDIR)/,$(sources) transfer.cpp figures.cpp verilated_controller.cpp)
 
-# the loop bench's second close and placed step, for model_agreement
+# the loop bench's close and placed step, for model_agreement
 step: $(build)/iliq-step
 
 $(build)/iliq-step: $(sources) step.cpp verilated_controller.cpp verilated_controller.h $(headers) $(wildcard $(root)/rtl/*.sv)

@@ -31,8 +31,8 @@ struct Run {
     explicit Run(const Tables& tables) : loop(tables, controller) {}
 };
 
-// the loop bench's register script: a first close in band-override with the preset, four status writes,
-// then the preload again and a restart for the second close
+// the loop bench's register script: gain with no bias wait, the band, the preload and the close in
+// band-override at the ratio
 std::unique_ptr<Run> start(const Tables& tables, const Options& options, double shift, double shift_time)
 {
     auto run = std::make_unique<Run>(tables);
@@ -40,34 +40,17 @@ std::unique_ptr<Run> start(const Tables& tables, const Options& options, double 
     loop.reference.frequency = tables.fref;
     loop.reference.phase_step = shift;
     loop.reference.phase_step_time = shift_time;
-    int control = (2 << 4) | options.ratio;
     loop.write(2, 0x0958);
     loop.write(1, options.band);
     loop.write(4, 0x8000 | options.word);
-    loop.write(0, control);
-    for (int k = 0; k < 4; ++k)
-        loop.write(3, 0);
-    loop.write(4, 0x8000 | options.word);
-    loop.write(0, 0x100 | control);
+    loop.write(0, (2 << 4) | options.ratio);
     return run;
 }
 
-struct Close {
-    double entry = -1.0;
-    double release = -1.0;
-};
-
-// the second close: its release, where cp_en rose for the second time, and where the divider was held before it
-Close second_close(const Loop& loop)
+// the close's release, where cp_en rose, or -1
+double release_of(const Loop& loop)
 {
-    Close close;
-    if (loop.closes.size() < 2)
-        return close;
-    close.release = loop.closes[1];
-    for (const Mark& mark : loop.changes)
-        if (mark.div_rst && mark.time < close.release)
-            close.entry = mark.time;
-    return close;
+    return loop.closes.empty() ? -1.0 : loop.closes.front();
 }
 
 std::vector<double> errors_after(const Loop& loop, double release)
@@ -132,8 +115,8 @@ Options parse(int argc, char** argv)
 
 }
 
-// the loop bench's second close in the model: the same registers, and the reference train shifted from 1 ns
-// after that close began so that its first comparison reads the error aimed at; prints one error a line (ps)
+// the loop bench's close in the model: the same registers, and the reference edges from the one after the
+// release on delayed so that the first comparison reads the error aimed at; prints one error a line (ps)
 int main(int argc, char** argv)
 {
     try {
@@ -146,59 +129,52 @@ int main(int argc, char** argv)
 
         double period = 1.0 / tables.fref;
         double ring_period = 1.0 / tables.freq(options.band, options.word, tables.vrest);
-        double horizon = 0.0;
 
         auto natural = start(tables, options, 0.0, Reference::never);
         natural->loop.run_until(400e-9);
-        Close close = second_close(natural->loop);
-        if (close.entry < 0 || close.release < 0)
-            throw std::runtime_error("no second close within 400 ns");
-        std::vector<double> errors = errors_after(natural->loop, close.release);
+        double release = release_of(natural->loop);
+        if (release < 0)
+            throw std::runtime_error("no close within 400 ns");
+        std::vector<double> errors = errors_after(natural->loop, release);
         if (errors.empty())
-            throw std::runtime_error("no comparison after the second close");
-        double shift_time = std::floor(close.entry / period) * period + 1e-9;
-        horizon = close.release + (options.cycles + 6) * period;
+            throw std::runtime_error("no comparison after the close");
 
-        // a shift that carries the release across a ring edge moves the first error by a ring period
+        // the shift starts in the reference's low half after the release, as in the transistors, so the first
+        // feedback edge stays where it was and the first error follows the shift
+        double shift_time = (std::floor(release / period + 1e-6) + 0.75) * period;
+        double horizon = release + (options.cycles + 6) * period;
         double shift = errors.front() - options.error;
         std::vector<double> best;
-        double best_shift = 0.0;
-        int best_boost = 0;
-        // the shift also moves the first close's state at the release, so the first error does not follow it
-        // one for one: each candidate is corrected by its own miss, four times at most
-        for (double candidate : {shift, shift + ring_period, shift - ring_period}) {
-            for (int attempt = 0; attempt < 4; ++attempt) {
-                auto run = start(tables, options, candidate, shift_time);
-                run->loop.run_until(horizon + std::fabs(candidate));
-                Close placed = second_close(run->loop);
-                if (placed.release < 0)
-                    break;
-                std::vector<double> trace = errors_after(run->loop, placed.release);
-                if (trace.empty())
-                    break;
-                double miss = trace.front() - options.error;
-                if (best.empty() || std::fabs(miss) < std::fabs(best.front() - options.error)) {
-                    best = trace;
-                    best_shift = candidate;
-                    best_boost = boosted_after(run->loop, placed.release);
-                }
-                if (std::fabs(miss) <= 0.1e-12)
-                    break;
-                candidate += miss;
+        int boosted = 0;
+        for (int attempt = 0; attempt < 3; ++attempt) {
+            auto run = start(tables, options, shift, shift_time);
+            run->loop.run_until(horizon + std::fabs(shift));
+            double placed = release_of(run->loop);
+            if (placed < 0)
+                break;
+            std::vector<double> trace = errors_after(run->loop, placed);
+            if (trace.empty())
+                break;
+            double miss = trace.front() - options.error;
+            if (best.empty() || std::fabs(miss) < std::fabs(best.front() - options.error)) {
+                best = trace;
+                boosted = boosted_after(run->loop, placed);
             }
+            if (std::fabs(miss) <= 0.1e-12)
+                break;
+            shift += miss;
         }
         if (best.size() < static_cast<std::size_t>(options.cycles))
             throw std::runtime_error("the placed run gave " + std::to_string(best.size()) + " comparisons, need " +
                                      std::to_string(options.cycles));
         if (std::fabs(best.front() - options.error) > 2e-12)
-            throw std::runtime_error("no shift put the first comparison within 2 ps of the error aimed at (natural " +
-                                     std::to_string(errors.front() * 1e12) + " ps, best " +
-                                     std::to_string(best.front() * 1e12) + " ps at a shift of " +
-                                     std::to_string(best_shift * 1e12) + " ps)");
+            throw std::runtime_error("the shift did not put the first comparison within 2 ps of the error aimed at (natural " +
+                                     std::to_string(errors.front() * 1e12) + " ps, placed " +
+                                     std::to_string(best.front() * 1e12) + " ps)");
 
         std::fprintf(stderr, "model: natural first error %.2f ps, shift %.2f ps, ring %.6f GHz at band %d word %d\n",
-                     errors.front() * 1e12, best_shift * 1e12, 1e-9 / ring_period, options.band, options.word);
-        std::fprintf(stderr, "model: pump boosted for the first %d comparisons of the close\n", best_boost);
+                     errors.front() * 1e12, shift * 1e12, 1e-9 / ring_period, options.band, options.word);
+        std::fprintf(stderr, "model: pump boosted for the first %d comparisons of the close\n", boosted);
         for (int k = 0; k < options.cycles; ++k)
             std::printf("%.4f\n", best[k] * 1e12);
         return 0;

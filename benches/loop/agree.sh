@@ -17,7 +17,7 @@ ring=$(awk -v word="$word" -f "$root/benches/loop/windows.awk" -f "$root/benches
 
 "$step" --tables tables/tables.txt --ratio "$ratio" --band "$band" --word "$word" --error-ps "$first" \
     --cycles "$count" --ring-ghz "$ring" > model_step.txt || exit 1
-echo "phase-step response at the second close (ps), transistors then model:" >&2
+echo "phase-step response at the close (ps), transistors then model:" >&2
 awk '{ printf "%s ", $3 } END { print "" }' trace.fig >&2
 tr '\n' ' ' < model_step.txt >&2; echo >&2
 "$meas" step-compare --ref "v(xdut.ref)" --fb "v(xdut.fb)" --level "$level" --from "$from" --model model_step.txt loop.txt

@@ -39,12 +39,19 @@ deck_head() {
     # itl4: more newton iterations at a time point, where many logic lines switch at once
     # klu=0: under KLU these decks stalled on "timestep too small" at points that moved with every option
     echo ".options method=trap klu=0 xtrtol=7 itl4=50"
-    echo "vdd vdd 0 {vdd}"
+    if [ "${2:-}" = own ]; then
+        echo "* the iliq's own supply, its current through vip, with ripple_mv of ripple at the reference frequency"
+        echo ".param ripple_mv=${ripple_mv:-0}"
+        echo "vsupply supply 0 sin({vdd} {ripple_mv*1m} 250meg)"
+        echo "vip supply vdd 0"
+    else
+        echo "vdd vdd 0 {vdd}"
+    fi
     echo "* under uic every node starts at zero: the supply starts at its value, so no capacitor to it kicks its node"
     echo ".ic v(vdd)={vdd}"
-    # the whole train moves with delay, so the switched-capacitor bias never misses an edge
-    echo ".param delay=${delay:-0}"
-    echo "vref refsrc 0 pulse(0 {vdd} {1n+delay} 25p 25p 1.975n 4n)"
+    # 5 ps edges, not the 25 ps of the block benches: the loop run places a reference edge 30 ps after the
+    # first feedback edge, and from a 25 ps source edge the reference took 27 to 34 ps to reach the pfd
+    echo "vref refsrc 0 pulse(0 {vdd} 1n 5p 5p 1.995n 4n)"
     # the reference's route from the pins: 100 ohm and 20 ff, which also keeps the input node from
     # a time constant of femtoseconds that stalls the time step
     echo "rref refsrc ref_in 100"
@@ -141,7 +148,7 @@ code_nodes="xdut.band6 xdut.band5 xdut.band4 xdut.band3 xdut.band2 xdut.band1 xd
 
 # the whole iliq with the logic in d_cosim; the caller adds save, tran and its outputs
 loop_deck() {
-    deck_head "iliq loop bench, closed loop"
+    deck_head "iliq loop bench, closed loop" own
     echo "xdut $dut_ports iliq"
     echo "$loads"
     echo "$kick"
@@ -221,7 +228,7 @@ ring_part() {
 # the guess until 45 ns, three words around it and the word picked from those three, in one deck of iliq_ring
 # whose sources are altered at each window.
 # The bias takes some 40 ns to recover from the start under uic, which moves the ring by about 0.5%, so the
-# words are read where the loop run's second close lies and not in the first windows. Sets band and word.
+# words are read from 45 ns, where the loop run's close lies, and not in the first windows. Sets band and word.
 preset_sweep() {
     {
         deck_head "iliq loop bench, preset sweep"

@@ -1,6 +1,7 @@
 # closed loop on transistors at one corner: the bias settled, band and word preset from the deck's own
-# ring sweep, and the logic in d_cosim closing the loop twice in band-override with that preset. The
-# second close is judged, with a phase error placed at its first comparison by shifting the reference train.
+# ring sweep, and the logic in d_cosim closing the loop once in band-override with that preset, with a phase
+# error placed at its first comparison by moving the reference train. After the hold, 8 reference cycles
+# with the boost off give the in-lock figures.
 . benches/common.sh
 setup_run
 
@@ -16,9 +17,10 @@ bench_cpu() {
 export ILIQ_SPICE_NICE=0
 ratio=${LOOP_RATIO:-4}
 error_ps=${LOOP_ERROR_PS:--30}
-# the first hold must come by comparison hold_by, and the ten after it are judged
+# the first hold must come by comparison hold_by, and the ten after it are judged; the in-lock window must
+# end by comparison cap
 hold_by=${LOOP_HOLD_BY:-40}
-cap=$((hold_by + 10))
+cap=$((hold_by + 18))
 points=${LOOP_POINTS:-50}
 . "$root/benches/loop/deck.sh"
 # 3 ps at most: at ff a 4 ps step across the divider's swallow edges sends newton off, and every
@@ -43,51 +45,48 @@ preset_sweep
 echo "preset: band $band word $word for $target GHz" >&2
 
 # registers: gain with no bias wait (the bias starts settled), override band, dac preload and band-override at
-# the ratio for a first close, which gives the divider's timing. Four status writes, then the preload again
-# and a restart give the second close, which the rows judge. Both closes come the same way: vprop parked for
-# a cycle, the preset applied, the divider released two reference edges on.
+# the ratio. The close parks vprop for a cycle, applies the preset and releases the divider two reference
+# edges on.
 control=$(( (2 << 4) | ratio ))
-printf '%05x\n' $((0x20000 | 0x0958)) $((0x10000 | band)) $((0x40000 | 0x8000 | word)) $control \
-    $((0x30000)) $((0x30000)) $((0x30000)) $((0x30000)) $((0x40000 | 0x8000 | word)) $((0x100 | control)) \
-    $((0xf0000)) > cosim.hex
+printf '%05x\n' $((0x20000 | 0x0958)) $((0x10000 | band)) $((0x40000 | 0x8000 | word)) $control $((0xf0000)) > cosim.hex
 
-# one run. It pauses at the first close's first feedback edge, then where the restart opens the pump and
-# parks vprop, and then two reference periods and 1 ns later, inside the reference's high level after the
-# preset was applied again (the word register moves on the falling reference edge, half a period after
-# the band, and the placement reads the whole preset). There the whole train from then on is shifted so
-# that the second close's first comparison reads the error aimed at. From the eleventh reference edge after
-# that close it pauses half a period after each reference edge, and goes on to the tenth comparison after
-# the first hold of ten (under 10 ps, the count exact), or to comparison hold_by when no hold has come by
-# then.
-tstop=$(awk -v n="$cap" 'BEGIN { printf "%dn", 120 + 4 * n }')
+# one run. It pauses at the release, again in the reference's low half after it, where the train is delayed
+# by 0.5 ns so that its next edge comes after the first feedback edge, and then at that edge, where the train
+# is moved so that the reference reaches the pfd error_ps after it. From the twentieth comparison, the first
+# that can end the ten after a hold, it pauses half a period after each reference edge, and stops once the ten
+# comparisons after the first hold of ten (under 10 ps, the count exact) and the in-lock window are in, at
+# comparison hold_by when no hold has come by then, or at comparison cap when the window has not ended by then.
+ripple_mv=${LOOP_RIPPLE_MV:-0}
+tstop=$(awk -v n="$cap" 'BEGIN { printf "%dn", 60 + 4 * n }')
 code_vectors=$(for node in $code_nodes; do printf 'v(%s) ' "$node"; done)
-rm -f place.fig place.sp from.txt
+rm -f place.fig place.sp from.txt stop.sp
 {
     loop_deck
-    echo "save refsrc xdut.ref xdut.fb xdut.divclk xdut.div_rst xdut.vprop xdut.vrest xdut.vlow xdut.park xdut.vring xdut.idac xdut.up xdut.dn cp_en_n cp_boost_n late_l fb_closed lock cal_fail $code_nodes"
-    echo "set held = 0"
-    echo "stop when v(fb_closed) > $half"
+    echo "save refsrc closed fb_closed xdut.ref xdut.fb xdut.divclk xdut.vprop xdut.vrest xdut.xtail.gate xdut.ibias_tail cp_boost_n late_l lock cal_fail ck0 ck90 ck180 ck270 vdd i(vip) $code_nodes"
+    echo "set done = 0"
+    echo "stop when v(closed) > 0.5"
     echo "tran $step $tstop 0 $step uic"
+    echo "let release = time[length(time) - 1]"
+    echo "let pause = 1e-9 + 4e-9 * floor((release - 1e-9) / 4e-9) + 3e-9"
     echo "delete all"
-    echo "stop when v(cp_en_n) > $half"
+    echo "stop when time > \$&pause"
     echo "resume"
-    echo "let plateau = time[length(time) - 1] + 9e-9"
+    echo "alter @vref[pulse] = [ 0 $vdd 1.5e-9 5p 5p 1.995n 4n ]"
     echo "delete all"
-    echo "stop when time > \$&plateau"
+    echo "stop when v(fb_closed) > $half"
     echo "resume"
-    echo "wrdata place.txt v(xdut.ref) v(xdut.fb) v(xdut.divclk) v(xdut.div_rst) $code_vectors"
-    echo "wrdata closes.txt v(xdut.vprop) v(xdut.vrest) v(xdut.vlow) v(xdut.park) v(xdut.vring) v(xdut.idac) v(xdut.up) v(xdut.dn)"
-    echo "shell sh $root/benches/loop/place.sh $root $error_ps $half $n $cap $vdd"
+    echo "wrdata place.txt v(closed) v(refsrc) v(xdut.ref) v(xdut.fb) v(xdut.divclk)"
+    echo "shell sh $root/benches/loop/place.sh $root $error_ps $half $cap $vdd"
     echo "source place.sp"
     echo "delete all"
     echo "stop when time > \$&check"
     echo "resume"
-    echo "while \$held < 1"
+    echo "while \$done < 1"
     echo "  wrdata loop.txt v(xdut.ref) v(xdut.fb) v(xdut.divclk) v(xdut.vprop) v(xdut.vrest) v(lock) v(cal_fail) v(cp_boost_n) v(late_l)"
-    echo "  shell sh $root/benches/loop/held.sh $meas $n $half $hold_by"
-    echo "  source held.sp"
+    echo "  shell sh $root/benches/loop/stop.sh $root $meas $n $half $hold_by $cap"
+    echo "  source stop.sp"
     echo "  let check = check + 4e-9"
-    echo "  if \$held > 0 or check > last_check"
+    echo "  if \$done > 0 or check > last_check"
     echo "    break"
     echo "  end"
     echo "  delete all"
@@ -95,14 +94,16 @@ rm -f place.fig place.sp from.txt
     echo "  resume"
     echo "end"
     echo "wrdata codes.txt $code_vectors"
+    echo "wrdata gates.txt v(xdut.xtail.gate) v(xdut.ibias_tail)"
+    echo "wrdata window.txt v(ck0) v(ck90) v(ck180) v(ck270) i(vip) v(vdd)"
     echo ".endc"
     echo ".end"
 } > loop.sp
 run_spice loop.sp
-[ -s place.fig ] && [ -s from.txt ] || { echo "loop.sp: the second close was not placed" >&2; exit 1; }
-read -r delay close first_close reachable margin ring_period < place.fig
+[ -s place.fig ] && [ -s from.txt ] || { echo "loop.sp: the close was not placed" >&2; exit 1; }
+read -r delay natural reference slack ring_period close rise < place.fig
 from=$(cat from.txt)
-echo "first close: first error $first_close ps; second close at $close s, reference shifted $delay s for $reachable ps, $margin ps from the divider's edge, ring period $ring_period ps before the first release" >&2
+echo "close: released at $close s, first error $natural ps unplaced; the reference $reference ps from its source to the pfd, its train delayed to $delay s, rising $slack ps after the stop at the first feedback edge" >&2
 
 # what reached the gates: the band and word on the code lines 2 ns after the close
 applied=$(awk -v t="$close" -v h="$half" 'NR > 1 && $1 >= t + 2e-9 {
@@ -163,10 +164,34 @@ echo "hold_deadline = $hold_by"
 echo "preset_band = $band"
 echo "preset_word = $word"
 echo "applied_word = $applied_word"
-echo "reference_shift_ps = $(awk -v d="$delay" 'BEGIN { printf "%.1f", d * 1e12 }')"
-echo "first_close_error_ps = $first_close"
-# the ring's frequency against the target over the ten divider clock periods before the first release, where
-# vprop is still coming back from its park, and vprop against vrest at the second close: the drift that the
-# first correction must overcome
+echo "reference_shift_ps = $(awk -v d="$delay" 'BEGIN { printf "%.1f", (d - 1e-9) * 1e12 }')"
+echo "natural_error_ps = $natural"
+# the ring's frequency against the target over the ten divider clock periods before the release, where vprop
+# is still coming back from its park, and vprop against vrest and the tail's filtered gate against its diode
+# at the release; the dac's reference gate is its own diode in this iliq, so it has no figure here
 awk -v p="$ring_period" -v f="$target" 'BEGIN { printf "ring_offset_ppm = %.0f\n", (1e3 / (p * f) - 1) * 1e6 }'
 awk -v t="$close" 'NR > 1 && $1 >= t { printf "vprop_offset_mv = %.2f\n", ($5 - $6) * 1e3; exit }' loop.txt
+awk -v t="$close" 'NR > 1 && $1 >= t { printf "tail_gate_offset_mv = %.3f\n", ($2 - $3) * 1e3; exit }' gates.txt
+
+# the in-lock window: the iliq's outputs into their loads and its own supply current over 8 reference cycles
+window=$(awk -v from="$from" -v level="$half" -v hold="$(awk '$1 == "hold_comparison" { print $3 }' lock.fig)" \
+    -v cap="$cap" -f "$root/benches/loop/window.awk" loop.txt) || exit 1
+read -r status start end first_window boost_end locked <<EOF
+$window
+EOF
+if [ "$status" != ready ]; then
+    echo "no window of 8 reference cycles after the hold and the boost ends by comparison $cap: no in-lock figures" >&2
+    exit 1
+fi
+awk -v a="$start" -v b="$end" 'NR == 1 || ($1 >= a - 0.1e-9 && $1 <= b + 0.1e-9)' window.txt > window.cut && mv window.cut window.txt
+echo "window: $(awk -v a="$start" -v b="$end" 'BEGIN { printf "%.3f to %.3f ns", a * 1e9, b * 1e9 }'), comparisons $first_window to $((first_window + 8)), the boost ended after comparison $boost_end, lock $locked" >&2
+echo "window_start_ns = $(awk -v a="$start" 'BEGIN { printf "%.3f", a * 1e9 }')"
+echo "window_first_comparison = $first_window"
+echo "window_end_comparison = $((first_window + 8))"
+echo "boost_end_comparison = $boost_end"
+echo "window_lock = $locked"
+awk 'NR > 1 { if (n++ == 0 || $7 > high) high = $7; if (n == 1 || $7 < low) low = $7 }
+    END { printf "supply_ripple_mv = %.3f\n", (high - low) / 2 * 1e3 }' window.txt
+"$meas" period-jitter --columns ck0,ck90,ck180,ck270 --level "$half" --from "$start" --to "$end" window.txt | grep '^period_jitter_pp_ps ' || exit 1
+"$meas" spur --column ck0 --level "$half" --fref 250e6 --from "$start" --to "$end" window.txt || exit 1
+"$meas" power --column "i(vip)" --vdd "$vdd" --from "$start" --to "$end" window.txt || exit 1
