@@ -174,8 +174,9 @@ awk -v t="$close" 'NR > 1 && $1 >= t { printf "vprop_offset_mv = %.2f\n", ($5 - 
 awk -v t="$close" 'NR > 1 && $1 >= t { printf "tail_gate_offset_mv = %.3f\n", ($2 - $3) * 1e3; exit }' gates.txt
 
 # the in-lock window: the iliq's outputs into their loads and its own supply current over 8 reference cycles
-window=$(awk -v from="$from" -v level="$half" -v hold="$(awk '$1 == "hold_comparison" { print $3 }' lock.fig)" \
-    -v cap="$cap" -f "$root/benches/loop/window.awk" loop.txt) || exit 1
+hold=$(awk '$1 == "hold_comparison" { print $3 }' lock.fig)
+[ -n "$hold" ] || { echo "no hold, so no in-lock window and no in-lock figures" >&2; exit 1; }
+window=$(awk -v from="$from" -v level="$half" -v hold="$hold" -v cap="$cap" -f "$root/benches/loop/window.awk" loop.txt) || exit 1
 read -r status start end first_window boost_end locked <<EOF
 $window
 EOF
@@ -192,6 +193,6 @@ echo "boost_end_comparison = $boost_end"
 echo "window_lock = $locked"
 awk 'NR > 1 { if (n++ == 0 || $7 > high) high = $7; if (n == 1 || $7 < low) low = $7 }
     END { printf "supply_ripple_mv = %.3f\n", (high - low) / 2 * 1e3 }' window.txt
-"$meas" period-jitter --columns ck0,ck90,ck180,ck270 --level "$half" --from "$start" --to "$end" window.txt | grep '^period_jitter_pp_ps ' || exit 1
+"$meas" period-jitter --columns ck0,ck90,ck180,ck270 --level "$half" --from "$start" --to "$end" window.txt || exit 1
 "$meas" spur --column ck0 --level "$half" --fref 250e6 --from "$start" --to "$end" window.txt || exit 1
 "$meas" power --column "i(vip)" --vdd "$vdd" --from "$start" --to "$end" window.txt || exit 1
