@@ -1,12 +1,14 @@
-# Closed loop on the tail and DAC of branch s3-bias
+# Closed loop on a quieter tail and a filtered DAC (attempt not kept)
 
-Branch s3-bias holds the tail at five times its branch current with a degenerated base mirror, and the DAC
+An attempt made on a helper branch (s3-bias), which was never merged and whose netlists the repository does
+not hold, had the tail at five times its branch current with a degenerated base mirror, and the DAC
 with saturated nmos_sram switches, a split drive and a filtered reference gate. On their own benches they meet
 tail_noise (-154.48, -155.39 and -152.88 dB/Hz), idac_dither_mean_error (0.021, 0.083 and 0.069 LSB) and every
 ring row at tt, ss and ff (runs s3-bias-tailnoise-*, s3-bias-idac-*-3, s3-bias-ring-*-1). The loop bench was
-run on the merge of that branch with this release (branch s3-final, runs s3-final-loop-tt-1, -ss-1, -ff-1), and
-on the same merge with the logic mend of logic-stale-late (branch s3-logic, runs s3-logic-loop-tt-1, -ss-1).
-The branch stays out of the IP, because the loop does not hold on it.
+run on the merge of that attempt with the release of the time (runs s3-final-loop-tt-1, -ss-1, -ff-1), and on
+the same merge with the logic mend of logic-stale-late (runs s3-logic-loop-tt-1, -ss-1). The attempt stayed
+out of the IP, because the loop did not hold on it, and its circuits must be made again from this note and
+the design review's findings R52 and R55.
 
 ## What the runs showed
 
@@ -32,7 +34,7 @@ the logic mend followed the same errors to 0.4 ps.
 ## Likely cause, not yet traced
 
 The loop's decks restore the bias block's state and start under uic, which knocks the restored diodes by
-about 20 mV at the first step. On the branch both filter bypasses stay closed through the preset and closed
+about 20 mV at the first step. On the attempt both filter bypasses stay closed through the preset and closed
 loop, so the tail's and the DAC's gates follow their diodes back. In a scratch copy of the preset deck the
 tail's diode still sat 2.2 mV high at 20 ns at tt. A recovery that is still running between the preset's
 windows (45 to 55 ns) and the closed loop (69 to 160 ns) moves the ring by that much. The next step is to
