@@ -178,12 +178,13 @@ std::vector<double> read_numbers(const std::string& path, double scale)
 }
 
 // time average of a column by the trapezoidal rule, with the window's ends interpolated
-double window_mean(const std::vector<double>& time, const std::vector<double>& value, double from, double to)
+double window_mean(const std::vector<double>& time, const std::vector<double>& value, double from, double to,
+                   const std::string& command)
 {
     if (!(to > from))
-        throw MeasError("dither-mean: a window ends before it starts");
+        throw MeasError(command + ": a window ends before it starts");
     if (time.size() < 2 || from < time.front() || to > time.back())
-        throw MeasError("dither-mean: a window lies outside the file");
+        throw MeasError(command + ": a window lies outside the file");
     auto at = [&](std::size_t i, double t) {
         double share = (t - time[i - 1]) / (time[i] - time[i - 1]);
         return value[i - 1] + share * (value[i] - value[i - 1]);
@@ -230,13 +231,33 @@ int run(int argc, char** argv)
     }
 
     if (command == "period-jitter") {
-        Arguments arguments = parse(argc, argv, {"column", "level", "from"});
+        Arguments arguments = parse(argc, argv, {"column", "columns", "level", "from", "to"});
+        if (arguments.has("column") == arguments.has("columns"))
+            throw MeasError("period-jitter needs exactly one of --column and --columns");
         Window window = arguments.window();
         double level = arguments.number("level");
         Table table = read_wrdata(arguments.file);
-        PeriodStats stats = period_stats(edges_of(table, arguments.text("column"), level, window));
-        print("period_jitter_pp_ps", stats.peak_to_peak * 1e12);
-        print("period_mean_ps", stats.mean * 1e12);
+        if (arguments.has("column")) {
+            PeriodStats stats = period_stats(edges_of(table, arguments.text("column"), level, window));
+            print("period_jitter_pp_ps", stats.peak_to_peak * 1e12);
+            print("period_mean_ps", stats.mean * 1e12);
+            return 0;
+        }
+
+        // every column is read before the worst is picked, so a bad name anywhere fails
+        std::vector<PeriodStats> columns;
+        for (const std::string& name : split_list(arguments.text("columns"))) {
+            if (name.empty())
+                throw MeasError("--columns holds an empty name");
+            columns.push_back(period_stats(edges_of(table, name, level, window)));
+        }
+        std::size_t worst = 0;
+        for (std::size_t i = 1; i < columns.size(); ++i)
+            if (columns[i].peak_to_peak > columns[worst].peak_to_peak)
+                worst = i;
+        print("period_jitter_pp_ps", columns[worst].peak_to_peak * 1e12);
+        print("period_mean_ps", columns[worst].mean * 1e12);
+        print("period_jitter_worst_column", static_cast<int>(worst));
         return 0;
     }
 
@@ -264,7 +285,7 @@ int run(int argc, char** argv)
     }
 
     if (command == "spur") {
-        Arguments arguments = parse(argc, argv, {"column", "level", "fref", "from"});
+        Arguments arguments = parse(argc, argv, {"column", "level", "fref", "from", "to"});
         Window window = arguments.window();
         double level = arguments.number("level");
         double fref = arguments.number("fref");
@@ -415,14 +436,30 @@ int run(int argc, char** argv)
         const std::vector<double>& current = table.column(arguments.text("column"));
         std::vector<double> errors;
         for (std::size_t k = 0; k < times.size(); k += 6) {
-            double toggled = window_mean(table.time(), current, times[k], times[k + 1]);
-            double first = window_mean(table.time(), current, times[k + 2], times[k + 3]);
-            double second = window_mean(table.time(), current, times[k + 4], times[k + 5]);
+            double toggled = window_mean(table.time(), current, times[k], times[k + 1], command);
+            double first = window_mean(table.time(), current, times[k + 2], times[k + 3], command);
+            double second = window_mean(table.time(), current, times[k + 4], times[k + 5], command);
             errors.push_back((toggled - (first + second) / 2.0) / lsb);
         }
         for (std::size_t k = 0; k < errors.size(); ++k)
             print(("dither_error_" + std::to_string(k + 1) + "_lsb").c_str(), errors[k]);
         print("dither_mean_error_lsb", worst_magnitude(errors));
+        return 0;
+    }
+
+    if (command == "power") {
+        Arguments arguments = parse(argc, argv, {"column", "vdd", "from", "to"});
+        double vdd = arguments.number("vdd");
+        double from = arguments.number("from");
+        double to = arguments.number("to");
+        if (!(vdd > 0.0))
+            throw MeasError("--vdd must be positive");
+        Table table = read_wrdata(arguments.file);
+        double current = window_mean(table.time(), table.column(arguments.text("column")), from, to, command);
+        // a supply source's own current is negative when the block draws, so a sign slip shows here
+        if (!(current > 0.0))
+            throw MeasError("power: the mean current is not positive, so the column is not the current drawn");
+        print("power_mw", vdd * current * 1e3);
         return 0;
     }
 

@@ -141,6 +141,17 @@ void write_waves(const std::string& path, const std::vector<std::string>& names,
     write_table(path, names, grid, signals);
 }
 
+// a clock with smooth edges, v = mid + mid * tanh(7 sin(theta)), whose 10 to 90% edges take 10 ps at
+// 200 ps; theta is 2 pi (t - delay) / period plus any phase modulation
+std::function<double(double)> smooth_clock(double period, double delay,
+                                           std::function<double(double)> modulation = nullptr)
+{
+    return [=](double t) {
+        double theta = 2 * pi * (t - delay) / period + (modulation ? modulation(t) : 0.0);
+        return mid + mid * std::tanh(7.0 * std::sin(theta));
+    };
+}
+
 // running the tool
 
 struct Result {
@@ -200,6 +211,13 @@ std::string file(const std::string& name)
     return folder + "/" + name;
 }
 
+void write_numbers(const std::string& name, const std::vector<std::string>& lines)
+{
+    std::ofstream out(file(name));
+    for (const std::string& line : lines)
+        out << line << "\n";
+}
+
 // period jitter and frequency
 
 void test_period_jitter()
@@ -220,6 +238,86 @@ void test_period_jitter()
 
     Result late = run("period-jitter --column p0 --level 0.35 --from 1.2e-9 " + file("jitter.txt"));
     near("period-jitter --from", figure("period-jitter from", late, "period_jitter_pp_ps"), 6.0, 0.02);
+}
+
+// 40 rising edges every period from 100 ps, with the period after edge long_at stretched by extra
+std::vector<double> one_long(double period, int long_at, double extra)
+{
+    std::vector<double> rising{100 * ps};
+    for (int k = 0; k < 39; ++k)
+        rising.push_back(rising.back() + period + (k == long_at ? extra : 0.0));
+    return rising;
+}
+
+void test_one_long_period()
+{
+    // one period of 203.6 ps among 200 ps ones; a missed or doubled edge would read 200 ps or more
+    std::vector<double> rising = one_long(200 * ps, 25, 3.6 * ps);
+    write_waves(file("long.txt"), {"p0"}, uniform_grid(8.2 * ns, 1 * ps), {half_duty(rising, 20 * ps)});
+    Result result = run("period-jitter --column p0 --level 0.35 " + file("long.txt"));
+    near("one long period pp", figure("one long", result, "period_jitter_pp_ps"), 3.6, 0.02);
+    near("one long period mean", figure("one long", result, "period_mean_ps"), 200 + 3.6 / 39, 0.01);
+
+    // the long period starts at 5.1 ns, so it is dropped with every edge after 5 ns and kept from 3 ns
+    Result before = run("period-jitter --column p0 --level 0.35 --to 5e-9 " + file("long.txt"));
+    near("long period after --to", figure("long to", before, "period_jitter_pp_ps"), 0.0, 0.02);
+    near("long period after --to mean", figure("long to", before, "period_mean_ps"), 200, 0.01);
+    Result band = run("period-jitter --column p0 --level 0.35 --from 3e-9 --to 7e-9 " + file("long.txt"));
+    near("long period inside the band", figure("long band", band, "period_jitter_pp_ps"), 3.6, 0.02);
+    must_fail("period-jitter --to before --from",
+              "period-jitter --column p0 --level 0.35 --from 5e-9 --to 3e-9 " + file("long.txt"));
+    must_fail("period-jitter too few edges before --to",
+              "period-jitter --column p0 --level 0.35 --to 0.4e-9 " + file("long.txt"));
+}
+
+void test_period_jitter_columns()
+{
+    // the worst column, p0, has one 206 ps period among 201 ps ones, and the others one 202 ps period
+    // among 200 ps ones, so its mean also tells it apart
+    std::vector<Wave> waves{half_duty(one_long(201 * ps, 10, 5 * ps), 20 * ps),
+                            half_duty(one_long(200 * ps, 20, 2 * ps), 20 * ps),
+                            half_duty(one_long(200 * ps, 30, 2 * ps), 20 * ps),
+                            half_duty(one_long(200 * ps, 15, 1 * ps), 20 * ps)};
+    write_waves(file("columns.txt"), {"p0", "p90", "p180", "p270"}, uniform_grid(8.3 * ns, 1 * ps), waves);
+    const std::string command = "period-jitter --level 0.35 --columns ";
+    const double worst_mean = 201 + 5.0 / 39;
+
+    Result first = run(command + "p0,p90,p180,p270 " + file("columns.txt"));
+    near("worst column first pp", figure("worst first", first, "period_jitter_pp_ps"), 5.0, 0.02);
+    near("worst column first mean", figure("worst first", first, "period_mean_ps"), worst_mean, 0.01);
+    near("worst column first index", figure("worst first", first, "period_jitter_worst_column"), 0, 0);
+    check("period-jitter --columns prints three lines", first.figures.size() == 3);
+
+    Result last = run(command + "p90,p180,p270,p0 " + file("columns.txt"));
+    near("worst column last pp", figure("worst last", last, "period_jitter_pp_ps"), 5.0, 0.02);
+    near("worst column last mean", figure("worst last", last, "period_mean_ps"), worst_mean, 0.01);
+    near("worst column last index", figure("worst last", last, "period_jitter_worst_column"), 3, 0);
+
+    Result middle = run(command + "p270,p0,p90 " + file("columns.txt"));
+    near("worst column middle index", figure("worst middle", middle, "period_jitter_worst_column"), 1, 0);
+    Result others = run(command + "p270,p180 " + file("columns.txt"));
+    near("worst of the others pp", figure("others", others, "period_jitter_pp_ps"), 2.0, 0.02);
+    near("worst of the others index", figure("others", others, "period_jitter_worst_column"), 1, 0);
+
+    // the 206 ps period of p0 starts near 2.1 ns
+    Result early = run(command + "p0,p90,p180,p270 --to 2e-9 " + file("columns.txt"));
+    near("columns before --to", figure("columns to", early, "period_jitter_pp_ps"), 0.0, 0.02);
+
+    must_fail("columns with one unknown", command + "p0,p90,p45,p270 " + file("columns.txt"));
+    must_fail("columns with an empty name", command + "p0,,p180,p270 " + file("columns.txt"));
+    must_fail("columns and column", command + "p0,p90 --column p0 " + file("columns.txt"));
+    must_fail("neither columns nor column", "period-jitter --level 0.35 " + file("columns.txt"));
+    must_fail("columns without a level", "period-jitter --columns p0,p90 " + file("columns.txt"));
+    must_fail("columns with a garbled level", "period-jitter --columns p0,p90 --level 0.3.5 " + file("columns.txt"));
+    must_fail("columns with a garbled --to", "period-jitter --level 0.35 --columns p0,p90 --to 2e-9s "
+              + file("columns.txt"));
+    must_fail("columns past the swing", "period-jitter --columns p0,p90 --level 0.8 " + file("columns.txt"));
+
+    // p90 stops after three edges, so one column short of edges fails the list
+    std::vector<Wave> stopped = waves;
+    stopped[1] = half_duty({100 * ps, 300 * ps}, 20 * ps);
+    write_waves(file("columns-stopped.txt"), {"p0", "p90", "p180", "p270"}, uniform_grid(8.3 * ns, 1 * ps), stopped);
+    must_fail("columns with one stopped", command + "p0,p90,p180,p270 " + file("columns-stopped.txt"));
 }
 
 void test_freq()
@@ -290,6 +388,34 @@ void test_quadrature()
     write_phases("quad4.txt", late, false);
     Result last = run("quadrature --columns p0,p90,p180,p270 --level 0.35 " + swing + file("quad4.txt"));
     near("quadrature 4 deg on d", figure("quadrature d", last, "quadrature_deg"), 4.0, 0.01);
+
+    const double early[4] = {0, 87, 180, 270};
+    write_phases("quad-early.txt", early, false);
+    Result ahead = run("quadrature --columns p0,p90,p180,p270 --level 0.35 " + swing + file("quad-early.txt"));
+    near("quadrature 3 deg early", figure("quadrature early", ahead, "quadrature_deg"), 3.0, 0.01);
+
+    // the reference itself 4 deg late moves every other phase 4 deg early against it
+    const double reference_late[4] = {4, 90, 180, 270};
+    write_phases("quad-ref.txt", reference_late, false);
+    Result reference = run("quadrature --columns p0,p90,p180,p270 --level 0.35 " + swing + file("quad-ref.txt"));
+    near("quadrature reference late", figure("quadrature reference", reference, "quadrature_deg"), 4.0, 0.01);
+
+    // a 2 deg pair and a 6 deg pair, the worse one first and then last
+    const double worse_first[4] = {0, 96, 180, 268};
+    write_phases("quad-first.txt", worse_first, false);
+    Result first = run("quadrature --columns p0,p90,p180,p270 --level 0.35 " + swing + file("quad-first.txt"));
+    near("quadrature worse pair first", figure("quadrature first", first, "quadrature_deg"), 6.0, 0.01);
+    const double worse_last[4] = {0, 92, 180, 264};
+    write_phases("quad-last.txt", worse_last, false);
+    Result final = run("quadrature --columns p0,p90,p180,p270 --level 0.35 " + swing + file("quad-last.txt"));
+    near("quadrature worse pair last", figure("quadrature last", final, "quadrature_deg"), 6.0, 0.01);
+
+    must_fail("quadrature with an unknown column",
+              "quadrature --columns p0,p90,p180,p45 --level 0.35 " + swing + file("quad3.txt"));
+    must_fail("quadrature with a garbled level",
+              "quadrature --columns p0,p90,p180,p270 --level 0.35v " + swing + file("quad3.txt"));
+    must_fail("quadrature without a level", "quadrature --columns p0,p90,p180,p270 " + swing + file("quad3.txt"));
+    must_fail("quadrature without columns", "quadrature --level 0.35 " + swing + file("quad3.txt"));
 }
 
 // reference spur
@@ -314,6 +440,115 @@ void test_spur()
 
     Result whole = run("spur --column out --level 0.35 --fref 2.5e8 " + file("spur.txt"));
     near("spur whole file", figure("spur whole", whole, "ref_spur_dbc"), expected, 0.1);
+
+    // beta 0.02 up to 150 ns and 0.004 after it
+    std::vector<double> changed;
+    for (int k = 0; k < 1500; ++k) {
+        double t = 300 * ps + k * period;
+        double size = t < 150 * ns ? beta : beta / 5;
+        changed.push_back(t + size * period / (2 * pi) * std::sin(2 * pi * 250e6 * t + 1.1));
+    }
+    Wave stepped = half_duty(changed, 20 * ps);
+    write_waves(file("spur-step.txt"), {"out"}, corner_grid({stepped}, changed.back() + 150 * ps), {stepped});
+    Result before = run("spur --column out --level 0.35 --fref 250e6 --to 149e-9 " + file("spur-step.txt"));
+    near("spur before --to", figure("spur to", before, "ref_spur_dbc"), expected, 0.1);
+    Result after = run("spur --column out --level 0.35 --fref 250e6 --from 151e-9 " + file("spur-step.txt"));
+    near("spur after --from", figure("spur from", after, "ref_spur_dbc"), expected - 20 * std::log10(5.0), 0.1);
+    Result band = run("spur --column out --level 0.35 --fref 250e6 --from 155e-9 --to 290e-9 " + file("spur-step.txt"));
+    near("spur between", figure("spur band", band, "ref_spur_dbc"), expected - 20 * std::log10(5.0), 0.1);
+
+    must_fail("spur --to inside one period", "spur --column out --level 0.35 --fref 250e6 --to 3e-9 " + file("spur-step.txt"));
+    must_fail("spur --to before --from",
+              "spur --column out --level 0.35 --fref 250e6 --from 100e-9 --to 50e-9 " + file("spur-step.txt"));
+    must_fail("spur without fref", "spur --column out --level 0.35 " + file("spur-step.txt"));
+    must_fail("spur with a garbled fref", "spur --column out --level 0.35 --fref 250M " + file("spur-step.txt"));
+    must_fail("spur with a zero fref", "spur --column out --level 0.35 --fref 0 " + file("spur-step.txt"));
+    must_fail("spur with an unknown column", "spur --column p0 --level 0.35 --fref 250e6 " + file("spur-step.txt"));
+}
+
+// a modulated clock with smooth edges on the 3 ps grid
+void test_spur_grid()
+{
+    const double period = 200 * ps;
+    const double beta = 0.01;
+    auto modulation = [=](double t) { return beta * std::sin(2 * pi * 250e6 * t + 0.3); };
+    write_table(file("spur-grid.txt"), {"out"}, uniform_grid(50 * ns, 3 * ps), {smooth_clock(period, 0, modulation)});
+    Result result = run("spur --column out --level 0.35 --fref 250e6 --from 1e-9 " + file("spur-grid.txt"));
+    near("spur on the 3 ps grid", figure("spur grid", result, "ref_spur_dbc"), 20 * std::log10(beta / 2), 0.1);
+}
+
+// a clean four-phase clock on the 3 ps grid reads only the interpolation's own error, at most 0.16 ps,
+// -87 dBc and 0.01 deg over N = 16 to 20 and the grid's offsets
+const double floor_jitter_ps = 0.25;
+const double floor_spur_dbc = -80;
+const double floor_quadrature_deg = 0.02;
+
+void test_clean_grid()
+{
+    for (int ratio : {16, 18, 20}) {
+        const double period = 4 * ns / ratio;
+        std::vector<std::function<double(double)>> phases;
+        for (int i = 0; i < 4; ++i)
+            phases.push_back(smooth_clock(period, 17 * ps + i * period / 4));
+        const std::string name = "clean-" + std::to_string(ratio) + ".txt";
+        write_table(file(name), {"p0", "p90", "p180", "p270"}, uniform_grid(50 * ns, 3 * ps), phases);
+
+        for (const std::string level : {"0.35", "0.3"}) {
+            const std::string label = " at N = " + std::to_string(ratio) + ", " + level + " V";
+            const std::string options = "--level " + level + " --from 2e-9 " + file(name);
+            Result jitter = run("period-jitter --columns p0,p90,p180,p270 " + options);
+            double pp = figure("clean jitter", jitter, "period_jitter_pp_ps");
+            check("clean grid period jitter" + label, pp >= 0 && pp < floor_jitter_ps, std::to_string(pp));
+            near("clean grid period" + label, figure("clean jitter", jitter, "period_mean_ps"), period / ps, 0.01);
+
+            double spur = figure("clean spur", run("spur --column p0 --fref 250e6 " + options), "ref_spur_dbc");
+            check("clean grid spur" + label, spur < floor_spur_dbc, std::to_string(spur));
+
+            double quadrature = figure("clean quadrature",
+                                       run("quadrature --columns p0,p90,p180,p270 " + swing + options), "quadrature_deg");
+            check("clean grid quadrature" + label, quadrature >= 0 && quadrature < floor_quadrature_deg,
+                  std::to_string(quadrature));
+        }
+    }
+}
+
+// supply power
+
+void test_power()
+{
+    // 1 to 2 ma over 10 ns on a 1 ns grid, so the window's ends fall between samples
+    write_table(file("power.txt"), {"i_ip", "i(vdd)", "idle"}, uniform_grid(10 * ns, 1 * ns),
+                {[](double t) { return 1e-3 + 1e-3 * t / (10 * ns); },
+                 [](double t) { return -1e-3 - 1e-3 * t / (10 * ns); }, [](double) { return 0.0; }});
+    const std::string window = "--from 2.5e-9 --to 7.25e-9 ";
+    Result ramp = run("power --column i_ip --vdd 0.7 " + window + file("power.txt"));
+    near("power on a ramp", figure("power", ramp, "power_mw"), 0.7 * (1 + (2.5 + 7.25) / 20), 1e-6);
+    check("power prints one line", ramp.figures.size() == 1);
+    Result whole = run("power --column i_ip --vdd 0.735 --from 0 --to 10e-9 " + file("power.txt"));
+    near("power over the file", figure("power whole", whole, "power_mw"), 0.735 * 1.5, 1e-6);
+
+    // 2 ma with a 0.3 ma ripple at 1 ghz on the 3 ps grid, over five whole ripple periods
+    write_table(file("power-grid.txt"), {"i_ip"}, uniform_grid(10 * ns, 3 * ps),
+                {[](double t) { return 2e-3 + 0.3e-3 * std::sin(2 * pi * t / ns); }});
+    Result ripple = run("power --column i_ip --vdd 0.7 --from 2.0015e-9 --to 7.0015e-9 " + file("power-grid.txt"));
+    near("power with ripple", figure("power ripple", ripple, "power_mw"), 1.4, 1e-5);
+
+    must_fail("power with the supply's own sign", "power --column 'i(vdd)' --vdd 0.7 " + window + file("power.txt"));
+    must_fail("power with no current", "power --column idle --vdd 0.7 " + window + file("power.txt"));
+    must_fail("power before the file", "power --column i_ip --vdd 0.7 --from -1e-9 --to 5e-9 " + file("power.txt"));
+    must_fail("power past the file", "power --column i_ip --vdd 0.7 --from 1e-9 --to 11e-9 " + file("power.txt"));
+    must_fail("power window reversed", "power --column i_ip --vdd 0.7 --from 7e-9 --to 2e-9 " + file("power.txt"));
+    must_fail("power empty window", "power --column i_ip --vdd 0.7 --from 2e-9 --to 2e-9 " + file("power.txt"));
+    must_fail("power without --from", "power --column i_ip --vdd 0.7 --to 7e-9 " + file("power.txt"));
+    must_fail("power without --to", "power --column i_ip --vdd 0.7 --from 2e-9 " + file("power.txt"));
+    must_fail("power without --vdd", "power --column i_ip " + window + file("power.txt"));
+    must_fail("power without --column", "power --vdd 0.7 " + window + file("power.txt"));
+    must_fail("power with a garbled vdd", "power --column i_ip --vdd 0,7 " + window + file("power.txt"));
+    must_fail("power with a zero vdd", "power --column i_ip --vdd 0 " + window + file("power.txt"));
+    must_fail("power with an unknown column", "power --column i_ring --vdd 0.7 " + window + file("power.txt"));
+    must_fail("power on a missing file", "power --column i_ip --vdd 0.7 " + window + file("absent.txt"));
+    write_numbers("power-garbled.txt", {" time i_ip", " 0 1e-3", " 1e-9 1e-3", " 2e-9 1.0e-3e"});
+    must_fail("power on a garbled file", "power --column i_ip --vdd 0.7 --from 0 --to 1e-9 " + file("power-garbled.txt"));
 }
 
 // runts
@@ -772,6 +1007,15 @@ void test_failures()
     garbled.replace(field, 3, "3.x");
     std::ofstream(file("garbled.txt")) << garbled;
     must_fail("garbled number", "freq --column p0 --level 0.35 " + file("garbled.txt"));
+    must_fail("garbled number, period jitter", "period-jitter --column p0 --level 0.35 " + file("garbled.txt"));
+    must_fail("garbled number, period jitter of columns", "period-jitter --columns p0 --level 0.35 " + file("garbled.txt"));
+    must_fail("garbled number, spur", "spur --column p0 --level 0.35 --fref 250e6 " + file("garbled.txt"));
+    must_fail("garbled number, quadrature", "quadrature --columns p0,p0,p0,p0 --level 0.35 " + swing + file("garbled.txt"));
+    must_fail("garbled number, power", "power --column p0 --vdd 0.7 --from 0 --to 1e-9 " + file("garbled.txt"));
+    must_fail("missing file, period jitter", "period-jitter --column p0 --level 0.35 " + file("absent.txt"));
+    must_fail("missing file, spur", "spur --column p0 --level 0.35 --fref 250e6 " + file("absent.txt"));
+    must_fail("missing file, quadrature", "quadrature --columns p0,p0,p0,p0 --level 0.35 " + swing + file("absent.txt"));
+    must_fail("missing column, period jitter", "period-jitter --column p90 --level 0.35 " + file("good.txt"));
 
     std::string extra = text;
     extra.insert(text.find('\n', row), " 0.1");
@@ -810,13 +1054,6 @@ void test_failures()
 }
 
 // model against transistors after a placed step
-
-void write_numbers(const std::string& name, const std::vector<std::string>& lines)
-{
-    std::ofstream out(file(name));
-    for (const std::string& line : lines)
-        out << line << "\n";
-}
 
 void test_step()
 {
@@ -1162,9 +1399,14 @@ int main(int argc, char** argv)
     mkdir(folder.c_str(), 0755);
 
     test_period_jitter();
+    test_one_long_period();
+    test_period_jitter_columns();
     test_freq();
     test_quadrature();
     test_spur();
+    test_spur_grid();
+    test_clean_grid();
+    test_power();
     test_runts();
     test_edge_rate();
     test_lock();

@@ -20,9 +20,11 @@ A column can be named in full (`v(xdut.p0)`) or by its last part (`p0`) when no 
 |---|---|---|
 | `runts` | `--low VL --high VH --min-freq HZ [--from T]` | runt_pulses |
 | `freq` | `--column NAME --level V [--from T] [--to T]` | freq_ghz |
-| `period-jitter` | `--column NAME --level V [--from T]` | period_jitter_pp_ps, period_mean_ps |
+| `period-jitter` | `--column NAME --level V [--from T] [--to T]` | period_jitter_pp_ps, period_mean_ps |
+| `period-jitter` over phases | `--columns A,B,... --level V [--from T] [--to T]` | period_jitter_pp_ps, period_mean_ps, period_jitter_worst_column |
 | `quadrature` | `--columns A,B,C,D --level V --low VL --high VH --min-freq HZ [--from T]` | quadrature_deg |
-| `spur` | `--column NAME --level V --fref HZ [--from T]` | ref_spur_dbc |
+| `spur` | `--column NAME --level V --fref HZ [--from T] [--to T]` | ref_spur_dbc |
+| `power` | `--column NAME --vdd V --from T --to T` | power_mw |
 | `lock` | `--ref NAME --fb NAME --clk NAME --ratio N --level V [--from T]` | lock_error_ps, count_error, correction_sign, phase_error_first_ps, settle_cycles |
 | `lock` with a deadline | `--ref NAME --fb NAME --clk NAME --ratio N --level V --hold-by K [--from T]` | comparisons, phase_error_first_ps, correction_sign, hold_comparison, lock_error_ps, count_error, lock_slope_ps_per_cycle, hold_missed |
 | `step-compare` | `--ref NAME --fb NAME --level V --model FILE [--from T]` | step_error_pct, step_worst_comparison, step_ps, step_comparisons |
@@ -39,8 +41,9 @@ Each figure is printed on stdout as `name = number`, and nothing else goes to st
 |---|---|
 | runt_pulses | Pulses, summed over every column except time, that cross one threshold and return across it without reaching the other. A high runt rises to VL or above and falls back below VL without reaching VH, and a low runt is the mirror image. |
 | freq_ghz | Rising crossings less one, divided by the time from the first to the last. |
-| period_jitter_pp_ps | Longest minus shortest period between successive rising crossings. |
-| period_mean_ps | Mean of those periods. |
+| period_jitter_pp_ps | Longest minus shortest period between successive rising crossings. With `--columns`, the largest of that figure over the columns. |
+| period_mean_ps | Mean of those periods, of the column that gives period_jitter_pp_ps. |
+| period_jitter_worst_column | Position in `--columns`, from 0, of the column that gives period_jitter_pp_ps, the first one if several tie. |
 | quadrature_deg | Worst absolute deviation from 90° of the steps A to B, B to C, C to D and D to A. The phase of B, C and D is the delay of their first rising crossing in each cycle of A, divided by the length of that cycle, averaged over the cycles of A in the window. |
 | ref_spur_dbc | Reference spur of the clock from its edge times, 20·log10(β/2), where β is the phase modulation at fref in radians. |
 | lock_error_ps | Largest \|e\| over the last ten fb/ref comparisons. |
@@ -61,6 +64,7 @@ Each figure is printed on stdout as `name = number`, and nothing else goes to st
 | wrong_signs | Points more than 5 ps from zero whose decision is not late for a positive phase and early for a negative one. |
 | clk_to_late_ps | Mean delay from fb to late over the points whose decision differs from that of the point before. |
 | skew_ps | Mean of the phase less the pin phase over the points. |
+| power_mw | VDD times the mean of the column over [`--from`, `--to`], integrated by the trapezoidal rule with the window's ends interpolated. |
 | bbpd_power_uw | VDD times the mean of the supply column over the whole file, integrated by the trapezoidal rule. |
 | flip_low_ps | Highest probe phase that reads early. |
 | flip_high_ps | Lowest probe phase that reads late. |
@@ -73,6 +77,14 @@ Each figure is printed on stdout as `name = number`, and nothing else goes to st
 ## Spur
 
 The window starts at the first edge and spans the largest whole number of reference periods that the edges cover. A straight line is fitted by least squares to the edge times against edge number, and the residual of each edge, scaled by 2π over the fitted period, is its excess phase. β is twice the magnitude of the mean of the excess phase times e^(-j2π·fref·t) over the edges in the window (a rectangular window). The line fit takes part of a tone out of the residual, so the figure reads low by about 0.6/M² in amplitude for M reference periods (0.05 dB at M = 10). A window of at least 10 reference periods should be used.
+
+## Supply power
+
+`power` reads the current drawn by the block, positive into it. The current of an ngspice supply source is negative when it delivers, so a bench must negate it (or measure it through a zero-volt source placed the other way). A mean that is not positive fails, which also catches a sign slip.
+
+## Interpolation floor
+
+Crossings are found by linear interpolation between samples, so a smooth edge reads a small error that depends on where the samples fall. A clean clock of 4.0 to 5.0 GHz (N = 16 to 20 at 250 MHz) with 10 ps edges (10 to 90%), sampled every 3 ps, reads at most 0.16 ps of period jitter, a reference spur of -87 dBc and a quadrature error of 0.01°, at levels of 0.30 and 0.35 V. Sharper edges read more (0.27 ps and -82 dBc for 7 ps edges). The tests hold a clean clock under 0.25 ps, -80 dBc and 0.02°, and a bench figure near these floors measures the sampling rather than the circuit.
 
 ## Lock
 
@@ -106,14 +118,17 @@ The tool prints a message on stderr, prints no figure and exits with status 1 in
 - a field or an option value is not a finite number,
 - a column is unknown or matches more than one name,
 - the time column goes back (a repeated time, which ngspice writes at breakpoints, keeps its last row),
-- a command has fewer crossings than it needs (2 for freq, 3 for period-jitter, a whole cycle of A holding an edge of each phase for quadrature, one reference period and two edges a period for spur, 11 ref edges and 10 comparisons for lock),
+- a command has fewer crossings than it needs (2 for freq, 3 for period-jitter in every column it reads, a whole cycle of A holding an edge of each phase for quadrature, one reference period and two edges a period for spur, 11 ref edges and 10 comparisons for lock),
 - the model file of step-compare cannot be read, holds a blank, garbled or non-finite line, or has fewer numbers than the comparisons, or the first comparison is under 1 ps,
 - a column read by runts or quadrature has a gap longer than 1/`--min-freq` without a full-swing rising edge, or the file has no row after `--from`,
 - an entry of `--phases` is empty or not a number, the fb crossings are not as many as the phases, ref has no rising crossing, or a decision would be read after the last row,
 - bbpd-sweep finds no change of decision, or a change without a crossing of late within 1 ns of its fb crossing,
 - bbpd-flip finds no early or no late probe, or an early probe above a late one,
-- bbpd-offset is given a file.
-- dither-mean is given a list whose length is not a multiple of six, a window that ends before it starts or lies outside the file, or an `--lsb` that is not positive.
+- bbpd-offset is given a file,
+- dither-mean is given a list whose length is not a multiple of six, a window that ends before it starts or lies outside the file, or an `--lsb` that is not positive,
+- period-jitter is given both `--column` and `--columns` or neither, or a list with an empty name,
+- `--to` is not later than `--from`,
+- power is given a window that ends before it starts or lies outside the file, a `--vdd` that is not positive, or a column whose mean over the window is not positive.
 
 A lock trace whose last phase error is 10 ps or more still gives its other figures, but no settle_cycles.
 
