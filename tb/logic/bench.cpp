@@ -55,7 +55,7 @@ struct Flags {
 class Probe : public Controller {
 public:
     void set_reset(bool asserted) override { inner.set_reset(asserted); }
-    void set_late(bool late) override { inner.set_late(late); }
+    void set_late(bool late) override { inner.set_late(forcing ? forced : late); }
     void set_write(bool enable, int addr, int data) override { inner.set_write(enable, addr, data); }
     void fb_edge(bool level, double time) override { inner.fb_edge(level, time); }
     int read_data() override { return inner.read_data(); }
@@ -75,6 +75,10 @@ public:
 
         status = inner.read_data();
         Outputs out = inner.outputs();
+        if (forcing && !out.cp_en)
+            opened = true;
+        else if (forcing && opened && out.cp_en)
+            forcing = false;
         if (flags.empty() || out.lock != flags.back().lock || out.lol != flags.back().lol ||
             out.cal_fail != flags.back().cal_fail)
             flags.push_back({time, out.lock, out.lol, out.cal_fail, out.cp_boost});
@@ -102,6 +106,15 @@ public:
         arm_after = after;
     }
 
+    // late held at `value` until the pump opens at the next close, as a decision left from before it
+    void hold_late(bool value)
+    {
+        forcing = true;
+        opened = false;
+        forced = value;
+        inner.set_late(value);
+    }
+
     int status = 0;
     std::vector<Flags> flags;
     bool armed = false;
@@ -115,6 +128,7 @@ private:
     int reset_state = -1;
     double arm_after = 0;
     int hold_left = 0;
+    bool forcing = false, opened = false, forced = false;
 };
 
 struct Run {
@@ -896,6 +910,72 @@ void case_stored_word(int offset)
     report(name, reason);
 }
 
+// a close from a stored word with late left low and then high from before it: the first decision the
+// accumulator takes must be the close's own, so the boost lasts as long either way
+void case_stale_late()
+{
+    const int ratio = 3;
+    int band = expected_band(base_tables, ratio);
+    int stored = locked_word(ratio, band);
+    if (stored < 0) {
+        report("stale_late", "no lock in band-override");
+        return;
+    }
+
+    int boosted[2] = {-1, -1};
+    for (int late = 0; late < 2; ++late) {
+        auto run = start(base_tables, 0);
+        Loop& loop = run->loop;
+        loop.write(1, band);
+        loop.write(4, 0x8000 | stored);
+        loop.write(0, 0x20 | ratio);
+        loop.run_until(4e-6);
+        if (!loop.state().lock) {
+            report("stale_late", "no lock at the first close");
+            return;
+        }
+
+        double written = loop.now();
+        run->probe.hold_late(late);
+        loop.write(4, 0x8000 | stored);
+        loop.write(0, 0x120 | ratio);
+        loop.run_until(written + 3e-6);
+        auto close = std::upper_bound(loop.closes.begin(), loop.closes.end(), written);
+        if (close == loop.closes.end()) {
+            report("stale_late", "no close after the restart");
+            return;
+        }
+
+        // comparisons from the close to the first one without the boost
+        std::string errors;
+        int count = 0;
+        bool ended = false;
+        for (const Sample& sample : loop.phase) {
+            if (sample.time <= *close || ended)
+                continue;
+            if (errors.size() < 60)
+                errors += format(" %.1f", sample.error * 1e12);
+            if (sample.boost)
+                ++count;
+            else
+                ended = true;
+        }
+        boosted[late] = ended ? count : -1;
+        std::fprintf(stderr, "  late %s before the close from word %d: boost for %d comparisons, errors (ps)%s\n",
+                     late ? "high" : "low", stored, count, errors.c_str());
+    }
+
+    std::string reason;
+    if (boosted[0] < 0 || boosted[1] < 0)
+        reason = "the boost did not end";
+    else if (boosted[0] == 0 && boosted[1] == 0)
+        reason = "no boost after the close";
+    else if (boosted[0] != boosted[1])
+        reason = "boost for " + std::to_string(boosted[0]) + " comparisons with late low before the close and "
+                 + std::to_string(boosted[1]) + " with it high";
+    report("stale_late", reason);
+}
+
 // a word stored for an override is left alone by a close after a race in normal mode
 void case_stale_stored_word()
 {
@@ -1419,6 +1499,7 @@ int main(int argc, char** argv)
     case_stored_word(13);
     case_stored_word(600);
     case_stale_stored_word();
+    case_stale_late();
     case_override_in_margin();
     case_unreachable("unreachable_override", 0);
     case_unreachable("override_slipping", 4);
