@@ -169,6 +169,7 @@ The logic bench runs the Verilated logic as the controller of the loop model (mo
 | preload_close | as override_lock with the settled word of an earlier run stored | cp_boost high two cycles after the close and low after twenty, the word within one code in the pull-in, lock |
 | stored_word_off13, stored_word_off600 | as override_lock with the settled word plus 13 or 600 codes stored | the close from the stored word, lock within 2 µs, no race |
 | stale_stored_word | word 900 stored, then N = 18 in normal mode | the close after the race from word 0, at least 24 codes up in its first 12 cycles, lock |
+| stale_late | as override_lock with the settled word stored, locked, then the word stored again and a restart, run twice with late held low and then high from the restart until the pump opens | the boost after the second close ends, and lasts as many comparisons in both runs |
 | override_in_margin | N = 17 in band-override at band 5, the channel at word 995 | lock declared once and held to 12 µs with the word above 975, no lol |
 | unreachable_override | N = 16 locked, then band 0 forced | cal_fail within the watchdog, no lock |
 | override_slipping | N = 20 locked, then band 0 forced (a slip every few cycles) | cal_fail within the watchdog, no lock |

@@ -1,8 +1,8 @@
 # Logic rule removals
 
-Each rule that design review R35, R36 and R42 added to the logic is removed in turn from a copy of rtl/, and the logic bench is built against the copy. A removal is caught when the case named on the patch's Case line fails. The patches are in tests/cases/logic-removals/, one rule each, and every patch opens by saying that it plants a deliberate test bug. `make logic-removals` runs them (tests/cases/logic-removals/run.sh), leaving each copy, its build log and its bench log in build/logic-removals/. The script prints one line a removal and the figures removals, caught, missed and broken, and it fails when a removal is missed or a copy does not build or run. It takes about 8 minutes (6.3 processor minutes in run h-logic-removals-2), most of it in the Verilator builds, so it is not part of `make unit`.
+Each rule that design review R35, R36 and R42 added to the logic, and the first cycle that the accumulator skips after a close (R45), is removed in turn from a copy of rtl/, and the logic bench is built against the copy. A removal is caught when the case named on the patch's Case line fails. The patches are in tests/cases/logic-removals/, one rule each, and every patch opens by saying that it plants a deliberate test bug. `make logic-removals` runs them (tests/cases/logic-removals/run.sh), leaving each copy, its build log and its bench log in build/logic-removals/. The script prints one line a removal and the figures removals, caught, missed and broken, and it fails when a removal is missed or a copy does not build or run. It takes 3 to 8 minutes (3.4 processor minutes in run h19-meas-logic-removals-1, 6.3 in h-logic-removals-2), most of it in the Verilator builds, so it is not part of `make unit`.
 
-The table comes from run h-logic-removals-2 (commit 7349f48), and run h-logic-removals-1 (commit bcd0c87) gave the same. dither_top fails in every copy, as it does in the logic itself (logic-dither-top.md), and is left out of the last column.
+The table comes from run h19-meas-logic-removals-1 (commit 29c2256), which caught 9 of the 11 removals. Runs h-logic-removals-1 (commit bcd0c87) and h-logic-removals-2 (commit 7349f48), made before first-track existed, gave the same for the other ten. dither_top fails in every copy, as it does in the logic itself (logic-dither-top.md), and is left out of the last column.
 
 | Removal | Rule removed | Case | Caught | Other cases that failed |
 |---|---|---|---|---|
@@ -16,6 +16,7 @@ The table comes from run h-logic-removals-2 (commit 7349f48), and run h-logic-re
 | edge-loss-any-mode | the edge margin is judged in normal mode only | override_in_margin | yes | dither_top_override |
 | sign-loss-in-hold | integral-hold judges the count only | hold_one_sign | yes | integral_hold, hold_drift_small, mode_0_to_1, mode_1_to_0, mode_1_to_2, mode_1_to_3, mode_2_to_1, mode_3_to_1 |
 | loss-keeps-tracking | a loss in normal mode calibrates again from the race | drift_after_lock | yes | lol_frequency_step |
+| first-track | the accumulator skips the first cycle in S_TRACK, whose late flag is from before the close | stale_late | yes | none |
 
 Two removals are missed. Both stay listed here.
 

@@ -16,16 +16,28 @@ at the second close's sign and both kept the boost.
 ## Fix
 
 The sequencer holds acc_run low for the first cycle in S_TRACK, so the first decision taken is that of the
-close's first comparison. The logic bench case stale_late runs the same close from a stored word twice, with
-late left low and then high from before it, and fails when the boost lasts a different number of comparisons.
-The removal copy first-track shows that it catches the old logic, and the bench's other 61 cases give the same
-results (dither_top stays the listed miss). The mend, the case and the removal are on branch stale-late
-(15cede7). They are not in the IP yet, because the transistor loop has run with the mend only on the held-out
-tail and DAC branch (runs s3-logic-loop-tt-1 and -ss-1, where the boost lasted until the first real change of
-sign), and a change of the boost's length changes every close that the lock rows judge.
+close's first comparison. The mend was made again from this note, because the branch that first carried it
+never reached the repository.
 
-The loop bench was then run on branch stale-late itself, this release with the mend and nothing else (runs
-stale-loop-tt-1, -ss-1, -ff-1), after the release's CI run:
+The logic bench case stale_late runs the same close from a stored word twice, as the loop bench makes its
+second close: band-override with a DAC preload, a first close to lock, then the preload again and a restart.
+The bench holds the logic's late input low in the first run and high in the second, from the restart until the
+pump opens, and the case fails when the boost lasts a different number of comparisons in the two runs, or
+does not end. In run h19-meas-logic-1 (commit 29c2256) the boost lasts 17 comparisons in both runs, and 61 of
+the 62 cases pass, dither_top being the listed miss.
+
+The removal first-track puts the old first cycle back in a copy of the logic. stale_late then fails with the
+boost lasting 16 comparisons after late was left low and 3 after it was left high, as the transistors did.
+`make logic-removals` catches 9 of its 11 removals in run h19-meas-logic-removals-1 (logic-removals.md).
+
+The loop bench has not been run on the IP with the mend.
+
+## Attempt on a branch that was not kept
+
+The first mend, with a case and a removal of the same names, was made on branch stale-late (15cede7). The
+repository holds neither that branch nor that commit, nor the runs made on it. Those runs (stale-loop-tt-1,
+-ss-1, -ff-1) gave the figures below, which stand only as that attempt's and are to be replaced by runs of
+the loop bench on the IP.
 
 | Corner | Errors after the second close (ps) | Hold ends at | lock_error (ps) | model_agreement (%) |
 | --- | --- | --- | --- | --- |
@@ -33,8 +45,7 @@ stale-loop-tt-1, -ss-1, -ff-1), after the release's CI run:
 | ss | -29.5 -24.6 -19.0 -14.2 -10.4 -7.9 -5.9 -4.5 -3.4 -2.7 -2.3 -2.2 -2.0 -1.8 -1.6 -1.5 -1.4 -1.4 -1.3 -1.3 -1.4 -1.4 | 15 | 1.56 | 2.91 |
 | ff | -33.8 -20.7 -10.5 -4.3 -2.0 -1.3 -1.1 -1.2 -0.9 -0.8 -0.9 -1.1 -0.9 -0.8 -0.7 -0.7 -0.6 -0.6 | 13 | 0.79 | 4.27 |
 
-count_error is 0 and correction_sign 1 at every corner. With the boost held until a real change of sign,
-the error no longer stalls near -5 ps at tt and -10 ps at ss, and the transistors follow the model within
-about 2 ps. The branch waits only for a CI run that carries it.
+In that attempt count_error was 0 and correction_sign 1 at every corner, and with the boost held until a real
+change of sign the error no longer stalled near -5 ps at tt and -10 ps at ss.
 
-Status: open (pending logic-stale-late).
+Status: open (pending logic-stale-late) until the loop bench runs on the IP with the mend.
