@@ -418,13 +418,13 @@ the tests when they are built.
      - vrest comes from a stiff source whose impedance stays under R/10 from DC to five times the bandwidth.
        The model's tables measure that impedance and the model carries it as a second RC state.
      - Project row vrest_impedance on the ``bias`` bench (a 20 µA step each way, the worst over 40 ns as a
-       share of R): 0.031, 0.037 and 0.029 at tt, ss and ff (bias bench runs h-vrest-bias-*-4). The model's
+       share of R): 0.031, 0.037 and 0.029 at tt, ss and ff (bias bench runs h-vrest-bias-\*-4). The model's
        tables carry vrest_r and vrest_c, with model tests ``rest_two_node_*`` and ``rest_stiff_*``. The
        ``loop`` bench row model_agreement on the stiff vrest, with the pump's charge per comparison from a
        table, is 10.34%, 21.77% and 4.27% at tt, ss and ff (runs s3-loop-tt-1, -ss-1, -ff-1). At ss the
        transistors leave the boost after three comparisons and the model after seventeen, because the logic
-       takes the late flag from before the close as its first decision (doc/notes/logic-stale-late.md, mend
-       held out on branch stale-late).
+       takes the late flag from before the close as its first decision (doc/notes/logic-stale-late.md). The
+       mend is in the IP (R45).
    * - R35
      - A close from a stored word halved at every change of sign with no dwell, so it reached the tracking
        step whether or not the word was right, and a 0.07% offset (about 3.5 codes) took about 1,800 cycles
@@ -456,7 +456,7 @@ the tests when they are built.
        counted, and the DAC's reference gate the same way. The random-jitter estimate lists the bias path as a
        source.
      - Project row tail_noise on the ``tailnoise`` bench, at most -152 dB/Hz at 5 MHz: -145.3, -146.5 and
-       -144.1 dB/Hz at tt, ss and ff (runs h-tail-noise-*-6), pending as ``iliq:spec:tail_noise``. The tail's
+       -144.1 dB/Hz at tt, ss and ff (runs h-tail-noise-\*-6), pending as ``iliq:spec:tail_noise``. The tail's
        own share is -151.1 dB/Hz at tt, and the DAC's unfiltered reference gate passes the bias block's
        noise (pending ``idac-reference-filter``). Branch s3-bias, with both gates filtered, gives -154.48,
        -155.39 and -152.88 dB/Hz (runs s3-bias-tailnoise-tt-3, -ss-3, -ff-2), but the closed loop does not
@@ -535,3 +535,87 @@ the tests when they are built.
        and the trim pair are sized with the row in view.
      - Project row tail_noise on the ``tailnoise`` bench (see R37). The tail's base gate is filtered; the DAC's
        reference gate is filtered only on the held-out branch s3-bias (pending ``idac-reference-filter``).
+
+Review of the fourth state and its change
+-----------------------------------------
+
+One reviewer who had no part in the design read it as built, with the plan and the specification, for the
+rows not yet measured (spur, period jitter, power, quadrature and random jitter), and a clean-clone CI run of
+9537f79 gave the figures of R45 and R51. A further reviewer read the plan's changes for those findings and found
+R54 to R58 by reading and arithmetic. The findings R47 to R49, R52 to R55, R57 and R58 are not in this table
+yet. A run named RUN-TBD is not yet made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R45
+     - The stale-late mend (the accumulator skips the first cycle after a close, whose late flag is the
+       decision from before it) met model_agreement at ss (2.91%) and every lock row on a branch, and the
+       tail and DAC of another branch met tail_noise and the dithered-carry row on their benches. Neither
+       branch was merged, and signoff/pending still named both and a commit that the repository does not
+       hold.
+     - a met figure is lost, and the pending list cites what the repository does not hold
+     - The stale-late mend is made again from its note (acc_run low for the first cycle in S_TRACK). Pending
+       rows and notes describe only what the repository holds, and a figure from a change that was not kept
+       is named as an attempt by its runs.
+     - Logic bench case ``stale_late``, which passes in run h19-meas-logic-1 with the boost lasting 17
+       comparisons whether late was left low or high, and fails on the removal copy first-track (16 and 3
+       comparisons; 9 of 11 removals caught in run h19-meas-logic-removals-1). The ``loop`` bench row
+       model_agreement at ss on the IP with the mend, run RUN-TBD.
+   * - R46
+     - obuf's first stage is 1 pmos fin and 2 nmos fins. Over 16 seeds (delvtrand 25 mV/√fins) it gives
+       1.3 ps σ on rising and 1.8 ps on falling edges against 0.35 ps in the budget, and pair skews up to
+       7.6° from the buffers alone. Reaching 0.35 ps by size alone adds 3.4 to 7.8 fF on ring nodes of about
+       270 fF, which pulls band 7's top at ss from 5.09 GHz to 4.94 to 5.02 GHz.
+     - blocks quadrature_error
+     - A first stage of at least 14 pmos and 28 nmos fins, or a pseudo-differential first stage slicing p0
+       against p180, with the added capacitance taken out of the ring nodes' base load in the same change.
+     - ``ring_mismatch`` bench figure quadrature_deg (row quadrature_error) over its fixed seeds on the
+       resized buffer, run RUN-TBD. ``ring`` bench row range_top at ss and the crossing row
+       range_top_slow_cold, runs RUN-TBD.
+   * - R50
+     - The held loop saved divclk and control nodes, not ck0 to ck270 or the supply current, and divclk
+       carries the live divider's load, which no output phase has. The boost lasts 16 comparisons after a
+       close while the hold ends at comparison 13 to 15, so the judged ten hold the boost's release, and the
+       run stops half a period after the tenth comparison, leaving nine whole reference cycles.
+     - the in-lock rows cannot be measured as locked
+     - The in-lock window is 8 whole reference cycles from a rising reference edge after the first hold and
+       the end of the boost, with cp_boost_n high throughout, saving ck0 to ck270 and the supply current.
+       The floor is read first by the same measurement on an open-loop window at a fixed word and the same
+       step, and on a synthetic clock sampled on the same grid. Where it passes 0.3 ps of period or -60 dBc,
+       the window runs at 200 points a ring cycle.
+     - ``loop`` bench figures period_jitter_pp_ps (worst of the four phases), ref_spur_dbc and power_mw (rows
+       period_jitter, reference_spur and power), runs RUN-TBD, and their floor figures on the ``ring``
+       bench's open-loop window, runs RUN-TBD. The synthetic clock is a test of ``iliq-meas``: a clean
+       clock on a 3 ps grid reads under 0.25 ps, -80 dBc and 0.02°, beside known-answer tests of
+       period-jitter, spur, quadrature and power (``make -C meas test``, 336 checks).
+   * - R51
+     - In the clean-clone CI run of 9537f79 (45.0 minutes, 316 processor minutes) the loop bench took
+       40 minutes a corner, its closed loop 1,956 to 1,998 s of processor time for 163 to 183 ns. The first
+       close, which only finds the divider's timing for the placed error, takes the first 69 ns of that
+       run, and the 8 in-lock cycles add about 32 ns.
+     - the in-lock window would push the loop bench past the specification's 30 minutes a corner
+     - The error is placed without a first close (for example from the ring period read before the release
+       and the divider's delay from its own bench at the corner), or another change keeps the step, with
+       the loop bench and its in-lock window within 40 minutes a corner (R56).
+     - The ``loop`` bench's processor time per deck, printed in its log and recorded in the README, run
+       RUN-TBD.
+   * - R56
+     - Without the first close, reset, the start cycles, the register writes, the bias wait, a parked cycle
+       and two edges to the release still put the first comparison near 45 ns, which saves about 290 s. With
+       the in-lock window the closed loop stays near 28 to 35 minutes and the chain near 35 to 44. Switching
+       to 200 points a ring cycle inside the run moves the ring by about 900 ppm, and the two-run form that
+       the specification allows past 30 minutes would lose the transistors' response to the placed step.
+     - the specification's 30 minutes a corner stays missed
+     - The whole transistor run stays, because model_agreement needs it. The loop bench with its in-lock
+       window stays within 40 minutes a corner and CI within 60 minutes, and the 30-minute aim stays listed
+       with this reason. A row that misses at the loop's own step is confirmed once by the whole run at 200
+       points a ring cycle outside CI.
+     - Each deck's processor time from one CI run, printed in the ``loop`` bench's log and recorded in the
+       README, run RUN-TBD.
