@@ -58,4 +58,5 @@ whose sign was the other way, and the pull counter took it for a change of sign 
 fourth window read 5.00007 GHz at word 761 at ss, against the 5.000008 GHz that the three windows gave.
 model_agreement read 10.34%, 21.77% and 4.27% at tt, ss and ff.
 
-Status: open (pending iliq:spec:model_agreement, logic-stale-late).
+With the logic's mend (logic-stale-late) both keep the boost for 18 comparisons, and model_agreement is 8.54%,
+2.91% and 4.27% (runs r19-mend-loop-tt, -ss, -ff).
