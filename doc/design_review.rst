@@ -458,9 +458,10 @@ the tests when they are built.
      - Project row tail_noise on the ``tailnoise`` bench, at most -152 dB/Hz at 5 MHz: -145.3, -146.5 and
        -144.1 dB/Hz at tt, ss and ff (runs h-tail-noise-\*-6), pending as ``iliq:spec:tail_noise``. The tail's
        own share is -151.1 dB/Hz at tt, and the DAC's unfiltered reference gate passes the bias block's
-       noise (pending ``idac-reference-filter``). Branch s3-bias, with both gates filtered, gives -154.48,
-       -155.39 and -152.88 dB/Hz (runs s3-bias-tailnoise-tt-3, -ss-3, -ff-2), but the closed loop does not
-       hold on it (doc/notes/loop-tail-dac-branch.md), so it is held out. random_jitter by source is not
+       noise (pending ``idac-reference-filter``). An attempt with both gates filtered, made on a helper branch
+       that was never merged, gave -154.48, -155.39 and -152.88 dB/Hz (runs s3-bias-tailnoise-tt-3, -ss-3,
+       -ff-2), but the closed loop did not hold on it (doc/notes/loop-tail-dac-branch.md), and the repository
+       does not hold its netlists. random_jitter by source is not
        built.
    * - R38
      - In weak inversion the 511 to 512 step spreads by about 22 LSB σ, and the 16 seeds gave gaps of 74 to
@@ -525,7 +526,7 @@ the tests when they are built.
        that step.
      - Project row idac_dither_mean_error on the ``idac`` bench: 1.83, 2.11 and 1.67 LSB at tt, ss and ff
        with the binary DAC (runs h-dac-tt-3, h-dac-ss-2, h-dac-ff-1), pending; 0.021, 0.083 and 0.069 LSB
-       with the saturated switches of the held-out branch s3-bias (runs s3-bias-idac-tt-3, -ss-3, -ff-3).
+       with saturated switches in an attempt that was not kept (runs s3-bias-idac-tt-3, -ss-3, -ff-3).
        Model tests ``dac_gap_*``.
    * - R44
      - A mirror keeps its relative noise whatever its ratio. The bias block's copied diode alone is about
@@ -534,7 +535,7 @@ the tests when they are built.
      - The tail's base gate, after every 10 µA device, and the DAC's reference gate are filtered. Nmn2, Nmp1
        and the trim pair are sized with the row in view.
      - Project row tail_noise on the ``tailnoise`` bench (see R37). The tail's base gate is filtered; the DAC's
-       reference gate is filtered only on the held-out branch s3-bias (pending ``idac-reference-filter``).
+       reference gate was filtered only in an attempt that was not kept (pending ``idac-reference-filter``).
 
 Review of the fourth state and its change
 -----------------------------------------
@@ -567,7 +568,8 @@ yet. A run named RUN-TBD is not yet made.
      - Logic bench case ``stale_late``, which passes in run h19-meas-logic-1 with the boost lasting 17
        comparisons whether late was left low or high, and fails on the removal copy first-track (16 and 3
        comparisons; 9 of 11 removals caught in run h19-meas-logic-removals-1). The ``loop`` bench row
-       model_agreement at ss on the IP with the mend, run RUN-TBD.
+       model_agreement on the IP with the mend: 8.54%, 2.91% and 4.27% at tt, ss and ff (runs
+       r19-mend-loop-tt, -ss, -ff).
    * - R46
      - obuf's first stage is 1 pmos fin and 2 nmos fins. Over 16 seeds (delvtrand 25 mV/√fins) it gives
        1.3 ps σ on rising and 1.8 ps on falling edges against 0.35 ps in the budget, and pair skews up to
