@@ -40,18 +40,19 @@ deck_head() {
     # klu=0: under KLU these decks stalled on "timestep too small" at points that moved with every option
     echo ".options method=trap klu=0 xtrtol=7 itl4=50"
     if [ "${2:-}" = own ]; then
-        echo "* the iliq's own supply, its current through vip, with ripple_mv of ripple at the reference frequency"
-        echo ".param ripple_mv=${ripple_mv:-0}"
-        echo "vsupply supply 0 sin({vdd} {ripple_mv*1m} 250meg)"
+        echo "* the iliq's own supply, its current through vip"
+        if [ "${ripple_mv:-0}" = 0 ]; then
+            echo "vsupply supply 0 {vdd}"
+        else
+            echo "vsupply supply 0 sin({vdd} ${ripple_mv}m 250meg)"
+        fi
         echo "vip supply vdd 0"
     else
         echo "vdd vdd 0 {vdd}"
     fi
     echo "* under uic every node starts at zero: the supply starts at its value, so no capacitor to it kicks its node"
     echo ".ic v(vdd)={vdd}"
-    # 5 ps edges, not the 25 ps of the block benches: the loop run places a reference edge 30 ps after the
-    # first feedback edge, and from a 25 ps source edge the reference took 27 to 34 ps to reach the pfd
-    echo "vref refsrc 0 pulse(0 {vdd} 1n 5p 5p 1.995n 4n)"
+    echo "vref refsrc 0 pulse(0 {vdd} 1n 25p 25p 1.975n 4n)"
     # the reference's route from the pins: 100 ohm and 20 ff, which also keeps the input node from
     # a time constant of femtoseconds that stalls the time step
     echo "rref refsrc ref_in 100"

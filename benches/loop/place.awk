@@ -1,9 +1,11 @@
 # the placement at the close's first feedback edge, from place.txt (time, closed, refsrc, ref, fb, divclk)
-# written at that edge: the reference's delay from its source to the pfd at the last edge before the
-# release, and the source's next rise that puts the pfd's reference edge error ps after the feedback edge
-# prints: pulse delay (s), natural first error (ps), reference delay (ps), slack of the next rise after the
-# stop (ps), ring period over the ten divider clock periods before the release (ps), release time (s),
-# placed source rise (s)
+# written at that edge. The reference's delay from the start of its source edge to the pfd is read at the
+# last 25 ps edge before the switch to 5 ps edges at 16 ns and at the release's 5 ps edge. The placed 5 ps
+# edge reaches the pfd error ps after the feedback edge, and the 25 ps train that follows it keeps the
+# pfd's edge times.
+# prints: the 25 ps train's pulse delay (s), natural first error (ps), the reference's delay with 25 ps and
+# with 5 ps edges (ps), slack of the placed edge after the stop (ps), ring period over the ten divider
+# clock periods before the release (ps), release time (s), placed source rise (s)
 function cross(col, t) {
     return prev_t + (level - last[col]) / ($col - last[col]) * (t - prev_t)
 }
@@ -30,15 +32,18 @@ END {
     pause = 1e-9 + 4e-9 * edge + 3e-9
     if (fb <= pause) fail("the first feedback edge came before the reference was delayed")
 
-    # the last source rise before the release, at 1 ns plus whole periods, and its edge at the pfd
-    source = 1e-9 + 4e-9 * edge
+    for (i = nref - 1; i >= 0 && ref[i] > 16e-9; i--) ;
+    if (i < 0) fail("no reference edge before 16 ns")
+    slow = ref[i] - (1e-9 + 4e-9 * int((ref[i] - 1e-9) / 4e-9))
     for (i = nref - 1; i >= 0 && ref[i] > fb; i--) ;
     if (i < 0) fail("no reference edge before the first feedback edge")
     if (ref[i] > pause) fail(sprintf("the reference rose at %.4f ns, before the first feedback edge", ref[i] * 1e9))
-    delay = ref[i] - source
-    if (delay < 0 || delay > 0.2e-9) fail(sprintf("reference delay %.1f ps from its source", delay * 1e12))
+    source = 1.01e-9 + 4e-9 * edge
+    fast = ref[i] - source
+    if (slow < 0 || slow > 0.2e-9 || fast < 0 || fast > 0.2e-9)
+        fail(sprintf("reference delays of %.1f and %.1f ps from the source", slow * 1e12, fast * 1e12))
 
-    rise = fb - error * 1e-12 - delay
+    rise = fb - error * 1e-12 - fast
     if (rise <= now) fail(sprintf("the reference would have to rise %.1f ps before the stop at the first feedback edge", (now - rise) * 1e12))
     shift = rise - (source + 4e-9)
     if (shift < -0.9e-9 || shift > 0.9e-9) fail(sprintf("a shift of %.1f ps", shift * 1e12))
@@ -46,6 +51,6 @@ END {
     for (r = 0; r < nclk && clk[r] <= release; r++) ;
     if (r < 11) fail("too few divider clock edges before the release")
     period = (clk[r - 1] - clk[r - 11]) / 10
-    printf "%.6e %.2f %.2f %.2f %.3f %.6e %.6e\n", 1e-9 + shift, (fb - source - 4e-9 - delay) * 1e12,
-        delay * 1e12, (rise - now) * 1e12, period * 1e12, release, rise
+    printf "%.6e %.2f %.2f %.2f %.2f %.3f %.6e %.6e\n", 1.01e-9 + shift + fast - slow, (fb - source - 4e-9 - fast) * 1e12,
+        slow * 1e12, fast * 1e12, (rise - now) * 1e12, period * 1e12, release, rise
 }

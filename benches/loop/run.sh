@@ -50,34 +50,47 @@ echo "preset: band $band word $word for $target GHz" >&2
 control=$(( (2 << 4) | ratio ))
 printf '%05x\n' $((0x20000 | 0x0958)) $((0x10000 | band)) $((0x40000 | 0x8000 | word)) $control $((0xf0000)) > cosim.hex
 
-# one run. It pauses at the release, again in the reference's low half after it, where the train is delayed
-# by 0.5 ns so that its next edge comes after the first feedback edge, and then at that edge, where the train
-# is moved so that the reference reaches the pfd error_ps after it. From the twentieth comparison, the first
-# that can end the ten after a hold, it pauses half a period after each reference edge, and stops once the ten
-# comparisons after the first hold of ten (under 10 ps, the count exact) and the in-lock window are in, at
-# comparison hold_by when no hold has come by then, or at comparison cap when the window has not ended by then.
+# one run. The reference's edges take 25 ps as in the block benches, except from 17 ns to the placed edge,
+# where they take 5 ps: from a 25 ps edge the reference reached the pfd 27 to 34 ps after its source began to
+# rise, too late to follow a feedback edge by 30 ps, and at ff every run with faster edges throughout stopped
+# on "timestep too small" (doc/notes/loop-single-close.md). Each change keeps the source's half-level
+# crossing or, after the placed edge, the pfd's. The run pauses at the release, again in the reference's low
+# half after it, where the train is delayed by 0.5 ns so that its next edge comes after the first feedback
+# edge, and then at that edge, where the train is moved so that the reference reaches the pfd error_ps after
+# it. From the twentieth comparison, the first that can end the ten after a hold, it pauses half a period
+# after each reference edge, and stops once the ten comparisons after the first hold of ten (under 10 ps, the
+# count exact) and the in-lock window are in, at comparison hold_by when no hold has come by then, or at
+# comparison cap when the window has not ended by then.
 ripple_mv=${LOOP_RIPPLE_MV:-0}
 tstop=$(awk -v n="$cap" 'BEGIN { printf "%dn", 60 + 4 * n }')
 code_vectors=$(for node in $code_nodes; do printf 'v(%s) ' "$node"; done)
-rm -f place.fig place.sp from.txt stop.sp
+rm -f place.fig place.sp restore.sp from.txt stop.sp
 {
     loop_deck
     echo "save refsrc closed fb_closed xdut.ref xdut.fb xdut.divclk xdut.vprop xdut.vrest xdut.xtail.gate xdut.ibias_tail cp_boost_n late_l lock cal_fail ck0 ck90 ck180 ck270 vdd i(vip) $code_nodes"
     echo "set done = 0"
-    echo "stop when v(closed) > 0.5"
+    echo "stop when time > 16n"
     echo "tran $step $tstop 0 $step uic"
+    echo "alter @vref[pulse] = [ 0 $vdd 1.01e-9 5p 5p 1.995n 4n ]"
+    echo "delete all"
+    echo "stop when v(closed) > 0.5"
+    echo "resume"
     echo "let release = time[length(time) - 1]"
     echo "let pause = 1e-9 + 4e-9 * floor((release - 1e-9) / 4e-9) + 3e-9"
     echo "delete all"
     echo "stop when time > \$&pause"
     echo "resume"
-    echo "alter @vref[pulse] = [ 0 $vdd 1.5e-9 5p 5p 1.995n 4n ]"
+    echo "alter @vref[pulse] = [ 0 $vdd 1.51e-9 5p 5p 1.995n 4n ]"
     echo "delete all"
     echo "stop when v(fb_closed) > $half"
     echo "resume"
     echo "wrdata place.txt v(closed) v(refsrc) v(xdut.ref) v(xdut.fb) v(xdut.divclk)"
     echo "shell sh $root/benches/loop/place.sh $root $error_ps $half $cap $vdd"
     echo "source place.sp"
+    echo "delete all"
+    echo "stop when time > \$&restore"
+    echo "resume"
+    echo "source restore.sp"
     echo "delete all"
     echo "stop when time > \$&check"
     echo "resume"
@@ -101,9 +114,9 @@ rm -f place.fig place.sp from.txt stop.sp
 } > loop.sp
 run_spice loop.sp
 [ -s place.fig ] && [ -s from.txt ] || { echo "loop.sp: the close was not placed" >&2; exit 1; }
-read -r delay natural reference slack ring_period close rise < place.fig
+read -r delay natural slow fast slack ring_period close rise < place.fig
 from=$(cat from.txt)
-echo "close: released at $close s, first error $natural ps unplaced; the reference $reference ps from its source to the pfd, its train delayed to $delay s, rising $slack ps after the stop at the first feedback edge" >&2
+echo "close: released at $close s, first error $natural ps unplaced; the reference $slow ps from its source to the pfd with 25 ps edges and $fast ps with 5 ps edges, the placed edge rising $slack ps after the stop at the first feedback edge, the train then delayed to $delay s" >&2
 
 # what reached the gates: the band and word on the code lines 2 ns after the close
 applied=$(awk -v t="$close" -v h="$half" 'NR > 1 && $1 >= t + 2e-9 {
