@@ -10,10 +10,9 @@ close, and places the phase error after the fact.
 The close opens the pump and releases the divider on a rising reference edge, and the first feedback edge
 comes about one reference period later. The run pauses at the release, and again 3 ns after the reference
 edge that released, inside the reference's low half. There the train is delayed by 0.5 ns, which holds the
-next rising edge well after the first feedback edge, since that edge lies within about 60 ps of the period.
-The run then stops at the first feedback edge (fb at half the supply). The last reference edge before the
-release gives the reference's delay from its source to the PFD, and the train is moved so that the PFD's
-reference edge comes exactly 30 ps after the feedback edge. Both changes are made while the reference is low
+next rising edge well after the first feedback edge (the natural first error lies within about 110 ps). The
+run then stops at the first feedback edge (fb at half the supply), and the train is moved so that the PFD's
+reference edge comes exactly 30 ps after it. Every change of the train is made while the reference is low
 and before its next rising edge, so the switched-capacitor bias sees one low half stretched by the net shift
 (tens of ps) and never a runt.
 
@@ -22,13 +21,23 @@ came before the pause, or when the placed edge would have to start before the st
 
 ## Reference edges
 
-With the 25 ps source edges of the block benches the reference took 30.1, 33.6 and 27.4 ps from the start of
-its source edge to the PFD at tt, ss and ff (runs r19-mend-loop-tt, -ss, -ff). The placed edge must start
-after the stop at the feedback edge, which comes up to one 3 ps step late, so an error of -30 ps could not be
-placed. Every loop deck (bias settle, preset sweep, closed loop) now drives the reference with 5 ps edges and
-the same 2 ns high level. The reference then takes about 16 ps to reach the PFD at tt, and the placed edge
-starts about 13 ps after the stop. The reference buffer restores the edge, so the PFD, BBPD and bias see
-nearly the same edge as before.
+From a 25 ps source edge, as in the block benches, the reference reaches the PFD 30.1, 33.6 and 27.4 ps after
+its source begins to rise at tt, ss and ff (runs r19-mend-loop-tt, -ss, -ff). The placed edge must begin
+after the stop at the feedback edge, which comes up to one 3 ps step late, so an error of -30 ps cannot be
+placed with such an edge. With 5 ps edges the reference takes 16.2, 19.5 and 14.0 ps, and the placed edge
+begins 9 to 16 ps after the stop.
+
+Faster edges throughout the closed-loop deck stopped the run at ff on "timestep too small" at the reference
+edge, 10 ps after the PFD's inputs rose: at 148.95 ns with 5 ps edges (h19-loop-ff-1, after the window's
+start) and at 64.95 ns with 10 ps edges (a scratch copy of that deck). This is the ff stall of the note
+"Timestep stall at ff around the reference input", whose cause is still unknown. tt and ss ran through with
+5 ps edges (h19-loop-tt-1, h19-loop-ss-1).
+
+The closed-loop deck therefore keeps 25 ps edges everywhere but on the edges from 17 ns to the placed edge,
+which take 5 ps. At 16 ns the train changes to 5 ps edges with the same half-level crossing at the source.
+The last 25 ps edge and the release's 5 ps edge give the reference's delay to the PFD with each edge, and 3 ns
+after the placed edge the train returns to 25 ps edges that reach the PFD at the same times as the 5 ps
+train would have. The bias settle and the preset sweep keep 25 ps edges throughout.
 
 ## Model
 
