@@ -334,3 +334,41 @@ paste applied_low.txt freq_low.txt applied_high.txt freq_high.txt | awk '{
     f = ($5 + $10) / 2
     printf "supply_pushing_dc_pct_per_v = %.2f\n", 100 * ($10 - $5) / f / ($7 - $2)
 }'
+
+# step floor: band 4, word 512, vprop at rest, open loop on the bias block's currents held, 32 ns at
+# the closed loop's 3 ps step after 2 ns to settle, read as the loop bench reads its cycles in lock
+floor_band=4
+floor_word=512
+floor_from=2
+floor_to=34
+{
+    echo ".include \"$SIGNOFF_HEADER\""
+    echo ".include \"$SIGNOFF_NETLIST\""
+    echo ".include \"$root/spice/ring.sp\""
+    awk '{ printf ".param i_tail=%s i_dac=%s v_rest=%s\n", $2, $3, $4 }' applied.txt
+    echo ".param tstep=3p tstop=${floor_to}n tfrom=${floor_from}n"
+    awk -v band=$floor_band -v word=$floor_word 'BEGIN {
+        for (bit = 0; bit < 10; bit++) printf ".param bit%d=%d\n", bit, int(word / 2 ^ bit) % 2
+        for (bit = 0; bit < 7; bit++) printf ".param sel%d=%d\n", bit, bit < 7 - band
+        # the band capacitors switched out float at dc, so the operating point holds their plates at zero
+        split("0 45 90 135 180 225 270 315", node, " ")
+        for (k = 1; k <= 8; k++) for (bit = 7 - band; bit < 7; bit++) printf ".ic v(xring.xc%sb%d.top)=0\n", node[k], bit
+    }'
+} > setup.sp
+cp "$root/benches/ring/floor.sp" .
+run_spice floor.sp
+floor_cpu=$cpu
+grep '^floor ' floor.log | awk -v band=$floor_band -v word=$floor_word '
+    {
+        found = 1
+        if ($2 + 0 != band || $3 + 0 != word) { print "floor deck ran at band " $2 " word " $3 > "/dev/stderr"; exit 1 }
+        printf "floor_band = %d\nfloor_word = %d\nfloor_vprop_v = %.4f\n", $2, $3, $4
+    }
+    END { if (!found) { print "nothing applied in floor.log" > "/dev/stderr"; exit 1 } }' || exit 1
+"$meas" freq --column ck0 --level "$half" --from "${floor_from}e-9" --to "${floor_to}e-9" floor.txt |
+    awk '$1 == "freq_ghz" { print "floor_freq_ghz = " $3; found = 1 } END { exit !found }' || exit 1
+"$meas" period-jitter --columns ck0,ck90,ck180,ck270 --level "$half" --from "${floor_from}e-9" --to "${floor_to}e-9" floor.txt |
+    awk '$1 == "period_jitter_pp_ps" { print "period_jitter_floor_ps = " $3; found = 1 } END { exit !found }' || exit 1
+"$meas" spur --column ck0 --level "$half" --fref 250e6 --from "${floor_from}e-9" --to "${floor_to}e-9" floor.txt |
+    awk '$1 == "ref_spur_dbc" { print "ref_spur_floor_dbc = " $3; found = 1 } END { exit !found }' || exit 1
+echo "floor_cpu_s = $floor_cpu"
