@@ -3,9 +3,8 @@ ring_mismatch bench, ring
 .include cells.sp
 .include kit.sp
 .param wire_scale=1
-* a drawn ring can defeat both gmin stepping methods, whose warnings fail the run, so the operating
-* point goes straight to source stepping
-.options method=trap rshunt=1e12 gminsteps=0
+.options method=trap rshunt=1e12
+.include options.sp
 vdd vdd 0 {vdd}
 
 * bias block's settled currents and vrest from the settle deck, dac nominal

@@ -13,6 +13,7 @@ stop=3.2
 step=2p
 settle=130
 cpu_total=0
+retries=0
 
 cp "$root/benches/ring_mismatch/bias.sp" "$root/benches/ring_mismatch/ring.sp" .
 {
@@ -20,7 +21,14 @@ cp "$root/benches/ring_mismatch/bias.sp" "$root/benches/ring_mismatch/ring.sp" .
     cat "$root/spice/ring.sp"
 } > drawn_cells.sp
 
-spend() { cpu_total=$((cpu_total + ${cpu:-0})); }
+# run_spice leaves the deck's times in .cpu_deck, also when it ran in a subshell
+spend() {
+    cpu=$(awk 'FNR == 2 {
+            split($1, user, /[ms]/); split($2, kernel, /[ms]/)
+            printf "%.0f", user[1] * 60 + user[2] + kernel[1] * 60 + kernel[2]
+        }' .cpu_deck)
+    cpu_total=$((cpu_total + ${cpu:-0}))
+}
 
 # cells with every device of ring, tail and buffers drawn for one seed, seed 0 with no shift
 cells() {
@@ -71,9 +79,23 @@ ring() {
         }'
         off_caps $want_band
     } > setup.sp
-    rm -f ring.txt
-    run_spice ring.sp
-    spend
+    # a drawn ring can defeat the gmin methods at one corner and source stepping at another, and the
+    # warnings of a method that failed fail the run, so a failed run is repeated with source stepping alone
+    for method in gmin source; do
+        case $method in
+            gmin) echo "* the default operating point" > options.sp ;;
+            source) echo ".options gminsteps=0" > options.sp ;;
+        esac
+        rm -f ring.txt
+        ( run_spice ring.sp )
+        status=$?
+        spend
+        [ $status -eq 0 ] && break
+        cp ring.log "$name.$method.log"
+        [ $method = gmin ] || { echo "$name: no operating point" >&2; exit 1; }
+        retries=$((retries + 1))
+        echo "$name: run again with source stepping alone" >&2
+    done
     mv ring.txt "$name.txt"
     mv ring.log "$name.log"
     grep '^applied ' "$name.log" | awk -v band="$want_band" -v word="$want_word" -v name="$name" '
@@ -141,4 +163,5 @@ awk -v seeds="$(echo $seeds | wc -w)" -v sigma=$sigma_mv -v devices="$devices" '
         printf "mismatch_sigma_mv_one_fin = %d\nmismatch_seeds = %d\nmismatch_draws_a_seed = %d\n", sigma, count, devices
         printf "quadrature_deg = %.4f\n", worst
     }' seeds.txt || exit 1
+echo "source_stepping_reruns = $retries"
 echo "ring_mismatch_cpu_s = $cpu_total"
