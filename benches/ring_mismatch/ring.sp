@@ -68,7 +68,7 @@ xd315 0 vdd ck315 dv315 INVx1_ASAP7_75t_R
 cd315 ck315 0 {0.5f*cap_scale}
 
 .include state.sp
-.ic v(p0)=0 v(p180)={vdd/2}
+.include hold.sp
 .csparam tstep=tstep
 .csparam tstop=tstop
 .csparam tfrom=tfrom
@@ -90,6 +90,15 @@ foreach bit 6 5 4 3 2 1 0
   let band = band - (s$bit gt half)
 end
 echo "applied $&band $&word $&prop $&itail"
+let p0_start = v(p0)[0]
+let p45_start = v(p45)[0]
+let p90_start = v(p90)[0]
+let p135_start = v(p135)[0]
+let p180_start = v(p180)[0]
+let p225_start = v(p225)[0]
+let p270_start = v(p270)[0]
+let p315_start = v(p315)[0]
+echo "start $&p0_start $&p45_start $&p90_start $&p135_start $&p180_start $&p225_start $&p270_start $&p315_start"
 wrdata ring.txt v(ck0) v(ck90) v(ck180) v(ck270)
 .endc
 .end

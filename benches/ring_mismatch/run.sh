@@ -107,6 +107,9 @@ frequency() {
     "$meas" freq --column ck0 --level "$half" --from "${from}e-9" "$1.txt" | awk '$1 == "freq_ghz" { print $3 }'
 }
 
+# the probes and the nominal ring start from p0 and p180 held for the operating point
+echo ".ic v(p0)=0 v(p180)={vdd/2}" > hold.sp
+
 # band and word for the target on the nominal ring: band 4 at mid word, the band a 10% step a band
 # implies, then its two ends, moving one band at a time while the target lies outside
 cells 0
@@ -146,6 +149,14 @@ f=$(frequency nominal)
 q=$(quadrature nominal)
 [ -n "$f" ] && [ -n "$q" ] || { echo "nominal ring: no frequency or quadrature" >&2; exit 1; }
 printf 'band = %d\nword = %d\nnominal_freq_ghz = %.4f\nnominal_quadrature_deg = %.4f\n' $band $word "$f" "$q"
+
+# each seed's operating point holds all eight nodes where the nominal ring's started, which opens the
+# ring's loop, so that it converges for any draw; the nodes are let go at the first step
+grep '^start ' nominal.log | awk '{
+    split("0 45 90 135 180 225 270 315", node, " ")
+    for (k = 1; k <= 8; k++) printf ".ic v(p%s)=%s\n", node[k], $(k + 1)
+}' > hold.sp
+[ "$(grep -c '^\.ic v(p[0-9]*)=[-+0-9.eE]*$' hold.sp)" -eq 8 ] || { echo "no starting state in nominal.log" >&2; exit 1; }
 
 for seed in $seeds; do
     cells $seed
