@@ -103,4 +103,31 @@ cannot be met; a cheaper method would have to shorten the
 69 ns before the second close, which the first close spends finding the divider's timing for the placed
 error.
 
+## One close and the in-lock window
+
+The closed-loop run now closes once, at the release near 45 ns, and places the error at that close's first
+feedback edge (doc/notes/loop-single-close.md), which takes the 24 ns between the two releases out of the
+run. It goes on past the ten comparisons after the hold to the end of the in-lock window, 8 reference cycles
+that start after the boost has ended (doc/notes/loop-in-lock-window.md). At every corner the hold ended at
+comparison 13 or 14 and the boost after comparison 18, so the window spans comparisons 19 to 27 and the run
+ends at 153 ns, four comparisons past the ten after the hold. The settling run reads loop.txt from the
+twentieth comparison on, the first that can end the ten after a hold, instead of the eleventh.
+
+The closed loop now runs 153 ns against 161 to 169 ns for the two-close bench with the logic's mend. The table gives each deck's processor seconds
+(runs h19-loop-tt-2, -ss-2, -ff-2, four loop runs with their tables and other helpers' benches on the 8
+cores) beside the same decks of the two-close bench on the same tree (runs r19-mend-loop-tt, -ss, -ff, three
+loop runs with their tables).
+
+| Corner | Settle | Preset | Closed loop, two closes | Closed loop, one close and window | Chain, one close |
+| --- | --- | --- | --- | --- | --- |
+| tt | 69 | 194 | 997 (161 ns) | 1,149 (153 ns) | 1,412 |
+| ss | 70 | 192 | 1,015 (169 ns) | 1,103 (153 ns) | 1,365 |
+| ff | 70 | 196 | 1,014 (161 ns) | 1,212 (153 ns) | 1,478 |
+
+The closed loop cost 7.2 to 7.9 s a nanosecond in these runs, against 6.0 to 6.3 s for the two-close deck with
+fewer runs beside it and 12 s in the CI run of 9537f79, so the time a corner follows the machine's load
+more than the deck. At the CI run's 12 s a nanosecond the one-close run would take about 1,840 s and the chain
+about 2,400 s (settle and preset at that run's 103 to 139 and 343 to 439 s), which is the 40 minutes a
+corner of design review R56 with nothing to spare. The specification's 30 minutes a corner stays missed.
+
 Status: open under ci-time.
