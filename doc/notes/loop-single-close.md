@@ -13,8 +13,8 @@ edge that released, inside the reference's low half. There the train is delayed 
 next rising edge well after the first feedback edge (the natural first error lies within about 110 ps). The
 run then stops at the first feedback edge (fb at half the supply), and the train is moved so that the PFD's
 reference edge comes exactly 30 ps after it. Every change of the train is made while the reference is low
-and before its next rising edge, so the switched-capacitor bias sees one low half stretched by the net shift
-(tens of ps) and never a runt.
+and before its next rising edge, so the switched-capacitor bias sees one low half changed by the net shift
+(-88 to +69 ps in runs h19-loop-*-2) and never a runt.
 
 The bench fails when the reference rose between the pause and the first feedback edge, when the feedback edge
 came before the pause, or when the placed edge would have to start before the stop.
@@ -37,7 +37,8 @@ The closed-loop deck therefore keeps 25 ps edges everywhere but on the edges fro
 which take 5 ps. At 16 ns the train changes to 5 ps edges with the same half-level crossing at the source.
 The last 25 ps edge and the release's 5 ps edge give the reference's delay to the PFD with each edge, and 3 ns
 after the placed edge the train returns to 25 ps edges that reach the PFD at the same times as the 5 ps
-train would have. The bias settle and the preset sweep keep 25 ps edges throughout.
+train would have. The bias settle and the preset sweep keep 25 ps edges throughout. With this, the run at
+ff went through to its end at 153 ns (h19-loop-ff-2).
 
 ## Model
 
