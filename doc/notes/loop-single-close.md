@@ -29,7 +29,7 @@ begins 9 to 16 ps after the stop.
 
 Faster edges throughout the closed-loop deck stopped the run at ff on "timestep too small" at the reference
 edge, 10 ps after the PFD's inputs rose: at 148.95 ns with 5 ps edges (h19-loop-ff-1, after the window's
-start) and at 64.95 ns with 10 ps edges (a scratch copy of that deck). This is the ff stall of the note
+start) and at 64.95 ns with 10 ps edges (a scratch copy of that deck with a plain dc supply). This is the ff stall of the note
 "Timestep stall at ff around the reference input", whose cause is still unknown. tt and ss ran through with
 5 ps edges (h19-loop-tt-1, h19-loop-ss-1).
 
