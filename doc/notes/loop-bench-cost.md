@@ -113,21 +113,21 @@ comparison 13 or 14 and the boost after comparison 18, so the window spans compa
 ends at 153 ns, four comparisons past the ten after the hold. The settling run reads loop.txt from the
 twentieth comparison on, the first that can end the ten after a hold, instead of the eleventh.
 
-The closed loop now runs 153 ns against 161 to 169 ns for the two-close bench with the logic's mend. The table gives each deck's processor seconds
-(runs h19-loop-tt-2, -ss-2, -ff-2, four loop runs with their tables and other helpers' benches on the 8
-cores) beside the same decks of the two-close bench on the same tree (runs r19-mend-loop-tt, -ss, -ff, three
-loop runs with their tables).
+The closed loop now runs 153 ns against 161 to 169 ns for the two-close bench with the logic's mend. The
+table gives each deck's processor seconds in runs h19-loop-tt-3, -ss-3 and -ff-3 (four loop runs with their
+tables and other helpers' benches on the 8 cores) beside the closed loop of the two-close bench (runs
+r19-mend-loop-tt, -ss, -ff, three loop runs with their tables).
 
 | Corner | Settle | Preset | Closed loop, two closes | Closed loop, one close and window | Chain, one close |
 | --- | --- | --- | --- | --- | --- |
-| tt | 69 | 194 | 997 (161 ns) | 1,149 (153 ns) | 1,412 |
-| ss | 70 | 192 | 1,015 (169 ns) | 1,103 (153 ns) | 1,365 |
-| ff | 70 | 196 | 1,014 (161 ns) | 1,212 (153 ns) | 1,478 |
+| tt | 71 | 175 | 997 (161 ns) | 978 (153 ns) | 1,224 |
+| ss | 69 | 172 | 1,015 (169 ns) | 983 (153 ns) | 1,224 |
+| ff | 64 | 173 | 1,014 (161 ns) | 1,047 (153 ns) | 1,284 |
 
-The closed loop cost 7.2 to 7.9 s a nanosecond in these runs, against 6.0 to 6.3 s for the two-close deck with
-fewer runs beside it and 12 s in the CI run of 9537f79, so the time a corner follows the machine's load
-more than the deck. At the CI run's 12 s a nanosecond the one-close run would take about 1,840 s and the chain
-about 2,400 s (settle and preset at that run's 103 to 139 and 343 to 439 s), which is the 40 minutes a
-corner of design review R56 with nothing to spare. The specification's 30 minutes a corner stays missed.
+The closed loop cost 6.4 to 6.8 s a nanosecond in these runs, 6.0 to 6.3 s in the two-close runs and 12 s in
+the CI run of 9537f79, so the time a corner follows the machine's load more than the deck. At the CI run's
+12 s a nanosecond the one-close run would take about 1,840 s and the chain about 2,400 s (settle and preset
+at that run's 103 to 139 and 343 to 439 s), which is the 40 minutes a corner of design review R56 with
+nothing to spare. The specification's 30 minutes a corner stays missed.
 
 Status: open under ci-time.

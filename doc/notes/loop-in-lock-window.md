@@ -45,37 +45,40 @@ is 7, since the first and last edges lie inside T0 and T1.
 
 ## Figures
 
-Runs of the commit before the two-stage buffer (runs h19-loop-tt-2, -ss-2, -ff-2), each with the tables beside
-it and the three other loop runs and other helpers' benches on the 8 cores:
+Runs h19-loop-tt-3, -ss-3 and -ff-3 (the two-stage buffer merged), each with the tables beside it, the three
+other loop runs of this set and other helpers' benches on the 8 cores:
 
-| Corner | Window start (ns) | Comparisons | Boost ended after | Lock | period_jitter_pp_ps | ref_spur_dbc | power_mw |
-| --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 121.099 | 19 to 27 | 18 | 0 | 0.232 | -76.03 | 4.269 |
-| ss | 121.082 | 19 to 27 | 18 | 0 | 0.182 | -82.63 | 4.025 |
-| ff | 120.940 | 19 to 27 | 18 | 0 | 0.244 | -73.58 | 3.810 |
+| Corner | Preset band, word | Window start (ns) | Comparisons | Boost ended after | Lock | period_jitter_pp_ps | ref_spur_dbc | power_mw |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 5, 211 | 121.126 | 19 to 27 | 18 | 0 | 0.208 | -74.62 | 3.932 |
+| ss | 7, 697 | 121.051 | 19 to 27 | 18 | 0 | 0.112 | -81.02 | 4.072 |
+| ff | 3, 407 | 121.063 | 19 to 27 | 18 | 0 | 0.153 | -80.80 | 4.046 |
 
 The close itself, from the same runs:
 
 | Corner | First error (ps) | Hold ends at | lock_error (ps) | count_error | correction_sign | model_agreement (%) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | -30.24 | 13 | 1.34 | 0 | 1 | 15.63 |
-| ss | -30.23 | 14 | 1.39 | 0 | 1 | 5.12 |
-| ff | -30.12 | 13 | 1.25 | 0 | 1 | 10.46 |
+| tt | -30.28 | 13 | 0.44 | 0 | 1 | 11.75 |
+| ss | -30.17 | 14 | 0.37 | 0 | 1 | 2.91 |
+| ff | -30.21 | 12 | 1.23 | 0 | 1 | 6.15 |
 
 Processor seconds of each deck:
 
 | Corner | Settle | Preset | Closed loop | Chain | Tables beside it | bench_cpu_s |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 69 | 194 | 1,149 | 1,412 | 547 | 1,962 |
-| ss | 70 | 192 | 1,103 | 1,365 | 527 | 1,893 |
-| ff | 70 | 196 | 1,212 | 1,478 | 555 | 2,035 |
+| tt | 71 | 175 | 978 | 1,224 | 431 | 1,658 |
+| ss | 69 | 172 | 983 | 1,224 | 418 | 1,645 |
+| ff | 64 | 173 | 1,047 | 1,284 | 441 | 1,729 |
+
+The same bench on the one-stage buffer (runs h19-loop-tt-2, -ss-2, -ff-2) gave 0.232, 0.182 and 0.244 ps of
+period jitter, -76.03, -82.63 and -73.58 dBc and 4.269, 4.025 and 3.810 mW, with the same window at every
+corner.
 
 ## Supply ripple
 
 `LOOP_RIPPLE_MV` puts a sine of that amplitude at 250 MHz on the iliq's supply in the closed-loop deck only.
 It is off by default and CI never sets it. The bench prints supply_ripple_mv, read back from vdd over the
-window. With 1 mV at ss (run h19-loop-ss-ripple-2) the spur is -37.74 dBc against -82.63 dBc without ripple,
-the period jitter 0.610 ps and the power 4.025 mW, and the loop held at comparison 15 with lock_error 1.74 ps.
-The earlier run h19-loop-ss-ripple-1, with 5 ps reference edges throughout, gave -37.74 dBc as well. The
-spur meets the row's -32 dBc with 1 mV of ripple, by 5.7 dB, which agrees with design review R48's estimate
-of about -36 dBc a millivolt at ss.
+window. With 1 mV at ss (run h19-loop-ss-ripple-3) the spur is -38.15 dBc against -81.02 dBc without ripple,
+the period jitter 0.583 ps and the power 4.072 mW, and the loop held at comparison 14 with lock_error 0.69 ps.
+The spur meets the row's -32 dBc with 1 mV of ripple by 6.2 dB, near design review R48's estimate of about
+-36 dBc a millivolt at ss. On the one-stage buffer the same run gave -37.74 dBc (h19-loop-ss-ripple-2).
