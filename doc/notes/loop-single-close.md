@@ -38,7 +38,7 @@ which take 5 ps. At 16 ns the train changes to 5 ps edges with the same half-lev
 The last 25 ps edge and the release's 5 ps edge give the reference's delay to the PFD with each edge, and 3 ns
 after the placed edge the train returns to 25 ps edges that reach the PFD at the same times as the 5 ps
 train would have. The bias settle and the preset sweep keep 25 ps edges throughout. With this, the run at
-ff went through to its end at 153 ns (h19-loop-ff-2).
+ff went through to its end at 153 ns (h19-loop-ff-2, and h19-loop-ff-3 on the two-stage buffer).
 
 ## Model
 
