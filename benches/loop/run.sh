@@ -197,7 +197,10 @@ if [ "$status" != ready ]; then
     echo "no window of 8 reference cycles after the hold and the boost ends by comparison $cap: no in-lock figures" >&2
     exit 1
 fi
-awk -v a="$start" -v b="$end" 'NR == 1 || ($1 >= a - 0.1e-9 && $1 <= b + 0.1e-9)' window.txt > window.cut && mv window.cut window.txt
+# the spur takes the whole reference periods that ck0's edges span, so its edges run one ring period past the
+# window's end, or they would span 7 periods and not 8
+tail_end=$(awk -v b="$end" 'BEGIN { printf "%.6e", b + 0.3e-9 }')
+awk -v a="$start" -v b="$tail_end" 'NR == 1 || ($1 >= a - 0.1e-9 && $1 <= b)' window.txt > window.cut && mv window.cut window.txt
 echo "window: $(awk -v a="$start" -v b="$end" 'BEGIN { printf "%.3f to %.3f ns", a * 1e9, b * 1e9 }'), comparisons $first_window to $((first_window + 8)), the boost ended after comparison $boost_end, lock $locked" >&2
 echo "window_start_ns = $(awk -v a="$start" 'BEGIN { printf "%.3f", a * 1e9 }')"
 echo "window_first_comparison = $first_window"
@@ -207,5 +210,5 @@ echo "window_lock = $locked"
 awk 'NR > 1 { if (n++ == 0 || $7 > high) high = $7; if (n == 1 || $7 < low) low = $7 }
     END { printf "supply_ripple_mv = %.3f\n", (high - low) / 2 * 1e3 }' window.txt
 "$meas" period-jitter --columns ck0,ck90,ck180,ck270 --level "$half" --from "$start" --to "$end" window.txt || exit 1
-"$meas" spur --column ck0 --level "$half" --fref 250e6 --from "$start" --to "$end" window.txt || exit 1
+"$meas" spur --column ck0 --level "$half" --fref 250e6 --from "$start" --to "$tail_end" window.txt || exit 1
 "$meas" power --column "i(vip)" --vdd "$vdd" --from "$start" --to "$end" window.txt || exit 1
