@@ -100,15 +100,15 @@ xc315b5 p315 band5 bandb5 vdd vss bandcap c=31.0f
 xc315b6 p315 band6 bandb6 vdd vss bandcap c=33.9f
 
 * base load
-* the buffers' wide first stage adds about 4.7 ff a node, taken out of this load
-cn0 p0 vss {140.3f*cap_scale}
-cn45 p45 vss {140.3f*cap_scale}
-cn90 p90 vss {140.3f*cap_scale}
-cn135 p135 vss {140.3f*cap_scale}
-cn180 p180 vss {140.3f*cap_scale}
-cn225 p225 vss {140.3f*cap_scale}
-cn270 p270 vss {140.3f*cap_scale}
-cn315 p315 vss {140.3f*cap_scale}
+* the buffers' wide first stage adds about 9.9 ff a node, taken out of this load
+cn0 p0 vss {135.1f*cap_scale}
+cn45 p45 vss {135.1f*cap_scale}
+cn90 p90 vss {135.1f*cap_scale}
+cn135 p135 vss {135.1f*cap_scale}
+cn180 p180 vss {135.1f*cap_scale}
+cn225 p225 vss {135.1f*cap_scale}
+cn270 p270 vss {135.1f*cap_scale}
+cn315 p315 vss {135.1f*cap_scale}
 
 * wire loads
 cw1 p0 vss {0.15f*wire_scale}
