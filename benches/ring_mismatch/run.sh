@@ -90,6 +90,12 @@ ring() {
         ( run_spice ring.sp )
         status=$?
         spend
+        # gmin stepping has also ended on a solution with a buffer node near 1e17 V, which the run
+        # then carries without an error
+        if [ $status -eq 0 ] && ! awk -v top="$vdd" 'NR > 1 { for (k = 2; k <= NF; k++) if ($k > top + 0.2 || $k < -0.2) exit 1 }' ring.txt; then
+            echo "$name: outputs outside the supply" >&2
+            status=1
+        fi
         [ $status -eq 0 ] && break
         cp ring.log "$name.$method.log"
         [ $method = gmin ] || { echo "$name: no operating point" >&2; exit 1; }
