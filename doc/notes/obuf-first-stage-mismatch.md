@@ -25,7 +25,7 @@ Two figures in a cell come from two sets of 16 draws. The quadrature figures rea
 
 ## Fix
 
-The buffer is now two inverters, which keep the polarity of four and leave one stage of delay to spread. The first stage has 56 pmos (rvt) and 112 nmos (lvt) fins, the 1 to 2 ratio that puts the trip point below vring/2. The output stage has 16 pmos and 12 nmos fins.
+The buffer is now two inverters, which keep the polarity of four and leave one stage of delay to spread. The first stage has 56 pmos (rvt) and 112 nmos (lvt) fins, the 1 to 2 ratio that puts the trip point below vring/2. The output stage has 16 pmos and 12 nmos fins. A 4 fF capacitor on the first stage's output slows its edge: without it the div bench at ff stopped on "timestep too small" at 0.61 ns behind its 20 ps clock edge from 100 Ω, and with 1 fF it still stopped. With 4 fF the div bench runs at ff (run h19-ring-div-ff-2), and the quadrature rises by about 0.2° at every corner.
 
 Two steps on the way failed. A first stage of 28 and 56 fins met the ring rows at every corner, but left 4.28° at ff on the ring_mismatch bench (run h19-ring-mm-ff-7), 3.59° of it with the buffers drawn alone. An output stage of 24 and 18 fins stopped the ring bench's supply-pushing deck at ff on "timestep too small" at 0.41 ns when it was run at the closed loop's 3 ps step, and the step floor deck at 2.15 ns. The cause was the fast edge on the lightly loaded outputs that drive the divider and its dummies (a kit inverter and 0.5 fF on the ring bench). With 10 fF on those outputs, or with the 16 and 12 fin stage, both decks ran, as did the old buffer.
 

@@ -12,11 +12,11 @@ The operating point needed three measures. The band capacitors switched out of t
 
 | Corner | Run | Band, word | Nominal (GHz) | Worst seed | quadrature_deg | Processor time (s) |
 |---|---|---|---|---|---|---|
-| tt | h19-ring-mm-tt-9 | 5, 325 | 5.012 | 3 | 2.85 | 194 |
-| ss | h19-ring-mm-ss-9 | 7, 732 | 5.017 | 3 | 3.26 | 206 |
-| ff | h19-ring-mm-ff-9 | 3, 641 | 5.011 | 11 | 3.33 | 187 |
+| tt | h19-ring-mm-tt-10 | 5, 318 | 5.012 | 3 | 3.09 | 232 |
+| ss | h19-ring-mm-ss-10 | 7, 719 | 5.018 | 3 | 3.42 | 208 |
+| ff | h19-ring-mm-ff-10 | 3, 635 | 5.011 | 11 | 3.54 | 220 |
 
-The undrawn ring reads 0.001 to 0.003°. The row holds at every corner. At ss two of the seeds were run again with source stepping. On the earlier buffer of 28 and 56 fins ff gave 4.28° (run h19-ring-mm-ff-7), and the same draws at ff with only the buffers drawn gave 3.59° and with only the ring's own devices 3.28° on seed 11, so the ring alone takes most of the margin on that seed.
+The undrawn ring reads 0.001°. Before the 4 fF on the buffer's first-stage output the same bench gave 2.85°, 3.26° and 3.33° (runs h19-ring-mm-tt-9, -ss-9, -ff-9). The row holds at every corner. At ss two of the seeds were run again with source stepping. On the earlier buffer of 28 and 56 fins ff gave 4.28° (run h19-ring-mm-ff-7), and the same draws at ff with only the buffers drawn gave 3.59° and with only the ring's own devices 3.28° on seed 11, so the ring alone takes most of the margin on that seed.
 
 At the fixed band and word the frequency moves from seed to seed, 4.27 to 5.69 GHz at tt (8.3% σ), 4.70 to 5.29 GHz at ss (3.4%) and 3.99 to 6.00 GHz at ff (11.8%). At tt it follows the threshold difference between the tail's 6-fin base diode (nmn1) and its 220-fin mirror (nmn2), by about 0.65% a mV, and that pair has σ near 10 mV. The quadrature is read at each seed's own frequency, so a seed that runs fast reads a little high in degrees. The range rows run on the nominal ring only, and their margin at ss is 0.7 to 3%, far less than this spread.
 
