@@ -33,16 +33,16 @@ The wider first stage adds about 9.9 fF to every ring node. The base load of eac
 
 ## Result
 
-The ring bench was run on the final buffer at tt, ss and ff, each with its two crossings. Figures of the CI run of ca1a3c0 on the old buffer are given in parentheses.
+The ring bench was run on the final buffer at tt, ss and ff, each with its crossings. Figures of the CI run of ca1a3c0 on the old buffer are given in parentheses.
 
 | Point | Run | range_top (GHz) | range_bottom (GHz) | Overlap (%) | Gain at word 0 and full (1/V) | Buffer power (mW) |
 |---|---|---|---|---|---|---|
-| tt | h19-ring-ring-tt-4 | 6.590 (6.59) | 2.930 (2.93) | 38.67 (38.7) | 1.224, 1.217 | 0.376 (0.162) |
-| ss | h19-ring-ring-ss-4 | 5.156 (5.09) | 2.433 (2.42) | 38.34 (38.5) | 1.047, 0.957 | 0.332 |
-| ff | h19-ring-ring-ff-4 | 7.879 (8.03) | 3.496 (3.54) | 36.13 (35.0) | 1.129, 1.174 | 0.638 |
-| ss, -40 °C | h19-ring-ring-ss-4 | 5.765 (5.67) | 2.646 | 46.76 | 1.396, 1.384 | 0.205 |
-| ff, 125 °C, 0.665 V | h19-ring-ring-ff-4 | 7.727 | 3.683 | 27.53 | 0.953, 0.993 | 0.696 |
+| tt | h19-ring-ring-tt-5 | 6.595 (6.59) | 2.931 (2.93) | 38.68 (38.7) | 1.225, 1.234 | 0.440 (0.162) |
+| ss | h19-ring-ring-ss-5 | 5.163 (5.09) | 2.434 (2.42) | 38.20 (38.5) | 1.044, 0.952 | 0.406 |
+| ff | h19-ring-ring-ff-5 | 7.887 (8.03) | 3.498 (3.54) | 35.94 (35.0) | 1.128, 1.178 | 0.691 |
+| ss, -40 °C | h19-ring-ring-ss-5 | 5.775 (5.67) | 2.647 | 46.59 | 1.399, 1.372 | 0.289 |
+| ff, 125 °C, 0.665 V | h19-ring-ring-ff-5 | 7.738 | 3.685 | 27.43 | 0.963, 0.997 | 0.732 |
 
-The old buffer's power at tt is from run h19-ring-base-tt-1. Every ring row holds at the three corners and both crossings, and no runt was counted. The first stage's crossover current raises the buffers' power to at most 0.7 mW, against 1.5 mW in the budget. The quadrature error is judged by the ring_mismatch bench (see the note ring: quadrature under mismatch).
+The old buffer's power at tt is from run h19-ring-base-tt-1. Every ring row holds at the three corners and both crossings, and no runt was counted. The first stage's crossover current raises the buffers' power to at most 0.73 mW, against 1.5 mW in the budget. The quadrature error is judged by the ring_mismatch bench (see the note ring: quadrature under mismatch).
 
 Status: closed

@@ -8,12 +8,10 @@ The band capacitors switched out float at DC, so their plates are held at zero f
 
 | Point | Run | Ring (GHz) | Period jitter floor (ps) | Spur floor (dBc) | Processor time (s) |
 |---|---|---|---|---|---|
-| tt | h19-ring-ring-tt-4 | 4.701 | 0.082 | -88.8 | 52 |
-| ss | h19-ring-ring-ss-4 | 3.875 | 0.017 | -86.8 | 57 |
-| ff | h19-ring-ring-ff-4 | 5.377 | 0.021 | -89.4 | 74 |
-| tt, -40 °C | h19-ring-ring-tt-4 | 4.829 | 0.036 | -78.3 | 59 |
-| tt, 125 °C, 0.665 V | h19-ring-ring-tt-4 | 4.556 | 0.032 | -93.0 | 63 |
-| ss, -40 °C | h19-ring-ring-ss-4 | 4.283 | 0.314 | -91.8 | 60 |
-| ff, 125 °C, 0.665 V | h19-ring-ring-ff-4 | 5.223 | 0.084 | -88.0 | 62 |
+| tt | h19-ring-ring-tt-5 | 4.706 | 0.053 | -107.4 | 50 |
+| ss | h19-ring-ring-ss-5 | 3.880 | 0.023 | -91.2 | 45 |
+| ff | h19-ring-ring-ff-5 | 5.382 | 0.059 | -101.8 | 88 |
+| ss, -40 °C | h19-ring-ring-ss-5 | 4.286 | 0.073 | -96.8 | 47 |
+| ff, 125 °C, 0.665 V | h19-ring-ring-ff-5 | 5.228 | 0.089 | -90.6 | 55 |
 
-At tt, ss and ff, the corners of the loop bench, both figures lie far below the levels at which the in-lock window must run at 200 points a ring cycle (0.3 ps of period and -60 dBc). At ss and -40 °C the period floor is 0.314 ps. On the earlier buffer of 28 and 56 fins the same point gave 0.349 ps, equal in each quarter of the window (0.348 to 0.349 ps over 8 ns each, the frequency steady to 1 ppm), so it is a fixed pattern of the 3 ps grid against a 235 ps period and not a drift of the ring. That point is not one of the loop bench's corners. The deck adds 50 to 75 s of processor time to each ring bench run, which took 250 to 350 s in all.
+At every point both figures lie far below the levels at which the in-lock window must run at 200 points a ring cycle (0.3 ps of period and -60 dBc). On two earlier buffers the ss and -40 °C point gave 0.349 and 0.314 ps, equal in each quarter of the window (0.348 to 0.349 ps over 8 ns each, the frequency steady to 1 ppm), so the floor is a fixed pattern of the 3 ps grid against the ring's period, and it moves with small changes to the ring's edges. That point is not one of the loop bench's corners. The deck adds 50 to 75 s of processor time to each ring bench run, which took 250 to 350 s in all.
