@@ -14,4 +14,4 @@ The band capacitors switched out float at DC, so their plates are held at zero f
 | ss, -40 °C | h19-ring-ring-ss-5 | 4.286 | 0.073 | -96.8 | 47 |
 | ff, 125 °C, 0.665 V | h19-ring-ring-ff-5 | 5.228 | 0.089 | -90.6 | 55 |
 
-At every point both figures lie far below the levels at which the in-lock window must run at 200 points a ring cycle (0.3 ps of period and -60 dBc). On two earlier buffers the ss and -40 °C point gave 0.349 and 0.314 ps, equal in each quarter of the window (0.348 to 0.349 ps over 8 ns each, the frequency steady to 1 ppm), so the floor is a fixed pattern of the 3 ps grid against the ring's period, and it moves with small changes to the ring's edges. That point is not one of the loop bench's corners. The deck adds 50 to 75 s of processor time to each ring bench run, which took 250 to 350 s in all.
+At every point both figures lie far below the levels at which the in-lock window must run at 200 points a ring cycle (0.3 ps of period and -60 dBc). On two earlier buffers the ss and -40 °C point gave 0.349 and 0.314 ps, equal in each quarter of the window (0.348 to 0.349 ps over 8 ns each, the frequency steady to 1 ppm), so the floor is a fixed pattern of the 3 ps grid against the ring's period, and it moves with small changes to the ring's edges. That point is not one of the loop bench's corners. The deck adds 45 to 90 s of processor time to each ring bench run.
