@@ -544,7 +544,7 @@ One reviewer who had no part in the design read it as built, with the plan and t
 rows not yet measured (spur, period jitter, power, quadrature and random jitter), and a clean-clone CI run of
 9537f79 gave the figures of R45 and R51. A further reviewer read the plan's changes for those findings and found
 R54 to R58 by reading and arithmetic. The findings R47 to R49, R52 to R55, R57 and R58 are not in this table
-yet. A run named RUN-TBD is not yet made.
+yet.
 
 .. list-table::
    :header-rows: 1
@@ -578,9 +578,10 @@ yet. A run named RUN-TBD is not yet made.
      - blocks quadrature_error
      - A first stage of at least 14 pmos and 28 nmos fins, or a pseudo-differential first stage slicing p0
        against p180, with the added capacitance taken out of the ring nodes' base load in the same change.
-     - ``ring_mismatch`` bench figure quadrature_deg (row quadrature_error) over its fixed seeds on the
-       resized buffer, run RUN-TBD. ``ring`` bench row range_top at ss and the crossing row
-       range_top_slow_cold, runs RUN-TBD.
+     - ``ring_mismatch`` bench figure quadrature_deg (row quadrature_error) over its 16 fixed seeds on the
+       two-stage buffer with a first stage of 56 and 112 fins: 3.09°, 3.42° and 3.54° at tt, ss and ff (runs
+       h19-ring-mm-tt-10, -ss-10, -ff-10). ``ring`` bench rows range_top at ss, 5.163 GHz, and
+       range_top_slow_cold, 5.775 GHz (runs h19-ring-ring-ss-5 and its crossing).
    * - R50
      - The held loop saved divclk and control nodes, not ck0 to ck270 or the supply current, and divclk
        carries the live divider's load, which no output phase has. The boost lasts 16 comparisons after a
@@ -593,8 +594,9 @@ yet. A run named RUN-TBD is not yet made.
        step, and on a synthetic clock sampled on the same grid. Where it passes 0.3 ps of period or -60 dBc,
        the window runs at 200 points a ring cycle.
      - ``loop`` bench figures period_jitter_pp_ps (worst of the four phases), ref_spur_dbc and power_mw (rows
-       period_jitter, reference_spur and power), runs RUN-TBD, and their floor figures on the ``ring``
-       bench's open-loop window, runs RUN-TBD. The synthetic clock is a test of ``iliq-meas``: a clean
+       period_jitter, reference_spur and power): 0.115, 0.094 and 0.329 ps, -76.13, -82.50 and -68.07 dBc,
+       4.546 mW at tt (runs r19-final-loop-tt, -ss, -ff), and their floor figures on the ``ring``
+       bench's open-loop window, 0.023 to 0.089 ps and -90.6 to -107.4 dBc (runs h19-ring-ring-*-5). The synthetic clock is a test of ``iliq-meas``: a clean
        clock on a 3 ps grid reads under 0.25 ps, -80 dBc and 0.02°, beside known-answer tests of
        period-jitter, spur, quadrature and power (``make -C meas test``, 336 checks).
    * - R51
@@ -606,8 +608,9 @@ yet. A run named RUN-TBD is not yet made.
      - The error is placed without a first close (for example from the ring period read before the release
        and the divider's delay from its own bench at the corner), or another change keeps the step, with
        the loop bench and its in-lock window within 40 minutes a corner (R56).
-     - The ``loop`` bench's processor time per deck, printed in its log and recorded in the README, run
-       RUN-TBD.
+     - The ``loop`` bench's processor time per deck, printed in its log and recorded in the README: the
+       closed loop 826 to 937 s for 153 ns and the chain 1,070 to 1,193 s a corner (runs
+       r19-final-loop-tt, -ss, -ff), with one close in place of two.
    * - R56
      - Without the first close, reset, the start cycles, the register writes, the bias wait, a parked cycle
        and two edges to the release still put the first comparison near 45 ns, which saves about 290 s. With
@@ -619,5 +622,6 @@ yet. A run named RUN-TBD is not yet made.
        window stays within 40 minutes a corner and CI within 60 minutes, and the 30-minute aim stays listed
        with this reason. A row that misses at the loop's own step is confirmed once by the whole run at 200
        points a ring cycle outside CI.
-     - Each deck's processor time from one CI run, printed in the ``loop`` bench's log and recorded in the
-       README, run RUN-TBD.
+     - Each deck's processor time, printed in the ``loop`` bench's log and recorded in the README (runs
+       r19-final-loop-tt, -ss, -ff and the CI run named there). No in-lock row misses at the loop's step or
+       lies within its floor of the limit, so no run at 200 points a ring cycle was made.
