@@ -28,32 +28,31 @@ races the reference from the fastest band down until the reference wins. The loo
 
 Every figure below names its run: the bench, the corner, and whether it comes from transistors (schematic with
 0.15 fF on every local net) or from the loop model on tables that its bench measures on transistors at that
-corner. No layout exists, so no figure is extracted. The figures come from the CI run of commit ca1a3c0 on a
-clean clone (`CI=true bash .ci/run`, which calls `make test`), which ended in `SIGNOFF OPEN`: 23 of 37 rows met
-and every other one on the pending list. Later commits change documents, the reasons on the
-pending list and, after a review of the change, two loop bench scripts: the refine windows' sort is shared by
-the word pick and the agreement's ring frequency (benches/loop/windows.awk), and the boost and late trace fails
-on a loop.txt without its columns. Those two were checked on the saved files of s3-loop-tt-1, -ss-1 and -ff-1
-(the same words, ring frequencies, trace and model_agreement 21.7683542% at ss) but have not been through a CI
-run.
+corner. No layout exists, so no figure is extracted. The figures come from the CI run of commit d56df0f on a
+clean clone (`CI=true bash .ci/run`, which calls `make test`), which ended in `SIGNOFF OPEN`: 28 of 37 rows met
+and every other one on the pending list. The commits after it change documents only.
 
 | Row of the specification | Limit | tt | ss | ff | Run |
 | --- | --- | --- | --- | --- | --- |
-| range_bottom (GHz) | at most 4.0 | 2.93 | 2.42 | 3.54 | `ring`, transistors |
-| range_top (GHz) | at least 5.0 | 6.59 | 5.09 | 8.03 | `ring`, transistors |
-| band_overlap (%) | at least 25 | 38.7 | 38.5 | 35.0 | `ring`, transistors |
+| range_bottom (GHz) | at most 4.0 | 2.93 | 2.43 | 3.50 | `ring`, transistors |
+| range_top (GHz) | at least 5.0 | 6.60 | 5.16 | 7.89 | `ring`, transistors |
+| band_overlap (%) | at least 25 | 38.7 | 38.2 | 35.9 | `ring`, transistors |
 | band_change_runts | 0 | 0 | 0 | 0 | `ring`, transistors |
-| range_bottom_fast_hot (GHz), ff at 125 °C and 0.665 V | at most 4.0 | | | 3.73 | `ring`, transistors |
-| range_top_slow_cold (GHz), ss at -40 °C and 0.665 V | at least 5.0 | | 5.67 | | `ring`, transistors |
-| lock_transistors_typical, lock_transistors (ps) | at most 10 | 4.76 | 6.85 | 0.71 | `loop`, whole loop on transistors, worst of the ten comparisons after the hold |
+| range_bottom_fast_hot (GHz), ff at 125 °C and 0.665 V | at most 4.0 | | | 3.69 | `ring`, transistors |
+| range_top_slow_cold (GHz), ss at -40 °C and 0.665 V | at least 5.0 | | 5.77 | | `ring`, transistors |
+| lock_transistors_typical, lock_transistors (ps) | at most 10 | 1.79 | 1.30 | 0.59 | `loop`, whole loop on transistors, worst of the ten comparisons after the hold |
 | lock_cycle_count | 0 | 0 | 0 | 0 | `loop`, whole loop on transistors |
 | lock_correction_sign | 1 | 1 | 1 | 1 | `loop`, whole loop on transistors |
-| model_agreement (%) | at most 20 | 10.34 | 21.77, unmet | 4.27 | `loop`, transistors against the loop model |
-| lock_time (µs) | at most 2.0 | 0.86 | 0.75 | 0.79 | `model`, loop model |
-| bandwidth_low, bandwidth_high (MHz) | 2.5 to 8 | 4.80 to 5.04 | 3.41 to 4.13 | 4.25 to 4.29 | `model`, loop model |
-| peaking (dB) | at most 2 | 1.07 | 1.42 | 1.25 | `model`, loop model |
+| quadrature_error (°) | at most 4 | 3.09 | 3.42 | 3.54 | `ring_mismatch`, transistors, worst of 16 mismatch seeds and four pairs |
+| reference_spur (dBc), slow corner | at most -32 (stretch -35) | -76.13 | -82.50 | -68.07 | `loop`, whole loop on transistors, ck0 over 8 reference cycles in lock |
+| period_jitter (ps) | at most 3 (stretch 2) | 0.115 | 0.094 | 0.329 | `loop`, whole loop on transistors, worst of the four phases over 8 reference cycles in lock |
+| power (mW), typical corner | at most 16 | 4.546 | 4.183 | 4.345 | `loop`, whole loop on transistors, the IP's own supply over 8 reference cycles in lock |
+| model_agreement (%) | at most 20 | 10.25 | 8.71 | 4.91 | `loop`, transistors against the loop model |
+| lock_time (µs) | at most 2.0 | 0.88 | 0.69 | 0.84 | `model`, loop model |
+| bandwidth_low, bandwidth_high (MHz) | 2.5 to 8 | 4.81 to 5.06 | 3.44 to 4.15 | 4.28 to 4.42 | `model`, loop model |
+| peaking (dB) | at most 2 | 1.06 | 1.50 | 1.18 | `model`, loop model |
 | mode_change_runts | 0 | 0 | 0 | 0 | `model`, loop model |
-| logic_bench (failed checks) | 0 | 1 of 61 cases, unmet | | | `logic`, Verilator bench around the loop model |
+| logic_bench (failed checks) | 0 | 1 of 62 cases, unmet | | | `logic`, Verilator bench around the loop model |
 | logic_reset (unknown outputs) | 0 | 0 | | | `logic`, Icarus reset test, which also reached cal_fail |
 
 The logic bench's one failure is dither_top, a listed miss (doc/notes/logic-dither-top.md).
@@ -62,8 +61,8 @@ Project rows, which hold the plan's figures at every corner:
 
 | Row | Limit | tt | ss | ff | Run |
 | --- | --- | --- | --- | --- | --- |
-| ring_gain_word0 (1/V) | 0.88 to 1.32 | 1.219 | 1.037 | 1.121 | `ring`, transistors |
-| ring_gain_wordfull (1/V) | 0.88 to 1.32 | 1.229 | 0.945 | 1.183 | `ring`, transistors |
+| ring_gain_word0 (1/V) | 0.88 to 1.32 | 1.225 | 1.044 | 1.128 | `ring`, transistors |
+| ring_gain_wordfull (1/V) | 0.88 to 1.32 | 1.234 | 0.952 | 1.178 | `ring`, transistors |
 | tail_noise (dB/Hz at 5 MHz) | at most -152 | -145.3, unmet | -146.5, unmet | -144.1, unmet | `tailnoise`, .noise on transistors |
 | bbpd_sign (points) | 0 | 0 | 0 | 0 | `bbpd`, transistors |
 | bbpd_offset (ps) | -5 to 5 | -0.56 | 1.76 | -0.78 | `bbpd`, transistors (runs digits-bbpd-tt, -ss, -ff) |
@@ -74,19 +73,29 @@ Project rows, which hold the plan's figures at every corner:
 | idac_dnl (LSB) | at most 1 | 73.7, unmet | 54.4, unmet | 96.5, unmet | `idac`, transistors, 16 mismatch seeds |
 | idac_dither_mean_error (LSB) | at most 0.5 | 1.83, unmet | 2.11, unmet | 1.67, unmet | `idac`, transistors, 511 and 512 toggled |
 
-The ring bench also prints the supply pushing at DC, 38.4, 62.4 and 36.0 %/V at tt, ss and ff, and the tail's
-filtered gate against its diode at the end of its settle, -0.13, -0.38 and 2.28 mV (11.7 mV at ff, 125 °C and
-0.665 V). The rows not met, and every part of the specification not built yet, are listed in `signoff/pending`,
+The in-lock rows are taken in lock, after the hold and the boost, before the lock flag, with the integral path
+in the fine gear (Loop on transistors). The ring bench also prints the tail's filtered gate against its diode at
+the end of its settle, -0.13, -0.38 and 2.28 mV at tt, ss and ff (11.68 mV at ff, 125 °C and 0.665 V), and the
+step's floor of the in-lock figures on the ring alone, 0.053, 0.023 and 0.059 ps and -107.4, -91.2 and
+-101.8 dBc. The rows not met, and every part of the specification not built yet, are listed in `signoff/pending`,
 which CI prints.
 
 ### Changes of this release
 
 The figures in this section come from `signoff sim` runs of each change, named beside each figure. The first
-three rows are this release's, the next four came with the CI run of 197a4e9, and the rest come from earlier
-branches before they were merged.
+seven rows are this release's, and the CI run of d56df0f gave the same loop, ring and quadrature figures to the
+last printed digit. The next three came with the CI run of ca1a3c0, the next four with that of 197a4e9, and the
+rest come from earlier branches before they were merged.
 
 | Change | Figures | Runs |
 | --- | --- | --- |
+| Logic: the accumulator skips the first cycle after a close, whose late flag is still the decision from before it; logic bench case stale_late and the removal first-track | transistors and model keep the boost for 18 comparisons at every corner; on the two-close bench lock_error 1.46, 1.56 and 0.79 ps and model_agreement 8.54%, 2.91% and 4.27% (21.77% at ss before); 61 of 62 logic cases pass, 9 of 11 removals caught | r19-mend-loop-tt, -ss, -ff; h19-meas-logic-1, h19-meas-logic-removals-1 |
+| Loop bench: one close, its error placed at the close's first feedback edge, with 5 ps reference edges only around the placed edge | closed loop 826 to 937 s of processor time for 153 ns, chain 1,070 to 1,193 s a corner (two closes: 997 to 1,015 s and 1,229 to 1,244 s in r19-mend-loop-*) | r19-final-loop-tt, -ss, -ff |
+| Loop bench: the in-lock window of 8 reference cycles after the hold and the boost, on ck0 to ck270 and the IP's own supply current | period_jitter_pp_ps 0.115, 0.094 and 0.329 ps; ref_spur_dbc -76.13, -82.50 and -68.07 dBc; power_mw 4.546, 4.183 and 4.345 mW; -38.15 dBc with 1 mV of 250 MHz ripple at ss | r19-final-loop-tt, -ss, -ff; h19-loop-ss-ripple-3 (intermediate buffer) |
+| Buffer: two stages, the first of 56 pmos and 112 nmos fins with 4 fF on its output; the ring nodes' base load 135.1 fF instead of 145 fF | quadrature_error 3.09°, 3.42° and 3.54° over 16 seeds; range_top 6.595, 5.163 and 7.887 GHz, range_top_slow_cold 5.775 GHz; buffer power 0.44, 0.41 and 0.69 mW (0.16 mW at tt before) | h19-ring-mm-tt-10, -ss-10, -ff-10; h19-ring-ring-tt-5, -ss-5, -ff-5 |
+| ring_mismatch bench: 16 fixed seeds with delvtrand of 25 mV/√fins on every device of the ring, the tail and the buffers, near 5.0 GHz | quadrature_deg as above; the ring's frequency at a fixed word spreads by 8.3%, 3.4% and 11.8% σ over the seeds, from the tail's base diode (pending tail-mismatch-frequency) | h19-ring-mm-tt-10, -ss-10, -ff-10 |
+| Ring bench: the step's floor, period jitter and spur on the open-loop ring at band 4 and word 512 over 32 ns at 3 ps | 0.053, 0.023 and 0.059 ps; -107.4, -91.2 and -101.8 dBc | h19-ring-ring-tt-5, -ss-5, -ff-5 |
+| iliq-meas: period jitter as the worst of several phases, --to on period jitter and spur, and power; tests of known answers, a clean clock on a 3 ps grid (under 0.16 ps, -87 dBc and 0.01°), the worst in both orders and garbled input | 336 checks pass (239 before) | `make -C meas test` |
 | Model: the pump's charge per comparison from a table against the PFD's net width, plain and boosted, measured on repeated probes of the tables' PFD deck, in place of currents integrated over the pulses | model_agreement 10.34%, 21.77% and 4.27% at tt, ss and ff (3.54%, 26.8% and 25.0% before); lock time 0.86, 0.75 and 0.79 µs; the plain table lands within 0.01 to 0.1 fC of the transistor loop's own charge per comparison | s3-loop-tt-1, -ss-1, -ff-1; s3-model-tt-1, -ss-1, -ff-1 |
 | Loop bench: a fourth preset window at the word picked from the three, and the word taken again between the windows that bracket the target; the bench prints the comparisons under boost and the late flags after the close | the same preset words at tt, ss and ff (840, 761, 358), with the ring read at the word itself (4.99999, 5.00007 and 5.000003 GHz); at ss the three windows had ended 56 words short of it | s3-loop-tt-1, -ss-1, -ff-1 |
 | bbpd bench: fb edge times written to twelve digits instead of six, which had put every edge after 10 ns on a 0.1 ps grid | bbpd_offset -0.51 to -0.56 ps at tt, 1.76 at ss unchanged, -0.81 to -0.78 ps at ff; hysteresis 0.68, 0.73 and 0.63 ps | digits-bbpd-tt, -ss, -ff |
@@ -98,101 +107,93 @@ branches before they were merged.
 | The model carries vrest as a second RC node (vrest_r measured, vrest_c from the netlist) | lock time 1.05 µs, bandwidth 5.30 to 5.77 MHz, peaking 1.03 dB at tt; the old divider's 17.5 kΩ and 7.8 pF on the same tables gave 9.50 to 9.77 MHz and 3.87 dB | h-vrest-model-tt-3 |
 | Tail: base mirror gate filtered by 10 MΩ and 1.4 pF with a timed start-up bypass, mirror at 150 nm, vmid filtered to vss | tail_noise -145.3, -146.5 and -144.1 dB/Hz at 5 MHz (tail share -151.1, -152.2, -149.3); ring range 2.93 to 6.59, 2.42 to 5.09 and 3.54 to 8.04 GHz; supply pushing 38.4, 62.4 and 36.0 %/V at DC | h-tail-noise-*-6, h-tail-tt-6, -ss-6, -ff-6 |
 | DAC code register on the falling reference edge; idac bench toggles 504 and 520, then 511 and 512, on every falling edge | idac_dither_mean_error 1.83, 2.11 and 1.67 LSB (limit 0.5); segmented attempt 4 missed | h-dac-tt-3, h-dac-ss-2, h-dac-ff-1 |
-| Logic: fine step the floor until lock, stored word only in band-override and integral-hold, a warm close back to the coarse gear after 48 cycles of one sign or a slipped window, band rules before lock in normal mode, loss rules by mode with a new race in normal mode, lock run limit 32 | 60 of 61 cases pass; dither_top is a listed miss; 8 of 10 rule removals caught (`make logic-removals`) | h-logic-2, h-logic-removals-1 and -2 |
+| Logic: fine step the floor until lock, stored word only in band-override and integral-hold, a warm close back to the coarse gear after 48 cycles of one sign or a slipped window, band rules before lock in normal mode, loss rules by mode with a new race in normal mode, lock run limit 32 | 60 of 61 cases passed then; dither_top is a listed miss; 8 of 10 rule removals caught (`make logic-removals`) | h-logic-2, h-logic-removals-1 and -2 |
 | Loop bench: ten comparisons judged after the first hold, which must come by comparison 40; preset on the ring's part of the IP; dummy dividers as their clocked input stage (divload); tables in about three quarters of their time | preset 901 to 525 s and tables 1,800 to about 1,350 s at tt under the same load | h-loop-tt-1, h-loop-tt-2 |
 
 The tail's filter settles in tens of µs, and its bypass opens on a timer, so the loop and model benches set the
 filtered gate and vmid to their settled values after their bias settle, which had left the gate 34 mV high at tt
 and 109 mV high at ff (doc/notes/loop-tail-state.md). The start-up itself is open as `tail-startup`.
 
-### Held out of this release
+### Attempts not kept
 
-Two branches carry mends that their own benches meet but the transistor loop does not yet take.
-
-| Branch | Change | Its benches | Closed loop |
-| --- | --- | --- | --- |
-| s3-bias | the tail at five times its branch current with a degenerated base mirror and a held start-up bypass; the DAC with saturated nmos_sram switches, a split drive and its reference gate filtered through 10 MΩ and 1 pF | tail_noise -154.48, -155.39 and -152.88 dB/Hz, idac_dither_mean_error 0.021, 0.083 and 0.069 LSB, every ring row met (s3-bias-tailnoise-*, s3-bias-idac-*-3, s3-bias-ring-*-1) | at ff "timestep too small" at 97.06 ns; at tt and ss the error runs away at 2 to 3 ps a cycle after the boost ends (s3-final-loop-tt-1, -ss-1, -ff-1; doc/notes/loop-tail-dac-branch.md) |
-| stale-late | the accumulator skips the first cycle after a close, whose late flag is the decision from before the close; logic bench case stale_late and removal first-track | 61 of 62 logic cases pass (dither_top the listed miss), 9 of 11 removals caught | every lock row and model_agreement met at tt, ss and ff: lock_error 1.46, 1.56 and 0.79 ps, model_agreement 8.54%, 2.91% and 4.27% (stale-loop-tt-1, -ss-1, -ff-1, made after the CI run of ca1a3c0; doc/notes/logic-stale-late.md) |
+A quieter tail (five times the diode-branch current, a degenerated base mirror and a held start-up bypass) and a
+DAC with saturated nmos_sram switches, a split drive and a filtered reference gate met tail_noise and
+idac_dither_mean_error on their own benches on a helper branch that was never merged, so the repository holds
+neither its netlists nor its commits. The closed loop did not hold on it (doc/notes/loop-tail-dac-branch.md), and
+the rows it met stay pending with its figures as an attempt.
 
 ### Loop on transistors
 
 The `loop` bench runs the whole IP on transistors with the logic in d_cosim. It settles the bias, then finds
 the band and word nearest 5.0 GHz at N = 20 in one deck: every band at mid word in windows of 2.5 ns, then the
-best band's guess until 45 ns and three words around it. A fourth window then reads the ring at
-the word picked from the three, and the word is taken again between the two windows that bracket the target.
-That deck holds only the part of the IP that sets the
-ring's frequency with the loop open (iliq_ring: ring, buffers, divider clock loads, tail, DAC, bias, proportional
-node and the disabled pump), which picks the same word as the whole IP at tt and costs about half as much (note
-Loop bench over its time budget). It runs at the closed loop's own largest step of 3 ps, because trap's ring
-frequency follows the step: at 4 ps the preset read the ring 790 ppm slower than the closed loop ran it, which
-was the whole of the closed loop's offset against its preset (doc/notes/loop-preset-step.md). Every deck starts under uic, whose first step kicks the
-bias's mirror gates, and the ring runs up to 0.5% slow for some 40 ns after it, so the words are read from
-45 to 55 ns (doc/notes/loop-preset-drift.md). One run then closes the loop twice in band-override with that
-preset word. The first close gives the divider's timing. Inside the second close's hold, before its release,
-the whole reference train from there on is shifted so that the first comparison reads -30 ps. The first hold is
-the first ten comparisons within 10 ps with the ring counting exactly 10·N cycles over their ten reference
-cycles, and it must come within 40 comparisons of the close. The run goes on for ten comparisons after it, and
-lock_error, count_error and lock_slope_ps_per_cycle (a least-squares fit) are judged over those ten, so a
-loop that holds and then drifts out fails. hold_comparison gives the comparison that ends the hold. A run
-with no hold by comparison 40 stops there, prints hold_missed = 1 and the worst error of every comparison
-as lock_error, which fails the rows, and says why on stderr. Both closes come through the bias wait, which parks vprop for a cycle, so
-the ring starts each close about 1.4% slow and comes back with the proportional node's time constant; the bench
-prints that drift as ring_offset_ppm (over the ten ring periods before the first release) and vprop_offset_mv
-(at the judged close). The word on the DAC's code lines 2 ns after the close is read back and must equal the
-preset, and the first comparison must lie within 20 ps of the placed error.
+best band's guess until 45 ns and three words around it. A fourth window then reads the ring at the word picked
+from the three, and the word is taken again between the two windows that bracket the target. That deck holds
+only the part of the IP that sets the ring's frequency with the loop open (iliq_ring: ring, buffers, divider
+clock loads, tail, DAC, bias, proportional node and the disabled pump). It runs at the closed loop's own
+largest step of 3 ps, because trap's ring frequency follows the step (doc/notes/loop-preset-step.md), and it
+reads the words from 45 to 55 ns, after the bias has come back from the uic start (doc/notes/loop-preset-drift.md).
 
-Beside the run, the bench measures the model's tables again in a folder of its own, and runs the loop model on
-them through the same register writes and two closes, with the ring's frequency at the preset word taken from
-the bench's own refine windows that bracket it and the first comparison placed at the transistors' first error. model_agreement
-is the largest difference between the two responses over every comparison of the transistors, the ten after
-the hold among them, as a share of the first error (`iliq-meas step-compare`). The log shows, for the transistors and the model,
-how many comparisons after the close ran with the pump boosted, and the transistors' late flag at each falling
-reference edge. The bench ends with
-bench_cpu_s, the processor seconds of every deck it ran, the tables' included.
+One run then closes the loop once, in band-override with the preset word, through the bias wait that parks
+vprop for a cycle. The divider is released on a rising reference edge near 45 ns. In the reference's low half
+after that edge the whole train is delayed by 0.5 ns, the run stops at the divider's first feedback edge, and
+the train is moved so that the reference reaches the PFD exactly 30 ps after it, which places a first error of
+-30 ps (doc/notes/loop-single-close.md). The reference takes 25 ps edges at its source, except from 17 ns to the
+placed edge, where it takes 5 ps edges, because from a 25 ps edge the reference needs 27 to 34 ps to reach the
+PFD and could not be placed 30 ps after the stop, while 5 ps edges throughout stopped the ff run on "timestep
+too small". Every change of the train is made while the reference is low, so the switched-capacitor bias never
+sees a runt. The word on the DAC's code lines 2 ns after the close is read back and must equal the preset, and
+the first comparison must lie within 20 ps of the placed error.
 
-The runs s2-loop-tt-1, s2-loop-ss-1 and s2-loop-ff-1 (`signoff sim` of the tree of 39973a5, the agreement with the model of 344d6ed, with up to twelve
-single-thread runs on the 8 cores) held at every corner, and the comparisons after the second close, read by
-`iliq-meas phase-trace` from each run's loop.txt, were as below. The CI run of 197a4e9 made the same
-figures, and so did this release's runs s3-loop-tt-1, -ss-1 and -ff-1 and its CI run of ca1a3c0, whose fourth
-preset window picked the same words, each transistor figure to the last printed digit at every corner.
+The first hold is the first ten comparisons within 10 ps with the ring counting exactly 10·N cycles over their
+ten reference cycles, and it must come within 40 comparisons of the close. lock_error, count_error and
+lock_slope_ps_per_cycle are judged over the ten comparisons after it, so a loop that holds and then drifts out
+fails. A run with no hold by comparison 40 prints hold_missed = 1 and the worst error of every comparison as
+lock_error, which fails the rows.
 
-| Corner | Preset band, word | Errors after the second close (ps) | Hold ends at | lock_error (ps) | count_error | Slope (ps a cycle) |
+The in-lock rows come from the same run. Their window is 8 whole reference cycles from the first rising
+reference edge after both the hold and the pump's return from boost, with cp_boost_n high throughout. It may
+overlap the ten judged comparisons, and the run stops at whichever ends later (doc/notes/loop-in-lock-window.md).
+The deck saves ck0, ck90, ck180 and ck270, each into its 10 fF load, and the current of the IP's own supply
+(a 0 V source in series with its vdd pin, which carries every block and the kit inverters inside the IP, but
+not the logic, its bridges or the reference source) at the run's own 3 ps step. `iliq-meas` gives the worst
+phase's peak-to-peak period (period_jitter_pp_ps), the component at 250 MHz of ck0's edge phase against a
+least-squares line over 8 reference periods (ref_spur_dbc), and the mean supply current times the supply
+(power_mw). The window lies before the lock flag, which needs 64 cycles, with the integral path in the fine
+gear, whose dither is at least as busy as in tracking. The ring bench reads the step's floor on the ring alone
+at a fixed word with the same measurements (0.023 to 0.089 ps and -90.6 to -107.4 dBc, runs h19-ring-ring-*-5),
+so none of the in-lock figures lies within its floor of the limit, and none was run again at 200 points a ring
+cycle.
+
+Beside the run, the bench measures the model's tables again in a folder of its own and runs the loop model on
+them through the same register writes and close, with the ring's frequency at the preset word from the bench's
+refine windows and the first comparison placed at the transistors' first error. model_agreement is the largest
+difference between the two responses over every comparison of the transistors, as a share of the first error
+(`iliq-meas step-compare`). The log shows how many comparisons the pump stayed boosted, for the transistors and
+the model, and the transistors' late flag at each falling reference edge. The bench ends with bench_cpu_s, the
+processor seconds of every deck it ran, the tables' included.
+
+The runs r19-final-loop-tt, -ss and -ff, `signoff sim` of the tree that CI ran (three loop runs side by side on
+the 8 cores), gave the figures below, and the CI run of d56df0f gave the same figures to the last printed digit.
+
+| Corner | Preset band, word | Errors after the close (ps), first fourteen | Hold ends at | lock_error (ps) | count_error | model_agreement (%) |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 4, 840 | -27.8 -18.5 -11.0 -6.2 -5.1 -5.0 -5.3 -5.3 -5.5 -5.2 -5.0 -5.0 -5.1 -4.8 -4.5 -4.3 -4.0 -3.8 -3.6 -3.5 -3.3 -3.1 -3.0 | 13 | 4.76 | 0 | +0.197 |
-| ss | 7, 761 | -29.5 -24.5 -19.1 -14.5 -12.1 -11.0 -10.5 -10.1 -9.8 -9.4 -9.0 -8.8 -8.6 -8.3 -7.9 -7.6 -7.3 -7.1 -6.8 -6.5 -6.3 -6.0 -5.8 -5.6 -5.4 -5.1 -4.8 -4.7 | 18 | 6.85 | 0 | +0.245 |
-| ff | 3, 358 | -33.8 -20.6 -10.5 -4.6 -2.3 -1.3 -1.1 -0.9 -0.7 -0.9 -1.1 -0.9 -0.8 -0.7 -0.7 -0.6 -0.6 -0.5 -0.3 -0.1 +0.2 +0.4 +0.6 | 13 | 0.71 | 0 | +0.156 |
+| tt | 4, 838 | -30.0 -20.1 -11.4 -5.8 -3.1 -1.7 -1.4 -1.4 -1.3 -1.2 -1.3 -1.5 -1.4 -1.3 | 13 | 1.79 | 0 | 10.25 |
+| ss | 7, 605 | -30.1 -24.7 -18.7 -13.3 -9.1 -6.0 -3.7 -2.3 -1.2 -0.5 -0.3 -0.3 -0.3 -0.3 | 14 | 1.30 | 0 | 8.71 |
+| ff | 3, 448 | -30.3 -18.3 -9.0 -3.3 -0.9 0.0 0.3 0.1 0.4 0.3 -0.3 -0.7 -0.5 -0.4 | 12 | 0.59 | 0 | 4.91 |
 
-The first correction opposes the placed error at every corner (correction_sign 1). The error first settles
-where the proportional path holds what is left of the preset's offset, about -5 ps at tt and -10 ps at ss,
-and the fine step then takes it toward the BBPD's threshold at 0.16 to 0.25 ps a cycle. In the CI run of ca1a3c0 the closed-loop decks
-took 2,104, 2,199 and 2,194 s of wall time, and the whole bench 3,591, 3,661 and 3,697 s of processor time
-(bench_cpu_s).
+| Corner | Window (ns), comparisons | period_jitter_pp_ps | ref_spur_dbc | power_mw | Settle, preset, closed loop (processor s) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 121.0 to 153.0, 19 to 27 | 0.115 | -76.13 | 4.546 | 69, 179, 917 |
+| ss | 121.1 to 153.1, 19 to 27 | 0.094 | -82.50 | 4.183 | 74, 170, 826 |
+| ff | 121.1 to 153.1, 19 to 27 | 0.329 | -68.07 | 4.345 | 72, 184, 937 |
 
-model_agreement is 10.34% at tt, 21.77% at ss and 4.27% at ff (runs s3-loop-tt-1, -ss-1, -ff-1), with the
-model's pump taking its charge per comparison from a table against the PFD's net width, plain and boosted
-(doc/notes/model-boost-overlap.md). The earlier 3.54% at tt came from two errors that cancelled: the steady
-both-on current had put the pump's zero at -5.8 ps. The model's responses were:
-
-| Corner | Model's errors after the second close (ps) | Boosted comparisons, transistors and model |
-| --- | --- | --- |
-| tt | -27.9 -19.3 -12.0 -7.7 -5.6 -4.6 -4.2 -3.8 -3.6 -3.8 -3.9 -3.7 -3.6 -3.5 -3.5 -3.4 -3.4 -2.1 -1.5 -1.1 -0.7 -0.4 -0.1 | 3, 17 |
-| ss | -29.5 -23.8 -18.2 -13.7 -10.3 -7.8 -6.0 -4.6 -3.6 -3.1 -2.8 -2.5 -2.2 -2.0 -1.9 -1.8 -1.7 -1.5 -1.4 -1.4 -1.4 -1.4 -1.4 -1.2 -1.0 -1.1 -1.1 -0.9 | 3, 17 |
-| ff | -33.8 -19.6 -9.0 -4.1 -2.1 -1.4 -1.1 -0.7 -0.5 -0.8 -0.9 -0.6 -0.5 -0.4 -0.4 -0.4 -0.4 -0.0 +0.2 +0.4 +0.6 +0.8 +1.0 | 17, 17 |
-
-At tt and ss the transistors left the boost after three comparisons and the model after seventeen. The logic
-took the late flag at the first falling reference edge after the close, before any comparison of that close,
-as its first decision. The first close had left it at the other sign in the transistors (+39.7 and +18.8 ps)
-and at the same sign in the model, so the transistors' pull counter saw a change of sign at once. At ff both
-kept the boost, and the two agree within 4.3%. The logic's mend is held out (see above), so ss stays pending.
-
-The figures of the previous release (CI run of 01772ce, old stop rule, DAC register on the rising edge, loose
-vrest, unfiltered tail) are kept below for comparison.
-
-| Corner | Preset band, word (applied) | First close's error (ps) | Shift (ps) | ring_offset_ppm, vprop_offset_mv | First error (ps) | Cycles run | Worst of the last ten (ps) | model_agreement (%) |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 5, 437 (437) | -54.1 | -43.5 | -535, -0.36 | -24.2 | 31 | 9.04 | 82.7 |
-| ss | 7, 860 (860) | -65.0 | -11.7 | -365, -0.87 | -23.3 | 13 | 8.59 | 38.0 |
-| ff | 3, 700 | -34.4 | +43.6 | | | stopped | | |
+The first correction opposes the placed error at every corner (correction_sign 1), the transistors and the
+model both keep the boost for 18 comparisons, and the lock flag is still low in every window. With 1 mV of
+250 MHz ripple on the IP's supply at ss the spur is -38.15 dBc, against the row's -32 dBc (run
+h19-loop-ss-ripple-3, made outside CI on an intermediate buffer whose first stage had 28 and 56 fins, and not
+run again on the final buffer). The loop bench of the previous release closed twice and judged the second
+close; its figures and the logic's mend of the first decision after a close are in
+doc/notes/logic-stale-late.md and doc/notes/loop-single-close.md.
 
 ### Loop model
 
@@ -268,7 +269,7 @@ ngspice 45 with OSDI and d_cosim, Verilator 5, Icarus Verilog 13, Yosys, g++ and
 | `make loop-tt` | builds everything and runs the closed loop on transistors at the typical corner, printing its figures |
 | `make test` | builds everything, runs the unit tests of the measurements and the model, then `signoff run -j 12 signoff/iliq.toml`, twelve runs at once, started in the order of the configuration's benches, where the loop and model runs, the longest, come first |
 | `make logic-removals` | the logic bench on copies of the logic with one rule removed each (patches in tests/cases/logic-removals), and which removals it caught |
-| `make dual-mode` | reset, band search and close on transistors at typical for N = 18, with the first 100 reference cycles after the close |
+| `make dual-mode` | reset, band search and close on transistors at typical (its ratio is set again by the loop bench's deck.sh, so it runs N = 20; design review R53), with the first 100 reference cycles after the close |
 | `make cost` | ngspice CPU time a reference cycle of the whole transistor deck at 50 and 200 points a ring cycle |
 | `signoff sim signoff/iliq.toml BENCH --corner tt` | one bench at one corner, printing all that it prints (for example `model` for the block tables and the loop model's figures) |
 
@@ -279,7 +280,7 @@ ngspice 45 with OSDI and d_cosim, Verilator 5, Icarus Verilog 13, Yosys, g++ and
 | `spice/` | one hand-written subcircuit a block, `iliq.sp` with the instances only, `behav/` with the behavioural blocks used to close the loop first |
 | `rtl/` | the control logic in SystemVerilog (top `iliq_ctrl`) |
 | `benches/` | the benches that `signoff` runs, one folder each, and the d_cosim wrapper of the logic |
-| `meas/` | the measurement tool `iliq-meas` (frequency, runts, lock, phase trace, step comparison, BBPD decisions, dithered DAC mean, period jitter, spur, quadrature) and its tests |
+| `meas/` | the measurement tool `iliq-meas` (frequency, runts, lock, phase trace, step comparison, BBPD decisions, dithered DAC mean, period jitter over several phases, spur, quadrature, power) and its tests |
 | `model/` | the event-driven C++ loop model around the Verilated logic (`iliq-figures` for the model bench, `iliq-step` for the loop bench's comparison), and its tests |
 | `tb/` | the self-checking logic bench around the model, and the reset test in Icarus |
 | `tests/cases/` | the logic's rule-removal patches, each a deliberate test bug applied to a copy, and their script |
@@ -288,42 +289,48 @@ ngspice 45 with OSDI and d_cosim, Verilator 5, Icarus Verilog 13, Yosys, g++ and
 
 ## Benches
 
-`signoff run` runs the benches that carry rows (loop, model, ring, tailnoise, bias, idac, bbpd, logic) at every
-corner, twelve at once, in the configuration's order, and the ring bench once more at each corner for each
-crossing row. Every deck prints its wall and processor time in its bench's log, and the times below are the
-sums of each bench's decks in the CI run of ca1a3c0 (one thread a run, up to fifteen runs on the 8-core
-machine). The loop bench's own decks run at nice 0 and all others at nice 10.
+`signoff run` runs the benches that carry rows (loop, model, ring, ring_mismatch, tailnoise, bias, idac, bbpd,
+logic) at every corner, twelve at once, in the configuration's order, and the ring bench once more at each
+corner for each crossing row. Every deck prints its wall and processor time in its bench's log, and the times
+below are the sums of each bench's decks in the CI run of d56df0f (one thread a run, up to fifteen runs on the
+8-core machine). The loop bench's own decks run at nice 0 and all others at nice 10.
 
 | Bench | What it runs | Processor seconds at tt / ss / ff (wall) |
 | --- | --- | --- |
-| `loop` | bias settle; preset deck on the ring's part of iliq (every band, then three words after the bias recovers and the word picked from them); one run with two closes, the reference shifted before the second, to ten comparisons after the first hold (which must come by comparison 40); the model's tables beside it and the model's step response | settle 145 / 148 / 143, preset 385 / 378 / 383, closed loop 2,093 / 2,189 / 2,183, tables 965 / 943 / 983; bench_cpu_s 3,591 / 3,661 / 3,697 (closed-loop deck 2,104 / 2,199 / 2,194 s of wall time) |
-| `model` | bias settle of 160 ns, block tables on transistors (the ring deck from the settle run's operating point), vrest's source, then the loop model: lock time, jitter transfer, mode-change runts | 995 / 961 / 1,012 (2,199 / 2,135 / 2,230) |
-| `ring` | bias block, DAC, tail, ring, bands and buffers: bias settle of 160 ns, one transient through the 16 band ends, two vprop-gain points and a band change for runts, two supply-pushing decks | 579 / 562 / 647, and 632 (ff at 125 °C) and 577 (ss at -40 °C) for the crossing rows (1,340 / 1,310 / 1,523, 1,476, 1,340) |
-| `tailnoise` | .noise of the tail and DAC with copies of the bias block's output devices | 1 / 2 / 1 |
-| `bias` | two threshold-difference cores, the ripple ladder and the vrest buffer: currents, pump current times res_scale, ripple, settling, vrest's impedance | 161 / 167 / 176 (393 / 400 / 424) |
-| `bbpd` | BBPD decision over a phase error from -45% to +45% of a period, flip points after an early and a late decision | 212 / 181 / 187 (495 / 449 / 460) |
-| `idac` | current DAC on the bias block into a copy of the tail's input: full scale, LSB, DNL at the major carries, settling, two toggled code pairs, then 16 mismatch seeds of one deck each | 509 / 511 / 623 (910 / 887 / 968) |
-| `logic` | Verilator bench around the loop model (61 cases) and the Icarus reset test | 6, no corners |
+| `loop` | bias settle; preset deck on the ring's part of iliq (every band, then three words after the bias recovers and the word picked from them); one run with one close, its first error placed at -30 ps, to ten comparisons after the first hold (which must come by comparison 40) and the in-lock window of 8 reference cycles; the model's tables beside it and the model's step response | settle 59 / 66 / 67, preset 163 / 164 / 180, closed loop 1,040 / 962 / 1,087, so the chain 1,262 / 1,192 / 1,334; bench_cpu_s, the tables included, 1,737 / 1,624 / 1,795 |
+| `model` | bias settle of 160 ns, block tables on transistors (the ring deck from the settle run's operating point), vrest's source, then the loop model: lock time, jitter transfer, mode-change runts | 465 / 451 / 475 (943 / 931 / 952) |
+| `ring` | bias block, DAC, tail, ring, bands and buffers: bias settle of 160 ns, one transient through the 16 band ends, two vprop-gain points and a band change for runts, two supply-pushing decks, and the step's floor of the in-lock figures over 32 ns at 3 ps | 331 / 297 / 388, and 341 (ff at 125 °C) and 325 (ss at -40 °C) for the crossing rows (650 / 580 / 766, 662, 633) |
+| `ring_mismatch` | ring, tail and buffers at a band and word found for 5.0 GHz, then 16 fixed seeds with delvtrand of 25 mV/√fins on every device, quadrature of each seed | 188 / 197 / 199 (318 / 334 / 343) |
+| `tailnoise` | .noise of the tail and DAC with copies of the bias block's output devices | 1 / 1 / 1 |
+| `bias` | two threshold-difference cores, the ripple ladder and the vrest buffer: currents, pump current times res_scale, ripple, settling, vrest's impedance | 94 / 94 / 96 (230 / 225 / 227) |
+| `bbpd` | BBPD decision over a phase error from -45% to +45% of a period, flip points after an early and a late decision | 101 / 109 / 106 (243 / 267 / 261) |
+| `idac` | current DAC on the bias block into a copy of the tail's input: full scale, LSB, DNL at the major carries, settling, two toggled code pairs, then 16 mismatch seeds of one deck each | 229 / 225 / 291 (338 / 287 / 345) |
+| `logic` | Verilator bench around the loop model (62 cases) and the Icarus reset test | a few seconds, no corners |
 | `pump` | refbuf, PFD, pump and proportional node on the bias block: currents against vprop, Icp·R, leak, reset pulse, charge against phase error, first comparison after enable | 1,363 s of wall time at tt with the vrest buffer (h-vrest-pump-tt-1) |
-| `div` | divider: ratio and first edge at N = 16 and 20, speed range, 3 ps step | 211 / 166 / 290 s of wall time (div-tt-3, div-ss-3, div-ff-2) |
-| `dualmode` | reset, band search and close on transistors at N = 18 (`make dual-mode`) | 5,502 s of wall time at tt, before the block changes of the last two releases, not run since |
+| `div` | divider: ratio and first edge at N = 16 and 20, speed range, 3 ps step | 211 / 166 / 290 s of wall time (div-tt-3, div-ss-3, div-ff-2), before the two-stage buffer; it passed at ff on that buffer (h19-ring-div-ff-2) |
+| `dualmode` | reset, band search and close on transistors (`make dual-mode`) | 5,502 s of wall time at tt, before the block changes of the last three releases, not run since |
 
-The pump and div benches carry no rows and are not part of `signoff run`.
+The pump, div and dualmode benches carry no rows and are not part of `signoff run`.
 
-The CI run of commit ca1a3c0 on a clean clone (`CI=true bash .ci/run`, started 06:01, verdict at 06:49) took
-2,858 s from `make test` to the verdict on 8 cores and 330.7 processor minutes (328 min 54 s user, 1 min 48 s
-system, from `times`), and ended in `SIGNOFF OPEN`; the CI run of 197a4e9 had taken 3,586 s and 412.6
-processor minutes. The loop benches set the wall time: their
-closed-loop decks run 161 to 181 ns at the preset sweep's 3 ps step, almost every point at that ceiling, at
-four Newton iterations a point over the iliq's 817 devices, some 12 to 14 s of processor time a nanosecond
-(doc/notes/loop-bench-cost.md). The three of them alone take 108 processor minutes and 35 to 37 minutes each.
-The 40 minutes and 250 processor minutes aimed at are missed, which is open in `signoff/pending` as `ci-time`.
+The CI run of commit d56df0f on a clean clone (`CI=true bash .ci/run`, started 18:45, verdict at 19:14) took
+1,738 s from `make test` to the verdict on 8 cores, 29.0 minutes for the whole script, and 171.3 processor
+minutes (170 min 13 s user, 1 min 4 s system, from `times`), and ended in `SIGNOFF OPEN`. The CI run of ca1a3c0
+had taken 2,858 s and 330.7 processor minutes. The three loop benches set the wall time: their closed-loop decks
+run 153 ns, almost every point at the 3 ps ceiling of the step, at four Newton iterations a point over the iliq's
+devices (doc/notes/loop-bench-cost.md). The chain of each loop bench takes 20 to 22 processor minutes, within
+the 40 minutes a corner aimed at, and the whole run within the specification's 30 minutes on this 8-core
+machine. On a machine with fewer cores the same 171 processor minutes take longer.
 
 Every loop deck runs in trap with the Sparse 1.3 solver (`klu=0`), because under KLU the closed-loop decks
 stopped on "timestep too small" at random reference edges (doc/notes/loop-klu-stall.md), and with a largest
 step of 3 ps, which carries the divider at ff (doc/notes/div-ff-operating-point.md).
 
 ## Dual-mode tuning on transistors
+
+The record below is known to be wrong in its ratio: the bench sets ratio 2 and then sources the loop bench's
+deck.sh, which sets it again from LOOP_RATIO or 4, so the run was made at N = 20 and not at N = 18 (design
+review R53). It is kept until the bench is mended and the record made again, and the explanation of the kept
+band against 4.5 GHz below does not hold.
 
 The run below was made before the bias, tail, pump, PFD and BBPD changes of this release and has not been
 repeated since. `make dual-mode` runs reset, the band search and the close on transistors at typical for N = 18 (ratio 2),
