@@ -125,9 +125,10 @@ r19-mend-loop-tt, -ss, -ff, three loop runs with their tables).
 | ff | 64 | 173 | 1,014 (161 ns) | 1,047 (153 ns) | 1,284 |
 
 The closed loop cost 6.4 to 6.8 s a nanosecond in these runs, 6.0 to 6.3 s in the two-close runs and 12 s in
-the CI run of 9537f79, so the time a corner follows the machine's load more than the deck. At the CI run's
-12 s a nanosecond the one-close run would take about 1,840 s and the chain about 2,400 s (settle and preset
-at that run's 103 to 139 and 343 to 439 s), which is the 40 minutes a corner of design review R56 with
-nothing to spare. The specification's 30 minutes a corner stays missed.
+the CI run of 9537f79. In the CI run of d56df0f, on the final buffer, the closed loop took 1,040, 962 and
+1,087 s of processor time at tt, ss and ff (6.3 to 7.1 s a nanosecond) and the chain 1,262, 1,192 and 1,334 s,
+within the 40 minutes a corner of design review R56. The whole CI run took 29.0 minutes on 8 cores and
+171 processor minutes. On a machine with fewer cores the same processor time stretches the wall time, and
+the 12 s a nanosecond of 9537f79's run shows how far a loaded machine can move the figure a corner.
 
-Status: open under ci-time.
+Status: closed for this machine (README, Benches).
