@@ -12,7 +12,12 @@ bits set a binary current DAC into the same tail, with a first-order sigma-delta
 bits into the word. Eight switched-capacitor bands cover the range. After reset
 the logic chooses the band by dual-mode tuning: the pump is tristated, the proportional node is parked and the
 DAC word is held at 0, the feedback divider and a reference counter are released together, and the divided ring
-races the reference from the fastest band down until the reference wins. The loop then closes.
+races the reference from the fastest band down until the reference wins. The loop then closes. The band is held
+while the loop runs. At a fixed band and word the ring moves by about a band's span over the temperature range
+(range_top on the `ring` bench in the Results below is 5.16 GHz at ss and 125 °C and 5.77 GHz at ss and -40 °C),
+so a die whose temperature moves far after calibration leaves its band. Normal mode then raises lol and
+calibrates again. Band-override and integral-hold lose lock once the word or the proportional path can no longer
+follow, and end in cal_fail.
 
 ```
  ref_in ─ refbuf ─┬─ pfd ─ cp ──► vprop (R to vrest, C to ground, park switch to vlow)
@@ -48,7 +53,7 @@ and every other one on the pending list. The commits after it change documents o
 | period_jitter (ps) | at most 3 (stretch 2) | 0.115 | 0.094 | 0.329 | `loop`, whole loop on transistors, worst of the four phases over 8 reference cycles in lock |
 | power (mW), typical corner | at most 16 | 4.546 | 4.183 | 4.345 | `loop`, whole loop on transistors, the IP's own supply over 8 reference cycles in lock |
 | model_agreement (%) | at most 20 | 10.25 | 8.71 | 4.91 | `loop`, transistors against the loop model |
-| lock_time (µs) | at most 2.0 | 0.88 | 0.69 | 0.84 | `model`, loop model |
+| lock_time (µs) | at most 2.0 | 0.88 | 0.69 | 0.84 | `model`, loop model, tail settled |
 | bandwidth_low, bandwidth_high (MHz) | 2.5 to 8 | 4.81 to 5.06 | 3.44 to 4.15 | 4.28 to 4.42 | `model`, loop model |
 | peaking (dB) | at most 2 | 1.06 | 1.50 | 1.18 | `model`, loop model |
 | mode_change_runts | 0 | 0 | 0 | 0 | `model`, loop model |
@@ -112,7 +117,8 @@ rest come from earlier branches before they were merged.
 
 The tail's filter settles in tens of µs, and its bypass opens on a timer, so the loop and model benches set the
 filtered gate and vmid to their settled values after their bias settle, which had left the gate 34 mV high at tt
-and 109 mV high at ff (doc/notes/loop-tail-state.md). The start-up itself is open as `tail-startup`.
+and 109 mV high at ff (doc/notes/loop-tail-state.md). The start-up itself is open as `tail-startup`. Until it is
+mended, lock_time holds for a reset released after the tail has settled, tens of µs after the supply ramp.
 
 ### Attempts not kept
 
