@@ -14,10 +14,10 @@ the logic chooses the band by dual-mode tuning: the pump is tristated, the propo
 DAC word is held at 0, the feedback divider and a reference counter are released together, and the divided ring
 races the reference from the fastest band down until the reference wins. The loop then closes. The band is held
 while the loop runs. At a fixed band and word the ring moves by about a band's span over the temperature range
-(range_top on the `ring` bench in the Results below is 5.16 GHz at ss and 125 °C and 5.77 GHz at ss and -40 °C),
-so a die whose temperature moves far after calibration leaves its band. Normal mode then raises lol and
-calibrates again. Band-override and integral-hold lose lock once the word or the proportional path can no longer
-follow, and end in cal_fail.
+(on the `ring` bench in the Results below, the top of the fastest band is 5.16 GHz at ss and 125 °C, range_top,
+and 5.77 GHz at ss and -40 °C, range_top_slow_cold), so a die whose temperature moves far after calibration
+leaves its band. Normal mode then raises lol and calibrates again. Band-override and integral-hold lose lock once
+the word or the proportional path can no longer follow, and end in cal_fail.
 
 ```
  ref_in ─ refbuf ─┬─ pfd ─ cp ──► vprop (R to vrest, C to ground, park switch to vlow)
